@@ -1,0 +1,32 @@
+# jelly-gm: targets are the files they make (architecture plan section 6).
+PYTHON   ?= python3
+KLAYOUT  ?= klayout
+PDK_ROOT ?= /opt/pdk
+export PDK = ihp-sg13g2
+export KLAYOUT_PATH = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+all: build/netlist/ota.spice build/gds/ota.gds
+
+build/netlist/ota.spice: cells/ota.json jelly_gm/netlist.py
+	$(PYTHON) -m jelly_gm.netlist cells/ota.json $@
+
+build/gds/ota.gds: cells/ota.json layout/ota.py layout/rows.py jelly_gm/netlist.py
+	mkdir -p build/gds
+	$(KLAYOUT) -zz -t -r layout/ota.py -rd params=cells/ota.json -rd out=$@
+
+# the project's own guard-ring rule on the OTA (layout/rules/guard_ring.py); fails on a gap
+build/rules/ota.guard_ring.txt: build/gds/ota.gds layout/rules/guard_ring.py
+	mkdir -p build/rules
+	$(PYTHON) -m layout.rules.guard_ring build/gds/ota.gds > $@.tmp || { cat $@.tmp; rm -f $@.tmp; exit 1; }
+	mv $@.tmp $@
+	cat $@
+
+# copy the locked specification and pending list's siblings from ../shared (never the pending list)
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+
+test: all build/rules/ota.guard_ring.txt
+	$(PYTHON) -m pytest -q tests
+	signoff run signoff/channel_filter.toml
+
+.PHONY: all lock test

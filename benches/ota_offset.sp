@@ -1,0 +1,27 @@
+* ota_offset: input offset = DC (i_outp - i_outn)/Gm at zero input, outputs held, code 16 (docs/ota.md section 4.6)
+.param vcm=1.4 iu=12n
+VDD VDD 0 {vdd}
+VDDB VDDB 0 {vdd}
+IB VDDB VBN {8*iu}
+XB VBN VBN 0 0 sg13_hv_nmos w=8u l=8u ng=8
+VCMS VCM 0 {vcm}
+VIP INP 0 dc {vcm} ac 0.5
+VIN INN 0 dc {vcm} ac -0.5
+VOP OUTP 0 {vcm}
+VON OUTN 0 {vcm}
+VT0 TRIM0 0 0
+VT1 TRIM1 0 0
+VT2 TRIM2 0 0
+VT3 TRIM3 0 0
+VT4 TRIM4 0 {vdd}
+XDUT VDD 0 INP INN OUTP OUTN VCM VBN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 ota
+.control
+op
+let idiff0_na = 1e9*(i(vop)-i(von))
+print idiff0_na
+ac lin 1 1k 1k
+let gm16_us = 1e6*real(i(vop)-i(von))
+let vos_mv = op1.idiff0_na/gm16_us
+print gm16_us vos_mv
+.endc
+.end

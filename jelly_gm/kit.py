@@ -1,0 +1,104 @@
+"""The kit as ngspice sees it (architecture plan section 3, stage `kit`).
+
+* corners(): the specification's five corners, read with tomllib from
+  signoff/channel_filter.limits.toml, so the tool and signoff use the same corners.
+* model_lines(): the `.lib` lines of a corner: cornerMOShv.lib mos_<process>, and
+  cornerRES.lib / cornerCAP.lib sections res_<x> / cap_<x> (typ where the corner names none).
+* run_deck(): one ngspice batch run in its own folder with the kit's .spiceinit copied
+  beside the deck, PDK=ihp-sg13g2 and one thread; it returns the figures the deck prints
+  as `name = value`, and adds the run's folder to the file NGSPICE_RUN_LOG names, if any,
+  so that CI can count its runs (DR-12). A run that fails, or a deck that prints none of the names asked for,
+  raises: a check that can't run never reads as a pass or a zero.
+"""
+import os
+import re
+import shutil
+import subprocess
+import tomllib
+from pathlib import Path
+
+KIT = "ihp-sg13g2"
+LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "channel_filter.limits.toml"
+_FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+class KitError(RuntimeError):
+    """The kit, a corner or an ngspice run can't serve the request."""
+
+
+def pdk_root():
+    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    if not (root / KIT).is_dir():
+        raise KitError(f"no kit {KIT} under PDK_ROOT={root}")
+    return root
+
+
+def corners(limits_path=LIMITS):
+    """The corners of the specification, each a dict with name, process, vdd_v, temp_c, res, cap."""
+    path = Path(limits_path)
+    if not path.is_file():
+        raise KitError(f"no specification at {path}")
+    spec = tomllib.loads(path.read_text())
+    if spec.get("kit") != KIT:
+        raise KitError(f"{path}: kit is {spec.get('kit')!r}, this tool knows {KIT}")
+    out = []
+    for c in spec.get("corner", []):
+        out.append({"name": c["name"], "process": c["process"], "vdd_v": float(c["vdd"]),
+                    "temp_c": float(c["temp"]), "res": c.get("res", "typ"),
+                    "cap": c.get("cap", "typ")})
+    if not out:
+        raise KitError(f"{path}: no [[corner]] entries")
+    return out
+
+
+def corner(name, limits_path=LIMITS):
+    for c in corners(limits_path):
+        if c["name"] == name:
+            return c
+    raise KitError(f"no corner {name!r} in the specification")
+
+
+def model_lines(c):
+    """The model-section lines of a corner for an ngspice deck."""
+    return [f".lib cornerMOShv.lib mos_{c['process']}",
+            f".lib cornerRES.lib res_{c['res']}",
+            f".lib cornerCAP.lib cap_{c['cap']}"]
+
+
+def parse_figures(text):
+    """Every `name = number` line of ngspice's output, as a dict of floats (last one wins)."""
+    figures = {}
+    for line in text.splitlines():
+        m = _FIGURE.match(line)
+        if m:
+            figures[m.group(1).lower()] = float(m.group(2))
+    return figures
+
+
+def run_deck(deck_text, workdir, names, timeout_s=600):
+    """Run one deck in workdir; return {name: value} for every name asked for.
+
+    Raises KitError when ngspice is missing, exits non-zero, reports an error, or leaves a
+    name unprinted."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    shutil.copy(pdk_root() / KIT / "libs.tech" / "ngspice" / ".spiceinit", workdir / ".spiceinit")
+    (workdir / "deck.sp").write_text(deck_text)
+    env = dict(os.environ, PDK=KIT, PDK_ROOT=str(pdk_root()), OMP_NUM_THREADS="1")
+    exe = shutil.which("ngspice")
+    if exe is None:
+        raise KitError("ngspice is not on PATH")
+    proc = subprocess.run([exe, "-b", "deck.sp"], cwd=workdir, env=env, capture_output=True,
+                          text=True, timeout=timeout_s)
+    log = proc.stdout + proc.stderr
+    (workdir / "ngspice.out").write_text(log)
+    if os.environ.get("NGSPICE_RUN_LOG"):
+        with open(os.environ["NGSPICE_RUN_LOG"], "a") as runs:
+            runs.write(f"{workdir}\n")
+    if proc.returncode != 0 or re.search(r"^\s*Error", log, re.M | re.I):
+        raise KitError(f"ngspice failed in {workdir} (exit {proc.returncode}); see ngspice.out")
+    figures = parse_figures(proc.stdout)
+    missing = [n for n in names if n.lower() not in figures]
+    if missing:
+        raise KitError(f"ngspice printed no {', '.join(missing)} in {workdir}")
+    return {n: figures[n.lower()] for n in names}

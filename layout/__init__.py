@@ -1,0 +1,1 @@
+"""Layout generators of jelly-gm (architecture plan section 4)."""

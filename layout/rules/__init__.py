@@ -1,0 +1,1 @@
+"""The project's own layout rule deck (architecture plan section 4)."""

@@ -1,0 +1,45 @@
+# jelly-gm
+
+A gm/ID sizing tool for the baseband channel filter of a duty-cycled OOK wake-up receiver,
+proven on one block in IHP SG13G2 with its 3.3 V devices: `channel_filter`, an AC-coupling
+high-pass, a third-order Butterworth gm-C low-pass and an on-chip loop that trims its
+cutoff. Built so far: the trimmed OTA (`ota`), its netlist and KLayout layout from one
+parameter file, its benches and its own rows (docs/ota.md), and the review table
+(docs/review.md). What is not built or not met is listed in signoff/pending.
+
+## Two commands
+
+On a fresh machine, from a clone:
+
+    make            # builds every netlist and layout from source into build/
+    make test       # the tests (pytest), then signoff run signoff/channel_filter.toml
+
+`make` needs Python 3.11 with numpy (`python3 -m pip install ".[test]"` also installs
+pytest for `make test`), KLayout 0.30 with the kit's PCells, ngspice 45 and the kit
+ihp-sg13g2 under `PDK_ROOT` (default /opt/pdk). `.ci/run` installs what it uses (pip and
+apt), runs `make test`, and prints its wall time, its count of ngspice runs and
+signoff/pending.
+
+## signoff
+
+The project needs `signoff`, the machine's sign-off command: DRC in the kit's KLayout
+deck, LVS with Magic and netgen, extraction, and every bench on the extracted netlist at
+the specification's five corners and under mismatch. Only a last line `SIGNOFF PASS` is
+signed off. `SIGNOFF OPEN` means that everything that failed is on signoff/pending; the
+project is not signed off while that list holds a row.
+
+The specification is signoff/channel_filter.limits.toml, a locked copy; `make lock`
+copies the lock again (`rsync -rl --exclude pending ../shared/lock/ .`).
+
+## Layout of the repository
+
+| path | what |
+|---|---|
+| cells/ota.json | the OTA's sizes (SI units), read by the netlist writer and the layout generator |
+| jelly_gm/ | the tool: netlist writer, kit and ngspice runs, hand equations |
+| layout/ota.py | the OTA's KLayout generator (SG13_dev PCells) |
+| layout/rules/ | the project's own layout rules (guard ring) |
+| benches/ | the signoff bench decks |
+| signoff/ | the configuration, the locked limits, the pending list |
+| tests/ | pytest; tests/cases/ own inputs, tests/faults/ deliberate test bugs |
+| docs/ | ota.md (the OTA), review.md (findings DR-1…DR-17) |

@@ -1,0 +1,158 @@
+# The trimmed OTA `ota`
+
+The first cell of `channel_filter`: the fully differential transconductor of the gm-C ladder
+and of the replica integrator, whose Gm follows a 5-bit trim code at a fixed linear range
+(*jelly-gm: architecture*, §2.3 and §2.5; *Design review of the channel filter plan*,
+DR-1, DR-13, DR-14). Sizes: cells/ota.json. Netlist: jelly_gm/netlist.py →
+build/netlist/ota.spice. Layout: layout/ota.py → build/gds/ota.gds.
+
+## 1. Ports
+
+| port | what |
+|---|---|
+| VDD, VSS | 3.0–3.6 V supply (the specification's corners) |
+| INP, INN | differential input, common mode at VCM (1.4 V in the benches) |
+| OUTP, OUTN | differential output current; output common mode held at VCM by the CMFB |
+| VCM | common-mode reference: CMFB target and gate of the degeneration device |
+| VBN | gate of the trim DAC's NMOS units (fed by the bench until the bias cell exists) |
+| TRIM0…TRIM4 | trim code, 3.3 V logic, high = group on |
+
+## 2. Circuit and equations
+
+```
+         VDD ──┬──────────┬───────────┬─────────────┐
+              MR(diode)  MT1         MT2          MC1, MC2 (CMFB tails)
+               │PREF      │S1 ──M3──  │S2            │
+          DAC groups     M1(INP)     M2(INN)       MCA1/MCA2, MCB1/MCB2: OUTP, OUTN against VCM
+          k0,1,2,4,8,16   │OUTN       │OUTP          └─ VCM sides → ML3 (diode, NCM)
+          on VBN, MS1..5  ML2         ML1   ← gates on NCM
+               └──────────┴───────────┴──────────── VSS
+```
+
+* M1, M2: PMOS input pair in weak inversion; M3 between their sources, gate on VCM.
+* MT1, MT2: one tail a side, I_tail/2 each, mirrors of the diode MR (4 : 2 fingers).
+* MR carries the trim DAC's current I_dac = I_u·(k0 + code): k0 = 24 units always on,
+  groups of 1, 2, 4, 8, 16 units switched at their sources by MS1…MS5 (TRIM0…TRIM4).
+* The CMFB pairs' tails (MC1, MC2, 1 finger each, I_dac/2) follow the code too; their
+  VCM sides feed the diode ML3, mirrored ×4 by the loads ML1, ML2. At balance each load
+  carries 4·I_dac/4·… = 2·I_dac = I_tail/2 at every code, so the CMFB sits at balance and
+  the loads are biased from the same code.
+
+All of the pair and M3 share the NWell (VDD), so in weak inversion each device is a
+conductance a = I_s·exp(V_G/(n·U_T)) between x = exp(−V/U_T) of its ends. With I_tail/2
+into each source and M3 between them:
+
+    (1)  ρ = (W/L)_M3 / (W/L)_M1
+    (2)  i1 − i2 = I_tail · 2ρ·sinh u / (1 + 2ρ·cosh u),   u = v_id / (2·n·U_T)
+         Gm = (i_outp − i_outn)/v_id = (I_tail/2)·(gm/I_D) / N,   N = 1 + 1/(2ρ)
+    (3)  I_tail = 2·(4/2)·I_u·(k0 + code)
+    (4)  I_DD = I_dac·(1 + 2·4/2 + 2·1/2) = 6·I_u·(k0 + code)
+    (5)  THD from (2) over one period of v_id = V_pk·sin ωt (jelly_gm/ota.py, thd_db)
+
+The third-order term of (2) vanishes near ρ = 1/4 for small u; at the ladder's 115 mV
+peak (u ≈ 1.7 at 27 °C, 2.2 at −40 °C) the best ρ lies near 0.19–0.20, where (5) gives
+−43 dB at 27 °C and −46 dB at −40 °C (n = 1.38). Gm ∝ I_tail at fixed ρ: the code moves
+Gm, not the linearity (DR-1). M3 is one device, so its mismatch moves Gm but gives no
+offset; an earlier cut with two series devices and the tail between them referred their
+mismatch to the input ×1/ρ′ (2.7) and gave σ(v_os) = 2.66 mV (run 5, §8).
+
+## 3. Hand sizes
+
+| quantity | value | source |
+|---|---|---|
+| U_T at 27 °C | 25.85 mV | kT/q |
+| target Gm at code 16 | 6–9 µS | architecture §2.3, first cut 6.9 µS |
+| pair M1, M2 | 8 × 15 µm / 1 µm (W/L = 120) | weak inversion: 0.96 µA / 120 = 8 nA/sq |
+| degeneration M3 | 2 × 11.25 µm / 1 µm, ρ = 0.1875, N = 3.67 | eq. (1), THD sweep (§8, run 2) |
+| gm/I_D of M1 at 0.96 µA, V_SB = 0.9 V | 25.98 V⁻¹ (n_eff = 1.49) | tests/cases/pair_gmid.sp at tt |
+| I_u, k0 | 12 nA, 24 | eq. (3): I_tail = 1.92 µA at code 16 |
+| Gm at code 16, tt | (0.96 µA · 25.98 V⁻¹)/3.67 = 6.80 µS | eq. (2) |
+| I_DD at code 16 | 6 · 12 nA · 40 = 2.88 µA | eq. (4) |
+| trim range, ideal | 24/40 − 1 = −40 %, 55/40 − 1 = +37.5 % | eq. (3) |
+| mirror units | 2 µm / 10 µm (MR 2, MT1 4, MT2 4, MC1 1, MC2 1) | long for matching: tail mismatch δ gives v_os ≈ δ·N·n·U_T |
+| loads | ML1, ML2 4 × 1 µm / 20 µm, ML3 1 × 1 µm / 20 µm | low gm/I_D so their mismatch stays small against Gm |
+| DAC unit, switch | 1 µm / 8 µm; 1 µm / 0.45 µm | the DAC's matching is the trim_dac issue's |
+| input common mode | 1.4 V | headroom at ss_hot: tails 0.5 V, loads 0.6 V (op of run 1) |
+
+k0 = 28 of the plan gave +27 % at code 31 at tt with a 40 µm pair (run 1, §8): the pair
+leaves weak inversion (DR-16). k0 = 24 and W/L = 120 give +33.8 %.
+
+## 4. Benches
+
+Each deck is a plain ngspice deck in benches/, run by signoff on the extracted OTA at the
+five corners; the bench feeds VBN from an 8-finger kit NMOS diode carrying 8·I_u from its
+own supply, so I_DD is the OTA's alone.
+
+| bench | analysis | figures |
+|---|---|---|
+| 4.1 ota_gm | AC at 1 kHz, codes 16, 0, 31 (alterparam, reset); outputs held at VCM | gm16_us, gm0_us, gm31_us, gm_low_pct, gm_high_pct |
+| 4.2 ota_idd | op at codes 16, 0, 31 | idd16_ua, idd0_ua, idd31_ua |
+| 4.3 ota_vocm | op, OTA closed as a differential 1/Gm (OUTP→INN, OUTN→INP) | vocm_v, vocm_err_mv |
+| 4.4 ota_thd | tran, 115 mV peak differential at 500 kHz, two periods after 4 µs; harmonics by correlation in the control script | id1_ua, hd3_db, thd_db |
+| 4.5 ota_phase | AC at 1.1 MHz | gm_1m1_us, gm_phase_deg |
+| 4.6 ota_offset | op then AC; v_os = i_diff(0)/Gm | idiff0_na, gm16_us, vos_mv |
+
+## 5. Hand against ngspice
+
+tests/test_ota_hand.py holds Gm at code 16 at tt from eq. (2) (6.80 µS) against
+benches/ota_gm.sp on the schematic netlist (6.92 µS in pytest's run): |ratio − 1| ≤ 0.15,
+so a factor of two or a swapped sign fails. The deliberate test bug
+tests/faults/swap_input_polarity.patch swaps the pair's gates; the test applies it to a
+copy and the comparison must fail (ngspice then gives −6.9 µS). I_DD at code 16: eq. (4)
+2.88 µA against 2.97 µA (signoff sim, schematic, tt). THD: eq. (5) −42.8 dB against −49.6 dB
+(same run): the ideal weak-inversion law over-states the distortion of a pair at
+n_eff = 1.49; it is not used as a check.
+
+## 6. The OTA's own rows
+
+Written before the extracted run, from the plan's budgets; once written they are never
+eased. signoff/channel_filter.toml holds them.
+
+| row | figure | limit | derived from |
+|---|---|---|---|
+| ota_gm_low | ota_gm.gm_low_pct | ≤ −31 % | trim_range_low −30 % with 1 point of margin |
+| ota_gm_high | ota_gm.gm_high_pct | ≥ +31 % | trim_range_high +30 % with 1 point of margin |
+| ota_gm0 | ota_gm.gm0_us | ≥ 1 µS | DR-3: a working OTA at code 0 |
+| ota_idd31 | ota_idd.idd31_ua | ≤ 4.4 µA | (40 µA − 2.2 µA bias and DAC − 2 µA comparator and ladder)/8 OTAs, architecture §7; code 31 is the most a corner's code can draw |
+| ota_vocm | ota_vocm.vocm_err_mv | −2 … +2 mV | the next OTA's degeneration gate tracks its input common mode within ≈ ±2 mV (architecture §2.3) |
+| ota_thd | ota_thd.thd_db | ≤ −40 dB | architecture §7: THD ≤ −40 dB at inner swings of 115 mV |
+| ota_thd_mismatch | the same, 40 samples, every one | ≤ −40 dB | the same, under mismatch (DR-14) |
+| ota_phase | ota_phase.gm_phase_deg | −0.64 … +0.64° | a pole at 90·fc (architecture §2.3) gives atan(1/90) = 0.64° at fc |
+| ota_vos | ota_offset.vos_mv, 40 samples, mean ± 3σ | −5.1 … +5.1 mV | σ_OTA ≤ 1.7 mV (architecture §2.3) |
+| ota_gm_spread | ota_offset.gm16_us, 40 samples, σ/mean | ≤ 0.0047 | replica-to-filter ≤ 1.5 % at 3σ (architecture §2.6): σ·√(1 + 1/7) ≤ 0.5 % |
+| ota_area (stretch) | ota.area_um2 | ≤ 1 500 µm² | architecture §4: OTAs 8 × 1 500 µm² |
+
+## 7. Results on the extracted OTA
+
+RESULTS
+
+## 8. Design runs and attempts
+
+Runs made while sizing, on the schematic netlist at the named corners (ngspice 45, kit
+ihp-sg13g2 0.3.0, scratch decks of the session, not committed):
+
+1. k0 = 28, pair 80 µm / 2 µm, two series degeneration devices: Gm16 = 6.2 µS, trim
+   −31.9 / +27.1 % at tt (DR-16's compression); op: tail 2.37 V at ss_hot (3.0 V).
+2. THD at 115 mV peak against the degeneration width (then two series devices of 36, 40,
+   45, 50 µm at 1 µm against a 120 µm pair): 1.29, 0.89, 0.43, 0.12 % at tt; 45 µm chosen
+   for the best worst case over tt, ss_hot and ff_cold (0.43, 0.40, 0.33 %).
+3. Degeneration at L = 2 µm against a pair at 1 µm: σ(v_os) fell to 1.17 mV but THD at
+   ff_cold rose to −33.2 dB: ρ then moves with temperature, so pair and M3 keep one L.
+4. Loads at L = 40 µm: σ(v_os) 2.48 mV against 2.66 mV (20 samples): the loads were not
+   the offset's main term.
+5. The series pair M3/M4 with one tail (the first topology): σ(v_os) = 2.66 mV over 20
+   samples at tt, σ(Gm)/Gm = 2.1 %. Replaced by one M3 between two tails (this cell):
+   σ(v_os) = 1.08 mV, σ(Gm)/Gm = 3.5 % (20 samples, mirror L = 10 µm).
+6. Excess phase at 1.1 MHz against the pair's size (three attempts for ota_phase):
+   pair 80 µm / 1 µm: −0.99° (tt), −1.01° (ss_hot); 120 µm / 0.7 µm: −1.05°, −1.09°;
+   80 µm / 0.7 µm: −0.75°, −0.77°; 60 µm / 0.5 µm: −0.49°, −0.50°, but THD at ff_cold
+   −39.2 dB. The phase follows the pair's gate area (source-node pole); the area that
+   the offset and Gm-spread rows need makes it. None was taken: see §9.
+
+## 9. Misses
+
+MISSES
+
+## 10. Not run here
+
+NOTRUN
