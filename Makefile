@@ -21,6 +21,11 @@ build/rules/ota.guard_ring.txt: build/gds/ota.gds layout/rules/guard_ring.py
 	mv $@.tmp $@
 	cat $@
 
+# the OTA's results table from the last signoff run (committed; CI does not remake it)
+docs/ota_results.md: build/signoff/channel_filter/spec/values.csv jelly_gm/results.py
+	$(PYTHON) -m jelly_gm.results build/signoff/channel_filter > $@.tmp
+	mv $@.tmp $@
+
 # copy the locked specification and pending list's siblings from ../shared (never the pending list)
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .

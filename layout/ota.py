@@ -6,25 +6,39 @@ with KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout (technology sg13g2, SG1
 
 What it draws. The device list and sizes come from jelly_gm/netlist.py (ota_subckt of the
 same parameters), so the layout follows the schematic; cells/ota.json's "layout" entry holds
-the layout-only values (metres): pair_instances, dac_fingers_per_instance, device_gap_m,
-row_gap_m, pmos_tap_after, nmos_rows_per_tap.
-* PMOS part, in one NWell inside a closed ntap ring (ntap1 PCells, 1 um wide for NBL.a):
-  - the input pair M1 (A) / M2 (B) split into `pair_instances` parallel pmosHV each (same
-    finger width and L as the schematic), in two crossed common-centroid rows,
-    A B B A over B A A B, with a dummy at each end of every row (gate, source, drain on VDD);
-  - the degeneration M3 in two mirrored halves centred on the pair's axis, in the row above;
-  - the reference MR and the CMFB tails and pairs to the right of the pair block;
-  - the tails MT1/MT2 in two halves each, crossed over two rows.
-* NMOS part below: the loads ML1/ML2 interleaved finger by finger, ML3 with the trim
-  switches MS1..MS5, and the DAC groups MD0..MD5 (parallel nmosHV of at most
-  `dac_fingers_per_instance` fingers, first-fit into rows no wider than the PMOS part).
-* Rows route themselves on Metal2 tracks with Metal1 verticals (layout/rows.py); a channel
-  on the left holds one Metal1 trunk for every net with tracks in more than one row.
-* A closed ptap ring (ptap1 PCells) around everything, Metal1 = VSS; VDD on the ntap ring.
-  Latch-up (LU.a, LU.b: every Activ within 20 um of a tie) is met by tap strips between
-  bands of rows, apart from the rings so that each ring stays one closed ring.
-  Taps are 0.6 um from ThickGateOx (TGO.b 0.27 um); one ThickGateOx per band (TGO.e).
-* Every port labelled in the top cell on Metal1 or Metal2, pin (x/2) and text (x/25).
+the layout-only values (metres and counts): pair_instances, dac_fingers_per_instance,
+device_gap_m, row_gap_m, nmos_rows_per_tap.
+* PMOS part, in one NWell inside a closed ntap ring (ntap1 PCells, 1 um wide for NBL.a),
+  in two columns with a vertical ntap strip between them (LU.a):
+  - pair column: the input pair M1 (A) / M2 (B) split into `pair_instances` parallel pmosHV
+    each (same finger width and L as the schematic), in two crossed common-centroid rows,
+    A B B A over B A A B, with a dummy at each end of every row (gate, source, drain on VDD).
+    Each pair instance is drawn D S D (source on the inner strip), so no source strip of one
+    side faces the other side's. The degeneration M3 is two one-finger halves at the two
+    ends of row 1 (mirrored, both strips routed up to the source tracks), each with a dummy
+    of its own width outside it. Source tracks: S1 nearest the row, a VDD shield with an
+    empty slot on each side, S2; drain and gate tracks below with VCM / VDD between them.
+  - side column: the tails MT1, MT2 in two halves each over four sub-rows (MT1, MT2, MT2,
+    MT1), each drain track an empty slot away from the PREF gate track; then MR, the CMFB
+    tails MC1, MC2 and the CMFB pairs.
+* NMOS part below, after a ptap strip: the loads in three rows of three one-finger
+  instances in common centroid (ML1 ML2 ML1 / ML2 ML3 ML2 / ML1 ML2 ML1); the DAC groups
+  MD0..MD5 (parallel nmosHV of at most `dac_fingers_per_instance` fingers), each group's
+  trim switch MS1..MS5 beside its last instance, packed widest first into rows no wider
+  than the PMOS part; a ptap strip after every `nmos_rows_per_tap` rows.
+* Rows route themselves on Metal2 tracks with Metal1 verticals (layout/rows.py). A net with
+  tracks in more than one row gets a Metal3 trunk with Via2s: the PMOS part's nets in slots
+  between the two columns (pair-only nets left, shared nets in the middle with S1 and S2
+  1.2 um from their neighbours and VCM between them, side-column nets right), NMOS-only
+  nets right of those. The side column is moved down in 0.05 um steps until no Metal2
+  track of one column comes within 0.22 um of another's (M2.b 0.21 um).
+* A closed ptap ring (ptap1 PCells) around everything, Metal1 = VSS; VDD on the ntap ring:
+  the pair column's VDD tracks end on its left side, the side column's on its right side;
+  VSS tracks run right to the ptap ring. Tap strips are apart from the rings (each ring
+  stays one closed ring) and joined to them in Metal1. Taps are 0.6 um from ThickGateOx
+  (TGO.b 0.27 um); one ThickGateOx per band or column (TGO.e 0.86 um between them).
+* Every port labelled in the top cell on Metal1 (VDD, VSS) or Metal2, pin (x/2) and
+  text (x/25).
 """
 import json
 import sys
@@ -42,9 +56,8 @@ TAP_GAP_UM = 0.4        # gap between side PCells of a ring, filled with drawn A
 TGO_TAP_UM = 0.6        # tap Activ to ThickGateOx (TGO.b 0.27) and to the rows' Metal1
 NWELL_OVER_TAP_UM = 0.4 # NWell beyond the ntap Activ (NW.e 0.24)
 NWELL_PTAP_UM = 0.6     # NWell to the ptap ring (NW.f 0.24)
-NWELL_NMOS_UM = 1.2     # NWell to the NMOS rows' ThickGateOx (NW.d1 0.62 to N+Activ in TGO)
-TRUNK_W_UM = 0.30       # channel trunk (Metal1), 0.30 um of space (M1.b 0.18)
-TRUNK_PITCH_UM = 0.60
+TRUNK_W_UM = 0.30       # Metal3 trunk, 0.30 um wide (M3.a 0.20), 0.30 um apart at least (M3.b 0.21)
+M2_SPACE_UM = 0.22      # Metal2 space checked between the columns' tracks (M2.b 0.21)
 
 
 def split(fingers, most):
@@ -73,19 +86,20 @@ def schematic_devices(p):
 
 
 def ota_rows(p):
-    """The rows of the OTA: PMOS rows (name, main devices, side devices), NMOS rows, and
-    the DAC instances left to pack. Every schematic device must be placed exactly once."""
+    """The rows of the OTA: pair column rows and side column rows of the PMOS part, NMOS rows,
+    and the DAC instances left to pack. Each row is (name, devices, track order or None).
+    Every schematic device must be placed exactly once."""
     lay = p.get("layout", {})
     sch = schematic_devices(p)
     used = set()
 
-    def inst(name, ng=None, suffix="", up=None, mirror=False):
+    def inst(name, ng=None, suffix="", up=None, mirror=False, all_up=False, swap=False):
         """One layout instance of schematic device `name` with ng of its fingers."""
         d, g, s, b, model, w_m, l_m, ng_all = sch[name]
         used.add(name)
         kind = "pmos" if "pmos" in model else "nmos"
         return R.device(name + suffix, kind, w_m / ng_all, l_m, ng or ng_all,
-                        up or s, d if (up is None or up == s) else s, g, mirror)
+                        up or s, d if (up is None or up == s) else s, g, mirror, all_up, swap)
 
     def parts(name, most):
         return [inst(name, n, f"_{i}") for i, n in enumerate(split(sch[name][7], most))]
@@ -95,51 +109,71 @@ def ota_rows(p):
     ng_pair = sch["M1"][7]
     if ng_pair % n_inst or n_inst % 4:
         raise ValueError("pair_instances must be a multiple of 4 (ABBA in two rows) dividing the pair's fingers")
-    a_list, b_list = parts("M1", ng_pair // n_inst), parts("M2", ng_pair // n_inst)
+    # each instance D S D (swap): the source on the inner strip, so that no source strip of
+    # A faces one of B across the device gap, and the sources' diffusion is halved
+    a_list = [inst("M1", ng_pair // n_inst, f"_{i}", swap=True) for i in range(n_inst)]
+    b_list = [inst("M2", ng_pair // n_inst, f"_{i}", swap=True) for i in range(n_inst)]
     pw, pl = sch["M1"][5] / ng_pair, sch["M1"][6]
 
-    def dummy(i):
-        return R.device(f"MDUM{i}", "pmos", pw, pl, 1, "VDD", "VDD", "VDD")
+    def dummy(name, w_m=pw):
+        return R.device(name, "pmos", w_m, pl, 1, "VDD", "VDD", "VDD")
 
-    # row 1: A B B A, row 2: B A A B (per group of four), a dummy at each end of each row
+    # row 1: A B B A, row 2: B A A B (per group of four), a dummy at each end of each row;
+    # the degeneration M3 in two mirrored halves at the ends of row 1, both strips routed up
+    # to the source tracks, each half with a dummy of its own width outside it
     h = n_inst // 2
-    row1, row2 = [dummy(0)], [dummy(2)]
+    row1, row2 = [dummy("MDUM0")], [dummy("MDUM2")]
     for k in range(0, h, 2):
         row1 += [a_list[k], b_list[k], b_list[k + 1], a_list[k + 1]]
         row2 += [b_list[h + k], a_list[h + k], a_list[h + k + 1], b_list[h + k + 1]]
-    row1.append(dummy(1))
-    row2.append(dummy(3))
-
-    # degeneration M3 (S1-S2): two mirrored halves centred on the pair's axis
+    row1.append(dummy("MDUM1"))
+    row2.append(dummy("MDUM3"))
     ng3 = sch["M3"][7]
-    if ng3 % 2 == 0:
-        degen = [inst("M3", ng3 // 2, "_0"), inst("M3", ng3 // 2, "_1", mirror=True)]
-    else:
-        degen = [inst("M3")]
-    side_degen = [inst("MR")]
-    side1 = [inst("MC1"), inst("MCA1"), inst("MCA2")]
-    side2 = [inst("MC2"), inst("MCB2"), inst("MCB1")]
-    # tails MT1, MT2 in two halves each, crossed over two rows
+    if ng3 != 2:
+        raise ValueError("the layout draws M3 as two one-finger halves")
+    w3 = sch["M3"][5] / ng3
+    row1 = ([dummy("MDUM4", w3), inst("M3", 1, "_0", all_up=True)] + row1
+            + [inst("M3", 1, "_1", mirror=True, all_up=True), dummy("MDUM5", w3)])
+    # source tracks above the pair: S1 nearest, VDD (shield) with an empty slot each side,
+    # S2; below: drains, VCM or VDD (quiet, between drains and gates), gates, and in row 1
+    # VDD outermost (row 2's S2 track faces it)
+    pair_rows = [
+        ("pair1", row1, {"up": ["S1", None, "VDD", None, "S2"],
+                         "down": ["OUTN", "OUTP", "VCM", "INP", "INN", "VDD"]}),
+        ("pair2", row2, {"up": ["S1", None, "VDD", None, "S2"],
+                         "down": ["OUTN", "OUTP", "VDD", "INP", "INN"]}),
+    ]
+    # side column: the tails crossed over four sub-rows (MT1, MT2, MT2, MT1), each drain
+    # track one empty slot from the PREF gate track; then MR, the CMFB tails, the CMFB pairs
     t1 = parts("MT1", -(-sch["MT1"][7] // 2))
     t2 = parts("MT2", -(-sch["MT2"][7] // 2))
-    pmos = [("degen", degen, side_degen), ("pair1", row1, side1), ("pair2", row2, side2),
-            ("tail1", [t1[0], t2[0]], []), ("tail2", [t2[-1], t1[-1]], [])]
+    side_rows = []
+    for i, t in enumerate([t1[0], t2[0], t2[-1], t1[-1]]):
+        side_rows.append((f"tail{i}", [t], {"up": ["VDD"], "down": [t["down"], None, "PREF"]}))
+    side_rows.append(("ref", [inst("MR")], None))
+    side_rows.append(("cmfb_tail", [inst("MC1"), inst("MC2")], None))
+    side_rows.append(("cmfb", [inst("MCA1"), inst("MCA2"), inst("MCB2"), inst("MCB1")], None))
 
-    # NMOS: loads one finger per instance, ML1/ML2 alternating per row
+    # NMOS: loads one finger per instance, three rows of three in common centroid:
+    # ML1 ML2 ML1 / ML2 ML3 ML2 / ML1 ML2 ML1
     l1, l2 = parts("ML1", 1), parts("ML2", 1)
-    nmos = []
-    for i, (a, b) in enumerate(zip(l1, l2)):
-        nmos.append((f"load{i}", [a, b] if i % 2 == 0 else [b, a], []))
-    switches = [inst(n) for n in sorted(k for k in sch if k.startswith("MS"))]
-    nmos.append(("diode", [inst("ML3")] + switches, []))
+    if len(l1) != 4 or len(l2) != 4 or sch["ML3"][7] != 1:
+        raise ValueError("the load rows are drawn for 4 + 4 + 1 fingers")
+    nmos = [("load0", [l1[0], l2[0], l1[1]], None),
+            ("load1", [l2[1], inst("ML3"), l2[2]], None),
+            ("load2", [l1[2], l2[3], l1[3]], None)]
+    # DAC groups, each followed by its switch (drain G_i on the up side, as the group's sources)
     most = int(lay.get("dac_fingers_per_instance", 5))
     dac_devs = []
     for n in sorted(k for k in sch if k.startswith("MD")):
         dac_devs += parts(n, most)
+        sw = "MS" + n[2:]
+        if sw in sch:
+            dac_devs.append(inst(sw, up=sch[sw][0]))
     missing = set(sch) - used
     if missing:
         raise ValueError(f"devices with no place in the layout: {sorted(missing)}")
-    return pmos, nmos, dac_devs
+    return pair_rows, side_rows, nmos, dac_devs
 
 
 def tap_ring(top, kind, x0, y0, x1, y1):
@@ -183,44 +217,60 @@ def bbox_union(boxes):
     return (min(b[0] for b in boxes), min(b[1] for b in boxes), max(b[2] for b in boxes), max(b[3] for b in boxes))
 
 
-def build(p):
+def m2_conflicts(rects):
+    """Pairs of Metal2 rectangles (net, x0, y0, x1, y1) closer than M2.b (0.21 um, taken as
+    0.22 um) in both x and y, unless they are tracks of one net on one line: each would be a
+    short, a notch or two overlapping Via2s."""
+    out = []
+    rs = sorted(rects, key=lambda r: r[2])
+    for i, a in enumerate(rs):
+        for b in rs[i + 1:]:
+            if b[2] > a[4] + M2_SPACE_UM:
+                break
+            near = b[1] < a[3] + M2_SPACE_UM and a[1] < b[3] + M2_SPACE_UM
+            same_line = a[0] == b[0] and abs(a[2] - b[2]) < 0.001
+            if near and not same_line:
+                out.append((a, b))
+    return out
+
+
+def build(p, side_shift_um=0.0):
     lay = p.get("layout", {})
     gap_um = lay.get("device_gap_m", 0.6e-6) * 1e6
     row_gap_um = lay.get("row_gap_m", 0.3e-6) * 1e6
+    R._PCELLS.clear()     # the PCell cache belongs to one layout
     ly = db.Layout()
     ly.dbu = R.DBU_UM
     ly.technology_name = "sg13g2"
     top = ly.create_cell(p["cell"])
 
-    pmos, nmos, dac_devs = ota_rows(p)
-    tracks = []          # (net, y_um, x_min_um, x_max_um, block)
+    pair_rows, side_rows, nmos, dac_devs = ota_rows(p)
+    tracks = []          # [net, y_um, x_min_um, x_max_um, column]
+    band_tgo, band_ext = [], []
 
-    def put_row(main, side, y_top_um, block, center_um=None):
-        """Place one row (main devices from x = 0 or centred on center_um, side devices to
-        the right of x_side) with its top at y_top_um; returns the row's bottom."""
-        placed = R.place_row(ly, main, gap_um, 0.0)
+    def put_row(main, order, y_top_um, column, x0_um=0.0, center_um=None):
+        """Place one row from x0_um (or centred on center_um) with its top at y_top_um;
+        returns the row's bottom and its x extent."""
+        placed = R.place_row(ly, main, gap_um, x0_um)
         if center_um is not None:
-            shift = center_um - R.row_width_um(placed) / 2
+            shift = center_um - R.row_width_um(placed) / 2 - placed[0]["x_um"]
             for d in placed:
                 d["x_um"] += shift
-        if side:
-            placed += R.place_row(ly, side, gap_um, put_row.x_side)
-        bottom, topo = R.row_extent_um(placed)
+        bottom, topo = R.row_extent_um(placed, order)
         y0 = y_top_um - topo
-        spans, tgob = R.draw_row(top, placed, y0)
+        spans, tgob = R.draw_row(top, placed, y0, order)
         for (sd, net), (y, xa, xb) in spans.items():
-            tracks.append([net, y, xa, xb, block])
+            tracks.append([net, y, xa, xb, column])
         band_tgo.extend(tgob)
         xs = [d["x_um"] for d in placed] + [d["x_um"] + d["width_um"] for d in placed]
         band_ext.append((min(xs), y0 + bottom, max(xs), y0 + topo))
-        if block == "pmos":
+        if main[0]["kind"] == "pmos":
             # one pSD over the row's devices (the PCells' pSD: 0.18 um beside, 0.40 um
             # over and under the Activ, pSD.c / pSD.i1), so no pSD notch between devices
             wf = max(d["wf_um"] for d in placed)
             R.box(top, "pSD", min(xs) - 0.18, y0 - 0.40, max(xs) + 0.18, y0 + wf + 0.40)
-        return y0 + bottom
+        return y0 + bottom, (min(xs), max(xs))
 
-    band_tgo, band_ext = [], []
     bands = {"pmos": [], "nmos": []}
     strips = {"pmos": [], "nmos": []}
 
@@ -239,16 +289,29 @@ def build(p):
             y_next -= TAP_W_UM + TGO_TAP_UM
         return y_next
 
-    # pair block width (row 1) sets the degeneration's axis and where the side devices start
-    pair_w = R.row_width_um(R.place_row(ly, pmos[1][1], gap_um))
-    put_row.x_side = pair_w + gap_um * 2
-    tap_after = lay.get("pmos_tap_after", ["pair1"])
+    # PMOS pair column from x = 0 (row 2 centred under row 1)
+    pair_w = R.row_width_um(R.place_row(ly, pair_rows[0][1], gap_um))
     y = 0.0
-    for i, (name, main, side) in enumerate(pmos):
-        center = pair_w / 2 if name == "degen" else None
-        y = put_row(main, side, y, "pmos", center) - row_gap_um
-        if name in tap_after or i == len(pmos) - 1:
-            y = close_band("pmos", i < len(pmos) - 1)
+    for name, main, order in pair_rows:
+        y, _ = put_row(main, order, y, "pair", center_um=pair_w / 2)
+        y -= row_gap_um
+    close_band("pmos", False)
+    # trunk slots (Metal3) between the pair column and the side column, left to right:
+    # nets of the pair column only, nets of both, nets of the side column; S1 and S2 get
+    # wide slots with a quiet net (VCM) between them
+    slots = [("INP", 0.6), ("INN", 1.0), ("OUTN", 1.2), ("S1", 1.2), ("VCM", 1.2), ("S2", 1.2),
+             ("OUTP", 1.0), ("NCM", 0.6), ("PREF", 0.6), ("CS1", 0.6), ("CS2", 0.6)]
+    trunk_x = {}
+    x = pair_w + 0.8
+    for net, step in slots:
+        trunk_x[net] = x
+        x += step
+    x_side = x + 0.4 - 0.6
+    y = -side_shift_um
+    for name, main, order in side_rows:
+        y, _ = put_row(main, order, y, "side", x0_um=x_side)
+        y -= row_gap_um
+    close_band("pmos", False)
     pmos_box = bbox_union(bands["pmos"])
     # ntap ring and NWell around the PMOS part
     nx0, ny0 = pmos_box[0] - TGO_TAP_UM, pmos_box[1] - TGO_TAP_UM
@@ -257,42 +320,72 @@ def build(p):
     nwell = (nx0 - TAP_W_UM - NWELL_OVER_TAP_UM, ny0 - TAP_W_UM - NWELL_OVER_TAP_UM,
              nx1 + TAP_W_UM + NWELL_OVER_TAP_UM, ny1 + TAP_W_UM + NWELL_OVER_TAP_UM)
     R.box(top, "NWell", *nwell)
+    # a vertical ntap strip between the pair column and the side column (LU.a: every P+Activ
+    # within 20 um of a tie), apart from the ring's Activ by 0.4 um and joined to the ring's
+    # top and bottom sides in Metal1
+    sx0 = round(bands["pmos"][0][2] + TGO_TAP_UM, 2)
+    if sx0 + TAP_W_UM > bands["pmos"][1][0] - TGO_TAP_UM:
+        raise ValueError("no room for the ntap strip between the PMOS columns")
+    sy0, sy1 = round(ny0 + 0.4, 2), round(ny1 - 0.4, 2)
+    cell = R.pcell(ly, "ntap1", {"w": R.fmt_um(TAP_W_UM), "l": R.fmt_um(round(sy1 - sy0, 2))})
+    top.insert(db.CellInstArray(cell.cell_index(), db.Trans(R.um(sx0), R.um(sy0))))
+    mb = db.Region(cell.begin_shapes_rec(R.layer(ly, "Metal1"))).bbox()
+    mx0, mx1 = sx0 + mb.left * R.DBU_UM, sx0 + mb.right * R.DBU_UM
+    R.box(top, "Metal1", mx0, nring["bottom"][3] - 0.01, mx1, sy0 + mb.bottom * R.DBU_UM + 0.01)
+    R.box(top, "Metal1", mx0, sy0 + mb.top * R.DBU_UM - 0.01, mx1, nring["top"][1] + 0.01)
 
     # NMOS rows, a ptap strip after every `nmos_rows_per_tap` rows
-    y = nwell[1] - NWELL_NMOS_UM - 0.6
-    put_row.x_side = 0.0
+    y = nwell[1] - NWELL_PTAP_UM - TAP_W_UM - TGO_TAP_UM - 0.6
+    x_n0 = pmos_box[0] + 0.62
     width_max = pmos_box[2] - pmos_box[0] - 2 * 0.62
-    rows_dac = []
+    # DAC chunks (an instance, or a group's last instance with its switch), widest first,
+    # first-fit into rows no wider than the PMOS part
+    chunks = []
     for d in dac_devs:
+        if d["name"].startswith("MS"):
+            chunks[-1].append(d)
+        else:
+            chunks.append([d])
+    chunks.sort(key=lambda c: -R.row_width_um(R.place_row(ly, c, gap_um)))
+    rows_dac = []
+    for c in chunks:
         for rr in rows_dac:
-            if R.row_width_um(R.place_row(ly, rr + [d], gap_um)) <= width_max:
-                rr.append(d)
+            if R.row_width_um(R.place_row(ly, rr + c, gap_um)) <= width_max:
+                rr.extend(c)
                 break
         else:
-            rows_dac.append([d])
-    nrows = [(name, main) for name, main, side in nmos] + [(f"dac{i}", rr) for i, rr in enumerate(rows_dac)]
+            rows_dac.append(list(c))
+    nrows = [(name, main) for name, main, order in nmos] + [(f"dac{i}", rr) for i, rr in enumerate(rows_dac)]
+    # a ptap strip between the NWell and the first NMOS row (LU.b)
+    y_strip = nwell[1] - NWELL_PTAP_UM
+    strips["nmos"].append((y_strip - TAP_W_UM, y_strip))
     per_tap = int(lay.get("nmos_rows_per_tap", 6))
     for i, (name, main) in enumerate(nrows):
-        y = put_row(main, [], y, "nmos") - row_gap_um
+        y, _ = put_row(main, None, y, "nmos", x0_um=x_n0)
+        y -= row_gap_um
         last = i == len(nrows) - 1
         if (i + 1) % per_tap == 0 or last:
             y = close_band("nmos", not last)
     nmos_box = bbox_union(bands["nmos"])
 
-    # routing channel: a Metal1 trunk per net with tracks in more than one row
+    # Metal3 trunks for every net with tracks in more than one row; NMOS-only nets get
+    # slots right of the gap (over the NMOS rows)
     supplies = ("VDD", "VSS")
     count = {}
     for t in tracks:
         count[t[0]] = count.get(t[0], 0) + 1
     trunk_nets = sorted(n for n, c in count.items() if c > 1 and n not in supplies)
-    x_ch_right = min(nwell[0], nmos_box[0]) - 0.8
-    trunk_x = {n: x_ch_right - TRUNK_PITCH_UM * i for i, n in enumerate(trunk_nets)}
-    ring_x1 = max(nwell[2], nmos_box[2]) + NWELL_PTAP_UM
+    xn = x + 0.6
+    for n in trunk_nets:
+        if n not in trunk_x:
+            if any(t[0] == n and t[4] != "nmos" for t in tracks):
+                raise ValueError(f"net {n} of the PMOS part has no trunk slot")
+            trunk_x[n] = xn
+            xn += 0.6
     # ptap ring: around everything
-    x_ch_left = (min(trunk_x.values()) if trunk_x else x_ch_right) - 0.6
-    px0 = min(x_ch_left, nmos_box[0] - TGO_TAP_UM)
+    px0 = min(nwell[0] - NWELL_PTAP_UM, nmos_box[0] - TGO_TAP_UM)
     py0 = nmos_box[1] - TGO_TAP_UM
-    px1 = ring_x1
+    px1 = max(nwell[2] + NWELL_PTAP_UM, nmos_box[2] + TGO_TAP_UM)
     py1 = nwell[3] + NWELL_PTAP_UM
     pring = tap_ring(top, "p", px0, py0, px1, py1)
     # tap strips between bands, their Metal1 joined to the ring's right side
@@ -305,27 +398,37 @@ def build(p):
             mb = db.Region(cell.begin_shapes_rec(R.layer(ly, "Metal1"))).bbox()
             m_y0, m_y1 = round(ya, 2) + mb.bottom * R.DBU_UM, round(ya, 2) + mb.top * R.DBU_UM
             R.box(top, "Metal1", xa + mb.right * R.DBU_UM - 0.1, m_y0, ring["right"][0] + 0.1, m_y1)
-    vdd_x = (nring["right"][0] + nring["right"][2]) / 2
+    vdd_l = (nring["left"][0] + nring["left"][2]) / 2
+    vdd_r = (nring["right"][0] + nring["right"][2]) / 2
     vss_x = (pring["right"][0] + pring["right"][2]) / 2
     spans = {}
-    for net, ty, xa, xb, block in tracks:
+    m2 = []
+    for net, ty, xa, xb, column in tracks:
         if net == "VDD":
-            xb = vdd_x
-            R.via1(top, vdd_x, ty, pad_m1=False)
+            if column == "pair":
+                xa = vdd_l
+                R.via1(top, vdd_l, ty, pad_m1=False)
+            else:
+                xb = vdd_r
+                R.via1(top, vdd_r, ty, pad_m1=False)
         elif net == "VSS":
             xb = vss_x
             R.via1(top, vss_x, ty, pad_m1=False)
         elif net in trunk_x:
-            xa = trunk_x[net]
-            R.via1(top, xa, ty, pad_m1=False)
+            xt = trunk_x[net]
+            xa, xb = min(xa, xt), max(xb, xt)
+            R.via2(top, xt, ty)
             s = spans.setdefault(net, [ty, ty])
             s[0], s[1] = min(s[0], ty), max(s[1], ty)
         R.draw_track(top, ty, xa, xb)
+        ext = 0.1 + R.VIA1_UM / 2
+        m2.append((net, xa - ext, ty - R.TRACK_W_UM / 2, max(xb + ext, xa - ext + R.MIN_TRACK_UM), ty + R.TRACK_W_UM / 2))
     for net, (ya, yb) in spans.items():
-        x = trunk_x[net]
-        R.box(top, "Metal1", x - TRUNK_W_UM / 2, ya - 0.2, x + TRUNK_W_UM / 2, yb + 0.2)
+        xt = trunk_x[net]
+        R.box(top, "Metal3", xt - TRUNK_W_UM / 2, ya - 0.2, xt + TRUNK_W_UM / 2, yb + 0.2)
+    build.conflicts = m2_conflicts(m2)
 
-    # port labels
+    # port labels: supplies on the rings' Metal1, the others on their first Metal2 track
     for port in p["ports"]:
         if port == "VDD":
             b = nring["right"]
@@ -333,20 +436,28 @@ def build(p):
         elif port == "VSS":
             b = pring["left"]
             R.label(top, "Metal1", "VSS", (b[0] + b[2]) / 2, (b[1] + b[3]) / 2)
-        elif port in spans:
-            ya, yb = spans[port]
-            R.label(top, "Metal1", port, trunk_x[port], (ya + yb) / 2)
         else:
             t = [t for t in tracks if t[0] == port]
             if not t:
                 raise ValueError(f"port {port} is on no device")
-            R.label(top, "Metal2", port, (t[0][2] + t[0][3]) / 2, t[0][1])
+            xl = trunk_x.get(port, (t[0][2] + t[0][3]) / 2)
+            R.label(top, "Metal2", port, xl, t[0][1])
     return ly
+
+
+def build_clean(p):
+    """The layout with the side column shifted down, in 0.05 um steps, until no Metal2 track
+    of one column comes near another net's track of the other column."""
+    for k in range(60):
+        ly = build(p, 0.05 * k)
+        if not build.conflicts:
+            return ly
+    raise RuntimeError(f"Metal2 conflicts remain: {build.conflicts[:3]}")
 
 
 def main(params_path, out_path):
     p = json.loads(Path(params_path).read_text())
-    ly = build(p)
+    ly = build_clean(p)
     Path(out_path).parent.mkdir(parents=True, exist_ok=True)
     ly.write(out_path)
     bb = ly.top_cell().dbbox()

@@ -6,8 +6,10 @@ KLayout's layout database; cells/ota.json holds metres and ota.py converts.
 
 A *device* is one PCell instance (pmosHV or nmosHV) with `ng` fingers of width `wf_um`.
 Its source/drain strips alternate: strips 0, 2, 4 ... (net "up") are extended upward in
-Metal1, strips 1, 3 ... (net "down") downward; the gates are joined by a GatPoly bar below
-the Activ, contacted under every "up" strip, and that Metal1 also runs downward.
+Metal1, strips 1, 3 ... (net "down") downward (with `swap` the other way round: the up net
+on the inner odd strips; with `all_up` both nets upward); the gates are joined by a GatPoly
+bar below the Activ, contacted under every "up" strip, and that Metal1 also runs downward.
+A row may give its track order explicitly, with shield nets and empty slots.
 A *row* is a line of devices; each net of the row has one horizontal Metal2 track, above
 the row for "up" nets and below it for "down" and gate nets, and every vertical Metal1
 line ends on its own net's track with one Via1. Metal1 vertical / Metal2 horizontal
@@ -28,6 +30,7 @@ LAYER = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0),
     "Metal1": (8, 0), "Metal1.pin": (8, 2), "Metal1.text": (8, 25),
     "Via1": (19, 0), "Metal2": (10, 0), "Metal2.pin": (10, 2), "Metal2.text": (10, 25),
+    "Via2": (29, 0), "Metal3": (30, 0),
     "NWell": (31, 0), "nBuLay": (32, 0), "ThickGateOx": (44, 0),
 }
 
@@ -126,10 +129,13 @@ def mos_geometry(c):
             "tgo_um": (tgo.left * DBU_UM, tgo.bottom * DBU_UM, tgo.right * DBU_UM, tgo.top * DBU_UM)}
 
 
-def device(name, kind, wf_m, l_m, ng, up, down, gate, mirror=False):
-    """One transistor instance of a row: nets on the even strips (up), odd strips (down), gate."""
+def device(name, kind, wf_m, l_m, ng, up, down, gate, mirror=False, all_up=False, swap=False):
+    """One transistor instance of a row: nets on the even strips (up), odd strips (down), gate.
+    With all_up the odd strips are routed upward too (to the row's track of net `down`); with
+    swap the up net sits on the odd strips and the down net on the even (outer) strips."""
     return {"name": name, "kind": kind, "wf_um": round(wf_m * 1e6, 3), "l_um": round(l_m * 1e6, 3),
-            "ng": int(ng), "up": up, "down": down, "gate": gate, "mirror": mirror}
+            "ng": int(ng), "up": up, "down": down, "gate": gate, "mirror": mirror, "all_up": all_up,
+            "swap": swap}
 
 
 def place_row(ly, devices, gap_um, x0_um=0.0):
@@ -150,37 +156,52 @@ def row_width_um(placed):
     return placed[-1]["x_um"] + placed[-1]["width_um"] - placed[0]["x_um"]
 
 
-def row_tracks(placed):
-    """Nets of the row above and below, each in first-seen order."""
+def row_tracks(placed, order=None):
+    """Nets of the row above and below, each in first-seen order, or as `order` gives them
+    ({"up": [...], "down": [...]}, nearest the Activ first; it may add shield nets that no
+    device uses, such as VDD between two sensitive tracks, and None for an empty slot)."""
     up, down = [], []
     for d in placed:
         if d["up"] not in up:
             up.append(d["up"])
-        for n in (d["down"], d["gate"]):
-            if n not in down:
-                down.append(n)
+        if d.get("all_up"):
+            if d["down"] not in up:
+                up.append(d["down"])
+        elif d["down"] not in down:
+            down.append(d["down"])
+        if d["gate"] not in down:
+            down.append(d["gate"])
+    if order:
+        for side, nets in (("up", up), ("down", down)):
+            missing = set(nets) - set(order[side])
+            if missing:
+                raise ValueError(f"row order {side} lacks {sorted(missing)}")
+        return list(order["up"]), list(order["down"])
     return up, down
 
 
-def row_extent_um(placed):
+def row_extent_um(placed, order=None):
     """(bottom, top) of a row relative to its Activ bottom (y = 0), from its tracks."""
-    up, down = row_tracks(placed)
+    up, down = row_tracks(placed, order)
     wf = max(d["wf_um"] for d in placed)
     bottom = DOWN_TRACK0_UM - TRACK_PITCH_UM * (len(down) - 1) - ROW_MARGIN_UM
     top = wf + UP_TRACK0_OFFSET_UM + TRACK_PITCH_UM * (len(up) - 1) + ROW_MARGIN_UM
     return bottom, top
 
 
-def draw_row(top, placed, y0_um):
+def draw_row(top, placed, y0_um, order=None):
     """Draw a placed row with its Activ bottom at y0_um. Returns the tracks:
-    {net: [y_um, x_min_um, x_max_um]} (x span of the Via1s on it) and the device boxes."""
-    up, down = row_tracks(placed)
+    {(side, net): [y_um, x_min_um, x_max_um]} (x span of the Via1s on it; a shield track
+    with no Via1 spans the row) and the device boxes."""
+    up, down = row_tracks(placed, order)
     wf_row = max(d["wf_um"] for d in placed)
     track_y = {}
     for i, n in enumerate(up):
-        track_y[("up", n)] = y0_um + wf_row + UP_TRACK0_OFFSET_UM + TRACK_PITCH_UM * i
+        if n is not None:
+            track_y[("up", n)] = y0_um + wf_row + UP_TRACK0_OFFSET_UM + TRACK_PITCH_UM * i
     for i, n in enumerate(down):
-        track_y[("down", n)] = y0_um + DOWN_TRACK0_UM - TRACK_PITCH_UM * i
+        if n is not None:
+            track_y[("down", n)] = y0_um + DOWN_TRACK0_UM - TRACK_PITCH_UM * i
     spans = {}
 
     def hit(side, net, x_um):
@@ -213,7 +234,7 @@ def draw_row(top, placed, y0_um):
         # the bar spans the Activ width; it is 0.15 um below the Activ (GatPoly to Activ 0.07 um)
         box(top, "GatPoly", bar_x0, y0_um + BAR_BOT_UM, bar_x1, y0_um + BAR_TOP_UM)
         for i, x in enumerate(sx):
-            if i % 2 == 0:
+            if (i % 2 == 0) != bool(d.get("swap")):
                 # source-side strip up to its track
                 yt = track_y[("up", d["up"])]
                 box(top, "Metal1", x - STRIP_W_UM / 2, y0_um + wf - 0.1, x + STRIP_W_UM / 2, yt)
@@ -224,11 +245,27 @@ def draw_row(top, placed, y0_um):
                 yg = track_y[("down", d["gate"])]
                 box(top, "Metal1", x - STRIP_W_UM / 2, yc + CONT_UM / 2 + 0.05, x + STRIP_W_UM / 2, yg)
                 hit("down", d["gate"], x)
+            elif d.get("all_up"):
+                yt = track_y[("up", d["down"])]
+                box(top, "Metal1", x - STRIP_W_UM / 2, y0_um + wf - 0.1, x + STRIP_W_UM / 2, yt)
+                hit("up", d["down"], x)
             else:
                 yt = track_y[("down", d["down"])]
                 box(top, "Metal1", x - STRIP_W_UM / 2, y0_um + 0.1, x + STRIP_W_UM / 2, yt)
                 hit("down", d["down"], x)
+    xs = [d["x_um"] for d in placed] + [d["x_um"] + d["width_um"] for d in placed]
+    for key, y in track_y.items():
+        if key not in spans:
+            spans[key] = [y, min(xs), max(xs)]
     return spans, tgo_boxes
+
+
+def via2(cell, x_um, y_um):
+    """A Via2 centred at (x, y) with Metal2 and Metal3 pads (V2.c1 / M3 endcaps 0.05 um)."""
+    h = VIA1_UM / 2
+    box(cell, "Via2", x_um - h, y_um - h, x_um + h, y_um + h)
+    for name in ("Metal2", "Metal3"):
+        box(cell, name, x_um - PAD_Y_UM / 2, y_um - PAD_Y_UM / 2, x_um + PAD_Y_UM / 2, y_um + PAD_Y_UM / 2)
 
 
 def draw_track(top, y_um, x0_um, x1_um):

@@ -33,28 +33,29 @@ build/netlist/ota.spice. Layout: layout/ota.py → build/gds/ota.gds.
 * MT1, MT2: one tail a side, I_tail/2 each, mirrors of the diode MR (4 : 2 fingers).
 * MR carries the trim DAC's current I_dac = I_u·(k0 + code): k0 = 24 units always on,
   groups of 1, 2, 4, 8, 16 units switched at their sources by MS1…MS5 (TRIM0…TRIM4).
-* The CMFB pairs' tails (MC1, MC2, 1 finger each, I_dac/2) follow the code too; their
-  VCM sides feed the diode ML3, mirrored ×4 by the loads ML1, ML2. At balance each load
-  carries 4·I_dac/4·… = 2·I_dac = I_tail/2 at every code, so the CMFB sits at balance and
-  the loads are biased from the same code.
+* The CMFB pairs' tails (MC1, MC2, 1 finger each, I_dac/2 each) follow the code too; at
+  balance each pair's VCM side carries I_dac/4, so the diode ML3 carries I_dac/2 and the
+  loads ML1, ML2 (×4) carry 2·I_dac = I_tail/2 each at every code: the CMFB sits at
+  balance and the loads are biased from the same code.
 
 All of the pair and M3 share the NWell (VDD), so in weak inversion each device is a
 conductance a = I_s·exp(V_G/(n·U_T)) between x = exp(−V/U_T) of its ends. With I_tail/2
 into each source and M3 between them:
 
     (1)  ρ = (W/L)_M3 / (W/L)_M1
-    (2)  i1 − i2 = I_tail · 2ρ·sinh u / (1 + 2ρ·cosh u),   u = v_id / (2·n·U_T)
+    (2)  i2 − i1 = I_tail · 2ρ·sinh u / (1 + 2ρ·cosh u),   u = v_id / (2·n·U_T)
          Gm = (i_outp − i_outn)/v_id = (I_tail/2)·(gm/I_D) / N,   N = 1 + 1/(2ρ)
     (3)  I_tail = 2·(4/2)·I_u·(k0 + code)
     (4)  I_DD = I_dac·(1 + 2·4/2 + 2·1/2) = 6·I_u·(k0 + code)
     (5)  THD from (2) over one period of v_id = V_pk·sin ωt (jelly_gm/ota.py, thd_db)
 
-The third-order term of (2) vanishes near ρ = 1/4 for small u; at the ladder's 115 mV
+(PMOS: a higher INP takes current from M1, which drains into OUTN, so i_outp − i_outn =
+i2 − i1 = +Gm·v_id for small v_id.) The third-order term of (2) vanishes near ρ = 1/4 for small u; at the ladder's 115 mV
 peak (u ≈ 1.7 at 27 °C, 2.2 at −40 °C) the best ρ lies near 0.19–0.20, where (5) gives
 −43 dB at 27 °C and −46 dB at −40 °C (n = 1.38). Gm ∝ I_tail at fixed ρ: the code moves
 Gm, not the linearity (DR-1). M3 is one device, so its mismatch moves Gm but gives no
 offset; an earlier cut with two series devices and the tail between them referred their
-mismatch to the input ×1/ρ′ (2.7) and gave σ(v_os) = 2.66 mV (run 5, §8).
+mismatch to the input ×(W/L)_pair/(W/L)_deg = 2.7 and gave σ(v_os) = 2.66 mV (run 5, §8).
 
 ## 3. Hand sizes
 
@@ -63,7 +64,7 @@ mismatch to the input ×1/ρ′ (2.7) and gave σ(v_os) = 2.66 mV (run 5, §8).
 | U_T at 27 °C | 25.85 mV | kT/q |
 | target Gm at code 16 | 6–9 µS | architecture §2.3, first cut 6.9 µS |
 | pair M1, M2 | 8 × 15 µm / 1 µm (W/L = 120) | weak inversion: 0.96 µA / 120 = 8 nA/sq |
-| degeneration M3 | 2 × 11.25 µm / 1 µm, ρ = 0.1875, N = 3.67 | eq. (1), THD sweep (§8, run 2) |
+| degeneration M3 | 2 × 11.25 µm / 1 µm, ρ = 0.1875, N = 3.67 | eq. (1); the same ρ as the series pair of 45 µm chosen by the THD sweep (§8, run 2) |
 | gm/I_D of M1 at 0.96 µA, V_SB = 0.9 V | 25.98 V⁻¹ (n_eff = 1.49) | tests/cases/pair_gmid.sp at tt |
 | I_u, k0 | 12 nA, 24 | eq. (3): I_tail = 1.92 µA at code 16 |
 | Gm at code 16, tt | (0.96 µA · 25.98 V⁻¹)/3.67 = 6.80 µS | eq. (2) |
@@ -72,7 +73,7 @@ mismatch to the input ×1/ρ′ (2.7) and gave σ(v_os) = 2.66 mV (run 5, §8).
 | mirror units | 2 µm / 10 µm (MR 2, MT1 4, MT2 4, MC1 1, MC2 1) | long for matching: tail mismatch δ gives v_os ≈ δ·N·n·U_T |
 | loads | ML1, ML2 4 × 1 µm / 20 µm, ML3 1 × 1 µm / 20 µm | low gm/I_D so their mismatch stays small against Gm |
 | DAC unit, switch | 1 µm / 8 µm; 1 µm / 0.45 µm | the DAC's matching is the trim_dac issue's |
-| input common mode | 1.4 V | headroom at ss_hot: tails 0.5 V, loads 0.6 V (op of run 1) |
+| input common mode | 1.4 V | headroom at ss_hot (3.0 V): tails V_SD = 0.74 V, pair 0.86 V, loads V_DS = 1.4 V (op of benches/ota_idd.sp at code 16, schematic) |
 
 k0 = 28 of the plan gave +27 % at code 31 at tt with a 40 µm pair (run 1, §8): the pair
 leaves weak inversion (DR-16). k0 = 24 and W/L = 120 give +33.8 %.
@@ -105,7 +106,7 @@ n_eff = 1.49; it is not used as a check.
 
 ## 6. The OTA's own rows
 
-Written before the extracted run, from the plan's budgets; once written they are never
+Written after the schematic runs of §8 and before the first extracted run (R1), from the plan's budgets; once written they are never
 eased. signoff/channel_filter.toml holds them.
 
 | row | figure | limit | derived from |
@@ -124,7 +125,35 @@ eased. signoff/channel_filter.toml holds them.
 
 ## 7. Results on the extracted OTA
 
-RESULTS
+Run R2: `signoff run signoff/channel_filter.toml` on this change's sources, 2026-12-21
+19:42 UTC, signoff 1.6c, extracted OTA (parasitics "c"), five corners, 40 fixed-seed
+mismatch samples at tt. Verdict SIGNOFF OPEN: lock, drc, lvs, pex pass; in spec only
+locked rows and the listed ota_gm_spread fail.
+
+docs/ota_results.md holds every figure of that run, generated by `make docs/ota_results.md`
+(jelly_gm/results.py) from build/signoff/channel_filter. In short:
+
+| figure (R2) | tt | ss_hot | ff_cold | sf | fs | own limit |
+|---|---|---|---|---|---|---|
+| Gm(0)/Gm(16) − 1 | −37.9 % | −38.1 % | −37.3 % | −37.9 % | −37.9 % | ≤ −31 % |
+| Gm(31)/Gm(16) − 1 | +33.8 % | +34.3 % | +32.8 % | +33.8 % | +33.8 % | ≥ +31 % |
+| Gm at code 16 | 6.92 µS | 5.68 µS | 8.95 µS | 6.97 µS | 6.87 µS | — |
+| I_DD at code 31 | 4.08 µA | 4.03 µA | 4.15 µA | 4.07 µA | 4.08 µA | ≤ 4.4 µA |
+| THD at 115 mV pk | −49.5 dB | −49.2 dB | −53.5 dB | −49.6 dB | −49.5 dB | ≤ −40 dB |
+| phase of Gm at 1.1 MHz | −0.16° | −0.03° | −0.28° | −0.19° | −0.13° | ±0.64° |
+
+Under mismatch at tt (40 samples): input offset −3.68 … +4.15 mV at mean ∓ 3σ (limit ±5.1);
+worst THD −44.8 dB (limit −40); σ/mean of Gm at code 16 0.0245 (limit 0.0047: missed,
+§9). Drawn area 8 123 µm² (69.4 × 117.1 µm; stretch limit 1 500 µm²: missed), wiring
+573 fF. Gm at code 0 is 3.5–5.6 µS and the current at code 0 1.77–1.82 µA: the OTA works
+at code 0 (DR-3).
+
+Schematic against extracted: the first layout (run R1, same day 19:27, area 10 766 µm²)
+gave a phase *lead* of +0.80 … +1.64° against −1.21 … −1.34° on the schematic. Removing
+capacitors from its extracted netlist showed the cause: 18.6 fF between the sources S1 and
+S2 and 10–18 fF from each to PREF and VDD degenerate the pair capacitively (a zero). The
+layout was redrawn with S1 and S2 on separate, shielded tracks (22.5 and 24.5 fF in all,
+1.9 fF between them), which gives the figures above.
 
 ## 8. Design runs and attempts
 
@@ -146,13 +175,26 @@ ihp-sg13g2 0.3.0, scratch decks of the session, not committed):
 6. Excess phase at 1.1 MHz against the pair's size (three attempts for ota_phase):
    pair 80 µm / 1 µm: −0.99° (tt), −1.01° (ss_hot); 120 µm / 0.7 µm: −1.05°, −1.09°;
    80 µm / 0.7 µm: −0.75°, −0.77°; 60 µm / 0.5 µm: −0.49°, −0.50°, but THD at ff_cold
-   −39.2 dB. The phase follows the pair's gate area (source-node pole); the area that
-   the offset and Gm-spread rows need makes it. None was taken: see §9.
+   −39.2 dB. On the schematic the phase follows the pair's gate area; none of these
+   was taken, as the offset and Gm-spread rows need the area. On the extracted OTA the
+   wiring at the sources dominates instead (§7): the redrawn layout meets the row.
 
 ## 9. Misses
 
-MISSES
+| row | figure (run of §7) | reason | next |
+|---|---|---|---|
+| ota_gm_spread | σ/mean of Gm at code 16 = 0.0245 against ≤ 0.0047 | Gm moves ≈ 2 %/mV with the threshold difference of M3 and the pair (1/((1 + 2ρ)·n·U_T)); M3 is 22.5 µm², the pair 120 µm² a device, and the tails' and DAC's mismatch add (second review, case 1) | the replica's issue: larger or parallel replica OTAs, the spread in the optimiser; listed in signoff/pending |
+| ota_area (stretch) | 8 123 µm² against 1 500 µm² | the gate area alone is ≈ 1 150 µm² (the trim DAC's 59 units of 8 µm², the 10 µm mirrors, the 20 µm loads); the rest is routing of 1 µm-wide rows | share the DAC's reference among OTAs, fold the NMOS rows; the block's area row (50 000 µm², stretch) is not measured yet |
 
 ## 10. Not run here
 
-NOTRUN
+* No noise bench of the OTA (the issue asks for none; the ladder's noise row needs the filter).
+* THD, phase and offset at codes 0 and 31: only at code 16. The corners' own codes come with
+  the loop (DR-11).
+* The THD row under mismatch (40 samples) and the offset rows run at tt only, as signoff
+  runs samples at the typical corner.
+* The degeneration gate is on VCM: in the bench the input common mode is VCM exactly; in
+  the ladder it is the driving OTA's output common mode, off by that OTA's CMFB offset
+  under mismatch, which the OTA's benches do not see (the filter's THD row will).
+* The trim DAC's differential non-linearity: its units are weak-inversion 1 µm / 8 µm
+  devices, sized for this cell's Gm only; the DAC cell's issue holds its monotonicity.
