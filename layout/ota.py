@@ -25,7 +25,17 @@ device_gap_m, row_gap_m, nmos_rows_per_tap.
   instances in common centroid (ML1 ML2 ML1 / ML2 ML3 ML2 / ML1 ML2 ML1); the DAC groups
   MD0..MD5 (parallel nmosHV of at most `dac_fingers_per_instance` fingers), each group's
   trim switch MS1..MS5 beside its last instance, packed widest first into rows no wider
-  than the PMOS part; a ptap strip after every `nmos_rows_per_tap` rows.
+  than the NWell (their ThickGateOx ends where the NWell does, so the ptap ring grows no
+  wider). Every second row is flipped (mirrored about its Activ's centre line), so that
+  neighbouring rows face each other with the same side and share that side's Metal2
+  tracks: down sides share drain and gate tracks (PREF, VBN; the loads' OUTP, NCM, OUTN),
+  up sides share source tracks (VSS, G4, G5). Each row is shifted in x against the one
+  above it until no source/drain strip of one is within 0.45 um of the other's (their
+  Metal1 verticals and 0.26 um Via1 pads cross the shared channel; M1.b 0.18 um). With one
+  band (`nmos_rows_per_tap` at least the row count, 11 rows) the row order and the first
+  row's flip are chosen for the least track height: the load rows as one block at the top
+  or bottom, the DAC rows in any order. A ptap strip after every `nmos_rows_per_tap` rows;
+  with one band only the strip under the NWell and the ring (LU.b: 20 um).
 * Rows route themselves on Metal2 tracks with Metal1 verticals (layout/rows.py). A net with
   tracks in more than one row gets a Metal3 trunk with Via2s: the PMOS part's nets in slots
   between the two columns (pair-only nets left, shared nets in the middle with S1 and S2
@@ -58,6 +68,7 @@ NWELL_OVER_TAP_UM = 0.4 # NWell beyond the ntap Activ (NW.e 0.24)
 NWELL_PTAP_UM = 0.6     # NWell to the ptap ring (NW.f 0.24)
 TRUNK_W_UM = 0.30       # Metal3 trunk, 0.30 um wide (M3.a 0.20), 0.30 um apart at least (M3.b 0.21)
 M2_SPACE_UM = 0.22      # Metal2 space checked between the columns' tracks (M2.b 0.21)
+STRAP_SPACE_UM = 0.45   # x apart of two facing rows' Metal1 verticals: 0.26 um pads + 0.18 um (M1.b) + 0.01
 
 
 def split(fingers, most):
@@ -234,6 +245,83 @@ def m2_conflicts(rects):
     return out
 
 
+def channel_plan(nets, flips):
+    """Track orders of a band of rows of which those with flips[j] are mirrored, where
+    facing rows share a channel: nets[j] is row j's (up, down) nets, nearest first. The
+    channel from row j (above) to row j + 1 holds j's own nets nearest j, the shared nets,
+    then j + 1's own nets nearest j + 1. Returns the orders, the Activ-to-Activ gap of
+    each channel (um) and the band's track height (gaps plus the outer sides' tracks)."""
+    orders = [{"up": list(u), "down": list(d)} for u, d in nets]
+    gaps = []
+    for j in range(len(nets) - 1):
+        side = "up" if flips[j] else "down"
+        if flips[j + 1] == flips[j]:
+            raise ValueError("facing rows must be one flipped, one not")
+        a, b = orders[j][side], orders[j + 1][side]
+        chan = [n for n in a if n not in b] + [n for n in a if n in b] + [n for n in reversed(b) if n not in a]
+        orders[j][side] = [n if n in a else None for n in chan]
+        orders[j + 1][side] = [n if n in b else None for n in reversed(chan)]
+        first_um = -R.DOWN_TRACK0_UM if side == "down" else R.UP_TRACK0_OFFSET_UM
+        gaps.append(2 * first_um + R.TRACK_PITCH_UM * (len(chan) - 1))
+    outer = len(orders[0]["down" if flips[0] else "up"]) + len(orders[-1]["up" if flips[-1] else "down"])
+    return orders, gaps, sum(gaps) + R.TRACK_PITCH_UM * outer
+
+
+def strap_shifts(placed, width_max_um):
+    """x shift of each row against the one above it (0 for the first), so that no
+    source/drain strip (Metal1 vertical with its 0.26 um Via1 pad) of one comes within
+    STRAP_SPACE_UM of the other's; None if a row has no such shift within the width."""
+    shifts = [0.0]
+    for j in range(1, len(placed)):
+        xa = [x + shifts[-1] for x in R.strip_x_um(placed[j - 1])]
+        xb0 = R.strip_x_um(placed[j])
+        room = width_max_um - R.row_width_um(placed[j])
+        for step in range(int(room / 0.05) + 1):
+            s_um = round(0.05 * step, 2)
+            if all(abs(xb + s_um - x) >= STRAP_SPACE_UM for xb in xb0 for x in xa):
+                shifts.append(s_um)
+                break
+        else:
+            return None
+    return shifts
+
+
+class Band(list):
+    """A band's rows in order, with the flip of each row."""
+    flips = None
+
+
+def nmos_order(ly, nrows, n_load, gap_um, width_max_um):
+    """The NMOS rows of one band in the order, and with the flips, of the least track
+    height: the load rows as one block (in their centroid order) at the top or the bottom,
+    the DAC rows in any order, the first row flipped or not; among equal heights the first
+    found whose facing rows' straps can be kept apart."""
+    import itertools
+    loads, dacs = nrows[:n_load], nrows[n_load:]
+    nets = {name: R.row_tracks(R.place_row(ly, main, gap_um)) for name, main in nrows}
+    sig = lambda name: (tuple(nets[name][0]), tuple(nets[name][1]))
+    cands, seen = [], set()
+    for perm in itertools.permutations(range(len(dacs))):
+        key = tuple(sig(dacs[i][0]) for i in perm)
+        if key in seen:
+            continue
+        seen.add(key)
+        order_d = [dacs[i] for i in perm]
+        for seq in (loads + order_d, order_d + loads):
+            for first in (False, True):
+                flips = [(j % 2 == 1) != first for j in range(len(seq))]
+                _, _, h = channel_plan([nets[nm] for nm, _ in seq], flips)
+                cands.append((round(h, 3), [nm for nm, _ in seq], flips, seq))
+    cands.sort(key=lambda c: (c[0], c[1]))
+    for h, names, flips, seq in cands:
+        placed = [R.place_row(ly, main, gap_um) for nm, main in seq]
+        if strap_shifts(placed, width_max_um) is not None:
+            band = Band(seq)
+            band.flips = flips
+            return band
+    raise ValueError("no NMOS row order keeps the straps of facing rows apart")
+
+
 def build(p, side_shift_um=0.0):
     lay = p.get("layout", {})
     gap_um = lay.get("device_gap_m", 0.6e-6) * 1e6
@@ -248,17 +336,18 @@ def build(p, side_shift_um=0.0):
     tracks = []          # [net, y_um, x_min_um, x_max_um, column]
     band_tgo, band_ext = [], []
 
-    def put_row(main, order, y_top_um, column, x0_um=0.0, center_um=None):
-        """Place one row from x0_um (or centred on center_um) with its top at y_top_um;
-        returns the row's bottom and its x extent."""
+    def put_row(main, order, y_top_um, column, x0_um=0.0, center_um=None, flip=False, y0_um=None):
+        """Place one row from x0_um (or centred on center_um) with its top at y_top_um
+        (or its Activ bottom at y0_um), mirrored if flip; returns the row's bottom and its
+        x extent."""
         placed = R.place_row(ly, main, gap_um, x0_um)
         if center_um is not None:
             shift = center_um - R.row_width_um(placed) / 2 - placed[0]["x_um"]
             for d in placed:
                 d["x_um"] += shift
-        bottom, topo = R.row_extent_um(placed, order)
-        y0 = y_top_um - topo
-        spans, tgob = R.draw_row(top, placed, y0, order)
+        bottom, topo = R.row_extent_um(placed, order, flip)
+        y0 = y_top_um - topo if y0_um is None else y0_um
+        spans, tgob = R.draw_row(top, placed, y0, order, flip)
         for (sd, net), (y, xa, xb) in spans.items():
             tracks.append([net, y, xa, xb, column])
         band_tgo.extend(tgob)
@@ -336,8 +425,12 @@ def build(p, side_shift_um=0.0):
 
     # NMOS rows, a ptap strip after every `nmos_rows_per_tap` rows
     y = nwell[1] - NWELL_PTAP_UM - TAP_W_UM - TGO_TAP_UM - 0.6
-    x_n0 = pmos_box[0] + 0.62
-    width_max = pmos_box[2] - pmos_box[0] - 2 * 0.62
+    # NMOS rows as wide as the NWell: their ThickGateOx (beyond the Activ by the PCell's
+    # enclosure) ends where the NWell does, so the ptap ring grows no wider for them
+    g0 = R.place_row(ly, nmos[0][1][:1], gap_um)[0]["geo"]
+    tgo_over_um = g0["act_um"][0] - g0["tgo_um"][0]
+    x_n0 = round(nwell[0] + tgo_over_um, 2)
+    width_max = round(nwell[2] - nwell[0] - 2 * tgo_over_um, 2)
     # DAC chunks (an instance, or a group's last instance with its switch), widest first,
     # first-fit into rows no wider than the PMOS part
     chunks = []
@@ -360,12 +453,32 @@ def build(p, side_shift_um=0.0):
     y_strip = nwell[1] - NWELL_PTAP_UM
     strips["nmos"].append((y_strip - TAP_W_UM, y_strip))
     per_tap = int(lay.get("nmos_rows_per_tap", 6))
-    for i, (name, main) in enumerate(nrows):
-        y, _ = put_row(main, None, y, "nmos", x0_um=x_n0)
+    bands_n = [nrows[i:i + per_tap] for i in range(0, len(nrows), per_tap)]
+    if len(bands_n) == 1:
+        bands_n = [nmos_order(ly, nrows, len(nmos), gap_um, width_max)]
+    for k, band in enumerate(bands_n):
+        # every second row is flipped, so that neighbouring rows face each other with the
+        # same side and share that side's tracks (a channel): their down sides (drain and
+        # gate tracks) or their up sides (source tracks)
+        placed = [R.place_row(ly, main, gap_um, x_n0) for name, main in band]
+        flips = getattr(band, "flips", [j % 2 == 1 for j in range(len(band))])
+        orders, gaps, _ = channel_plan([R.row_tracks(pl) for pl in placed], flips)
+        shifts = strap_shifts(placed, width_max)
+        if shifts is None:
+            raise ValueError("no x shifts keep the straps of facing NMOS rows apart")
+        y0 = None
+        for j, (name, main) in enumerate(band):
+            flip = flips[j]
+            if j > 0:
+                wf = max(d["wf_um"] for d in placed[j])
+                y0 = y0 - gaps[j - 1] - wf
+            yb, _ = put_row(main, orders[j], y, "nmos", x0_um=x_n0 + shifts[j], flip=flip, y0_um=y0)
+            if j == 0:
+                bottom, topo = R.row_extent_um(placed[0], orders[0], flip)
+                y0 = y - topo
+            y = yb
         y -= row_gap_um
-        last = i == len(nrows) - 1
-        if (i + 1) % per_tap == 0 or last:
-            y = close_band("nmos", not last)
+        y = close_band("nmos", k < len(bands_n) - 1)
     nmos_box = bbox_union(bands["nmos"])
 
     # Metal3 trunks for every net with tracks in more than one row; NMOS-only nets get
@@ -401,6 +514,16 @@ def build(p, side_shift_um=0.0):
     vdd_l = (nring["left"][0] + nring["left"][2]) / 2
     vdd_r = (nring["right"][0] + nring["right"][2]) / 2
     vss_x = (pring["right"][0] + pring["right"][2]) / 2
+    # tracks of one net on one line (two facing NMOS rows sharing a channel) become one
+    merged = {}
+    for net, ty, xa, xb, column in tracks:
+        key = (net, round(ty, 3), column)
+        if key in merged:
+            merged[key][2] = min(merged[key][2], xa)
+            merged[key][3] = max(merged[key][3], xb)
+        else:
+            merged[key] = [net, ty, xa, xb, column]
+    tracks[:] = list(merged.values())
     spans = {}
     m2 = []
     for net, ty, xa, xb, column in tracks:

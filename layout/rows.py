@@ -180,21 +180,41 @@ def row_tracks(placed, order=None):
     return up, down
 
 
-def row_extent_um(placed, order=None):
-    """(bottom, top) of a row relative to its Activ bottom (y = 0), from its tracks."""
+def row_extent_um(placed, order=None, flip=False):
+    """(bottom, top) of a row relative to its Activ bottom (y = 0), from its tracks; a
+    flipped row (mirrored about its Activ's centre line) has its up tracks below."""
     up, down = row_tracks(placed, order)
     wf = max(d["wf_um"] for d in placed)
     bottom = DOWN_TRACK0_UM - TRACK_PITCH_UM * (len(down) - 1) - ROW_MARGIN_UM
     top = wf + UP_TRACK0_OFFSET_UM + TRACK_PITCH_UM * (len(up) - 1) + ROW_MARGIN_UM
+    if flip:
+        return wf - top, wf - bottom
     return bottom, top
 
 
-def draw_row(top, placed, y0_um, order=None):
+def strip_x_um(placed):
+    """x of every source/drain strip of a placed row (where its Metal1 verticals run)."""
+    xs = []
+    for d in placed:
+        g = d["geo"]
+        ax0, _, ax1, _ = g["act_um"]
+        for x in g["strips_um"]:
+            xs.append(d["x_um"] + (ax1 - x) if d["mirror"] else d["x_um"] + (x - ax0))
+    return xs
+
+
+def draw_row(top, placed, y0_um, order=None, flip=False):
     """Draw a placed row with its Activ bottom at y0_um. Returns the tracks:
     {(side, net): [y_um, x_min_um, x_max_um]} (x span of the Via1s on it; a shield track
-    with no Via1 spans the row) and the device boxes."""
+    with no Via1 spans the row) and the device boxes. With flip the row is mirrored about
+    its Activ's centre line: up tracks below, gate bar and down tracks above."""
     up, down = row_tracks(placed, order)
     wf_row = max(d["wf_um"] for d in placed)
+    fy = (lambda v: 2 * y0_um + wf_row - v) if flip else (lambda v: v)
+
+    def fbox(name, x1, y1, x2, y2):
+        box(top, name, x1, fy(y1), x2, fy(y2))
+
     track_y = {}
     for i, n in enumerate(up):
         if n is not None:
@@ -205,7 +225,7 @@ def draw_row(top, placed, y0_um, order=None):
     spans = {}
 
     def hit(side, net, x_um):
-        y = track_y[(side, net)]
+        y = fy(track_y[(side, net)])
         via1(top, x_um, y)
         s = spans.setdefault((side, net), [y, x_um, x_um])
         s[1] = min(s[1], x_um)
@@ -219,44 +239,51 @@ def draw_row(top, placed, y0_um, order=None):
         if d["mirror"]:
             # mirror about the vertical axis, keeping the Activ's left edge at x_um
             fx = lambda x, d=d, ax0=ax0, ax1=ax1: d["x_um"] + (ax1 - x)
-            trans = db.Trans(db.Trans.M90, um(d["x_um"] + ax1), um(y0_um))
+            if flip:
+                trans = db.Trans(db.Trans.R180, um(d["x_um"] + ax1), um(y0_um + wf_row))
+            else:
+                trans = db.Trans(db.Trans.M90, um(d["x_um"] + ax1), um(y0_um))
         else:
             fx = lambda x, d=d, ax0=ax0: d["x_um"] + (x - ax0)
-            trans = db.Trans(0, False, um(d["x_um"] - ax0), um(y0_um))
+            if flip:
+                trans = db.Trans(db.Trans.M0, um(d["x_um"] - ax0), um(y0_um + wf_row))
+            else:
+                trans = db.Trans(0, False, um(d["x_um"] - ax0), um(y0_um))
         top.insert(db.CellInstArray(d["cell"].cell_index(), trans))
         t = g["tgo_um"]
-        tgo_boxes.append((min(fx(t[0]), fx(t[2])), y0_um + t[1], max(fx(t[0]), fx(t[2])), y0_um + t[3]))
+        ty0, ty1 = sorted((fy(y0_um + t[1]), fy(y0_um + t[3])))
+        tgo_boxes.append((min(fx(t[0]), fx(t[2])), ty0, max(fx(t[0]), fx(t[2])), ty1))
         # gate bar under the Activ, over the PCell's gate ends
         gx = [fx(a) for a, b in g["gates_um"]] + [fx(b) for a, b in g["gates_um"]]
         sx = [fx(x) for x in g["strips_um"]]
         bar_x0 = min(gx + sx) - STRIP_W_UM / 2 - 0.07
         bar_x1 = max(gx + sx) + STRIP_W_UM / 2 + 0.07
         # the bar spans the Activ width; it is 0.15 um below the Activ (GatPoly to Activ 0.07 um)
-        box(top, "GatPoly", bar_x0, y0_um + BAR_BOT_UM, bar_x1, y0_um + BAR_TOP_UM)
+        fbox("GatPoly", bar_x0, y0_um + BAR_BOT_UM, bar_x1, y0_um + BAR_TOP_UM)
         for i, x in enumerate(sx):
             if (i % 2 == 0) != bool(d.get("swap")):
                 # source-side strip up to its track
                 yt = track_y[("up", d["up"])]
-                box(top, "Metal1", x - STRIP_W_UM / 2, y0_um + wf - 0.1, x + STRIP_W_UM / 2, yt)
+                fbox("Metal1", x - STRIP_W_UM / 2, y0_um + wf - 0.1, x + STRIP_W_UM / 2, yt)
                 hit("up", d["up"], x)
                 # gate contact under it, its Metal1 down to the gate track
                 yc = y0_um + GCONT_Y_UM
-                box(top, "Cont", x - CONT_UM / 2, yc - CONT_UM / 2, x + CONT_UM / 2, yc + CONT_UM / 2)
+                fbox("Cont", x - CONT_UM / 2, yc - CONT_UM / 2, x + CONT_UM / 2, yc + CONT_UM / 2)
                 yg = track_y[("down", d["gate"])]
-                box(top, "Metal1", x - STRIP_W_UM / 2, yc + CONT_UM / 2 + 0.05, x + STRIP_W_UM / 2, yg)
+                fbox("Metal1", x - STRIP_W_UM / 2, yc + CONT_UM / 2 + 0.05, x + STRIP_W_UM / 2, yg)
                 hit("down", d["gate"], x)
             elif d.get("all_up"):
                 yt = track_y[("up", d["down"])]
-                box(top, "Metal1", x - STRIP_W_UM / 2, y0_um + wf - 0.1, x + STRIP_W_UM / 2, yt)
+                fbox("Metal1", x - STRIP_W_UM / 2, y0_um + wf - 0.1, x + STRIP_W_UM / 2, yt)
                 hit("up", d["down"], x)
             else:
                 yt = track_y[("down", d["down"])]
-                box(top, "Metal1", x - STRIP_W_UM / 2, y0_um + 0.1, x + STRIP_W_UM / 2, yt)
+                fbox("Metal1", x - STRIP_W_UM / 2, y0_um + 0.1, x + STRIP_W_UM / 2, yt)
                 hit("down", d["down"], x)
     xs = [d["x_um"] for d in placed] + [d["x_um"] + d["width_um"] for d in placed]
     for key, y in track_y.items():
         if key not in spans:
-            spans[key] = [y, min(xs), max(xs)]
+            spans[key] = [fy(y), min(xs), max(xs)]
     return spans, tgo_boxes
 
 

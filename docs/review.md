@@ -3,8 +3,8 @@
 One row for each finding of *Design review of the channel filter plan*, naming the test or
 run that shows its fix and the state: **met** (shown by the run named), **open** (built,
 and the run named misses or only partly shows it), **not yet built**. Runs: "signoff
-2026-12-21" is run R2 of docs/ota.md §7 (`signoff run signoff/channel_filter.toml` on the
-extracted OTA, 19:42 UTC; every figure in docs/ota_results.md); "schematic runs" are the
+2026-12-21" is run R3 of docs/ota.md §7 (`signoff run signoff/channel_filter.toml` on the
+extracted OTA, finished 19:53 UTC; every figure in docs/ota_results.md); "schematic runs" are the
 design runs of docs/ota.md §8.
 
 | id | fix | test or run | figure | state |
@@ -21,8 +21,8 @@ design runs of docs/ota.md §8.
 | DR-10 | current at each corner's calibrated code | row ota_idd31 bounds one OTA at code 31, the most any corner's code draws (signoff 2026-12-21) | I_DD at code 31 ≤ 4.15 µA (ff_cold) against 4.4 µA | open: the block's supply_current is not built |
 | DR-11 | THD at each corner's code from the large-signal characteristic | row ota_thd at code 16 at five corners; at the corners' own codes once the loop exists | THD −49.2 … −53.5 dB at code 16 | open: the corner's code is not yet the calibrated one |
 | DR-12 | CI budget in core-minutes, runs counted | .ci/run prints its wall time and its counts of ngspice runs (pytest and signoff) | clean clone, 8 cores: 107 s; under `taskset -c 0,1`: 357 s; 8 ngspice runs in pytest, 105 in signoff (.ci/run of commit 742efe3, first layout) | open: proven once on 2 cores for the OTA alone; the calibration's co-simulation counts are not set yet |
-| DR-13 | no per-slice resistors | the OTA has no resistor; drawn area (signoff 2026-12-21, lvs figure ota.area_um2) | 8 123 µm² drawn (69.4 × 117.1 µm) against 1 500 µm² an OTA in the plan | open: the stretch row ota_area misses (docs/ota.md §9) |
-| DR-14 | one stage, no internal node amplifying its errors | rows ota_thd (five corners), ota_thd_mismatch (40 samples), ota_vos, ota_idd31 (signoff 2026-12-21) | THD −49.2 … −53.5 dB (corners), worst −44.8 dB of 40 samples; input offset −3.68 … +4.15 mV at mean ∓ 3σ; I_DD at code 16 2.93 … 3.03 µA | met for the OTA; noise not built |
+| DR-13 | no per-slice resistors | the OTA has no resistor; drawn area (signoff 2026-12-21, lvs figure ota.area_um2) | 6 571 µm² drawn (68.6 × 95.8 µm) against 1 500 µm² an OTA in the plan | open: the stretch row ota_area misses (docs/ota.md §9) |
+| DR-14 | one stage, no internal node amplifying its errors | rows ota_thd (five corners), ota_thd_mismatch (40 samples), ota_vos, ota_idd31 (signoff 2026-12-21) | THD −49.2 … −53.5 dB (corners), worst −45.2 dB of 40 samples; input offset −3.04 … +3.40 mV at mean ∓ 3σ; I_DD at code 16 2.93 … 3.03 µA | met for the OTA; noise not built |
 | DR-15 | no slow internal node; the target pre-distorts the shift | row ota_phase at 1.1 MHz (signoff 2026-12-21) | phase of Gm at 1.1 MHz −0.03 … −0.28° on the extracted OTA (limit ±0.64°); the first layout gave +0.80 … +1.64° from the sources' wiring | met for the OTA; the ladder's pre-distortion is the calibration's |
 | DR-16 | k0 ≈ 28 and the compression modelled | row ota_gm_high at five corners (signoff 2026-12-21); k0 = 24 chosen because the pair compresses (docs/ota.md §8, run 1) | Gm(31)/Gm(16) − 1 = +32.8 % at ff_cold, the least; +27.1 % with k0 = 28 and a 40 µm pair (docs/ota.md §8, run 1) | met for the OTA; the model of the compression is the next issue's |
 | DR-17 | current with the n·U_T factor and the CMFB counted | ota_idd counts the CMFB; the n·U_T factor at ss_hot is the optimiser's (next issue) | I_DD at code 16 counts the CMFB: 2.97 µA at tt against 2.88 µA of eq. (4) of docs/ota.md | open: the model of the factor is not built |
