@@ -20,7 +20,7 @@ design runs of docs/ota.md §8.
 | DR-9 | noise at each corner's temperature and caps | needs the noise bench of the filter | — | not yet built |
 | DR-10 | current at each corner's calibrated code | row ota_idd31 bounds one OTA at code 31, the most any corner's code draws (signoff 2026-12-21) | I_DD at code 31 ≤ 4.15 µA (ff_cold) against 4.4 µA | open: the block's supply_current is not built |
 | DR-11 | THD at each corner's code from the large-signal characteristic | row ota_thd at code 16 at five corners; at the corners' own codes once the loop exists | THD −49.2 … −53.5 dB at code 16 | open: the corner's code is not yet the calibrated one |
-| DR-12 | CI budget in core-minutes, runs counted | .ci/run prints its wall time and its counts of ngspice runs (pytest and signoff) | clean clone, 8 cores: 107 s; under `taskset -c 0,1`: 357 s; 8 ngspice runs in pytest, 105 in signoff (.ci/run of commit 742efe3, first layout) | open: proven once on 2 cores for the OTA alone; the calibration's co-simulation counts are not set yet |
+| DR-12 | CI budget in core-minutes, runs counted | .ci/run prints its wall time and its counts of ngspice runs (pytest and signoff) | .ci/run on a clean clone of commit 65cf3a9 with an empty environment: 144 s on 8 cores, 436 s under `taskset -c 0,1` (13.7 CPU-minutes in all, every tool); 8 ngspice runs in pytest, 105 in signoff (5 benches × 5 corners + 2 benches × 40 mismatch samples at tt) | open: proven once on 2 cores for the OTA alone; the calibration's co-simulation counts are not set yet |
 | DR-13 | no per-slice resistors | the OTA has no resistor; drawn area (signoff 2026-12-21, lvs figure ota.area_um2) | 6 571 µm² drawn (68.6 × 95.8 µm) against 1 500 µm² an OTA in the plan | open: the stretch row ota_area misses (docs/ota.md §9) |
 | DR-14 | one stage, no internal node amplifying its errors | rows ota_thd (five corners), ota_thd_mismatch (40 samples), ota_vos, ota_idd31 (signoff 2026-12-21) | THD −49.2 … −53.5 dB (corners), worst −45.2 dB of 40 samples; input offset −3.04 … +3.40 mV at mean ∓ 3σ; I_DD at code 16 2.93 … 3.03 µA | met for the OTA; noise not built |
 | DR-15 | no slow internal node; the target pre-distorts the shift | row ota_phase at 1.1 MHz (signoff 2026-12-21) | phase of Gm at 1.1 MHz −0.03 … −0.28° on the extracted OTA (limit ±0.64°); the first layout gave +0.80 … +1.64° from the sources' wiring | met for the OTA; the ladder's pre-distortion is the calibration's |
