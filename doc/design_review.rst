@@ -11,8 +11,9 @@ Held. The OTA's Gm depends on the degeneration ratio, which is exponential in th
 threshold difference between the degeneration device and the pair; with one degeneration
 device between the sources, d(ln Gm)/d(V_T) = 1/((1 + 2 rho) n U_T), about 2 %/mV at
 27 C. Shown by simulation: 40 fixed-seed mismatch samples of the OTA at tt give a
-sigma/mean of Gm at code 16 of about 3 % on the schematic (own row ``ota_gm_spread``,
-limit 0.47 %, listed in signoff/pending with the extracted figure). The replica must
+sigma/mean of Gm at code 16 of 3.2 % on the schematic (``signoff sim ... ota_offset
+--schematic``) and 2.8 % on the extracted OTA (run R3 of docs/ota.md section 7); own row
+``ota_gm_spread``, limit 0.47 %, listed in signoff/pending. The replica must
 match the filter within 1.5 % at 3 sigma, so one OTA of these sizes cannot be the
 replica; the fix (larger or several parallel replica OTAs, and the spread in the
 optimiser) is the replica's, written into its pending row.

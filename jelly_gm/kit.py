@@ -7,8 +7,8 @@
 * run_deck(): one ngspice batch run in its own folder with the kit's .spiceinit copied
   beside the deck, PDK=ihp-sg13g2 and one thread; it returns the figures the deck prints
   as `name = value`, and adds the run's folder to the file NGSPICE_RUN_LOG names, if any,
-  so that CI can count its runs (DR-12). A run that fails, or a deck that prints none of the names asked for,
-  raises: a check that can't run never reads as a pass or a zero.
+  so that CI can count its runs (DR-12). A run that fails, or a deck that leaves a name
+  asked for unprinted, raises: a check that can't run never reads as a pass or a zero.
 """
 import os
 import re
@@ -19,7 +19,7 @@ from pathlib import Path
 
 KIT = "ihp-sg13g2"
 LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "channel_filter.limits.toml"
-_FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+_FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
 
 class KitError(RuntimeError):
@@ -38,7 +38,10 @@ def corners(limits_path=LIMITS):
     path = Path(limits_path)
     if not path.is_file():
         raise KitError(f"no specification at {path}")
-    spec = tomllib.loads(path.read_text())
+    try:
+        spec = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as err:
+        raise KitError(f"{path}: not TOML ({err})") from None
     if spec.get("kit") != KIT:
         raise KitError(f"{path}: kit is {spec.get('kit')!r}, this tool knows {KIT}")
     out = []

@@ -11,6 +11,7 @@ unreadable raises: a table is never written with a hole or a made-up figure.
 """
 import csv
 import json
+import math
 import sys
 from pathlib import Path
 
@@ -47,6 +48,8 @@ def read_values(csv_path):
                 value = float(line[2])
             except ValueError:
                 raise ResultsError(f"{path}:{n}: value {line[2]!r} is not a number") from None
+            if not math.isfinite(value):
+                raise ResultsError(f"{path}:{n}: value {line[2]!r} is not finite")
             out.setdefault(line[0], []).append((line[1], value))
     return out
 
@@ -85,7 +88,10 @@ def table(run_dir):
     report = run_dir / "report.json"
     if not report.is_file():
         raise ResultsError(f"no {report}")
-    rep = json.loads(report.read_text())
+    try:
+        rep = json.loads(report.read_text())
+    except json.JSONDecodeError as err:
+        raise ResultsError(f"{report}: not JSON ({err})") from None
     area = rep.get("figures", {}).get("ota.area_um2")
     wiring = rep.get("figures", {}).get("ota.wiring_fF")
     if area is None or wiring is None:

@@ -39,7 +39,7 @@ def test_wrong_kit_fails(tmp_path):
 def test_garbled_limits_file_fails(tmp_path):
     f = tmp_path / "x.toml"
     f.write_text('kit = "ihp-sg13g2\n[[corner\n')
-    with pytest.raises(Exception):
+    with pytest.raises(kit.KitError):
         kit.corners(f)
 
 
@@ -51,8 +51,9 @@ def test_limits_file_without_corners_fails(tmp_path):
 
 
 def test_parse_figures_reads_name_value_lines_only():
-    text = "gm16_us = 6.9e+00\nnoise line = 3\nthd_db = -4.95e+01\n  idd = 2\nx = nan\n"
-    assert kit.parse_figures(text) == {"gm16_us": 6.9, "thd_db": -49.5, "idd": 2.0}
+    text = ("gm16_us = 6.9e+00\nnoise line = 3\nthd_db = -4.95e+01\n  idd = 2\nx = nan\n"
+            "y = e\nz = -\nw = 1.2.3\nv = .5\n")
+    assert kit.parse_figures(text) == {"gm16_us": 6.9, "thd_db": -49.5, "idd": 2.0, "v": 0.5}
 
 
 def test_netlist_has_every_device_once():

@@ -65,7 +65,9 @@ def test_missing_values_file_fails(tmp_path):
 
 
 @pytest.mark.parametrize("text", ["rows,where\n", "row,where,value,unit,netlist\nota_thd,tt,abc,dB,layout\n",
-                                  "row,where,value,unit,netlist\nota_thd,tt\n", ""])
+                                  "row,where,value,unit,netlist\nota_thd,tt\n", "",
+                                  "row,where,value,unit,netlist\nota_thd,tt,nan,dB,layout\n",
+                                  "row,where,value,unit,netlist\nota_thd,tt,inf,dB,layout\n"])
 def test_garbled_values_file_fails(tmp_path, text):
     with pytest.raises(results.ResultsError):
         results.table(_run(tmp_path, csv_text=text))
@@ -83,3 +85,10 @@ def test_a_report_without_area_fails(tmp_path):
 
 def test_main_exits_non_zero_on_a_missing_run(tmp_path, capsys):
     assert results.main([str(tmp_path / "none")]) == 1
+
+
+def test_a_garbled_report_fails(tmp_path):
+    run = _run(tmp_path)
+    (run / "report.json").write_text("{not json")
+    with pytest.raises(results.ResultsError):
+        results.table(run)
