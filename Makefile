@@ -5,7 +5,26 @@ PDK_ROOT ?= /opt/pdk
 export PDK = ihp-sg13g2
 export KLAYOUT_PATH = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-all: build/netlist/ota.spice build/gds/ota.gds
+all: tables build/netlist/ota.spice build/gds/ota.gds
+
+# gm/ID tables (jelly_gm/tables.py, docs/tables.md): one ngspice run a device and corner, the
+# corners read from the specification; built in parallel by one command, never committed
+DEVICES := sg13_hv_nmos sg13_hv_pmos
+CORNERS := $(shell $(PYTHON) -c "from jelly_gm import kit; print(' '.join(c['name'] for c in kit.corners()))")
+TABLES  := $(foreach d,$(DEVICES),$(foreach c,$(CORNERS),build/tables/$(d)_$(c).npz))
+CHARTS  := $(foreach d,$(DEVICES),$(foreach k,gmid_ic ft_gmid gain_gmid gamma_ic flicker_ic,docs/charts/$(d)_$(k).png))
+
+$(TABLES) &: jelly_gm/tables.py jelly_gm/kit.py signoff/channel_filter.limits.toml
+	$(PYTHON) -m jelly_gm.tables build/tables
+
+tables: $(TABLES)
+
+# design charts (committed; CI does not remake them)
+$(CHARTS) docs/charts/README.md &: $(TABLES) jelly_gm/charts.py
+	mkdir -p docs/charts
+	$(PYTHON) -m jelly_gm.charts build/tables docs/charts
+
+charts: $(CHARTS) docs/charts/README.md
 
 build/netlist/ota.spice: cells/ota.json jelly_gm/netlist.py
 	$(PYTHON) -m jelly_gm.netlist cells/ota.json $@
@@ -34,4 +53,4 @@ test: all build/rules/ota.guard_ring.txt
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/channel_filter.toml
 
-.PHONY: all lock test
+.PHONY: all lock test tables charts

@@ -4,12 +4,17 @@
   signoff/channel_filter.limits.toml, so the tool and signoff use the same corners.
 * model_lines(): the `.lib` lines of a corner: cornerMOShv.lib mos_<process>, and
   cornerRES.lib / cornerCAP.lib sections res_<x> / cap_<x> (typ where the corner names none).
-* run_deck(): one ngspice batch run in its own folder with the kit's .spiceinit copied
-  beside the deck, PDK=ihp-sg13g2 and one thread; it returns the figures the deck prints
-  as `name = value`, and adds the run's folder to the file NGSPICE_RUN_LOG names, if any,
-  so that CI can count its runs (DR-12). A run that fails, or a deck that leaves a name
-  asked for unprinted, raises: a check that can't run never reads as a pass or a zero.
+* mos_lines(): the MOS section alone, for the gm/ID tables (jelly_gm/tables.py).
+* prepare_run_dir(), run_env(), log_run(): what every ngspice run here gets: its own
+  folder with the kit's libs.tech/ngspice/.spiceinit copied beside the deck, PDK=ihp-sg13g2,
+  one thread, and a line in the file NGSPICE_RUN_LOG names, if any, so that CI can count
+  its runs (DR-12).
+* run_deck(): one ngspice batch run in such a folder; it returns the figures the deck
+  prints as `name = value`. A run that fails, or a deck that leaves a name asked for
+  unprinted, raises: a check that can't run never reads as a pass or a zero.
+* ngspice_version(), kit_version(): what a table records of the tools that made it.
 """
+import hashlib
 import os
 import re
 import shutil
@@ -68,6 +73,67 @@ def model_lines(c):
             f".lib cornerCAP.lib cap_{c['cap']}"]
 
 
+def mos_lines(c):
+    """The hv MOS model section of a corner alone (cornerMOShv.lib mos_<process>)."""
+    return [f".lib cornerMOShv.lib mos_{c['process']}"]
+
+
+def ngspice_exe():
+    exe = shutil.which("ngspice")
+    if exe is None:
+        raise KitError("ngspice is not on PATH")
+    return exe
+
+
+def ngspice_version():
+    """The version ngspice prints of itself, e.g. 'ngspice-45'."""
+    out = subprocess.run([ngspice_exe(), "-v"], capture_output=True, text=True).stdout
+    m = re.search(r"\b(ngspice-\S+)", out)
+    if m is None:
+        raise KitError(f"ngspice -v printed no version: {out[:200]!r}")
+    return m.group(1)
+
+
+MOS_MODEL_FILES = ("cornerMOShv.lib", "sg13g2_moshv_mod.lib", "sg13g2_moshv_parm.lib")
+
+
+def kit_version():
+    """The kit as far as it names itself: the first dated heading of its CHANGELOG and a
+    sha256 over the hv MOS model files the tables load (the kit carries no version file)."""
+    base = pdk_root() / KIT
+    heading = next((l.strip("# ").strip() for l in (base / "CHANGELOG.md").read_text().splitlines()
+                    if l.startswith("## [")), "no dated heading")
+    digest = hashlib.sha256()
+    for name in MOS_MODEL_FILES:
+        digest.update((base / "libs.tech" / "ngspice" / "models" / name).read_bytes())
+    return {"kit": KIT, "changelog": heading, "mos_models_sha256": digest.hexdigest()}
+
+
+def prepare_run_dir(workdir):
+    """Make the run's folder and copy the kit's .spiceinit beside the deck."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    shutil.copy(pdk_root() / KIT / "libs.tech" / "ngspice" / ".spiceinit", workdir / ".spiceinit")
+    return workdir
+
+
+def run_env():
+    """The environment of every ngspice run: the kit named, one thread."""
+    return dict(os.environ, PDK=KIT, PDK_ROOT=str(pdk_root()), OMP_NUM_THREADS="1")
+
+
+def log_run(workdir):
+    """Add the run's folder to the file NGSPICE_RUN_LOG names, if any (DR-12)."""
+    if os.environ.get("NGSPICE_RUN_LOG"):
+        with open(os.environ["NGSPICE_RUN_LOG"], "a") as runs:
+            runs.write(f"{workdir}\n")
+
+
+def log_has_error(log):
+    """True when ngspice's output carries an error line."""
+    return re.search(r"^\s*Error", log, re.M | re.I) is not None
+
+
 def parse_figures(text):
     """Every `name = number` line of ngspice's output, as a dict of floats (last one wins)."""
     figures = {}
@@ -83,22 +149,14 @@ def run_deck(deck_text, workdir, names, timeout_s=600):
 
     Raises KitError when ngspice is missing, exits non-zero, reports an error, or leaves a
     name unprinted."""
-    workdir = Path(workdir)
-    workdir.mkdir(parents=True, exist_ok=True)
-    shutil.copy(pdk_root() / KIT / "libs.tech" / "ngspice" / ".spiceinit", workdir / ".spiceinit")
+    workdir = prepare_run_dir(workdir)
     (workdir / "deck.sp").write_text(deck_text)
-    env = dict(os.environ, PDK=KIT, PDK_ROOT=str(pdk_root()), OMP_NUM_THREADS="1")
-    exe = shutil.which("ngspice")
-    if exe is None:
-        raise KitError("ngspice is not on PATH")
-    proc = subprocess.run([exe, "-b", "deck.sp"], cwd=workdir, env=env, capture_output=True,
-                          text=True, timeout=timeout_s)
+    proc = subprocess.run([ngspice_exe(), "-b", "deck.sp"], cwd=workdir, env=run_env(),
+                          capture_output=True, text=True, timeout=timeout_s)
     log = proc.stdout + proc.stderr
     (workdir / "ngspice.out").write_text(log)
-    if os.environ.get("NGSPICE_RUN_LOG"):
-        with open(os.environ["NGSPICE_RUN_LOG"], "a") as runs:
-            runs.write(f"{workdir}\n")
-    if proc.returncode != 0 or re.search(r"^\s*Error", log, re.M | re.I):
+    log_run(workdir)
+    if proc.returncode != 0 or log_has_error(log):
         raise KitError(f"ngspice failed in {workdir} (exit {proc.returncode}); see ngspice.out")
     figures = parse_figures(proc.stdout)
     missing = [n for n in names if n.lower() not in figures]

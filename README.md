@@ -3,20 +3,26 @@
 A gm/ID sizing tool for the baseband channel filter of a duty-cycled OOK wake-up receiver,
 proven on one block in IHP SG13G2 with its 3.3 V devices: `channel_filter`, an AC-coupling
 high-pass, a third-order Butterworth gm-C low-pass and an on-chip loop that trims its
-cutoff. Built so far: the trimmed OTA (`ota`), its netlist and KLayout layout from one
-parameter file, its benches and its own rows (docs/ota.md), and the review table
-(docs/review.md). What is not built or not met is listed in signoff/pending.
+cutoff. Built so far: the gm/ID tables of the kit's 3.3 V devices at the specification's five
+corners with their look-up, `jelly-gm lookup`, and design charts (docs/tables.md); the trimmed
+OTA (`ota`), its netlist and KLayout layout from one parameter file, its benches and its own
+rows (docs/ota.md); and the review table (docs/review.md). What is not built or not met is
+listed in signoff/pending.
 
 ## Two commands
 
 On a fresh machine, from a clone:
 
-    make            # builds every netlist and layout from source into build/
+    make            # builds the gm/ID tables, every netlist and layout from source into build/
     make test       # the tests (pytest), then signoff run signoff/channel_filter.toml
 
-`make` needs Python 3.11 with numpy (`python3 -m pip install ".[test]"` also installs
-pytest for `make test`), KLayout 0.30 with the kit's PCells, ngspice 45 and the kit
-ihp-sg13g2 under `PDK_ROOT` (default /opt/pdk). `.ci/run` installs what it uses (pip and
+`make` needs Python 3.11 with numpy, scipy, spicelib and matplotlib
+(`python3 -m pip install ".[test]"` installs them, the command `jelly-gm`, and pytest for
+`make test`), KLayout 0.30 with the kit's PCells, ngspice 45 and the kit ihp-sg13g2 under
+`PDK_ROOT` (default /opt/pdk). `make tables` alone builds the ten tables (one ngspice run a
+device and corner, in parallel; about 45 s on 8 cores); `make charts` redraws docs/charts/.
+
+    jelly-gm lookup sg13_hv_nmos tt gm_id_per_v --l 1e-6 --vds 1.0 --ic 0.1 `.ci/run` installs what it uses (pip and
 apt), runs `make test`, and prints its wall time, its count of ngspice runs and
 signoff/pending.
 
@@ -36,10 +42,10 @@ copies the lock again (`rsync -rl --exclude pending ../shared/lock/ .`).
 | path | what |
 |---|---|
 | cells/ota.json | the OTA's sizes (SI units), read by the netlist writer and the layout generator |
-| jelly_gm/ | the tool: netlist writer, kit and ngspice runs, hand equations |
+| jelly_gm/ | the tool: kit and ngspice runs, gm/ID tables (tables.py), look-up (lookup.py), charts, the command `jelly-gm` (cli.py), netlist writer, hand equations |
 | layout/ota.py | the OTA's KLayout generator (SG13_dev PCells) |
 | layout/rules/ | the project's own layout rules (guard ring) |
 | benches/ | the signoff bench decks |
 | signoff/ | the configuration, the locked limits, the pending list |
 | tests/ | pytest; tests/cases/ own inputs, tests/faults/ deliberate test bugs |
-| docs/ | ota.md (the OTA), review.md (findings DR-1…DR-17) |
+| docs/ | tables.md (the gm/ID tables), charts/ (their design charts), ota.md (the OTA), review.md (findings DR-1…DR-17) |
