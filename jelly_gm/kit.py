@@ -23,7 +23,17 @@ import tomllib
 from pathlib import Path
 
 KIT = "ihp-sg13g2"
-LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "channel_filter.limits.toml"
+SPEC = Path("signoff") / "channel_filter.limits.toml"
+
+
+def project_root():
+    """The project's root: the source tree this module sits in, or, where the package was
+    installed elsewhere (pip install .), the current folder, from which `jelly-gm` runs."""
+    here = Path(__file__).resolve().parent.parent
+    return here if (here / SPEC).is_file() else Path.cwd()
+
+
+LIMITS = project_root() / SPEC
 _FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
 

@@ -21,7 +21,7 @@ gm/ID or the current density ID/W (A/um). The table is interpolated with scipy i
 Quantities that scale with the width come out per micrometre of width (the table's device
 is W = 10 um wide). A request outside the grid raises QueryError naming the axis and the
 bound: L, VDS, VSB and VGS against the grid, IC and gm/ID against the range the curve at
-that L, VDS and VSB reaches.
+that L, VDS and VSB reaches; a VGS whose current lies below the tables' floor fails too.
 
     jelly-gm lookup sg13_hv_pmos tt gm_id_per_v --l 1e-6 --vds 0.9 --vsb 0.9 --ic 0.05
 """
@@ -34,8 +34,7 @@ from scipy.optimize import brentq
 
 from jelly_gm import kit, tables
 
-ROOT = Path(__file__).resolve().parent.parent
-TABLES_DIR = ROOT / "build" / "tables"
+TABLES_DIR = kit.project_root() / "build" / "tables"
 QUANTITIES = {**{f"{k}_per_um": f"{u}/um" for k, u in tables.UNITS.items() if k in tables.PER_WIDTH},
               **{k: u for k, u in tables.UNITS.items() if k not in tables.PER_WIDTH},
               "vgs_v": "V", "n": "1", "ispec_a_per_um": "A/um"}
@@ -171,6 +170,11 @@ class Table:
         if quantity in ("n", "ispec_a_per_um"):
             return self.slope(quantity, l_m, vsb_v)
         vgs = self.vgs_at(l_m, vds_v, vsb_v, vgs_v, ic, gm_id, id_w)
+        grid, id_a = self.curve("id_a_per_um", l_m, vds_v, vsb_v)
+        floor = tables.ID_FLOOR_A / self.w_um
+        if np.interp(vgs, grid, id_a) < floor:
+            raise QueryError(f"vgs = {vgs:g} V is below the tables' current floor {floor:g} A/um "
+                             f"at this L, VDS, VSB, where PSP's gm is not the channel's ({self._where()})")
         if quantity == "vgs_v":
             return vgs
         grid, y = self.curve(quantity, l_m, vds_v, vsb_v)

@@ -111,6 +111,13 @@ def test_queries_on_both_sides_of_a_grid_line_keep_their_order(tdir):
     assert q(tdir, "id_a_per_um", vgs_v=0.49) < q(tdir, "id_a_per_um", vgs_v=0.51)
 
 
+def test_a_point_below_the_current_floor_fails(tdir):
+    # ID = 1 nA exp(-3 + 0.02)/8 = 6.3 pA at W = 10 um: under the floor of 10 pA
+    with pytest.raises(lookup.QueryError, match="below the tables' current floor"):
+        q(tdir, "gm_id_per_v", l_m=8e-6, vds_v=0.2, vsb_v=1.5, vgs_v=0.0)
+    q(tdir, "gm_id_per_v", l_m=8e-6, vds_v=0.2, vsb_v=1.5, vgs_v=0.05)   # 17 pA: above it
+
+
 def test_exactly_one_operating_point(tdir):
     with pytest.raises(lookup.QueryError, match="exactly one"):
         q(tdir, "gm_s_per_um")

@@ -112,7 +112,9 @@ femtofarads (found by the synthetic-table test of cgd). Along VGS a cubic spline
 gm/ID are inverted to VGS on that spline (gm/ID on its falling part above the weak-inversion
 maximum). A request outside the grid raises QueryError naming the axis and the bound, e.g.
 `vsb = 2.5 V is above the table's upper bound 2 V (sg13_hv_pmos at tt)`; IC, ID/W and gm/ID are
-bounded by what the curve reaches at that L, VDS and VSB.
+bounded by what the curve reaches at that L, VDS and VSB, and a VGS whose current lies below the
+floor of §3 fails as well. Installed with `pip install .`, the command reads the specification
+and build/tables/ of the folder it runs in; from the source tree, those of the tree.
 
 ## 5. Second simulations
 
@@ -168,7 +170,7 @@ lists them, each with the run that made it, and is written by the same command.
 | test | what it holds |
 |---|---|
 | tests/test_tables.py | the deck loads one model section and sweeps the grid; the fit recovers n and I_spec of an EKV curve and refuses n off by 2× either way, a curve without moderate inversion or above the floor; (1)–(5) against hand values; a swapped sign; a bad model section (ngspice fails, no table); a limits file of the made-up kit `nokit`; a missing, truncated, short or wrong-kit table; the ten built tables carry their corner's temperature and process; gm/ID at 10 nA/µm lower at ss_hot and higher at ff_cold than tt; γ = n/2 in weak inversion; I_spec against µ0 |
-| tests/test_lookup.py | on a synthetic table known in closed form (tests/cases/synthetic_table.py): values between grid lines, IC/gm/ID/ID/W inverted back to VGS, every axis at its bound (passes) and just past it (fails naming the axis and the bound), IC and gm/ID past the curve's range, the four nearest grid points picked on both sides of a line and near both ends, the order of values on both sides of a grid line, unknown names, a missing, truncated, wrong-kit or wrong-corner table, an axis that does not rise, the command's output and its failure |
+| tests/test_lookup.py | on a synthetic table known in closed form (tests/cases/synthetic_table.py): values between grid lines, IC/gm/ID/ID/W inverted back to VGS, every axis at its bound (passes) and just past it (fails naming the axis and the bound), IC and gm/ID past the curve's range, a point below the current floor, the four nearest grid points picked on both sides of a line and near both ends, the order of values on both sides of a grid line, unknown names, a missing, truncated, wrong-kit or wrong-corner table, an axis that does not rise, the command's output and its failure |
 | tests/test_tables_vs_ngspice.py | §5 |
 | tests/test_charts.py | charts: a missing table, a grid without VDS = 1.65 V, a curve below the floor fail; points with gm ≤ 0 left out and listed; the ten PNGs and their README written; the same bytes twice |
 
