@@ -295,7 +295,7 @@ def _one(job):
 def build_all(out_dir, jobs=None, workers=None):
     """Build every (device, corner) table in parallel, one worker a run; print the counts."""
     jobs = jobs or [(d, c["name"]) for d in DEVICES for c in kit.corners()]
-    workers = workers or min(len(jobs), os.cpu_count() or 1)
+    workers = workers or min(len(jobs), len(os.sched_getaffinity(0)))   # the cores this process may use
     t0 = time.perf_counter()
     done = []
     with ProcessPoolExecutor(max_workers=workers) as pool:

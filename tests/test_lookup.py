@@ -175,3 +175,16 @@ def test_command_prints_name_value_and_fails_out_of_grid(tdir):
     assert name == "gm_id_per_v" and float(value) == pytest.approx(15.0, rel=1e-4)
     bad = subprocess.run(cmd + ["--vgs", "1.6"], capture_output=True, text=True, cwd=ROOT)
     assert bad.returncode == 1 and "vgs = 1.6 V is above the table's upper bound 1.5 V" in bad.stderr
+
+
+def test_gm_id_is_inverted_on_the_falling_side_of_a_peak_inside_the_sweep(tmp_path):
+    """gm/ID rising to 30 V^-1 at VGS = 0.5 V and falling after it: a request of 20 V^-1
+    lies on both sides of the peak; the look-up takes the falling side (above the peak)."""
+    path = syn.write(tmp_path / "p.npz")
+    meta, arrays, n, ispec = tables.read_table(path)
+    v = np.asarray(meta["vgs_v"])
+    arrays["gm_id_per_v"] = np.broadcast_to(30.0 / (1 + ((v - 0.5) / 0.3) ** 2),
+                                            arrays["gm_id_per_v"].shape).copy()
+    tables.save_table(tables.table_path(tmp_path, "sg13_hv_nmos", "tt"), meta, arrays, n, ispec)
+    vgs = lookup.lookup("sg13_hv_nmos", "tt", "vgs_v", 1e-6, 1.0, 0.0, gm_id=20.0, tables_dir=tmp_path)
+    assert vgs == pytest.approx(0.5 + 0.3 * np.sqrt(0.5), abs=1e-3)     # 0.712 V, not 0.288 V

@@ -214,3 +214,14 @@ def test_ispec_against_the_model_cards_mobility():
     print(f"ispec_a_per_um = table {table_a_per_um:.3e}, mu0 hand {hand_a_per_um:.3e}, "
           f"ratio {table_a_per_um / hand_a_per_um:.3f}")
     assert 0.5 < table_a_per_um / hand_a_per_um < 1.0
+
+
+def test_fit_ignores_a_high_gm_id_below_the_floor():
+    """The slope factor comes from the largest gm/ID above the current floor: a spurious
+    gm/ID of 50 V^-1 at a current under the floor must not set n (it would give n < 1)."""
+    id_a, gm_s = _ekv_curve(1.42, 3.1e-7)
+    below = id_a < tables.ID_FLOOR_A
+    assert below.any()
+    gm_s = np.where(below, 50.0 * id_a, gm_s)
+    n, _ = tables.fit_n_ispec(id_a, gm_s, 27.0)
+    assert n == pytest.approx(1.42, rel=1e-3)

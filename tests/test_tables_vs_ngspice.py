@@ -3,7 +3,8 @@
 At points off every grid line (L, VDS, VSB and VGS each between two of the grid's values),
 one NMOS at tt and one PMOS at ss_hot (85 C, so gamma's temperature is in the check):
 - a direct operating point (tests/cases/table_op.sp, two 10 um fingers) against the
-  interpolated gm/ID and ID/W, within 2 %;
+  interpolated gm/ID and ID/W, within 2 %, and one of a single 10 um finger against gds, gmb,
+  C_gg, C_gs, C_gd and vth within 5 %;
 - an AC run's unity-current-gain frequency (tests/cases/table_ac_ft.sp) against the
   table's fT = gm/(2 pi C_gg), within 15 %;
 - a .noise run's drain-current noise at 1 kHz and 1 MHz (tests/cases/table_noise.sp)
@@ -30,12 +31,13 @@ POINTS = [("sg13_hv_nmos", "tt", 1.13e-6, 0.93, 0.42, 0.637),
 IDS = ["nmos_tt", "pmos_ss_hot"]
 
 
-def _deck(case, device, corner, l_m, vds_v, vsb_v, vgs_v):
+def _deck(case, device, corner, l_m, vds_v, vsb_v, vgs_v, fingers=1):
     c = kit.corner(corner)
     s = tables.DEVICES[device]["sign"]
     lines = (CASES / case).read_text().format(device=device, corner=corner, l_um=f"{l_m * 1e6:g}",
                                               vd=f"{s * vds_v:g}", vg=f"{s * vgs_v:g}",
-                                              vb=f"{-s * vsb_v:g}").splitlines()
+                                              vb=f"{-s * vsb_v:g}", ng=fingers,
+                                              w_um=f"{10 * fingers:g}").splitlines()
     return "\n".join([lines[0], f".temp {c['temp_c']}", *kit.mos_lines(c)] + lines[1:]) + "\n"
 
 
@@ -49,7 +51,7 @@ def test_points_lie_between_grid_lines():
 @pytest.mark.parametrize("point", POINTS, ids=IDS)
 def test_operating_point_against_the_table(point, tmp_path):
     device, corner, l_m, vds_v, vsb_v, vgs_v = point
-    r = kit.run_deck(_deck("table_op.sp", *point), tmp_path, ["gm_id_per_v", "id_a_per_um"])
+    r = kit.run_deck(_deck("table_op.sp", *point, fingers=2), tmp_path, ["gm_id_per_v", "id_a_per_um"])
     t = lookup.table(device, corner, BUILT)
     gm_id = t.value("gm_id_per_v", l_m, vds_v, vsb_v, vgs_v=vgs_v)
     id_w = t.value("id_a_per_um", l_m, vds_v, vsb_v, vgs_v=vgs_v)
@@ -57,6 +59,22 @@ def test_operating_point_against_the_table(point, tmp_path):
           f"{device}_{corner}_id_a_per_um = table {id_w:.4e}, ngspice {r['id_a_per_um']:.4e}")
     assert agrees(gm_id, r["gm_id_per_v"], 0.02)
     assert agrees(id_w, r["id_a_per_um"], 0.02)
+
+
+@pytest.mark.parametrize("point", POINTS, ids=IDS)
+def test_every_other_stored_quantity_against_the_operating_point(point, tmp_path):
+    """gds, gmb, the gate capacitances of (1) and vth, each against a direct operating point
+    of one 10 um finger (the tables' device), within 5 %. One finger, because the NMOS card's
+    overlaps do not scale with the finger count: with two fingers C_gg per um is 6 % lower
+    (docs/tables.md section 5.4)."""
+    device, corner, l_m, vds_v, vsb_v, vgs_v = point
+    names = ["gds_s_per_um", "gmb_s_per_um", "cgg_f_per_um", "cgs_f_per_um", "cgd_f_per_um", "vth_v"]
+    r = kit.run_deck(_deck("table_op.sp", *point), tmp_path, names)
+    t = lookup.table(device, corner, BUILT)
+    for name in names:
+        table = t.value(name, l_m, vds_v, vsb_v, vgs_v=vgs_v)
+        print(f"{device}_{corner}_{name} = table {table:.4e}, ngspice {r[name]:.4e}")
+        assert agrees(table, r[name], 0.05), name
 
 
 @pytest.mark.parametrize("point", POINTS, ids=IDS)

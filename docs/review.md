@@ -20,7 +20,7 @@ design runs of docs/ota.md §8; T1 and P1 are the table build and test runs of d
 | DR-9 | noise at each corner's temperature and caps | needs the noise bench of the filter; the gm/ID tables (docs/tables.md, run T1) are swept at each corner's temperature and carry the white and flicker drain-noise densities with γ = S_id/(4kT·gm) at that temperature, held against .noise runs at tt and ss_hot (docs/tables.md §5, run P1) | γ in weak inversion = n/2 at 27 °C and 85 °C within 4 %; S_id at 1 kHz and 1 MHz within 1 % of .noise at NMOS tt and PMOS ss_hot | open: the tables the noise model needs are built; the filter's noise bench and model are not |
 | DR-10 | current at each corner's calibrated code | row ota_idd31 bounds one OTA at code 31, the most any corner's code draws (signoff 2026-12-21) | I_DD at code 31 ≤ 4.15 µA (ff_cold) against 4.4 µA | open: the block's supply_current is not built |
 | DR-11 | THD at each corner's code from the large-signal characteristic | row ota_thd at code 16 at five corners; at the corners' own codes once the loop exists. The gm/ID tables (docs/tables.md, run T1) keep ID against VGS over 0–3.3 V in 10 mV at every L, VDS and VSB at each corner's temperature, the large-signal data the HD3 model needs | THD −49.2 … −53.5 dB at code 16; gm/ID at 10 nA/µm, L = 1 µm: PMOS 23.64 V⁻¹ at tt, 30.66 V⁻¹ at ff_cold (docs/tables.md §8, run P1) | open: the corner's code is not yet the calibrated one; the HD3 model from the tables is the next issue's |
-| DR-12 | CI budget in core-minutes, runs counted | .ci/run prints its wall time and its counts of ngspice runs (pytest and signoff) | .ci/run on a clean clone of commit 65cf3a9 with an empty environment: 144 s on 8 cores, 436 s under `taskset -c 0,1` (13.7 CPU-minutes in all, every tool); 8 ngspice runs in pytest, 105 in signoff (5 benches × 5 corners + 2 benches × 40 mismatch samples at tt) | open: proven once on 2 cores for the OTA alone; the calibration's co-simulation counts are not set yet |
+| DR-12 | CI budget in core-minutes, runs counted | .ci/run prints its wall time and its counts of ngspice runs (pytest and signoff) | .ci/run on a clean clone of commit 65cf3a9 with an empty environment: 144 s on 8 cores, 436 s under `taskset -c 0,1` (13.7 CPU-minutes in all, every tool); 8 ngspice runs in pytest, 105 in signoff (5 benches × 5 corners + 2 benches × 40 mismatch samples at tt); with the gm/ID tables (10 more ngspice runs in `make tables`): .ci/run on a clean clone of commit d28b98d, empty environment, 301 s on 8 cores (tables 48.5 s), and of commit 13c938e under `taskset -c 0,1` 695 s (tables 124.5 s with 8 workers on the 2 cores; 144 pytest cases 171 s); 27 own ngspice runs (tables and pytest), 105 in signoff | open: proven once on 2 cores for the OTA alone; the calibration's co-simulation counts are not set yet |
 | DR-13 | no per-slice resistors | the OTA has no resistor; drawn area (signoff 2026-12-21, lvs figure ota.area_um2) | 6 571 µm² drawn (68.6 × 95.8 µm) against 1 500 µm² an OTA in the plan | open: the stretch row ota_area misses (docs/ota.md §9) |
 | DR-14 | one stage, no internal node amplifying its errors | rows ota_thd (five corners), ota_thd_mismatch (40 samples), ota_vos, ota_idd31 (signoff 2026-12-21) | THD −49.2 … −53.5 dB (corners), worst −45.2 dB of 40 samples; input offset −3.04 … +3.40 mV at mean ∓ 3σ; I_DD at code 16 2.93 … 3.03 µA | met for the OTA; noise not built |
 | DR-15 | no slow internal node; the target pre-distorts the shift | row ota_phase at 1.1 MHz (signoff 2026-12-21) | phase of Gm at 1.1 MHz −0.03 … −0.28° on the extracted OTA (limit ±0.64°); the first layout gave +0.80 … +1.64° from the sources' wiring | met for the OTA; the ladder's pre-distortion is the calibration's |

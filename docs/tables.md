@@ -10,7 +10,12 @@ Runs named here:
 - **T1**: `make tables` in the working tree on 2026-12-21, 21:10–21:11 UTC, 8 cores
   (tables built 21:11:00–21:11:24 UTC; ngspice-45, kit models sha256 563c2f682e9d…).
 - **P1**: `python3 -m pytest -q -s tests` on T1's tables, 2026-12-21 21:13–21:15 UTC; every
-  figure of §5 and §8 is a line it printed.
+  figure of §5 and §8 is a line it printed (four tests that read `make`'s netlist and layout
+  failed in it, those not being built yet; the `make test` after it passed all 143).
+- **P2**: `python3 -m pytest -q -s tests/test_tables.py -k ispec` on T1's tables, 21:16 UTC: the
+  hand check of I_spec in §3.
+- **P3**: `python3 -m pytest -q -s tests/test_tables_vs_ngspice.py -k "every_other or operating"`
+  on T1's tables, 21:40 UTC: the rows of gds, gmb, C_gg, C_gs, C_gd and vth in §5.
 - **C1**: `make charts` on T1's tables (docs/charts/README.md names it in each caption).
 
 ## 1. What a table is
@@ -88,7 +93,7 @@ Figures at L = 1 µm, VDS = 1.0 V, VSB = 0 (T1, `jelly-gm lookup`):
 | PMOS sf | 1.531 | 118 nA/µm | 23.78 V⁻¹ | 0.536 V | 105 MHz | 0.804 | 2.84 kHz | 1163 |
 | PMOS fs | 1.545 | 115 nA/µm | 23.51 V⁻¹ | 0.588 V | 104 MHz | 0.812 | 2.92 kHz | 1159 |
 
-Hand check of I_spec (P1, tests/test_tables.py): with the NMOS card's uo = 0.046687 m²/Vs,
+Hand check of I_spec (P2, tests/test_tables.py): with the NMOS card's uo = 0.046687 m²/Vs,
 toxo = 7.4256 nm and PSP's L_eff = 0.904 µm at L = 1 µm, (5) gives 430 nA/µm at n = 1.338; the
 fitted 280 nA/µm is 0.652 of it, the effective mobility in the fit's window lying below µ0.
 
@@ -120,6 +125,8 @@ and build/tables/ of the folder it runs in; from the source tree, those of the t
 
 Each against the look-up at points between grid lines in all four axes (tests/
 test_tables_vs_ngspice.py, decks tests/cases/table_op.sp, table_ac_ft.sp, table_noise.sp).
+The limits of 2 % (gm/ID, ID/W) and 15 % (fT, noise) are the issue's; 5 % for the other
+stored quantities is this project's.
 Points: NMOS tt, L = 1.13 µm, VDS = 0.93 V, VSB = 0.42 V, VGS = 0.637 V (IC = 0.053); PMOS
 ss_hot, L = 1.13 µm, VDS = 0.93 V, VSB = 0.87 V, VGS = 0.9625 V (IC = 0.23). Run P1.
 
@@ -129,6 +136,8 @@ ss_hot, L = 1.13 µm, VDS = 0.93 V, VSB = 0.87 V, VGS = 0.9625 V (IC = 0.23). Ru
 | ID/W | NMOS tt | 11.523 nA/µm | 11.529 nA/µm | −0.05 % | ±2 % |
 | gm/ID | PMOS ss_hot | 19.387 V⁻¹ | 19.463 V⁻¹ | −0.39 % | ±2 % |
 | ID/W | PMOS ss_hot | 20.898 nA/µm | 20.951 nA/µm | −0.25 % | ±2 % |
+| gds, gmb, C_gg, C_gs, C_gd, vth (P3) | NMOS tt | 1.876 nS/µm, 87.43 nS/µm, 1.956, 0.687, 0.378 fF/µm, 0.7172 V | 1.878, 87.45, 1.954, 0.684, 0.379, 0.7171 (op, 1 × 10 µm) | −0.1 … +0.5 % | ±5 % |
+| the same | PMOS ss_hot | 0.4631 nS/µm, 158.0 nS/µm, 2.220, 0.895, 0.1625 fF/µm, 1.0244 V | 0.4671, 159.0, 2.216, 0.909, 0.1626, 1.0244 | −1.5 … +0.2 % | ±5 % |
 | fT | NMOS tt | 27.42 MHz | 27.85 MHz (AC, |i_d/i_g| = 1) | −1.5 % | ±15 % |
 | fT | PMOS ss_hot | 29.04 MHz | 29.83 MHz | −2.6 % | ±15 % |
 | S_id at 1 kHz (flicker 92 %) | NMOS tt | 4.458e-25 A²/Hz | 4.468e-25 A²/Hz (.noise) | −0.2 % | ±15 % |
@@ -153,7 +162,11 @@ total, at 1 MHz the white term 99–100 %.
 gave ID/W 2.9 % above the table with one 5 µm finger and 7.7 % above with 3 µm (gm/ID within
 0.2 %); at the PMOS point 1.1 % and 2.1 % below it (gm/ID within 1 %) (a scratch run of
 2026-12-21, not a test). The tables do not model the narrow-width effect; a design with fingers
-under 5 µm must count it.
+under 5 µm must count it. The finger count matters too: the NMOS card's overlaps cgsol and cgdol
+do not scale with it (at the NMOS point, two fingers of 10 µm give 0.85× the overlap of two
+devices of one finger, so C_gg per µm is 6.3 % lower; ID/W and gm/ID move under 0.1 %); the PMOS
+card's do (within 0.2 % at the PMOS point). That is why the capacitance rows of the table above
+use one finger, and a node capacitance of a many-finger NMOS must count it.
 
 ## 6. Charts
 
@@ -187,8 +200,10 @@ is kept over 0–3.3 V in 10 mV steps at every L, VDS and VSB.
 ## 9. Cost (a benchmark, not a timed test)
 
 Run T1: 10 ngspice runs (one model load each), 44.0 s wall on 8 cores with 8 workers; each table
-18.8–24.2 s (ngspice 16–20 s, reading and writing the rest). The .ci/run of the closing note
-gives the figure on a clean clone.
+18.8–24.2 s (ngspice 16–20 s, reading and writing the rest). In .ci/run on clean clones with an
+empty environment: 48.5 s on 8 cores (commit d28b98d) and 124.5 s under `taskset -c 0,1`
+(commit 13c938e, then still 8 workers on the 2 cores; the pool now takes as many workers as the
+process may use cores). The whole .ci/run took 301 s and 695 s (DR-12 of docs/review.md).
 
 ## 10. Not done
 
