@@ -81,6 +81,7 @@ PER_WIDTH = ("id_a", "gm_s", "gds_s", "gmb_s", "cgg_f", "cgs_f", "cgd_f", "sid_a
 STORED = {"ids": "id_a", "gm": "gm_s", "gds": "gds_s", "gmb": "gmb_s", "vth": "vth_v",
           "sid": "sid_a2_hz", "sfl": "sfl_a2_hz"}
 ARRAYS = tuple(UNITS)
+META_KEYS = ("device", "corner", "kit", "temp_c", "w_m", "l_m", "vds_v", "vsb_v", "vgs_v", "ef")
 
 
 class TableError(RuntimeError):
@@ -270,6 +271,9 @@ def read_table(path):
             n, ispec = np.asarray(z["n"]), np.asarray(z["ispec"])
     except (zipfile.BadZipFile, EOFError, OSError, ValueError, KeyError) as err:
         raise TableError(f"{path}: not a readable table ({type(err).__name__}: {err})") from None
+    missing = [k for k in META_KEYS if k not in meta]
+    if missing:
+        raise TableError(f"{path}: the metadata has no {', '.join(missing)}")
     if meta.get("kit") != kit.KIT:
         raise TableError(f"{path}: a table of the kit {meta.get('kit')!r}; this tool knows {kit.KIT}")
     shape = tuple(len(meta[a]) for a in ("l_m", "vds_v", "vsb_v", "vgs_v"))

@@ -128,6 +128,20 @@ def test_missing_truncated_and_wrong_kit_tables_fail(tmp_path):
         tables.read_table(other)
 
 
+def test_a_table_with_garbled_metadata_fails(tmp_path):
+    m = syn.meta()
+    del m["w_m"]
+    with pytest.raises(tables.TableError, match="no w_m"):
+        tables.read_table(syn.write(tmp_path / "a.npz", m=m))
+    path = syn.write(tmp_path / "b.npz")
+    with np.load(path) as z:
+        parts = {k: z[k] for k in z.files}
+    parts["meta"] = np.array("{not json")
+    np.savez(tmp_path / "c.npz", **parts)
+    with pytest.raises(tables.TableError, match="not a readable table"):
+        tables.read_table(tmp_path / "c.npz")
+
+
 def test_a_table_without_an_array_fails(tmp_path):
     path = syn.write(tmp_path / "t.npz")
     with np.load(path) as z:

@@ -40,7 +40,7 @@ mos_<process>` once and runs at its corner's temperature (`.temp`): tt, sf, fs 2
 | L | NMOS 0.45, 0.5, 0.6, 0.7, 0.8, 1.0, 1.3, 1.6, 2.0, 2.5, 3.2, 4.0, 5.0, 6.3, 8.0, 10 µm; PMOS 0.40, 0.45, then as NMOS | the model's valid range (cornerMOShv.lib header) |
 | W | 10 µm, one finger | the model's widest finger; see §5.4 for narrower ones |
 | VDS | 0.05, 0.1, 0.2, 0.3, 0.45, 0.7, 1.0, 1.65, 2.4, 3.3 V | magnitudes (PMOS: VSD) |
-| VSB | 0 … 2.0 V in 0.2 V | magnitudes (PMOS: VBS); the PMOS current falls about 27× per 0.3 V of VBS in weak inversion, which a 0.3 V step interpolated to within 1.8 % only |
+| VSB | 0 … 2.0 V in 0.2 V | magnitudes (PMOS: VBS); the PMOS current falls about 27× per 0.3 V of VBS in weak inversion, an earlier 0.3 V step (a scratch build) missed a direct operating point by 1.8 % between its lines |
 | VGS | 0 … 3.3 V in 10 mV | magnitudes (PMOS: VSG) |
 
 One ngspice batch run per device and corner (jelly_gm/tables.py, `deck_text`): one device per L
@@ -182,8 +182,8 @@ lists them, each with the run that made it, and is written by the same command.
 
 | test | what it holds |
 |---|---|
-| tests/test_tables.py | the deck loads one model section and sweeps the grid; the fit recovers n and I_spec of an EKV curve and refuses n off by 2× either way, a curve without moderate inversion or above the floor; (1)–(5) against hand values; a swapped sign; a bad model section (ngspice fails, no table); a limits file of the made-up kit `nokit`; a missing, truncated, short or wrong-kit table; the ten built tables carry their corner's temperature and process; gm/ID at 10 nA/µm lower at ss_hot and higher at ff_cold than tt; γ = n/2 in weak inversion; I_spec against µ0 |
-| tests/test_lookup.py | on a synthetic table known in closed form (tests/cases/synthetic_table.py): values between grid lines, IC/gm/ID/ID/W inverted back to VGS, every axis at its bound (passes) and just past it (fails naming the axis and the bound), IC and gm/ID past the curve's range, a point below the current floor, the four nearest grid points picked on both sides of a line and near both ends, the order of values on both sides of a grid line, unknown names, a missing, truncated, wrong-kit or wrong-corner table, an axis that does not rise, the command's output and its failure |
+| tests/test_tables.py | the deck loads one model section and sweeps the grid; the fit recovers n and I_spec of an EKV curve and refuses n off by 2× either way, a curve without moderate inversion or below the floor, and ignores a high gm/ID under the floor; (1)–(5) against hand values; a swapped sign; a bad model section (ngspice fails, no table); a limits file of the made-up kit `nokit`; a missing, truncated, short, wrong-kit table or one with garbled metadata; the ten built tables carry their corner's temperature and process; gm/ID at 10 nA/µm lower at ss_hot and higher at ff_cold than tt; γ = n/2 in weak inversion; I_spec against µ0 |
+| tests/test_lookup.py | on a synthetic table known in closed form (tests/cases/synthetic_table.py): values between grid lines, IC/gm/ID/ID/W inverted back to VGS, every axis at its bound (passes) and just past it (fails naming the axis and the bound), IC and gm/ID past the curve's range, a point below the current floor, the four nearest grid points picked on both sides of a line and near both ends, the order of values on both sides of a grid line, unknown names, a missing, truncated, wrong-kit or wrong-corner table, an axis that does not rise, gm/ID inverted on the falling side of a peak inside the sweep, the command's output and its failure |
 | tests/test_tables_vs_ngspice.py | §5 |
 | tests/test_charts.py | charts: a missing table, a grid without VDS = 1.65 V, a curve below the floor fail; points with gm ≤ 0 left out and listed; the ten PNGs and their README written; the same bytes twice |
 
