@@ -37,7 +37,8 @@ def synthetic(device, corner, vds_v=VDS_V, id_scale=1.0):
               "gamma": np.full(shape, 0.7), "fk_hz": 1e5 / (1 + ic), "ic": ic}
     meta = {"device": device, "corner": corner, "temp_c": kit.corner(corner)["temp_c"],
             "w_m": tables.W_M, "l_m": l_m, "vds_v": list(vds_v), "vsb_v": VSB_V, "vgs_v": VGS_V,
-            "ngspice": "ngspice-45", "kit": kit.KIT, "mos_models_sha256": SHA, "built_utc": BUILT}
+            "ngspice": "ngspice-45", "kit": kit.KIT, "mos_models_sha256": SHA, "built_utc": BUILT,
+            "ef": 1.0}
     return meta, arrays, np.full((len(l_m), len(VSB_V)), n_slope), ispec_a
 
 
