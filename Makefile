@@ -11,6 +11,9 @@ all: tables build/netlist/ota.spice build/gds/ota.gds
 # corners read from the specification; built in parallel by one command, never committed
 DEVICES := sg13_hv_nmos sg13_hv_pmos
 CORNERS := $(shell $(PYTHON) -c "from jelly_gm import kit; print(' '.join(c['name'] for c in kit.corners()))")
+ifeq ($(strip $(CORNERS)),)
+$(error no corners read from signoff/channel_filter.limits.toml (jelly_gm.kit.corners() failed))
+endif
 TABLES  := $(foreach d,$(DEVICES),$(foreach c,$(CORNERS),build/tables/$(d)_$(c).npz))
 CHARTS  := $(foreach d,$(DEVICES),$(foreach k,gmid_ic ft_gmid gain_gmid gamma_ic flicker_ic,docs/charts/$(d)_$(k).png))
 

@@ -118,15 +118,16 @@ class Table:
         return quantity, 1.0
 
     # ---- step 2: along VGS ----
-    def vgs_at(self, l_m, vds_v, vsb_v=0.0, vgs_v=None, ic=None, gm_id=None, id_w=None):
+    def vgs_at(self, l_m, vds_v, vsb_v=0.0, vgs_v=None, ic=None, gm_id=None, id_w=None, id_curve=None):
         """The VGS of the query: given, or where the curve takes the asked IC, gm/ID or
-        current density ID/W (A/um)."""
+        current density ID/W (A/um); id_curve is the ID/W curve at L, VDS, VSB where the
+        caller has it already."""
         given = [x is not None for x in (vgs_v, ic, gm_id, id_w)]
         if sum(given) != 1:
             raise QueryError("give exactly one of vgs, ic, gm_id and id_w")
         if vgs_v is not None:
             return self._check("vgs", vgs_v, self.vgs_v, "V")
-        vgs_all, id_a = self.curve("id_a_per_um", l_m, vds_v, vsb_v)
+        vgs_all, id_a = id_curve or self.curve("id_a_per_um", l_m, vds_v, vsb_v)
         on = (id_a * self.w_um >= tables.ID_FLOOR_A) & (self.curve("gm_s_per_um", l_m, vds_v, vsb_v)[1] > 0)
         if id_w is not None:
             vgs, y = vgs_all[on], np.log(id_a[on])
@@ -169,8 +170,8 @@ class Table:
             raise QueryError(f"no quantity {quantity!r}; the tables hold {', '.join(QUANTITIES)}")
         if quantity in ("n", "ispec_a_per_um"):
             return self.slope(quantity, l_m, vsb_v)
-        vgs = self.vgs_at(l_m, vds_v, vsb_v, vgs_v, ic, gm_id, id_w)
         grid, id_a = self.curve("id_a_per_um", l_m, vds_v, vsb_v)
+        vgs = self.vgs_at(l_m, vds_v, vsb_v, vgs_v, ic, gm_id, id_w, id_curve=(grid, id_a))
         floor = tables.ID_FLOOR_A / self.w_um
         if np.interp(vgs, grid, id_a) < floor:
             raise QueryError(f"vgs = {vgs:g} V is below the tables' current floor {floor:g} A/um "

@@ -117,7 +117,7 @@ def deck_text(device, c):
     return "\n".join(lines) + "\n"
 
 
-def _read_sweep(raw_path, device, n_l):
+def _read_sweep(raw_path, n_l):
     """{opvar: array (n_l, n_vgs)} and the sweep voltage magnitudes from one raw file."""
     from spicelib import RawRead
     if not raw_path.is_file():
@@ -192,7 +192,8 @@ def derive(raw, temp_c, ef, vds_v=VDS_V):
 
 def _check_finite(arrays, where):
     """Every array finite where the drain current is positive (the weak end of the sweep at
-    VGS = 0 may carry no current; those points stay but are never looked up)."""
+    VGS = 0 may carry no current; those points stay, and the look-up refuses a point below
+    ID_FLOOR_A)."""
     on = arrays["id_a"] > 0
     for name, a in arrays.items():
         if not np.all(np.isfinite(a[on])):
@@ -211,11 +212,16 @@ def build_table(device, corner_name, out_dir, runs_dir=None, limits_path=kit.LIM
         old.unlink()
     deck = run / "deck.sp"
     deck.write_text(deck_text(device, c))
-    os.environ.update(kit.run_env())
     NGspiceSimulator.set_compatibility_mode(None)
-    t0 = time.perf_counter()
-    rc = NGspiceSimulator.run(deck, cwd=run, exe_log=True)
-    wall_s = time.perf_counter() - t0
+    saved = dict(os.environ)
+    os.environ.update(kit.run_env())            # spicelib's run takes the process's environment
+    try:
+        t0 = time.perf_counter()
+        rc = NGspiceSimulator.run(deck, cwd=run, exe_log=True)
+        wall_s = time.perf_counter() - t0
+    finally:
+        os.environ.clear()
+        os.environ.update(saved)
     kit.log_run(run)
     log = "".join((run / f).read_text() for f in ("deck.exe.log", "deck.log") if (run / f).is_file())
     if rc != 0 or kit.log_has_error(log):
@@ -228,7 +234,7 @@ def build_table(device, corner_name, out_dir, runs_dir=None, limits_path=kit.LIM
     raw = {v: np.empty((n_l, len(VDS_V), len(VSB_V), len(vgs))) for v in OPVARS}
     for j in range(len(VDS_V)):
         for k in range(len(VSB_V)):
-            sweep_v, data = _read_sweep(run / f"sweep_{j}_{k}.raw", device, n_l)
+            sweep_v, data = _read_sweep(run / f"sweep_{j}_{k}.raw", n_l)
             if sweep_v.shape != vgs.shape or np.max(np.abs(sweep_v - vgs)) > 1e-6:
                 raise TableError(f"{run}/sweep_{j}_{k}.raw: VGS points are not the grid's")
             for v in OPVARS:

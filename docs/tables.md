@@ -50,8 +50,8 @@ NGspiceSimulator runs it in its own folder build/tables/runs/{device}\_{corner}/
 .spiceinit beside the deck, PDK=ihp-sg13g2, one thread (`set num_threads=1`,
 OMP_NUM_THREADS=1), and spicelib's RawRead reads the raw files. The ten runs go in parallel over
 the cores, one worker a run. A run that exits non-zero, prints an error, leaves a sweep or the
-flicker exponent unwritten, or gives a non-finite value where the current is above the floor
-raises TableError: no table is written.
+flicker exponent unwritten, or gives a non-finite value where the current is positive raises
+TableError: no table is written.
 
 ## 3. Stored and derived quantities
 
@@ -78,7 +78,8 @@ current is below ID_FLOOR_A = 10 pA (at W = 10 µm) are left out of the fit and 
 inversions: the PMOS tables hold gm ≤ 0 at up to 0.52 pA (sf, VDS = 3.3 V, VGS = 0), a
 current that falls as the gate opens, not channel current.
 
-Figures at L = 1 µm, VDS = 1.0 V, VSB = 0 (T1, `jelly-gm lookup`):
+Figures at L = 1 µm, VDS = 1.0 V, VSB = 0 (the look-up of §4 on T1's tables, from a scratch
+script of 2026-12-21 21:20 UTC, not a test):
 
 | device, corner | n | I_spec/W | gm/ID at 10 nA/µm | VGS at 10 nA/µm | fT at IC = 1 | γ at IC = 0.1 | f_k at IC = 0.1 | gm/gds at IC = 0.1 |
 |---|---|---|---|---|---|---|---|---|
