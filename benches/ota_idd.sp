@@ -2,8 +2,10 @@
 .param vcm=1.4 iu=12n c0=0 c1=0 c2=0 c3=0 c4=1
 VDD VDD 0 {vdd}
 VDDB VDDB 0 {vdd}
-IB VDDB VBN {8*iu}
-XB VBN VBN 0 0 sg13_hv_nmos w=8u l=8u ng=8
+* VBN reference: 800 fingers of the DAC unit (1 um / 8 um) at 800 I_u, the unit's current density;
+* 100x the area of the earlier 8-finger diode, so its mismatch stays out of the per-OTA spread (DR-24)
+IB VDDB VBN {800*iu}
+XB VBN VBN 0 0 sg13_hv_nmos w=800u l=8u ng=800
 VCMS VCM 0 {vcm}
 VIP INP 0 {vcm}
 VIN INN 0 {vcm}

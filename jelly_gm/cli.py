@@ -3,16 +3,26 @@
     jelly-gm lookup DEVICE CORNER QUANTITY --l L --vds V [--vsb V]
                     (--vgs V | --ic X | --gm-id Y | --id-w A_PER_UM)
     jelly-gm tables [OUT_DIR]
+    jelly-gm cutoff --rate R_BPS [--eye-min 0.9] [--out-dir build]
+    jelly-gm spread [--cell cells/ota.json] [--corner tt] [--code 16] [--bench-reference]
+                    [--shared-reference]
 
 `lookup` prints one figure of the gm/ID tables as `QUANTITY = value` in SI units (the
 quantity's name carries its unit; width-scaled ones are per um of W). A request the
 tables can't answer prints the reason and exits 1. `tables` builds the ten tables
-(jelly_gm/tables.py) into OUT_DIR, build/tables by default.
+(jelly_gm/tables.py) into OUT_DIR, build/tables by default. `cutoff` prints the rule of
+jelly_gm/filters.py (architecture §2.1), the eye at the cutoff it picks and that cutoff as
+`name = value` lines, writes the eye diagram to OUT_DIR/eye_<rate>bps.png and prints its
+path; a rate that is not a positive number prints the reason and exits 1. `spread` prints
+sigma/mean of one OTA's Gm under the kit's mismatch term by term (jelly_gm/ota.py, gm_spread;
+docs/models.md section 4.7), with the benches' VBN diode as a term of its own when asked,
+then the node-CM slope and the sigma of the output common mode one OTA's CMFB leaves.
 """
 import argparse
 import sys
+from pathlib import Path
 
-from jelly_gm import lookup, tables
+from jelly_gm import filters, lookup, netlist, ota, tables
 
 
 def _parser():
@@ -33,13 +43,86 @@ def _parser():
     q.add_argument("--tables", default=str(lookup.TABLES_DIR), help="folder of the .npz tables")
     t = sub.add_parser("tables", help="build the gm/ID tables (one ngspice run a device and corner)")
     t.add_argument("out_dir", nargs="?", default=str(lookup.TABLES_DIR))
+    f = sub.add_parser("cutoff", help="the channel filter's cutoff from the data rate (Manchester eye rule)")
+    f.add_argument("--rate", required=True, help="data rate, b/s")
+    f.add_argument("--eye-min", dest="eye_min", default=str(filters.EYE_MIN),
+                   help="least eye opening, a fraction of the chip swing (default 0.9)")
+    f.add_argument("--out-dir", dest="out_dir", default="build", help="folder of the eye plot (default build)")
+    s = sub.add_parser("spread", help="sigma/mean of one OTA's Gm under mismatch, term by term")
+    s.add_argument("--cell", default="cells/ota.json", help="the cell's sizes (default cells/ota.json)")
+    s.add_argument("--corner", default="tt")
+    s.add_argument("--code", type=int, default=16)
+    s.add_argument("--bench-reference", dest="bench_reference", action="store_true",
+                   help="count the benches' VBN diode (bench.vbn_ref_fingers DAC units) as a term")
+    s.add_argument("--shared-reference", dest="shared_reference", action="store_true",
+                   help="the tails' reference diode is shared by every OTA: leave its term out")
+    s.add_argument("--tables", default=str(lookup.TABLES_DIR), help="folder of the .npz tables")
     return p
+
+
+def _spread(args):
+    """The `spread` command: see the module docstring."""
+    try:
+        params = netlist.load_params(args.cell)
+        ref = None
+        if args.bench_reference:
+            dac = params["dac"]
+            ref = (dac["kind"], dac["w_finger_m"] * params["bench"]["vbn_ref_fingers"], dac["l_m"])
+        op = ota.operating_point(params, args.corner, args.code, tables_dir=args.tables)
+        terms = ota.gm_spread(params, args.corner, args.code, op=op, bench_reference=ref,
+                              shared_reference=args.shared_reference, tables_dir=args.tables)
+        dg, pr = params["degen"], params["pair"]
+        rho = ota.degeneration_ratio(dg["w_finger_m"] * dg["fingers"], dg["l_m"],
+                                     pr["w_finger_m"] * pr["fingers"], pr["l_m"])
+        slope = ota.cm_slope_per_v(rho, op["M3"]["gm_id_per_v"])
+        sigma_cm = ota.cmfb_cm_sigma_v(params, op)
+    except (OSError, KeyError, ValueError) as err:
+        print(f"jelly-gm spread: {err}", file=sys.stderr)
+        return 1
+    for name, value in terms.items():
+        print(f"sigma_gm_{name} = {value:.5f}")
+    print(f"cm_slope_per_v = {slope:.3f}")
+    print(f"sigma_cm_ota_v = {sigma_cm:.4e}")
+    return 0
+
+
+def _cutoff(args):
+    """The `cutoff` command: see the module docstring."""
+    try:
+        rate_bps = float(args.rate)
+        eye_min = float(args.eye_min)
+    except ValueError:
+        print(f"jelly-gm cutoff: --rate {args.rate!r} / --eye-min {args.eye_min!r} is not a number",
+              file=sys.stderr)
+        return 1
+    try:
+        r = filters.cutoff(rate_bps, eye_min)
+        plot = filters.eye_plot(rate_bps, r.fc_hz, Path(args.out_dir) / f"eye_{rate_bps:g}bps.png")
+    except filters.FilterError as err:
+        print(f"jelly-gm cutoff: {err}", file=sys.stderr)
+        return 1
+    print(f"rule = lowest fc of the order-{filters.ORDER} Butterworth low-pass whose worst-case eye of "
+          f"{filters.N_BITS} Manchester bits (seed {filters.SEED}) is >= eye_min of the chip swing, "
+          f"best of {filters.PHASES_PER_CHIP} sampling phases a chip (jelly_gm.filters)")
+    print(f"rate_bps = {r.rate_bps:g}")
+    print(f"eye_min = {r.eye_min:g}")
+    print(f"eye_fraction = {r.eye_fraction:.6f}")
+    print(f"fc_hz = {r.fc_hz:.6e}")
+    print(f"fc_over_rate = {r.fc_hz / r.rate_bps:.6f}")
+    print(f"eye_monotonic = {int(r.monotonic)}")
+    print(f"eye_holds_above = {int(r.holds_above)}")
+    print(f"eye_plot = {plot}")
+    return 0
 
 
 def main(argv=None):
     args = _parser().parse_args(sys.argv[1:] if argv is None else argv)
     if args.command == "tables":
         return tables.main([args.out_dir])
+    if args.command == "cutoff":
+        return _cutoff(args)
+    if args.command == "spread":
+        return _spread(args)
     try:
         value = lookup.lookup(args.device, args.corner, args.quantity, args.l, args.vds, args.vsb,
                               vgs_v=args.vgs, ic=args.ic, gm_id=args.gm_id, id_w=args.id_w,

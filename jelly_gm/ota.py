@@ -10,8 +10,26 @@ common mode) the pair's differential current is
 where rho = (W/L)_deg / (W/L)_pair is the degeneration ratio of docs/ota.md eq. (1).
 Small signal: Gm = (I_tail/2) / (N n U_T) with N = 1 + 1/(2 rho)  (eq. 2). The tail is
 I_tail = 2 (tail_each/ref) I_u (k0 + code)  (eq. 3). All quantities in SI units.
+
+The second part of the module reads the same cell from the gm/ID tables (jelly-gm:
+architecture, §2.3 "Figures the tool uses" and §2.5; design review DR-11, DR-14...DR-17;
+docs/ota.md §2-§3 and §7): operating_point() of every device at a trim code, the pair's
+large-signal characteristic with M3 as the difference of its forward and reverse currents
+(PairModel: Gm(code), the trim range's compression, HD3 and THD), a nodal analysis of the
+source nodes S1, S2 (nodal_transfer: noise, offset, excess phase), the supply current and
+the tail current a Gm needs at a corner (DR-17). Each function states its equations and
+approximations; docs/models.md (the OTA's section) holds them with the test figures.
 """
+import copy
+import json
+import re
+from functools import lru_cache
+
 import numpy as np
+from scipy.interpolate import RectBivariateSpline
+from scipy.optimize import brentq
+
+from jelly_gm import kit, lookup, tables
 
 K_B = 1.380649e-23      # J/K
 Q_E = 1.602176634e-19   # C
@@ -88,3 +106,1091 @@ def agrees(measured, hand, tol):
     if not (np.isfinite(measured) and np.isfinite(hand)) or hand <= 0 or measured <= 0:
         return False
     return abs(measured / hand - 1.0) <= tol
+
+
+# ===========================================================================================
+# The OTA read from the gm/ID tables (jelly-gm: architecture, §2.3 "Figures the tool uses"
+# and §2.5; design review DR-11, DR-14, DR-15, DR-16, DR-17; docs/ota.md §2-§3). The model
+# is written out in the docstring of operating_point() and the functions below it.
+# ===========================================================================================
+TABLES_DIR = lookup.TABLES_DIR
+QueryError = lookup.QueryError
+MODELS = {"pmos": "sg13_hv_pmos", "nmos": "sg13_hv_nmos"}
+LONG_L_FACTOR = 2.0          # a length up to 2x the tables' longest is read as a long channel
+FD_STEP_V = 1e-3             # central difference of Gm: v_id = +-1 mV
+SURFACE_STEP_V = 5e-3        # V_S step of the pair's large-signal surface
+SURFACE_HALF_V = 0.35        # V_S span either side of the operating point
+GATE_SWING_V = 0.25          # largest |V_G - V_CM| the surface covers
+# the kit's ngspice mismatch parameters of the hv MOS devices (sg13g2_moshv_mismatch.lib):
+# delvto sigma A_VT/sqrt(WL), factuo sigma A_beta/sqrt(WL), W and L absolute sigma 3 nm
+AVT_V_M = {"nmos": 7e-3 * 1e-6, "pmos": 4.5e-3 * 1e-6}
+ABETA_M = {"nmos": 0.005 * 1e-6, "pmos": 0.004 * 1e-6}
+DWL_SIGMA_M = 3e-9
+LADDER_SHIFT_PER_FC_FP = 1.7  # DR-15: the ladder's -3 dB point moves by 1.7 fc/f_p
+
+
+def _lagrange4(nodes, x):
+    """Weights of the cubic through four nodes at x (what a cubic spline through four points is)."""
+    w = np.ones(4)
+    for j in range(4):
+        for m in range(4):
+            if m != j:
+                w[j] *= (x - nodes[m]) / (nodes[j] - nodes[m])
+    return w
+
+
+class _Dev:
+    """One device kind at one corner and channel length, read from its table.
+
+    The table's curve at (L, VDS, VSB) is the look-up's (jelly_gm/lookup.py, step 1): the cubic
+    through the 4 x 4 x 4 grid points around the query, on the logarithm where the quantity is
+    positive there; here written as its Lagrange weights (a cubic spline through four points is
+    that cubic), which is what scipy's spline solves for iteratively. Along VGS the cubic
+    through the four nearest grid points. Lengths above the tables' longest (10 um) up to
+    LONG_L_FACTOR times it are read as a long channel: the device of length L is the table's
+    device at L_max and width W L_max/L (the same W/L, so the same current, gm, gds and white
+    noise at the same voltages); its gate capacitance is then scaled by L/L_max per um of W
+    and its flicker density by (L_max/L)^3 (S_fl ~ gm^2/(WL)). Anything longer, shorter or
+    off the VDS, VSB, VGS grid raises QueryError naming the device and the axis."""
+
+    def __init__(self, kind, corner, l_m, tables_dir, role):
+        if kind not in MODELS:
+            raise QueryError(f"{role}: no device kind {kind!r}; the tables hold {', '.join(MODELS)}")
+        self.kind, self.role, self.corner = kind, role, corner
+        self.t = lookup.table(MODELS[kind], corner, tables_dir)
+        grid = self.t.l_m
+        l_m = float(l_m)
+        self.l_m = l_m
+        if np.isfinite(l_m) and grid[-1] < l_m <= LONG_L_FACTOR * grid[-1] * (1 + 1e-9):
+            self.l_tab = float(grid[-1])
+        elif np.isfinite(l_m) and l_m > grid[-1]:
+            raise QueryError(f"{role}: l = {l_m:g} m is above the table's upper bound {grid[-1]:g} m "
+                             f"and above its long-channel reading up to {LONG_L_FACTOR * grid[-1]:g} m "
+                             f"({MODELS[kind]} at {corner})")
+        else:
+            self.l_tab = self._check("l", l_m, grid, "m")
+        r = self.l_tab / l_m
+        self.scale = {"i": r, "c": 1.0 / r, "f": r ** 3}
+        self.ef = float(self.t.meta["ef"])
+        self.temp_c = float(self.t.meta["temp_c"])
+
+    def _check(self, axis, value, grid, unit):
+        try:
+            return self.t._check(axis, value, grid, unit)
+        except QueryError as err:
+            raise QueryError(f"{self.role}: {err}") from None
+
+    def _factor(self, key):
+        if key.startswith("cg"):
+            return self.scale["c"]
+        if key == "sfl_a2_hz":
+            return self.scale["f"]
+        if key in tables.PER_WIDTH:
+            return self.scale["i"]
+        return 1.0
+
+    def curve(self, key, vds_v, vsb_v):
+        """The quantity at every VGS of the grid, per um of drawn width where it scales with W."""
+        t = self.t
+        vds_v = self._check("vds", vds_v, t.vds_v, "V")
+        vsb_v = self._check("vsb", vsb_v, t.vsb_v, "V")
+        sl, sd, ss = t._block(t.l_m, self.l_tab), t._block(t.vds_v, vds_v), t._block(t.vsb_v, vsb_v)
+        blk = t.arrays[key][sl, sd, ss]
+        w = np.einsum("i,j,k->ijk", _lagrange4(np.log(t.l_m[sl]), np.log(self.l_tab)),
+                      _lagrange4(t.vds_v[sd], vds_v), _lagrange4(t.vsb_v[ss], vsb_v))
+        positive = np.all(blk > 0, axis=(0, 1, 2))
+        lin = np.einsum("ijk,ijkv->v", w, blk)
+        logv = np.exp(np.einsum("ijk,ijkv->v", w, np.log(np.where(blk > 0, blk, 1.0))))
+        out = np.where(positive, logv, lin)
+        if key in tables.PER_WIDTH:
+            out = out / t.w_um
+        return out * self._factor(key)
+
+    def at(self, keys, vgs_v, vds_v, vsb_v):
+        """{key: value} at one point (per um of drawn width where it scales with W); a point
+        whose current lies below the tables' floor raises QueryError."""
+        t = self.t
+        vgs_v = self._check("vgs", vgs_v, t.vgs_v, "V")
+        i = int(np.clip(np.searchsorted(t.vgs_v, vgs_v) - 2, 0, len(t.vgs_v) - 4))
+        wv = _lagrange4(t.vgs_v[i:i + 4], vgs_v)
+        out = {}
+        for key in ("id_a",) + tuple(k for k in keys if k != "id_a"):
+            c = self.curve(key, vds_v, vsb_v)[i:i + 4]
+            out[key] = float(np.exp(wv @ np.log(c))) if np.all(c > 0) else float(wv @ c)
+        floor = tables.ID_FLOOR_A / t.w_um * self.scale["i"]
+        if not out["id_a"] >= floor:
+            raise QueryError(f"{self.role}: vgs = {vgs_v:.4g} V, vds = {vds_v:.4g} V, vsb = {vsb_v:.4g} V "
+                             f"lies below the tables' current floor {floor:.3g} A/um ({MODELS[self.kind]} "
+                             f"at {self.corner})")
+        return out
+
+    def n(self, vsb_v):
+        """The tables' weak-inversion slope factor at this device's (table) length and VSB."""
+        try:
+            return self.t.slope("n", self.l_tab, vsb_v)
+        except QueryError as err:
+            raise QueryError(f"{self.role}: {err}") from None
+
+    def vgs_for(self, i_a, w_m, vsb_v, vds_v=None):
+        """The VGS at which the device of width w_m carries i_a; vds_v None: a diode (VDS = VGS)."""
+        t = self.t
+        w_um = w_m * 1e6
+        if not (np.isfinite(i_a) and i_a > 0):
+            raise QueryError(f"{self.role}: a current of {i_a!r} A can't bias it")
+
+        def f(vgs):
+            return np.log(w_um * self.at((), vgs, vgs if vds_v is None else vds_v, vsb_v)["id_a"]) - np.log(i_a)
+
+        hi = float(t.vgs_v[-1])
+        lo = None
+        for v in np.arange(float(t.vgs_v[0]) + 0.05, hi, 0.02):
+            if vds_v is None and v < t.vds_v[0]:
+                continue
+            try:
+                f(v)
+            except QueryError:
+                continue
+            lo = float(v)
+            break
+        if lo is None:
+            raise QueryError(f"{self.role}: no current above the tables' floor at vsb = {vsb_v:g} V")
+        flo, fhi = f(lo), f(hi)
+        if flo > 0 or fhi < 0:
+            raise QueryError(f"{self.role}: {i_a:.3g} A in {w_m * 1e6:g} um lies outside the table's "
+                             f"VGS range {lo:.2f}...{hi:.2f} V ({MODELS[self.kind]} at {self.corner})")
+        return brentq(f, lo, hi, xtol=1e-10)
+
+
+def _dims(params):
+    """Drawn sizes of every device of the cell (SI), by name: (kind, W total, L)."""
+    pr, dg, mi, cp, ld, dac, sw = (params[k] for k in
+                                   ("pair", "degen", "mirror", "cmfb_pair", "load", "dac", "switch"))
+    d = {"M1": (pr["kind"], pr["w_finger_m"] * pr["fingers"], pr["l_m"]),
+         "M2": (pr["kind"], pr["w_finger_m"] * pr["fingers"], pr["l_m"]),
+         "M3": (dg["kind"], dg["w_finger_m"] * dg["fingers"], dg["l_m"]),
+         "MR": (mi["kind"], mi["w_finger_m"] * mi["ref_fingers"], mi["l_m"]),
+         "MT1": (mi["kind"], mi["w_finger_m"] * mi["tail_fingers_each"], mi["l_m"]),
+         "MT2": (mi["kind"], mi["w_finger_m"] * mi["tail_fingers_each"], mi["l_m"]),
+         "MC1": (mi["kind"], mi["w_finger_m"] * mi["cmfb_tail_fingers"], mi["l_m"]),
+         "MC2": (mi["kind"], mi["w_finger_m"] * mi["cmfb_tail_fingers"], mi["l_m"]),
+         "ML1": (ld["kind"], ld["w_finger_m"] * ld["out_fingers"], ld["l_m"]),
+         "ML2": (ld["kind"], ld["w_finger_m"] * ld["out_fingers"], ld["l_m"]),
+         "ML3": (ld["kind"], ld["w_finger_m"] * ld["ref_fingers"], ld["l_m"]),
+         "MD0": (dac["kind"], dac["w_finger_m"] * dac["k0"], dac["l_m"])}
+    for name in ("MCA1", "MCA2", "MCB1", "MCB2"):
+        d[name] = (cp["kind"], cp["w_finger_m"] * cp["fingers"], cp["l_m"])
+    for i, units in enumerate(dac["groups"], start=1):
+        d[f"MD{i}"] = (dac["kind"], dac["w_finger_m"] * units, dac["l_m"])
+        d[f"MS{i}"] = (sw["kind"], sw["w_m"], sw["l_m"])
+    bench = params.get("bench", {})
+    d["XB"] = (dac["kind"], dac["w_finger_m"] * bench["vbn_ref_fingers"], dac["l_m"])
+    return d
+
+
+def _code_bits(code, n_groups):
+    if int(code) != code or not 0 <= code < 2 ** n_groups:
+        raise ValueError(f"the trim code is 0...{2 ** n_groups - 1}, not {code}")
+    code = int(code)
+    return [(code >> i) & 1 for i in range(n_groups)]
+
+
+def _params_key(params):
+    return json.dumps(params, sort_keys=True)
+
+
+def _devs(params, corner, tables_dir):
+    """A _Dev for every device of the cell, by name."""
+    return {name: _Dev(kind, corner, l_m, tables_dir, f"{name} ({kind}, L = {l_m * 1e6:g} um)")
+            for name, (kind, _w, l_m) in _dims(params).items()}
+
+
+_SS_KEYS = ("gm_s", "gmb_s", "gds_s", "cgs_f", "cgd_f", "cgg_f", "sid_a2_hz", "sfl_a2_hz")
+
+
+def _point(dev, w_m, vgs_v, vds_v, vsb_v):
+    """Operating-point record of one device (SI; magnitudes, PMOS as VSG, VSD, VBS)."""
+    v = dev.at(_SS_KEYS, vgs_v, vds_v, vsb_v)
+    w_um = w_m * 1e6
+    rec = {"kind": dev.kind, "id_a": v["id_a"] * w_um, "w_m": float(w_m), "l_m": dev.l_m,
+           "l_table_m": dev.l_tab, "vgs_v": float(vgs_v), "vds_v": float(vds_v), "vsb_v": float(vsb_v),
+           "gm_id_per_v": v["gm_s"] / v["id_a"], "n": dev.n(vsb_v), "ef": dev.ef}
+    for k in _SS_KEYS:
+        rec[k] = v[k] * w_um
+    return rec
+
+
+def _off(dev, w_m, vgs_v, vds_v, vsb_v):
+    rec = {"kind": dev.kind, "id_a": 0.0, "w_m": float(w_m), "l_m": dev.l_m, "l_table_m": dev.l_tab,
+           "vgs_v": float(vgs_v), "vds_v": float(vds_v), "vsb_v": float(vsb_v),
+           "gm_id_per_v": float("nan"), "n": float("nan"), "ef": dev.ef}
+    rec.update({k: 0.0 for k in _SS_KEYS})
+    return rec
+
+
+def _stamp(corner, tables_dir):
+    """The tables' modification times at a corner: a rebuilt table is read anew."""
+    out = []
+    for model in MODELS.values():
+        p = tables.table_path(tables_dir, model, corner)
+        out.append(p.stat().st_mtime_ns if p.is_file() else -1)
+    return tuple(out)
+
+
+@lru_cache(maxsize=64)
+def _op_cached(pkey, corner, code, vcm_v, tables_dir, stamp):
+    params = json.loads(pkey)
+    return _solve_op(params, corner, code, vcm_v, tables_dir)
+
+
+def _solve_op(params, corner, code, vcm_v, tables_dir):
+    c = kit.corner(corner)
+    vdd = c["vdd_v"]
+    dims = _dims(params)
+    dev = _devs(params, corner, tables_dir)
+    dac = params["dac"]
+    bits = _code_bits(code, len(dac["groups"]))
+    iu_a = params["bench"]["iu_a"]
+    w = {k: v[1] for k, v in dims.items()}
+
+    # VBN: the bench's kit NMOS diode carrying vbn_ref_fingers * I_u (docs/ota.md §4)
+    i_xb = params["bench"]["vbn_ref_fingers"] * iu_a
+    vbn = dev["XB"].vgs_for(i_xb, w["XB"], 0.0)
+
+    # switches in the linear region: conductance from the table at the grid's lowest VDS
+    vds_sw = float(dev["MS1"].t.vds_v[0])
+    vgs_sw = min(vdd, float(dev["MS1"].t.vgs_v[-1]))
+    g_sw = dev["MS1"].at((), vgs_sw, vds_sw, 0.0)["id_a"] * w["MS1"] * 1e6 / vds_sw
+
+    def dac_currents(vpref):
+        cur, vg = {"MD0": w["MD0"] * 1e6 * dev["MD0"].at((), vbn, vpref, 0.0)["id_a"]}, {}
+        for i, on in enumerate(bits, start=1):
+            name = f"MD{i}"
+            if not on:
+                cur[name], vg[name] = 0.0, 0.0
+                continue
+
+            def f(v):
+                return w[name] * 1e6 * dev[name].at((), vbn - v, vpref - v, v)["id_a"] - g_sw * v
+            hi = 0.049
+            vg[name] = brentq(f, 0.0, hi, xtol=1e-13)
+            cur[name] = g_sw * vg[name]
+        return cur, vg
+
+    # mirror reference, DAC (its VDS is V_PREF), fixed point on V_PREF
+    vpref = vdd - 0.8
+    for _ in range(30):
+        cur, vgrp = dac_currents(vpref)
+        idac = sum(cur.values())
+        vsg_r = dev["MR"].vgs_for(idac, w["MR"], 0.0)
+        new = vdd - vsg_r
+        done = abs(new - vpref) < 1e-9
+        vpref = new
+        if done:
+            break
+    cur, vgrp = dac_currents(vpref)
+    idac = sum(cur.values())
+
+    def tail(name, vd):
+        return w[name] * 1e6 * dev[name].at((), vsg_r, vdd - vd, 0.0)["id_a"]
+
+    # the pair at zero input: V_S where the pair device with its drain and gate at VCM carries the tail
+    def fs(vs):
+        return (w["M1"] * 1e6 * dev["M1"].at((), vs - vcm_v, vs - vcm_v, vdd - vs)["id_a"]
+                - tail("MT1", vs))
+    vs_lo = max(vcm_v + dev["M1"].t.vds_v[0], vdd - dev["M1"].t.vsb_v[-1]) + 1e-6
+    vs_hi = vdd - dev["MT1"].t.vds_v[0] - 1e-6
+    vs_lo = _first_above_floor(lambda v: fs(v) + tail("MT1", v), vs_lo, vs_hi)
+    if fs(vs_lo) > 0 or fs(vs_hi) < 0:
+        raise QueryError(f"M1: no source voltage between {vs_lo:.3f} and {vs_hi:.3f} V carries the tail")
+    vs = brentq(fs, vs_lo, vs_hi, xtol=1e-10)
+
+    # CMFB: tails MC1/MC2, pairs at balance (gates OUTP/OUTN = VCM), VCM sides into ML3
+    vncm = 0.6
+    for _ in range(50):
+        def fc(v):
+            ia = w["MCA1"] * 1e6 * (dev["MCA1"].at((), v - vcm_v, v, vdd - v)["id_a"]
+                                    + dev["MCA2"].at((), v - vcm_v, v - vncm, vdd - v)["id_a"])
+            return ia - tail("MC1", v)
+        hi = min(vdd - dev["MC1"].t.vds_v[0], dev["MCA1"].t.vds_v[-1]) - 1e-6
+        lo = _first_above_floor(lambda v: fc(v) + tail("MC1", v),
+                                max(vcm_v + 0.05, vncm + 0.05, vdd - 2.0) + 1e-6, hi)
+        vcs = brentq(fc, lo, hi, xtol=1e-10)
+        i_a2 = w["MCA2"] * 1e6 * dev["MCA2"].at((), vcs - vcm_v, vcs - vncm, vdd - vcs)["id_a"]
+        new = dev["ML3"].vgs_for(2 * i_a2, w["ML3"], 0.0)
+        done = abs(new - vncm) < 1e-9
+        vncm = new
+        if done:
+            break
+
+    op = {}
+    op["XB"] = _point(dev["XB"], w["XB"], vbn, vbn, 0.0)
+    op["MD0"] = _point(dev["MD0"], w["MD0"], vbn, vpref, 0.0)
+    for i, on in enumerate(bits, start=1):
+        name, g = f"MD{i}", vgrp[f"MD{i}"]
+        if on:
+            op[name] = _point(dev[name], w[name], vbn - g, vpref - g, g)
+            rec = _off(dev[f"MS{i}"], w[f"MS{i}"], vdd - g, g, 0.0)
+            rec["id_a"] = cur[name]
+            rec["on"] = True
+            op[f"MS{i}"] = rec
+        else:
+            op[name] = _off(dev[name], w[name], vbn, vpref, 0.0)
+            rec = _off(dev[f"MS{i}"], w[f"MS{i}"], 0.0, 0.0, 0.0)
+            rec["on"] = False
+            op[f"MS{i}"] = rec
+    op["MR"] = _point(dev["MR"], w["MR"], vsg_r, vsg_r, 0.0)
+    for name in ("MT1", "MT2"):
+        op[name] = _point(dev[name], w[name], vsg_r, vdd - vs, 0.0)
+    for name in ("MC1", "MC2"):
+        op[name] = _point(dev[name], w[name], vsg_r, vdd - vcs, 0.0)
+    for name in ("M1", "M2"):
+        op[name] = _point(dev[name], w[name], vs - vcm_v, vs - vcm_v, vdd - vs)
+    # M3 at balance: no current; its forward current (saturated, drain at VCM) sets its conductance
+    fwd = _point(dev["M3"], w["M3"], vs - vcm_v, vs - vcm_v, vdd - vs)
+    m3 = dict(fwd)
+    m3.update({"id_a": 0.0, "vds_v": 0.0, "if_a": fwd["id_a"],
+               "g3_s": fwd["gm_s"] + fwd["gmb_s"] + fwd["gds_s"]})
+    lo3 = dev["M3"].at(("cgs_f", "cgd_f"), vs - vcm_v, float(dev["M3"].t.vds_v[0]), vdd - vs)
+    m3["c_side_f"] = 0.5 * (lo3["cgs_f"] + lo3["cgd_f"]) * w["M3"] * 1e6
+    op["M3"] = m3
+    for a, b in (("MCA1", 0.0), ("MCA2", vncm), ("MCB1", 0.0), ("MCB2", vncm)):
+        op[a] = _point(dev[a], w[a], vcs - vcm_v, vcs - b, vdd - vcs)
+    op["ML3"] = _point(dev["ML3"], w["ML3"], vncm, vncm, 0.0)
+    for name in ("ML1", "ML2"):
+        op[name] = _point(dev[name], w[name], vncm, vcm_v, 0.0)
+    nodes = {"vdd_v": vdd, "vcm_v": vcm_v, "vbn_v": vbn, "vpref_v": vpref, "vs_v": vs,
+             "vcs_v": vcs, "vncm_v": vncm, "idac_a": idac, "temp_c": c["temp_c"],
+             **{f"vg{i}_v": vgrp[f"MD{i}"] for i in range(1, len(bits) + 1)}}
+    return op, nodes
+
+
+def _first_above_floor(fn, lo, hi, steps=60):
+    """The lowest point of [lo, hi] (on a grid of steps) at which fn does not raise QueryError."""
+    for x in np.linspace(lo, hi, steps):
+        try:
+            fn(x)
+            return float(x)
+        except QueryError:
+            continue
+    raise QueryError(f"no point between {lo:.3f} and {hi:.3f} V lies above the tables' current floor")
+
+
+def operating_point(params, corner, code, vcm_v=1.4, tables_dir=TABLES_DIR):
+    """Every device's operating point of the cell at a trim code, from the gm/ID tables.
+
+    The bench's bias (docs/ota.md §4): VBN from the kit NMOS diode of vbn_ref_fingers units
+    carrying vbn_ref_fingers * I_u; inputs and outputs at VCM (outputs held by 0 V sources).
+    Solved in this order, every current from the tables at the device's own VGS, VDS, VSB:
+    the DAC groups on VBN (their VDS is V_PREF; a switched group's source sits at
+    I_group/G_sw, G_sw the switch's conductance from the table at the grid's lowest VDS and
+    VGS = VDD clipped to 3.3 V) into the diode MR (fixed point on V_PREF); the tails MT1, MT2
+    and CMFB tails MC1, MC2 at MR's VSG and their own VSD; V_S of the pair where M1 with gate
+    and drain at VCM (bulk VDD) carries MT1's current (M3 carries none at balance); the CMFB
+    pairs at balance and the load diode ML3 (fixed point on V_NCM); the loads ML1, ML2 at
+    V_NCM with VDS = VCM.
+
+    Returns {device: record} for M1, M2, M3, MT1, MT2, MR, MC1, MC2, MCA1, MCA2, MCB1, MCB2,
+    ML1, ML2, ML3, MD0 (the k0 units), MD1...MD5 (the groups), MS1...MS5 (switches) and XB
+    (the bench's VBN diode). Keys of a record, SI units, voltages as magnitudes (PMOS: VSG,
+    VSD, VBS):
+      kind, id_a, w_m (total drawn width), l_m (drawn), l_table_m (the length read in the
+      tables; below l_m for the long-channel reading of _Dev), vgs_v, vds_v, vsb_v,
+      gm_id_per_v (the tables' gm/ID at that point), n (the tables' weak-inversion slope
+      factor at L and VSB), ef (flicker exponent), gm_s, gmb_s, gds_s, cgs_f, cgd_f, cgg_f,
+      sid_a2_hz (white drain-noise density), sfl_a2_hz (flicker density at 1 Hz).
+    M3 carries no current at balance: id_a = 0 and vds_v = 0; its record holds if_a, the
+    forward current (saturated, drain at VCM: I_F of large_signal's model), and gm_id_per_v,
+    n, gm_s... of that forward point, g3_s = dI_F/dV_S (its conductance between S1 and S2)
+    and c_side_f (gate capacitance each source node sees, half its C_gs + C_gd at VSD = 50 mV).
+    A DAC group that is off has id_a = 0 and gm_id_per_v, n = nan; a switch's record holds
+    id_a, its VGS and VDS and on (True/False) only. The node voltages: bias_nodes()."""
+    return copy.deepcopy(_op_cached(_params_key(params), corner, _code(code), float(vcm_v), str(tables_dir),
+                                    _stamp(corner, tables_dir))[0])
+
+
+def bias_nodes(params, corner, code, vcm_v=1.4, tables_dir=TABLES_DIR):
+    """The node voltages of operating_point(): vdd_v, vcm_v, vbn_v, vpref_v, vs_v (S1 = S2),
+    vcs_v (CMFB sources), vncm_v, vg1_v... (switched DAC sources), idac_a, temp_c."""
+    return dict(_op_cached(_params_key(params), corner, _code(code), float(vcm_v), str(tables_dir),
+                           _stamp(corner, tables_dir))[1])
+
+
+def _code(code):
+    if int(code) != code:
+        raise ValueError(f"the trim code is an integer, not {code!r}")
+    return int(code)
+
+
+# ---- 2. large-signal model of the pair with M3 (DR-16) ----
+
+class _Surface:
+    """ln I_D per um of a PMOS with its drain at VCM and bulk at VDD against (V_S, V_SG):
+    the tables' curve at VSD = V_S - VCM, VSB = VDD - V_S (_Dev.curve) on a V_S grid of
+    SURFACE_STEP_V within SURFACE_HALF_V of a centre, joined by a bicubic spline (scipy's
+    RectBivariateSpline through the points). Currents then come as I(V_S, V_G) =
+    W exp(S(V_S, V_S - V_G)), with their derivatives from the spline's."""
+
+    def __init__(self, dev, vdd_v, vcm_v, centre_v):
+        t = dev.t
+        lo = max(vcm_v + float(t.vds_v[0]), vdd_v - float(t.vsb_v[-1]), centre_v - SURFACE_HALF_V)
+        hi = min(vdd_v - float(t.vsb_v[0]), centre_v + SURFACE_HALF_V)
+        n_pts = int(np.floor((hi - lo) / SURFACE_STEP_V)) + 1
+        if n_pts < 8:
+            raise QueryError(f"{dev.role}: the source can't move around {centre_v:.3f} V within the "
+                             f"tables (VDD {vdd_v} V, VCM {vcm_v} V)")
+        self.vs = lo + SURFACE_STEP_V * np.arange(n_pts)
+        vsg_lo = max(self.vs[0] - vcm_v - GATE_SWING_V, float(t.vgs_v[0]))
+        vsg_hi = min(self.vs[-1] - vcm_v + GATE_SWING_V, float(t.vgs_v[-1]))
+        sel = (t.vgs_v >= vsg_lo - 0.03) & (t.vgs_v <= vsg_hi + 0.03)
+        self.vsg = t.vgs_v[sel]
+        rows = np.array([dev.curve("id_a", v - vcm_v, vdd_v - v)[sel] for v in self.vs])
+        floor = tables.ID_FLOOR_A / t.w_um * dev.scale["i"]
+        self.floor_ln = np.log(floor)
+        rows = np.where(rows > 0, rows, floor * 1e-6)
+        self.spline = RectBivariateSpline(self.vs, self.vsg, np.log(rows), kx=3, ky=3, s=0)
+        self.role = dev.role
+
+    def ln_i(self, vs, vsg):
+        """ln(I/W) and its partial derivatives in V_S (at fixed V_SG) and in V_SG."""
+        if np.any(vs < self.vs[0]) or np.any(vs > self.vs[-1]) or np.any(vsg < self.vsg[0]) \
+                or np.any(vsg > self.vsg[-1]):
+            raise QueryError(f"{self.role}: V_S {np.min(vs):.3f}...{np.max(vs):.3f} V or V_SG "
+                             f"{np.min(vsg):.3f}...{np.max(vsg):.3f} V left the tables' window "
+                             f"({self.vs[0]:.3f}...{self.vs[-1]:.3f} V, {self.vsg[0]:.3f}..."
+                             f"{self.vsg[-1]:.3f} V)")
+        f = self.spline.ev(vs, vsg)
+        if np.any(f < self.floor_ln):
+            raise QueryError(f"{self.role}: the pair's current fell below the tables' floor")
+        return f, self.spline.ev(vs, vsg, dx=1), self.spline.ev(vs, vsg, dy=1)
+
+
+@lru_cache(maxsize=64)
+def _surface_cached(kind, corner, l_m, vdd_v, vcm_v, centre_v, tables_dir, role, stamp):
+    return _Surface(_Dev(kind, corner, l_m, tables_dir, role), vdd_v, vcm_v, centre_v)
+
+
+def _surface(params, part, corner, vdd_v, vcm_v, vs_v, tables_dir):
+    p = params[part]
+    name = "M1" if part == "pair" else "M3"
+    centre = round(vs_v / 0.1) * 0.1     # one surface serves every bias within 50 mV of a 0.1 V line
+    return _surface_cached(p["kind"], corner, float(p["l_m"]), float(vdd_v), float(vcm_v), float(centre),
+                           str(tables_dir), f"{name} ({p['kind']}, L = {p['l_m'] * 1e6:g} um)",
+                           _stamp(corner, tables_dir))
+
+
+class PairModel:
+    """The pair M1/M2 with M3 between their sources and a tail into each source, from the
+    tables (architecture §2.3, DR-16).
+
+    * M1, M2 saturated, drains at VCM: I_k = W_k exp(S(V_Sk, V_Sk - V_Gk)) (_Surface), the
+      tables' I_D at VSG = V_Sk - V_Gk, VSD = V_Sk - VCM, VSB = VDD - V_Sk.
+    * M3 (gate VCM) as the difference of its forward and reverse currents,
+      I3 = I_F(V_S1) - I_F(V_S2), with I_F(V_S) the tables' saturation current of M3 at
+      VSG = V_S - VCM, VSB = VDD - V_S, VSD = V_S - VCM. Approximation: the forward/reverse
+      split is exact for a long channel (EKV); it leaves out the drain-voltage terms of M3's
+      short-channel model (DIBL, channel-length modulation) around VSD = 0, and reads I_F with
+      the channel-length modulation of a device saturated at VSD = V_S - VCM (its gm/gds is
+      above 1000 at these points, docs/tables.md §3).
+    * Tails: I_t,k - g_t,k (V_Sk - V_S0), the tail's current and output conductance at the
+      operating point (ideal with g_t = 0 where the tail is given as a current).
+    Solved for V_S1, V_S2 by Newton's method at every input point at once. tied=True ties the
+    two sources (no M3: one node, both tails into it)."""
+
+    def __init__(self, params, corner, itail_a=None, code=None, vcm_v=1.4, tables_dir=TABLES_DIR,
+                 tied=False):
+        c = kit.corner(corner)
+        self.vdd_v, self.vcm_v, self.tied = c["vdd_v"], float(vcm_v), tied
+        self.temp_c = c["temp_c"]
+        dims = _dims(params)
+        self.w1 = dims["M1"][1] * 1e6
+        self.w3 = dims["M3"][1] * 1e6
+        if (itail_a is None) == (code is None):
+            raise ValueError("give one of itail_a and code")
+        if code is not None:
+            op = operating_point(params, corner, code, vcm_v, tables_dir)
+            self.it = np.array([op["MT1"]["id_a"], op["MT2"]["id_a"]])
+            self.gt = np.array([op["MT1"]["gds_s"], op["MT2"]["gds_s"]])
+            self.vs0 = bias_nodes(params, corner, code, vcm_v, tables_dir)["vs_v"]
+        else:
+            if not (np.isfinite(itail_a) and itail_a > 0):
+                raise ValueError(f"the tail current must be positive, not {itail_a!r}")
+            self.it = np.array([itail_a / 2, itail_a / 2])
+            self.gt = np.zeros(2)
+            dev = _Dev(dims["M1"][0], corner, dims["M1"][2], tables_dir, "M1")
+            self.vs0 = _pair_source_v(dev, self.w1, itail_a / 2, self.vdd_v, self.vcm_v)
+        self.itail_a = float(self.it.sum())
+        self.s1 = _surface(params, "pair", corner, self.vdd_v, vcm_v, self.vs0, tables_dir)
+        self.s3 = None if tied else _surface(params, "degen", corner, self.vdd_v, vcm_v, self.vs0, tables_dir)
+
+    def _pair(self, vs, vg):
+        f, fx, fy = self.s1.ln_i(vs, vs - vg)
+        i = self.w1 * np.exp(f)
+        return i, i * (fx + fy)
+
+    def _fwd(self, vs):
+        f, fx, fy = self.s3.ln_i(vs, vs - self.vcm_v)
+        i = self.w3 * np.exp(f)
+        return i, i * (fx + fy)
+
+    def solve(self, vid_v, vic_v=0.0):
+        """(i_outp - i_outn, V_S1, V_S2) at differential inputs vid_v (V_INP - V_INN, an array)."""
+        vid = np.atleast_1d(np.asarray(vid_v, dtype=float))
+        g1 = self.vcm_v + vic_v + vid / 2       # INP: gate of M1, whose drain is OUTN
+        g2 = self.vcm_v + vic_v - vid / 2
+        v1 = np.full_like(vid, self.vs0)
+        v2 = np.full_like(vid, self.vs0)
+        for _ in range(60):
+            i1, d1 = self._pair(v1, g1)
+            i2, d2 = self._pair(v2, g2)
+            t1 = self.it[0] - self.gt[0] * (v1 - self.vs0)
+            t2 = self.it[1] - self.gt[1] * (v2 - self.vs0)
+            if self.tied:
+                f = t1 + t2 - i1 - i2
+                step = f / (d1 + d2 + self.gt.sum())
+                step = np.clip(step, -0.05, 0.05)
+                v1 = v1 + step
+                v2 = v1
+            else:
+                a, da = self._fwd(v1)
+                b, db = self._fwd(v2)
+                f1 = t1 - i1 - (a - b)
+                f2 = t2 - i2 + (a - b)
+                j11, j12 = -d1 - self.gt[0] - da, db
+                j21, j22 = da, -d2 - self.gt[1] - db
+                det = j11 * j22 - j12 * j21
+                s1 = np.clip(-(f1 * j22 - f2 * j12) / det, -0.05, 0.05)
+                s2 = np.clip(-(j11 * f2 - j21 * f1) / det, -0.05, 0.05)
+                v1, v2 = v1 + s1, v2 + s2
+                step = np.maximum(np.abs(s1), np.abs(s2))
+            if np.all(np.abs(step) < 1e-13):
+                break
+        else:
+            raise QueryError("the pair's source voltages did not converge")
+        i1, _ = self._pair(v1, g1)
+        i2, _ = self._pair(v2, g2)
+        return i2 - i1, v1, v2
+
+    def gm_s(self, h_v=FD_STEP_V):
+        """Gm = d(i_outp - i_outn)/dv_id at zero input, central difference over v_id = +-h_v
+        (truncation error ~ (h_v/(2 N n U_T))^2/6, below 1e-4 at 1 mV)."""
+        d, _, _ = self.solve(np.array([h_v, -h_v]))
+        return float((d[0] - d[1]) / (2 * h_v))
+
+    def harmonics(self, vpk_v, points=256, upto=5):
+        """Amplitudes |I_k|, k = 1...upto, of i_outp - i_outn for v_id = vpk_v sin(wt), over one
+        period of `points` samples (FFT)."""
+        ph = np.arange(points) / points
+        d, _, _ = self.solve(vpk_v * np.sin(2 * np.pi * ph))
+        spec = np.abs(np.fft.rfft(d)) * 2 / points
+        return spec[1:upto + 1]
+
+
+def _pair_source_v(dev, w_um, i_a, vdd_v, vcm_v):
+    """V_S at which one pair device with gate and drain at VCM (bulk VDD) carries i_a."""
+    t = dev.t
+
+    def f(vs):
+        return np.log(w_um * dev.at((), vs - vcm_v, vs - vcm_v, vdd_v - vs)["id_a"]) - np.log(i_a)
+    lo = max(vcm_v + float(t.vds_v[0]), vdd_v - float(t.vsb_v[-1])) + 1e-6
+    hi = vdd_v - 1e-6
+    lo = _first_above_floor(f, lo, hi)
+    if f(lo) > 0 or f(hi) < 0:
+        raise QueryError(f"M1: {i_a:.3g} A can't be carried by the pair with its source between "
+                         f"{lo:.3f} and {hi:.3f} V")
+    return brentq(f, lo, hi, xtol=1e-10)
+
+
+def gm_model_s(params, corner, code, vcm_v=1.4, tables_dir=TABLES_DIR):
+    """Gm(code) of the large-signal model (PairModel) with the tails of operating_point()."""
+    return PairModel(params, corner, code=code, vcm_v=vcm_v, tables_dir=tables_dir).gm_s()
+
+
+def gm_at_tail_s(params, corner, itail_a, vcm_v=1.4, tables_dir=TABLES_DIR):
+    """Gm of the large-signal model with ideal tails of itail_a/2 each."""
+    return PairModel(params, corner, itail_a=itail_a, vcm_v=vcm_v, tables_dir=tables_dir).gm_s()
+
+
+def trim_range_pct(params, corner, vcm_v=1.4, tables_dir=TABLES_DIR, codes=(0, 16, 31)):
+    """(Gm(0)/Gm(16) - 1, Gm(31)/Gm(16) - 1) in per cent, and the three Gm in S."""
+    g = {c: gm_model_s(params, corner, c, vcm_v, tables_dir) for c in codes}
+    lo, mid, hi = codes
+    return 100 * (g[lo] / g[mid] - 1), 100 * (g[hi] / g[mid] - 1), g
+
+
+def gm_tail_slope(params, corner, code, vcm_v=1.4, tables_dir=TABLES_DIR, rel_step=0.02):
+    """d ln Gm / d ln I_tail at the code's tail current (1 in deep weak inversion, falling
+    towards 1/2 in strong inversion), central difference over I_tail (1 +- rel_step)."""
+    it = PairModel(params, corner, code=code, vcm_v=vcm_v, tables_dir=tables_dir).itail_a
+    hi = gm_at_tail_s(params, corner, it * (1 + rel_step), vcm_v, tables_dir)
+    lo = gm_at_tail_s(params, corner, it * (1 - rel_step), vcm_v, tables_dir)
+    return float(np.log(hi / lo) / np.log((1 + rel_step) / (1 - rel_step)))
+
+
+def harmonic_distortion(params, corner, code, vpk_v, vcm_v=1.4, tables_dir=TABLES_DIR, points=256):
+    """HD2, HD3 and THD (2nd-5th) in dB of i_outp - i_outn for v_id = vpk_v sin(wt) from the
+    large-signal model (PairModel, one period of `points` samples, FFT); the model is static,
+    so the figure holds where the source nodes' poles lie far above the signal (§6)."""
+    h = PairModel(params, corner, code=code, vcm_v=vcm_v, tables_dir=tables_dir).harmonics(vpk_v, points)
+    return {"hd2_db": float(20 * np.log10(max(h[1], 1e-300) / h[0])),
+            "hd3_db": float(20 * np.log10(h[2] / h[0])),
+            "thd_db": float(10 * np.log10(np.sum(h[1:5] ** 2) / h[0] ** 2)),
+            "i1_a": float(h[0])}
+
+
+# ---- nodal analysis of the source nodes S1, S2 (noise, offset, excess phase) ----
+
+SOURCES = ("M1", "M2", "M3", "MT1", "MT2", "ML1", "ML2")
+
+
+def small_signal(params, corner, code, vcm_v=1.4, tables_dir=TABLES_DIR):
+    """The conductances and capacitances of the nodal analysis, from operating_point():
+    gms_k = gm + gmb + gds of the pair devices (the source's conductance, gate, drain and bulk
+    at AC ground), gm_k, g3 = dI_F/dV_S of M3, g_t = gds of the tails, C_gs and C_gd of the
+    pair, M3's gate capacitance at each source (c_side_f) and the tails' C_gd (their gate
+    PREF is held by the diode MR)."""
+    op = operating_point(params, corner, code, vcm_v, tables_dir)
+    ss = {"temp_c": kit.corner(corner)["temp_c"], "op": op}
+    for k, name in ((1, "M1"), (2, "M2")):
+        d = op[name]
+        ss[f"gm{k}"] = d["gm_s"]
+        ss[f"gms{k}"] = d["gm_s"] + d["gmb_s"] + d["gds_s"]
+        ss[f"cgs{k}"] = d["cgs_f"]
+        ss[f"cgd{k}"] = d["cgd_f"]
+        ss[f"gt{k}"] = op[f"MT{k}"]["gds_s"]
+        ss[f"cgdt{k}"] = op[f"MT{k}"]["cgd_f"]
+    ss["g3"] = op["M3"]["g3_s"]
+    ss["c3"] = op["M3"]["c_side_f"]
+    return ss
+
+
+def nodal_transfer(ss, f_hz=0.0, c_s_f=0.0, c_12_f=0.0):
+    """Solve the two source nodes (KCL at S1 and S2, outputs and gates at AC ground but the
+    driven input) and return {'gm': (i_outp - i_outn)/v_id, source: (i_outp - i_outn)/i_k}
+    (complex). v_id drives INP by +v_id/2 and INN by -v_id/2. A source current i_k flows
+    through the device: M1 S1->OUTN, M2 S2->OUTP, M3 S1->S2, MT1 VDD->S1, MT2 VDD->S2,
+    ML1 OUTP->VSS, ML2 OUTN->VSS. Admittances at S1 (S2 alike):
+        Y11 = gms1 + g_t1 + g3 + jw(C_gs1 + C_3 + C_gd,t1 + C_s1) + jw C_12,  Y12 = -(g3 + jw C_12);
+    the input drives S1 through gm1 + jw C_gs1, and C_gd of a pair device carries jw C_gd v_g
+    into its drain (the held output). c_s_f: further capacitance from each source to AC
+    ground (junctions, wiring), one value for both or a pair (S1, S2); c_12_f: between them."""
+    jw = 2j * np.pi * f_hz
+    cs1, cs2 = (c_s_f, c_s_f) if np.ndim(c_s_f) == 0 else tuple(c_s_f)
+    y12 = ss["g3"] + jw * c_12_f
+    y = np.array([[ss["gms1"] + ss["gt1"] + y12 + jw * (ss["cgs1"] + ss["c3"] + ss["cgdt1"] + cs1), -y12],
+                  [-y12, ss["gms2"] + ss["gt2"] + y12 + jw * (ss["cgs2"] + ss["c3"] + ss["cgdt2"] + cs2)]])
+    vg1, vg2 = 0.5, -0.5
+    cases = {"gm": (np.array([(ss["gm1"] + jw * ss["cgs1"]) * vg1, (ss["gm2"] + jw * ss["cgs2"]) * vg2]),
+                    (-ss["gm2"] + jw * ss["cgd2"]) * vg2 - (-ss["gm1"] + jw * ss["cgd1"]) * vg1),
+             "M1": (np.array([-1.0, 0.0]), -1.0), "M2": (np.array([0.0, -1.0]), 1.0),
+             "M3": (np.array([-1.0, 1.0]), 0.0), "MT1": (np.array([1.0, 0.0]), 0.0),
+             "MT2": (np.array([0.0, 1.0]), 0.0), "ML1": (np.array([0.0, 0.0]), -1.0),
+             "ML2": (np.array([0.0, 0.0]), 1.0)}
+    out = {}
+    for name, (b, direct) in cases.items():
+        v1, v2 = np.linalg.solve(y, b.astype(complex))
+        out[name] = complex(ss["gms2"] * v2 - ss["gms1"] * v1 + direct)
+    return out
+
+
+# ---- junction capacitance at the source nodes (the kit's JUNCAP2 parameters) ----
+
+JUNCTION_KEYS = ("cjorbot", "cjorsti", "cjorgat", "vbirbot", "vbirsti", "vbirgat", "pbot", "psti", "pgat")
+Z1_M, Z2_M = 0.34e-6, 0.38e-6     # the kit's S/D extension lengths (sg13_hv_*mos subcircuit defaults)
+
+
+def _kit_models_dir():
+    return kit.pdk_root() / kit.KIT / "libs.tech" / "ngspice" / "models"
+
+
+@lru_cache(maxsize=16)
+def junction_params(kind, process):
+    """The JUNCAP2 depletion parameters of the kit's hv device card (sg13g2_moshv_parm.lib,
+    model sg13g2_hv_<kind>_psp), the corner's factors on CJOR* from cornerMOShv.lib
+    (section mos_<process>) applied. SI: F/m^2, F/m, V."""
+    base = _kit_models_dir()
+    parm = (base / "sg13g2_moshv_parm.lib").read_text()
+    m = re.search(rf"^\.model\s+sg13g2_hv_{kind}_psp\s+\S+(.*?)(?=^\.model|\Z)", parm, re.M | re.S)
+    if m is None:
+        raise kit.KitError(f"no model card sg13g2_hv_{kind}_psp in {base / 'sg13g2_moshv_parm.lib'}")
+    card = dict(re.findall(r"(\w+)\s*=\s*('[^']*'|\S+)", m.group(1)))
+    corner_lib = (base / "cornerMOShv.lib").read_text()
+    sec = re.search(rf"^\.LIB\s+mos_{process}\s*$(.*?)^\.ENDL", corner_lib, re.M | re.S | re.I)
+    if sec is None:
+        raise kit.KitError(f"no section mos_{process} in {base / 'cornerMOShv.lib'}")
+    factors = {k.lower(): float(v) for k, v in re.findall(r"\.param\s+(\w+)\s*=\s*([-+0-9.eE]+)", sec.group(1))}
+    out = {}
+    for key in JUNCTION_KEYS:
+        if key not in card:
+            raise kit.KitError(f"sg13g2_hv_{kind}_psp has no {key}")
+        text = card[key].strip("'")
+        value = 1.0
+        for part in text.split("*"):
+            part = part.strip()
+            try:
+                value *= float(part)
+            except ValueError:
+                if part.lower() not in factors:
+                    raise kit.KitError(f"{key} = {text}: no {part} in mos_{process}") from None
+                value *= factors[part.lower()]
+        out[key] = value
+    return out
+
+
+def diffusion_geometry(w_m, ng):
+    """(AS, PS, AD, PD) in m^2 and m as the kit's subcircuit computes them from W and the
+    finger count when none are given (sg13g2_moshv_mod.lib: odd ng shares z1 + (ng-1)/2 z2
+    on both sides; even ng puts the two outer diffusions on the source)."""
+    wf = w_m / ng
+    if ng % 2:
+        a = wf * (Z1_M + (ng - 1) / 2 * Z2_M)
+        p = 2 * (wf * ((ng - 1) / 2 + 1) + Z1_M + (ng - 1) / 2 * Z2_M)
+        return a, p, a, p
+    a_s = wf * (2 * Z1_M + max(0, (ng - 2) / 2) * Z2_M)
+    p_s = 2 * (wf * (2 + max(ng - 2, 0) / 2) + 2 * Z1_M + max(ng - 2, 0) / 2 * Z2_M)
+    return a_s, p_s, wf * Z2_M / 2 * ng, (wf + Z2_M) * ng
+
+
+def junction_cap_f(kind, process, area_m2, perim_m, w_m, vr_v):
+    """Depletion capacitance of one source or drain at reverse bias vr_v: JUNCAP2's three parts,
+    CJOR (1 + V_R/VBIR)^-P each, on the bottom area AB = AS, the STI edge LS = PS - W and the
+    gate edge LG = W (the card's SWJUNCAP = 3). Its temperature terms (TRJ = 21 C) are left out:
+    a few per cent between -40 and 85 C."""
+    p = junction_params(kind, process)
+    vr = max(float(vr_v), 0.0)
+    ls = max(perim_m - w_m, 0.0)
+    return (p["cjorbot"] * area_m2 * (1 + vr / p["vbirbot"]) ** -p["pbot"]
+            + p["cjorsti"] * ls * (1 + vr / p["vbirsti"]) ** -p["psti"]
+            + p["cjorgat"] * w_m * (1 + vr / p["vbirgat"]) ** -p["pgat"])
+
+
+def source_junctions_f(params, corner, code, vcm_v=1.4, tables_dir=TABLES_DIR):
+    """Junction capacitance at S1 and S2 (to the NWell at VDD, an AC ground): M1's (M2's)
+    source, M3's drain at S1 and source at S2 (its netlist order), the tails' drains."""
+    op = operating_point(params, corner, code, vcm_v, tables_dir)
+    proc = kit.corner(corner)["process"]
+    pr, dg, mi = params["pair"], params["degen"], params["mirror"]
+    vr = op["M1"]["vsb_v"]
+    out = []
+    for side in (1, 2):
+        a_s, p_s, _, _ = diffusion_geometry(pr["w_finger_m"] * pr["fingers"], pr["fingers"])
+        c = junction_cap_f(pr["kind"], proc, a_s, p_s, pr["w_finger_m"] * pr["fingers"], vr)
+        w3 = dg["w_finger_m"] * dg["fingers"]
+        a3s, p3s, a3d, p3d = diffusion_geometry(w3, dg["fingers"])
+        c += junction_cap_f(dg["kind"], proc, a3d if side == 1 else a3s, p3d if side == 1 else p3s, w3, vr)
+        wt = mi["w_finger_m"] * mi["tail_fingers_each"]
+        _, _, atd, ptd = diffusion_geometry(wt, mi["tail_fingers_each"])
+        c += junction_cap_f(mi["kind"], proc, atd, ptd, wt, vr)
+        out.append(c)
+    return tuple(out)
+
+
+# ---- 4. noise ----
+
+def noise(params, corner, code=16, vcm_v=1.4, tables_dir=TABLES_DIR, f_hz=(1e3, 1e5)):
+    """Differential output-current noise S_(i_outp - i_outn) and its excess factor
+    xi = S/(4kT Gm), T the corner's temperature.
+
+    Sources, each a drain-current density of the tables at the device's operating point
+    (white sid, flicker sfl/f^EF): M1, M2 (S -> drain), the tails MT1, MT2 (into S1, S2), the
+    loads ML1, ML2 (at the outputs), and M3 between S1 and S2, whose channel sits at VDS = 0:
+    its white density is 4kT g3 (a channel at VDS = 0, in weak inversion 2q(I_F + I_R), twice
+    its saturated density), its flicker taken as zero (a fluctuating conductance carries no
+    current at VDS = 0). Each is transferred to i_outp - i_outn by nodal_transfer() at DC (the
+    source nodes' poles lie above 50 MHz). Common-mode sources (MR and the DAC feeding both
+    tails, ML3 and the CMFB feeding both loads, the bench's VBN diode) leave the differential
+    output: left out.
+
+    Returns gm_s (nodal), white_a2_hz (total white density), xi_white, flicker_a2_hz_at_1hz
+    per source, fc_hz (the OTA's flicker corner, where flicker equals white), and at each f_hz:
+    s_a2_hz[f] (white + flicker) and xi[f]; by_source: white and flicker_1hz of each, already
+    transferred."""
+    ss = small_signal(params, corner, code, vcm_v, tables_dir)
+    op = ss["op"]
+    kt = K_B * (ss["temp_c"] + 273.15)
+    h = nodal_transfer(ss)
+    gm = h["gm"].real
+    by = {}
+    for name in SOURCES:
+        hk2 = abs(h[name]) ** 2
+        if name == "M3":
+            by[name] = {"white_a2_hz": hk2 * 4 * kt * op["M3"]["g3_s"], "flicker_1hz": 0.0, "ef": op["M3"]["ef"]}
+        else:
+            d = op[name]
+            by[name] = {"white_a2_hz": hk2 * d["sid_a2_hz"], "flicker_1hz": hk2 * d["sfl_a2_hz"], "ef": d["ef"]}
+    white = sum(v["white_a2_hz"] for v in by.values())
+
+    def flicker(f):
+        return sum(v["flicker_1hz"] / f ** v["ef"] for v in by.values())
+    fc = float(np.exp(brentq(lambda x: np.log(flicker(np.exp(x))) - np.log(white), np.log(1e-3), np.log(1e12))))
+    s_f = {float(f): white + flicker(f) for f in f_hz}
+    return {"gm_s": gm, "temp_c": ss["temp_c"], "white_a2_hz": white, "xi_white": white / (4 * kt * gm),
+            "fc_hz": fc, "s_a2_hz": s_f, "xi": {f: v / (4 * kt * gm) for f, v in s_f.items()},
+            "by_source": by}
+
+
+# ---- 5. offset ----
+
+def offset_sigma(params, corner, code=16, vcm_v=1.4, tables_dir=TABLES_DIR):
+    """sigma(v_os) referred to the input, from the kit's ngspice mismatch parameters of the hv
+    MOS devices (sg13g2_moshv_mismatch.lib): delvto sigma A_VT/sqrt(WL) (NMOS 7 mV um, PMOS
+    4.5 mV um), factuo sigma A_beta/sqrt(WL) (0.5 %um, 0.4 %um), W and L each 3 nm, W the
+    total width. A device's current error is then
+        sigma_I^2 = (gm sigma_VT)^2 + I^2 (sigma_factuo^2 + (3 nm/W)^2 + (3 nm/L)^2),
+    a source in parallel with it, transferred by nodal_transfer() at DC and divided by Gm:
+    the pair (a threshold step is then referred 1:1), the tails and the loads. M3 carries no
+    current at balance, so its own mismatch moves both its forward and reverse currents alike
+    and gives no offset (docs/ota.md §2); the mirror's reference, the DAC, ML3 and the CMFB
+    act on both sides alike. Returns sigma_v and by_source (each device's sigma_v part)."""
+    ss = small_signal(params, corner, code, vcm_v, tables_dir)
+    op = ss["op"]
+    h = nodal_transfer(ss)
+    gm = h["gm"].real
+    dims = _dims(params)
+    by = {}
+    for name in ("M1", "M2", "MT1", "MT2", "ML1", "ML2"):
+        kind, w_m, l_m = dims[name]
+        s_vt = sigma_vt_v(kind, w_m, l_m)
+        s_beta2 = sigma_beta(kind, w_m, l_m) ** 2
+        d = op[name]
+        s_i = np.sqrt((d["gm_s"] * s_vt) ** 2 + d["id_a"] ** 2 * s_beta2)
+        by[name] = {"sigma_v": float(abs(h[name].real) * s_i / gm), "sigma_vt_v": float(s_vt),
+                    "sigma_beta": float(np.sqrt(s_beta2)), "sigma_i_a": float(s_i)}
+    return {"sigma_v": float(np.sqrt(sum(v["sigma_v"] ** 2 for v in by.values()))), "gm_s": gm,
+            "by_source": by}
+
+
+# ---- 6. excess phase ----
+
+def excess_phase(params, corner, code=16, f_hz=1.1e6, vcm_v=1.4, tables_dir=TABLES_DIR,
+                 c_wire_s_f=0.0, c_wire_12_f=0.0, junctions=True, fc_hz=None):
+    """Phase of Gm at f_hz from nodal_transfer() with the tables' C_gs, C_gd of the pair, M3's
+    gate capacitance at each source, the tails' C_gd, the junctions of source_junctions_f()
+    (junctions=False leaves them out) and optional wiring: c_wire_s_f from each source to
+    ground (one value for both or a pair S1, S2), c_wire_12_f between S1 and S2. Returns
+    phase_deg, |Gm| (gm_s), the equivalent pole f_p = f/tan(-phase) (negative for a lead), the
+    ladder's -3 dB shift 1.7 fc/f_p (DR-15; fc = f_hz unless given) and c_junction_f."""
+    ss = small_signal(params, corner, code, vcm_v, tables_dir)
+    cj = source_junctions_f(params, corner, code, vcm_v, tables_dir) if junctions else (0.0, 0.0)
+    cw = (c_wire_s_f, c_wire_s_f) if np.ndim(c_wire_s_f) == 0 else tuple(c_wire_s_f)
+    cs = (cj[0] + cw[0], cj[1] + cw[1])
+    g = nodal_transfer(ss, f_hz, cs, c_wire_12_f)["gm"]
+    ph = float(np.angle(g))
+    fp = float(f_hz / np.tan(-ph)) if ph != 0 else float("inf")
+    fc = f_hz if fc_hz is None else fc_hz
+    return {"phase_deg": float(np.degrees(ph)), "gm_s": float(abs(g)), "f_p_hz": fp,
+            "cutoff_shift": LADDER_SHIFT_PER_FC_FP * fc / fp, "c_junction_f": cj}
+
+
+# ---- 7. current, DR-17 ----
+
+def supply_current_model_a(params, corner, code, vcm_v=1.4, tables_dir=TABLES_DIR):
+    """I_DD of the cell from operating_point(): MR (the DAC's current), MT1, MT2, MC1, MC2."""
+    op = operating_point(params, corner, code, vcm_v, tables_dir)
+    return float(sum(op[k]["id_a"] for k in ("MR", "MT1", "MT2", "MC1", "MC2")))
+
+
+def tail_for_gm_a(gm_target_s, params, corner, vcm_v=1.4, tables_dir=TABLES_DIR):
+    """The tail current I_tail (both sides) at which the large-signal model (ideal tails of
+    I_tail/2) gives gm_target_s at the corner: Gm = I_tail/(2 N n U_T) in weak inversion, so
+    the search starts there and brackets by factors of 2."""
+    if not (np.isfinite(gm_target_s) and gm_target_s > 0):
+        raise ValueError(f"the target Gm must be positive, not {gm_target_s!r}")
+    c = kit.corner(corner)
+    pr, dg = params["pair"], params["degen"]
+    rho = degeneration_ratio(dg["w_finger_m"] * dg["fingers"], dg["l_m"], pr["w_finger_m"] * pr["fingers"], pr["l_m"])
+    guess = 2 * gm_target_s * degeneration_factor(rho) * 1.5 * ut_v(c["temp_c"])
+
+    def f(x):
+        return np.log(gm_at_tail_s(params, corner, x, vcm_v, tables_dir) / gm_target_s)
+    lo, hi = guess / 2, guess * 2
+    for _ in range(6):
+        if f(lo) < 0:
+            break
+        lo /= 2
+    for _ in range(6):
+        if f(hi) > 0:
+            break
+        hi *= 2
+    if not (f(lo) < 0 < f(hi)):
+        raise QueryError(f"no tail current between {lo:.3g} and {hi:.3g} A gives Gm = {gm_target_s:.4g} S at {corner}")
+    return float(brentq(f, lo, hi, xtol=1e-15, rtol=1e-10))
+
+
+def mim_factor(corner):
+    """The MIM capacitance of the corner against typical: cap_carea of the kit's cornerCAP.lib
+    section cap_<cap> (the specification names wcs, bcs or typ) over cap_typ's."""
+    text = (_kit_models_dir() / "cornerCAP.lib").read_text()
+
+    def carea(sec):
+        m = re.search(rf"^\.LIB\s+cap_{sec}\s*$(.*?)^\.ENDL", text, re.M | re.S | re.I)
+        if m is None:
+            raise kit.KitError(f"no section cap_{sec} in cornerCAP.lib")
+        e = re.search(r"cap_carea\s*=\s*(\S+)", m.group(1))
+        if e is None:
+            raise kit.KitError(f"cap_{sec} sets no cap_carea")
+        return float(np.prod([float(x) for x in e.group(1).split("*")]))
+    return carea(kit.corner(corner)["cap"]) / carea("typ")
+
+
+def worst_corner(values, larger_is_worse=True):
+    """The corner name of the worst figure in {corner: value}; a value that is not finite fails."""
+    if not values:
+        raise ValueError("no figures to pick a worst corner from")
+    for k, v in values.items():
+        if not np.isfinite(v):
+            raise ValueError(f"{k}: figure {v!r} is not finite")
+    pick = max if larger_is_worse else min
+    return pick(values, key=lambda k: values[k])
+
+
+def current_for_fixed_fc(params, gm_tt_s, corners=None, vcm_v=1.4, tables_dir=TABLES_DIR):
+    """For a Gm of gm_tt_s at tt, the Gm each corner needs for the same fc on its C
+    (Gm ∝ C: gm_tt_s x mim_factor) and the tail current and I_DD (tail x (1 + 2t + 2c)/(2t),
+    t and c the tail and CMFB-tail mirror ratios, eq. 4) that give it; ratio: I against tt.
+    Returns {corner: {...}} and the corner of the largest current (DR-17)."""
+    names = corners or [c["name"] for c in kit.corners()]
+    mi = params["mirror"]
+    t = mi["tail_fingers_each"] / mi["ref_fingers"]
+    cm = mi["cmfb_tail_fingers"] / mi["ref_fingers"]
+    it_tt = tail_for_gm_a(gm_tt_s, params, "tt", vcm_v, tables_dir)
+    out = {}
+    for name in names:
+        gm = gm_tt_s * mim_factor(name)
+        it = tail_for_gm_a(gm, params, name, vcm_v, tables_dir)
+        out[name] = {"gm_target_s": gm, "itail_a": it, "idd_a": it * (1 + 2 * t + 2 * cm) / (2 * t),
+                     "ratio": it / it_tt, "mim_factor": mim_factor(name)}
+    return out, worst_corner({k: v["itail_a"] for k, v in out.items()})
+
+
+# ---- Gm spread under mismatch (docs/models.md section 4; architecture plan section 2.3, 2.6;
+# ---- design review DR-18, DR-19, DR-24)
+#
+# The kit's ngspice mismatch parameters of the hv MOS devices draw, per device instance,
+# delvto with sigma A_VT/sqrt(W L), factuo (the mobility factor, a current factor beta)
+# with sigma A_beta/sqrt(W L), and W and L each with an absolute sigma of 3 nm
+# (sg13g2_hv_nmos_delvto_mm = 7 mV um, sg13g2_hv_pmos_delvto_mm = 4.5 mV um,
+# sg13g2_hv_*_factuo_mm = 0.5 and 0.4 % um, sg13g2_hv_*_dw_mm and _dl_mm = 3 nm).
+#
+# A device's current at fixed terminal voltages then moves by
+#     d ln I = -(gm/ID) dV_T + d ln beta,    sigma_beta^2 = A_beta^2/(W L) + (dL/L)^2 + (dW/W)^2.
+# The OTA's Gm = (I_tail/2)(gm/ID)/N moves by (eq. 6-9 of docs/models.md):
+#  (a) M3 against the pair: rho = I_F(M3)/I_F(pair) at the sources; a threshold difference moves
+#      ln rho by (gm/ID)_M3 dV_T, and ln Gm by (N - 1)/N of that:
+#          sigma_a^2 = ((N-1)/N)^2 [ (gm/ID)_M3^2 (s_VT,M3^2 + s_VT,pair^2/2) + s_beta,M3^2 + s_beta,pair^2/2 ]
+#      (the pair's two devices each carry half the weight: Gm is symmetric in them);
+#  (b) the tail mirror: ln I_tail moves by (gm/ID)_T (dV_T,MR - (dV_T,MT1 + dV_T,MT2)/2) + beta terms,
+#      and ln Gm by the local slope d ln Gm / d ln I_tail (< 1 as the pair leaves weak inversion);
+#      a reference shared by every OTA is common to the filter and the replica and is left out;
+#  (c) the DAC units, where the DAC sits inside the OTA: the code's N_on units in parallel,
+#          sigma_c = slope (gm/ID)_DAC s_VT,unit / sqrt(N_on)   (+ beta terms by instance);
+#  (e) the bench's own reference diode (VBN), which moves every DAC unit together: a figure of
+#      the bench, not of the block, where the reference is common (DR-24);
+#  (d) the node common mode (DR-19): an input CM error dV_CM against the degeneration gate's VCM
+#      moves ln rho by (gm/ID)_M3 dV_CM (the sources follow the gates by 1/n, the forward
+#      current of M3 by (gms/ID) = n (gm/ID) of that), so ln Gm by the same slope
+#      (N-1)/N (gm/ID)_M3 per volt; sigma_d = slope_cm sigma_CM of the node.
+
+def sigma_vt_v(kind, w_m, l_m):
+    """sigma of the threshold shift of one device instance, A_VT/sqrt(W L)."""
+    w_m, l_m = float(w_m), float(l_m)
+    if kind not in AVT_V_M:
+        raise ValueError(f"device kind {kind!r}: not nmos or pmos")
+    if not (w_m > 0 and l_m > 0):
+        raise ValueError(f"W and L must be positive, got {w_m}, {l_m}")
+    return AVT_V_M[kind] / np.sqrt(w_m * l_m)
+
+
+def sigma_beta(kind, w_m, l_m):
+    """Relative sigma of one instance's current factor: mobility factor, L and W."""
+    sigma_vt_v(kind, w_m, l_m)
+    return float(np.sqrt(ABETA_M[kind] ** 2 / (w_m * l_m) + (DWL_SIGMA_M / l_m) ** 2
+                         + (DWL_SIGMA_M / w_m) ** 2))
+
+
+def cm_slope_per_v(rho, gm_id_m3_per_v):
+    """d ln Gm / d V_CM (and per volt of M3's threshold against the pair's): (N-1)/N (gm/ID)_M3."""
+    n_deg = degeneration_factor(rho)
+    return (n_deg - 1.0) / n_deg * float(gm_id_m3_per_v)
+
+
+def cmfb_cm_sigma_v(params, op):
+    """sigma of one OTA's output common mode against VCM under mismatch (DR-19), V.
+
+    The CMFB pairs' offsets average (sigma_VT of one CMFB device); a current error of the tails
+    (eps_T), the CMFB tails (eps_C, the reference common to both cancels) and the loads against
+    their diode (eps_L) is corrected by the two pairs' gm, I_dac/4 a device:
+        dV_CM = v_off + 2 (eps_T - eps_C - eps_L) / (gm/ID)_CMFB
+    """
+    cp, mi, ld = params["cmfb_pair"], params["mirror"], params["load"]
+    s_pair = sigma_vt_v(cp["kind"], cp["w_finger_m"] * cp["fingers"], cp["l_m"])
+    wt = mi["w_finger_m"] * mi["tail_fingers_each"]
+    wc = mi["w_finger_m"] * mi["cmfb_tail_fingers"]
+    g_t = op["MT1"]["gm_id_per_v"]
+    g_c = op["MC1"]["gm_id_per_v"]
+    g_l = op["ML1"]["gm_id_per_v"]
+    g_cp = op["MCA2"]["gm_id_per_v"]
+    eps_t2 = (g_t * sigma_vt_v(mi["kind"], wt, mi["l_m"])) ** 2 / 2 + sigma_beta(mi["kind"], wt, mi["l_m"]) ** 2 / 2
+    eps_c2 = (g_c * sigma_vt_v(mi["kind"], wc, mi["l_m"])) ** 2 / 2 + sigma_beta(mi["kind"], wc, mi["l_m"]) ** 2 / 2
+    wl, wl3 = ld["w_finger_m"] * ld["out_fingers"], ld["w_finger_m"] * ld["ref_fingers"]
+    eps_l2 = ((g_l * sigma_vt_v(ld["kind"], wl, ld["l_m"])) ** 2 / 2
+              + (g_l * sigma_vt_v(ld["kind"], wl3, ld["l_m"])) ** 2
+              + sigma_beta(ld["kind"], wl, ld["l_m"]) ** 2 / 2 + sigma_beta(ld["kind"], wl3, ld["l_m"]) ** 2)
+    return float(np.sqrt(s_pair ** 2 + (2.0 / g_cp) ** 2 * (eps_t2 + eps_c2 + eps_l2)))
+
+
+def gm_spread(params, corner="tt", code=16, op=None, slope=None, bench_reference=None,
+              shared_reference=False, tables_dir=None):
+    """sigma/mean of one OTA's Gm under the kit's mismatch, term by term (docs/models.md section 4).
+
+    params: the cell's sizes (cells/ota.json); op: operating_point() of the cell at that corner and
+    code (computed when None); slope: d ln Gm / d ln I_tail at that code (computed when None).
+    bench_reference: (kind, W, L) of a reference diode outside the cell that feeds every DAC
+    unit (the benches' VBN diode), counted as term 'bench_reference'; None leaves it out.
+    shared_reference: the tails' reference diode MR is shared by every OTA (one DAC for the block,
+    architecture plan section 2.5): its term is common and left out.
+    Returns a dict of sigma terms (relative) in order and 'total' (root of the sum of squares).
+    """
+    tables_dir = TABLES_DIR if tables_dir is None else tables_dir
+    if op is None:
+        op = operating_point(params, corner, code, tables_dir=tables_dir)
+    if slope is None:
+        slope = gm_tail_slope(params, corner, code, tables_dir=tables_dir)
+    if not (np.isfinite(slope) and 0.0 < slope <= 1.5):
+        raise ValueError(f"d ln Gm / d ln I_tail = {slope}: outside 0 ... 1.5")
+    pr, dg, mi = params["pair"], params["degen"], params["mirror"]
+    w1, w3 = pr["w_finger_m"] * pr["fingers"], dg["w_finger_m"] * dg["fingers"]
+    rho = degeneration_ratio(w3, dg["l_m"], w1, pr["l_m"])
+    frac = 1.0 - 1.0 / degeneration_factor(rho)            # (N - 1)/N
+    g3 = op["M3"]["gm_id_per_v"]                          # of M3's forward current
+    terms = {
+        "m3_vt": frac * g3 * sigma_vt_v(dg["kind"], w3, dg["l_m"]),
+        "pair_vt": frac * g3 * sigma_vt_v(pr["kind"], w1, pr["l_m"]) / np.sqrt(2.0),
+        "m3_pair_beta": frac * np.sqrt(sigma_beta(dg["kind"], w3, dg["l_m"]) ** 2
+                                       + sigma_beta(pr["kind"], w1, pr["l_m"]) ** 2 / 2.0),
+    }
+    wt, wr = mi["w_finger_m"] * mi["tail_fingers_each"], mi["w_finger_m"] * mi["ref_fingers"]
+    g_t = op["MT1"]["gm_id_per_v"]
+    tail2 = (g_t * sigma_vt_v(mi["kind"], wt, mi["l_m"])) ** 2 / 2 + sigma_beta(mi["kind"], wt, mi["l_m"]) ** 2 / 2
+    terms["tails"] = slope * np.sqrt(tail2)
+    if not shared_reference:
+        g_r = op["MR"]["gm_id_per_v"]
+        terms["tail_reference"] = slope * np.sqrt((g_r * sigma_vt_v(mi["kind"], wr, mi["l_m"])) ** 2
+                                                  + sigma_beta(mi["kind"], wr, mi["l_m"]) ** 2)
+    dac = params.get("dac")
+    if dac is not None:
+        groups = [dac["k0"]] + [u for i, u in enumerate(dac["groups"]) if (code >> i) & 1]
+        n_on = float(sum(groups))
+        g_d = op["MD0"]["gm_id_per_v"]
+        wu, lu = dac["w_finger_m"], dac["l_m"]
+        var = sum((u / n_on) ** 2 * ((g_d * sigma_vt_v(dac["kind"], wu * u, lu)) ** 2
+                                     + sigma_beta(dac["kind"], wu * u, lu) ** 2) for u in groups)
+        terms["dac_units"] = slope * np.sqrt(var)
+        if bench_reference is not None:
+            kind, w_m, l_m = bench_reference
+            terms["bench_reference"] = slope * np.sqrt((g_d * sigma_vt_v(kind, w_m, l_m)) ** 2
+                                                       + sigma_beta(kind, w_m, l_m) ** 2)
+    elif bench_reference is not None:
+        raise ValueError("a bench reference feeds the DAC units, and this cell has no DAC")
+    terms = {k: float(v) for k, v in terms.items()}
+    terms["total"] = float(np.sqrt(sum(v ** 2 for v in terms.values())))
+    return terms

@@ -123,6 +123,26 @@ def table(run_dir):
     return "\n".join(lines)
 
 
+def committed_figure(doc_path, label):
+    """The number of the one table row `| label | value ... |` of a committed results file
+    (docs/ota_results.md), e.g. the spread of its run for the spread model's test; a missing
+    file, a missing or repeated row, or a value that is not a finite number raises."""
+    path = Path(doc_path)
+    if not path.is_file():
+        raise ResultsError(f"no {path}")
+    hits = [line for line in path.read_text().splitlines() if line.startswith(f"| {label} |")]
+    if len(hits) != 1:
+        raise ResultsError(f"{path}: {len(hits)} rows named {label!r}, not one")
+    cells = [c.strip() for c in hits[0].strip().strip("|").split("|")]
+    try:
+        value = float(cells[1].split()[0])
+    except (IndexError, ValueError):
+        raise ResultsError(f"{path}: row {label!r} has no number: {hits[0]!r}") from None
+    if not math.isfinite(value):
+        raise ResultsError(f"{path}: row {label!r}: {value} is not finite")
+    return value
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 1:

@@ -92,3 +92,34 @@ def test_a_garbled_report_fails(tmp_path):
     (run / "report.json").write_text("{not json")
     with pytest.raises(results.ResultsError):
         results.table(run)
+
+
+SPREAD = "σ/mean of Gm at code 16 (ota_gm_spread)"
+
+
+def test_committed_figure_reads_the_one_row(tmp_path):
+    doc = tmp_path / "r.md"
+    doc.write_text(f"| figure | value |\n|---|---|\n| {SPREAD} | 0.0232 |\n| other | 5 mV |\n")
+    assert results.committed_figure(doc, SPREAD) == 0.0232
+    assert results.committed_figure(doc, "other") == 5.0
+
+
+@pytest.mark.parametrize("text", ["", f"| {SPREAD} | n/a |\n", f"| {SPREAD} | |\n",
+                                  f"| {SPREAD} | 0.02 |\n| {SPREAD} | 0.03 |\n",
+                                  f"| {SPREAD} | nan |\n", "| σ/mean of Gm | 0.02 |\n"])
+def test_committed_figure_missing_garbled_or_repeated_fails(tmp_path, text):
+    doc = tmp_path / "r.md"
+    doc.write_text(text)
+    with pytest.raises(results.ResultsError):
+        results.committed_figure(doc, SPREAD)
+
+
+def test_committed_figure_without_the_file_fails(tmp_path):
+    with pytest.raises(results.ResultsError):
+        results.committed_figure(tmp_path / "none.md", SPREAD)
+
+
+def test_the_committed_results_hold_the_spread():
+    from pathlib import Path
+    doc = Path(__file__).resolve().parent.parent / "docs/ota_results.md"
+    assert 0 < results.committed_figure(doc, SPREAD) < 1

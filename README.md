@@ -4,7 +4,10 @@ A gm/ID sizing tool for the baseband channel filter of a duty-cycled OOK wake-up
 proven on one block in IHP SG13G2 with its 3.3 V devices: `channel_filter`, an AC-coupling
 high-pass, a third-order Butterworth gm-C low-pass and an on-chip loop that trims its
 cutoff. Built so far: the gm/ID tables of the kit's 3.3 V devices at the specification's five
-corners with their look-up, `jelly-gm lookup`, and design charts (docs/tables.md); the trimmed
+corners with their look-up, `jelly-gm lookup`, and design charts (docs/tables.md); the design
+models (docs/models.md): the cutoff from the data rate (`jelly-gm cutoff`), the ladder, the
+OTA's equations with its Gm spread under mismatch (`jelly-gm spread`), the high-pass and the
+calibration budget; the trimmed
 OTA (`ota`), its netlist and KLayout layout from one parameter file, its benches and its own
 rows (docs/ota.md); and the review table (docs/review.md). What is not built or not met is
 listed in signoff/pending.
@@ -22,7 +25,11 @@ On a fresh machine, from a clone:
 `PDK_ROOT` (default /opt/pdk). `make tables` alone builds the ten tables (one ngspice run a
 device and corner, in parallel; about 45 s on 8 cores); `make charts` redraws docs/charts/.
 
-    jelly-gm lookup sg13_hv_nmos tt gm_id_per_v --l 1e-6 --vds 1.0 --ic 0.1 `.ci/run` installs what it uses (pip and
+    jelly-gm lookup sg13_hv_nmos tt gm_id_per_v --l 1e-6 --vds 1.0 --ic 0.1
+    jelly-gm cutoff --rate 1e6          # the cutoff rule, its eye and build/eye_1e+06bps.png
+    jelly-gm spread --bench-reference   # sigma/mean of the OTA's Gm, term by term
+
+`.ci/run` installs what it uses (pip and
 apt), runs `make test`, and prints its wall time, its count of ngspice runs and
 signoff/pending.
 
@@ -42,10 +49,10 @@ copies the lock again (`rsync -rl --exclude pending ../shared/lock/ .`).
 | path | what |
 |---|---|
 | cells/ota.json | the OTA's sizes (SI units), read by the netlist writer and the layout generator |
-| jelly_gm/ | the tool: kit and ngspice runs, gm/ID tables (tables.py), look-up (lookup.py), charts, the command `jelly-gm` (cli.py), netlist writer, hand equations |
+| jelly_gm/ | the tool: kit and ngspice runs, gm/ID tables (tables.py), look-up (lookup.py), charts, the command `jelly-gm` (cli.py), netlist writer, the OTA's equations (ota.py), the cutoff rule (filters.py), the ladder (ladder.py), the high-pass (highpass.py), the calibration model (calibration.py) |
 | layout/ota.py | the OTA's KLayout generator (SG13_dev PCells) |
 | layout/rules/ | the project's own layout rules (guard ring) |
 | benches/ | the signoff bench decks |
 | signoff/ | the configuration, the locked limits, the pending list |
 | tests/ | pytest; tests/cases/ own inputs, tests/faults/ deliberate test bugs |
-| docs/ | tables.md (the gm/ID tables), charts/ (their design charts), ota.md (the OTA), review.md (findings DR-1…DR-17) |
+| docs/ | tables.md (the gm/ID tables), charts/ (their design charts), models.md (the design models), ota.md (the OTA), ota_results.md (its signoff figures), review.md (findings DR-1…DR-24), second_review.md (the second review's cases) |

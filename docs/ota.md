@@ -81,8 +81,12 @@ leaves weak inversion (DR-16). k0 = 24 and W/L = 120 give +33.8 %.
 ## 4. Benches
 
 Each deck is a plain ngspice deck in benches/, run by signoff on the extracted OTA at the
-five corners; the bench feeds VBN from an 8-finger kit NMOS diode carrying 8·I_u from its
-own supply, so I_DD is the OTA's alone.
+five corners; the bench feeds VBN from a kit NMOS diode of 800 fingers of the DAC unit
+(1 µm / 8 µm) carrying 800·I_u, the unit's own current density, from its own supply, so I_DD
+is the OTA's alone. Until run R3 the diode had 8 fingers (64 µm²) and its own mismatch moved
+every DAC unit together; in the block the reference is common to every OTA, so it must stay
+out of the per-OTA spread: at 100× the area (6 400 µm²) its share of σ/mean of Gm falls from
+about 1.8 % to 0.18 % (docs/models.md §4.9, DR-24).
 
 | bench | analysis | figures |
 |---|---|---|
@@ -123,6 +127,15 @@ eased. signoff/channel_filter.toml holds them.
 | ota_gm_spread | ota_offset.gm16_us, 40 samples, σ/mean | ≤ 0.0047 | replica-to-filter ≤ 1.5 % at 3σ (architecture §2.6): σ·√(1 + 1/7) ≤ 0.5 % |
 | ota_area (stretch) | ota.area_um2 | ≤ 1 500 µm² | architecture §4: OTAs 8 × 1 500 µm² |
 
+The derivation of ota_gm_spread assumed that the seven filter OTAs average, so that the
+filter's cutoff moves with the mean of their Gm errors (σ/√7). The ladder model does not
+bear this out (DR-18; docs/models.md §3.3): the cutoff moves with each OTA's Gm by its
+sensitivity s (0, −1/6, +1/3), so the filter's own OTAs give σ_fc = σ_OTA·√Σs² with
+Σs² = 0.5, not 1/7, and the replica of k copies adds σ_OTA²/k. The row stays as written
+(≤ 0.0047, never eased) and listed; the budget of σ/mean that the block needs is the
+calibration model's (docs/models.md §6.6: σ/mean 0.69 % with k = 2 at the worst landing
+already takes 4.3 % of the ±5 %, median of 1 000 sets of 10, before the node-CM and comparator terms).
+
 ## 7. Results on the extracted OTA
 
 Run R3: `signoff run signoff/channel_filter.toml` on this change's sources, 2026-12-21,
@@ -161,6 +174,29 @@ layout was redrawn with S1 and S2 on separate, shielded tracks (22.5 and 24.5 fF
 the NMOS rows were then folded in pairs sharing tracks (R3, 6 571 µm²), which left the
 PMOS block, and so every corner figure above, unchanged.
 
+### 7.1 The bench's reference out of the draw (run R4, DR-24)
+
+Run R4: `signoff run signoff/channel_filter.toml` with the benches' VBN diode at 100× its
+area and the same current density (§4), the cell, its layout and every other line of the
+benches as in R3; 2026-12-21, started 22:25:50 and finished 22:27:54 UTC, signoff 1.6c,
+extracted OTA, five corners, 40 fixed-seed mismatch samples at tt. Verdict SIGNOFF OPEN as
+R3's: lock, drc, lvs, pex pass; in spec only locked rows and ota_gm_spread fail.
+docs/ota_results.md now holds R4's figures.
+
+| figure at tt, 40 samples | R3 (8-finger reference, 64 µm²) | R4 (800 fingers, 6 400 µm²) |
+|---|---|---|
+| σ/mean of Gm at code 16 (ota_gm_spread, ≤ 0.0047) | 0.0284 | 0.0232 |
+| input offset, mean ∓ 3σ (ota_vos, ±5.1 mV) | −3.04 … +3.40 mV | −3.04 … +3.39 mV |
+| worst THD (ota_thd_mismatch, ≤ −40 dB) | −45.2 dB (sample 29) | −45.1 dB (sample 4) |
+
+The corner figures of R4 equal R3's to the printed digits (THD within 0.01 dB): the larger
+diode at the unit's current density sets the same VBN. The spread falls by
+√(0.0284² − 0.0232²) = 1.6 % in quadrature, against 1.8 % for the 8-finger diode's own
+term in the spread model (docs/models.md §4.9); the two sets of 40 samples are not the same
+draws (the bench's devices come first in the kit's draw), and each σ is uncertain by about
+±11 %. The per-OTA spread of this cell is then 2.32 %, still 4.9× the row's 0.47 %: the
+row stays a listed miss.
+
 ## 8. Design runs and attempts
 
 Runs made while sizing, on the schematic netlist at the named corners (ngspice 45, kit
@@ -189,7 +225,7 @@ ihp-sg13g2 0.3.0, scratch decks of the session, not committed):
 
 | row | figure (run of §7) | reason | next |
 |---|---|---|---|
-| ota_gm_spread | σ/mean of Gm at code 16 = 0.0284 against ≤ 0.0047 | Gm moves ≈ 2 %/mV with the threshold difference of M3 and the pair (1/((1 + 2ρ)·n·U_T)); M3 is 22.5 µm², the pair 120 µm² a device, and the tails' and DAC's mismatch add (second review, case 1) | the replica's issue: larger or parallel replica OTAs, the spread in the optimiser; listed in signoff/pending |
+| ota_gm_spread | σ/mean of Gm at code 16 = 0.0232 (run R4; 0.0284 in R3 with the bench's reference in the draw) against ≤ 0.0047 | Gm moves ≈ 1.9 %/mV with the threshold difference of M3 and the pair ((N − 1)/N·(gm/ID)_M3 = 18.9 V⁻¹); M3 is 22.5 µm², the pair 120 µm² a device. The spread model (docs/models.md §4.9) gives 2.10 % for this cell with R4's bench: M3's threshold 1.79 %, the DAC units 0.77 %, the pair 0.55 %, the tails' reference 0.42 %, β of M3 and the pair 0.28 %, the tails 0.21 %, the bench's diode 0.18 % | the re-sized OTA (architecture §8, step 4a): M3 and the pair widened together, the shared DAC, from the optimiser; listed in signoff/pending |
 | ota_area (stretch) | 6 571 µm² against 1 500 µm² | the gate area alone is ≈ 1 150 µm² (the trim DAC's 59 units of 8 µm², the 10 µm mirrors, the 20 µm loads); the rest is routing of 1 µm-wide rows (the NMOS band of 11 rows is ≈ 44 µm of the 96 µm height) | share the DAC's reference among OTAs, narrow the PMOS trunk gap (≈ 380 µm²); the block's area row (50 000 µm², stretch) is not measured yet |
 
 ## 10. Not run here

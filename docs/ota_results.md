@@ -12,7 +12,7 @@ signoff run named in docs/ota.md section 7 (signoff 1.6c, verdict OPEN); do not 
 | Gm at code 0 (ota_gm0) | µS | 4.299 | 3.512 | 5.613 | 4.329 | 4.269 |
 | I_DD at code 31 (ota_idd31) | µA | 4.075 | 4.03 | 4.154 | 4.074 | 4.076 |
 | output CM − VCM (ota_vocm) | mV | 0.09306 | 0.1464 | 0.07303 | 0.1335 | 0.04975 |
-| THD, 115 mV pk, 500 kHz (ota_thd) | dB | -49.52 | -49.24 | -53.53 | -49.58 | -49.48 |
+| THD, 115 mV pk, 500 kHz (ota_thd) | dB | -49.52 | -49.24 | -53.52 | -49.57 | -49.48 |
 | phase of Gm at 1.1 MHz (ota_phase) | ° | -0.1583 | -0.02923 | -0.2782 | -0.1886 | -0.1287 |
 | Gm at code 16 (ota_gm.gm16_us) | µS | 6.917 | 5.676 | 8.953 | 6.966 | 6.868 |
 | Gm at code 31 (ota_gm.gm31_us) | µS | 9.255 | 7.623 | 11.89 | 9.322 | 9.187 |
@@ -23,9 +23,9 @@ signoff run named in docs/ota.md section 7 (signoff 1.6c, verdict OPEN); do not 
 
 | figure | value |
 |---|---|
-| input offset, mean − 3σ … mean + 3σ (ota_vos) | -3.04 … 3.4 mV |
-| σ/mean of Gm at code 16 (ota_gm_spread) | 0.0284 |
-| worst THD (ota_thd_mismatch) | -45.2 dB at tt sample 29 |
+| input offset, mean − 3σ … mean + 3σ (ota_vos) | -3.04 … 3.39 mV |
+| σ/mean of Gm at code 16 (ota_gm_spread) | 0.0232 |
+| worst THD (ota_thd_mismatch) | -45.09 dB at tt sample 4 |
 
 ## 3. Layout
 

@@ -1,0 +1,812 @@
+# Design models of the channel filter
+
+The equations jelly-gm sizes the channel filter with (*jelly-gm: architecture*, §2.1–§2.6 and
+§3; *Design review of the channel filter plan*, DR-2, DR-5, DR-8…DR-11, DR-15…DR-24), each
+read from the gm/ID tables of docs/tables.md (run T1) and each held against a hand value or a
+second simulation by a test. The optimiser of the next issue uses them. Modules:
+jelly_gm/filters.py, ladder.py, ota.py (its second part), highpass.py, calibration.py; the
+command `jelly-gm` (cutoff, spread).
+
+## 1. Runs
+
+| run | what | when (UTC, 2026-12-21) |
+|---|---|---|
+| T1 | `make tables`: the ten gm/ID tables (docs/tables.md) | 21:10 |
+| R4 | `signoff run signoff/channel_filter.toml` with the benches' VBN diode at 100× its area (docs/ota.md §7.1); figures in docs/ota_results.md | 22:25:50–22:27:54 |
+| M1 | `python3 -m pytest -q -s -rxX tests/test_filters.py tests/test_highpass.py tests/test_ladder.py tests/test_ota_model.py tests/test_ota_spread.py tests/test_calibration.py`, with `python3 -m jelly_gm.ladder`, `python3 -m jelly_gm.calibration`, `jelly-gm cutoff --rate R` (R = 0.5, 1, 2 Mb/s) and `jelly-gm spread --bench-reference`, on T1's tables | see §8 |
+
+Every figure below is a line printed by M1 unless it names another run; R3 is the extracted
+run of docs/ota.md §7, whose corner figures R4 repeats to the printed digits.
+
+## 2. Cutoff from the data rate (jelly_gm/filters.py; architecture §2.1)
+
+### 2.1 Rule
+Manchester coding (*An Energy Efficient RF Transceiver for Wireless Microsensor Networks*,
+§2.2.4) sends a bit as two chips of opposite sign, chip time T_c = 1/(2R). The channel
+filter is the third-order Butterworth low-pass
+
+    H(s) = 1 / ((s + 1)(s² + s + 1)),   s = p / (2π f_c).
+
+f_c is the lowest cutoff at which the worst-case eye of a fixed sequence (400 bits,
+numpy default_rng(20261221); bit 1 → chips (−1, +1), bit 0 → (+1, −1)) is ≥ 90 % of the
+chip swing (2).
+
+### 2.2 Eye
+The filter (scipy.signal.butter, analog) is made discrete with a zero-order hold at
+P = 128 steps a chip. The chips are constant over a chip, so the response is exact at
+every step. Chip k is read at k·T_c + d_j, with d_j = (round(τ_g/Δ) + j)·Δ, Δ = T_c/P,
+j = 0 … P − 1, where τ_g = 2/(2π f_c) is the group delay at DC. The eye at each d_j is
+
+    eye(d_j) = (min y over the +1 chips − max y over the −1 chips) / 2,
+
+leaving out the first max(20, 20/(2π f_c T_c)) chips (the start-up transient, e^−10 of the
+slow pair's envelope). The eye at f_c is the largest eye(d_j).
+
+### 2.3 Search
+eye(f_c) is scanned at 80 geometric points from 0.3·R to 4·R, 3.4 % apart. scipy's brentq
+then finds the root inside the first scan step whose upper end holds eye ≥ 0.9. The eye
+is not monotonic in f_c. At 1 Mb/s it rises to 0.991 at 1.11 MHz, dips to 0.969 at
+1.36 MHz (the Butterworth overshoot), and reaches 1.005 by 1.9 MHz. So the search looks
+for the lowest crossing, and the result records `monotonic` (false here) and `holds_above`
+(true: the eye stays ≥ 0.9 at every scan point above the crossing). The root is the
+lowest one only if the eye crosses once inside that 3.4 % step.
+
+### 2.4 Figures (`jelly-gm cutoff --rate R`, jelly_gm.filters.cutoff)
+
+| R | f_c | f_c / R | eye at f_c |
+|---|---|---|---|
+| 0.5 Mb/s | 494.404 kHz | 0.988808 | 0.900000 |
+| 1 Mb/s | 988.808 kHz | 0.988808 | 0.900000 |
+| 2 Mb/s | 1.977617 MHz | 0.988808 | 0.900000 |
+
+At 1 Mb/s the eye is 0.9152 at 1.0 MHz and 0.9836 at 1.2 MHz. The plan's first run
+(architecture §2.1: about 1.1 MHz, eye 60 % at 1.0 MHz, 98 % at 1.2 MHz) is not the
+rule's figure. A scratch run of `eye_from_response` reading at a fixed delay of one chip,
+with no phase search, gives 0.622 at 1.0 MHz and 0.982 at 1.2 MHz: the plan's numbers
+fit that reading. With the phase search, the best delay is 1.23 chips at 1.0 MHz and
+0.99 chips at 1.2 MHz.
+
+## 3. The gm-C ladder (jelly_gm/ladder.py)
+
+The third-order Butterworth low-pass of `channel_filter` as a state-space model: element
+values, cutoff, its sensitivities, the cutoff shift from an OTA pole or phase, and the
+noise of the row input_noise (*jelly-gm: architecture*, §2.2, §2.6, §3, §7; *Design review
+of the channel filter plan*, DR-5, DR-8, DR-9, DR-15, DR-18). Tests: tests/test_ladder.py,
+hand values in tests/cases/ladder_hand.toml. Figures below are
+lines printed by run M1 (§1): `python3 -m jelly_gm.ladder` (report_lines()) and the tests.
+
+### 3.1 Prototype, mapping and conventions
+
+Doubly terminated prototype Rs = RL = 1, C1 = 1, L2 = 2, C3 = 1. With every integrator at
+gm and ω_c = 2π·fc:
+
+    (1)  C1 = C3 = gm/ω_c,   C2 = 2·gm/ω_c,   Gin = 2·gm (two OTA units, 0 dB passband)
+
+Every capacitance is **per side to ground**: a node's differential voltage v_d obeys
+(i_outp − i_outn) = C·dv_d/dt. A floating capacitor between the sides counts twice. Gm is
+differential, Gm = (i_outp − i_outn)/v_id, as in the OTA benches. At gm = 6.9 µS and
+fc = 1.1 MHz, (1) gives C1 = C3 = 0.9983 pF and C2 = 1.9967 pF.
+
+| OTA | Gin | Gt1 | G12 | G21 | G23 | G32 | Gt3 |
+|---|---|---|---|---|---|---|---|
+| reads → drives (OTA_NODES) | in → 1 | 1 → 1 | 2 → 1 | 1 → 2 | 3 → 2 | 2 → 3 | 3 → 3 |
+| sign in (2) (OTA_SIGNS) | + | − | − | + | − | + | − |
+| units (OTA_UNITS) | 2 | 1 | 1 | 1 | 1 | 1 | 1 |
+
+So node 1 carries 2 OTA inputs and 4 output units, nodes 2 and 3 2 inputs and 2 outputs
+each (node_ota_cap_f). The MIM a node needs is its capacitance less its OTAs' and its
+wiring's (mim_caps_f); where that leaves ≤ 0 the function fails and names the node.
+
+### 3.2 State space
+
+    (2)  C1·v1' = Gin·vin − Gt1·v1 − G12·v2
+         C2·v2' = G21·v1 − G23·v3
+         C3·v3' = G32·v2 − Gt3·v3,            output v3
+
+    (3)  H(0) = Gin / (Gt1·G23/G21 + G12·Gt3/G32)
+
+A Gm with a pole, Gm/(1 + jf/f_p), adds one state, the OTA's output current
+i_k' = 2π·f_p·(Gm·v_in − i_k). A complex Gm (a fixed phase at all frequencies) gives a
+complex A. fc is the lowest frequency at which |H| = |H(0)|/√2: a 40-point-a-decade scan
+brackets the first crossing and brentq solves it on ln f to 1e-14. The stability check
+(eigenvalues of A) runs first. A negative or zero Gm is refused, naming the OTA. That is
+the decision for a swapped sign such as G12 → −G12: such a ladder has a pole at the origin
+(in the normalised ladder the eigenvalues are 0 and a double −1), so it is not a Butterworth.
+
+### 3.3 Cutoff sensitivities
+
+s_x = d ln fc / d ln x by central differences, x·e^{±h}, h = 1e-4 (SENS_STEP). Because
+fc ∝ Gm/C, Σs over the Gm = 1 and Σs over the C = −1 at any design point. Gin only scales
+the gain, so s = 0.
+
+| x | Gin | Gt1, Gt3 | G12, G21, G23, G32 | C1, C3 | C2 | Σ Gm | Σ C | √Σs²(Gm) |
+|---|---|---|---|---|---|---|---|---|
+| hand (DR-18) | 0 | −1/6 | +1/3 | −1/6 | −2/3 | 1 | −1 | 0.71 |
+| model | 0 | −0.166667 | +0.333333 | −0.166667 | −0.666667 | 1 + 5.5e-10 | −1 − 2.7e-10 | 0.7071 |
+
+The greatest difference from the hand values is 4.7e-10. Across h = 1e-3, 1e-4 and 1e-5
+the results spread by at most 4.6e-8 (gate 1e-4). At an unequal point (Gm ×0.93…1.12,
+C ×0.97…1.05) the sums still hold to 3.3e-10.
+
+### 3.4 Cutoff shift from an OTA pole or phase
+
+Every OTA's Gm gets a pole at f_p. fc rises (sign +): the lag removes damping from the
+loops. Gin's pole lies outside the loops and lowers fc a little (alone, < 0).
+
+| f_p / fc | model, all 7 | model, Gin without pole | read from transfer() on a grid | 1.7·fc/f_p | DR-15 |
+|---|---|---|---|---|---|
+| 10 | +16.637 % | +16.998 % | +16.637 % | +17.0 % | +16.7 % |
+| 20 | +8.469 % | +8.558 % | +8.469 % | +8.5 % | +8.5 % |
+| 90 | +1.863 % | +1.867 % | +1.863 % | +1.89 % | — |
+
+Below about 2·fc the rule breaks down: f_p = 2·fc gives +27.1 %, and f_p ≤ 1·fc gives an
+unstable ladder (fc_3db_hz refuses it). An excess phase φ of the Gm at fc is turned into
+the one pole that has that phase at the ladder's own fc, f_p = fc/tan(−φ):
+
+    (4)  Δfc/fc ≈ −0.0291·φ/deg   (φ = −0.01° … −1°; 1.7·tan|φ| gives −0.0297)
+
+φ = −0.16° on every OTA gives +0.466 %. Only a lag (−90° < φ ≤ 0) is modelled; a lead is
+refused.
+
+### 3.5 One side of a capacitor halved (DR-5)
+
+With the CMFB holding the common mode, the two sides of a node move in opposite
+directions. The node then acts as the mean of its sides: C_eff = C − (1 − factor)·C_mim/2
+(one_side_scaled_c_f). With every node's capacitance MIM and one side halved, the model
+gives Δfc = +20.13 % for C2 and +3.60 % for C1 or C3. Read with the sensitivities, (0.75)^(−1/6) would
+give +4.9 % for C1 or C3; the full model gives less because the shape changes.
+
+### 3.6 Noise
+
+OTA k injects a differential output current into its output node:
+
+    (5)  S_i,k(f) = 4·k·T·ξ_k·Gm_k·(1 + f_k,k/f)      [A²/Hz, one-sided]
+
+S_v3(f) = Σ_k |Z_3,node(k)(j2πf)|²·S_i,k(f). It is integrated over 1 kHz–20 MHz on a log
+grid (Simpson, 200 points a decade):
+
+    (6)  v_n,in = √(∫ S_v3 df) / (g_ac·|H(200 kHz)|),   g_ac = C_ac/(C_ac + C_in) ≤ 1
+
+With equal gm and equal ξ, over all frequencies, v3² = (17/6)·ξ·kT/C1. The sum is 4 units
+on node 1 at kT/(6·C1) each (|Z31|² = |H|²/(4gm²) and ∫df/(1 + (f/fc)⁶) = π·fc/3), 2 on
+node 2 at kT/(4·C1) each (Z32 = 1/(2(s² + s + 1)), normalised) and 2 on node 3 at
+5kT/(6·C1) each (the passive prototype's nodes 1 and 3 together give kT/C3). Per OTA, the
+shares in band are Gin 12.0 %, Gt1 6.0 %, G12 6.0 %, G21 9.0 %, G23 9.0 %, G32 29.0 % and
+Gt3 29.0 %.
+
+Design case (architecture §7): gm = 6.9 µS, fc = 1.1 MHz, ξ = 2, no flicker, T = 358 K,
+C per (1) ×1.1 (C1 = 1.0982 pF):
+
+| figure | value |
+|---|---|
+| \|H(200 kHz)\| | 0.999968 |
+| output noise, 1 kHz–20 MHz | 157.86 µVrms = 2.768·ξ·kT/C1 |
+| input-referred, g_ac = 1 | 157.87 µVrms |
+| input-referred, g_ac = 0.8 | 197.33 µVrms |
+| input-referred with f_k = 10 kHz on every OTA | 160.62 µVrms |
+| plan's rule 5.5·ξ·kT/C1 | 222.51 µVrms |
+
+**The rule is 1.99× the model's mean square.** It matches if ξ counts per side, i.e. each
+output's current PSD is 4kTξGm and the differential PSD is 8kTξGm. Under (5), ξ is defined
+on the differential current. The OTA model must hand over ξ in that definition, or the
+noise is off by √2 in rms.
+
+### 3.7 Tests (tests/test_ladder.py)
+
+| test | figure obtained | gate |
+|---|---|---|
+| Butterworth magnitude at 0.3, 1, 2.5·fc | max error 4.4e-16 | 1e-6 |
+| fc of the mapping against the design fc | relative 2.2e-16 | 1e-9 |
+| sensitivities against hand values | max 4.7e-10 | 0.01 |
+| Σs Gm − 1, Σs C + 1 | 5.5e-10, −2.7e-10 | 1e-6 |
+| step independence (1e-3…1e-5) | 4.6e-8 | 1e-4 |
+| state space against a nodal solve (unequal, poles, complex) | — | rel 1e-10 |
+| RC noise, 0.001…1000·fc, 300 K | 64.32 µVrms, ratio − 1 = −1.2e-13 | 1 % |
+| RC noise, 358 K | 70.26 µVrms, ratio − 1 = −1.2e-13 | 1 % |
+| ladder noise 1e-4…1e4·fc against Lyapunov, 300 and 358 K | −9.0e-5 | 1e-3 |
+| Lyapunov against 17/6·ξ·kT/C1 | rel < 1e-14 | 1e-9 |
+| pole shift against the −3 dB point read from transfer() | \|Δ\| ≤ 6.3e-10 | 2e-5 |
+| pole shift against DR-15 (10·fc, 20·fc) | 16.637 %, 8.469 % | ±0.2 % abs |
+| pole shift against 1.7·fc/f_p | rel −2.1 %, −0.4 %, −1.4 % | 3 % |
+| G12 → −G12 | refused (ValueError naming G12) | — |
+| f_p = 0.5·fc | flagged unstable | — |
+| garbled Gm, C, f_p, g_ac, ξ, f_k, T, band | ValueError with the quantity named | — |
+
+### 3.8 Limits of the model
+
+- The noise of an OTA with a Gm pole is injected white at its output node, after the pole.
+- Phase lead is not modelled.
+- A halved side is reduced to the mean of the two sides (ideal CMFB); CM–DM coupling is
+  not modelled.
+- The load of the next stage on node 3 must come in through c_wire_f.
+## 4. The OTA read from the gm/ID tables (jelly_gm/ota.py)
+
+The trimmed OTA of docs/ota.md (§2–§3), modelled from the gm/ID tables of build/tables/ (run
+T1, docs/tables.md) for any sizes in a cells/ota.json-shaped dict and any corner of the
+specification (jelly-gm: architecture, §2.3 "Figures the tool uses" and §2.5; design review
+DR-11, DR-15, DR-16, DR-17). Code: jelly_gm/ota.py, second part. Tests: tests/test_ota_model.py,
+decks tests/cases/ota_model_noise.sp (.noise) and tests/cases/ota_model_junction.sp (.op). Every
+figure below is a line printed by run M1 (§1; four ngspice runs of this section: benches/ota_gm.sp,
+benches/ota_phase.sp and the two decks, tt, schematic netlist build/netlist/ota.spice). R3 is the
+extracted signoff run of docs/ota.md §7 (docs/ota_results.md).
+
+### 4.1 Reading the tables
+
+A device is read from its table at its own L, VDS, VSB and VGS with the look-up's
+interpolation (docs/tables.md §4): the cubic through the 4 × 4 × 4 grid points around (log L,
+VDS, VSB), on the logarithm where the quantity is positive there, then the cubic through the
+four nearest VGS points. It is written here as Lagrange weights, which is the cubic spline
+through four points that scipy solves for iteratively (0.5 ms a curve against 1.2 s); it
+equals `lookup` within 0.2 % (test). Lengths above the tables' 10 µm, up to 2 × 10 µm, are
+read as a long channel: the table's device at L_max with width W·L_max/L (same W/L, so the
+same I_D, g_m, g_ds and white noise), its gate capacitance × L/L_max and its flicker density
+× (L_max/L)³ per µm of W (S_fl ∝ g_m²/(WL)). The cell's loads (20 µm) need this; 50 µm or
+20.00002 µm fails naming the axis `l`, as does 0.3 µm.
+
+### 4.2 Operating point
+
+With the bench's bias (VBN from the kit diode of vbn_ref_fingers DAC units at vbn_ref_fingers·I_u;
+inputs and outputs at V_CM = 1.4 V): the DAC groups on VBN at V_DS = V_PREF (a switched group's
+source at I_group/G_sw), their sum into the diode MR (fixed point on V_PREF), the tails MT1,
+MT2, MC1, MC2 at MR's V_SG and their own V_SD, then V_S of the pair from
+
+    (1)  W_1 · I_D/W (V_SG = V_S − V_CM, V_SD = V_S − V_CM, V_SB = V_DD − V_S) = I_MT1(V_DD − V_S)
+
+and the CMFB pairs at balance into ML3 (fixed point on V_NCM), the loads at V_NCM, V_DS = V_CM.
+`operating_point(params, corner, code)` returns, per device (M1, M2, M3, MT1, MT2, MR, MC1, MC2,
+MCA1…MCB2, ML1, ML2, ML3, MD0…MD5, MS1…MS5, XB): id_a, w_m, l_m, l_table_m, vgs_v, vds_v,
+vsb_v, gm_id_per_v, n, ef, gm_s, gmb_s, gds_s, cgs_f, cgd_f, cgg_f, sid_a2_hz, sfl_a2_hz; M3
+adds if_a (its forward current), g3_s = dI_F/dV_S and c_side_f. At tt, code 16: V_S = 2.3517 V,
+I_M1 = 980.8 nA, gm/ID of M1 25.97 V⁻¹ (n = 1.373 at V_SB = 0.948 V), of MT1 6.22 V⁻¹, of ML1
+5.88 V⁻¹; I_dac = 490.4 nA, 2.2 % above 40·I_u because the DAC units sit at V_DS = V_PREF =
+2.347 V and the reference diode at 0.549 V.
+
+### 4.3 Large-signal pair and Gm(code) (DR-16)
+
+Each pair device saturated, I_k = W_k·I_D/W(V_SG = V_Sk − V_Gk, V_SD = V_Sk − V_CM, V_SB = V_DD −
+V_Sk) from a bicubic spline of ln I_D/W over (V_S, V_SG) on a 5 mV grid of V_S; M3 between the
+sources as the difference of its forward and reverse currents,
+
+    (2)  I_3 = I_F(V_S1) − I_F(V_S2),   I_F(V_S) = W_3 · I_D/W(V_SG = V_S − V_CM, V_SD = V_S − V_CM, V_SB = V_DD − V_S)
+
+(exact for a long channel; it leaves out M3's drain-voltage terms around V_DS = 0 and reads
+I_F with the channel-length modulation of a device saturated at V_SD = V_S − V_CM), tails
+I_t − g_t(V_S − V_S0). Newton's method solves V_S1, V_S2 at every input point at once, and
+
+    (3)  G_m = [i_d(+h) − i_d(−h)] / 2h,   i_d = i_outp − i_outn = I_2 − I_1,   h = 1 mV
+
+(truncation (h/(2N·n·U_T))²/6 < 10⁻⁴). The nodal analysis of §4.5 gives the same G_m within
+0.07 %. d ln G_m/d ln I_tail at tt: 0.946 (code 0), 0.922 (16), 0.904 (31); its mean over 16…31
+times ln(55/40) gives ln(G_m31/G_m16) within 3 % (test).
+
+### 4.4 Distortion (DR-11)
+
+HD_k from one period of i_d for v_id = V_pk sin ωt (256 points, FFT), THD over the 2nd–5th. The
+closed-form check ties the two sources (no M3): i_d = I_tail·tanh(v_id/(2nU_T)) gives
+
+    (4)  HD3 = (a²/12)(1 − a²/4 + O(a⁴)),   a = V_pk/(2n·U_T)
+
+with n the tables' slope factor at the bias; at 20 nA and V_pk = 10 mV, a = 0.142 and the
+neglected term is 0.5 %.
+
+### 4.5 Source-node analysis
+
+KCL at S1 and S2 with outputs held and the gates at AC ground but the driven input:
+
+    (5)  Y11 = g_ms1 + g_t1 + g_3 + jω(C_gs1 + C_3 + C_gd,t1 + C_s1) + jωC_12,   Y12 = −(g_3 + jωC_12)
+
+g_ms = g_m + g_mb + g_ds of the pair device, g_3 = dI_F/dV_S, C_3 half M3's C_gs + C_gd at
+V_SD = 50 mV, C_s1 the junctions and wiring; the input drives S1 through g_m1 + jωC_gs1, and
+C_gd of a pair device carries jωC_gd·v_g into its held drain. A current i_k through a device
+(M1 S1→OUTN, M3 S1→S2, MT1 VDD→S1, ML1 OUTP→VSS, …) reaches i_d by H_k; at tt, code 16:
+H_M1 = −0.273 = −1/N, H_M3 = 1.455 = 2g_ms/(g_ms + 2g_3), H_MT1 = −0.727, H_ML1 = −1, and a
+threshold step of a pair device is referred to the input 1:1.
+
+Noise: S_id = Σ|H_k|²(sid_k + sfl_k/f^EF), ξ = S_id/(4kT·G_m) at the corner's T; M3's channel
+at V_DS = 0 gives 4kT·g_3 (in weak inversion 2q(I_F + I_R), twice its saturated density) and no
+flicker; the common-mode sources (MR, the DAC, ML3, the CMFB, the bench's diode) leave i_d.
+Offset: σ_I,k² = (g_m,k·A_VT/√(WL))² + I_k²[(A_β/√(WL))² + (3 nm/W)² + (3 nm/L)²] with the kit's
+ngspice mismatch parameters of the hv MOS devices (A_VT 7 / 4.5 mV·µm, A_β 0.5 / 0.4 %·µm, NMOS /
+PMOS), σ(v_os)² = Σ(H_k·σ_I,k)²/G_m² over the pair, tails and loads (M3 carries no current at
+balance: no offset). Excess phase: φ = arg G_m(j2π·1.1 MHz), f_p = f/tan(−φ), and the ladder's
+−3 dB point moves by 1.7·f_c/f_p (DR-15). The tables hold no junction capacitance; C_s1, C_s2
+take it from the kit's JUNCAP2 parameters of sg13g2_hv_pmos_psp (bottom, STI and gate edge,
+CJOR(1 + V_R/VBIR)^−P on AS, PS − W and W from the kit subcircuit's geometry, the corner's CJOR
+factors; temperature terms left out).
+
+### 4.6 Current (DR-17)
+
+`supply_current_model_a` sums MR, MT1, MT2, MC1, MC2 of §4.2. `tail_for_gm_a` inverts §4.3 with
+ideal tails of I_tail/2. For a fixed f_c the G_m a corner needs scales with its MIM (cap_carea of
+the kit's cornerCAP.lib: ×1.1 wcs at ss_hot, ×0.9 bcs at ff_cold), I_DD = I_tail(1 + 2t + 2c)/(2t)
+= 1.5·I_tail (t = 2, c = 1/2, eq. (4) of docs/ota.md).
+
+### 4.7 Figures (run M1)
+
+| figure | model | against | ratio − 1 or Δ | limit |
+|---|---|---|---|---|
+| G_m0/G_m16 − 1, G_m31/G_m16 − 1, tt | −37.73 %, +33.67 % | R3 −37.85, +33.80 % | +0.12, −0.13 pt | ±3 pt |
+| the same, ss_hot | −38.01, +34.17 % | −38.12, +34.32 % | +0.11, −0.15 pt | ±3 pt |
+| the same, ff_cold | −37.19, +32.79 % | −37.30, +32.82 % | +0.11, −0.03 pt | ±3 pt |
+| the same, sf | −37.76, +33.70 % | −37.86, +33.82 % | +0.10, −0.12 pt | ±3 pt |
+| the same, fs | −37.70, +33.62 % | −37.85, +33.77 % | +0.15, −0.15 pt | ±3 pt |
+| G_m16, tt / ss_hot / ff_cold / sf / fs | 6.942 / 5.677 / 9.034 / 7.003 / 6.887 µS | R3 6.917 / 5.676 / 8.953 / 6.966 / 6.868 µS | +0.37 / +0.02 / +0.90 / +0.53 / +0.28 % | reported |
+| G_m16, tt | 6.942 µS | schematic, benches/ota_gm.sp: 6.917 µS | +0.37 % | ±15 % |
+| G_m0, G_m31, tt | 4.323, 9.280 µS | schematic 4.299, 9.255 µS | +0.57, +0.27 % | reported |
+| THD (HD3), 115 mV pk, code 16, tt | −49.40 (−49.81) dB | R3 −49.52 dB; eq. (5) −42.8 dB | +0.12 dB | reported |
+| the same, ss_hot | −48.62 (−48.72) dB | R3 −49.24 dB | +0.62 dB | reported |
+| the same, ff_cold | −53.94 (−73.19; HD5 rules) dB | R3 −53.53 dB | −0.41 dB | reported |
+| HD3, tied pair, 20 nA, 10 mV, tt | 1.6685·10⁻³ | a²/12 = 1.6775·10⁻³ (n 1.3625, a 0.1419) | −0.54 % | ±10 % |
+| S_id at 100 kHz, tt, code 16 | 5.382·10⁻²⁵ A²/Hz (white 5.324·10⁻²⁵) | .noise, schematic: 5.331·10⁻²⁵ A²/Hz | +0.95 % | ±15 % |
+| S_id at 1 kHz, tt | 1.268·10⁻²⁴ A²/Hz | .noise: 1.2535·10⁻²⁴ A²/Hz | +1.2 % | reported |
+| ξ white, tt / ss_hot / ff_cold / sf / fs | 4.62 / 4.90 / 4.28 / 4.58 / 4.66 | plan §2.3 "ξ ≈ 2" | — | reported |
+| ξ at 1 kHz, same order | 11.01 / 11.43 / 10.41 / 10.92 / 11.09 | — | — | reported |
+| flicker corner of the OTA, same order | 1355 / 1308 / 1399 / 1356 / 1353 Hz | — | — | reported |
+| white shares, tt: pair, M3, tails, loads | 8.6, 42.9, 19.4, 29.1 % | — | — | reported |
+| σ(v_os), tt, code 16 | 1.209 mV (pair 0.427, tails 0.328, loads 0.664 mV each) | R3, 40 samples: 1.07 mV (−3.04 … +3.40 mV at ∓3σ) | +13 % | ±25 % |
+| junctions at S1, S2, tt | 25.18, 28.06 fF | ngspice op (cjs, cjd): 25.34, 28.25 fF | −0.6, −0.7 % | ±5 % |
+| phase of G_m at 1.1 MHz, tt | −1.538° (f_p 41.0 MHz, shift 4.56 %) | schematic, benches/ota_phase.sp: −1.291° | +19 % | sign, ±30 % |
+| the same without junctions | −2.127° | schematic −1.291° | +65 % | not used |
+| the same with R3's S1/S2 wiring (22.5, 24.5 fF to ground, 1.9 fF between) | −0.93° | R3 extracted −0.158° | — | reported |
+| phase, ss_hot / ff_cold / sf / fs (schematic cell) | −1.637 / −1.423 / −1.577 / −1.504° (f_p 38.5 / 44.3 / 39.9 / 41.9 MHz) | — | — | reported |
+| I_DD at codes 0, 16, 31, tt | 1.772, 2.942, 4.043 µA | R3 1.788, 2.967, 4.075 µA | −0.9, −0.8, −0.8 % | ±5 % |
+| the same, ss_hot / ff_cold | 2.918 / 2.981 µA at 16 | R3 2.933 / 3.025 µA | −0.5 / −1.5 % | ±5 % |
+| tail current for f_c fixed, ss_hot / tt | ×1.367 (2.681 against 1.962 µA; I_DD 4.022 against 2.943 µA) | DR-17: ≈ 1.36× | — | > 1.1 × 358.15/300.15 |
+| the same, ff_cold / sf / fs | ×0.677 / 0.990 / 1.009 | — | — | reported |
+
+### 4.8 What the model leaves out
+
+- The tables hold no junction or intrinsic source–bulk capacitance; the junctions come from the
+  kit's JUNCAP2 parameters (§4.5), the intrinsic C_sb of the pair (PSP: 9.5 fF at M1) is left
+  out, which leaves the phase 19 % above the schematic's.
+- The extracted cell's phase (R3 −0.16°) is not predicted: its S1/S2 wiring put to ground
+  gives −0.93°; the wiring must be split by the net it couples to.
+- The loads at 20 µm lie beyond the tables' 10 µm and are read as long channels (§4.1).
+- The tables carry no narrow-width effect (docs/tables.md §5.4): the 1 µm fingers of the DAC,
+  the loads and the bench's diode share it, so their current ratios hold and VBN, V_NCM do not.
+- The switches' V_GS is clipped to the tables' 3.3 V at ff_cold (V_DD 3.6 V); their drop is
+  0.3 mV.
+- The large-signal model is static: HD and G_m(code) hold where the source poles (≥ 38 MHz)
+  lie far above the signal.
+
+### 4.9 Gm spread under mismatch (DR-18, DR-19, DR-24)
+
+The kit's ngspice mismatch parameters of the hv MOS devices draw, for every device instance,
+a threshold shift of σ = A_VT/√(WL) (sg13g2_hv_nmos_delvto_mm 7 mV·µm,
+sg13g2_hv_pmos_delvto_mm 4.5 mV·µm), a mobility factor of σ = A_β/√(WL) (0.5 and 0.4 %·µm)
+and W and L each with 3 nm; W is the instance's total width. At fixed terminal voltages a
+device's current then moves by
+
+    (4.9.1)  d ln I = −(gm/ID)·dV_T + d ln β,   σ_β² = A_β²/(WL) + (3 nm/L)² + (3 nm/W)²
+
+and Gm = (I_tail/2)(gm/ID)/N (docs/ota.md eq. 2) by the terms below (ota.gm_spread, printed by
+`jelly-gm spread`):
+
+    (4.9.2)  (a) M3 against the pair:   σ_a² = ((N−1)/N)²·[(gm/ID)_M3²·(σ_VT,M3² + σ_VT,M1²/2) + σ_β,M3² + σ_β,M1²/2]
+    (4.9.3)  (b) the tail mirror:       σ_b² = S_I²·[(gm/ID)_T²·(σ_VT,MR² + σ_VT,MT²/2) + σ_β,MR² + σ_β,MT²/2]
+    (4.9.4)  (c) the DAC units:         σ_c² = S_I²·Σ_g (u_g/N_on)²·[(gm/ID)_D²·σ_VT,g² + σ_β,g²]
+    (4.9.5)  (e) a reference outside:   σ_e² = S_I²·[(gm/ID)_D²·σ_VT,ref² + σ_β,ref²]
+    (4.9.6)  (d) node common mode:      d ln Gm/dV_CM = (N−1)/N·(gm/ID)_M3
+
+(N − 1)/N = 1/(1 + 2ρ) = 0.727 for ρ = 0.1875. (a): ρ is the ratio of M3's forward current to
+the pair's at the sources; a threshold step of M3 moves ln ρ by (gm/ID)_M3·dV_T, and one of a
+pair device moves the source (at its fixed current) and so M3's forward current by the same
+slope; Gm is symmetric in M1 and M2, so each carries half the weight. (gm/ID)_M3 is that of
+M3's forward current (operating_point's M3 record), at the pair's current density since both
+have L = 1 µm. (b), (c), (e): these move I_tail, and Gm follows by the local slope
+S_I = d ln Gm/d ln I_tail of §4.3 (0.922 at code 16, tt); the reference diode MR drops out
+where it is shared by every OTA (`shared_reference`, architecture §2.5), a DAC only counts
+where it sits inside the OTA, and (e) is the benches' VBN diode, which moves every DAC unit
+together and is common to every OTA in the block (DR-24): it is a figure of the bench, kept
+out of the per-OTA spread. (d): an input CM error dV_CM against the degeneration gate's VCM
+moves the sources by dV_CM/n and M3's forward current by n·(gm/ID) of that, the slope (4.9.6)
+per volt, positive for this PMOS pair (a higher input CM turns M3 further on). The loads, the
+CMFB and ML3 leave Gm alone while the outputs are held.
+
+One OTA's output CM error under mismatch (ota.cmfb_cm_sigma_v), which sets the node-CM term
+of §6: the CMFB pairs' offsets average to σ_VT of one CMFB device, and a current error of the
+tails (ε_T), the CMFB tails (ε_C; the shared reference cancels) and the loads against ML3
+(ε_L) is corrected by the two pairs' gm at I_dac/4 a device:
+
+    (4.9.7)  dV_CM = v_off + 2·(ε_T − ε_C − ε_L)/(gm/ID)_CMFB
+
+Terms for cells/ota.json at tt, code 16 (run M1, `jelly-gm spread --bench-reference`):
+
+| term | devices | area a device | σ_VT | gm/ID | σ of Gm |
+|---|---|---|---|---|---|
+| (a) M3's threshold | M3 | 22.5 µm² | 0.949 mV | 25.97 V⁻¹ | 1.792 % |
+| (a) the pair's threshold | M1, M2 | 120 µm² | 0.411 mV | 25.97 V⁻¹ (M3's) | 0.549 % |
+| (a) β of M3 and the pair | M3, M1, M2 | — | — | — | 0.275 % |
+| (b) the tails | MT1, MT2 | 80 µm² | 0.503 mV | 6.22 V⁻¹ | 0.208 % |
+| (b) the tails' reference | MR | 40 µm² | 0.711 mV | 6.22 V⁻¹ | 0.419 % |
+| (c) the DAC units, 40 on | MD0…MD4 | 8 µm² a unit | 2.47 mV a unit | 21.24 V⁻¹ | 0.767 % |
+| (e) the benches' VBN diode (R4: 800 fingers) | XB | 6 400 µm² | 0.088 mV | 21.19 V⁻¹ | 0.175 % |
+| total, R4's bench | | | | | **2.104 %** |
+| total with R3's 8-finger diode (64 µm²: term (e) 1.716 %) | | | | | 2.709 % |
+| total without a bench reference | | | | | 2.096 % |
+| total with the reference shared (no MR term, no bench term) | | | | | 2.054 % |
+
+Against the extracted OTA's 40 samples (tests/test_ota_spread.py; limit 25 %):
+
+| bench | model | signoff run | model/run − 1 |
+|---|---|---|---|
+| R4: reference at 100× area (committed in docs/ota_results.md) | 2.104 % | 2.315 % | −9.1 % (test) |
+| R3: 8-finger reference | 2.709 % | 2.84 % | −4.6 % (not a test: R3 is no longer committed) |
+| the deliberate test bug: M3's term dropped | 1.10 % | 2.315 % | −52 %: the comparison fails |
+
+Over 40 samples a σ is itself uncertain by about ±11 % (1/√(2·39)), so the two agreements are
+within that. M3's term alone is 1.79 % of the 2.10 % (73 % of the variance): the spread is M3's. Against the DR-24
+schematic runs quoted by the design review (2.53 % and 3.24 %, same 40 seeds, not re-run
+here) the model's 2.10 % and 2.71 % lie 17 % and 16 % below.
+
+Node-CM slope against a simulation: tests/cases/ota_node_cm.sp holds Gm at code 16 with the
+input CM at VCM and 2 mV above and below it (schematic netlist, outputs at VCM), test
+test_node_cm_slope_against_ngspice at tt (limit 25 %); ss_hot and ff_cold are scratch runs
+of the same deck (2026-12-21, not tests):
+
+| corner | model (4.9.6) | ngspice, +2 mV | ngspice, −2 mV | model/ngspice − 1 |
+|---|---|---|---|---|
+| tt | 18.89 V⁻¹ | 17.79 V⁻¹ | 17.52 V⁻¹ | +6.2 %, +7.8 % |
+| ss_hot | 15.58 V⁻¹ | 14.74 V⁻¹ | 14.54 V⁻¹ | +5.7 %, +7.2 % |
+| ff_cold | 24.22 V⁻¹ | 22.48 V⁻¹ | 22.11 V⁻¹ | +7.7 %, +9.5 % |
+
+The sign holds: Gm rises with the input CM. σ of one OTA's output CM from (4.9.7):
+2.70 mV at tt (the design review assumed 2.3 mV); with the sensitivities of §3.3 and the
+drivers of each node (§6.3) that is 18.89 V⁻¹ × 2.70 mV × √(35/144) = 2.51 % σ of the cutoff
+from the node-CM term alone.
+## 5. AC-coupling high-pass (jelly_gm/highpass.py; architecture §2.4, §3; DR-8)
+
+### 5.1 Corner
+
+    f_hp = 1 / (2π R C_ac)                                                (1)
+
+The thesis (§4.5) pairs 1 kHz and 1 pF with 1 GΩ, and 100 kHz with 10 MΩ. Eq. (1) gives
+159.15 Hz and 15.915 kHz for those pairs. The text's figures are 1/(RC), without the 2π.
+
+### 5.2 Pseudo-resistor
+Thesis §4.5, Figure 4-10: four NMOS and four PMOS diodes in series, with the inner nodes
+of the two stacks tied. The model has four levels in series. Each level is an NMOS diode
+(gate and drain on the upper node) in parallel with a PMOS diode turned the other way.
+The figure is not in the text copy, so that orientation is the model's reading of the
+text. At zero bias:
+
+    R_stack = 4 / (g_n + g_p) = (4/g_n) ∥ (4/g_p)                         (2)
+
+A diode with its source at 0 and gate and drain at V gives, in the EKV weak-inversion
+form,
+
+    I = I_0 e^(V/(n U_T)) (1 − e^(−V/U_T)),   g = I_0 / U_T               (3)
+
+The thesis's eq. 4.10 puts n in the reverse term and so gets n·φ_T/I_const. The ngspice
+run of §5.6 agrees with U_T/I_0 (−4 %) and not with n·U_T/I_0.
+
+### 5.3 I_0 from the tables
+I_0 is the tables' stored drain current at VGS = 0 on the curve at the diode's L,
+V_DS = 0.1 V and VSB (Table.curve, interpolated across L, VDS and VSB as the look-up does),
+per µm of width times W:
+
+    I_0 = I_D(VGS = 0, V_DS) / (1 − e^(−V_DS/U_T)),   V_DS = 0.1 V      (4)
+
+At VGS = 0 the current lies below the tables' floor (10⁻¹¹ A at W = 10 µm), where the look-up
+refuses a query: the floor marks where PSP's gm stops being the channel's, and only the
+current is used here. A curve whose first four points are not positive and rising is
+refused. The first form of eq. (4), written in this issue, extrapolated from the lowest VGS
+the look-up accepts with the tables' slope factor n; against ngspice it read I_0 1.4× low at
+tt (PSP's slope steepens below the floor: local n 1.46 at VGS = 0 against the fitted 1.338),
+so it was replaced (§5.6).
+
+### 5.4 Divider
+The gain is A = C_ac/(C_ac + C_in). The noise and offset of what follows are referred to
+the input ×(C_ac + C_in)/C_ac.
+
+### 5.5 Stack at the five corners
+W = 1 µm and L = 1 µm for every diode, VSB = 0, C_ac = 1 pF; highpass.stack_corners on the
+tables of run T1, printed by test_stack_at_every_corner in run M1 (§1).
+
+| corner | R NMOS diode | R PMOS diode | R_stack | f_hp |
+|---|---|---|---|---|
+| tt | 5.123 TΩ | 2.418 TΩ | 6.571 TΩ | 0.0242 Hz |
+| ss_hot | 192.5 GΩ | 89.35 GΩ | 244.1 GΩ | 0.652 Hz |
+| ff_cold | 1241 TΩ | 668.7 TΩ | 1738 TΩ | 91.6 µHz |
+| sf | 9.009 TΩ | 1.399 TΩ | 4.845 TΩ | 0.0329 Hz |
+| fs | 2.802 TΩ | 4.133 TΩ | 6.680 TΩ | 0.0238 Hz |
+
+With the NMOS bodies at VSS and the stack near 1.6 V (VSB = 1.6 V for the NMOS diodes, tt) the
+NMOS diode is 6.9·10¹⁸ Ω and the stack 9.67 TΩ, f_hp = 0.0165 Hz (a scratch call of
+highpass.stack_r_ohm, not a test). The highpass_corner row (10–150 kHz) needs R ≈ 16 MΩ at
+1 pF, 5 to 8 decades below these stacks: the row stays unmet with this structure, as
+architecture §2.4 expects. The tables' R at W = 1 µm is also 1.5× ngspice's (§5.6, the
+narrow-width effect), which does not change that.
+
+### 5.6 Tests and their figures
+
+| test | figure | limit | result |
+|---|---|---|---|
+| closed-form step response, superposed, against the module at f_c (1 Mb/s) | eye 0.9000001 both; difference 4·10⁻¹⁴ | ≤ 0.01; ≥ 0.9 | pass |
+| the same at 0.97·f_c | 0.8555 | < 0.9 | pass |
+| the module at 0.99·f_c | 0.8857 | < 0.9 | pass |
+| f_c/R at 0.5 and 2 Mb/s against 1 Mb/s | ratio 1.000000 | ±1 % | pass |
+| thesis example 1 pF, 1 GΩ | 159.155 Hz | 159.15 Hz ± 0.5 % | pass |
+| thesis example 1 pF, 10 MΩ | 15.9155 kHz | 15.915 kHz ± 0.5 % | pass |
+| divider by hand, 1 pF against 0.25 pF | 0.8, noise ×1.25 | exact | pass |
+| divider, ngspice AC run at 200 kHz (ideal C) | 0.800000, 0° | 10⁻⁵ | pass |
+| eq. (4) on synthetic tables, I_0 below and above the tables' floor | exact to 10⁻⁶ | 10⁻⁵ | pass |
+| a table whose current at VGS = 0 is zero, negative or not rising | refused (HighpassError) | — | pass |
+| eq. (3) against ngspice, I_0 from the same run (W = 1 µm / 10 µm) | 3.530/3.390 TΩ; 512.3/492.2 GΩ | 15 % | pass |
+| table R of one NMOS diode, tt, W = L = 1 µm, against ngspice | 5.123 TΩ against 3.390 TΩ (×1.51) | 15 % | **miss** (xfail, strict) |
+| the same at the tables' width W = 10 µm | 512.3 GΩ against 492.2 GΩ (+4.1 %) | 15 % | pass |
+
+The miss at W = 1 µm is the narrow-width effect: the tables are of one 10 µm finger, and at
+W = 1 µm the current per µm is about 1.5× the 10 µm finger's (docs/tables.md §5.4 found
++2.9 % at 5 µm and +7.7 % at 3 µm at its NMOS operating point; at VGS = 0 and 1 µm it is 1.5×). Before eq. (4) read the
+stored current, the extrapolation with n gave 7.196 TΩ at W = 1 µm (×2.12) and 719.6 GΩ at
+10 µm (×1.46): both cases failed, and the second case now passes with the model changed, not
+the case.
+## 6. Calibration: where the loop lands, and the cutoff under mismatch (jelly_gm/calibration.py)
+
+What this models: the rounding SAR of jelly-gm: architecture, §2.6, on the trim DAC of §2.5, and the
+post-calibration cutoff error of one filter under fixed-seed mismatch (design review DR-2, DR-18 to
+DR-22). The ladder's sensitivities and topology are arguments; the hand values are the defaults
+(`HAND_SENSITIVITIES`, `HAND_TOPOLOGY`, `HAND_UNITS`).
+
+### 6.1 Gm(code) and the rounding edges
+
+The shared 5-bit DAC sets every tail, I ∝ k0 + code. Gm(code) is 32 values a corner: ideal
+Gm(c) = Gm(16)·(k0 + c)/(k0 + 16) (`gm_code_ideal_s`, k0 = 24 for the first OTA: step 1/(k0 + c),
+4.17 % at code 0, 2.50 % at code 16, 1.85 % at code 31), or any measured or modelled table with
+compression. A table that is not finite, positive and strictly rising is refused (the SAR needs a
+monotonic DAC, architecture §2.5).
+
+The SAR keeps a trial bit when the comparator does not cross, so with v_th raised by a factor h it
+ends on the largest code with Gm(c) ≤ h·Gm_needed. The model's rounding rule puts every edge on the
+geometric mean of its two codes, i.e. the code nearest the target in ln Gm:
+
+    code c  ⇔  E(c−1) ≤ Gm_needed < E(c),     E(c) = √(Gm(c)·Gm(c+1))                          (6.1)
+
+A target exactly on an edge goes to the upper code (not crossed → bit kept). One fixed v_th is
+the option `threshold_factor = h`, E(c) = Gm(c+1)/h; with h = √(Gm(17)/Gm(16)) it equals (6.1) at
+code 16 and moves the edge 0|1 by +0.81 % (0.61733 against 0.61237 of Gm(16)).
+
+Range: the targets the SAR can round to run from Gm(0)²/E(0) to Gm(31)²/E(30) (each end code's
+edge mirrored about it in ln Gm): 0.5879 to 1.3877 of Gm(16) for k0 = 24. A target outside is
+reported `in_range = False` with the clipped code 0 or 31; it is never clipped silently.
+
+`land(gm_code_s, gm_needed_s)` returns the code, the step there Gm(c+1)/Gm(c) − 1 (at code 31
+the step below it), the residual Gm(c)/Gm_needed − 1, the flag and the ratio r = Gm_needed/Gm(16).
+Landings (`landing_target_s`): 'mid' = Gm(c), the middle of code c's rounding interval; 'edge' =
+E(c); a fraction f of the ln step: Gm(c)·(Gm(c+1)/Gm(c))^f.
+
+### 6.2 Mismatch draw of one calibrated filter
+
+`mismatch_draw` takes one `default_rng(seed).standard_normal((n, width))` call, so the first m
+samples are the same for any n ≥ m and any σ. Per sample:
+
+- each filter OTA unit's Gm error ~ N(0, σ_OTA); Gin (two units) takes the mean of its two;
+- the replica's error e_rep is the mean of its k units, drawn as one normal of σ_OTA/√k (the same
+  distribution);
+- each filter OTA unit's CMFB leaves an output CM offset ~ N(0, σ_cm); a node's CM error is the
+  mean over its driving units (node 1: Gin ×2, Gt1, G12; node 2: G21, G23; node 3: G32, Gt3);
+  every OTA reading a node adds slope·V_CM(node) to its Gm error (slope 18.9 /V, DR-19); the
+  input node and the replica's v_ref have exact CM;
+- the comparator's offset is e_c ~ N(0, σ_comp) with σ_comp = σ(v_os,c)/v_th (DR-21);
+- the SAR rounds (6.1) on Gm_needed·(1 + e_c)/(1 + e_rep) (the replica's Gm with its error,
+  against the target moved by the comparator);
+- the cutoff error is the exact product
+
+      fc/fc_target − 1 = Π_i (1 + e_i)^{s_i} · Gm(c)/Gm_needed − 1                              (6.2)
+
+  and without rounding (`rounding=False`) Gm(c)/Gm_needed = (1 + e_c)/(1 + e_rep).
+
+### 6.3 Closed form without rounding
+
+First order of (6.2) (`closed_form_sigma`):
+
+    σ_fc² = σ_OTA²·(1/k + Σ_i s_i²/u_i) + (slope·σ_cm)²·Σ_n S_n²/d_n + σ_comp²                     (6.3)
+
+u_i the units of OTA i, S_n the sum of s over the OTAs reading node n, d_n the units driving it.
+Hand values: Σ s²/u = 0.5; S = +1/6, +2/3, +1/6 on nodes 1, 2, 3 with d = 4, 2, 2, so
+Σ S²/d = 35/144 = 0.2431. At σ_cm = 2.3 mV the node-CM term alone is 18.9·2.3 mV·√(35/144) =
+2.14 % (6.43 % at 3σ, DR-19's ±6.4 %).
+
+### 6.4 The row's statistic
+
+cutoff_error_mismatch is mean ± 3σ of 10 samples at tt; σ is the sample standard deviation
+(ddof = 1, as the sign-off's spec check takes `statistics.stdev`). The figure is the side of larger
+magnitude, |mean| + 3σ (`mean_pm_3sigma`; the high side on a tie). `row_figure` gives it for the
+seed's first set of 10 and its median and 90th percentile over 1 000 sets of 10 (numpy's linear
+percentile), with the 3σ of all 10 000 draws together.
+
+### 6.5 Tests (tests/test_calibration.py, fixed seeds; figures printed by run M1)
+
+| test | model | reference | limit |
+|---|---|---|---|
+| no rounding, σ_OTA 2.84 %, k = 1, 2 000 draws | σ_fc 3.536 % | closed form 3.478 % | 10 % |
+| no rounding, σ_OTA 2.84 %, k = 4 | 2.492 % | 2.460 % | 10 % |
+| no rounding, k = 10 000 | 2.017 % = 0.7103·σ_OTA | 0.71·σ_OTA | 10 % |
+| node CM alone, σ_cm 1.5 mV, σ_OTA 0 (with and without rounding) | 1.366 % | 1.398 % | 10 % |
+| comparator alone, σ_comp 0.2 %, no rounding | 0.2043 % | 0.2 % | 10 % |
+| target on edge 16\|17, σ_OTA 1e-5, k = 2 | codes 16/17: 990/1010; σ 1.2349 % | step/2 = 1.25 % | 10 % |
+| target mid-step, σ_OTA 1e-5 | all code 16; σ 7.1·10⁻⁶ | ≈ 0 | < 10⁻⁴ |
+| plan §2.6: 3σ of 1 000 draws, 2.84 %, k = 1, mid / edge | 10.24 % / 10.23 % | 10.8 % | 10 % |
+| plan §2.6: k = 4, mid / edge | 7.45 % / 7.64 % | 7.8 % | 10 % |
+| plan §2.6, DR-20: 0.69 %, k = 2, edge: median \|mean\| + 3σ; σ of all | 4.28 %; 1.322 % | 4.1 %; 1.35 % | 10 % |
+
+Landing hand cases (tests/cases/calibration_cases.py, Gm(c) = (24 + c)/40): on code 16; one part in
+10⁹ above and below the edges 0|1, 16|17 (+1.2423 % / −1.2270 % residual) and 30|31; exactly on
+16|17 (upper code); just inside and just past both range ends (flag); far outside; a table with a
+×4 step where the ln edge (20) and the arithmetic middle (25) differ; a fixed v_th that moves the
+edge 0|1. Garbled inputs (σ < 0 or non-finite, k = 0, 2.5, True or ∞, a missing or extra OTA, a
+non-finite sensitivity, units 0, a bad topology pair, a short, non-finite, zero or flat Gm table, a
+bad landing, one sample) raise `CalibrationError` naming the input. mean ± 3σ is tested on
+{1, 2, 3} (high side 5) and {−1, −2, −3} (low side −5).
+
+### 6.6 Predicted cutoff_error_mismatch
+
+`python3 -m jelly_gm.calibration` (run M1, 23:01 UTC; seed 1, ideal Gm(code) of k0 = 24, landing at code 16 where the
+step is 2.5 %; with the extra terms: σ_cm = 2.3 mV an OTA unit, slope 18.9 /V, σ_comp = 0.2 %). "Fixed
+set" is the larger of |mean ± 3σ| of the seed's first 10 samples; median and 90th percentile over
+1 000 sets of 10; "3σ all" over the 10 000 draws; closed form σ_fc from (6.3), which has no rounding.
+
+| σ_OTA | k | landing | node CM + comp. | fixed set, larger of mean ± 3σ | median of sets | 90th pct. of sets | 3σ of all draws | closed-form σ_fc | closed-form 3σ |
+|---|---|---|---|---|---|---|---|---|---|
+| 2.84 % | 1 | mid | no | 7.65 % | 11.01 % | 14.61 % | 10.60 % | 3.48 % | 10.43 % |
+| 2.84 % | 1 | mid | yes | 8.62 % | 12.89 % | 17.02 % | 12.34 % | 4.09 % | 12.27 % |
+| 2.84 % | 1 | edge | no | 7.54 % | 11.06 % | 14.60 % | 10.63 % | 3.48 % | 10.43 % |
+| 2.84 % | 1 | edge | yes | 8.04 % | 12.97 % | 16.89 % | 12.36 % | 4.09 % | 12.27 % |
+| 2.84 % | 2 | mid | no | 6.82 % | 9.12 % | 12.11 % | 8.79 % | 2.84 % | 8.52 % |
+| 2.84 % | 2 | mid | yes | 7.12 % | 11.39 % | 14.80 % | 10.84 % | 3.56 % | 10.69 % |
+| 2.84 % | 2 | edge | no | 6.27 % | 9.15 % | 11.71 % | 8.71 % | 2.84 % | 8.52 % |
+| 2.84 % | 2 | edge | yes | 8.10 % | 11.26 % | 14.84 % | 10.80 % | 3.56 % | 10.69 % |
+| 2.84 % | 4 | mid | no | 4.69 % | 7.98 % | 10.55 % | 7.62 % | 2.46 % | 7.38 % |
+| 2.84 % | 4 | mid | yes | 7.11 % | 10.49 % | 13.63 % | 9.99 % | 3.27 % | 9.81 % |
+| 2.84 % | 4 | edge | no | 5.87 % | 7.99 % | 10.43 % | 7.66 % | 2.46 % | 7.38 % |
+| 2.84 % | 4 | edge | yes | 6.99 % | 10.46 % | 13.63 % | 9.96 % | 3.27 % | 9.81 % |
+| 2.32 % | 1 | mid | no | 6.48 % | 9.18 % | 11.99 % | 8.75 % | 2.84 % | 8.52 % |
+| 2.32 % | 1 | mid | yes | 7.03 % | 11.28 % | 14.94 % | 10.82 % | 3.56 % | 10.69 % |
+| 2.32 % | 1 | edge | no | 7.14 % | 9.19 % | 12.19 % | 8.76 % | 2.84 % | 8.52 % |
+| 2.32 % | 1 | edge | yes | 8.05 % | 11.23 % | 14.80 % | 10.80 % | 3.56 % | 10.69 % |
+| 2.32 % | 2 | mid | no | 4.38 % | 7.55 % | 10.04 % | 7.24 % | 2.32 % | 6.96 % |
+| 2.32 % | 2 | mid | yes | 7.15 % | 10.14 % | 13.27 % | 9.69 % | 3.16 % | 9.49 % |
+| 2.32 % | 2 | edge | no | 5.37 % | 7.56 % | 9.81 % | 7.25 % | 2.32 % | 6.96 % |
+| 2.32 % | 2 | edge | yes | 6.85 % | 10.06 % | 13.14 % | 9.63 % | 3.16 % | 9.49 % |
+| 2.32 % | 4 | mid | no | 3.22 % | 6.63 % | 8.69 % | 6.33 % | 2.01 % | 6.03 % |
+| 2.32 % | 4 | mid | yes | 7.95 % | 9.37 % | 12.23 % | 9.00 % | 2.94 % | 8.83 % |
+| 2.32 % | 4 | edge | no | 5.37 % | 6.70 % | 8.80 % | 6.43 % | 2.01 % | 6.03 % |
+| 2.32 % | 4 | edge | yes | 6.85 % | 9.52 % | 12.56 % | 9.09 % | 2.94 % | 8.83 % |
+| 0.69 % | 1 | mid | no | 1.00 % | 2.24 % | 3.98 % | 2.47 % | 0.85 % | 2.54 % |
+| 0.69 % | 1 | mid | yes | 7.05 % | 7.19 % | 9.54 % | 6.90 % | 2.31 % | 6.94 % |
+| 0.69 % | 1 | edge | no | 4.13 % | 4.28 % | 4.89 % | 3.97 % | 0.85 % | 2.54 % |
+| 0.69 % | 1 | edge | yes | 6.41 % | 7.84 % | 10.29 % | 7.53 % | 2.31 % | 6.94 % |
+| 0.69 % | 2 | mid | no | 1.00 % | 1.58 % | 2.39 % | 1.65 % | 0.69 % | 2.07 % |
+| 0.69 % | 2 | mid | yes | 7.05 % | 6.89 % | 9.19 % | 6.67 % | 2.26 % | 6.78 % |
+| 0.69 % | 2 | edge | no | 4.13 % | 4.28 % | 4.88 % | 3.97 % | 0.69 % | 2.07 % |
+| 0.69 % | 2 | edge | yes | 6.41 % | 7.88 % | 10.27 % | 7.52 % | 2.26 % | 6.78 % |
+| 0.69 % | 4 | mid | no | 1.00 % | 1.53 % | 2.04 % | 1.47 % | 0.60 % | 1.79 % |
+| 0.69 % | 4 | mid | yes | 7.05 % | 6.85 % | 9.07 % | 6.59 % | 2.23 % | 6.70 % |
+| 0.69 % | 4 | edge | no | 4.13 % | 4.28 % | 4.88 % | 3.97 % | 0.60 % | 1.79 % |
+| 0.69 % | 4 | edge | yes | 6.41 % | 7.88 % | 10.38 % | 7.54 % | 2.23 % | 6.70 % |
+| 0.80 % | 1 | mid | no | 1.16 % | 3.19 % | 4.59 % | 3.08 % | 0.98 % | 2.94 % |
+| 0.80 % | 1 | mid | yes | 7.00 % | 7.41 % | 9.71 % | 7.10 % | 2.36 % | 7.09 % |
+| 0.80 % | 1 | edge | no | 4.19 % | 4.39 % | 5.13 % | 4.09 % | 0.98 % | 2.94 % |
+| 0.80 % | 1 | edge | yes | 6.40 % | 7.92 % | 10.37 % | 7.60 % | 2.36 % | 7.09 % |
+| 0.80 % | 2 | mid | no | 1.16 % | 1.95 % | 3.36 % | 2.11 % | 0.80 % | 2.40 % |
+| 0.80 % | 2 | mid | yes | 7.00 % | 7.01 % | 9.35 % | 6.80 % | 2.30 % | 6.89 % |
+| 0.80 % | 2 | edge | no | 4.19 % | 4.36 % | 5.06 % | 4.05 % | 0.80 % | 2.40 % |
+| 0.80 % | 2 | edge | yes | 6.40 % | 7.91 % | 10.37 % | 7.57 % | 2.30 % | 6.89 % |
+| 0.80 % | 4 | mid | no | 1.16 % | 1.78 % | 2.43 % | 1.73 % | 0.69 % | 2.08 % |
+| 0.80 % | 4 | mid | yes | 7.00 % | 6.94 % | 9.14 % | 6.66 % | 2.26 % | 6.78 % |
+| 0.80 % | 4 | edge | no | 4.19 % | 4.36 % | 5.06 % | 4.05 % | 0.69 % | 2.08 % |
+| 0.80 % | 4 | edge | yes | 6.40 % | 7.93 % | 10.38 % | 7.58 % | 2.26 % | 6.78 % |
+
+σ_OTA = 2.32 % is the first OTA's per-OTA spread with the bench's reference out of the draw
+(run R4); 2.84 % is R3's with it. σ_cm = 2.3 mV is the design review's figure (DR-19); the
+OTA model gives 2.70 mV for this cell (§4.9), which raises the node-CM term from 2.14 % to
+2.51 % σ.
+
+Against the plan (architecture §2.6): the first OTA's ±10.8 % (k = 1) and ±7.8 % (k = 4) at 3σ over 1 000 draws
+with rounding come out 10.2 % and 7.5–7.6 % here (10.6 % and 7.6–7.7 % over 10 000 draws), 2.1–5.2 %
+lower. The plan's |mean| + 3σ ≈ 4.1 % at σ_OTA 0.69 %, k = 2 and the worst landing is 4.13 % for
+seed 1's set of 10, 4.28 % as the median of 1 000 sets, 4.88 % at their 90th percentile.
+
+Reading the table:
+- Rounding does not add a uniform error. Mid-step, the 10 samples share code 16 and the replica's
+  own spread never reaches the filter (σ_OTA 0.69 %: 3σ of all draws 1.65 % at k = 2 against the
+  closed form's 2.07 %). On an edge the samples split over two codes and σ grows by about step/2
+  (3.97 % against 2.07 %). Without the comparator term the fixed set's codes depend only on the
+  signs of the replica's draws, which do not change with k, so its figure is the same at every k.
+- With the node-CM term at today's 2.3 mV an OTA unit, the row is out of reach at every σ_OTA
+  shown (median 6.9–7.9 %): 2.14 % σ of the 2.26 % total at σ_OTA 0.69 %, k = 2. DR-19's fix (the
+  degeneration gate following each OTA's own input CM, or σ_CM ≤ 0.33 mV) is needed.
+- A set of 10 is a noisy figure: the 90th percentile is 0.6–4.1 points above the median.
+  At σ_OTA 0.80 % the edge landing's 90th percentile passes 5 % (5.06–5.13 %) before the node-CM,
+  comparator and systematic terms.
+
+### 6.7 Not modelled, and weaknesses
+
+- The default rounding is nearest in ln Gm at every code; one physical v_th is half a step only at
+  its design code (the `threshold_factor` option models it; at code 0 its edge is 0.81 % off).
+- Each Gm error is a relative error independent of the code; the DAC's own unit mismatch (common to
+  replica and filter, architecture §2.5) enters only through the Gm(code) table given.
+- The node-CM slope is linear (DR-19's ρ is exponential in the CM error); the replica's output CM
+  and any CM effect other than through Gm are left out.
+- The systematic replica-to-filter share (≤ 0.9 %, architecture §2.6), the chopped residual offset, excess
+  phase and the comparator's noise are not in the draw.
+- `row_figure` counts samples out of range but still computes the figure with the clipped code.
+- The sensitivities are the hand values; tests/test_calibration.py holds them (and the
+  topology and units) against the ladder model's within 0.01.
+
+## 7. The first OTA: model beside the extracted cell
+
+cells/ota.json at code 16 unless named; model from run M1, extracted from run R4
+(docs/ota_results.md; the corner figures are R3's to the printed digits).
+
+| figure | corner | model | extracted (R4) | model − extracted |
+|---|---|---|---|---|
+| Gm at code 0 | tt | 4.323 µS | 4.299 µS | +0.6 % |
+| Gm at code 16 | tt | 6.942 µS | 6.917 µS | +0.4 % |
+| Gm at code 31 | tt | 9.280 µS | 9.255 µS | +0.3 % |
+| Gm at code 16 | ss_hot / ff_cold | 5.677 / 9.034 µS | 5.676 / 8.953 µS | +0.0 / +0.9 % |
+| Gm(0)/Gm(16) − 1 | tt / ss_hot / ff_cold | −37.73 / −38.01 / −37.19 % | −37.85 / −38.12 / −37.30 % | +0.12 / +0.11 / +0.11 points |
+| Gm(31)/Gm(16) − 1 | tt / ss_hot / ff_cold | +33.67 / +34.17 / +32.79 % | +33.80 / +34.32 / +32.82 % | −0.13 / −0.15 / −0.03 points |
+| I_DD at codes 0 / 16 / 31 | tt | 1.772 / 2.942 / 4.043 µA | 1.788 / 2.967 / 4.075 µA | −0.9 / −0.8 / −0.8 % |
+| THD, 115 mV pk, 500 kHz | tt / ss_hot / ff_cold | −49.40 / −48.62 / −53.94 dB | −49.52 / −49.24 / −53.52 dB | +0.12 / +0.62 / −0.42 dB |
+| σ/mean of Gm, 40 samples | tt | 2.104 % | 2.315 % | −9.1 % |
+| σ(v_os) | tt | 1.209 mV | 1.072 mV (mean ∓ 3σ −3.04 … +3.39 mV) | +12.8 % |
+| phase of Gm at 1.1 MHz | tt | −1.54° (no wiring) | −0.16° | not predicted (§4.8): the schematic gives −1.29° |
+| ξ (white), flicker corner | tt | 4.62, 1 355 Hz | — (no noise bench; .noise of the schematic within 1 %) | — |
+
+## 8. Tests
+
+Run M1 (§1) ran the six test files; the whole suite runs in `make test` and .ci/run.
+
+| file | what it holds | cases |
+|---|---|---|
+| tests/test_filters.py | the rule against the closed-form step response of H(s); just past the limit; rate scaling; `jelly-gm cutoff`; bad rates | see M1 |
+| tests/test_highpass.py | the thesis's two examples; the divider by hand and by ngspice; eq. (4) on synthetic tables; one diode against ngspice (one listed miss, §5.6); garbled inputs | see M1 |
+| tests/test_ladder.py | Butterworth magnitude; sensitivities against hand values; single-RC noise against kT/C; ladder noise against a Lyapunov solution; the pole shift; garbled and unstable inputs | see M1 |
+| tests/test_ota_model.py | Gm(code) against R3/R4 within 3 points at five corners; Gm against the schematic; HD3 of a tied pair; noise against .noise; offset against R3; phase against the schematic; junctions against ngspice; current; garbled and missing tables; L off the grid; worst corner in both orders | see M1 |
+| tests/test_ota_spread.py | the spread model against R4 within 25 %; the deliberate test bug tests/faults/drop_m3_spread_term.patch (M3's term dropped: 1.10 %, the comparison fails); the node-CM slope against ngspice; the kit's constants; `jelly-gm spread`; garbled inputs | see M1 |
+| tests/test_calibration.py | landing hand cases; the draw against the closed form at k = 1, 4 and large k; the node-CM and comparator terms; the rounding edge against step/2; the plan's figures; the hand sensitivities against the ladder model; garbled inputs; mean ± 3σ in both orders | see M1 |
+| tests/test_results.py | reading one figure of a committed results file (the spread's), missing, garbled and repeated rows | — |
+
+
+## 9. Misses, weaknesses and what the models say about the plan
+
+Listed misses (cases kept, strict xfail, they do not fail CI):
+
+| case | figure (run M1) | limit | reason |
+|---|---|---|---|
+| tests/test_highpass.py::test_diode_r_against_ngspice | the tables' R of one NMOS diode at zero bias, W = L = 1 µm, tt: 5.12 TΩ against ngspice's 3.39 TΩ (×1.51) | 15 % | the narrow-width effect: the tables are of one 10 µm finger (at W = 10 µm they agree within 4.1 %) |
+
+What the models say against the plan's first-cut figures (for the optimiser of the next
+issue; no limit is touched):
+
+- Cutoff: the rule gives fc = 0.9888·R, 988.8 kHz at 1 Mb/s (§2.4), not the plan's about
+  1.1 MHz; the plan's 60 % eye at 1.0 MHz fits a fixed sampling delay of one chip.
+- Noise: ξ of the first OTA is 4.3–4.9 (§4.7), not ≈ 2; M3's channel noise is 43 % of it. The
+  plan's rule 5.5·ξ·kT/C1 is 2.0× the ladder's in-band mean square (2.77·ξ·kT/C1, §3.6), where ξ
+  is defined on the differential output current as here. Together: the design case of §3.6 with
+  ξ = 4.9 gives about 247 µVrms before the divider (scaled, not a run).
+- Gm spread: 2.10 % (model) and 2.32 % (R4) per OTA against the ≤ 0.69 % the budget needs at
+  k = 2; M3's threshold is 1.79 % of it. With the reference shared the model still gives 2.05 %.
+- Node CM: one OTA's CMFB leaves 2.70 mV σ at its output, 2.51 % σ of the cutoff with the gate of
+  M3 on the global VCM (§4.9, §6.6): the row cutoff_error_mismatch is out of reach with this
+  term at any σ_OTA until the gate follows each OTA's own input CM (DR-19).
+
+Weaknesses, named:
+
+- The Gm-spread model is 9 % under R4's 40-sample figure (within its 25 % and the ±11 % a
+  40-sample σ carries); which term is short is not known: M3's forward gm/ID is read at the
+  pair's density, not measured.
+- The node-CM slope of the model is 6–10 % above ngspice's at three corners (§4.9).
+- The OTA's loads (L = 20 µm) lie beyond the tables' 10 µm and are read as a long channel of
+  the same W/L (§4.1): the look-up itself still refuses L > 10 µm.
+- The excess phase of the extracted cell is not predicted (−0.93° against −0.16°, §4.8); the
+  schematic's is, within 19 %.
+- The tables carry no narrow-width effect: the 1 µm fingers of the DAC, the loads and the
+  benches' diode are read per µm of a 10 µm finger (docs/tables.md §5.4).
+- The eye search finds the lowest crossing only if the eye crosses once inside a scan step of
+  3.4 % (§2.3).
+- The calibration draw's node-CM slope is linear, and the systematic replica-to-filter share,
+  the residual chopped offset and the comparator's noise are not in it (§6.7).
+- The cutoff at 1 Mb/s test holds the tool's own figure (0.9152 at 1.0 MHz), not the plan's.
