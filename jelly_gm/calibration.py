@@ -13,7 +13,11 @@ Gm(c) ≤ h·Gm_needed. This model's rounding SAR makes that edge the geometric 
     code c is chosen  ⇔  E(c−1) ≤ Gm_needed < E(c),   E(c) = √(Gm(c)·Gm(c+1))             (1)
 
 i.e. the code nearest the target in ln Gm (h = √(Gm(c+1)/Gm(c)), half a step in ln Gm at every
-code). A target exactly on an edge goes to the upper code (the comparator did not cross). A fixed
+code). That default is the ideal rounding: a comparator's one v_th is half a step only at its design
+code, and threshold_factor = half_step_threshold_factor(g, 16) models that one v_th; at code 8 (near
+ff_cold's landing) the residual then spans −1.83 … +1.24 % against the default's −1.53 … +1.60 %, and
+at code 0 the low side reaches −2.81 % against −2.02 % (k0 = 24). Callers that predict a corner's
+landing away from code 16 should pass it. A target exactly on an edge goes to the upper code (the comparator did not cross). A fixed
 v_th is the option threshold_factor = h: E(c) = Gm(c+1)/h, equal to (1) where h is the local half
 step. The targets the SAR can round to lie between the lower end Gm(0)²/E(0) and the upper end
 Gm(31)²/E(30) (each end code's edge mirrored about it in ln Gm); a target outside is reported as out
@@ -34,14 +38,16 @@ Mismatch draw of one calibrated filter (numpy default_rng(seed), standard normal
   the SAR rounds Gm(code)·(1 + e_rep) against Gm_needed·(1 + e_c);
 - the cutoff error is the exact product
 
-      fc/fc_target − 1 = Π_i (1 + e_i)^{s_i} · Gm(c)/Gm_needed − 1                         (2)
+      fc/fc_target − 1 = Π_i (1 + e_i)^{s_i} · (Gm(c)/Gm_needed)^{Σs} − 1                    (2)
 
   with s_i = d ln fc / d ln Gm_i of the ladder (§2.6): 0 (Gin), −1/6 (Gt1, Gt3), +1/3 (the four
-  coupling OTAs). Without rounding the loop sets Gm(c)/Gm_needed = (1 + e_c)/(1 + e_rep) exactly.
+  coupling OTAs), Σs = 1; with an OTA pole Σs exceeds 1 (the ladder model gives 1.044 for a pole
+  at 41 MHz), and the common Gm the code sets moves fc by its Σs-th power. Without rounding the
+  loop sets Gm(c)/Gm_needed = (1 + e_c)/(1 + e_rep) exactly.
 
 Closed form without rounding (first order of (2)):
 
-    σ_fc² = σ_OTA²·(1/k + Σ_i s_i²/u_i) + (slope·σ_cm)²·Σ_n S_n²/d_n + σ_comp²                  (3)
+    σ_fc² = σ_OTA²·((Σs)²/k + Σ_i s_i²/u_i) + (slope·σ_cm)²·Σ_n S_n²/d_n + (Σs)²·σ_comp²      (3)
 
 u_i the units of OTA i, S_n the sum of s over the OTAs reading node n, d_n the units driving it. With
 the hand sensitivities Σ s²/u = 0.5 and Σ S²/d = (1/6)²/4 + (2/3)²/2 + (1/6)²/2 = 35/144.
@@ -58,6 +64,7 @@ from numbers import Integral
 import numpy as np
 
 OTAS = ("Gin", "Gt1", "G12", "G21", "G23", "G32", "Gt3")
+INPUT_NODE = "in"          # the filter's input: its CM is exact (set by the AC coupling's bias)
 # d ln fc / d ln Gm of the doubly terminated third-order ladder (§2.6, DR-18): Σs = 1, Σs² = 0.5
 HAND_SENSITIVITIES = {"Gin": 0.0, "Gt1": -1.0 / 6.0, "G12": 1.0 / 3.0, "G21": 1.0 / 3.0,
                       "G23": 1.0 / 3.0, "G32": 1.0 / 3.0, "Gt3": -1.0 / 6.0}
@@ -134,7 +141,9 @@ def check_model(sensitivities=None, topology=None, units=None):
     sens = HAND_SENSITIVITIES if sensitivities is None else sensitivities
     topo = HAND_TOPOLOGY if topology is None else topology
     if units is None:
-        units = {name: HAND_UNITS.get(name, 1) for name in topo} if isinstance(topo, dict) else {}
+        if topology is not None:
+            raise CalibrationError("a topology needs its units (OTA units in parallel, Gin = 2) given too")
+        units = dict(HAND_UNITS)
     if not isinstance(sens, dict) or not isinstance(topo, dict) or not isinstance(units, dict):
         raise CalibrationError("sensitivities, topology and units must be dicts keyed by OTA name")
     missing = [n for n in topo if n not in sens]
@@ -151,6 +160,13 @@ def check_model(sensitivities=None, topology=None, units=None):
         if not (isinstance(pair, (tuple, list)) and len(pair) == 2 and all(isinstance(p, str) for p in pair)):
             raise CalibrationError(f"topology of {n} must be (input node, output node), got {pair!r}")
         t[n] = tuple(pair)
+    driven = {out for _, out in t.values()}
+    if INPUT_NODE in driven:
+        raise CalibrationError(f"no OTA may drive the input node {INPUT_NODE!r}")
+    for n, (inp, _) in t.items():
+        if inp != INPUT_NODE and inp not in driven:
+            raise CalibrationError(f"{n} reads node {inp!r}, which no OTA drives and is not the input "
+                                   f"{INPUT_NODE!r}")
     u = {}
     for n in topo:
         v = units[n]
@@ -273,8 +289,9 @@ def closed_form_sigma(sigma_ota_rel, k, sigma_cm_v=0.0, slope_per_v=SLOPE_PER_V,
     sum_s2 = sum(s[n] ** 2 / u[n] for n in t)
     w = node_cm_weights(s, t, u)
     sum_node = sum(sn ** 2 / d for sn, d in w.values())
-    terms = {"filter": so * math.sqrt(sum_s2), "replica": so / math.sqrt(k),
-             "node_cm": abs(slope) * scm * math.sqrt(sum_node), "comparator": sc}
+    sum_s = abs(sum(s.values()))           # 1 without excess phase (eq. 2)
+    terms = {"filter": so * math.sqrt(sum_s2), "replica": sum_s * so / math.sqrt(k),
+             "node_cm": abs(slope) * scm * math.sqrt(sum_node), "comparator": sum_s * sc}
     terms["total"] = math.sqrt(sum(v ** 2 for v in terms.values()))
     terms["sum_s2"] = sum_s2
     terms["sum_node"] = sum_node
@@ -351,7 +368,8 @@ def mismatch_draw(gm_code_s, gm_needed_s, n_samples, sigma_ota_rel, k, seed=DEFA
         code = np.interp(np.log(target_eff), lg, np.arange(N_CODES, dtype=float))
         in_range = (target_eff >= g[0]) & (target_eff <= g[-1])
         gm_ratio = np.where(in_range, target_eff, np.clip(target_eff, g[0], g[-1])) / t_s
-    fc_error = np.exp(log_fc) * gm_ratio - 1.0
+    sum_s = sum(s.values())                # 1 without excess phase; every Gm scaled by r moves fc by r^Σs
+    fc_error = np.exp(log_fc) * gm_ratio ** sum_s - 1.0
     return {"fc_error": fc_error, "code": code, "in_range": in_range, "e_replica": e_rep,
             "e_comp": e_comp, "e_ota": e_ota, "v_cm_node_v": v_node}
 

@@ -15,14 +15,14 @@ jelly_gm/filters.py (architecture §2.1), the eye at the cutoff it picks and tha
 `name = value` lines, writes the eye diagram to OUT_DIR/eye_<rate>bps.png and prints its
 path; a rate that is not a positive number prints the reason and exits 1. `spread` prints
 sigma/mean of one OTA's Gm under the kit's mismatch term by term (jelly_gm/ota.py, gm_spread;
-docs/models.md section 4.7), with the benches' VBN diode as a term of its own when asked,
+docs/models.md section 4.9), with the benches' VBN diode as a term of its own when asked,
 then the node-CM slope and the sigma of the output common mode one OTA's CMFB leaves.
 """
 import argparse
 import sys
 from pathlib import Path
 
-from jelly_gm import filters, lookup, netlist, ota, tables
+from jelly_gm import filters, kit, lookup, netlist, ota, tables
 
 
 def _parser():
@@ -55,7 +55,7 @@ def _parser():
     s.add_argument("--bench-reference", dest="bench_reference", action="store_true",
                    help="count the benches' VBN diode (bench.vbn_ref_fingers DAC units) as a term")
     s.add_argument("--shared-reference", dest="shared_reference", action="store_true",
-                   help="the tails' reference diode is shared by every OTA: leave its term out")
+                   help="one DAC and reference diode serve every OTA: leave their terms out")
     s.add_argument("--tables", default=str(lookup.TABLES_DIR), help="folder of the .npz tables")
     return p
 
@@ -68,15 +68,15 @@ def _spread(args):
         if args.bench_reference:
             dac = params["dac"]
             ref = (dac["kind"], dac["w_finger_m"] * params["bench"]["vbn_ref_fingers"], dac["l_m"])
-        op = ota.operating_point(params, args.corner, args.code, tables_dir=args.tables)
-        terms = ota.gm_spread(params, args.corner, args.code, op=op, bench_reference=ref,
+        terms = ota.gm_spread(params, args.corner, args.code, bench_reference=ref,
                               shared_reference=args.shared_reference, tables_dir=args.tables)
-        dg, pr = params["degen"], params["pair"]
-        rho = ota.degeneration_ratio(dg["w_finger_m"] * dg["fingers"], dg["l_m"],
-                                     pr["w_finger_m"] * pr["fingers"], pr["l_m"])
-        slope = ota.cm_slope_per_v(rho, op["M3"]["gm_id_per_v"])
+        op = ota.operating_point(params, args.corner, args.code, tables_dir=args.tables)
+        slope = ota.cm_slope_per_v(ota.degeneration_ratio_of_op(op), op["M3"]["gm_id_per_v"])
         sigma_cm = ota.cmfb_cm_sigma_v(params, op)
-    except (OSError, KeyError, ValueError) as err:
+    except KeyError as err:
+        print(f"jelly-gm spread: the cell file {args.cell} lacks the key {err}", file=sys.stderr)
+        return 1
+    except (OSError, ValueError, kit.KitError) as err:
         print(f"jelly-gm spread: {err}", file=sys.stderr)
         return 1
     for name, value in terms.items():
@@ -98,7 +98,7 @@ def _cutoff(args):
     try:
         r = filters.cutoff(rate_bps, eye_min)
         plot = filters.eye_plot(rate_bps, r.fc_hz, Path(args.out_dir) / f"eye_{rate_bps:g}bps.png")
-    except filters.FilterError as err:
+    except (filters.FilterError, OSError) as err:
         print(f"jelly-gm cutoff: {err}", file=sys.stderr)
         return 1
     print(f"rule = lowest fc of the order-{filters.ORDER} Butterworth low-pass whose worst-case eye of "

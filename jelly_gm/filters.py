@@ -36,7 +36,7 @@ brackets the root, and scipy's brentq finds it there. The eye need not be monoto
 crossing. The result says whether the eye rose at every scan step from the bracket up
 (CutoffResult.monotonic) and whether it stayed >= eye_min at every scan point above the
 crossing (CutoffResult.holds_above). A root between two scan points is the lowest one only
-if the eye crosses once inside that step (3.4 % wide with the defaults). A scan that never
+if the eye crosses once inside that step (3.33 % wide with the defaults). A scan that never
 reaches eye_min, or starts above it, fails.
 
     jelly-gm cutoff --rate 1e6          the rule, the eye, the cutoff, build/eye_1e+06bps.png

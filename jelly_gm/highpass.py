@@ -1,9 +1,12 @@
 """The AC-coupling high-pass of the channel filter (jelly-gm: architecture, §2.4 and §3;
 design review DR-8).
 
-1. Corner. A series capacitor C_ac per side into a shunt resistance R to vcm:
+1. Corner. A series capacitor C_ac per side into a shunt resistance R to vcm, with the next
+   stage's input capacitance C_in on the same node:
 
-       f_hp = 1 / (2 pi R C_ac).                                              (1)
+       f_hp = 1 / (2 pi R (C_ac + C_in)),                                     (1)
+
+   1 / (2 pi R C_ac) for the thesis's examples (C_in = 0).
 
    *An Energy Efficient RF Transceiver for Wireless Microsensor Networks*, §4.5 Baseband
    Amplifier and ADC, pairs "a cutoff frequency of 1 kHz and a series capacitance of 1 pF"
@@ -98,9 +101,11 @@ def ut_v(temp_c):
 
 
 # ---- 1. the corner -----------------------------------------------------------------------
-def f_hp_hz(r_ohm, c_f):
-    """Corner of the RC high-pass, eq. (1): 1 / (2 pi R C)."""
-    out = 1.0 / (2 * np.pi * _positive("r_ohm", r_ohm) * _positive("c_f", c_f))
+def f_hp_hz(r_ohm, c_f, c_in_f=0.0):
+    """Corner of the RC high-pass, eq. (1): 1 / (2 pi R (C_ac + C_in)); C_in, the next stage's input
+    capacitance on the node of R, is in parallel with R (0 for the thesis's examples)."""
+    c = _positive("c_f", c_f) + _not_negative("c_in_f", c_in_f)
+    out = 1.0 / (2 * np.pi * _positive("r_ohm", r_ohm) * c)
     return float(out) if np.ndim(out) == 0 else out
 
 
@@ -165,9 +170,10 @@ def stack_r_ohm(corner, w_m, l_m, levels=LEVELS, vsb_n_v=0.0, vsb_p_v=0.0, table
 
 
 def stack_corners(w_m, l_m, c_ac_f=1e-12, levels=LEVELS, vsb_n_v=0.0, vsb_p_v=0.0,
-                  tables_dir=lookup.TABLES_DIR):
+                  tables_dir=lookup.TABLES_DIR, c_in_f=0.0):
     """One row a corner of the specification: the two diodes' R, the stack's R and the corner
-    frequency of eq. (1) with c_ac_f."""
+    frequency of eq. (1) with c_ac_f and the next stage's c_in_f. VSB of the diodes is an input
+    (0 by default: bodies tied to their sources, not the NMOS bodies at VSS)."""
     rows = []
     c_ac_f = float(_positive("c_ac_f", c_ac_f))
     for c in kit.corners():
@@ -176,5 +182,5 @@ def stack_corners(w_m, l_m, c_ac_f=1e-12, levels=LEVELS, vsb_n_v=0.0, vsb_p_v=0.
         rn, rp = dn["ut_v"] / dn["i0_a"], dp["ut_v"] / dp["i0_a"]
         r = int(levels) * rn * rp / (rn + rp)
         rows.append({"corner": c["name"], "temp_c": c["temp_c"], "r_nmos_ohm": rn, "r_pmos_ohm": rp,
-                     "r_stack_ohm": r, "f_hp_hz": f_hp_hz(r, c_ac_f)})
+                     "r_stack_ohm": r, "f_hp_hz": f_hp_hz(r, c_ac_f, c_in_f)})
     return rows

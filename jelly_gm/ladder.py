@@ -91,7 +91,7 @@ def _per_ota(values, what, allow_complex=False, positive=True, allow_inf=False,
             arr = np.full(7, arr[()])
     if arr.shape != (7,):
         raise ValueError(f"{what}: need 7 values in the order {OTAS}, got shape {arr.shape}")
-    if not (np.issubdtype(arr.dtype, np.number) or arr.dtype == bool):
+    if arr.dtype == bool or not np.issubdtype(arr.dtype, np.number):
         raise ValueError(f"{what}: values must be numbers, got dtype {arr.dtype}")
     if np.iscomplexobj(arr) and not allow_complex:
         raise ValueError(f"{what}: complex values are not accepted here")
@@ -107,8 +107,14 @@ def _per_ota(values, what, allow_complex=False, positive=True, allow_inf=False,
 
 
 def gm_vector_s(gm_by_ota):
-    """Gm of the seven OTAs in OTAS order [S], checked: finite, real part > 0."""
-    return _per_ota(gm_by_ota, "Gm [S]", allow_complex=True, allow_scalar=False)
+    """Gm of the seven OTAs in OTAS order [S], checked: finite, real part > 0, and a complex Gm
+    only with a lag (arg Gm <= 0): a phase lead is not modelled."""
+    g = _per_ota(gm_by_ota, "Gm [S]", allow_complex=True, allow_scalar=False)
+    lead = [name for name, v in zip(OTAS, g) if np.angle(v) > 0]
+    if lead:
+        raise ValueError(f"Gm [S]: {', '.join(lead)} has a phase lead (arg Gm > 0), which this model "
+                         "does not take")
+    return g
 
 
 def _caps(c_f, what="C [F]"):
@@ -261,11 +267,20 @@ def poles_hz(gm_by_ota, c_f, fp_hz=None):
     return np.linalg.eigvals(a) / (2 * np.pi)
 
 
-def check_stable(gm_by_ota, c_f, fp_hz=None):
-    """Raise ValueError when a pole of the ladder has a real part >= 0."""
+Q_MAX = 5.0       # the largest pole quality factor taken as a filter (the Butterworth's is 1)
+
+
+def check_stable(gm_by_ota, c_f, fp_hz=None, q_max=Q_MAX):
+    """Raise ValueError when a pole of the ladder has a real part >= 0 (unstable), or a quality
+    factor |p|/(2|Re p|) above q_max: a ladder that rings so near oscillation is no filter, and
+    its -3 dB point is no cutoff (with an OTA pole below about 1.5 fc the ladder oscillates)."""
     p = poles_hz(gm_by_ota, c_f, fp_hz)
     if np.any(p.real >= 0):
         raise ValueError(f"the ladder is unstable: poles {np.round(p, 1)} Hz")
+    q = np.abs(p) / (2 * np.abs(p.real))
+    if np.max(q) > q_max:
+        raise ValueError(f"the ladder is near oscillation (unstable margin): a pole's Q is {np.max(q):.3g} "
+                         f"> {q_max:g} (poles {np.round(p, 1)} Hz)")
     return p
 
 

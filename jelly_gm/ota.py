@@ -148,9 +148,11 @@ class _Dev:
     that cubic), which is what scipy's spline solves for iteratively. Along VGS the cubic
     through the four nearest grid points. Lengths above the tables' longest (10 um) up to
     LONG_L_FACTOR times it are read as a long channel: the device of length L is the table's
-    device at L_max and width W L_max/L (the same W/L, so the same current, gm, gds and white
-    noise at the same voltages); its gate capacitance is then scaled by L/L_max per um of W
-    and its flicker density by (L_max/L)^3 (S_fl ~ gm^2/(WL)). Anything longer, shorter or
+    device at L_max and width W L_max/L (the same W/L, so the same current, gm and white noise
+    at the same voltages; its gds is the L_max device's, where a longer channel's is smaller by
+    about L_max/L, so gds is read high); its gate capacitance, overlaps included, is then
+    scaled by L/L_max per um of W (the overlaps, which do not grow with L, are read high) and
+    its flicker density by (L_max/L)^3 (S_fl ~ gm^2/(WL)). Anything longer, shorter or
     off the VDS, VSB, VGS grid raises QueryError naming the device and the axis."""
 
     def __init__(self, kind, corner, l_m, tables_dir, role):
@@ -282,8 +284,7 @@ def _dims(params):
     for i, units in enumerate(dac["groups"], start=1):
         d[f"MD{i}"] = (dac["kind"], dac["w_finger_m"] * units, dac["l_m"])
         d[f"MS{i}"] = (sw["kind"], sw["w_m"], sw["l_m"])
-    bench = params.get("bench", {})
-    d["XB"] = (dac["kind"], dac["w_finger_m"] * bench["vbn_ref_fingers"], dac["l_m"])
+    d["XB"] = (dac["kind"], dac["w_finger_m"] * params["bench"]["vbn_ref_fingers"], dac["l_m"])
     return d
 
 
@@ -296,6 +297,20 @@ def _code_bits(code, n_groups):
 
 def _params_key(params):
     return json.dumps(params, sort_keys=True)
+
+
+def _vcm(params, vcm_v):
+    """The input and output common mode: vcm_v where given, else the cell's bench.vcm_v (the
+    benches' VCM, docs/ota.md section 4); neither fails."""
+    if vcm_v is None:
+        try:
+            vcm_v = params["bench"]["vcm_v"]
+        except (KeyError, TypeError):
+            raise ValueError("no common mode: give vcm_v or the cell's bench.vcm_v") from None
+    vcm_v = float(vcm_v)
+    if not np.isfinite(vcm_v) or vcm_v <= 0:
+        raise ValueError(f"the common mode must be a positive voltage, not {vcm_v!r}")
+    return vcm_v
 
 
 def _devs(params, corner, tables_dir):
@@ -372,6 +387,9 @@ def _solve_op(params, corner, code, vcm_v, tables_dir):
             def f(v):
                 return w[name] * 1e6 * dev[name].at((), vbn - v, vpref - v, v)["id_a"] - g_sw * v
             hi = 0.049
+            if f(hi) > 0:
+                raise QueryError(f"MS{i}: the switch of DAC group {i} drops more than {hi * 1e3:g} mV, "
+                                 f"outside the linear-region reading of the switches")
             vg[name] = brentq(f, 0.0, hi, xtol=1e-13)
             cur[name] = g_sw * vg[name]
         return cur, vg
@@ -387,6 +405,8 @@ def _solve_op(params, corner, code, vcm_v, tables_dir):
         vpref = new
         if done:
             break
+    else:
+        raise QueryError(f"V_PREF did not settle within 1 nV in 30 passes ({vpref:.6f} V)")
     cur, vgrp = dac_currents(vpref)
     idac = sum(cur.values())
 
@@ -421,6 +441,8 @@ def _solve_op(params, corner, code, vcm_v, tables_dir):
         vncm = new
         if done:
             break
+    else:
+        raise QueryError(f"V_NCM did not settle within 1 nV in 50 passes ({vncm:.6f} V)")
 
     op = {}
     op["XB"] = _point(dev["XB"], w["XB"], vbn, vbn, 0.0)
@@ -475,7 +497,7 @@ def _first_above_floor(fn, lo, hi, steps=60):
     raise QueryError(f"no point between {lo:.3f} and {hi:.3f} V lies above the tables' current floor")
 
 
-def operating_point(params, corner, code, vcm_v=1.4, tables_dir=TABLES_DIR):
+def operating_point(params, corner, code, vcm_v=None, tables_dir=TABLES_DIR):
     """Every device's operating point of the cell at a trim code, from the gm/ID tables.
 
     The bench's bias (docs/ota.md §4): VBN from the kit NMOS diode of vbn_ref_fingers units
@@ -504,14 +526,14 @@ def operating_point(params, corner, code, vcm_v=1.4, tables_dir=TABLES_DIR):
     and c_side_f (gate capacitance each source node sees, half its C_gs + C_gd at VSD = 50 mV).
     A DAC group that is off has id_a = 0 and gm_id_per_v, n = nan; a switch's record holds
     id_a, its VGS and VDS and on (True/False) only. The node voltages: bias_nodes()."""
-    return copy.deepcopy(_op_cached(_params_key(params), corner, _code(code), float(vcm_v), str(tables_dir),
+    return copy.deepcopy(_op_cached(_params_key(params), corner, _code(code), _vcm(params, vcm_v), str(tables_dir),
                                     _stamp(corner, tables_dir))[0])
 
 
-def bias_nodes(params, corner, code, vcm_v=1.4, tables_dir=TABLES_DIR):
+def bias_nodes(params, corner, code, vcm_v=None, tables_dir=TABLES_DIR):
     """The node voltages of operating_point(): vdd_v, vcm_v, vbn_v, vpref_v, vs_v (S1 = S2),
     vcs_v (CMFB sources), vncm_v, vg1_v... (switched DAC sources), idac_a, temp_c."""
-    return dict(_op_cached(_params_key(params), corner, _code(code), float(vcm_v), str(tables_dir),
+    return dict(_op_cached(_params_key(params), corner, _code(code), _vcm(params, vcm_v), str(tables_dir),
                            _stamp(corner, tables_dir))[1])
 
 
@@ -596,10 +618,11 @@ class PairModel:
     Solved for V_S1, V_S2 by Newton's method at every input point at once. tied=True ties the
     two sources (no M3: one node, both tails into it)."""
 
-    def __init__(self, params, corner, itail_a=None, code=None, vcm_v=1.4, tables_dir=TABLES_DIR,
+    def __init__(self, params, corner, itail_a=None, code=None, vcm_v=None, tables_dir=TABLES_DIR,
                  tied=False):
         c = kit.corner(corner)
-        self.vdd_v, self.vcm_v, self.tied = c["vdd_v"], float(vcm_v), tied
+        vcm_v = _vcm(params, vcm_v)
+        self.vdd_v, self.vcm_v, self.tied = c["vdd_v"], vcm_v, tied
         self.temp_c = c["temp_c"]
         dims = _dims(params)
         self.w1 = dims["M1"][1] * 1e6
@@ -700,24 +723,24 @@ def _pair_source_v(dev, w_um, i_a, vdd_v, vcm_v):
     return brentq(f, lo, hi, xtol=1e-10)
 
 
-def gm_model_s(params, corner, code, vcm_v=1.4, tables_dir=TABLES_DIR):
+def gm_model_s(params, corner, code, vcm_v=None, tables_dir=TABLES_DIR):
     """Gm(code) of the large-signal model (PairModel) with the tails of operating_point()."""
     return PairModel(params, corner, code=code, vcm_v=vcm_v, tables_dir=tables_dir).gm_s()
 
 
-def gm_at_tail_s(params, corner, itail_a, vcm_v=1.4, tables_dir=TABLES_DIR):
+def gm_at_tail_s(params, corner, itail_a, vcm_v=None, tables_dir=TABLES_DIR):
     """Gm of the large-signal model with ideal tails of itail_a/2 each."""
     return PairModel(params, corner, itail_a=itail_a, vcm_v=vcm_v, tables_dir=tables_dir).gm_s()
 
 
-def trim_range_pct(params, corner, vcm_v=1.4, tables_dir=TABLES_DIR, codes=(0, 16, 31)):
+def trim_range_pct(params, corner, vcm_v=None, tables_dir=TABLES_DIR, codes=(0, 16, 31)):
     """(Gm(0)/Gm(16) - 1, Gm(31)/Gm(16) - 1) in per cent, and the three Gm in S."""
     g = {c: gm_model_s(params, corner, c, vcm_v, tables_dir) for c in codes}
     lo, mid, hi = codes
     return 100 * (g[lo] / g[mid] - 1), 100 * (g[hi] / g[mid] - 1), g
 
 
-def gm_tail_slope(params, corner, code, vcm_v=1.4, tables_dir=TABLES_DIR, rel_step=0.02):
+def gm_tail_slope(params, corner, code, vcm_v=None, tables_dir=TABLES_DIR, rel_step=0.02):
     """d ln Gm / d ln I_tail at the code's tail current (1 in deep weak inversion, falling
     towards 1/2 in strong inversion), central difference over I_tail (1 +- rel_step)."""
     it = PairModel(params, corner, code=code, vcm_v=vcm_v, tables_dir=tables_dir).itail_a
@@ -726,7 +749,7 @@ def gm_tail_slope(params, corner, code, vcm_v=1.4, tables_dir=TABLES_DIR, rel_st
     return float(np.log(hi / lo) / np.log((1 + rel_step) / (1 - rel_step)))
 
 
-def harmonic_distortion(params, corner, code, vpk_v, vcm_v=1.4, tables_dir=TABLES_DIR, points=256):
+def harmonic_distortion(params, corner, code, vpk_v, vcm_v=None, tables_dir=TABLES_DIR, points=256):
     """HD2, HD3 and THD (2nd-5th) in dB of i_outp - i_outn for v_id = vpk_v sin(wt) from the
     large-signal model (PairModel, one period of `points` samples, FFT); the model is static,
     so the figure holds where the source nodes' poles lie far above the signal (§6)."""
@@ -742,7 +765,7 @@ def harmonic_distortion(params, corner, code, vpk_v, vcm_v=1.4, tables_dir=TABLE
 SOURCES = ("M1", "M2", "M3", "MT1", "MT2", "ML1", "ML2")
 
 
-def small_signal(params, corner, code, vcm_v=1.4, tables_dir=TABLES_DIR):
+def small_signal(params, corner, code, vcm_v=None, tables_dir=TABLES_DIR):
     """The conductances and capacitances of the nodal analysis, from operating_point():
     gms_k = gm + gmb + gds of the pair devices (the source's conductance, gate, drain and bulk
     at AC ground), gm_k, g3 = dI_F/dV_S of M3, g_t = gds of the tails, C_gs and C_gd of the
@@ -863,7 +886,7 @@ def junction_cap_f(kind, process, area_m2, perim_m, w_m, vr_v):
             + p["cjorgat"] * w_m * (1 + vr / p["vbirgat"]) ** -p["pgat"])
 
 
-def source_junctions_f(params, corner, code, vcm_v=1.4, tables_dir=TABLES_DIR):
+def source_junctions_f(params, corner, code, vcm_v=None, tables_dir=TABLES_DIR):
     """Junction capacitance at S1 and S2 (to the NWell at VDD, an AC ground): M1's (M2's)
     source, M3's drain at S1 and source at S2 (its netlist order), the tails' drains."""
     op = operating_point(params, corner, code, vcm_v, tables_dir)
@@ -886,7 +909,7 @@ def source_junctions_f(params, corner, code, vcm_v=1.4, tables_dir=TABLES_DIR):
 
 # ---- 4. noise ----
 
-def noise(params, corner, code=16, vcm_v=1.4, tables_dir=TABLES_DIR, f_hz=(1e3, 1e5)):
+def noise(params, corner, code=16, vcm_v=None, tables_dir=TABLES_DIR, f_hz=(1e3, 1e5)):
     """Differential output-current noise S_(i_outp - i_outn) and its excess factor
     xi = S/(4kT Gm), T the corner's temperature.
 
@@ -930,7 +953,7 @@ def noise(params, corner, code=16, vcm_v=1.4, tables_dir=TABLES_DIR, f_hz=(1e3, 
 
 # ---- 5. offset ----
 
-def offset_sigma(params, corner, code=16, vcm_v=1.4, tables_dir=TABLES_DIR):
+def offset_sigma(params, corner, code=16, vcm_v=None, tables_dir=TABLES_DIR):
     """sigma(v_os) referred to the input, from the kit's ngspice mismatch parameters of the hv
     MOS devices (sg13g2_moshv_mismatch.lib): delvto sigma A_VT/sqrt(WL) (NMOS 7 mV um, PMOS
     4.5 mV um), factuo sigma A_beta/sqrt(WL) (0.5 %um, 0.4 %um), W and L each 3 nm, W the
@@ -961,7 +984,7 @@ def offset_sigma(params, corner, code=16, vcm_v=1.4, tables_dir=TABLES_DIR):
 
 # ---- 6. excess phase ----
 
-def excess_phase(params, corner, code=16, f_hz=1.1e6, vcm_v=1.4, tables_dir=TABLES_DIR,
+def excess_phase(params, corner, code=16, f_hz=1.1e6, vcm_v=None, tables_dir=TABLES_DIR,
                  c_wire_s_f=0.0, c_wire_12_f=0.0, junctions=True, fc_hz=None):
     """Phase of Gm at f_hz from nodal_transfer() with the tables' C_gs, C_gd of the pair, M3's
     gate capacitance at each source, the tails' C_gd, the junctions of source_junctions_f()
@@ -983,13 +1006,13 @@ def excess_phase(params, corner, code=16, f_hz=1.1e6, vcm_v=1.4, tables_dir=TABL
 
 # ---- 7. current, DR-17 ----
 
-def supply_current_model_a(params, corner, code, vcm_v=1.4, tables_dir=TABLES_DIR):
+def supply_current_model_a(params, corner, code, vcm_v=None, tables_dir=TABLES_DIR):
     """I_DD of the cell from operating_point(): MR (the DAC's current), MT1, MT2, MC1, MC2."""
     op = operating_point(params, corner, code, vcm_v, tables_dir)
     return float(sum(op[k]["id_a"] for k in ("MR", "MT1", "MT2", "MC1", "MC2")))
 
 
-def tail_for_gm_a(gm_target_s, params, corner, vcm_v=1.4, tables_dir=TABLES_DIR):
+def tail_for_gm_a(gm_target_s, params, corner, vcm_v=None, tables_dir=TABLES_DIR):
     """The tail current I_tail (both sides) at which the large-signal model (ideal tails of
     I_tail/2) gives gm_target_s at the corner: Gm = I_tail/(2 N n U_T) in weak inversion, so
     the search starts there and brackets by factors of 2."""
@@ -1043,7 +1066,7 @@ def worst_corner(values, larger_is_worse=True):
     return pick(values, key=lambda k: values[k])
 
 
-def current_for_fixed_fc(params, gm_tt_s, corners=None, vcm_v=1.4, tables_dir=TABLES_DIR):
+def current_for_fixed_fc(params, gm_tt_s, corners=None, vcm_v=None, tables_dir=TABLES_DIR):
     """For a Gm of gm_tt_s at tt, the Gm each corner needs for the same fc on its C
     (Gm ∝ C: gm_tt_s x mim_factor) and the tail current and I_DD (tail x (1 + 2t + 2c)/(2t),
     t and c the tail and CMFB-tail mirror ratios, eq. 4) that give it; ratio: I against tt.
@@ -1073,7 +1096,7 @@ def current_for_fixed_fc(params, gm_tt_s, corners=None, vcm_v=1.4, tables_dir=TA
 #
 # A device's current at fixed terminal voltages then moves by
 #     d ln I = -(gm/ID) dV_T + d ln beta,    sigma_beta^2 = A_beta^2/(W L) + (dL/L)^2 + (dW/W)^2.
-# The OTA's Gm = (I_tail/2)(gm/ID)/N moves by (eq. 6-9 of docs/models.md):
+# The OTA's Gm = (I_tail/2)(gm/ID)/N moves by (eq. 4.9.2-4.9.6 of docs/models.md):
 #  (a) M3 against the pair: rho = I_F(M3)/I_F(pair) at the sources; a threshold difference moves
 #      ln rho by (gm/ID)_M3 dV_T, and ln Gm by (N - 1)/N of that:
 #          sigma_a^2 = ((N-1)/N)^2 [ (gm/ID)_M3^2 (s_VT,M3^2 + s_VT,pair^2/2) + s_beta,M3^2 + s_beta,pair^2/2 ]
@@ -1138,29 +1161,45 @@ def cmfb_cm_sigma_v(params, op):
     return float(np.sqrt(s_pair ** 2 + (2.0 / g_cp) ** 2 * (eps_t2 + eps_c2 + eps_l2)))
 
 
-def gm_spread(params, corner="tt", code=16, op=None, slope=None, bench_reference=None,
-              shared_reference=False, tables_dir=None):
-    """sigma/mean of one OTA's Gm under the kit's mismatch, term by term (docs/models.md section 4).
+def degeneration_ratio_of_op(op):
+    """rho at the operating point: M3's forward current over a pair device's, I_F(M3)/I_M1 (equal to
+    the W/L ratio of eq. (1) only where M3 and the pair have one L)."""
+    i_f3, i_1 = float(op["M3"]["if_a"]), float(op["M1"]["id_a"])
+    if not (np.isfinite(i_f3) and np.isfinite(i_1) and i_f3 > 0 and i_1 > 0):
+        raise ValueError(f"M3's forward current {i_f3} A and M1's {i_1} A must be positive")
+    return i_f3 / i_1
 
-    params: the cell's sizes (cells/ota.json); op: operating_point() of the cell at that corner and
-    code (computed when None); slope: d ln Gm / d ln I_tail at that code (computed when None).
+
+def gm_spread(params, corner="tt", code=16, slope=None, bench_reference=None,
+              shared_reference=False, vcm_v=None, tables_dir=None):
+    """sigma/mean of one OTA's Gm under the kit's mismatch, term by term (docs/models.md section 4.9,
+    eq. 4.9.1-4.9.5), at the operating point of the cell at that corner and code (operating_point()).
+
+    params: the cell's sizes (cells/ota.json: pair, degen, mirror, dac and bench are read);
+    slope: d ln Gm / d ln I_tail at that code (gm_tail_slope() when None).
     bench_reference: (kind, W, L) of a reference diode outside the cell that feeds every DAC
     unit (the benches' VBN diode), counted as term 'bench_reference'; None leaves it out.
-    shared_reference: the tails' reference diode MR is shared by every OTA (one DAC for the block,
-    architecture plan section 2.5): its term is common and left out.
+    shared_reference: one trim DAC and its reference diode serve every OTA (architecture plan
+    section 2.5): the terms of MR and of the DAC units are common to the filter and the replica
+    and are left out (a bench reference is then refused).
     Returns a dict of sigma terms (relative) in order and 'total' (root of the sum of squares).
     """
     tables_dir = TABLES_DIR if tables_dir is None else tables_dir
-    if op is None:
-        op = operating_point(params, corner, code, tables_dir=tables_dir)
+    for key in ("pair", "degen", "mirror", "dac", "bench"):
+        if key not in params:
+            raise ValueError(f"the cell has no {key!r} entry: the spread model needs it")
+    if shared_reference and bench_reference is not None:
+        raise ValueError("a bench reference and a shared reference: the shared one leaves both out")
+    dac = params["dac"]
+    bits = _code_bits(code, len(dac["groups"]))
+    op = operating_point(params, corner, code, vcm_v=vcm_v, tables_dir=tables_dir)
     if slope is None:
-        slope = gm_tail_slope(params, corner, code, tables_dir=tables_dir)
+        slope = gm_tail_slope(params, corner, code, vcm_v=vcm_v, tables_dir=tables_dir)
     if not (np.isfinite(slope) and 0.0 < slope <= 1.5):
         raise ValueError(f"d ln Gm / d ln I_tail = {slope}: outside 0 ... 1.5")
     pr, dg, mi = params["pair"], params["degen"], params["mirror"]
     w1, w3 = pr["w_finger_m"] * pr["fingers"], dg["w_finger_m"] * dg["fingers"]
-    rho = degeneration_ratio(w3, dg["l_m"], w1, pr["l_m"])
-    frac = 1.0 - 1.0 / degeneration_factor(rho)            # (N - 1)/N
+    frac = 1.0 - 1.0 / degeneration_factor(degeneration_ratio_of_op(op))    # (N - 1)/N
     g3 = op["M3"]["gm_id_per_v"]                          # of M3's forward current
     terms = {
         "m3_vt": frac * g3 * sigma_vt_v(dg["kind"], w3, dg["l_m"]),
@@ -1176,9 +1215,7 @@ def gm_spread(params, corner="tt", code=16, op=None, slope=None, bench_reference
         g_r = op["MR"]["gm_id_per_v"]
         terms["tail_reference"] = slope * np.sqrt((g_r * sigma_vt_v(mi["kind"], wr, mi["l_m"])) ** 2
                                                   + sigma_beta(mi["kind"], wr, mi["l_m"]) ** 2)
-    dac = params.get("dac")
-    if dac is not None:
-        groups = [dac["k0"]] + [u for i, u in enumerate(dac["groups"]) if (code >> i) & 1]
+        groups = [dac["k0"]] + [u for u, on in zip(dac["groups"], bits) if on]
         n_on = float(sum(groups))
         g_d = op["MD0"]["gm_id_per_v"]
         wu, lu = dac["w_finger_m"], dac["l_m"]
@@ -1189,8 +1226,36 @@ def gm_spread(params, corner="tt", code=16, op=None, slope=None, bench_reference
             kind, w_m, l_m = bench_reference
             terms["bench_reference"] = slope * np.sqrt((g_d * sigma_vt_v(kind, w_m, l_m)) ** 2
                                                        + sigma_beta(kind, w_m, l_m) ** 2)
-    elif bench_reference is not None:
-        raise ValueError("a bench reference feeds the DAC units, and this cell has no DAC")
     terms = {k: float(v) for k, v in terms.items()}
     terms["total"] = float(np.sqrt(sum(v ** 2 for v in terms.values())))
     return terms
+
+
+# ---- the kit's valid model range (docs/models.md section 9) ----
+# the header of the kit's hv MOS corner library ("Valid range for model"):
+# L 0.45-10 um (NMOS), 0.40-10 um (PMOS), W 0.30-10 um; W is read here as a finger's width
+MODEL_RANGE_M = {"nmos": {"l": (0.45e-6, 10e-6), "w": (0.30e-6, 10e-6)},
+                 "pmos": {"l": (0.40e-6, 10e-6), "w": (0.30e-6, 10e-6)}}
+
+
+def outside_model_range(params):
+    """Every part of the cell whose finger width or length lies outside the kit's valid model
+    range: a list of (part, 'w' or 'l', value_m, (low_m, high_m)); empty when all lie inside.
+    A part without a kind, a width or a length fails."""
+    out = []
+    for part in ("pair", "degen", "mirror", "cmfb_pair", "load", "dac", "switch"):
+        if part not in params:
+            continue
+        p = params[part]
+        kind = p.get("kind")
+        if kind not in MODEL_RANGE_M:
+            raise ValueError(f"part {part!r}: device kind {kind!r} is not nmos or pmos")
+        w_m = p.get("w_finger_m", p.get("w_m"))
+        l_m = p.get("l_m")
+        if w_m is None or l_m is None:
+            raise ValueError(f"part {part!r}: no finger width or length")
+        for axis, value in (("w", float(w_m)), ("l", float(l_m))):
+            lo, hi = MODEL_RANGE_M[kind][axis]
+            if not lo * (1 - 1e-9) <= value <= hi * (1 + 1e-9):
+                out.append((part, axis, value, (lo, hi)))
+    return out

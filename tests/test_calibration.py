@@ -380,3 +380,35 @@ def test_hand_sensitivities_and_topology_are_the_ladder_models():
         assert cal.HAND_TOPOLOGY[name] == (str(inp), str(out)), name
         assert cal.HAND_UNITS[name] == ladder.OTA_UNITS[name], name
     assert tuple(cal.OTAS) == tuple(ladder.OTAS)
+
+
+def test_a_node_no_ota_drives_fails():
+    topo = dict(cal.HAND_TOPOLOGY)
+    topo["G21"] = ("l", "2")               # a mistyped node 1
+    with pytest.raises(CalibrationError, match="no OTA drives"):
+        cal.check_model(topology=topo, units=dict(cal.HAND_UNITS))
+    topo = dict(cal.HAND_TOPOLOGY)
+    topo["Gt3"] = ("3", "in")              # an OTA driving the input
+    with pytest.raises(CalibrationError, match="input node"):
+        cal.check_model(topology=topo, units=dict(cal.HAND_UNITS))
+
+
+def test_a_topology_without_its_units_fails():
+    with pytest.raises(CalibrationError, match="units"):
+        cal.check_model(topology=dict(cal.HAND_TOPOLOGY))
+
+
+def test_the_code_ratio_enters_with_the_sum_of_sensitivities():
+    # every s scaled by 1.2 (Σs = 1.2, as an OTA pole would raise it): on a rounding edge with no
+    # mismatch the code's residual moves fc by its 1.2th power, and the closed form's replica and
+    # comparator terms scale by 1.2
+    g = cal.gm_code_ideal_s(1.0)
+    sens = {n: 1.2 * v for n, v in cal.HAND_SENSITIVITIES.items()}
+    t = cal.landing_target_s(g, 0.3)
+    d = cal.mismatch_draw(g, t, 4, 0.0, 1, sensitivities=sens)
+    want = (g[16] / t) ** 1.2 - 1.0
+    assert np.allclose(d["fc_error"], want, rtol=1e-12, atol=0)
+    assert want != pytest.approx(g[16] / t - 1.0, rel=1e-3)
+    cf = cal.closed_form_sigma(0.01, 4, sigma_comp_rel=0.002, sensitivities=sens)
+    assert cf["replica"] == pytest.approx(1.2 * 0.01 / 2, rel=1e-12)
+    assert cf["comparator"] == pytest.approx(1.2 * 0.002, rel=1e-12)

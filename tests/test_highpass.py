@@ -205,3 +205,12 @@ def test_unknown_device_and_corner_fail():
 def test_missing_table_fails(tmp_path):
     with pytest.raises(lookup.QueryError, match="no table"):
         highpass.diode_r_ohm("sg13_hv_nmos", "tt", W_M, L_M, tables_dir=tmp_path)
+
+
+def test_the_corner_counts_the_next_stages_input_capacitance():
+    # C_ac in series into R parallel C_in: H = s R C_ac / (1 + s R (C_ac + C_in)); 0.25 pF on 1 pF
+    # lowers the corner by 1.25, and in the other order (1 pF on 0.25 pF) by 5
+    assert highpass.f_hp_hz(1e9, 1e-12, 0.25e-12) == pytest.approx(159.155 / 1.25, rel=1e-4)
+    assert highpass.f_hp_hz(1e9, 0.25e-12, 1e-12) == pytest.approx(159.155 * 4 / 5, rel=1e-4)
+    with pytest.raises(highpass.HighpassError):
+        highpass.f_hp_hz(1e9, 1e-12, -1e-15)

@@ -182,7 +182,21 @@ def test_unstable_ladder_is_flagged(design):
         L.check_stable(gm, c, 0.5 * FC_HZ)
     with pytest.raises(ValueError, match="unstable"):
         L.fc_3db_hz(gm, c, 0.5 * FC_HZ)
-    assert np.all(L.check_stable(gm, c, 2 * FC_HZ).real < 0)
+    assert np.all(L.check_stable(gm, c, 3 * FC_HZ).real < 0)
+
+
+@pytest.mark.parametrize("ratio, refused", [(1.51, True), (2.0, True), (2.19, True), (2.21, False),
+                                            (3.0, False)])
+def test_a_ladder_near_oscillation_is_refused(design, ratio, refused):
+    # the largest pole's Q passes Q_MAX = 5 at f_p = 2.20 fc (stable down to 1.5 fc, Q 304 at 1.51 fc)
+    gm, c = design
+    if refused:
+        with pytest.raises(ValueError, match="near oscillation"):
+            L.check_stable(gm, c, ratio * FC_HZ)
+        with pytest.raises(ValueError, match="near oscillation"):
+            L.cutoff_shift_from_pole(ratio * FC_HZ, gm, c)
+    else:
+        assert L.cutoff_shift_from_pole(ratio * FC_HZ, gm, c) > 0
 
 
 @pytest.mark.parametrize("gm, c, msg", [
@@ -364,3 +378,34 @@ def test_report_runs():
     figs = dict(line.split(" = ") for line in L.report_lines())
     assert float(figs["fc_model_hz"]) == pytest.approx(FC_HZ, rel=1e-6)
     assert float(figs["noise_in_uvrms"]) > 0
+
+
+def test_a_phase_lead_or_a_bool_gm_is_refused(design):
+    gm, c = design
+    lead = dict(gm, G21=gm["G21"] * np.exp(1j * np.radians(0.2)))
+    with pytest.raises(ValueError, match="G21 has a phase lead"):
+        L.fc_3db_hz(lead, c)
+    lag = dict(gm, G21=gm["G21"] * np.exp(-1j * np.radians(0.2)))
+    assert L.fc_3db_hz(lag, c) > 0
+    with pytest.raises(ValueError, match="numbers"):
+        L.gm_vector_s(np.ones(7, dtype=bool))
+
+
+def test_the_differential_convention_against_a_two_sided_circuit(tmp_path):
+    # a floating R between the sides with C to ground on each: (i_p - i_n) = -(2/R) v_d, so G = 2/R,
+    # and R's current noise 4kT/R between the sides gives (i_p - i_n) a PSD of 16kT/R = 4kT xi G
+    # with xi = 2; C per side. The model's kT xi / C = 2kT/C against ngspice's .noise of v(p,n).
+    from jelly_gm import kit
+    r_ohm, c_f = 289.855e3, 1e-12
+    deck = (Path(__file__).parent / "cases/ladder_floating_rc.sp").read_text().format(
+        r_ohm=f"{r_ohm:g}", c_f=f"{c_f:g}")
+    deck = deck.splitlines()
+    deck = "\n".join([deck[0], ".temp 27"] + deck[1:]) + "\n"
+    ngspice_v2 = kit.run_deck(deck, tmp_path, ["vn2_v2"])["vn2_v2"]
+    g = 2.0 / r_ohm
+    model_v2 = L.integrate_psd(lambda f: L.network_noise_psd(f, [[g]], [c_f], [(0, g, 2.0, 0.0)], 27.0, 0),
+                               1.0, 1e12)
+    hand_v2 = 2 * L.K_B * (27.0 + L.T0_K) / c_f
+    print(f"floating_rc_v2 = model {model_v2:.5e}, ngspice {ngspice_v2:.5e}, 2kT/C {hand_v2:.5e}")
+    assert model_v2 == pytest.approx(hand_v2, rel=0.01)
+    assert ngspice_v2 == pytest.approx(model_v2, rel=0.02)

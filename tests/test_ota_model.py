@@ -147,7 +147,8 @@ def test_trim_range_against_r3(trims, corner):
 def test_trim_range_is_compressed_below_the_ideal_code_ratio(trims):
     # DR-16: the pair leaves weak inversion as the tail rises, so Gm grows less than k0 + code
     for corner, (lo, hi, _) in trims.items():
-        assert hi < 100 * (55 / 40 - 1) and lo < 100 * (24 / 40 - 1) + 3, corner
+        # compressed: below +37.5 % at code 31 and above (less negative than) -40 % at code 0
+        assert hi < 100 * (55 / 40 - 1) and lo > 100 * (24 / 40 - 1), corner
 
 
 def test_gm16_against_the_schematic(params, schematic, trims, tmp_path):
@@ -163,7 +164,7 @@ def test_gm16_against_the_schematic(params, schematic, trims, tmp_path):
 def test_gm_of_the_nodal_analysis_equals_the_large_signal_slope(params):
     ss = ota.small_signal(params, "tt", 16)
     h = ota.nodal_transfer(ss)
-    assert h["gm"].real == pytest.approx(ota.gm_model_s(params, "tt", 16), rel=5e-3)
+    assert h["gm"].real == pytest.approx(ota.gm_model_s(params, "tt", 16), rel=1e-3)
     # a threshold step of a pair device is referred to the input 1:1
     assert h["M1"].real * ss["gm1"] / h["gm"].real == pytest.approx(-1.0, rel=1e-9)
 
@@ -188,8 +189,8 @@ def test_thd_at_115_mv_reported_beside_r3(params):
 
 
 def test_hd3_of_an_undegenerated_weak_inversion_pair_is_a2_over_12(params):
-    # tanh(x) = x - x^3/3 + 2x^5/15: HD3 = (a^2/12)(1 - a^2/4 + O(a^4)); at a = 0.13 the
-    # neglected term is 0.4 %
+    # tanh(x) = x - x^3/3 + 2x^5/15: HD3 = (a^2/12)(1 - a^2/4 + O(a^4)); at a = 0.142 the
+    # neglected term is 0.5 %
     itail_a, vpk_v = 20e-9, 0.010
     m = ota.PairModel(params, "tt", itail_a=itail_a, tied=True)
     c = kit.corner("tt")
@@ -349,3 +350,22 @@ def test_the_longest_length_read_as_a_long_channel_passes(params):
     # the cell's loads sit at 20 um, 2x the tables' longest: the edge of the long-channel reading
     assert params["load"]["l_m"] == pytest.approx(2 * 10e-6)
     assert ota.operating_point(params, "tt", 16)["ML1"]["l_table_m"] == pytest.approx(10e-6)
+
+
+def test_the_common_mode_is_the_cells_bench_vcm(params):
+    import json as _json
+    q = _json.loads(_json.dumps(params))
+    q["bench"]["vcm_v"] = 1.2
+    assert ota.bias_nodes(q, "tt", 16)["vcm_v"] == 1.2
+    assert ota.bias_nodes(params, "tt", 16)["vcm_v"] == params["bench"]["vcm_v"]
+    del q["bench"]["vcm_v"]
+    with pytest.raises(ValueError, match="common mode"):
+        ota.operating_point(q, "tt", 16)
+
+
+def test_a_switch_that_drops_too_much_fails_naming_it(params):
+    import json as _json
+    q = _json.loads(_json.dumps(params))
+    q["switch"]["l_m"], q["bench"]["iu_a"] = 10e-6, 200e-9
+    with pytest.raises(ota.QueryError, match="MS5"):
+        ota.operating_point(q, "tt", 31)

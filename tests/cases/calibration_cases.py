@@ -49,7 +49,7 @@ BIG_STEP_LANDINGS = [
 ]
 
 # A fixed v_th half a step high at code 16, h = √(41/40): its edge 0|1 is Gm(1)/h = 0.625/√1.025
-# = 0.6173486, above the ln edge 0.6123724; a target of 0.615 lands on code 0 with it and on code 1
+# = 0.6173310, above the ln edge 0.6123724; a target of 0.615 lands on code 0 with it and on code 1
 # with the ln rule.
 H16 = math.sqrt(41 / 40)
 FIXED_H_CASE = (0.615, 0, 1)

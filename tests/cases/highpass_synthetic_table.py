@@ -3,7 +3,7 @@ eq. 3-4). Made up, not a model of the kit's devices: per device of W_M = 10 um
 
     ID = I0 (1 um / L) e^(VGS / (n U_T)) (1 - e^(-VDS / U_T)) e^(-2 VSB),  n = N_SLOPE, 27 C,
 
-with gm = ID / (n U_T), so the extrapolation of eq. (4) from any VGS to VGS = 0 is exact and
+with gm = ID / (n U_T), so the current at VGS = 0 that eq. (4) reads is known in closed form and
 I_0 of a diode of width W and length L is I0 (W / W_M) (1 um / L). The other quantities are
 those of tests/cases/synthetic_table.py. Written by tests into their own tmp folders.
 """

@@ -43,13 +43,13 @@ leaving out the first max(20, 20/(2π f_c T_c)) chips (the start-up transient, e
 slow pair's envelope). The eye at f_c is the largest eye(d_j).
 
 ### 2.3 Search
-eye(f_c) is scanned at 80 geometric points from 0.3·R to 4·R, 3.4 % apart. scipy's brentq
+eye(f_c) is scanned at 80 geometric points from 0.3·R to 4·R, 3.33 % apart. scipy's brentq
 then finds the root inside the first scan step whose upper end holds eye ≥ 0.9. The eye
 is not monotonic in f_c. At 1 Mb/s it rises to 0.991 at 1.11 MHz, dips to 0.969 at
 1.36 MHz (the Butterworth overshoot), and reaches 1.005 by 1.9 MHz. So the search looks
 for the lowest crossing, and the result records `monotonic` (false here) and `holds_above`
 (true: the eye stays ≥ 0.9 at every scan point above the crossing). The root is the
-lowest one only if the eye crosses once inside that 3.4 % step.
+lowest one only if the eye crosses once inside that 3.33 % step.
 
 ### 2.4 Figures (`jelly-gm cutoff --rate R`, jelly_gm.filters.cutoff)
 
@@ -116,7 +116,8 @@ the decision for a swapped sign such as G12 → −G12: such a ladder has a pole
 ### 3.3 Cutoff sensitivities
 
 s_x = d ln fc / d ln x by central differences, x·e^{±h}, h = 1e-4 (SENS_STEP). Because
-fc ∝ Gm/C, Σs over the Gm = 1 and Σs over the C = −1 at any design point. Gin only scales
+fc ∝ Gm/C, Σs over the Gm = 1 and Σs over the C = −1 at any design point without OTA poles
+(with a pole at 41 MHz on every OTA, Σs over the Gm is 1.044). Gin only scales
 the gain, so s = 0.
 
 | x | Gin | Gt1, Gt3 | G12, G21, G23, G32 | C1, C3 | C2 | Σ Gm | Σ C | √Σs²(Gm) |
@@ -139,8 +140,10 @@ loops. Gin's pole lies outside the loops and lowers fc a little (alone, < 0).
 | 20 | +8.469 % | +8.558 % | +8.469 % | +8.5 % | +8.5 % |
 | 90 | +1.863 % | +1.867 % | +1.863 % | +1.89 % | — |
 
-Below about 2·fc the rule breaks down: f_p = 2·fc gives +27.1 %, and f_p ≤ 1·fc gives an
-unstable ladder (fc_3db_hz refuses it). An excess phase φ of the Gm at fc is turned into
+Below about 3·fc the rule breaks down: f_p = 3·fc gives +32.4 % (largest pole Q 2.7), and the
+shift is not monotonic (+28.5 % at 5·fc). Below f_p = 2.20·fc a pole's Q passes 5 (Q_MAX) and the
+model refuses the ladder as near oscillation; below 1.5·fc it oscillates (check_stable, which
+fc_3db_hz and every shift run first). An excess phase φ of the Gm at fc is turned into
 the one pole that has that phase at the ladder's own fc, f_p = fc/tan(−φ):
 
     (4)  Δfc/fc ≈ −0.0291·φ/deg   (φ = −0.01° … −1°; 1.7·tan|φ| gives −0.0297)
@@ -203,13 +206,15 @@ noise is off by √2 in rms.
 | state space against a nodal solve (unequal, poles, complex) | — | rel 1e-10 |
 | RC noise, 0.001…1000·fc, 300 K | 64.32 µVrms, ratio − 1 = −1.2e-13 | 1 % |
 | RC noise, 358 K | 70.26 µVrms, ratio − 1 = −1.2e-13 | 1 % |
+| two-sided circuit: R = 289.9 kΩ between the sides, 1 pF per side (G = 2/R, ξ = 2), against ngspice .noise of v(p,n) (tests/cases/ladder_floating_rc.sp) and 2kT/C | model 8.2880e-9 V², ngspice 8.2873e-9 V², 2kT/C 8.2880e-9 V² | 1 %, 2 % |
+| a phase lead or a bool Gm | refused | — |
 | ladder noise 1e-4…1e4·fc against Lyapunov, 300 and 358 K | −9.0e-5 | 1e-3 |
 | Lyapunov against 17/6·ξ·kT/C1 | rel < 1e-14 | 1e-9 |
 | pole shift against the −3 dB point read from transfer() | \|Δ\| ≤ 6.3e-10 | 2e-5 |
 | pole shift against DR-15 (10·fc, 20·fc) | 16.637 %, 8.469 % | ±0.2 % abs |
 | pole shift against 1.7·fc/f_p | rel −2.1 %, −0.4 %, −1.4 % | 3 % |
 | G12 → −G12 | refused (ValueError naming G12) | — |
-| f_p = 0.5·fc | flagged unstable | — |
+| f_p = 0.5·fc; 1.51, 2.0, 2.19·fc | flagged unstable; refused as near oscillation (Q > 5) | — |
 | garbled Gm, C, f_p, g_ac, ξ, f_k, T, band | ValueError with the quantity named | — |
 
 ### 3.8 Limits of the model
@@ -239,9 +244,11 @@ four nearest VGS points. It is written here as Lagrange weights, which is the cu
 through four points that scipy solves for iteratively (0.5 ms a curve against 1.2 s); it
 equals `lookup` within 0.2 % (test). Lengths above the tables' 10 µm, up to 2 × 10 µm, are
 read as a long channel: the table's device at L_max with width W·L_max/L (same W/L, so the
-same I_D, g_m, g_ds and white noise), its gate capacitance × L/L_max and its flicker density
-× (L_max/L)³ per µm of W (S_fl ∝ g_m²/(WL)). The cell's loads (20 µm) need this; 50 µm or
-20.00002 µm fails naming the axis `l`, as does 0.3 µm.
+same I_D, g_m and white noise; g_ds is the L_max device's, read high by about L/L_max), its gate
+capacitance × L/L_max (overlaps included, so they are read high) and its flicker density
+× (L_max/L)³ per µm of W (S_fl ∝ g_m²/(WL)). The cell's loads (20 µm) need this, and they lie
+outside the kit's valid model range (L ≤ 10 µm, §9); 50 µm or 20.00002 µm fails naming the
+axis `l`, as does 0.3 µm.
 
 ### 4.2 Operating point
 
@@ -389,14 +396,15 @@ and Gm = (I_tail/2)(gm/ID)/N (docs/ota.md eq. 2) by the terms below (ota.gm_spre
     (4.9.6)  (d) node common mode:      d ln Gm/dV_CM = (N−1)/N·(gm/ID)_M3
 
 (N − 1)/N = 1/(1 + 2ρ) = 0.727 for ρ = 0.1875. (a): ρ is the ratio of M3's forward current to
-the pair's at the sources; a threshold step of M3 moves ln ρ by (gm/ID)_M3·dV_T, and one of a
+the pair's at the sources, I_F(M3)/I_M1 of the operating point (equal to the W/L ratio of
+docs/ota.md eq. 1 where M3 and the pair share one L); a threshold step of M3 moves ln ρ by (gm/ID)_M3·dV_T, and one of a
 pair device moves the source (at its fixed current) and so M3's forward current by the same
 slope; Gm is symmetric in M1 and M2, so each carries half the weight. (gm/ID)_M3 is that of
 M3's forward current (operating_point's M3 record), at the pair's current density since both
 have L = 1 µm. (b), (c), (e): these move I_tail, and Gm follows by the local slope
-S_I = d ln Gm/d ln I_tail of §4.3 (0.922 at code 16, tt); the reference diode MR drops out
-where it is shared by every OTA (`shared_reference`, architecture §2.5), a DAC only counts
-where it sits inside the OTA, and (e) is the benches' VBN diode, which moves every DAC unit
+S_I = d ln Gm/d ln I_tail of §4.3 (0.922 at code 16, tt); the reference diode MR and the DAC
+units drop out where one DAC and its diode serve every OTA (`shared_reference`, architecture
+§2.5), and (e) is the benches' VBN diode, which moves every DAC unit
 together and is common to every OTA in the block (DR-24): it is a figure of the bench, kept
 out of the per-OTA spread. (d): an input CM error dV_CM against the degeneration gate's VCM
 moves the sources by dV_CM/n and M3's forward current by n·(gm/ID) of that, the slope (4.9.6)
@@ -420,11 +428,11 @@ Terms for cells/ota.json at tt, code 16 (run M1, `jelly-gm spread --bench-refere
 | (b) the tails | MT1, MT2 | 80 µm² | 0.503 mV | 6.22 V⁻¹ | 0.208 % |
 | (b) the tails' reference | MR | 40 µm² | 0.711 mV | 6.22 V⁻¹ | 0.419 % |
 | (c) the DAC units, 40 on | MD0…MD4 | 8 µm² a unit | 2.47 mV a unit | 21.24 V⁻¹ | 0.767 % |
-| (e) the benches' VBN diode (R4: 800 fingers) | XB | 6 400 µm² | 0.088 mV | 21.19 V⁻¹ | 0.175 % |
+| (e) the benches' VBN diode (R4: 800 fingers) | XB | 6 400 µm² | 0.088 mV | 21.24 V⁻¹ (the DAC units', eq. 4.9.5) | 0.175 % |
 | total, R4's bench | | | | | **2.104 %** |
 | total with R3's 8-finger diode (64 µm²: term (e) 1.716 %) | | | | | 2.709 % |
 | total without a bench reference | | | | | 2.096 % |
-| total with the reference shared (no MR term, no bench term) | | | | | 2.054 % |
+| total with one DAC and reference shared by every OTA (`--shared-reference`: no MR, DAC or bench term) | | | | | 1.905 % |
 
 Against the extracted OTA's 40 samples (tests/test_ota_spread.py; limit 25 %):
 
@@ -458,9 +466,11 @@ from the node-CM term alone.
 
 ### 5.1 Corner
 
-    f_hp = 1 / (2π R C_ac)                                                (1)
+    f_hp = 1 / (2π R (C_ac + C_in))                                       (1)
 
-The thesis (§4.5) pairs 1 kHz and 1 pF with 1 GΩ, and 100 kHz with 10 MΩ. Eq. (1) gives
+C_in is the next stage's input capacitance on the node of R (H = sRC_ac/(1 + sR(C_ac + C_in)));
+C_in = 0 for the thesis's examples. The thesis (*An Energy Efficient RF Transceiver for Wireless
+Microsensor Networks*, §4.5) pairs 1 kHz and 1 pF with 1 GΩ, and 100 kHz with 10 MΩ. Eq. (1) gives
 159.15 Hz and 15.915 kHz for those pairs. The text's figures are 1/(RC), without the 2π.
 
 ### 5.2 Pseudo-resistor
@@ -514,7 +524,7 @@ tables of run T1, printed by test_stack_at_every_corner in run M1 (§1).
 With the NMOS bodies at VSS and the stack near 1.6 V (VSB = 1.6 V for the NMOS diodes, tt) the
 NMOS diode is 6.9·10¹⁸ Ω and the stack 9.67 TΩ, f_hp = 0.0165 Hz (a scratch call of
 highpass.stack_r_ohm, not a test). The highpass_corner row (10–150 kHz) needs R ≈ 16 MΩ at
-1 pF, 5 to 8 decades below these stacks: the row stays unmet with this structure, as
+1 pF, 5 to 8 decades below these stacks (with C_in the corner falls further): the row stays unmet with this structure, as
 architecture §2.4 expects. The tables' R at W = 1 µm is also 1.5× ngspice's (§5.6, the
 narrow-width effect), which does not change that.
 
@@ -528,6 +538,7 @@ narrow-width effect), which does not change that.
 | f_c/R at 0.5 and 2 Mb/s against 1 Mb/s | ratio 1.000000 | ±1 % | pass |
 | thesis example 1 pF, 1 GΩ | 159.155 Hz | 159.15 Hz ± 0.5 % | pass |
 | thesis example 1 pF, 10 MΩ | 15.9155 kHz | 15.915 kHz ± 0.5 % | pass |
+| the corner with C_in, 0.25 pF on 1 pF and 1 pF on 0.25 pF | 159.155 Hz / 1.25 and × 4/5 | 10⁻⁴ | pass |
 | divider by hand, 1 pF against 0.25 pF | 0.8, noise ×1.25 | exact | pass |
 | divider, ngspice AC run at 200 kHz (ideal C) | 0.800000, 0° | 10⁻⁵ | pass |
 | eq. (4) on synthetic tables, I_0 below and above the tables' floor | exact to 10⁻⁶ | 10⁻⁵ | pass |
@@ -593,15 +604,19 @@ samples are the same for any n ≥ m and any σ. Per sample:
   against the target moved by the comparator);
 - the cutoff error is the exact product
 
-      fc/fc_target − 1 = Π_i (1 + e_i)^{s_i} · Gm(c)/Gm_needed − 1                              (6.2)
+      fc/fc_target − 1 = Π_i (1 + e_i)^{s_i} · (Gm(c)/Gm_needed)^{Σs} − 1                       (6.2)
 
-  and without rounding (`rounding=False`) Gm(c)/Gm_needed = (1 + e_c)/(1 + e_rep).
+  and without rounding (`rounding=False`) Gm(c)/Gm_needed = (1 + e_c)/(1 + e_rep). Σs = 1 for the
+  ladder without excess phase; with an OTA pole it exceeds 1 (the ladder model gives 1.044 with a
+  pole at 41 MHz on every OTA), and the common Gm the code sets then moves fc by its Σs-th power.
+  The topology is checked: an OTA may read only a node some OTA drives, or the input `in`, and no
+  OTA drives `in`; a topology given without its units is refused.
 
 ### 6.3 Closed form without rounding
 
 First order of (6.2) (`closed_form_sigma`):
 
-    σ_fc² = σ_OTA²·(1/k + Σ_i s_i²/u_i) + (slope·σ_cm)²·Σ_n S_n²/d_n + σ_comp²                     (6.3)
+    σ_fc² = σ_OTA²·((Σs)²/k + Σ_i s_i²/u_i) + (slope·σ_cm)²·Σ_n S_n²/d_n + (Σs)²·σ_comp²         (6.3)
 
 u_i the units of OTA i, S_n the sum of s over the OTAs reading node n, d_n the units driving it.
 Hand values: Σ s²/u = 0.5; S = +1/6, +2/3, +1/6 on nodes 1, 2, 3 with d = 4, 2, 2, so
@@ -623,7 +638,7 @@ percentile), with the 3σ of all 10 000 draws together.
 | no rounding, σ_OTA 2.84 %, k = 1, 2 000 draws | σ_fc 3.536 % | closed form 3.478 % | 10 % |
 | no rounding, σ_OTA 2.84 %, k = 4 | 2.492 % | 2.460 % | 10 % |
 | no rounding, k = 10 000 | 2.017 % = 0.7103·σ_OTA | 0.71·σ_OTA | 10 % |
-| node CM alone, σ_cm 1.5 mV, σ_OTA 0 (with and without rounding) | 1.366 % | 1.398 % | 10 % |
+| node CM alone, σ_cm 1.5 mV, σ_OTA 0 (rounding off; with rounding on every sample lands mid-step on code 16, so it adds nothing) | 1.366 % | 1.398 % | 10 % |
 | comparator alone, σ_comp 0.2 %, no rounding | 0.2043 % | 0.2 % | 10 % |
 | target on edge 16\|17, σ_OTA 1e-5, k = 2 | codes 16/17: 990/1010; σ 1.2349 % | step/2 = 1.25 % | 10 % |
 | target mid-step, σ_OTA 1e-5 | all code 16; σ 7.1·10⁻⁶ | ≈ 0 | < 10⁻⁴ |
@@ -723,8 +738,13 @@ Reading the table:
 
 ### 6.7 Not modelled, and weaknesses
 
-- The default rounding is nearest in ln Gm at every code; one physical v_th is half a step only at
-  its design code (the `threshold_factor` option models it; at code 0 its edge is 0.81 % off).
+- The default rounding is nearest in ln Gm at every code, an ideal: one physical v_th is half a
+  step only at its design code (the `threshold_factor` option models it). With one v_th half a
+  step high at code 16, the residual at code 8 (near ff_cold's landing) spans −1.83 … +1.24 %
+  against the default's −1.53 … +1.60 %, and at code 0 the low side reaches −2.81 % against
+  −2.02 %, so architecture §2.6's "±half a step (≤ 1.6 % at ff_cold)" is low by 0.2 points. The
+  budget rows (§6.6) land at code 16, where both rules agree; a corner's landing must pass the
+  one v_th.
 - Each Gm error is a relative error independent of the code; the DAC's own unit mismatch (common to
   replica and filter, architecture §2.5) enters only through the Gm(code) table given.
 - The node-CM slope is linear (DR-19's ρ is exponential in the CM error); the replica's output CM
@@ -757,17 +777,19 @@ cells/ota.json at code 16 unless named; model from run M1, extracted from run R4
 
 ## 8. Tests
 
-Run M1 (§1) ran the six test files; the whole suite runs in `make test` and .ci/run.
+Run M1 (§1) ran the six model test files: 249 passed and 1 listed miss. The 15 cases of the
+kit's model range in tests/test_ota_spread.py came after M1; they and the whole suite run in
+`make test` and .ci/run (§8.1).
 
 | file | what it holds | cases |
 |---|---|---|
-| tests/test_filters.py | the rule against the closed-form step response of H(s); just past the limit; rate scaling; `jelly-gm cutoff`; bad rates | see M1 |
-| tests/test_highpass.py | the thesis's two examples; the divider by hand and by ngspice; eq. (4) on synthetic tables; one diode against ngspice (one listed miss, §5.6); garbled inputs | see M1 |
-| tests/test_ladder.py | Butterworth magnitude; sensitivities against hand values; single-RC noise against kT/C; ladder noise against a Lyapunov solution; the pole shift; garbled and unstable inputs | see M1 |
-| tests/test_ota_model.py | Gm(code) against R3/R4 within 3 points at five corners; Gm against the schematic; HD3 of a tied pair; noise against .noise; offset against R3; phase against the schematic; junctions against ngspice; current; garbled and missing tables; L off the grid; worst corner in both orders | see M1 |
-| tests/test_ota_spread.py | the spread model against R4 within 25 %; the deliberate test bug tests/faults/drop_m3_spread_term.patch (M3's term dropped: 1.10 %, the comparison fails); the node-CM slope against ngspice; the kit's constants; `jelly-gm spread`; garbled inputs | see M1 |
-| tests/test_calibration.py | landing hand cases; the draw against the closed form at k = 1, 4 and large k; the node-CM and comparator terms; the rounding edge against step/2; the plan's figures; the hand sensitivities against the ladder model; garbled inputs; mean ± 3σ in both orders | see M1 |
-| tests/test_results.py | reading one figure of a committed results file (the spread's), missing, garbled and repeated rows | — |
+| tests/test_filters.py | the rule against the closed-form step response of H(s); just past the limit; rate scaling; `jelly-gm cutoff`; bad rates | 33 |
+| tests/test_highpass.py | the thesis's two examples; the divider by hand and by ngspice; eq. (4) on synthetic tables; one diode against ngspice (one listed miss, §5.6); garbled inputs | 35 |
+| tests/test_ladder.py | Butterworth magnitude; sensitivities against hand values; single-RC noise against kT/C; ladder noise against a Lyapunov solution; the pole shift; garbled and unstable inputs | 43 |
+| tests/test_ota_model.py | Gm(code) against R3/R4 within 3 points at five corners; Gm against the schematic; HD3 of a tied pair; noise against .noise; offset against R3; phase against the schematic; junctions against ngspice; current; garbled and missing tables; L off the grid; worst corner in both orders | 45 |
+| tests/test_ota_spread.py | the spread model against R4 within 25 %; the deliberate test bug tests/faults/drop_m3_spread_term.patch (M3's term dropped: 1.10 %, the comparison fails); the node-CM slope against ngspice; the kit's constants; `jelly-gm spread`; garbled inputs; the kit's valid model range, just inside and just past each bound, against the library's header (one listed miss, §9) | 37 |
+| tests/test_calibration.py | landing hand cases; the draw against the closed form at k = 1, 4 and large k; the node-CM and comparator terms; the rounding edge against step/2; the plan's figures; the hand sensitivities against the ladder model; garbled inputs; mean ± 3σ in both orders | 72 |
+| tests/test_results.py | reading one figure of a committed results file (the spread's), missing, garbled and repeated rows | 29 (8 new) |
 
 
 ## 9. Misses, weaknesses and what the models say about the plan
@@ -777,6 +799,7 @@ Listed misses (cases kept, strict xfail, they do not fail CI):
 | case | figure (run M1) | limit | reason |
 |---|---|---|---|
 | tests/test_highpass.py::test_diode_r_against_ngspice | the tables' R of one NMOS diode at zero bias, W = L = 1 µm, tt: 5.12 TΩ against ngspice's 3.39 TΩ (×1.51) | 15 % | the narrow-width effect: the tables are of one 10 µm finger (at W = 10 µm they agree within 4.1 %) |
+| tests/test_ota_spread.py::test_the_first_ota_lies_inside_the_kits_model_range | the first OTA's pair fingers 15 µm and M3's 11.25 µm against W ≤ 10 µm; its loads L = 20 µm against L ≤ 10 µm | the kit's valid model range: L 0.45–10 µm (NMOS), 0.40–10 µm (PMOS), W 0.30–10 µm (the header of the kit's hv MOS corner library; ota.outside_model_range) | the first OTA was sized before the range was read; its figures are the model's outside its stated range, and the tables (L ≤ 10 µm, one 10 µm finger) cannot hold those devices exactly. The re-sized OTA (architecture §8, step 4a) and the optimiser must keep inside |
 
 What the models say against the plan's first-cut figures (for the optimiser of the next
 issue; no limit is touched):
@@ -788,7 +811,7 @@ issue; no limit is touched):
   is defined on the differential output current as here. Together: the design case of §3.6 with
   ξ = 4.9 gives about 247 µVrms before the divider (scaled, not a run).
 - Gm spread: 2.10 % (model) and 2.32 % (R4) per OTA against the ≤ 0.69 % the budget needs at
-  k = 2; M3's threshold is 1.79 % of it. With the reference shared the model still gives 2.05 %.
+  k = 2; M3's threshold is 1.79 % of it. With one DAC and reference shared by every OTA (architecture §2.5) the model still gives 1.91 %.
 - Node CM: one OTA's CMFB leaves 2.70 mV σ at its output, 2.51 % σ of the cutoff with the gate of
   M3 on the global VCM (§4.9, §6.6): the row cutoff_error_mismatch is out of reach with this
   term at any σ_OTA until the gate follows each OTA's own input CM (DR-19).
@@ -806,7 +829,9 @@ Weaknesses, named:
 - The tables carry no narrow-width effect: the 1 µm fingers of the DAC, the loads and the
   benches' diode are read per µm of a 10 µm finger (docs/tables.md §5.4).
 - The eye search finds the lowest crossing only if the eye crosses once inside a scan step of
-  3.4 % (§2.3).
+  3.33 % (§2.3).
 - The calibration draw's node-CM slope is linear, and the systematic replica-to-filter share,
   the residual chopped offset and the comparator's noise are not in it (§6.7).
 - The cutoff at 1 Mb/s test holds the tool's own figure (0.9152 at 1.0 MHz), not the plan's.
+- The rate-scaling test of the cutoff (fc/R equal at 0.5, 1 and 2 Mb/s) holds by construction:
+  the rule works in chip times, so the test catches only an absolute frequency put in later.

@@ -226,6 +226,7 @@ ihp-sg13g2 0.3.0, scratch decks of the session, not committed):
 | row | figure (run of §7) | reason | next |
 |---|---|---|---|
 | ota_gm_spread | σ/mean of Gm at code 16 = 0.0232 (run R4; 0.0284 in R3 with the bench's reference in the draw) against ≤ 0.0047 | Gm moves ≈ 1.9 %/mV with the threshold difference of M3 and the pair ((N − 1)/N·(gm/ID)_M3 = 18.9 V⁻¹); M3 is 22.5 µm², the pair 120 µm² a device. The spread model (docs/models.md §4.9) gives 2.10 % for this cell with R4's bench: M3's threshold 1.79 %, the DAC units 0.77 %, the pair 0.55 %, the tails' reference 0.42 %, β of M3 and the pair 0.28 %, the tails 0.21 %, the bench's diode 0.18 % | the re-sized OTA (architecture §8, step 4a): M3 and the pair widened together, the shared DAC, from the optimiser; listed in signoff/pending |
+| — (the kit's model range) | pair fingers 15 µm and M3 fingers 11.25 µm wide, loads 20 µm long | the kit's hv MOS models are stated valid for W 0.30–10 µm and L 0.40/0.45–10 µm (the header of its corner library); found when the design models were written (docs/models.md §9, a listed miss) | the re-sized OTA keeps every device inside |
 | ota_area (stretch) | 6 571 µm² against 1 500 µm² | the gate area alone is ≈ 1 150 µm² (the trim DAC's 59 units of 8 µm², the 10 µm mirrors, the 20 µm loads); the rest is routing of 1 µm-wide rows (the NMOS band of 11 rows is ≈ 44 µm of the 96 µm height) | share the DAC's reference among OTAs, narrow the PMOS trunk gap (≈ 380 µm²); the block's area row (50 000 µm², stretch) is not measured yet |
 
 ## 10. Not run here
