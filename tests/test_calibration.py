@@ -24,7 +24,7 @@ _spec = importlib.util.spec_from_file_location("calibration_cases", ROOT / "test
 cases = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(cases)
 
-TOL = 0.10          # the brief's 10 % on every draw against its closed form
+TOL = 0.10          # 10 % on every draw against its closed form (docs/models.md section 6.5)
 N_DRAWS = 2000
 SIGMA_FIRST = 0.0284  # σ/mean of the first OTA's Gm (DR-18)
 

@@ -777,19 +777,38 @@ cells/ota.json at code 16 unless named; model from run M1, extracted from run R4
 
 ## 8. Tests
 
-Run M1 (§1) ran the six model test files: 249 passed and 1 listed miss. The 15 cases of the
-kit's model range in tests/test_ota_spread.py came after M1; they and the whole suite run in
-`make test` and .ci/run (§8.1).
+Run M1 (§1) ran the six model test files as they stood then: 249 passed and 1 listed miss. The
+cases added after M1 (the kit's model range, and the checks a reading of the models asked for:
+a near-oscillating ladder, a phase lead, the two-sided noise circuit, the sum of sensitivities, a
+mistyped topology, the corner with C_in, the common mode and code checks of the OTA model, the
+CMFB hand case) ran with the whole suite in `make test` and .ci/run (§8.1); none changed a figure
+that M1 printed, except the shared-reference total of §4.9, printed by `jelly-gm spread
+--shared-reference` after the change.
 
 | file | what it holds | cases |
 |---|---|---|
 | tests/test_filters.py | the rule against the closed-form step response of H(s); just past the limit; rate scaling; `jelly-gm cutoff`; bad rates | 33 |
-| tests/test_highpass.py | the thesis's two examples; the divider by hand and by ngspice; eq. (4) on synthetic tables; one diode against ngspice (one listed miss, §5.6); garbled inputs | 35 |
-| tests/test_ladder.py | Butterworth magnitude; sensitivities against hand values; single-RC noise against kT/C; ladder noise against a Lyapunov solution; the pole shift; garbled and unstable inputs | 43 |
-| tests/test_ota_model.py | Gm(code) against R3/R4 within 3 points at five corners; Gm against the schematic; HD3 of a tied pair; noise against .noise; offset against R3; phase against the schematic; junctions against ngspice; current; garbled and missing tables; L off the grid; worst corner in both orders | 45 |
-| tests/test_ota_spread.py | the spread model against R4 within 25 %; the deliberate test bug tests/faults/drop_m3_spread_term.patch (M3's term dropped: 1.10 %, the comparison fails); the node-CM slope against ngspice; the kit's constants; `jelly-gm spread`; garbled inputs; the kit's valid model range, just inside and just past each bound, against the library's header (one listed miss, §9) | 37 |
-| tests/test_calibration.py | landing hand cases; the draw against the closed form at k = 1, 4 and large k; the node-CM and comparator terms; the rounding edge against step/2; the plan's figures; the hand sensitivities against the ladder model; garbled inputs; mean ± 3σ in both orders | 72 |
+| tests/test_highpass.py | the thesis's two examples; the divider by hand and by ngspice; eq. (4) on synthetic tables; one diode against ngspice (one listed miss, §5.6); garbled inputs | 36 (M1 ran 35) |
+| tests/test_ladder.py | Butterworth magnitude; sensitivities against hand values; single-RC noise against kT/C; ladder noise against a Lyapunov solution; the pole shift; garbled and unstable inputs | 50 (M1 ran 43) |
+| tests/test_ota_model.py | Gm(code) against R3/R4 within 3 points at five corners; Gm against the schematic; HD3 of a tied pair; noise against .noise; offset against R3; phase against the schematic; junctions against ngspice; current; garbled and missing tables; L off the grid; worst corner in both orders | 47 (M1 ran 45) |
+| tests/test_ota_spread.py | the spread model against R4 within 25 %; the deliberate test bug tests/faults/drop_m3_spread_term.patch (M3's term dropped: 1.10 %, the comparison fails); the node-CM slope against ngspice; the kit's constants; `jelly-gm spread`; garbled inputs; the kit's valid model range, just inside and just past each bound, against the library's header (one listed miss, §9) | 46 (M1 ran 22) |
+| tests/test_calibration.py | landing hand cases; the draw against the closed form at k = 1, 4 and large k; the node-CM and comparator terms; the rounding edge against step/2; the plan's figures; the hand sensitivities against the ladder model; garbled inputs; mean ± 3σ in both orders | 75 (M1 ran 72) |
 | tests/test_results.py | reading one figure of a committed results file (the spread's), missing, garbled and repeated rows | 29 (8 new) |
+
+### 8.1 CI runs
+
+`.ci/run` on clean clones of main with an empty environment (PATH and PDK_ROOT only, HOME not
+existing), 2026-12-21; each green, signoff's verdict SIGNOFF OPEN with nothing failed off
+signoff/pending (the lock N/A in a clone without ../shared):
+
+| commit | cores | wall | tables | pytest | ngspice runs own / signoff |
+|---|---|---|---|---|---|
+| cf4dbbd (the models, before their reading) | 8 | 366 s | — | 407 passed, 1 listed miss, 211.7 s | 36 / 105 |
+| cf4dbbd | 2 (`taskset -c 0,1`) | 701 s | 106.7 s | 407 passed, 1 listed miss, 245.5 s | 36 / 105 |
+| 60210dc (after the reading) | 8 | 390 s | 48.9 s | 443 passed, 2 listed misses, 229.5 s | 37 / 105 |
+| 60210dc | 2 (`taskset -c 0,1`) | 711 s | 112.5 s | 443 passed, 2 listed misses, 233.3 s | 37 / 105 |
+
+The signoff run of each CI run repeats R4's σ/mean of Gm, 0.02315 (the same seeds).
 
 
 ## 9. Misses, weaknesses and what the models say about the plan
