@@ -991,7 +991,9 @@ def excess_phase(params, corner, code=16, f_hz=1.1e6, vcm_v=None, tables_dir=TAB
     (junctions=False leaves them out) and optional wiring: c_wire_s_f from each source to
     ground (one value for both or a pair S1, S2), c_wire_12_f between S1 and S2. Returns
     phase_deg, |Gm| (gm_s), the equivalent pole f_p = f/tan(-phase) (negative for a lead), the
-    ladder's -3 dB shift 1.7 fc/f_p (DR-15; fc = f_hz unless given) and c_junction_f."""
+    plan's rule for the ladder's -3 dB shift, 1.7 fc/f_p (DR-15; fc = f_hz unless given), and
+    c_junction_f. The ladder's own model of that shift is jelly_gm.ladder.cutoff_shift_from_pole
+    (within 2 % of the rule for poles at 10...90 fc, docs/models.md section 3.4)."""
     ss = small_signal(params, corner, code, vcm_v, tables_dir)
     cj = source_junctions_f(params, corner, code, vcm_v, tables_dir) if junctions else (0.0, 0.0)
     cw = (c_wire_s_f, c_wire_s_f) if np.ndim(c_wire_s_f) == 0 else tuple(c_wire_s_f)

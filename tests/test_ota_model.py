@@ -223,7 +223,8 @@ def test_noise_at_each_corner_reported(params):
         print(f"\n{corner} ({nz['temp_c']} C): xi_white {nz['xi_white']:.3f}, xi(1 kHz) {nz['xi'][1e3]:.3f}, "
               f"flicker corner {nz['fc_hz']:.0f} Hz; white shares "
               + ", ".join(f"{k} {v:.3f}" for k, v in share.items()))
-        assert 1.0 < nz["xi_white"] < 20 and sum(share.values()) == pytest.approx(1.0)
+        # every source of the nodal analysis reaches the output (a lost transfer would give 0)
+        assert 1.0 < nz["xi_white"] < 20 and all(share[k] > 0.01 for k in ota.SOURCES), share
 
 
 # ---- 5. offset ----

@@ -233,7 +233,8 @@ DR-11, DR-15, DR-16, DR-17). Code: jelly_gm/ota.py, second part. Tests: tests/te
 decks tests/cases/ota_model_noise.sp (.noise) and tests/cases/ota_model_junction.sp (.op). Every
 figure below is a line printed by run M1 (§1; four ngspice runs of this section: benches/ota_gm.sp,
 benches/ota_phase.sp and the two decks, tt, schematic netlist build/netlist/ota.spice). R3 is the
-extracted signoff run of docs/ota.md §7 (docs/ota_results.md).
+extracted signoff run of docs/ota.md §7; R4 (§1) repeats its corner figures to the printed digits and
+docs/ota_results.md holds R4's.
 
 ### 4.1 Reading the tables
 

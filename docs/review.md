@@ -4,7 +4,7 @@ One row for each finding of *Design review of the channel filter plan*, naming t
 run that shows its fix and the state: **met** (shown by the run named), **open** (built,
 and the run named misses or only partly shows it), **not yet built**. Runs: "signoff
 2026-12-21" is run R3 of docs/ota.md §7 (`signoff run signoff/channel_filter.toml` on the
-extracted OTA, finished 19:53 UTC; every figure in docs/ota_results.md); "schematic runs" are the
+extracted OTA, finished 19:53 UTC; its corner figures equal R4's, which docs/ota_results.md now holds); "schematic runs" are the
 design runs of docs/ota.md §8; T1 and P1 are the table build and test runs of docs/tables.md; R4 is the signoff run of
 docs/ota.md §7.1 (the benches' VBN diode at 100× its area, finished 22:27:54 UTC, figures in
 docs/ota_results.md); M1 is the design models' run of docs/models.md §1 (tests and the
