@@ -5,7 +5,12 @@ PDK_ROOT ?= /opt/pdk
 export PDK = ihp-sg13g2
 export KLAYOUT_PATH = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-all: tables build/netlist/ota.spice build/gds/ota.gds
+all: tables build/design.json build/netlist/ota.spice build/gds/ota.gds
+
+# the optimiser's record at the data rate RATE (jelly_gm/optimize.py, docs/sizing.md): a design, or an
+# infeasible result with its binding row; one worker process a (k, start) pair
+RATE ?= 1e6
+JOBS ?= 8
 
 # gm/ID tables (jelly_gm/tables.py, docs/tables.md): one ngspice run a device and corner, the
 # corners read from the specification; built in parallel by one command, never committed
@@ -28,6 +33,10 @@ $(CHARTS) docs/charts/README.md &: $(TABLES) jelly_gm/charts.py
 	$(PYTHON) -m jelly_gm.charts build/tables docs/charts
 
 charts: $(CHARTS) docs/charts/README.md
+
+build/design.json: $(TABLES) jelly_gm/optimize.py jelly_gm/ota.py jelly_gm/ladder.py jelly_gm/calibration.py \
+		jelly_gm/filters.py signoff/channel_filter.limits.toml signoff/channel_filter.toml cells/ota.json
+	$(PYTHON) -m jelly_gm.cli size --rate $(RATE) --jobs $(JOBS) --out $@
 
 build/netlist/ota.spice: cells/ota.json jelly_gm/netlist.py
 	$(PYTHON) -m jelly_gm.netlist cells/ota.json $@
@@ -52,7 +61,8 @@ docs/ota_results.md: build/signoff/channel_filter/spec/values.csv jelly_gm/resul
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
 
-test: all build/rules/ota.guard_ring.txt
+# the tests need the tables, the OTA's netlist and layout, not the optimiser's record (make builds it)
+test: tables build/netlist/ota.spice build/gds/ota.gds build/rules/ota.guard_ring.txt
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/channel_filter.toml
 

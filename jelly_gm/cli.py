@@ -6,6 +6,8 @@
     jelly-gm cutoff --rate R_BPS [--eye-min 0.9] [--out-dir build]
     jelly-gm spread [--cell cells/ota.json] [--corner tt] [--code 16] [--bench-reference]
                     [--shared-reference]
+    jelly-gm size --rate R_BPS [--out build/design.json] [--k 1 2 3 4] [--jobs 1]
+                  [--passes 3] [--popsize 10] [--maxiter 60] [--limits FILE] [--tables DIR]
 
 `lookup` prints one figure of the gm/ID tables as `QUANTITY = value` in SI units (the
 quantity's name carries its unit; width-scaled ones are per um of W). A request the
@@ -17,12 +19,16 @@ path; a rate that is not a positive number prints the reason and exits 1. `sprea
 sigma/mean of one OTA's Gm under the kit's mismatch term by term (jelly_gm/ota.py, gm_spread;
 docs/models.md section 4.9), with the benches' VBN diode as a term of its own when asked,
 then the node-CM slope and the sigma of the output common mode one OTA's CMFB leaves.
+`size` runs the optimiser (jelly_gm/optimize.py, docs/sizing.md) at one data rate, prints its
+progress and its count of model evaluations, writes the record (a design, or an infeasible
+result with its binding row and closest candidate) to OUT and ends with `status = ...`; a bad
+argument, specification or table prints the reason and exits 1.
 """
 import argparse
 import sys
 from pathlib import Path
 
-from jelly_gm import filters, kit, lookup, netlist, ota, tables
+from jelly_gm import filters, kit, lookup, netlist, ota, optimize, tables
 
 
 def _parser():
@@ -57,7 +63,45 @@ def _parser():
     s.add_argument("--shared-reference", dest="shared_reference", action="store_true",
                    help="one DAC and reference diode serve every OTA: leave their terms out")
     s.add_argument("--tables", default=str(lookup.TABLES_DIR), help="folder of the .npz tables")
+    z = sub.add_parser("size", help="least current against every row at every corner (the optimiser)")
+    z.add_argument("--rate", required=True, help="data rate, b/s")
+    z.add_argument("--out", default="build/design.json", help="the record's path (default build/design.json)")
+    z.add_argument("--k", nargs="+", default=["1", "2", "3", "4"], help="replica copies to try, one run each")
+    z.add_argument("--jobs", default="1", help="worker processes, one k each (default 1)")
+    z.add_argument("--passes", default=str(optimize.PASSES))
+    z.add_argument("--popsize", default=str(optimize.DE_POPSIZE))
+    z.add_argument("--maxiter", default=str(optimize.DE_MAXITER))
+    z.add_argument("--limits", default=str(kit.LIMITS), help="the specification (default the project's copy)")
+    z.add_argument("--tables", default=str(lookup.TABLES_DIR), help="folder of the .npz tables")
     return p
+
+
+def _size(args):
+    """The `size` command: see the module docstring."""
+    try:
+        rate_bps = float(args.rate)
+        ks = [int(k) for k in args.k]
+        jobs, passes, popsize, maxiter = (int(x) for x in (args.jobs, args.passes, args.popsize, args.maxiter))
+    except ValueError:
+        print(f"jelly-gm size: --rate, --k, --jobs, --passes, --popsize and --maxiter must be numbers", file=sys.stderr)
+        return 1
+    if not (rate_bps > 0) or not ks or min(ks) < 1 or min(jobs, passes, popsize, maxiter) < 1:
+        print("jelly-gm size: the rate, every k and the counts must be positive", file=sys.stderr)
+        return 1
+    try:
+        rec, _ = optimize.size(rate_bps, ks, limits_path=args.limits, tables_dir=Path(args.tables), passes=passes,
+                               popsize=popsize, maxiter=maxiter, jobs=jobs,
+                               log=lambda line: print(line, flush=True))
+        path = optimize.write_design(rec, args.out)
+    except (optimize.OptimiseError, filters.FilterError, lookup.QueryError, kit.KitError, OSError) as err:
+        print(f"jelly-gm size: {err}", file=sys.stderr)
+        return 1
+    ev = rec["evaluations"]
+    print(f"evaluations_reduced = {ev['reduced']}")
+    print(f"evaluations_full_corner = {ev['full_corner']}")
+    print(f"design = {path}")
+    print(f"status = {rec['status']}")
+    return 0
 
 
 def _spread(args):
@@ -123,6 +167,8 @@ def main(argv=None):
         return _cutoff(args)
     if args.command == "spread":
         return _spread(args)
+    if args.command == "size":
+        return _size(args)
     try:
         value = lookup.lookup(args.device, args.corner, args.quantity, args.l, args.vds, args.vsb,
                               vgs_v=args.vgs, ic=args.ic, gm_id=args.gm_id, id_w=args.id_w,

@@ -1,0 +1,383 @@
+"""Tests of the optimiser (jelly_gm/optimize.py; jelly-gm: architecture, §2.5, §2.6, §3, §7; docs/sizing.md).
+
+The specification is read with tomllib (a missing or garbled file, a missing row or limit fails); the
+constraint handling on the full model's figures of the first OTA (k = 2, 1 Mb/s): a specification
+whose limits sit just inside every figure passes, one just past the supply current fails with
+supply_current binding; every constraint just past and just inside its kept limit; the worst corner
+and the binding constraint picked with unequal values in both orders; the DAC's units; the kit's R
+corner against the plan's R C products; the ladder's offset factor against a second calculation (the
+state space's DC solve); the tails' ID/W read against the look-up; the reduced model equal to the full
+one at its anchor and within a tolerance off it; a search that can't meet the specification reported
+as infeasible, never as a design; the same record written twice gives the same bytes.
+"""
+import copy
+import json
+import math
+import tomllib
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from jelly_gm import cli, filters, kit, ladder, lookup
+from jelly_gm import optimize as o
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "channel_filter.limits.toml"
+
+
+# ---- the specification -------------------------------------------------------------------------------
+
+def test_spec_read_from_the_limits_file():
+    spec = o.read_spec()
+    raw = tomllib.loads(LIMITS.read_text())
+    rows = {s["name"]: s for s in raw["spec"]}
+    for name in o.ROWS:
+        for key in ("min", "max"):
+            if key in rows[name]:
+                assert spec["rows"][name][key] == rows[name][key]
+    assert spec["corners"] == [c["name"] for c in raw["corner"]]
+    assert spec["rows"]["ota_phase"]["max"] > 0 > spec["rows"]["ota_phase"]["min"]
+
+
+def test_missing_limits_file_fails(tmp_path):
+    with pytest.raises(o.OptimiseError, match="no specification"):
+        o.read_spec(tmp_path / "none.toml")
+
+
+def test_garbled_limits_file_fails(tmp_path):
+    p = tmp_path / "bad.toml"
+    p.write_text(LIMITS.read_text().replace('name = "thd"', 'name = "thd'))
+    with pytest.raises(o.OptimiseError, match="not a readable TOML"):
+        o.read_spec(p)
+
+
+def test_missing_row_and_missing_limit_fail(tmp_path):
+    text = LIMITS.read_text()
+    p = tmp_path / "norow.toml"
+    p.write_text(text.replace('name = "input_noise"', 'name = "input_noize"'))
+    with pytest.raises(o.OptimiseError, match="no row 'input_noise'"):
+        o.read_spec(p)
+    q = tmp_path / "nolimit.toml"
+    q.write_text(text.replace('figure = "noise.vn_in_uvrms"\nmax = 300', 'figure = "noise.vn_in_uvrms"'))
+    with pytest.raises(o.OptimiseError, match="input_noise' has no max"):
+        o.read_spec(q)
+    r = tmp_path / "text.toml"
+    r.write_text(text.replace("max = 300", 'max = "300"'))
+    with pytest.raises(o.OptimiseError, match="not a number"):
+        o.read_spec(r)
+
+
+def test_cli_size_fails_on_a_garbled_limits_file(tmp_path, capsys):
+    p = tmp_path / "bad.toml"
+    p.write_text("[[spec]\nname = ")
+    rc = cli.main(["size", "--rate", "1e6", "--limits", str(p), "--out", str(tmp_path / "d.json")])
+    assert rc == 1
+    assert "not a readable TOML" in capsys.readouterr().err
+    assert not (tmp_path / "d.json").exists()
+
+
+def test_cli_size_refuses_a_bad_rate(tmp_path, capsys):
+    assert cli.main(["size", "--rate", "fast", "--out", str(tmp_path / "d.json")]) == 1
+    assert cli.main(["size", "--rate", "-1", "--out", str(tmp_path / "d.json")]) == 1
+
+
+# ---- the DAC, the kit's corners, the ladder ----------------------------------------------------------
+
+def test_binary_dac_is_k0_plus_code():
+    u = o.dac_units(48, 0)
+    assert np.array_equal(u, 48 + 2 * np.arange(32))
+
+
+def test_fine_window_halves_the_steps_about_mid_scale():
+    u = o.dac_units(48, 8)
+    steps = np.diff(u)
+    assert np.all(steps > 0)
+    assert list(steps[12:20]) == [1] * 8 and steps[11] == 2 and steps[20] == 2
+    assert u[31] - u[0] == 2 * 31 - 8
+
+
+@pytest.mark.parametrize("k0, fine", [(48.5, 0), (48, -1), (48, 32), (True, 0)])
+def test_dac_refuses_bad_inputs(k0, fine):
+    with pytest.raises(o.OptimiseError):
+        o.dac_units(k0, fine)
+
+
+def test_rc_corners_against_the_plan():
+    """R x C of the kit's corners (rppd_factor, ota.mim_factor) against the plan's §1: x1.224 at ss_hot,
+    x0.802 at ff_cold, within 0.2 %."""
+    from jelly_gm import ota
+    assert o.rppd_factor("tt") == pytest.approx(1.0, abs=1e-12)
+    assert o.rppd_factor("ss_hot") * ota.mim_factor("ss_hot") == pytest.approx(1.224, rel=2e-3)
+    assert o.rppd_factor("ff_cold") * ota.mim_factor("ff_cold") == pytest.approx(0.802, rel=2e-3)
+
+
+def test_offset_factor_against_the_dc_solve():
+    """F of offset_factor() (from the ladder's noise at 1 Hz) against a second calculation: each unit
+    OTA's offset as a current gm v_os into its output node, the state space solved at DC."""
+    fc = 1e6
+    f_noise, h200 = o.offset_factor(fc)
+    gm = 1e-6
+    g = ladder.equal_gm_s(gm)
+    c = ladder.caps_f(gm, fc)
+    a, _, cm, _ = ladder.state_space(g, c)
+    total = 0.0
+    for name, (_, out) in ladder.OTA_NODES.items():
+        b = np.zeros(a.shape[0])
+        b[out - 1] = gm / c[out - 1]
+        x = np.linalg.solve(-a, b)
+        total += ladder.OTA_UNITS[name] * float(cm[0] @ x) ** 2
+    assert f_noise == pytest.approx(total, rel=1e-3)
+    assert h200 == pytest.approx(1.0, abs=2e-3)
+
+
+def test_needed_gm_of_a_prototype_ladder():
+    c = ladder.caps_f(7e-6, 1e6)
+    assert o.needed_gm_s(1e6, c) == pytest.approx(7e-6, rel=1e-12)
+
+
+def test_node_swings_gin_sees_the_divided_input():
+    s = o.node_swings(1e6, 0.8)
+    assert s["Gin"] == pytest.approx(0.08, rel=1e-12)
+    assert all(0.05 < v < 0.2 for v in s.values())
+
+
+def test_tail_id_per_w_against_the_lookup():
+    for g, l_m in ((6.2, 10e-6), (8.0, 3e-6), (12.0, 1.3e-6)):
+        fast = o._id_per_w_fast("pmos", "tt", g, l_m, 0.7, lookup.TABLES_DIR)
+        slow = o._id_per_w("pmos", "tt", g, l_m, 0.7, lookup.TABLES_DIR)
+        assert fast == pytest.approx(slow, rel=0.02)
+    with pytest.raises(o.OptimiseError, match="outside"):
+        o._id_per_w_fast("pmos", "tt", 60.0, 3e-6, 0.7, lookup.TABLES_DIR)
+
+
+# ---- worst corner, binding constraint ------------------------------------------------------------------
+
+def _figs(currents):
+    return {"corners": {n: {"idd_a": i} for n, i in currents.items()}}
+
+
+def test_worst_corner_current_both_orders():
+    assert o.worst_corner_current(_figs({"tt": 30e-6, "ss_hot": 38e-6}))[0] == "ss_hot"
+    assert o.worst_corner_current(_figs({"ss_hot": 38e-6, "tt": 30e-6}))[0] == "ss_hot"
+    assert o.worst_corner_current(_figs({"ss_hot": 29e-6, "tt": 30e-6}))[0] == "tt"
+    with pytest.raises(ValueError):
+        o.worst_corner_current(_figs({"tt": float("nan"), "ss_hot": 1e-6}))
+
+
+def test_binding_both_orders_and_garbled():
+    a = {"x": (1.0, 2.0, -0.5), "y": (3.0, 2.0, 0.2)}
+    b = dict(reversed(list(a.items())))
+    assert o.binding(a)[0] == "y" and o.binding(b)[0] == "y"
+    assert o.feasible({"x": (1.0, 2.0, -0.5), "y": (1.0, 2.0, -0.1)})
+    assert not o.feasible(a)
+    with pytest.raises(o.OptimiseError):
+        o.binding({})
+    with pytest.raises(o.OptimiseError):
+        o.binding({"x": (1.0, 2.0, float("nan"))})
+
+
+def test_best_pass_prefers_feasible_then_least_current():
+    def p(n, i, g):
+        return {"pass": n, "full": _figs({"tt": i}), "cons": {"c": (0, 0, g)}}
+    assert o.best_pass([p(0, 30e-6, 0.1), p(1, 35e-6, -0.1), p(2, 33e-6, -0.2)])["pass"] == 2
+    assert o.best_pass([p(2, 33e-6, -0.2), p(1, 35e-6, -0.1), p(0, 30e-6, 0.1)])["pass"] == 2
+    assert o.best_pass([p(0, 30e-6, 0.3), p(1, 35e-6, 0.1)])["pass"] == 1
+    assert o.best_pass([p(1, 35e-6, 0.1), p(0, 30e-6, 0.3)])["pass"] == 1
+
+
+# ---- the full model of the first OTA and the constraint handling ---------------------------------------
+
+@pytest.fixture(scope="module")
+def first():
+    spec = o.read_spec()
+    base = json.loads(o.BASE_CELL.read_text())
+    fc = filters.cutoff(1e6).fc_hz
+    v = o.start_design(base, fc)
+    counter = o.new_counter()
+    full = o.full_figures(v, 2, fc, spec, base, counter=counter)
+    return {"spec": spec, "base": base, "fc": fc, "v": v, "full": full, "counter": counter}
+
+
+def _spec_around(spec, full, eps):
+    """A made-up specification whose every row's kept limit sits eps (in the row's units) beyond the
+    full model's worst figure: eps > 0 just inside, eps < 0 just past."""
+    s = copy.deepcopy(spec)
+    cons = o.constraints(full, spec)
+    m = o.MARGINS
+    worst = {}
+    for key, (fig, keep, g) in cons.items():
+        row = key.split("@")[0]
+        worst.setdefault(row, []).append((key, fig))
+    rows = s["rows"]
+    figs = {r: [f for _, f in worst[r]] for r in worst}
+    rows["supply_current"]["max"] = max(figs["supply_current"]) + m["supply_current"] + eps
+    rows["input_noise"]["max"] = max(figs["input_noise"]) + m["input_noise"] + eps
+    rows["thd"]["max"] = max(figs["thd"]) + m["thd"] + eps
+    rows["trim_range_low"]["max"] = max(figs["trim_range_low"]) + m["trim_range_low"] + eps
+    rows["trim_range_high"]["min"] = min(figs["trim_range_high"]) - m["trim_range_high"] - eps
+    big = max(abs(f) for f in figs["cutoff_error"]) + m["cutoff_error"] + 1.0
+    rows["cutoff_error"].update(min=-big, max=big)
+    big = max(abs(f) for f in figs["input_offset"]) + m["input_offset"] + 1.0
+    rows["input_offset"].update(min=-big, max=big)
+    rows["cutoff_error_mismatch"]["max"] = max(figs["cutoff_error_mismatch"]) + m["cutoff_error_mismatch"] + 1.0
+    ph = max(abs(f) for f in figs["ota_phase"]) + m["ota_phase"] + 1.0
+    rows["ota_phase"].update(min=-ph, max=ph)
+    return s
+
+
+def test_first_ota_full_figures_are_complete(first):
+    f = first["full"]
+    assert set(f["corners"]) == set(first["spec"]["corners"])
+    for c in f["corners"].values():
+        assert 0 <= c["code"] <= 31 and c["in_range"]
+        assert c["idd_a"] > 8 * 1e-6
+    assert 0.005 < f["spread"]["total"] < 0.05
+    assert f["mismatch"]["pct"] > 5.0       # the first OTA misses the row (DR-18)
+
+
+def test_spec_just_inside_passes_and_just_past_fails(first):
+    full, spec = first["full"], first["spec"]
+    inside = _spec_around(spec, full, 0.01)
+    cons = o.constraints(full, inside)
+    others = {k: c for k, c in cons.items() if not k.startswith(("headroom", "mim", "code"))}
+    assert o.feasible(others)
+    past = copy.deepcopy(inside)
+    past["rows"]["supply_current"]["max"] -= 0.02
+    cons = o.constraints(full, past)
+    others = {k: c for k, c in cons.items() if not k.startswith(("headroom", "mim", "code"))}
+    assert not o.feasible(others)
+    assert o.binding(others)[0].startswith("supply_current@")
+
+
+@pytest.mark.parametrize("row, key, side", [("input_noise", "vn_in_vrms", 1e6), ("thd", "thd_db", 1.0)])
+def test_each_row_just_past_and_inside(first, row, key, side):
+    full, spec = first["full"], first["spec"]
+    lim = spec["rows"][row]["max"] - o.MARGINS[row]
+    for eps, met in ((-0.001, True), (0.001, False)):
+        f = copy.deepcopy(full)
+        f["corners"]["ss_hot"][key] = (lim + eps) / side
+        cons = o.constraints(f, spec)
+        assert (cons[f"{row}@ss_hot"][2] <= 0) is met
+
+
+def test_reduced_model_equals_the_full_at_its_anchor(first):
+    a = o.Anchor(first["v"], 2, first["fc"], first["full"], first["spec"])
+    r = o.reduced_figures(first["v"], 2, a)
+    for name, c in first["full"]["corners"].items():
+        rc = r["corners"][name]
+        assert rc["idd_a"] == pytest.approx(c["idd_a"], rel=1e-9)
+        assert rc["vn_in_vrms"] == pytest.approx(c["vn_in_vrms"], rel=1e-9)
+        assert rc["thd_db"] == pytest.approx(c["thd_db"], abs=1e-9)
+    assert r["mismatch"]["pct"] == pytest.approx(first["full"]["mismatch"]["pct"], abs=1e-6)
+
+
+def test_reduced_model_off_its_anchor_against_the_full(first):
+    """One point off the anchor (C1 x 1.3, pair x 1.5): current and noise of the reduced model within
+    15 % of the full model's, the codes within one (the scaling laws of reduced_raw)."""
+    a = o.Anchor(first["v"], 2, first["fc"], first["full"], first["spec"])
+    v = dict(first["v"], c1_f=first["v"]["c1_f"] * 1.3, w_pair_m=first["v"]["w_pair_m"] * 1.5)
+    r = o.reduced_figures(v, 2, a)
+    f = o.full_figures(v, 2, first["fc"], first["spec"], first["base"])
+    for name in ("tt", "ss_hot", "ff_cold"):
+        assert r["corners"][name]["idd_a"] == pytest.approx(f["corners"][name]["idd_a"], rel=0.15)
+        assert r["corners"][name]["vn_in_vrms"] == pytest.approx(f["corners"][name]["vn_in_vrms"], rel=0.15)
+        assert abs(r["corners"][name]["code"] - f["corners"][name]["code"]) <= 1
+
+
+def test_current_against_a_hand_sum(first):
+    """The full model's I_DD at ss_hot against (8 + k) OTA units of tails and CMFB tails plus the shared
+    reference and the overheads, from the operating point's tail current: within 2 %."""
+    c = first["full"]["corners"]["ss_hot"]
+    hand = 10 * c["itail_a"] * (1 + o.CMFB_OVER_TAIL) + c["itail_a"] / (2 * o.TAIL_OVER_REF) \
+        + sum(o.OVERHEAD_A.values())
+    assert c["idd_a"] == pytest.approx(hand, rel=0.02)
+
+
+def test_an_unreachable_specification_is_reported_infeasible(first, tmp_path):
+    """A supply limit below the fixed overheads can't be met: the record is infeasible with
+    supply_current binding and carries its closest candidate, not a design."""
+    spec = copy.deepcopy(first["spec"])
+    spec["rows"]["supply_current"]["max"] = 1e6 * sum(o.OVERHEAD_A.values())
+    a = o.Anchor(first["v"], 2, first["fc"], first["full"], spec)
+    counter = o.new_counter()
+    x, f = o.search_reduced(a, 2, spec, counter, popsize=3, maxiter=2)
+    cons = o.constraints(f, spec)
+    assert not o.feasible(cons)
+    cut = filters.cutoff(1e6)
+    chosen = {"k": 2, "v": first["v"], "full": first["full"], "cons": o.constraints(first["full"], spec)}
+    per_k = [{"k": 2, "best": chosen, "passes": [chosen], "reach": None}]
+    rec = o.design_record(1e6, cut, chosen, per_k, spec, counter)
+    assert rec["status"] == "infeasible"
+    assert "design" not in rec and "closest_candidate" in rec
+    assert rec["binding"]["g"] > 0
+    p1, p2 = tmp_path / "a.json", tmp_path / "b.json"
+    o.write_design(rec, p1)
+    o.write_design(o.design_record(1e6, cut, chosen, per_k, spec, counter), p2)
+    assert p1.read_bytes() == p2.read_bytes()
+
+
+# ---- the search's pieces -----------------------------------------------------------------------------
+
+def test_sense_sigma_by_hand():
+    """The CM sense's error: MX of 400 um2 (W = L = 20 um) against a pair device of 120 um x 1 um:
+    sqrt((4.5/20)^2 + (4.5/sqrt(120))^2/2) mV = 0.371 mV; none without the sense."""
+    v = dict(o.start_design(), gate_sense=1, a_sense_m2=400e-12, w_pair_m=120e-6, l_pair_m=1e-6)
+    hand = math.sqrt((4.5e-3 / 20) ** 2 + (4.5e-3 / math.sqrt(120)) ** 2 / 2)
+    assert o.sense_sigma_v(v) == pytest.approx(hand, rel=1e-9)
+    assert o.sense_sigma_v(dict(v, gate_sense=0)) == 0.0
+
+
+def test_trust_box_holds_the_anchor_and_the_bounds():
+    v = o.start_design()
+    box = o.trust_box(v, o.TRUST_START)
+    x = o.to_vector(v)
+    for xi, (lo, hi), (blo, bhi) in zip(x, box, o.bounds()):
+        assert blo <= lo <= xi <= hi <= bhi
+    i = [n for n, *_ in o.VARIABLES].index("c1_f")
+    assert box[i][1] - x[i] == pytest.approx(o.TRUST_START)
+    wide = o.trust_box(v, o.TRUST_MAX)
+    assert wide[i][1] - x[i] > box[i][1] - x[i]
+
+
+def test_vector_round_trip():
+    v = o.plan_start()
+    back = o.from_vector(o.to_vector(v))
+    for name, *_ in o.VARIABLES:
+        assert back[name] == pytest.approx(v[name], rel=1e-12)
+
+
+def _res(i_a, gs):
+    return {"full": _figs({"tt": i_a}), "cons": {f"r{j}@tt": (0.0, 0.0, g) for j, g in enumerate(gs)}}
+
+
+def test_better_both_orders():
+    feasible_lo, feasible_hi = _res(30e-6, [-0.1]), _res(35e-6, [-0.2])
+    bad_lo, bad_hi = _res(20e-6, [0.5]), _res(20e-6, [0.1])
+    assert o._better(feasible_lo, feasible_hi, None) and not o._better(feasible_hi, feasible_lo, None)
+    assert o._better(feasible_hi, bad_hi, None) and not o._better(bad_hi, feasible_hi, None)
+    assert o._better(bad_hi, bad_lo, None) and not o._better(bad_lo, bad_hi, None)
+
+
+def test_reach_merit_puts_the_other_rows_first():
+    a = {"cons": {"m@tt": (0, 0, 2.0), "x@tt": (0, 0, -0.1)}}     # others met, row at +2
+    b = {"cons": {"m@tt": (0, 0, 1.0), "x@tt": (0, 0, +0.3)}}     # others missed
+    assert o.merit(a["cons"], "m") == (0, 2.0)
+    assert o.merit(b["cons"], "m") == (1, 0.3)
+    a["full"] = b["full"] = _figs({"tt": 1e-6})
+    assert o._better(a, b, "m") and not o._better(b, a, "m")
+
+
+def test_phase_shift_by_hand_and_its_sign():
+    """A lag of 1 deg moves the cutoff by 1.7 tan(1 deg) = +2.967 % (DR-15's rule); a lead the other way."""
+    assert o.phase_shift_pct({"code": 5, "phase_deg": {5: -1.0}}) == pytest.approx(2.9674, rel=1e-4)
+    assert o.phase_shift_pct({"code": 5, "phase_deg": {5: 1.0}}) == pytest.approx(-2.9674, rel=1e-4)
+
+
+def test_row_table_margin_sign_on_both_sides():
+    cons = {"thd@tt": (-45.0, -42.0, -1.0), "trim_range_high@tt": (31.0, 32.0, 0.2),
+            "input_noise@ss_hot": (290.0, 285.0, 0.17)}
+    t = o.row_table(None, cons, None)
+    assert t["thd"]["tt"]["margin"] == pytest.approx(3.0) and t["thd"]["tt"]["met"]
+    assert t["trim_range_high"]["tt"]["margin"] == pytest.approx(-1.0) and not t["trim_range_high"]["tt"]["met"]
+    assert t["input_noise"]["ss_hot"]["margin"] == pytest.approx(-5.0)

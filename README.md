@@ -7,7 +7,9 @@ cutoff. Built so far: the gm/ID tables of the kit's 3.3 V devices at the specifi
 corners with their look-up, `jelly-gm lookup`, and design charts (docs/tables.md); the design
 models (docs/models.md): the cutoff from the data rate (`jelly-gm cutoff`), the ladder, the
 OTA's equations with its Gm spread under mismatch (`jelly-gm spread`), the high-pass and the
-calibration budget; the trimmed
+calibration budget; the optimiser (`jelly-gm size`, docs/sizing.md), which sizes the
+whole filter for the least supply current against every row at every corner and writes
+build/design.json; the trimmed
 OTA (`ota`), its netlist and KLayout layout from one parameter file, its benches and its own
 rows (docs/ota.md); and the review table (docs/review.md). What is not built or not met is
 listed in signoff/pending.
@@ -16,7 +18,8 @@ listed in signoff/pending.
 
 On a fresh machine, from a clone:
 
-    make            # builds the gm/ID tables, every netlist and layout from source into build/
+    make            # builds the gm/ID tables, the optimiser's build/design.json at 1 Mb/s,
+                    # every netlist and layout from source into build/
     make test       # the tests (pytest), then signoff run signoff/channel_filter.toml
 
 `make` needs Python 3.11 with numpy, scipy, spicelib and matplotlib
@@ -28,6 +31,10 @@ device and corner, in parallel; about 45 s on 8 cores); `make charts` redraws do
     jelly-gm lookup sg13_hv_nmos tt gm_id_per_v --l 1e-6 --vds 1.0 --ic 0.1
     jelly-gm cutoff --rate 1e6          # the cutoff rule, its eye and build/eye_1e+06bps.png
     jelly-gm spread --bench-reference   # sigma/mean of the OTA's Gm, term by term
+    jelly-gm size --rate 1e6 --jobs 8   # the optimiser: build/design.json (docs/sizing.md)
+
+`make` runs `jelly-gm size` at RATE (default 1e6 b/s) with JOBS worker processes (default 8,
+one a (k, start) pair; about 25 minutes on 8 cores); `make test` does not need its record.
 
 `.ci/run` installs what it uses (pip and
 apt), runs `make test`, and prints its wall time, its count of ngspice runs and
@@ -49,10 +56,10 @@ copies the lock again (`rsync -rl --exclude pending ../shared/lock/ .`).
 | path | what |
 |---|---|
 | cells/ota.json | the OTA's sizes (SI units), read by the netlist writer and the layout generator |
-| jelly_gm/ | the tool: kit and ngspice runs, gm/ID tables (tables.py), look-up (lookup.py), charts, the command `jelly-gm` (cli.py), netlist writer, the OTA's equations (ota.py), the cutoff rule (filters.py), the ladder (ladder.py), the high-pass (highpass.py), the calibration model (calibration.py) |
+| jelly_gm/ | the tool: kit and ngspice runs, gm/ID tables (tables.py), look-up (lookup.py), charts, the command `jelly-gm` (cli.py), netlist writer, the OTA's equations (ota.py), the cutoff rule (filters.py), the ladder (ladder.py), the high-pass (highpass.py), the calibration model (calibration.py), the optimiser (optimize.py) and its trade-off plots (sizing_plots.py) |
 | layout/ota.py | the OTA's KLayout generator (SG13_dev PCells) |
 | layout/rules/ | the project's own layout rules (guard ring) |
 | benches/ | the signoff bench decks |
 | signoff/ | the configuration, the locked limits, the pending list |
 | tests/ | pytest; tests/cases/ own inputs, tests/faults/ deliberate test bugs |
-| docs/ | tables.md (the gm/ID tables), charts/ (their design charts), models.md (the design models), ota.md (the OTA), ota_results.md (its signoff figures), review.md (findings DR-1…DR-24), second_review.md (the second review's cases) |
+| docs/ | tables.md (the gm/ID tables), charts/ (their design charts), models.md (the design models), ota.md (the OTA), ota_results.md (its signoff figures), sizing.md (the optimiser and the 1 Mb/s sizing), review.md (findings DR-1…DR-24), second_review.md (the second review's cases) |
