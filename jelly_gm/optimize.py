@@ -83,12 +83,12 @@ LOAD_GM_ID = 6.0              # the loads' gm/ID (low, for their noise and offse
 MAX_FINGER_M = 10e-6          # the kit's valid model range: W <= 10 um a finger
 N_CODES = calibration.N_CODES
 
-SENSE_OVER_TAIL = 1.0 / 16    # the CM sense's level shifter MX carries I_tail/16 (a pair device's density)
+SENSE_OVER_TAIL = 1.0 / 16    # the CM sense's level shifter MX carries I_tail/16
 
 PASSES = 6                    # trust-region passes (reduced model -> full model) per k
 REACH_PASSES = 4              # passes of the binding row's reach when no design meets every row
 TRUST_START, TRUST_MIN, TRUST_MAX = 0.15, 0.02, 0.4   # radius in log10 (x1.41 at the start)
-INT_STEPS = {"m3_series": 1, "gate_sense": 1, "k0_half": 6, "fine": 4}
+INT_STEPS = {"m3_series": 1, "gate_sense": 1, "k0_half": 6, "fine_half": 2}
 DE_SEED = 20261222
 DE_POPSIZE = 10
 DE_MAXITER = 25
@@ -107,7 +107,7 @@ VARIABLES = (("c1_f", 0.3e-12, 6e-12, True, False),
              ("gate_sense", 0, 1, False, True),
              ("a_sense_m2", 10e-12, 2000e-12, True, False),
              ("k0_half", 24, 100, False, True),
-             ("fine", 0, 24, False, True))
+             ("fine_half", 0, 12, False, True))
 
 
 class OptimiseError(ValueError):
@@ -200,16 +200,16 @@ def rppd_factor(corner):
 
 # ---- the DAC (§2.5, DR-20) -------------------------------------------------------------------------
 
-def dac_units(k0_half, fine):
+def dac_units(k0_half, fine_half):
     """Current of the shared DAC at codes 0...31 in half units: k0_half always on plus, for each code
-    step j (0...30), an element of 2 half units, or of 1 where j lies in the window of `fine` steps
-    centred on mid-scale (15.5); fine = 0 is the binary DAC of k0_half/2 units with groups
+    step j (0...30), an element of 2 half units, or of 1 where j lies in the window of 2 fine_half steps
+    centred on mid-scale (15.5); fine_half = 0 is the binary DAC of k0_half/2 units with groups
     1, 2, 4, 8, 16. Monotonic by construction; a non-integer or out-of-range input fails."""
-    for name, v, lo, hi in (("k0_half", k0_half, 1, 10_000), ("fine", fine, 0, N_CODES - 1)):
+    for name, v, lo, hi in (("k0_half", k0_half, 1, 10_000), ("fine_half", fine_half, 0, 15)):
         if isinstance(v, bool) or int(v) != v or not lo <= v <= hi:
             raise OptimiseError(f"{name} must be an integer {lo}...{hi}, not {v!r}")
     j = np.arange(N_CODES - 1)
-    w = np.where(np.abs(j - 15.5) < fine / 2.0, 1, 2)
+    w = np.where(np.abs(j - 15.5) < fine_half, 1, 2)
     return int(k0_half) + np.concatenate([[0], np.cumsum(w)])
 
 
@@ -253,7 +253,9 @@ def _id_per_w(kind, corner, gm_id, l_m, vds_v, tables_dir):
 
 def cell_params(v, itail16_a, base, tables_dir=lookup.TABLES_DIR):
     """The OTA in cells/ota.json's schema from the variables v and the tail current I_tail at tt code 16
-    (both sides): pair, M3 (m units of W3 at the pair's L read as one device of m L: W3 = rho m W_pair),
+    (both sides): pair, M3 (m units of W3 in series at the pair's L, W3 = rho m W_pair, read in the tables
+    as the equivalent device of W3/m at the unit's L, the units' own threshold; its gate area, junctions
+    and mismatch are the m units' and are added where they enter),
     tails (W from their gm/ID at L), CMFB pair (W = L), loads at LOAD_GM_ID, the DAC as a binary
     stand-in (only its total current enters the OTA: units_of() sets k0). Fingers keep W <= 10 um."""
     p = copy.deepcopy(base)
@@ -261,9 +263,9 @@ def cell_params(v, itail16_a, base, tables_dir=lookup.TABLES_DIR):
     p["pair"].update({"w_finger_m": wf, "fingers": nf, "l_m": v["l_pair_m"]})
     m = int(v["m3_series"])
     w3 = v["rho"] * m * v["w_pair_m"]
-    nf3, wf3 = _fingers(w3)
-    p["degen"].update({"w_finger_m": wf3, "fingers": nf3, "l_m": m * v["l_pair_m"], "series": m,
-                       "unit_l_m": v["l_pair_m"]})
+    nf3, wf3 = _fingers(w3 / m)
+    p["degen"].update({"w_finger_m": wf3, "fingers": nf3, "l_m": v["l_pair_m"], "series": m,
+                       "unit_w_m": w3, "unit_l_m": v["l_pair_m"]})
     i_each = itail16_a / 2.0
     wt = i_each / _id_per_w(p["mirror"]["kind"], "tt", v["gm_id_tail_per_v"], v["l_tail_m"], 0.7, tables_dir)
     nft, wft = _fingers(wt / TAIL_OVER_REF)
@@ -385,7 +387,7 @@ def full_figures(v, k, fc_hz, spec, base, tables_dir=lookup.TABLES_DIR, counter=
     t0 = time.time()
     corners = spec["corners"]
     wc = 2 * math.pi * fc_hz
-    units = dac_units(v["k0_half"], v["fine"])
+    units = dac_units(v["k0_half"], v["fine_half"])
     # step 1: the cell at tt, sized for the needed Gm at code 16 (two passes: MOS caps depend on sizes)
     itail = 2e-6
     params = None
@@ -397,6 +399,10 @@ def full_figures(v, k, fc_hz, spec, base, tables_dir=lookup.TABLES_DIR, counter=
         total, mos, mim = _node_caps(v["c1_f"], c_in, c_out)
         gm_need_tt = wc * total[0]
         new = ota.tail_for_gm_a(gm_need_tt, units_of(params, units[16], iu_tt), "tt", tables_dir=tables_dir)
+        params = cell_params(v, new, base, tables_dir)
+        iu_new = new / 2 / TAIL_OVER_REF / units[16]
+        g16 = _gm_of(params, units[16], iu_new, "tt", tables_dir)      # the mirror's own tails
+        new *= gm_need_tt / g16
         done = abs(new / itail - 1) < 1e-3
         itail = new
         if done:
@@ -412,7 +418,7 @@ def full_figures(v, k, fc_hz, spec, base, tables_dir=lookup.TABLES_DIR, counter=
     vpk = max(swings.values())
     nut_tt = op_tt["M1"]["n"] * ota.ut_v(27.0)
     rho_eff = ota.degeneration_ratio_of_op(op_tt)
-    out = {"itail16_tt_a": itail, "iu_half_tt_a": iu_tt, "c_in_unit_f": c_in, "c_out_unit_f": c_out,
+    out = {"variables": dict(v), "itail16_tt_a": itail, "iu_half_tt_a": iu_tt, "c_in_unit_f": c_in, "c_out_unit_f": c_out,
            "node_total_f": total.tolist(), "node_mos_f": mos.tolist(), "node_mim_f": mim.tolist(),
            "g_ac": g_ac, "v_pk_v": vpk, "rho_op": rho_eff, "params": params, "units": units.tolist(),
            "offset_factor": f_os, "h200": h200, "corners": {},
@@ -431,9 +437,10 @@ def full_figures(v, k, fc_hz, spec, base, tables_dir=lookup.TABLES_DIR, counter=
         g_code = gfun(units)
         g_code[0], g_code[16], g_code[31] = g3
         c_node = mim * mimf + mos
-        need = needed_gm_s(fc_hz, c_node)
-        landing = calibration.land(g_code, need)
+        need = wc * c_node[0]                             # the replica copies node 1 (§2.6)
+        landing = calibration.land(g_code, need, threshold_factor=threshold_factor(units))
         code = landing["code"]
+        fc_err = cutoff_error_pct(g_code[code], wc * total[0], c_node, total)
         pc = units_of(params, units[code], iu)
         opc = ota.operating_point(pc, name, 0, tables_dir=tables_dir)
         i_ota = sum(opc[d]["id_a"] for d in ("MT1", "MT2", "MC1", "MC2"))
@@ -451,6 +458,7 @@ def full_figures(v, k, fc_hz, spec, base, tables_dir=lookup.TABLES_DIR, counter=
         osg = ota.offset_sigma(pc, name, 0, tables_dir=tables_dir)["sigma_v"]
         vos3 = 3 * osg * math.sqrt(f_os) / (g_ac * h200)
         wire = WIRE_F_PER_M * (v["w_pair_m"] + v["rho"] * v["m3_series"] * v["w_pair_m"]) / 2 + 2e-15
+        wire += composite_extra_c_f(params, opc, name)
         mu = _mu_p(name, v["l_pair_m"], tables_dir)
         lead = composite_lead_deg(rho_eff, v["l_pair_m"], v["m3_series"], fc_hz, temp, mu)
         phases, dphase = {}, {}
@@ -471,7 +479,8 @@ def full_figures(v, k, fc_hz, spec, base, tables_dir=lookup.TABLES_DIR, counter=
         out["corners"][name] = {
             "temp_c": temp, "vdd_v": c["vdd_v"], "mu_p_m2_vs": mu,
             "mim_factor": mimf, "rppd_factor": rppd_factor(name), "bias_factor": b, "iu_half_a": iu,
-            "gm_code_s": g_code.tolist(), "gm_needed_s": need, "code": code, "residual_pct": 100 * landing["residual"],
+            "gm_code_s": g_code.tolist(), "gm_needed_s": need, "code": code, "residual_pct": fc_err,
+            "landing_residual_pct": 100 * landing["residual"],
             "in_range": landing["in_range"], "step_pct": 100 * landing["step"],
             "trim_low_pct": 100 * (g3[0] / g3[1] - 1), "trim_high_pct": 100 * (g3[2] / g3[1] - 1),
             "i_ota_a": i_ota, "i_ref_a": i_ref, "idd_a": idd, "itail_a": opc["MT1"]["id_a"] + opc["MT2"]["id_a"],
@@ -490,15 +499,15 @@ def full_figures(v, k, fc_hz, spec, base, tables_dir=lookup.TABLES_DIR, counter=
     optt = ota.operating_point(ptt, "tt", 0, tables_dir=tables_dir)
     scm = ota.cmfb_cm_sigma_v(ptt, optt)
     slope = ota.cm_slope_per_v(ota.degeneration_ratio_of_op(optt), optt["M3"]["gm_id_per_v"])
-    out["spread"] = {**sp, "sigma_cm_v": scm, "slope_per_v": slope,
+    terms = spread_terms(v, ota.degeneration_ratio_of_op(optt), optt["M3"]["gm_id_per_v"], sp["tails"],
+                         itail_a=optt["MT1"]["id_a"] * 2, tables_dir=tables_dir)
+    out["spread"] = {**terms, "tables_model": sp, "sigma_cm_v": scm, "slope_per_v": slope,
                      "g3_per_v": optt["M3"]["gm_id_per_v"], "gm_id_tail_op": optt["MT1"]["gm_id_per_v"],
                      "gm_id_cmfb_op": optt["MCA2"]["gm_id_per_v"], "gm_id_load_op": optt["ML1"]["gm_id_per_v"]}
-    sense = slope * sense_sigma_v(v)
-    out["spread"]["sense"] = sense
-    out["spread"]["per_ota"] = math.sqrt(sp["total"] ** 2 + sense ** 2)
+    out["spread"]["per_ota"] = terms["total"]
     out["spread"]["sigma_cm_draw_v"] = 0.0 if v["gate_sense"] else scm
     out["mismatch"] = mismatch_row(np.array(tt["gm_code_s"]), tt["code"], out["spread"]["per_ota"], k,
-                                   out["spread"]["sigma_cm_draw_v"], slope)
+                                   out["spread"]["sigma_cm_draw_v"], slope, threshold_factor(units))
     out["area"] = area_um2(v, out)
     out["wall_s"] = time.time() - t0
     return out
@@ -517,15 +526,21 @@ def _n_pair(params, corner, units, iu, tables_dir):
     return op["M1"]["n"]
 
 
-def mismatch_row(gm_code_s, code_tt, sigma_ota, k, sigma_cm_v, slope_per_v, n_sets=1000):
-    """cutoff_error_mismatch at tt's worst landing (the rounding edge above tt's code, DR-20): the
-    population |mean| + 3 sigma of calibration.row_figure's draw plus the systematic share, and the
-    90th percentile of the sets of 10 (what one set reads, high)."""
-    code = int(min(code_tt, N_CODES - 2))
-    target = calibration.landing_target_s(gm_code_s, "edge", code)
-    fig = calibration.row_figure(gm_code_s, target, sigma_ota, k, n_sets=n_sets, sigma_cm_v=sigma_cm_v,
-                                 slope_per_v=slope_per_v, sigma_comp_rel=SIGMA_COMP_REL)
-    pop = 100 * (abs(fig["mean_all"]) + 3 * fig["sigma_all"]) + SYSTEMATIC_PCT
+def mismatch_row(gm_code_s, code_tt, sigma_ota, k, sigma_cm_v, slope_per_v, h=None, n_sets=1000):
+    """cutoff_error_mismatch at tt's worst landing (DR-20): tt's target on the rounding edge below and on
+    the one above tt's code (with the comparator's fixed threshold factor h, or the ideal edges for None),
+    the larger of the two: the population |mean| + 3 sigma of calibration.row_figure's draw plus the
+    systematic share, and the 90th percentile of the sets of 10 (what one set reads, high)."""
+    g = np.asarray(gm_code_s, float)
+    best = None
+    for c in sorted({int(min(max(code_tt - 1, 0), N_CODES - 2)), int(min(code_tt, N_CODES - 2))}):
+        target = float(np.sqrt(g[c] * g[c + 1])) if h is None else float(g[c + 1] / h)
+        f = calibration.row_figure(g, target, sigma_ota, k, n_sets=n_sets, sigma_cm_v=sigma_cm_v,
+                                   slope_per_v=slope_per_v, sigma_comp_rel=SIGMA_COMP_REL, threshold_factor=h)
+        pop_c = 100 * (abs(f["mean_all"]) + 3 * f["sigma_all"]) + SYSTEMATIC_PCT
+        if best is None or pop_c > best[0]:
+            best = (pop_c, f, c)
+    pop, fig, code = best
     return {"pct": pop, "p90_sets_pct": 100 * fig["p90"] + SYSTEMATIC_PCT,
             "median_sets_pct": 100 * fig["median"] + SYSTEMATIC_PCT,
             "fixed_set_pct": 100 * fig["fixed_set"]["worst_abs"] + SYSTEMATIC_PCT,
@@ -604,37 +619,87 @@ def _m3_area_m2(v):
     return v["rho"] * v["m3_series"] * v["w_pair_m"] * v["m3_series"] * v["l_pair_m"]
 
 
-def spread_hand(v, itail16_a, g3_per_v, slope_tail, rho_kappa, tables_dir):
-    """sigma/mean of one OTA's Gm by ota.gm_spread's terms (docs/models.md §4.9) with a shared DAC and
-    reference: M3 against the pair ((N-1)/N (gm/ID)_M3 sigma_VT, beta terms) and the tails at their gm/ID
-    and area; g3_per_v ((gm/ID) of M3's forward current) and the tails' slope d ln Gm/d ln I held at the
-    anchor's; rho_kappa = rho at the operating point over the geometric rho."""
-    nd = ota.degeneration_factor(rho_kappa * v["rho"])
+def spread_terms(v, rho_eff, g3_per_v, tails, itail_a, tables_dir, slope_tail=None):
+    """sigma/mean of one OTA's Gm with a shared DAC and reference, term by term (ota.gm_spread's terms,
+    docs/models.md §4.9, with M3's true area: m units of W3 x L_pair):
+      M3: (N-1)/N (gm/ID)_M3 sigma_VT(W3, m L) and (N-1)/N sigma_beta;
+      gate on VCM: the pair's (N-1)/N (gm/ID)_M3 sigma_VT/sqrt(2) and sigma_beta/sqrt(2);
+      gate on the input CM sense (docs/sizing.md §2.6): M3's gate is V_S - V_SG(MX), so the pair's
+        threshold and beta leave rho and MX's enter in their place, with its bias current's error (an NMOS
+        sink at LOAD_GM_ID and LOAD_L_M carrying I_tail/16): (N-1)/N times each;
+      the tails: `tails` where given (the tables model's), else slope_tail sqrt((gm/ID sigma_VT)^2/2 +
+        sigma_beta^2/2) at the variables' gm/ID and area.
+    A sense needs an even m >= 2 (X is the composite's middle node); constraints() holds that."""
+    nd = ota.degeneration_factor(rho_eff)
     frac = (nd - 1) / nd
-    w3, l3 = v["rho"] * v["m3_series"] * v["w_pair_m"], v["m3_series"] * v["l_pair_m"]
+    m = v["m3_series"]
+    w3, l3 = v["rho"] * m * v["w_pair_m"], m * v["l_pair_m"]
     wp, lp = v["w_pair_m"], v["l_pair_m"]
-    a_t = _tail_area_m2(v, itail16_a, tables_dir)
-    wt = a_t / v["l_tail_m"]
     terms = {"m3_vt": frac * g3_per_v * ota.sigma_vt_v("pmos", w3, l3),
-             "pair_vt": frac * g3_per_v * ota.sigma_vt_v("pmos", wp, lp) / math.sqrt(2),
-             "m3_pair_beta": frac * math.sqrt(ota.sigma_beta("pmos", w3, l3) ** 2 + ota.sigma_beta("pmos", wp, lp) ** 2 / 2),
-             "tails": slope_tail * math.sqrt((v["gm_id_tail_per_v"] * ota.sigma_vt_v("pmos", wt, v["l_tail_m"])) ** 2 / 2
-                                             + ota.sigma_beta("pmos", wt, v["l_tail_m"]) ** 2 / 2)}
+             "m3_beta": frac * ota.sigma_beta("pmos", w3, l3)}
+    if v["gate_sense"]:
+        side = math.sqrt(v["a_sense_m2"])
+        i_x = itail_a * SENSE_OVER_TAIL
+        w_x = i_x / _id_per_w_fast("nmos", "tt", LOAD_GM_ID, LOAD_L_M, 1.4, tables_dir)
+        terms["mx_vt"] = frac * g3_per_v * ota.sigma_vt_v("pmos", side, side)
+        terms["mx_beta"] = frac * ota.sigma_beta("pmos", side, side)
+        terms["mx_bias"] = frac * math.sqrt((LOAD_GM_ID * ota.sigma_vt_v("nmos", w_x, LOAD_L_M)) ** 2
+                                            + ota.sigma_beta("nmos", w_x, LOAD_L_M) ** 2)
+    else:
+        terms["pair_vt"] = frac * g3_per_v * ota.sigma_vt_v("pmos", wp, lp) / math.sqrt(2)
+        terms["pair_beta"] = frac * ota.sigma_beta("pmos", wp, lp) / math.sqrt(2)
+    if tails is None:
+        a_t = _tail_area_m2(v, itail_a, tables_dir)
+        wt = a_t / v["l_tail_m"]
+        tails = slope_tail * math.sqrt((v["gm_id_tail_per_v"] * ota.sigma_vt_v("pmos", wt, v["l_tail_m"])) ** 2 / 2
+                                       + ota.sigma_beta("pmos", wt, v["l_tail_m"]) ** 2 / 2)
+    terms["tails"] = float(tails)
     terms["total"] = math.sqrt(sum(x ** 2 for x in terms.values()))
-    return terms, frac * g3_per_v
+    return terms
 
 
-def sense_sigma_v(v):
-    """DR-19's fix as a hand model (docs/sizing.md §2.6): M3's gate driven from the middle node X of its
-    composite (at the sources' common mode) through a PMOS level shifter MX at a pair device's density,
-    so that it follows the OTA's own input common mode. Its error against that common mode is MX's
-    threshold against the pair's: sigma = sqrt(sigma_VT(MX)^2 + sigma_VT(pair device)^2/2), W = L for
-    MX. Zero without the sense (the gate on VCM, whose node-CM term the draw carries)."""
-    if not v["gate_sense"]:
+def threshold_factor(units):
+    """The comparator's fixed threshold factor h: v_th set half a step high at mid-scale (§2.6), half
+    the DAC's step 16 -> 17 in ln units, sqrt(units(17)/units(16))."""
+    return math.sqrt(units[17] / units[16])
+
+
+_C_SENS = []
+
+
+def cutoff_error_pct(gm_s, gm_tt_s, c_node_f, c_tt_f):
+    """The filter's cutoff against its target, in per cent, for Gm on node caps C1...C3 where the design
+    holds gm_tt_s on c_tt_f (the ladder's exact cutoff there): fc ~ Gm prod C_n^s_n with the ladder's
+    cutoff sensitivities s_n to C1, C2, C3 (ladder.cutoff_sensitivities: -1/6, -2/3, -1/6)."""
+    if not _C_SENS:
+        g = ladder.equal_gm_s(1e-6)
+        sens = ladder.cutoff_sensitivities(g, ladder.caps_f(1e-6, 1e6))
+        _C_SENS.extend(float(sens[n]) for n in ("C1", "C2", "C3"))
+    r = np.asarray(c_node_f, float) / np.asarray(c_tt_f, float)
+    return 100 * (gm_s / gm_tt_s * float(np.prod(r ** np.array(_C_SENS))) - 1)
+
+
+def composite_extra_c_f(params, op, corner):
+    """Capacitance at each of S1, S2 that the composite M3 (m units of W3 at L) has beyond its equivalent
+    device (W3/m at L) in the nodal model: its gate, m^2 times the equivalent's per side (c_side), and its
+    end diffusions at the units' width W3 with the m - 1 inner diffusions, each weighted by the square of
+    its share of the S1-S2 swing, (1 - 2j/m)^2, half to each side (an estimate, DR-23)."""
+    dg = params["degen"]
+    m = int(dg.get("series", 1))
+    if m <= 1:
         return 0.0
-    side = math.sqrt(v["a_sense_m2"])
-    return math.sqrt(ota.sigma_vt_v("pmos", side, side) ** 2
-                     + ota.sigma_vt_v("pmos", v["w_pair_m"], v["l_pair_m"]) ** 2 / 2)
+    proc = kit.corner(corner)["process"]
+    vr = op["M1"]["vsb_v"]
+    w3 = dg["unit_w_m"]
+    w_eq = dg["w_finger_m"] * dg["fingers"]
+    a_full, p_full, _, _ = ota.diffusion_geometry(w3, 1)
+    a_eq, p_eq, _, _ = ota.diffusion_geometry(w_eq, 1)
+    c_end = ota.junction_cap_f(dg["kind"], proc, a_full, p_full, w3, vr) - \
+        ota.junction_cap_f(dg["kind"], proc, a_eq, p_eq, w_eq, vr)
+    _, _, a_in, p_in = ota.diffusion_geometry(w3, 2)
+    c_inner = ota.junction_cap_f(dg["kind"], proc, a_in, p_in, w3, vr)
+    inner = sum((1 - 2 * j / m) ** 2 for j in range(1, m)) * c_inner / 2
+    return float((m * m - 1) * op["M3"]["c_side_f"] + max(0.0, c_end) + inner)
 
 
 def cm_sigma_hand(v, itail16_a, g_cp_per_v, g_load_per_v, tables_dir):
@@ -683,8 +748,10 @@ class Anchor:
             eta = g * 2 * self.nd * c["n_pair"] * ut / it
             d = np.log(it * v["l_pair_m"] / v["w_pair_m"])
             self.eta[name] = (np.polyfit(d, np.log(eta), 2), d.min() - math.log(2), d.max() + math.log(2))
-        self.raw = None
-        self.raw = reduced_raw(v, k, self)       # the hand spread and CM sigma of the anchor
+        self.raw, self.gcorr = None, None
+        self.raw = reduced_raw(v, k, self)       # the hand spread, CM sigma and Gm(code) of the anchor
+        self.gcorr = {n: np.array(c["gm_code_s"]) / self.raw["corners"][n]["gm_code_s"]
+                      for n, c in full["corners"].items()}
         self.raw = reduced_raw(v, k, self)       # and the figures with them scaled to the full model's
 
     def eta_of(self, corner, itail_a, v):
@@ -704,14 +771,14 @@ def reduced_raw(v, k, anchor):
         node swing; noise as sqrt(T/C)/g_ac (xi held); offset sigma with the pair's share over its area;
       phase: the anchor's nodal phase x C_S/C_S,a x I_a/I plus composite_lead_deg; headroom with the
         pair's V_SG moved by n U_T ln(density ratio) and the tail's 2/(gm/ID);
-      spread by spread_hand(), the CMFB's CM sigma with its pair's sigma_VT over its area, the mismatch
+      spread by spread_terms(), the CMFB's CM sigma with its pair's sigma_VT over its area, the mismatch
         draw at tt's worst landing (mismatch_row, 200 sets)."""
     a = anchor
     fa, va = a.full, a.v
     cp = fa["cap_parts_f"]
     r_ap = (v["w_pair_m"] * v["l_pair_m"]) / (va["w_pair_m"] * va["l_pair_m"])
     r_wp = v["w_pair_m"] / va["w_pair_m"]
-    units = dac_units(v["k0_half"], v["fine"])
+    units = dac_units(v["k0_half"], v["fine_half"])
     wc = 2 * math.pi * a.fc_hz
     nd = ota.degeneration_factor(a.kappa * v["rho"])
     itail = fa["itail16_tt_a"]
@@ -728,7 +795,7 @@ def reduced_raw(v, k, anchor):
             itail *= need_tt / g
     g_ac = v["c_ac_f"] / (v["c_ac_f"] + ladder.OTA_UNITS["Gin"] * c_in)     # Gin: two units' C_gg
     vpk = max(node_swings(a.fc_hz, g_ac).values())
-    out = {"itail16_tt_a": itail, "node_mim_f": mim.tolist(), "node_total_f": total.tolist(), "g_ac": g_ac,
+    out = {"variables": dict(v), "itail16_tt_a": itail, "node_mim_f": mim.tolist(), "node_total_f": total.tolist(), "g_ac": g_ac,
            "mim_fraction": float(np.min(mim / total)), "corners": {}}
     a_p = v["w_pair_m"] * v["l_pair_m"]
     a_pa = va["w_pair_m"] * va["l_pair_m"]
@@ -738,10 +805,13 @@ def reduced_raw(v, k, anchor):
         ut = ota.ut_v(c["temp_c"])
         it_units = itail * c["bias_factor"] * units / units[16]
         g_code = a.eta_of(name, it_units, v) * it_units / (2 * nd * c["n_pair"] * ut)
+        if a.gcorr is not None:
+            g_code = g_code * a.gcorr[name]
         c_node = mim * c["mim_factor"] + mos
-        need = needed_gm_s(a.fc_hz, c_node)
-        land = calibration.land(g_code, need)
+        need = wc * c_node[0]
+        land = calibration.land(g_code, need, threshold_factor=threshold_factor(units))
         code = land["code"]
+        fc_err = cutoff_error_pct(g_code[code], wc * total[0], c_node, total)
         it = it_units[code]
         idd = (8 + k) * (1 + CMFB_OVER_TAIL + SENSE_OVER_TAIL * v["gate_sense"]) * it + it / (2 * TAIL_OVER_REF) \
             + sum(OVERHEAD_A.values())
@@ -762,19 +832,23 @@ def reduced_raw(v, k, anchor):
         for key_a, key in ((0, 0), (c["code"], code), (31, 31)):
             ph_a = c["phase_deg"][key_a] - c["composite_lead_deg"]
             i_a = c["itail_at_code_a"][key_a]
+            if a.raw is not None:      # the anchor's tail in the reduced model's own terms (exact at the anchor)
+                i_a *= a.raw["itail16_tt_a"] / fa["itail16_tt_a"]
             ph_0 = ph_a - c["dphase_dc12_deg_per_f"][key_a] * va["c12_f"]       # without the S1-S2 cap
             phases[key] = (ph_0 * (cs / cs_a) + c["dphase_dc12_deg_per_f"][key_a] * v["c12_f"]) \
                 * (i_a / it_units[key]) + lead
         vsg = c["vsg_pair_v"] + c["n_pair"] * ut * math.log(
             (it_units[31] * v["l_pair_m"] / v["w_pair_m"]) / (c["itail_at_code_a"][31] * va["l_pair_m"] / va["w_pair_m"]))
         head = c["vdd_v"] - fa["params"]["bench"]["vcm_v"] - vsg - 2.0 / v["gm_id_tail_per_v"]
-        out["corners"][name] = {"code": code, "residual_pct": 100 * land["residual"], "in_range": land["in_range"],
+        out["corners"][name] = {"code": code, "residual_pct": fc_err, "in_range": land["in_range"],
                                 "gm_code_s": g_code, "idd_a": idd,
                                 "trim_low_pct": 100 * (g_code[0] / g_code[16] - 1),
                                 "trim_high_pct": 100 * (g_code[31] / g_code[16] - 1),
                                 "thd_db": thd, "vn_in_vrms": vn, "vos_3sigma_v": vos, "phase_deg": phases,
                                 "headroom_v": head}
-    sp, slope = spread_hand(v, itail, a.g3, a.slope_tail, a.kappa, a.tables_dir)
+    rho_eff = a.kappa * v["rho"]
+    sp = spread_terms(v, rho_eff, a.g3, None, itail, a.tables_dir, a.slope_tail)
+    slope = ota.cm_slope_per_v(rho_eff, a.g3)
     s_cm = cm_sigma_hand(v, itail, a.g_cp, a.g_load, a.tables_dir)
     if a.raw is not None:
         s_cm *= fa["spread"]["sigma_cm_v"] / a.raw["sigma_cm_raw_v"]
@@ -784,12 +858,12 @@ def reduced_raw(v, k, anchor):
     if a.raw is not None:
         raw_sig *= fa["spread"]["total"] / a.raw["sigma_ota_raw"]
     out["sigma_ota_raw"] = sp["total"]
-    out["sigma_ota"] = math.sqrt(raw_sig ** 2 + (slope * sense_sigma_v(v)) ** 2)
+    out["sigma_ota"] = raw_sig
     out["sigma_cm_v"] = s_cm
     out["sigma_cm_draw_v"] = 0.0 if v["gate_sense"] else s_cm
     out["slope_per_v"] = slope
     out["mismatch"] = mismatch_row(ttc["gm_code_s"], ttc["code"], out["sigma_ota"], k, out["sigma_cm_draw_v"], slope,
-                                   n_sets=200)
+                                   threshold_factor(units), n_sets=200)
     return out
 
 
@@ -858,12 +932,17 @@ def constraints(figs, spec, margins=None):
         upper("input_offset", f"input_offset@{name}", 1e3 * c["vos_3sigma_v"], rows["input_offset"]["max"],
               m["input_offset"], SCALES["input_offset"])
         ph = rows["ota_phase"]
-        for code_k, p in c["phase_deg"].items():
-            upper("ota_phase", f"ota_phase@{name}:code{code_k}:high", p, ph["max"], m["ota_phase"], SCALES["ota_phase"])
-            lower("ota_phase", f"ota_phase@{name}:code{code_k}:low", p, ph["min"], m["ota_phase"], SCALES["ota_phase"])
+        for label, code_k in (("code0", 0), ("landed", c["code"]), ("code31", N_CODES - 1)):
+            p = c["phase_deg"][code_k]
+            upper("ota_phase", f"ota_phase@{name}:{label}:high", p, ph["max"], m["ota_phase"], SCALES["ota_phase"])
+            lower("ota_phase", f"ota_phase@{name}:{label}:low", p, ph["min"], m["ota_phase"], SCALES["ota_phase"])
         lower("headroom", f"headroom@{name}", c["headroom_v"], 0.0, m["headroom_v"], SCALES["headroom_v"])
     lower("mim", "mim_fraction", figs.get("mim_fraction", _mim_fraction(figs)), 0.0, m["mim_fraction"],
           SCALES["mim_fraction"])
+    v = figs.get("variables")
+    if v is not None and v.get("gate_sense"):
+        ms = int(v["m3_series"])
+        out["sense_needs_even_m"] = (ms, 2, 0.0 if ms >= 2 and ms % 2 == 0 else 1.0)
     cm = rows["cutoff_error_mismatch"]
     upper("cutoff_error_mismatch", "cutoff_error_mismatch@tt", figs["mismatch"]["pct"], cm["max"],
           m["cutoff_error_mismatch"], SCALES["cutoff_error_mismatch"])
@@ -916,15 +995,16 @@ def start_design(base=None, fc_hz=None):
     fc = 1e6 if fc_hz is None else fc_hz
     return {"c1_f": gm16 / (2 * math.pi * fc), "rho": rho, "w_pair_m": wp, "l_pair_m": pr["l_m"], "m3_series": 1,
             "l_tail_m": mi["l_m"], "gm_id_tail_per_v": 6.2, "a_cmfb_m2": cp["w_finger_m"] * cp["fingers"] * cp["l_m"],
-            "c_ac_f": 2e-12, "c12_f": 0.0, "gate_sense": 0, "a_sense_m2": 100e-12, "k0_half": 2 * base["dac"]["k0"], "fine": 0}
+            "c_ac_f": 2e-12, "c12_f": 0.0, "gate_sense": 0, "a_sense_m2": 100e-12, "k0_half": 2 * base["dac"]["k0"], "fine_half": 0}
 
 
 def plan_start(base=None, fc_hz=None):
     """A second start: the first OTA with the plan's fixes (architecture §2.3, §2.5, §2.6; DR-19, DR-20,
     DR-23): the gate on the input CM sense (MX of 800 um2), pair and M3 widened x2 at L = 1 um with M3
-    as 3 units in series, half-size DAC steps over the 12 codes about mid-scale."""
+    as 4 units in series (an even count: the sense takes the middle node), half-size DAC steps over the
+    12 codes about mid-scale."""
     v = start_design(base, fc_hz)
-    v.update(gate_sense=1, a_sense_m2=800e-12, w_pair_m=2 * v["w_pair_m"], m3_series=3, rho=0.19, fine=12,
+    v.update(gate_sense=1, a_sense_m2=800e-12, w_pair_m=2 * v["w_pair_m"], m3_series=4, rho=0.19, fine_half=6,
              c1_f=1.2 * v["c1_f"], c_ac_f=3e-12)
     return v
 
@@ -1105,6 +1185,8 @@ def optimise_k(k, fc_hz, spec, base, tables_dir=lookup.TABLES_DIR, passes=PASSES
                  "others_g": max([g for kk, (_, _, g) in rc.items() if kk.split("@")[0] != row] or [0.0])}
         log(f"  k = {k}, reach of {row}: g {reach['row_g']:+.3f} with the other constraints at g <= "
             f"{reach['others_g']:+.3f}")
+        if feasible(rc) or _better(r_best, best, None):
+            best = r_best                 # the reach's passes found a better result: it is the best
     return {"k": k, "passes": passes_out, "best": best, "reach": reach}
 
 
@@ -1183,6 +1265,16 @@ def _plain(x):
     return x
 
 
+def _relative(path):
+    """A path inside the project relative to its root; elsewhere its file name only (the record then
+    does not depend on where the checkout lies)."""
+    p = Path(path).resolve()
+    try:
+        return str(p.relative_to(kit.project_root().resolve()))
+    except ValueError:
+        return p.name
+
+
 def row_table(figs, cons, spec):
     """The predicted rows at every corner: {row: {corner or point: {figure, kept_limit (the specification's
     limit less MARGINS), margin (figure to kept limit, row units, positive inside), g, met}}}."""
@@ -1208,8 +1300,8 @@ def design_record(rate_bps, cut, chosen, per_k, spec, counter):
     sizes = {
         "variables": v,
         "ota": f["params"],
-        "dac": {"style": "binary" if v["fine"] == 0 else "thermometer with half-size elements about mid-scale",
-                "k0_half_units": v["k0_half"], "fine_window_steps": v["fine"], "units_half_by_code": units,
+        "dac": {"style": "binary" if v["fine_half"] == 0 else "thermometer with half-size elements about mid-scale",
+                "k0_half_units": v["k0_half"], "fine_window_steps": 2 * v["fine_half"], "units_half_by_code": units,
                 "i_half_unit_tt_a": f["iu_half_tt_a"], "tail_over_reference": TAIL_OVER_REF},
         "k": chosen["k"],
         "caps_f": {"node_total_tt": f["node_total_f"], "node_mos_tt": f["node_mos_f"], "node_mim": f["node_mim_f"],
@@ -1218,9 +1310,9 @@ def design_record(rate_bps, cut, chosen, per_k, spec, counter):
     predicted = {
         "supply_current_worst_a": worst_i, "supply_current_worst_corner": worst_name,
         "supply_current_ss_hot_a": f["corners"]["ss_hot"]["idd_a"] if "ss_hot" in f["corners"] else None,
-        "sigma_over_mean_gm": f["spread"]["per_ota"], "spread_terms": {k_: f["spread"][k_] for k_ in
-                                                                       ("m3_vt", "pair_vt", "m3_pair_beta", "tails",
-                                                                        "sense")},
+        "sigma_over_mean_gm": f["spread"]["per_ota"],
+        "spread_terms": {k_: f["spread"][k_] for k_ in ("m3_vt", "m3_beta", "pair_vt", "pair_beta", "mx_vt",
+                                                         "mx_beta", "mx_bias", "tails") if k_ in f["spread"]},
         "gate": "input CM sense (hand model, docs/sizing.md)" if v["gate_sense"] else "VCM",
         "sigma_cm_v": f["spread"]["sigma_cm_v"], "cm_slope_per_v": f["spread"]["slope_per_v"],
         "cutoff_error_mismatch_pct": f["mismatch"]["pct"], "cutoff_error_mismatch_sets": f["mismatch"],
@@ -1233,7 +1325,7 @@ def design_record(rate_bps, cut, chosen, per_k, spec, counter):
         "rate_bps": rate_bps,
         "cutoff": {"fc_hz": cut.fc_hz, "eye": cut.eye_fraction, "rule": f"lowest fc with the eye >= {filters.EYE_MIN:g} "
                                                                 "of the chip swing (jelly_gm/filters.py)"},
-        "specification": spec["limits_path"].replace(str(kit.project_root()) + "/", ""),
+        "specification": _relative(spec["limits_path"]),
         "margins": MARGINS,
         "status": "feasible" if b[3] <= 0 else "infeasible",
         "binding": {"constraint": b[0], "figure": b[1], "kept_limit": b[2], "g": b[3]},

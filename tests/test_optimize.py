@@ -90,14 +90,14 @@ def test_binary_dac_is_k0_plus_code():
 
 
 def test_fine_window_halves_the_steps_about_mid_scale():
-    u = o.dac_units(48, 8)
+    u = o.dac_units(48, 4)
     steps = np.diff(u)
     assert np.all(steps > 0)
     assert list(steps[12:20]) == [1] * 8 and steps[11] == 2 and steps[20] == 2
     assert u[31] - u[0] == 2 * 31 - 8
 
 
-@pytest.mark.parametrize("k0, fine", [(48.5, 0), (48, -1), (48, 32), (True, 0)])
+@pytest.mark.parametrize("k0, fine", [(48.5, 0), (48, -1), (48, 16), (True, 0)])
 def test_dac_refuses_bad_inputs(k0, fine):
     with pytest.raises(o.OptimiseError):
         o.dac_units(k0, fine)
@@ -261,6 +261,38 @@ def test_each_row_just_past_and_inside(first, row, key, side):
         assert (cons[f"{row}@ss_hot"][2] <= 0) is met
 
 
+def test_constraint_names_do_not_depend_on_the_code(first):
+    f = copy.deepcopy(first["full"])
+    names = set(o.constraints(f, first["spec"]))
+    c = f["corners"]["ff_cold"]
+    old = c["code"]
+    c["code"] = old + 1
+    c["phase_deg"] = {0: c["phase_deg"][0], old + 1: c["phase_deg"][old], 31: c["phase_deg"][31]}
+    assert set(o.constraints(f, first["spec"])) == names
+
+
+@pytest.mark.parametrize("row, key", [("trim_range_high", "trim_high_pct")])
+def test_a_lower_limit_just_past_and_inside(first, row, key):
+    full, spec = first["full"], first["spec"]
+    lim = spec["rows"][row]["min"] + o.MARGINS[row]
+    for eps, met in ((0.001, True), (-0.001, False)):
+        f = copy.deepcopy(full)
+        f["corners"]["ff_cold"][key] = lim + eps
+        assert (o.constraints(f, spec)[f"{row}@ff_cold"][2] <= 0) is met
+    for eps, met in ((0.001, True), (-0.001, False)):
+        f = copy.deepcopy(full)
+        f["corners"]["ss_hot"]["headroom_v"] = o.MARGINS["headroom_v"] + eps
+        assert (o.constraints(f, spec)["headroom@ss_hot"][2] <= 0) is met
+
+
+def test_sense_needs_an_even_composite(first):
+    for m, ok in ((1, False), (2, True), (3, False), (4, True)):
+        f = dict(first["full"], variables=dict(first["v"], gate_sense=1, m3_series=m))
+        assert (o.constraints(f, first["spec"])["sense_needs_even_m"][2] <= 0) is ok
+    f = dict(first["full"], variables=dict(first["v"], gate_sense=0, m3_series=3))
+    assert "sense_needs_even_m" not in o.constraints(f, first["spec"])
+
+
 def test_reduced_model_equals_the_full_at_its_anchor(first):
     a = o.Anchor(first["v"], 2, first["fc"], first["full"], first["spec"])
     r = o.reduced_figures(first["v"], 2, a)
@@ -269,6 +301,12 @@ def test_reduced_model_equals_the_full_at_its_anchor(first):
         assert rc["idd_a"] == pytest.approx(c["idd_a"], rel=1e-9)
         assert rc["vn_in_vrms"] == pytest.approx(c["vn_in_vrms"], rel=1e-9)
         assert rc["thd_db"] == pytest.approx(c["thd_db"], abs=1e-9)
+        assert rc["code"] == c["code"]
+        assert rc["residual_pct"] == pytest.approx(c["residual_pct"], abs=0.05)
+        assert rc["headroom_v"] == pytest.approx(c["headroom_v"], abs=1e-9)
+        assert rc["vos_3sigma_v"] == pytest.approx(c["vos_3sigma_v"], rel=1e-9)
+        for key in (0, c["code"], 31):
+            assert rc["phase_deg"][key] == pytest.approx(c["phase_deg"][key], abs=1e-6)
     assert r["mismatch"]["pct"] == pytest.approx(first["full"]["mismatch"]["pct"], abs=1e-6)
 
 
@@ -319,13 +357,56 @@ def test_an_unreachable_specification_is_reported_infeasible(first, tmp_path):
 
 # ---- the search's pieces -----------------------------------------------------------------------------
 
-def test_sense_sigma_by_hand():
-    """The CM sense's error: MX of 400 um2 (W = L = 20 um) against a pair device of 120 um x 1 um:
-    sqrt((4.5/20)^2 + (4.5/sqrt(120))^2/2) mV = 0.371 mV; none without the sense."""
-    v = dict(o.start_design(), gate_sense=1, a_sense_m2=400e-12, w_pair_m=120e-6, l_pair_m=1e-6)
-    hand = math.sqrt((4.5e-3 / 20) ** 2 + (4.5e-3 / math.sqrt(120)) ** 2 / 2)
-    assert o.sense_sigma_v(v) == pytest.approx(hand, rel=1e-9)
-    assert o.sense_sigma_v(dict(v, gate_sense=0)) == 0.0
+def test_spread_terms_by_hand_with_and_without_the_sense():
+    """M3 of m = 2 units of W3 = rho m W = 0.2 x 2 x 100 um at 1 um: area 80 um2; (N-1)/N at rho 0.2 is
+    5/7; with (gm/ID)_M3 = 25 /V the M3 term is 5/7 x 25 x 4.5 mV um/sqrt(80 um2). On VCM the pair's
+    term is there and MX's is not; with the sense the pair's leaves and MX's (W = L = 20 um) enters."""
+    v = dict(o.start_design(), rho=0.2, m3_series=2, w_pair_m=100e-6, l_pair_m=1e-6, gate_sense=0,
+             a_sense_m2=400e-12)
+    frac = 5.0 / 7.0
+    t = o.spread_terms(v, 0.2, 25.0, 0.002, 2e-6, lookup.TABLES_DIR)
+    assert t["m3_vt"] == pytest.approx(frac * 25 * 4.5e-3 / math.sqrt(80), rel=1e-9)
+    assert t["pair_vt"] == pytest.approx(frac * 25 * 4.5e-3 / math.sqrt(100) / math.sqrt(2), rel=1e-9)
+    assert "mx_vt" not in t and t["tails"] == 0.002
+    s_ = o.spread_terms(dict(v, gate_sense=1), 0.2, 25.0, 0.002, 2e-6, lookup.TABLES_DIR)
+    assert "pair_vt" not in s_ and "pair_beta" not in s_
+    assert s_["mx_vt"] == pytest.approx(frac * 25 * 4.5e-3 / 20, rel=1e-9)
+    assert s_["mx_bias"] > 0
+    assert s_["total"] == pytest.approx(math.sqrt(sum(x ** 2 for kk, x in s_.items() if kk != "total")))
+
+
+def test_threshold_factor_is_half_the_mid_step():
+    u = o.dac_units(48, 0)
+    assert o.threshold_factor(u) == pytest.approx(math.sqrt(82 / 80), rel=1e-12)
+
+
+def test_cutoff_error_by_the_sensitivities():
+    """C1 alone x1.06 moves fc by 1.06^(-1/6) - 1 = -0.966 %; C2 alone by 1.06^(-2/3) - 1 = -3.811 %;
+    Gm x1.02 on the design's caps by +2 %."""
+    c = np.array([1.0, 2.0, 1.0]) * 1e-12
+    assert o.cutoff_error_pct(1.0, 1.0, c, c) == pytest.approx(0.0, abs=1e-9)
+    assert o.cutoff_error_pct(1.0, 1.0, c * [1.06, 1, 1], c) == pytest.approx(-0.9665, abs=2e-3)
+    assert o.cutoff_error_pct(1.0, 1.0, c * [1, 1.06, 1], c) == pytest.approx(-3.811, abs=2e-3)
+    assert o.cutoff_error_pct(1.02, 1.0, c, c) == pytest.approx(2.0, abs=1e-6)
+
+
+def test_mismatch_row_takes_the_larger_edge_both_orders():
+    """A DAC whose step below tt's code is twice the step above it: the row is the larger of the two
+    edges' figures, whichever edge is larger."""
+    from jelly_gm import calibration
+    u = o.dac_units(48, 1)                      # half-size steps at codes 15 and 16 only
+    g = u / u[16] * 7e-6
+    h = o.threshold_factor(u)
+    r = o.mismatch_row(g, 16, 0.005, 2, 0.0, 18.9, h, n_sets=300)
+    each = []
+    for c in (15, 16):
+        f = calibration.row_figure(g, float(g[c + 1] / h), 0.005, 2, n_sets=300, sigma_cm_v=0.0, slope_per_v=18.9,
+                                   sigma_comp_rel=o.SIGMA_COMP_REL, threshold_factor=h)
+        each.append(100 * (abs(f["mean_all"]) + 3 * f["sigma_all"]) + o.SYSTEMATIC_PCT)
+    assert r["pct"] == pytest.approx(max(each), rel=1e-12)
+    r2 = o.mismatch_row(g[::-1].copy()[::-1], 16, 0.005, 2, 0.0, 18.9, h, n_sets=300)
+    assert r2["pct"] == r["pct"]
+    assert each[0] != pytest.approx(each[1], rel=1e-3)
 
 
 def test_trust_box_holds_the_anchor_and_the_bounds():
