@@ -85,10 +85,10 @@ N_CODES = calibration.N_CODES
 
 SENSE_OVER_TAIL = 1.0 / 16    # the CM sense's level shifter MX carries I_tail/16
 
-PASSES = 6                    # trust-region passes (reduced model -> full model) per k
-REACH_PASSES = 4              # passes of the binding row's reach when no design meets every row
+PASSES = 5                    # trust-region passes (reduced model -> full model) per k
+REACH_PASSES = 3              # passes of the binding row's reach when no design meets every row
 TRUST_START, TRUST_MIN, TRUST_MAX = 0.15, 0.02, 0.4   # radius in log10 (x1.41 at the start)
-INT_STEPS = {"m3_series": 1, "gate_sense": 1, "k0_half": 6, "fine_half": 2}
+INT_STEPS = {"m3_series": 1, "gate_sense": 1, "sink_units": 2, "k0_half": 6, "fine_half": 2}
 DE_SEED = 20261222
 DE_POPSIZE = 10
 DE_MAXITER = 25
@@ -106,6 +106,7 @@ VARIABLES = (("c1_f", 0.3e-12, 6e-12, True, False),
              ("c12_f", 0.0, 200e-15, False, False),
              ("gate_sense", 0, 1, False, True),
              ("a_sense_m2", 10e-12, 2000e-12, True, False),
+             ("sink_units", 1, 8, False, True),
              ("k0_half", 24, 100, False, True),
              ("fine_half", 0, 12, False, True))
 
@@ -556,7 +557,9 @@ def area_um2(v, full):
     mim_f = 2 * sum(full["node_mim_f"]) + 2 * v["c_ac_f"]
     dims = ota._dims(p)
     gate = sum(w * l for name, (_, w, l) in dims.items() if not name.startswith(("MD", "MS", "XB", "MR")))
-    gate += v["a_sense_m2"] if v["gate_sense"] else 0.0
+    if v["gate_sense"]:
+        w_x, l_x = sink_size_m(v, full["itail16_tt_a"], lookup.TABLES_DIR)
+        gate += v["a_sense_m2"] + w_x * l_x
     ota_units = 8
     return {"mim_um2": mim_f / MIM_F_PER_M2 * 1e12, "ota_unit_um2": LAYOUT_FACTOR * gate * 1e12,
             "ota_units": ota_units, "other_um2": 4000.0}
@@ -639,12 +642,11 @@ def spread_terms(v, rho_eff, g3_per_v, tails, itail_a, tables_dir, slope_tail=No
              "m3_beta": frac * ota.sigma_beta("pmos", w3, l3)}
     if v["gate_sense"]:
         side = math.sqrt(v["a_sense_m2"])
-        i_x = itail_a * SENSE_OVER_TAIL
-        w_x = i_x / _id_per_w_fast("nmos", "tt", LOAD_GM_ID, LOAD_L_M, 1.4, tables_dir)
+        w_x, l_x = sink_size_m(v, itail_a, tables_dir)
         terms["mx_vt"] = frac * g3_per_v * ota.sigma_vt_v("pmos", side, side)
         terms["mx_beta"] = frac * ota.sigma_beta("pmos", side, side)
-        terms["mx_bias"] = frac * math.sqrt((LOAD_GM_ID * ota.sigma_vt_v("nmos", w_x, LOAD_L_M)) ** 2
-                                            + ota.sigma_beta("nmos", w_x, LOAD_L_M) ** 2)
+        terms["mx_bias"] = frac * math.sqrt((LOAD_GM_ID * ota.sigma_vt_v("nmos", w_x, l_x)) ** 2
+                                            + ota.sigma_beta("nmos", w_x, l_x) ** 2)
     else:
         terms["pair_vt"] = frac * g3_per_v * ota.sigma_vt_v("pmos", wp, lp) / math.sqrt(2)
         terms["pair_beta"] = frac * ota.sigma_beta("pmos", wp, lp) / math.sqrt(2)
@@ -656,6 +658,15 @@ def spread_terms(v, rho_eff, g3_per_v, tails, itail_a, tables_dir, slope_tail=No
     terms["tails"] = float(tails)
     terms["total"] = math.sqrt(sum(x ** 2 for x in terms.values()))
     return terms
+
+
+def sink_size_m(v, itail_a, tables_dir):
+    """(W, L) of the sense's bias sink: sink_units NMOS units of LOAD_L_M in series, each q times the
+    width one unit would need for I_tail/16 at LOAD_GM_ID (the equivalent W/L, and so gm/ID, stay those
+    of one unit; the area grows as q^2)."""
+    q = int(v["sink_units"])
+    w1 = itail_a * SENSE_OVER_TAIL / _id_per_w_fast("nmos", "tt", LOAD_GM_ID, LOAD_L_M, 1.4, tables_dir)
+    return w1 * q, LOAD_L_M * q
 
 
 def threshold_factor(units):
@@ -995,16 +1006,16 @@ def start_design(base=None, fc_hz=None):
     fc = 1e6 if fc_hz is None else fc_hz
     return {"c1_f": gm16 / (2 * math.pi * fc), "rho": rho, "w_pair_m": wp, "l_pair_m": pr["l_m"], "m3_series": 1,
             "l_tail_m": mi["l_m"], "gm_id_tail_per_v": 6.2, "a_cmfb_m2": cp["w_finger_m"] * cp["fingers"] * cp["l_m"],
-            "c_ac_f": 2e-12, "c12_f": 0.0, "gate_sense": 0, "a_sense_m2": 100e-12, "k0_half": 2 * base["dac"]["k0"], "fine_half": 0}
+            "c_ac_f": 2e-12, "c12_f": 0.0, "gate_sense": 0, "a_sense_m2": 100e-12, "sink_units": 1, "k0_half": 2 * base["dac"]["k0"], "fine_half": 0}
 
 
 def plan_start(base=None, fc_hz=None):
     """A second start: the first OTA with the plan's fixes (architecture §2.3, §2.5, §2.6; DR-19, DR-20,
     DR-23): the gate on the input CM sense (MX of 800 um2), pair and M3 widened x2 at L = 1 um with M3
-    as 4 units in series (an even count: the sense takes the middle node), half-size DAC steps over the
-    12 codes about mid-scale."""
+    as 4 units in series (an even count: the sense takes the middle node), the sense's sink as 4 units,
+    half-size DAC steps over the 12 codes about mid-scale."""
     v = start_design(base, fc_hz)
-    v.update(gate_sense=1, a_sense_m2=800e-12, w_pair_m=2 * v["w_pair_m"], m3_series=4, rho=0.19, fine_half=6,
+    v.update(gate_sense=1, a_sense_m2=800e-12, w_pair_m=2 * v["w_pair_m"], m3_series=4, rho=0.19, fine_half=6, sink_units=4,
              c1_f=1.2 * v["c1_f"], c_ac_f=3e-12)
     return v
 
@@ -1228,16 +1239,17 @@ def mismatch_would_take(figs, k, keep_pct):
     return {"factor": lo, "sigma_ota": sp["per_ota"] * lo, "sigma_cm_v": sp["sigma_cm_draw_v"] * lo}
 
 
-def sweep_sigma(anchor, k, spec, sigmas, counter, popsize=DE_POPSIZE, maxiter=DE_MAXITER):
-    """Least current of the reduced model about the anchor when the mismatch row is replaced by
-    sigma/mean of one OTA's Gm <= s (each s of sigmas): {s: (I_DD in A or None, binding)}."""
+def sweep_sigma(anchor, k, spec, sigmas, counter, popsize=DE_POPSIZE, maxiter=DE_MAXITER, box=None):
+    """Least current of the reduced model about the anchor (inside box, the whole range for None) when the
+    mismatch row is replaced by sigma/mean of one OTA's Gm <= s (each s of sigmas): {s: (I_DD in A or
+    None, binding)}."""
     out = {}
     rows = copy.deepcopy(spec)
     rows["rows"]["cutoff_error_mismatch"] = {"min": -1e9, "max": 1e9}
     for s in sigmas:
         def extra(f, s=s):
             return {"sigma_ota_allowed": (f["sigma_ota"], s, (f["sigma_ota"] - s) / (0.1 * s))}
-        x, f = search_reduced(anchor, k, rows, counter, popsize, maxiter, extra=extra)
+        x, f = search_reduced(anchor, k, rows, counter, popsize, maxiter, extra=extra, box=box)
         if f is None:
             out[s] = (None, "model failed")
             continue
@@ -1372,19 +1384,20 @@ def size(rate_bps, ks=(1, 2, 3, 4), limits_path=kit.LIMITS, cell_rows_path=CELL_
         f"k in {list(ks)}, {passes} passes, DE popsize {popsize}, maxiter {maxiter}")
     args = [(k, cut.fc_hz, spec, base, tables_dir, passes, popsize, maxiter, margins, name)
             for k in ks for name in STARTS]
+    got = []
     if jobs > 1:
         from concurrent.futures import ProcessPoolExecutor
         with ProcessPoolExecutor(max_workers=jobs) as pool:
-            got = list(pool.map(_optimise_k_job, args))
+            for r in pool.map(_optimise_k_job, args):      # in order; each job's lines as it is collected
+                for line in r[2]:
+                    log(line)
+                got.append(r)
     else:
         got = [_optimise_k_job(a, log) for a in args]
     per_k, failed = [], []
     for r, cnt, lines, err in got:
         for key in counter:
             counter[key] += cnt[key]
-        if jobs > 1:
-            for line in lines:
-                log(line)
         if r is None:
             failed.append(err)
             continue

@@ -2,7 +2,8 @@
 DR-22): the least supply current against the replica's copies k, and against the sigma/mean of one OTA's
 Gm allowed.
 
-Both come from the reduced model of jelly_gm/optimize.py about one anchor each, the anchor being the
+Both come from the reduced model of jelly_gm/optimize.py about one anchor each, searched inside
+optimize.trust_box(v, 0.4) about it, the anchor being the
 variables a `jelly-gm size` record holds (its design or closest candidate) evaluated by the full model
 at that k: for each k, the least worst-corner current meeting every row but cutoff_error_mismatch and
 the cutoff_error_mismatch that design gives; for each sigma/mean s at the record's k, the least current
@@ -23,6 +24,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 from jelly_gm import filters, lookup, optimize  # noqa: E402
 
 SIGMAS = (0.003, 0.005, 0.007, 0.010, 0.015, 0.020)
+BOX = 0.4           # the search box about the anchor, optimize.trust_box's widest (x2.5 in log10)
 KS = (1, 2, 3, 4)
 NO_ROW = 1e9
 
@@ -48,7 +50,7 @@ def _least_without_row(args):
     anchor, spec = _anchor(v, k, rate)
     s = json.loads(json.dumps(spec))
     s["rows"]["cutoff_error_mismatch"] = {"min": -NO_ROW, "max": NO_ROW}
-    x, f = optimize.search_reduced(anchor, k, s, optimize.new_counter())
+    x, f = optimize.search_reduced(anchor, k, s, optimize.new_counter(), box=optimize.trust_box(v, BOX))
     if f is None:
         return k, None, None, "model failed"
     cons = optimize.constraints(f, s)
@@ -59,7 +61,7 @@ def _least_without_row(args):
 def _least_at_sigma(args):
     v, k, rate, sigma = args
     anchor, spec = _anchor(v, k, rate)
-    got = optimize.sweep_sigma(anchor, k, spec, [sigma], optimize.new_counter())
+    got = optimize.sweep_sigma(anchor, k, spec, [sigma], optimize.new_counter(), box=optimize.trust_box(v, BOX))
     i, b = got[sigma]
     return sigma, i, b
 

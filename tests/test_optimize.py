@@ -372,6 +372,11 @@ def test_spread_terms_by_hand_with_and_without_the_sense():
     assert "pair_vt" not in s_ and "pair_beta" not in s_
     assert s_["mx_vt"] == pytest.approx(frac * 25 * 4.5e-3 / 20, rel=1e-9)
     assert s_["mx_bias"] > 0
+    s4 = o.spread_terms(dict(v, gate_sense=1, sink_units=4), 0.2, 25.0, 0.002, 2e-6, lookup.TABLES_DIR)
+    w1, l1 = o.sink_size_m(dict(v, sink_units=1), 2e-6, lookup.TABLES_DIR)
+    w4, l4 = o.sink_size_m(dict(v, sink_units=4), 2e-6, lookup.TABLES_DIR)
+    assert (w4, l4) == pytest.approx((4 * w1, 4 * l1))
+    assert s4["mx_bias"] < s_["mx_bias"] / 3      # sigma_VT over an area x16
     assert s_["total"] == pytest.approx(math.sqrt(sum(x ** 2 for kk, x in s_.items() if kk != "total")))
 
 
