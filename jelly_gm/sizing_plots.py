@@ -23,7 +23,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 from jelly_gm import filters, lookup, optimize  # noqa: E402
 
-SIGMAS = (0.003, 0.005, 0.007, 0.010, 0.015, 0.020)
+SIGMAS = (0.004, 0.007, 0.010, 0.015, 0.020)
 BOX = 0.4           # the search box about the anchor, optimize.trust_box's widest (x2.5 in log10)
 KS = (1, 2, 3, 4)
 NO_ROW = 1e9
@@ -75,7 +75,7 @@ def main(argv=None):
     out = Path(argv[1])
     v, k = _candidate(rec)
     rate = rec["rate_bps"]
-    with ProcessPoolExecutor(max_workers=4) as pool:
+    with ProcessPoolExecutor(max_workers=3) as pool:
         by_k = list(pool.map(_least_without_row, [(v, kk, rate) for kk in KS]))
         by_s = list(pool.map(_least_at_sigma, [(v, k, rate, s) for s in SIGMAS]))
     fig, ax = plt.subplots(figsize=(5.5, 3.6))

@@ -467,3 +467,11 @@ def test_row_table_margin_sign_on_both_sides():
     assert t["thd"]["tt"]["margin"] == pytest.approx(3.0) and t["thd"]["tt"]["met"]
     assert t["trim_range_high"]["tt"]["margin"] == pytest.approx(-1.0) and not t["trim_range_high"]["tt"]["met"]
     assert t["input_noise"]["ss_hot"]["margin"] == pytest.approx(-5.0)
+
+
+def test_plots_refuse_a_record_without_a_design():
+    from jelly_gm import sizing_plots
+    with pytest.raises(o.OptimiseError, match="neither a design nor a closest candidate"):
+        sizing_plots._candidate({"status": "infeasible"})
+    v, k = sizing_plots._candidate({"design": {"variables": {"rho": 0.2}, "k": 3}})
+    assert k == 3 and v["rho"] == 0.2
