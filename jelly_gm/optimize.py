@@ -115,16 +115,21 @@ class OptimiseError(ValueError):
     """A specification, variable or design the optimiser can't use."""
 
 
+def _read_toml(path, what):
+    """A TOML file as a dict; a missing or garbled file fails naming it."""
+    try:
+        return tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise OptimiseError(f"no {what} at {path}") from None
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as err:
+        raise OptimiseError(f"{path}: not a readable TOML file ({err})") from None
+
+
 def read_spec(limits_path=kit.LIMITS, cell_rows_path=CELL_ROWS):
     """The rows the optimiser holds, read with tomllib: {row: {min, max, unit}}, the corners and the OTA's
     phase row. A missing or garbled file, a missing row or a row without its limit fails."""
     limits_path, cell_rows_path = Path(limits_path), Path(cell_rows_path)
-    try:
-        spec = tomllib.loads(limits_path.read_text())
-    except FileNotFoundError:
-        raise OptimiseError(f"no specification at {limits_path}") from None
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as err:
-        raise OptimiseError(f"{limits_path}: not a readable TOML file ({err})") from None
+    spec = _read_toml(limits_path, "specification")
     rows = {}
     for s in spec.get("spec", []):
         if not isinstance(s, dict) or "name" not in s:
@@ -151,12 +156,7 @@ def read_spec(limits_path=kit.LIMITS, cell_rows_path=CELL_ROWS):
         out[name] = {**lim, "unit": r.get("unit", ""), "samples": r.get("samples")}
     if "area" in rows and "max" in rows["area"]:
         out["area"] = {"max": float(rows["area"]["max"]), "unit": rows["area"].get("unit", ""), "stretch": True}
-    try:
-        cell = tomllib.loads(cell_rows_path.read_text())
-    except FileNotFoundError:
-        raise OptimiseError(f"no cell rows at {cell_rows_path}") from None
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as err:
-        raise OptimiseError(f"{cell_rows_path}: not a readable TOML file ({err})") from None
+    cell = _read_toml(cell_rows_path, "cell rows")
     phase = [s for s in cell.get("spec", []) if isinstance(s, dict) and s.get("name") == "ota_phase"]
     if not phase or "min" not in phase[0] or "max" not in phase[0]:
         raise OptimiseError(f"{cell_rows_path}: no ota_phase row with min and max")
@@ -174,16 +174,9 @@ def rppd_factor(corner):
     section res_<res> over res_typ's, times 1 + tc1 dT + tc2 dT^2 (resistors_mod.lib, dT from 27 C)."""
     import re
     d = ota._kit_models_dir()
-    text = (d / "cornerRES.lib").read_text()
 
     def rsh(sec):
-        m = re.search(rf"^\.LIB\s+res_{sec}\s*$(.*?)^\.ENDL", text, re.M | re.S | re.I)
-        if m is None:
-            raise kit.KitError(f"no section res_{sec} in cornerRES.lib")
-        e = re.search(r"rsh_rppd\s*=\s*([0-9.eE+-]+)", m.group(1))
-        if e is None:
-            raise kit.KitError(f"res_{sec} sets no rsh_rppd")
-        return float(e.group(1))
+        return float(ota.corner_lib_param("cornerRES.lib", f"res_{sec}", "rsh_rppd"))
     mod = (d / "resistors_mod.lib").read_text()
     m = re.search(r"\.model\s+res_rppd\s+r3_cmc(.*?)(?:^\.ends|^\.model)", mod, re.S | re.I | re.M)
     if m is None:

@@ -1041,19 +1041,24 @@ def tail_for_gm_a(gm_target_s, params, corner, vcm_v=None, tables_dir=TABLES_DIR
     return float(brentq(f, lo, hi, xtol=1e-15, rtol=1e-10))
 
 
+def corner_lib_param(lib, section, param):
+    """The expression a section (.LIB ... .ENDL) of one of the kit's corner libraries sets for a
+    parameter, as text; a missing section or parameter fails naming it."""
+    text = (_kit_models_dir() / lib).read_text()
+    m = re.search(rf"^\.LIB\s+{section}\s*$(.*?)^\.ENDL", text, re.M | re.S | re.I)
+    if m is None:
+        raise kit.KitError(f"no section {section} in {lib}")
+    e = re.search(rf"{param}\s*=\s*(\S+)", m.group(1))
+    if e is None:
+        raise kit.KitError(f"{section} of {lib} sets no {param}")
+    return e.group(1)
+
+
 def mim_factor(corner):
     """The MIM capacitance of the corner against typical: cap_carea of the kit's cornerCAP.lib
     section cap_<cap> (the specification names wcs, bcs or typ) over cap_typ's."""
-    text = (_kit_models_dir() / "cornerCAP.lib").read_text()
-
     def carea(sec):
-        m = re.search(rf"^\.LIB\s+cap_{sec}\s*$(.*?)^\.ENDL", text, re.M | re.S | re.I)
-        if m is None:
-            raise kit.KitError(f"no section cap_{sec} in cornerCAP.lib")
-        e = re.search(r"cap_carea\s*=\s*(\S+)", m.group(1))
-        if e is None:
-            raise kit.KitError(f"cap_{sec} sets no cap_carea")
-        return float(np.prod([float(x) for x in e.group(1).split("*")]))
+        return float(np.prod([float(x) for x in corner_lib_param("cornerCAP.lib", f"cap_{sec}", "cap_carea").split("*")]))
     return carea(kit.corner(corner)["cap"]) / carea("typ")
 
 

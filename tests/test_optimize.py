@@ -475,3 +475,12 @@ def test_plots_refuse_a_record_without_a_design():
         sizing_plots._candidate({"status": "infeasible"})
     v, k = sizing_plots._candidate({"design": {"variables": {"rho": 0.2}, "k": 3}})
     assert k == 3 and v["rho"] == 0.2
+
+
+def test_corner_library_parameter_missing_fails():
+    from jelly_gm import ota
+    assert float(ota.corner_lib_param("cornerRES.lib", "res_typ", "rsh_rppd")) > 0
+    with pytest.raises(kit.KitError, match="no section cap_nokit"):
+        ota.corner_lib_param("cornerCAP.lib", "cap_nokit", "cap_carea")
+    with pytest.raises(kit.KitError, match="sets no rsh_nokit"):
+        ota.corner_lib_param("cornerRES.lib", "res_typ", "rsh_nokit")
