@@ -19,8 +19,10 @@ Two models evaluate a design:
   reduced_figures() hand scaling laws about an anchor design that full_figures() evaluated
                     (each law in its docstring), milliseconds a call.
 scipy's differential_evolution (fixed seed, one worker) minimises the reduced model's current
-under its constraints; the full model then re-evaluates the result, which becomes the next
-anchor (at most PASSES passes). Rows, margins and feasibility are always the full model's.
+under its constraints inside a trust region about the anchor; the full model then re-evaluates
+the result, which becomes the next anchor when it is better (at most PASSES passes, then
+REACH_PASSES of the binding row's reach when none is feasible). Rows, margins and feasibility
+are always the full model's. Each k is searched on its own: no k's design is tried at another k.
 
 Every row's limit is read from the specification with tomllib (signoff/channel_filter.limits.toml)
 and the OTA's phase row from the project's signoff/channel_filter.toml; MARGINS holds the margin
@@ -365,24 +367,27 @@ def full_figures(v, k, fc_hz, spec, base, tables_dir=lookup.TABLES_DIR, counter=
     """Every figure of the design at every corner at its calibrated code, from the tables' OTA model.
 
     The design: variables v (VARIABLES), replica copies k, cutoff fc_hz. Steps (docs/sizing.md §2):
-      1. the tail at tt code 16 that gives Gm = omega_c C1 (ota.tail_for_gm_a), so tt lands at mid-scale;
-         the cell from cell_params(); I_u per half unit from it;
+      1. the tail at tt code 16 that gives Gm = omega_c C1: ota.tail_for_gm_a (ideal tails), then scaled
+         by Gm(16) with the mirror's own tails (ota.gm_model_s), up to 3 passes as the MOS caps follow
+         the sizes; the cell from cell_params(); I_u per half unit from it;
       2. at each corner, I_u x the constant-gm bias's factor b = (n U_T)_c/(n U_T)_tt x R_tt/R_c
          (architecture §2.5, rppd_factor); Gm at codes 0, 16, 31 (ota.gm_model_s), ln Gm quadratic in
-         ln units between them; the needed Gm = omega_c (C_mim x MIM factor + C_MOS) of node 1 (and 2, 3
-         alike); the code the rounding SAR lands at (calibration.land);
+         ln units between them; the replica's target omega_c (C_mim x MIM factor + C_MOS) of node 1; the
+         code the SAR lands at with the comparator's fixed threshold (calibration.land,
+         threshold_factor); the filter's cutoff error from every node (cutoff_error_pct);
       3. at that code: the operating point (current), HD (ota.harmonic_distortion at the node swings),
          noise (ota.noise, the ladder's integral, ladder.input_noise_vrms with the divider), offset
          (ota.offset_sigma, offset_factor), phase at codes 0, the landed code and 31 (ota.excess_phase
          with the S1/S2 wiring, plus composite_lead_deg), headroom of the tails;
-      4. at tt: the per-OTA Gm spread (ota.gm_spread, shared reference), the CMFB's CM sigma, the slope,
-         and the cutoff_error_mismatch draw at tt's worst landing (calibration.row_figure, edge of tt's code).
-    Returns a dict of per-corner records, tt's spread and the rows (assess() judges them)."""
+      4. at tt: the per-OTA Gm spread (spread_terms, with ota.gm_spread's tail term), the CMFB's CM
+         sigma, the slope, and cutoff_error_mismatch at tt's worst landing (mismatch_row: the larger of
+         the edges below and above tt's code).
+    Returns a dict of per-corner records, tt's spread and the mismatch row (constraints() judges them)."""
     t0 = time.time()
     corners = spec["corners"]
     wc = 2 * math.pi * fc_hz
     units = dac_units(v["k0_half"], v["fine_half"])
-    # step 1: the cell at tt, sized for the needed Gm at code 16 (two passes: MOS caps depend on sizes)
+    # step 1: the cell at tt, sized for the needed Gm at code 16 (passes: the MOS caps follow the sizes)
     itail = 2e-6
     params = None
     for _ in range(3):
@@ -1293,7 +1298,7 @@ def row_table(figs, cons, spec):
 
 
 def design_record(rate_bps, cut, chosen, per_k, spec, counter):
-    """build/design.json's content (docs/sizing.md §4): the cutoff, the status (feasible or infeasible
+    """build/design.json's content (docs/sizing.md §3): the cutoff, the status (feasible or infeasible
     with the binding constraint), every device size, k0 and the DAC, k, C1...C3 and C_ac, the rows at
     every corner with their margins, sigma/mean of one OTA's Gm and the predicted cutoff_error_mismatch.
     An infeasible result carries its closest candidate under 'closest_candidate', never as 'design'."""

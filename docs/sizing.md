@@ -114,7 +114,7 @@ design the full model has evaluated:
 | noise | √(T/C)/g_ac (ξ held) |
 | offset | the pair's share of σ² over its area, /g_ac |
 | phase | the anchor's phase × C_S/C_S,a × I_a/I, C_12's derivative at the anchor, plus the composite's lead |
-| spread | spread_hand(): the M3, pair, β and tail terms at their areas and gm/ID |
+| spread | spread_terms(): the M3, pair (or MX and its sink), β and tail terms at their areas and gm/ID |
 | output-CM σ | cm_sigma_hand(): ota.cmfb_cm_sigma_v's equation at the variables' sizes |
 
 Each figure is then scaled, by ratio (current, noise, offset, spread, CM σ) or by difference
