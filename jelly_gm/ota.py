@@ -264,7 +264,11 @@ class _Dev:
 
 
 def _dims(params):
-    """Drawn sizes of every device of the cell (SI), by name: (kind, W total, L)."""
+    """Drawn sizes of every device of the cell (SI), by name: (kind, W total, L). A series
+    composite (M3, and MX, MK of the sense in schema 2) is read as its equivalent device: W of
+    one unit over the count, at the unit's L."""
+    if schema_of(params) == 2:
+        return _dims_v2(params)
     pr, dg, mi, cp, ld, dac, sw = (params[k] for k in
                                    ("pair", "degen", "mirror", "cmfb_pair", "load", "dac", "switch"))
     d = {"M1": (pr["kind"], pr["w_finger_m"] * pr["fingers"], pr["l_m"]),
@@ -358,6 +362,8 @@ def _op_cached(pkey, corner, code, vcm_v, tables_dir, stamp):
 
 
 def _solve_op(params, corner, code, vcm_v, tables_dir):
+    if schema_of(params) == 2:
+        return _solve_op_v2(params, corner, code, vcm_v, tables_dir)
     c = kit.corner(corner)
     vdd = c["vdd_v"]
     dims = _dims(params)
@@ -497,6 +503,202 @@ def _first_above_floor(fn, lo, hi, steps=60):
     raise QueryError(f"no point between {lo:.3f} and {hi:.3f} V lies above the tables' current floor")
 
 
+# ---- 1b. the cell the tool writes (schema 2): no DAC, the tails' gate line a port, a gate option ----
+# (architecture §2.3 "The first sizing ... input common-mode sense", §2.5; design review DR-25, DR-30)
+
+GATES = ("vcm", "sense", "kj", "sense_held")
+SENSE_GATES = ("sense", "sense_held")
+SENSE_SPAN_V = 0.3           # V_X span either side of its balance over which MX's V_SG is tabulated
+SENSE_STEP_V = 0.025         # its step (a cubic through the points)
+
+
+def schema_of(params):
+    """1: the first OTA's cell with its own DAC (cells/ota.json); 2: the cell the tool writes from a
+    design record (no DAC; PBIAS, the tails' gate line, a port; a gate option). Anything else fails."""
+    if not isinstance(params, dict):
+        raise ValueError("the cell's parameters are not a dict")
+    s = params.get("schema", 1)
+    if s == 1 and "dac" in params:
+        return 1
+    if s == 2 and "dac" not in params:
+        return 2
+    raise ValueError(f"the cell is neither schema 1 (with a 'dac') nor schema 2 (without): schema {s!r}")
+
+
+def gate_of(params):
+    """The gate option of M3: 'vcm' (schema 1 always), 'sense', 'kj' or 'sense_held'; a sense or the
+    Krummenacher-Joehl connection needs M3 as an even number of units (X is the middle node)."""
+    if schema_of(params) == 1:
+        return "vcm"
+    g = params.get("gate")
+    if g not in GATES:
+        raise ValueError(f"gate option {g!r}: not one of {', '.join(GATES)}")
+    if g in SENSE_GATES and "sense" not in params:
+        raise ValueError(f"gate option {g!r} with no 'sense' entry")
+    m = int(params["degen"].get("series", 1))
+    if g != "vcm" and (m < 2 or m % 2):
+        raise ValueError(f"gate option {g!r} needs M3 as an even number of units (X its middle), not {m}")
+    return g
+
+
+def reference_current_a(params, code, corner=None):
+    """I_ref of a schema-2 cell at a code: iu_tt_a x units_by_code[code] x the bench's bias factor of the
+    corner (bench.bias_factor {corner: b}, 1 where none is given: the constant-gm bias's tracking,
+    architecture §2.5). The tails carry I_ref x tail_fingers_each/ref_fingers each."""
+    b = params["bench"]
+    units = b["units_by_code"]
+    code = _code(code)
+    if not 0 <= code < len(units):
+        raise ValueError(f"the trim code is 0...{len(units) - 1}, not {code}")
+    factor = float(b.get("bias_factor", {}).get(corner, 1.0)) if corner is not None else 1.0
+    i = float(b["iu_tt_a"]) * float(units[code]) * factor
+    if not (np.isfinite(i) and i > 0):
+        raise ValueError(f"the reference current at code {code} is {i!r} A")
+    return i
+
+
+def _unit_eq(part):
+    """(kind, equivalent W, L) of a series composite entry: one unit's fingers over its count."""
+    n = int(part.get("series", 1))
+    if n < 1:
+        raise ValueError(f"a series count of {n}")
+    return part["kind"], part["w_finger_m"] * part["fingers"] / n, part["l_m"]
+
+
+def _dims_v2(params):
+    pr, dg, mi, cp, ld = (params[k] for k in ("pair", "degen", "mirror", "cmfb_pair", "load"))
+    d = {"M1": (pr["kind"], pr["w_finger_m"] * pr["fingers"], pr["l_m"]),
+         "M2": (pr["kind"], pr["w_finger_m"] * pr["fingers"], pr["l_m"]),
+         "M3": (dg["kind"], dg["w_finger_m"] * dg["fingers"], dg["l_m"]),
+         "MR": (mi["kind"], mi["w_finger_m"] * mi["ref_fingers"], mi["l_m"]),
+         "MT1": (mi["kind"], mi["w_finger_m"] * mi["tail_fingers_each"], mi["l_m"]),
+         "MT2": (mi["kind"], mi["w_finger_m"] * mi["tail_fingers_each"], mi["l_m"]),
+         "MC1": (mi["kind"], mi["w_finger_m"] * mi["cmfb_tail_fingers"], mi["l_m"]),
+         "MC2": (mi["kind"], mi["w_finger_m"] * mi["cmfb_tail_fingers"], mi["l_m"]),
+         "ML1": (ld["kind"], ld["w_finger_m"] * ld["out_fingers"], ld["l_m"]),
+         "ML2": (ld["kind"], ld["w_finger_m"] * ld["out_fingers"], ld["l_m"]),
+         "ML3": (ld["kind"], ld["w_finger_m"] * ld["ref_fingers"], ld["l_m"])}
+    for name in ("MCA1", "MCA2", "MCB1", "MCB2"):
+        d[name] = (cp["kind"], cp["w_finger_m"] * cp["fingers"], cp["l_m"])
+    if gate_of(params) in SENSE_GATES:
+        s = params["sense"]
+        f = s["feed"]
+        d["MF"] = (f["kind"], f["w_finger_m"] * f["fingers"], f["l_m"])
+        d["MX"] = _unit_eq(s["shifter"])
+        d["MK"] = _unit_eq(s["sink"])
+    return d
+
+
+def _solve_op_v2(params, corner, code, vcm_v, tables_dir):
+    """Operating point of a schema-2 cell (operating_point() holds the keys). The tails' gate line
+    PBIAS comes from the reference MR (the cell's ref_fingers, the shared reference's density)
+    carrying I_ref (reference_current_a). The CMFB is solved as in schema 1. With the sense (gate
+    'sense' or 'sense_held'): the feed MF (gate PBIAS, VDD -> X) carries I_F, the sink MK (gate NCM,
+    G3 -> VSS, VDS = V_G3) I_K, and MX, a diode from X to G3, carries I_K:
+        V_G3 = V_X - V_SG,MX(I_K, VSB = VDD - V_X)                                  (DR-25)
+    The excess I_F - I_K leaves X through M3's two halves, half to each source, so each pair
+    device carries its tail's current plus (I_F - I_K)/2, and X sits above the sources by
+    (I_F - I_K)/2 over a half's conductance 2 g3. Fixed point on V_G3 (1 nV). M3's forward
+    point is read at its gate: VCM for 'vcm' and 'kj' (the inputs sit at VCM), V_G3 for the sense."""
+    c = kit.corner(corner)
+    vdd = c["vdd_v"]
+    dims = _dims(params)
+    dev = _devs(params, corner, tables_dir)
+    w = {k: v[1] for k, v in dims.items()}
+    gate = gate_of(params)
+    i_ref = reference_current_a(params, code, corner)
+    vsg_r = dev["MR"].vgs_for(i_ref, w["MR"], 0.0)
+
+    def cur(name, vgs, vds, vsb):
+        return w[name] * 1e6 * dev[name].at((), vgs, vds, vsb)["id_a"]
+
+    def tail(name, vd):
+        return cur(name, vsg_r, vdd - vd, 0.0)
+
+    # CMFB: tails MC1/MC2, pairs at balance, VCM sides into ML3 (fixed point on V_NCM), as schema 1
+    vncm = 0.6
+    for _ in range(50):
+        def fc(v):
+            ia = w["MCA1"] * 1e6 * (dev["MCA1"].at((), v - vcm_v, v, vdd - v)["id_a"]
+                                    + dev["MCA2"].at((), v - vcm_v, v - vncm, vdd - v)["id_a"])
+            return ia - tail("MC1", v)
+        hi = min(vdd - dev["MC1"].t.vds_v[0], dev["MCA1"].t.vds_v[-1]) - 1e-6
+        lo = _first_above_floor(lambda v: fc(v) + tail("MC1", v),
+                                max(vcm_v + 0.05, vncm + 0.05, vdd - 2.0) + 1e-6, hi)
+        vcs = brentq(fc, lo, hi, xtol=1e-10)
+        i_a2 = cur("MCA2", vcs - vcm_v, vcs - vncm, vdd - vcs)
+        new = dev["ML3"].vgs_for(2 * i_a2, w["ML3"], 0.0)
+        done = abs(new - vncm) < 1e-9
+        vncm = new
+        if done:
+            break
+    else:
+        raise QueryError(f"V_NCM did not settle within 1 nV in 50 passes ({vncm:.6f} V)")
+
+    def pair_vs(extra_a):
+        def fs(vs):
+            return cur("M1", vs - vcm_v, vs - vcm_v, vdd - vs) - tail("MT1", vs) - extra_a
+        lo = max(vcm_v + dev["M1"].t.vds_v[0], vdd - dev["M1"].t.vsb_v[-1]) + 1e-6
+        hi = vdd - dev["MT1"].t.vds_v[0] - 1e-6
+        lo = _first_above_floor(lambda v: fs(v) + tail("MT1", v), lo, hi)
+        if fs(lo) > 0 or fs(hi) < 0:
+            raise QueryError(f"M1: no source voltage between {lo:.3f} and {hi:.3f} V carries the tail")
+        return brentq(fs, lo, hi, xtol=1e-10)
+
+    def m3_forward(vs, vg3):
+        fwd = _point(dev["M3"], w["M3"], vs - vg3, vs - vcm_v, vdd - vs)
+        return fwd, fwd["gm_s"] + fwd["gmb_s"] + fwd["gds_s"]
+
+    sense = gate in SENSE_GATES
+    extra, vg3, vx, i_f, i_k, vsg_x = 0.0, vcm_v, None, 0.0, 0.0, 0.0
+    vs = pair_vs(0.0)
+    if sense:
+        for _ in range(60):
+            _, g3 = m3_forward(vs, vg3)
+            vx = vs + extra / (2.0 * g3)
+            i_f = cur("MF", vsg_r, vdd - vx, 0.0)
+            i_k = cur("MK", vncm, vg3, 0.0)
+            vsg_x = dev["MX"].vgs_for(i_k, w["MX"], vdd - vx)
+            new = vx - vsg_x
+            extra = (i_f - i_k) / 2.0
+            vs = pair_vs(extra)
+            done = abs(new - vg3) < 1e-9
+            vg3 = new
+            if done:
+                break
+        else:
+            raise QueryError(f"V_G3 of the sense did not settle within 1 nV in 60 passes ({vg3:.6f} V)")
+    else:
+        vx = vs
+
+    op = {"MR": _point(dev["MR"], w["MR"], vsg_r, vsg_r, 0.0)}
+    for name in ("MT1", "MT2"):
+        op[name] = _point(dev[name], w[name], vsg_r, vdd - vs, 0.0)
+    for name in ("MC1", "MC2"):
+        op[name] = _point(dev[name], w[name], vsg_r, vdd - vcs, 0.0)
+    for name in ("M1", "M2"):
+        op[name] = _point(dev[name], w[name], vs - vcm_v, vs - vcm_v, vdd - vs)
+    fwd, g3 = m3_forward(vs, vg3)
+    m3 = dict(fwd)
+    m3.update({"id_a": 0.0, "vds_v": 0.0, "if_a": fwd["id_a"], "g3_s": g3, "vg_v": vg3})
+    lo3 = dev["M3"].at(("cgs_f", "cgd_f"), vs - vg3, float(dev["M3"].t.vds_v[0]), vdd - vs)
+    m3["c_side_f"] = 0.5 * (lo3["cgs_f"] + lo3["cgd_f"]) * w["M3"] * 1e6
+    op["M3"] = m3
+    for a, b in (("MCA1", 0.0), ("MCA2", vncm), ("MCB1", 0.0), ("MCB2", vncm)):
+        op[a] = _point(dev[a], w[a], vcs - vcm_v, vcs - b, vdd - vcs)
+    op["ML3"] = _point(dev["ML3"], w["ML3"], vncm, vncm, 0.0)
+    for name in ("ML1", "ML2"):
+        op[name] = _point(dev[name], w[name], vncm, vcm_v, 0.0)
+    if sense:
+        op["MF"] = _point(dev["MF"], w["MF"], vsg_r, vdd - vx, 0.0)
+        op["MX"] = _point(dev["MX"], w["MX"], vsg_x, vsg_x, vdd - vx)
+        op["MK"] = _point(dev["MK"], w["MK"], vncm, vg3, 0.0)
+    nodes = {"vdd_v": vdd, "vcm_v": vcm_v, "vpref_v": vdd - vsg_r, "vs_v": vs, "vx_v": vx, "vg3_v": vg3,
+             "vcs_v": vcs, "vncm_v": vncm, "i_ref_a": i_ref, "idac_a": i_ref, "temp_c": c["temp_c"],
+             "gate": gate, "sense_excess_a": 2 * extra, "i_feed_a": i_f, "i_sink_a": i_k}
+    return op, nodes
+
+
 def operating_point(params, corner, code, vcm_v=None, tables_dir=TABLES_DIR):
     """Every device's operating point of the cell at a trim code, from the gm/ID tables.
 
@@ -606,17 +808,29 @@ class PairModel:
 
     * M1, M2 saturated, drains at VCM: I_k = W_k exp(S(V_Sk, V_Sk - V_Gk)) (_Surface), the
       tables' I_D at VSG = V_Sk - V_Gk, VSD = V_Sk - VCM, VSB = VDD - V_Sk.
-    * M3 (gate VCM) as the difference of its forward and reverse currents,
-      I3 = I_F(V_S1) - I_F(V_S2), with I_F(V_S) the tables' saturation current of M3 at
-      VSG = V_S - VCM, VSB = VDD - V_S, VSD = V_S - VCM. Approximation: the forward/reverse
-      split is exact for a long channel (EKV); it leaves out the drain-voltage terms of M3's
-      short-channel model (DIBL, channel-length modulation) around VSD = 0, and reads I_F with
-      the channel-length modulation of a device saturated at VSD = V_S - VCM (its gm/gds is
-      above 1000 at these points, docs/tables.md §3).
+    * M3 as the difference of its forward and reverse currents, I3 = I_F(V_S1) - I_F(V_S2), with
+      I_F(V_S) the tables' saturation current of M3 (its equivalent device) at VSG = V_S - V_G3,
+      VSB = VDD - V_S, VSD = V_S - VCM. Approximation: the forward/reverse split is exact for a
+      long channel (EKV); it leaves out the drain-voltage terms of M3's short-channel model (DIBL,
+      channel-length modulation) around VSD = 0, and reads I_F with the channel-length modulation
+      of a device saturated at VSD = V_S - VCM (its gm/gds is above 1000 at these points,
+      docs/tables.md §3).
     * Tails: I_t,k - g_t,k (V_Sk - V_S0), the tail's current and output conductance at the
-      operating point (ideal with g_t = 0 where the tail is given as a current).
-    Solved for V_S1, V_S2 by Newton's method at every input point at once. tied=True ties the
-    two sources (no M3: one node, both tails into it)."""
+      operating point (ideal with g_t = 0 where the tail is given as a current); with the sense,
+      each tail's current carries (I_F - I_K)/2 of the sense's feed and sink (operating_point()).
+    * M3's gate by the cell's option (gate_of; design review DR-25, DR-30):
+        vcm         V_G3 = VCM, whatever the inputs' common mode;
+        sense       V_G3 = V_X - V_SG,MX(I_K, VSB = VDD - V_X), X the middle node of M3's halves: each
+                    half is twice the equivalent device, so with no current into X but the sense's
+                    excess, I_F(V_X) = (I_F(V_S1) + I_F(V_S2))/2 + (I_F,feed - I_K)/4 (exact in the
+                    forward/reverse split); static (steady inputs) unless harmonics() is given the
+                    sense's pole;
+        sense_held  as sense at v_id = 0; at other v_id V_G3 stays at its v_id = 0 value (held);
+        kj          the Krummenacher-Joehl connection: the S1 half of M3 gated by INP, the S2 half by
+                    INN, X a third unknown (no current into it).
+    Solved for V_S1, V_S2 (and V_X) by Newton's method at every input point at once; the sense by
+    a fixed point on V_G3 around it. tied=True ties the two sources (no M3: one node, both tails
+    into it)."""
 
     def __init__(self, params, corner, itail_a=None, code=None, vcm_v=None, tables_dir=TABLES_DIR,
                  tied=False):
@@ -624,16 +838,22 @@ class PairModel:
         vcm_v = _vcm(params, vcm_v)
         self.vdd_v, self.vcm_v, self.tied = c["vdd_v"], vcm_v, tied
         self.temp_c = c["temp_c"]
+        self.gate = gate_of(params)
         dims = _dims(params)
         self.w1 = dims["M1"][1] * 1e6
         self.w3 = dims["M3"][1] * 1e6
         if (itail_a is None) == (code is None):
             raise ValueError("give one of itail_a and code")
+        self.i_k, self.extra = 0.0, 0.0
         if code is not None:
             op = operating_point(params, corner, code, vcm_v, tables_dir)
-            self.it = np.array([op["MT1"]["id_a"], op["MT2"]["id_a"]])
+            nodes = bias_nodes(params, corner, code, vcm_v, tables_dir)
+            self.extra = nodes.get("sense_excess_a", 0.0) / 2.0
+            self.it = np.array([op["MT1"]["id_a"], op["MT2"]["id_a"]]) + self.extra
             self.gt = np.array([op["MT1"]["gds_s"], op["MT2"]["gds_s"]])
-            self.vs0 = bias_nodes(params, corner, code, vcm_v, tables_dir)["vs_v"]
+            self.vs0 = nodes["vs_v"]
+            if self.gate in SENSE_GATES:
+                self.i_k = op["MK"]["id_a"]
         else:
             if not (np.isfinite(itail_a) and itail_a > 0):
                 raise ValueError(f"the tail current must be positive, not {itail_a!r}")
@@ -641,27 +861,37 @@ class PairModel:
             self.gt = np.zeros(2)
             dev = _Dev(dims["M1"][0], corner, dims["M1"][2], tables_dir, "M1")
             self.vs0 = _pair_source_v(dev, self.w1, itail_a / 2, self.vdd_v, self.vcm_v)
-        self.itail_a = float(self.it.sum())
+            if self.gate in SENSE_GATES:
+                self.i_k = itail_a / 16.0       # the sense's design current, I_tail/16
+        self.itail_a = float(self.it.sum() - 2 * self.extra)
         self.s1 = _surface(params, "pair", corner, self.vdd_v, vcm_v, self.vs0, tables_dir)
         self.s3 = None if tied else _surface(params, "degen", corner, self.vdd_v, vcm_v, self.vs0, tables_dir)
+        self._vsg_mx = None
+        if self.gate in SENSE_GATES and not tied:
+            kind, w_mx, l_mx = dims["MX"]
+            self._vsg_mx = _mx_vsg_curve(kind, corner, float(l_mx), float(w_mx), float(self.i_k), self.vdd_v,
+                                         float(self.vs0), str(tables_dir), _stamp(corner, tables_dir))
 
     def _pair(self, vs, vg):
         f, fx, fy = self.s1.ln_i(vs, vs - vg)
         i = self.w1 * np.exp(f)
         return i, i * (fx + fy)
 
-    def _fwd(self, vs):
-        f, fx, fy = self.s3.ln_i(vs, vs - self.vcm_v)
+    def _fwd(self, vs, vg=None):
+        """M3's forward current I_F(V_S) at gate vg (VCM where None), its V_S derivative and its V_G one."""
+        vg = self.vcm_v if vg is None else vg
+        f, fx, fy = self.s3.ln_i(vs, vs - vg)
         i = self.w3 * np.exp(f)
-        return i, i * (fx + fy)
+        return i, i * (fx + fy), -i * fy
 
-    def solve(self, vid_v, vic_v=0.0):
-        """(i_outp - i_outn, V_S1, V_S2) at differential inputs vid_v (V_INP - V_INN, an array)."""
-        vid = np.atleast_1d(np.asarray(vid_v, dtype=float))
-        g1 = self.vcm_v + vic_v + vid / 2       # INP: gate of M1, whose drain is OUTN
-        g2 = self.vcm_v + vic_v - vid / 2
-        v1 = np.full_like(vid, self.vs0)
-        v2 = np.full_like(vid, self.vs0)
+    def vsg_mx(self, vx_v):
+        """MX's V_SG at the sink's current with its source at V_X (bulk VDD)."""
+        return self._vsg_mx(np.asarray(vx_v, dtype=float))
+
+    def _solve_gate(self, g1, g2, vg3, v1=None, v2=None):
+        """Sources at given gates and M3's gate vg3 (an array): (i_outp - i_outn, V_S1, V_S2)."""
+        v1 = np.full_like(g1, self.vs0) if v1 is None else v1.copy()
+        v2 = np.full_like(g1, self.vs0) if v2 is None else v2.copy()
         for _ in range(60):
             i1, d1 = self._pair(v1, g1)
             i2, d2 = self._pair(v2, g2)
@@ -674,8 +904,8 @@ class PairModel:
                 v1 = v1 + step
                 v2 = v1
             else:
-                a, da = self._fwd(v1)
-                b, db = self._fwd(v2)
+                a, da, _ = self._fwd(v1, vg3)
+                b, db, _ = self._fwd(v2, vg3)
                 f1 = t1 - i1 - (a - b)
                 f2 = t2 - i2 + (a - b)
                 j11, j12 = -d1 - self.gt[0] - da, db
@@ -693,19 +923,169 @@ class PairModel:
         i2, _ = self._pair(v2, g2)
         return i2 - i1, v1, v2
 
+    def middle_v(self, v1, v2, vg3):
+        """V_X, the middle node of M3's halves: I_F(V_X) = (I_F(V_S1) + I_F(V_S2))/2 + excess/2."""
+        a, _, _ = self._fwd(v1, vg3)
+        b, _, _ = self._fwd(v2, vg3)
+        target = 0.5 * (a + b) + 0.5 * self.extra
+        vx = 0.5 * (v1 + v2)
+        for _ in range(60):
+            i, di, _ = self._fwd(vx, vg3)
+            step = np.clip((target - i) / di, -0.05, 0.05)
+            vx = vx + step
+            if np.all(np.abs(step) < 1e-13):
+                return vx
+        raise QueryError("M3's middle node X did not converge")
+
+    def _solve_kj(self, g1, g2):
+        """The Krummenacher-Joehl connection: unknowns V_S1, V_S2, V_X (Newton, 3 x 3 at each point)."""
+        v1 = np.full_like(g1, self.vs0)
+        v2 = np.full_like(g1, self.vs0)
+        vx = np.full_like(g1, self.vs0)
+        for _ in range(80):
+            i1, d1 = self._pair(v1, g1)
+            i2, d2 = self._pair(v2, g2)
+            t1 = self.it[0] - self.gt[0] * (v1 - self.vs0)
+            t2 = self.it[1] - self.gt[1] * (v2 - self.vs0)
+            a1, da1, _ = self._fwd(v1, g1)
+            ax, dax, _ = self._fwd(vx, g1)
+            b2, db2, _ = self._fwd(v2, g2)
+            bx, dbx, _ = self._fwd(vx, g2)
+            h1 = 2 * (a1 - ax)            # S1 -> X through the INP-gated half (twice the equivalent)
+            h2 = 2 * (b2 - bx)            # S2 -> X through the INN-gated half
+            f = np.stack([t1 - i1 - h1, t2 - i2 - h2, h1 + h2], axis=-1)
+            z = np.zeros_like(v1)
+            jac = np.stack([np.stack([-d1 - self.gt[0] - 2 * da1, z, 2 * dax], -1),
+                            np.stack([z, -d2 - self.gt[1] - 2 * db2, 2 * dbx], -1),
+                            np.stack([2 * da1, 2 * db2, -2 * dax - 2 * dbx], -1)], axis=-2)
+            step = np.clip(-np.linalg.solve(jac, f[..., None])[..., 0], -0.05, 0.05)
+            v1, v2, vx = v1 + step[..., 0], v2 + step[..., 1], vx + step[..., 2]
+            if np.all(np.abs(step) < 1e-13):
+                break
+        else:
+            raise QueryError("the Krummenacher-Joehl pair's node voltages did not converge")
+        i1, _ = self._pair(v1, g1)
+        i2, _ = self._pair(v2, g2)
+        return i2 - i1, v1, v2, vx
+
+    def _sense_static(self, g1, g2, vg3=None):
+        """The sense followed statically: fixed point V_G3 = V_X - V_SG,MX(V_X); (d, v1, v2, vx, vg3)."""
+        vg3 = np.full_like(g1, self.vcm_v) if vg3 is None else vg3
+        v1 = v2 = None
+        for _ in range(80):
+            d, v1, v2 = self._solve_gate(g1, g2, vg3, v1, v2)
+            vx = self.middle_v(v1, v2, vg3)
+            new = vx - self.vsg_mx(vx)
+            done = np.all(np.abs(new - vg3) < 1e-10)
+            vg3 = new
+            if done:
+                return d, v1, v2, vx, vg3
+        raise QueryError("the sense's gate V_G3 did not converge")
+
+    def balance_vg3(self, vic_v=0.0):
+        """M3's gate at v_id = 0 and input common mode VCM + vic_v."""
+        g = np.atleast_1d(np.asarray(self.vcm_v + vic_v, dtype=float))
+        if self.gate in SENSE_GATES:
+            return float(self._sense_static(g, g)[4][0])
+        return float(self.vcm_v)
+
+    def solve(self, vid_v, vic_v=0.0, vg3_v=None):
+        """(i_outp - i_outn, V_S1, V_S2) at differential inputs vid_v (V_INP - V_INN, an array) with
+        the inputs' common mode at VCM + vic_v, M3's gate by the cell's option (static), or at vg3_v
+        (an array or number) where given."""
+        vid = np.atleast_1d(np.asarray(vid_v, dtype=float))
+        g1 = self.vcm_v + vic_v + vid / 2       # INP: gate of M1, whose drain is OUTN
+        g2 = self.vcm_v + vic_v - vid / 2
+        if vg3_v is not None:
+            return self._solve_gate(g1, g2, np.broadcast_to(np.asarray(vg3_v, float), vid.shape).copy())
+        if self.tied or self.gate == "vcm":
+            return self._solve_gate(g1, g2, np.full_like(vid, self.vcm_v))
+        if self.gate == "kj":
+            d, v1, v2, _ = self._solve_kj(g1, g2)
+            return d, v1, v2
+        if self.gate == "sense_held":
+            return self._solve_gate(g1, g2, np.full_like(vid, self.balance_vg3(vic_v)))
+        d, v1, v2, _, _ = self._sense_static(g1, g2)
+        return d, v1, v2
+
+    def gate_v(self, vid_v, vic_v=0.0):
+        """M3's gate voltage at each static input point (the sense's V_G3; VCM or held values otherwise)."""
+        vid = np.atleast_1d(np.asarray(vid_v, dtype=float))
+        if self.gate == "sense":
+            g1 = self.vcm_v + vic_v + vid / 2
+            g2 = self.vcm_v + vic_v - vid / 2
+            return self._sense_static(g1, g2)[4]
+        if self.gate == "sense_held":
+            return np.full_like(vid, self.balance_vg3(vic_v))
+        return np.full_like(vid, self.vcm_v)
+
     def gm_s(self, h_v=FD_STEP_V):
         """Gm = d(i_outp - i_outn)/dv_id at zero input, central difference over v_id = +-h_v
-        (truncation error ~ (h_v/(2 N n U_T))^2/6, below 1e-4 at 1 mV)."""
+        (truncation error ~ (h_v/(2 N n U_T))^2/6, below 1e-4 at 1 mV); the sense's lift is even in
+        v_id, so it leaves the difference to first order."""
         d, _, _ = self.solve(np.array([h_v, -h_v]))
         return float((d[0] - d[1]) / (2 * h_v))
 
-    def harmonics(self, vpk_v, points=256, upto=5):
+    def replica_gm_s(self, vref_v):
+        """Gm at a steady differential input vref_v (the replica integrator's v_ref, DR-30): the
+        output current over vref_v with M3's gate where the option puts it at that steady input (the
+        sense follows the even lift of V_X fully; sense_held keeps its v_id = 0 value)."""
+        v = float(vref_v)
+        if not (np.isfinite(v) and v != 0):
+            raise ValueError(f"v_ref must be a non-zero voltage, not {vref_v!r}")
+        d, _, _ = self.solve(np.array([v, -v]))
+        return float((d[0] - d[1]) / (2 * v))
+
+    def harmonics(self, vpk_v, points=256, upto=5, f_hz=None, sense_pole_hz=None):
         """Amplitudes |I_k|, k = 1...upto, of i_outp - i_outn for v_id = vpk_v sin(wt), over one
-        period of `points` samples (FFT)."""
+        period of `points` samples (FFT). With the sense and f_hz, sense_pole_hz given, M3's gate
+        follows V_X - V_SG,MX through a first-order low-pass of that pole (harmonic balance: the
+        gate's harmonics are the low-pass of the static target's, iterated to 1e-10 V); otherwise
+        the gate is static (the sense follows every harmonic)."""
         ph = np.arange(points) / points
-        d, _, _ = self.solve(vpk_v * np.sin(2 * np.pi * ph))
+        vid = vpk_v * np.sin(2 * np.pi * ph)
+        if self.gate == "sense" and f_hz is not None and sense_pole_hz is not None:
+            g1 = self.vcm_v + vid / 2
+            g2 = self.vcm_v - vid / 2
+            k = np.fft.rfftfreq(points, 1.0 / points)
+            h = 1.0 / (1.0 + 1j * k * float(f_hz) / float(sense_pole_hz))
+            vg3 = np.full_like(vid, self.balance_vg3())
+            v1 = v2 = None
+            for _ in range(100):
+                d, v1, v2 = self._solve_gate(g1, g2, vg3, v1, v2)
+                vx = self.middle_v(v1, v2, vg3)
+                target = vx - self.vsg_mx(vx)
+                new = np.fft.irfft(np.fft.rfft(target) * h, n=points)
+                done = np.max(np.abs(new - vg3)) < 1e-10
+                vg3 = new
+                if done:
+                    break
+            else:
+                raise QueryError("the sense's gate did not converge over the period")
+            d, _, _ = self._solve_gate(g1, g2, vg3, v1, v2)
+        else:
+            d, _, _ = self.solve(vid)
         spec = np.abs(np.fft.rfft(d)) * 2 / points
         return spec[1:upto + 1]
+
+
+@lru_cache(maxsize=64)
+def _mx_vsg_curve(kind, corner, l_m, w_m, i_a, vdd_v, vx0_v, tables_dir, stamp):
+    """MX's V_SG against its source voltage V_X (bulk VDD, a diode carrying i_a), a cubic through
+    points SENSE_STEP_V apart within SENSE_SPAN_V of V_X's balance."""
+    from scipy.interpolate import CubicSpline
+    dev = _Dev(kind, corner, l_m, tables_dir, f"MX ({kind}, L = {l_m * 1e6:g} um)")
+    hi = min(vx0_v + SENSE_SPAN_V, vdd_v - float(dev.t.vsb_v[0]))
+    lo = max(vx0_v - SENSE_SPAN_V, vdd_v - float(dev.t.vsb_v[-1]))
+    vx = np.arange(lo, hi + 1e-12, SENSE_STEP_V)
+    vsg = np.array([dev.vgs_for(i_a, w_m, vdd_v - x) for x in vx])
+    spline = CubicSpline(vx, vsg)
+
+    def f(x):
+        if np.any(x < vx[0]) or np.any(x > vx[-1]):
+            raise QueryError(f"MX: V_X {np.min(x):.3f}...{np.max(x):.3f} V left {vx[0]:.3f}...{vx[-1]:.3f} V")
+        return spline(x)
+    return f
 
 
 def _pair_source_v(dev, w_um, i_a, vdd_v, vcm_v):
@@ -783,7 +1163,42 @@ def small_signal(params, corner, code, vcm_v=None, tables_dir=TABLES_DIR):
         ss[f"cgdt{k}"] = op[f"MT{k}"]["cgd_f"]
     ss["g3"] = op["M3"]["g3_s"]
     ss["c3"] = op["M3"]["c_side_f"]
+    if "MX" in op:
+        # the sense's node X, M3's middle: MX's source side (its C_gs, the n units' channel read as the
+        # equivalent's), the feed's C_gd and M3's inner gate share (an estimate; by symmetry X carries
+        # no differential signal, so it enters only where the two sides differ)
+        ss["c_x"] = op["MX"]["cgs_f"] + op["MF"]["cgd_f"] + 2 * op["M3"]["c_side_f"]
     return ss
+
+
+SENSE_SOURCES = ("MF", "MX", "MK")
+
+
+def sense_transfer(ss, f_hz=0.0, c_s_f=0.0, c_12_f=0.0):
+    """The source nodes with M3's middle node X (three nodes, M3 as two halves of 2 g3 each, C_x at X):
+    {'gm': (i_outp - i_outn)/v_id, 'MF': .../i into X, 'MX': .../i out of X, 'MK': ..., 'M3a', 'M3b'}
+    (complex). The feed MF and the shifter MX inject at X; the sink MK only moves V_G3, which changes
+    M3's current by dI/dV_G = (I_F - I_R)/(n U_T) = 0 at balance (VDS = 0), so its transfer is 0. With
+    equal sides X carries no differential signal and the MF, MX transfers vanish; they are computed,
+    not assumed (architecture §2.3, the sense; design review DR-25)."""
+    jw = 2j * np.pi * f_hz
+    cs1, cs2 = (c_s_f, c_s_f) if np.ndim(c_s_f) == 0 else tuple(c_s_f)
+    gh = 2.0 * ss["g3"]
+    y12 = jw * c_12_f
+    y = np.array([[ss["gms1"] + ss["gt1"] + gh + y12 + jw * (ss["cgs1"] + ss["c3"] + ss["cgdt1"] + cs1), -gh, -y12],
+                  [-gh, 2 * gh + jw * ss["c_x"], -gh],
+                  [-y12, -gh, ss["gms2"] + ss["gt2"] + gh + y12 + jw * (ss["cgs2"] + ss["c3"] + ss["cgdt2"] + cs2)]])
+    vg1, vg2 = 0.5, -0.5
+    cases = {"gm": (np.array([(ss["gm1"] + jw * ss["cgs1"]) * vg1, 0.0, (ss["gm2"] + jw * ss["cgs2"]) * vg2]),
+                    (-ss["gm2"] + jw * ss["cgd2"]) * vg2 - (-ss["gm1"] + jw * ss["cgd1"]) * vg1),
+             "MF": (np.array([0.0, 1.0, 0.0]), 0.0), "MX": (np.array([0.0, -1.0, 0.0]), 0.0),
+             "MK": (np.array([0.0, 0.0, 0.0]), 0.0),
+             "M3a": (np.array([-1.0, 1.0, 0.0]), 0.0), "M3b": (np.array([0.0, -1.0, 1.0]), 0.0)}
+    out = {}
+    for name, (b, direct) in cases.items():
+        v1, _, v2 = np.linalg.solve(y, b.astype(complex))
+        out[name] = complex(ss["gms2"] * v2 - ss["gms1"] * v1 + direct)
+    return out
 
 
 def nodal_transfer(ss, f_hz=0.0, c_s_f=0.0, c_12_f=0.0):
@@ -940,6 +1355,13 @@ def noise(params, corner, code=16, vcm_v=None, tables_dir=TABLES_DIR, f_hz=(1e3,
         else:
             d = op[name]
             by[name] = {"white_a2_hz": hk2 * d["sid_a2_hz"], "flicker_1hz": hk2 * d["sfl_a2_hz"], "ef": d["ef"]}
+    if "c_x" in ss:
+        # the sense (schema 2): the feed, the shifter and the sink, each transferred through X
+        # (sense_transfer; zero with equal sides, computed)
+        hs = sense_transfer(ss)
+        for name in SENSE_SOURCES:
+            d, hk2 = op[name], abs(hs[name]) ** 2
+            by[name] = {"white_a2_hz": hk2 * d["sid_a2_hz"], "flicker_1hz": hk2 * d["sfl_a2_hz"], "ef": d["ef"]}
     white = sum(v["white_a2_hz"] for v in by.values())
 
     def flicker(f):
@@ -978,6 +1400,20 @@ def offset_sigma(params, corner, code=16, vcm_v=None, tables_dir=TABLES_DIR):
         s_i = np.sqrt((d["gm_s"] * s_vt) ** 2 + d["id_a"] ** 2 * s_beta2)
         by[name] = {"sigma_v": float(abs(h[name].real) * s_i / gm), "sigma_vt_v": float(s_vt),
                     "sigma_beta": float(np.sqrt(s_beta2)), "sigma_i_a": float(s_i)}
+    if "c_x" in ss:
+        # the sense's feed and sink: their current error enters at X and leaves by M3's halves to both
+        # sources alike (sense_transfer: zero with equal sides); the shifter's threshold moves V_G3, a
+        # Gm error, not an offset (gm_spread and the optimiser's spread terms)
+        hs = sense_transfer(ss)
+        for name in ("MF", "MK"):
+            kind, w_m, l_m = dims[name]
+            n_units = params["sense"]["feed" if name == "MF" else "sink"].get("series", 1)
+            s_vt = sigma_vt_v(kind, w_m * n_units, l_m * n_units)
+            s_beta2 = sigma_beta(kind, w_m * n_units, l_m * n_units) ** 2
+            d = op[name]
+            s_i = np.sqrt((d["gm_s"] * s_vt) ** 2 + d["id_a"] ** 2 * s_beta2)
+            by[name] = {"sigma_v": float(abs(hs[name].real) * s_i / gm), "sigma_vt_v": float(s_vt),
+                        "sigma_beta": float(np.sqrt(s_beta2)), "sigma_i_a": float(s_i)}
     return {"sigma_v": float(np.sqrt(sum(v["sigma_v"] ** 2 for v in by.values()))), "gm_s": gm,
             "by_source": by}
 
@@ -998,7 +1434,7 @@ def excess_phase(params, corner, code=16, f_hz=1.1e6, vcm_v=None, tables_dir=TAB
     cj = source_junctions_f(params, corner, code, vcm_v, tables_dir) if junctions else (0.0, 0.0)
     cw = (c_wire_s_f, c_wire_s_f) if np.ndim(c_wire_s_f) == 0 else tuple(c_wire_s_f)
     cs = (cj[0] + cw[0], cj[1] + cw[1])
-    g = nodal_transfer(ss, f_hz, cs, c_wire_12_f)["gm"]
+    g = (sense_transfer if "c_x" in ss else nodal_transfer)(ss, f_hz, cs, c_wire_12_f)["gm"]
     ph = float(np.angle(g))
     fp = float(f_hz / np.tan(-ph)) if ph != 0 else float("inf")
     fc = f_hz if fc_hz is None else fc_hz
@@ -1009,9 +1445,11 @@ def excess_phase(params, corner, code=16, f_hz=1.1e6, vcm_v=None, tables_dir=TAB
 # ---- 7. current, DR-17 ----
 
 def supply_current_model_a(params, corner, code, vcm_v=None, tables_dir=TABLES_DIR):
-    """I_DD of the cell from operating_point(): MR (the DAC's current), MT1, MT2, MC1, MC2."""
+    """I_DD of the cell from operating_point(): schema 1 MR (the DAC's current), MT1, MT2, MC1, MC2;
+    schema 2 (MR is the shared reference, outside the cell) MT1, MT2, MC1, MC2 and the sense's feed MF."""
     op = operating_point(params, corner, code, vcm_v, tables_dir)
-    return float(sum(op[k]["id_a"] for k in ("MR", "MT1", "MT2", "MC1", "MC2")))
+    names = ("MR", "MT1", "MT2", "MC1", "MC2") if schema_of(params) == 1 else ("MT1", "MT2", "MC1", "MC2", "MF")
+    return float(sum(op[k]["id_a"] for k in names if k in op))
 
 
 def tail_for_gm_a(gm_target_s, params, corner, vcm_v=None, tables_dir=TABLES_DIR):

@@ -1,0 +1,156 @@
+"""The OTA's tables model held against ngspice on the cell the tool writes (architecture §3 "Simulation
+in the loop"; design review DR-25, DR-26, DR-30; docs/models.md section 10).
+
+For one schema-2 cell (jelly_gm.cell writes it from a design record) at one corner, model_figures()
+gives the tables model's figures (jelly_gm.ota) and sim_figures() the same figures measured by
+ngspice on the schematic netlist (jelly_gm.otasim); compare() holds each pair against its tolerance
+in TOLERANCES, which were fixed before the first comparison was run:
+
+    figure                         kind        tolerance
+    Gm at codes 0, 16, 31          ratio       |model/sim - 1| <= 0.05
+    supply current of the cell     ratio       |model/sim - 1| <= 0.05
+    phase of Gm at fc              difference  |model - sim| <= 0.3 deg
+    THD at the node swing          difference  |model - sim| <= 3 dB
+    node-CM slope (up and down)    difference  |model - sim| <= 1.0 1/V
+    replica Gm error at v_ref      difference  |model - sim| <= max(0.5, 0.2 |sim|) percentage points
+
+A ratio of 2 or 1/2 and a swapped sign of the phase or of the replica error fail every one of them.
+A figure missing on either side, or one that is not a finite number, fails."""
+import math
+
+import numpy as np
+
+from jelly_gm import kit, ladder, optimize, ota
+
+GM_CODES = (0, 16, 31)
+VREF_V = (0.02, 0.05, 0.1)
+TOLERANCES = {"gm": ("ratio", 0.05), "idd": ("ratio", 0.05), "phase": ("diff", 0.3),
+              "thd": ("diff", 3.0), "cm_slope": ("diff", 1.0), "replica": ("diff_rel", (0.5, 0.2))}
+
+
+class CheckError(ValueError):
+    """A figure the comparison can't use: missing, not finite, of an unknown kind."""
+
+
+def _kind(name):
+    for key in TOLERANCES:
+        if name.startswith(key):
+            return key
+    raise CheckError(f"figure {name!r}: no tolerance is stated for it")
+
+
+def _finite(name, side, value):
+    try:
+        x = float(value)
+    except (TypeError, ValueError):
+        raise CheckError(f"{name}: the {side} figure {value!r} is not a number") from None
+    if not math.isfinite(x):
+        raise CheckError(f"{name}: the {side} figure is {x}")
+    return x
+
+
+def judge(name, model, sim):
+    """(met, measure) of one figure: measure is model/sim - 1 for a ratio, model - sim otherwise."""
+    kind, tol = TOLERANCES[_kind(name)]
+    m, s = _finite(name, "model", model), _finite(name, "simulated", sim)
+    if kind == "ratio":
+        if s <= 0 or m <= 0:
+            return False, float("nan")
+        r = m / s - 1.0
+        return abs(r) <= tol, r
+    d = m - s
+    if kind == "diff":
+        return abs(d) <= tol, d
+    floor, rel = tol
+    return abs(d) <= max(floor, rel * abs(s)), d
+
+
+def compare(model, sim):
+    """Every figure of the model against the simulated one: {name: {model, sim, measure, met}} and the
+    worst by its share of the tolerance under 'worst'. A figure on one side only fails."""
+    names = set(model) | set(sim)
+    if not names:
+        raise CheckError("no figures to compare")
+    rows = {}
+    for name in sorted(names):
+        if name not in model or name not in sim:
+            raise CheckError(f"{name}: given by the {'model' if name in model else 'simulation'} only")
+        met, meas = judge(name, model[name], sim[name])
+        kind, tol = TOLERANCES[_kind(name)]
+        if kind == "diff_rel":
+            tol = max(tol[0], tol[1] * abs(float(sim[name])))
+        share = abs(meas) / tol if math.isfinite(meas) else float("inf")
+        rows[name] = {"model": float(model[name]), "sim": float(sim[name]), "measure": meas, "kind": kind,
+                      "tolerance": tol, "share": share, "met": bool(met)}
+    worst = max(rows, key=lambda n: (rows[n]["share"], n))
+    return {"rows": rows, "worst": worst, "all_met": all(r["met"] for r in rows.values())}
+
+
+# ---- the model's side ----------------------------------------------------------------------------------
+
+def bias_factor(params, corner, code=16):
+    """The constant-gm bias's factor at a corner (architecture §2.5; optimize.full_figures): the pair's
+    n U_T over tt's, over the rppd sheet resistance's factor."""
+    if corner == "tt":
+        return 1.0
+    p = {**params, "bench": {**params["bench"], "bias_factor": {}}}
+    n_tt = ota.operating_point(p, "tt", code)["M1"]["n"] * float(ota.ut_v(27.0))
+    n_c = ota.operating_point(p, corner, code)["M1"]["n"] * float(ota.ut_v(kit.corner(corner)["temp_c"]))
+    return n_c / n_tt / optimize.rppd_factor(corner)
+
+
+def with_bias(params, corners=("tt", "ss_hot", "ff_cold", "sf", "fs")):
+    """A copy of the cell whose bench carries each corner's bias factor."""
+    out = {**params, "bench": {**params["bench"]}}
+    out["bench"]["bias_factor"] = {c: float(bias_factor(params, c)) for c in corners}
+    return out
+
+
+def node_swing_v(params, fc_hz, c_ac_f):
+    """The largest differential peak at an OTA's input for the thd row's tone (optimize.node_swings)
+    with the AC-coupling divider of Gin's two units' C_gg at tt, code 16."""
+    c_in = ota.operating_point(params, "tt", 16)["M1"]["cgg_f"]
+    g_ac = c_ac_f / (c_ac_f + ladder.OTA_UNITS["Gin"] * c_in)
+    return float(max(optimize.node_swings(fc_hz, g_ac).values()))
+
+
+def sense_pole_hz(params, corner, code):
+    """The sense's gate pole: MX's (gm + gmb) and the sink's gds over G3's capacitance to ground (M3's
+    units' gates, m^2 times the equivalent's gate at VSD = 50 mV, MX's C_gd and the sink's C_gd at
+    their series counts). An estimate: docs/models.md section 10 holds it against the transient."""
+    op = ota.operating_point(params, corner, code)
+    if "MX" not in op:
+        raise CheckError("the cell has no sense")
+    m = int(params["degen"].get("series", 1))
+    n = int(params["sense"]["shifter"].get("series", 1))
+    q = int(params["sense"]["sink"].get("series", 1))
+    g = op["MX"]["gm_s"] + op["MX"]["gmb_s"] + op["MK"]["gds_s"]
+    c = m * m * 2 * op["M3"]["c_side_f"] + n * n * op["MX"]["cgd_f"] + q * q * op["MK"]["cgd_f"]
+    return float(g / (2 * math.pi * c))
+
+
+def model_figures(params, corner, code, fc_hz, v_pk_v, c12_f=0.0):
+    """The tables model's figures of the cell at a corner: Gm at GM_CODES, and at `code` the cell's
+    supply current, the phase of Gm at fc_hz (with the S1-S2 capacitor c12_f), THD at v_pk_v and
+    500 kHz (the sense through its gate pole), the node-CM slope above and below, and the replica's Gm
+    error at each VREF_V. SI units but degrees, dB, per cent and 1/V as named."""
+    out = {}
+    for c in GM_CODES:
+        out[f"gm_code{c}_s"] = ota.gm_model_s(params, corner, c)
+    out["idd_a"] = ota.supply_current_model_a(params, corner, code)
+    out["phase_deg"] = ota.excess_phase(params, corner, code, f_hz=fc_hz, c_wire_12_f=c12_f)["phase_deg"]
+    pm = ota.PairModel(params, corner, code=code)
+    pole = sense_pole_hz(params, corner, code) if pm.gate == "sense" else None
+    h = pm.harmonics(v_pk_v, f_hz=optimize.F_THD_HZ, sense_pole_hz=pole)
+    out["thd_db"] = float(10 * np.log10(np.sum(h[1:5] ** 2) / h[0] ** 2))
+    h_v = 1e-3
+    g0 = pm.solve(np.array([h_v, -h_v]), 0.0)[0]
+    gp = pm.solve(np.array([h_v, -h_v]), 2e-3)[0]
+    gn = pm.solve(np.array([h_v, -h_v]), -2e-3)[0]
+    gm0 = g0[0] - g0[1]
+    out["cm_slope_up_per_v"] = float(((gp[0] - gp[1]) / gm0 - 1) / 2e-3)
+    out["cm_slope_down_per_v"] = float((1 - (gn[0] - gn[1]) / gm0) / 2e-3)
+    gss = pm.gm_s()
+    for v in VREF_V:
+        out[f"replica_err_{round(v * 1e3)}mv_pct"] = 100 * (pm.replica_gm_s(v) / gss - 1)
+    return out
