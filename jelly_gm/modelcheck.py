@@ -140,8 +140,7 @@ def model_figures(params, corner, code, fc_hz, v_pk_v, c12_f=0.0):
     out["idd_a"] = ota.supply_current_model_a(params, corner, code)
     out["phase_deg"] = ota.excess_phase(params, corner, code, f_hz=fc_hz, c_wire_12_f=c12_f)["phase_deg"]
     pm = ota.PairModel(params, corner, code=code)
-    pole = sense_pole_hz(params, corner, code) if pm.gate == "sense" else None
-    h = pm.harmonics(v_pk_v, f_hz=optimize.F_THD_HZ, sense_pole_hz=pole)
+    h = pm.harmonics(v_pk_v, sense_mean=True)
     out["thd_db"] = float(10 * np.log10(np.sum(h[1:5] ** 2) / h[0] ** 2))
     h_v = 1e-3
     g0 = pm.solve(np.array([h_v, -h_v]), 0.0)[0]

@@ -127,6 +127,14 @@ AVT_V_M = {"nmos": 7e-3 * 1e-6, "pmos": 4.5e-3 * 1e-6}
 ABETA_M = {"nmos": 0.005 * 1e-6, "pmos": 0.004 * 1e-6}
 DWL_SIGMA_M = 3e-9
 LADDER_SHIFT_PER_FC_FP = 1.7  # DR-15: the ladder's -3 dB point moves by 1.7 fc/f_p
+# M3, whose channel sits at VDS ~ 0 between the sources, has its forward current read at this small
+# VSD: its reverse current is below 0.1 % there and it carries no drain-induced barrier lowering of a
+# saturated device (docs/models.md section 10: the saturated reading at VSD = V_S - VCM put Gm 4.8 %
+# high at the 1 Mb/s design against ngspice, the low one 0.5 %). The sense's shifter MX, a diode stack
+# whose source-end unit sets its V_SG, is read there too (its V_SG within 0.6 mV of ngspice's at that
+# design, 2.1 mV low at the whole VDS); the sink MK, a long-channel stack, at its whole VDS (its
+# current 1.7 % low; 6 % low at the small VSD). Each as the equivalent device W/n at the unit's L.
+LOW_VSD_V = 0.2
 
 
 def _lagrange4(nodes, x):
@@ -474,7 +482,7 @@ def _solve_op(params, corner, code, vcm_v, tables_dir):
     for name in ("M1", "M2"):
         op[name] = _point(dev[name], w[name], vs - vcm_v, vs - vcm_v, vdd - vs)
     # M3 at balance: no current; its forward current (saturated, drain at VCM) sets its conductance
-    fwd = _point(dev["M3"], w["M3"], vs - vcm_v, vs - vcm_v, vdd - vs)
+    fwd = _point(dev["M3"], w["M3"], vs - vcm_v, LOW_VSD_V, vdd - vs)
     m3 = dict(fwd)
     m3.update({"id_a": 0.0, "vds_v": 0.0, "if_a": fwd["id_a"],
                "g3_s": fwd["gm_s"] + fwd["gmb_s"] + fwd["gds_s"]})
@@ -646,7 +654,7 @@ def _solve_op_v2(params, corner, code, vcm_v, tables_dir):
         return brentq(fs, lo, hi, xtol=1e-10)
 
     def m3_forward(vs, vg3):
-        fwd = _point(dev["M3"], w["M3"], vs - vg3, vs - vcm_v, vdd - vs)
+        fwd = _point(dev["M3"], w["M3"], vs - vg3, LOW_VSD_V, vdd - vs)
         return fwd, fwd["gm_s"] + fwd["gmb_s"] + fwd["gds_s"]
 
     sense = gate in SENSE_GATES
@@ -658,7 +666,7 @@ def _solve_op_v2(params, corner, code, vcm_v, tables_dir):
             vx = vs + extra / (2.0 * g3)
             i_f = cur("MF", vsg_r, vdd - vx, 0.0)
             i_k = cur("MK", vncm, vg3, 0.0)
-            vsg_x = dev["MX"].vgs_for(i_k, w["MX"], vdd - vx)
+            vsg_x = dev["MX"].vgs_for(i_k, w["MX"], vdd - vx, LOW_VSD_V)
             new = vx - vsg_x
             extra = (i_f - i_k) / 2.0
             vs = pair_vs(extra)
@@ -691,7 +699,7 @@ def _solve_op_v2(params, corner, code, vcm_v, tables_dir):
         op[name] = _point(dev[name], w[name], vncm, vcm_v, 0.0)
     if sense:
         op["MF"] = _point(dev["MF"], w["MF"], vsg_r, vdd - vx, 0.0)
-        op["MX"] = _point(dev["MX"], w["MX"], vsg_x, vsg_x, vdd - vx)
+        op["MX"] = _point(dev["MX"], w["MX"], vsg_x, LOW_VSD_V, vdd - vx)
         op["MK"] = _point(dev["MK"], w["MK"], vncm, vg3, 0.0)
     nodes = {"vdd_v": vdd, "vcm_v": vcm_v, "vpref_v": vdd - vsg_r, "vs_v": vs, "vx_v": vx, "vg3_v": vg3,
              "vcs_v": vcs, "vncm_v": vncm, "i_ref_a": i_ref, "idac_a": i_ref, "temp_c": c["temp_c"],
@@ -754,7 +762,7 @@ class _Surface:
     RectBivariateSpline through the points). Currents then come as I(V_S, V_G) =
     W exp(S(V_S, V_S - V_G)), with their derivatives from the spline's."""
 
-    def __init__(self, dev, vdd_v, vcm_v, centre_v):
+    def __init__(self, dev, vdd_v, vcm_v, centre_v, vsd_v=None):
         t = dev.t
         lo = max(vcm_v + float(t.vds_v[0]), vdd_v - float(t.vsb_v[-1]), centre_v - SURFACE_HALF_V)
         hi = min(vdd_v - float(t.vsb_v[0]), centre_v + SURFACE_HALF_V)
@@ -767,7 +775,8 @@ class _Surface:
         vsg_hi = min(self.vs[-1] - vcm_v + GATE_SWING_V, float(t.vgs_v[-1]))
         sel = (t.vgs_v >= vsg_lo - 0.03) & (t.vgs_v <= vsg_hi + 0.03)
         self.vsg = t.vgs_v[sel]
-        rows = np.array([dev.curve("id_a", v - vcm_v, vdd_v - v)[sel] for v in self.vs])
+        rows = np.array([dev.curve("id_a", v - vcm_v if vsd_v is None else vsd_v, vdd_v - v)[sel]
+                         for v in self.vs])
         floor = tables.ID_FLOOR_A / t.w_um * dev.scale["i"]
         self.floor_ln = np.log(floor)
         rows = np.where(rows > 0, rows, floor * 1e-6)
@@ -789,8 +798,8 @@ class _Surface:
 
 
 @lru_cache(maxsize=64)
-def _surface_cached(kind, corner, l_m, vdd_v, vcm_v, centre_v, tables_dir, role, stamp):
-    return _Surface(_Dev(kind, corner, l_m, tables_dir, role), vdd_v, vcm_v, centre_v)
+def _surface_cached(kind, corner, l_m, vdd_v, vcm_v, centre_v, tables_dir, role, stamp, vsd_v=None):
+    return _Surface(_Dev(kind, corner, l_m, tables_dir, role), vdd_v, vcm_v, centre_v, vsd_v)
 
 
 def _surface(params, part, corner, vdd_v, vcm_v, vs_v, tables_dir):
@@ -799,7 +808,7 @@ def _surface(params, part, corner, vdd_v, vcm_v, vs_v, tables_dir):
     centre = round(vs_v / 0.1) * 0.1     # one surface serves every bias within 50 mV of a 0.1 V line
     return _surface_cached(p["kind"], corner, float(p["l_m"]), float(vdd_v), float(vcm_v), float(centre),
                            str(tables_dir), f"{name} ({p['kind']}, L = {p['l_m'] * 1e6:g} um)",
-                           _stamp(corner, tables_dir))
+                           _stamp(corner, tables_dir), None if part == "pair" else LOW_VSD_V)
 
 
 class PairModel:
@@ -1036,19 +1045,24 @@ class PairModel:
         d, _, _ = self.solve(np.array([v, -v]))
         return float((d[0] - d[1]) / (2 * v))
 
-    def harmonics(self, vpk_v, points=256, upto=5, f_hz=None, sense_pole_hz=None):
+    def harmonics(self, vpk_v, points=256, upto=5, f_hz=None, sense_pole_hz=None, sense_mean=False):
         """Amplitudes |I_k|, k = 1...upto, of i_outp - i_outn for v_id = vpk_v sin(wt), over one
         period of `points` samples (FFT). With the sense and f_hz, sense_pole_hz given, M3's gate
         follows V_X - V_SG,MX through a first-order low-pass of that pole (harmonic balance: the
         gate's harmonics are the low-pass of the static target's, iterated to 1e-10 V); otherwise
-        the gate is static (the sense follows every harmonic)."""
+        the gate is static (the sense follows every harmonic). sense_mean=True: the gate follows the
+        period's mean of its static target only (the lift's DC part; its harmonics left out), the
+        reading docs/models.md section 10 holds against the transient."""
         ph = np.arange(points) / points
         vid = vpk_v * np.sin(2 * np.pi * ph)
-        if self.gate == "sense" and f_hz is not None and sense_pole_hz is not None:
+        if self.gate == "sense" and (sense_mean or (f_hz is not None and sense_pole_hz is not None)):
             g1 = self.vcm_v + vid / 2
             g2 = self.vcm_v - vid / 2
             k = np.fft.rfftfreq(points, 1.0 / points)
-            h = 1.0 / (1.0 + 1j * k * float(f_hz) / float(sense_pole_hz))
+            if sense_mean:
+                h = (k == 0).astype(complex)
+            else:
+                h = 1.0 / (1.0 + 1j * k * float(f_hz) / float(sense_pole_hz))
             vg3 = np.full_like(vid, self.balance_vg3())
             v1 = v2 = None
             for _ in range(100):
@@ -1078,7 +1092,7 @@ def _mx_vsg_curve(kind, corner, l_m, w_m, i_a, vdd_v, vx0_v, tables_dir, stamp):
     hi = min(vx0_v + SENSE_SPAN_V, vdd_v - float(dev.t.vsb_v[0]))
     lo = max(vx0_v - SENSE_SPAN_V, vdd_v - float(dev.t.vsb_v[-1]))
     vx = np.arange(lo, hi + 1e-12, SENSE_STEP_V)
-    vsg = np.array([dev.vgs_for(i_a, w_m, vdd_v - x) for x in vx])
+    vsg = np.array([dev.vgs_for(i_a, w_m, vdd_v - x, LOW_VSD_V) for x in vx])
     spline = CubicSpline(vx, vsg)
 
     def f(x):
@@ -1322,6 +1336,31 @@ def source_junctions_f(params, corner, code, vcm_v=None, tables_dir=TABLES_DIR):
     return tuple(out)
 
 
+def composite_source_c_f(params, op, corner):
+    """Capacitance at each of S1, S2 that M3 drawn as m units in series (schema 2) has beyond its
+    equivalent device (W3/m at the unit's L) in the nodal model: the unit next to the source has m times
+    the equivalent's gate area, so its side of the gate adds (m - 1) c_side, and its end diffusion is
+    the unit's width W3 against the equivalent's; the inner nodes take (1 - 2j/m) of S1's differential
+    swing, so their diffusions add by that share squared, half to each side (the middle node X, at
+    j = m/2, not at all). Gates beyond the first unit face nodes that swing less and are left out
+    (an estimate; docs/models.md section 10 holds the phase against ngspice)."""
+    dg = params["degen"]
+    m = int(dg.get("series", 1))
+    if m <= 1:
+        return 0.0
+    proc = kit.corner(corner)["process"]
+    vr = op["M1"]["vsb_v"]
+    w3 = dg["unit_w_m"]
+    w_eq = dg["w_finger_m"] * dg["fingers"]
+    a_full, p_full, _, _ = diffusion_geometry(w3, 1)
+    a_eq, p_eq, _, _ = diffusion_geometry(w_eq, 1)
+    c_end = junction_cap_f(dg["kind"], proc, a_full, p_full, w3, vr) - junction_cap_f(dg["kind"], proc, a_eq, p_eq, w_eq, vr)
+    _, _, a_in, p_in = diffusion_geometry(w3, 2)
+    c_inner = junction_cap_f(dg["kind"], proc, a_in, p_in, w3, vr)
+    inner = sum((1 - 2 * j / m) ** 2 for j in range(1, m)) * c_inner / 2
+    return float((m - 1) * op["M3"]["c_side_f"] + max(0.0, c_end) + inner)
+
+
 # ---- 4. noise ----
 
 def noise(params, corner, code=16, vcm_v=None, tables_dir=TABLES_DIR, f_hz=(1e3, 1e5)):
@@ -1433,7 +1472,8 @@ def excess_phase(params, corner, code=16, f_hz=1.1e6, vcm_v=None, tables_dir=TAB
     ss = small_signal(params, corner, code, vcm_v, tables_dir)
     cj = source_junctions_f(params, corner, code, vcm_v, tables_dir) if junctions else (0.0, 0.0)
     cw = (c_wire_s_f, c_wire_s_f) if np.ndim(c_wire_s_f) == 0 else tuple(c_wire_s_f)
-    cs = (cj[0] + cw[0], cj[1] + cw[1])
+    ce = composite_source_c_f(params, ss["op"], corner) if schema_of(params) == 2 else 0.0
+    cs = (cj[0] + cw[0] + ce, cj[1] + cw[1] + ce)
     g = (sense_transfer if "c_x" in ss else nodal_transfer)(ss, f_hz, cs, c_wire_12_f)["gm"]
     ph = float(np.angle(g))
     fp = float(f_hz / np.tan(-ph)) if ph != 0 else float("inf")
