@@ -485,7 +485,7 @@ def _solve_op(params, corner, code, vcm_v, tables_dir):
     fwd = _point(dev["M3"], w["M3"], vs - vcm_v, LOW_VSD_V, vdd - vs)
     m3 = dict(fwd)
     m3.update({"id_a": 0.0, "vds_v": 0.0, "if_a": fwd["id_a"],
-               "g3_s": fwd["gm_s"] + fwd["gmb_s"] + fwd["gds_s"]})
+               "g3_s": fwd["gm_s"] + fwd["gmb_s"]})
     lo3 = dev["M3"].at(("cgs_f", "cgd_f"), vs - vcm_v, float(dev["M3"].t.vds_v[0]), vdd - vs)
     m3["c_side_f"] = 0.5 * (lo3["cgs_f"] + lo3["cgd_f"]) * w["M3"] * 1e6
     op["M3"] = m3
@@ -655,7 +655,7 @@ def _solve_op_v2(params, corner, code, vcm_v, tables_dir):
 
     def m3_forward(vs, vg3):
         fwd = _point(dev["M3"], w["M3"], vs - vg3, LOW_VSD_V, vdd - vs)
-        return fwd, fwd["gm_s"] + fwd["gmb_s"] + fwd["gds_s"]
+        return fwd, fwd["gm_s"] + fwd["gmb_s"]
 
     sense = gate in SENSE_GATES
     extra, vg3, vx, i_f, i_k, vsg_x = 0.0, vcm_v, None, 0.0, 0.0, 0.0

@@ -104,8 +104,13 @@ def test_operating_point_holds_every_device_and_balances(params):
             assert np.isfinite(op[name][key]), (name, key)
     assert op["M1"]["id_a"] == pytest.approx(op["MT1"]["id_a"], rel=1e-6)
     assert op["M3"]["id_a"] == 0.0 and op["M3"]["if_a"] > 0
-    # M3's forward current against the pair's: rho of eq. (1) at the same VSG
-    assert op["M3"]["if_a"] / op["M1"]["id_a"] == pytest.approx(0.1875, rel=1e-6)
+    # M3's forward current against a pair device's at the same VSG, VSB and M3's small VSD
+    # (ota.LOW_VSD_V): rho of eq. (1); against the pair at its own VSD it is lower by the pair's DIBL
+    m1 = op["M1"]
+    dev = ota._Dev("pmos", "tt", m1["l_m"], ota.TABLES_DIR, "M1")
+    i1_low = dev.at((), m1["vgs_v"], ota.LOW_VSD_V, m1["vsb_v"])["id_a"] * m1["w_m"] * 1e6
+    assert op["M3"]["if_a"] / i1_low == pytest.approx(0.1875, rel=1e-6)
+    assert op["M3"]["if_a"] / m1["id_a"] < 0.1875
     # the code: k0 + 16 units on, groups 1-4 off
     assert op["MD1"]["id_a"] == 0.0 and op["MD5"]["id_a"] > 0
     idac = sum(op[f"MD{i}"]["id_a"] for i in range(6))

@@ -105,8 +105,10 @@ def test_the_dac_term_falls_with_the_units_on():
 def test_rho_is_the_current_ratio_of_the_operating_point():
     p = _params()
     op = ota.operating_point(p, "tt", 16)
-    # one L for M3 and the pair: the current ratio is the W/L ratio of eq. (1), 0.1875
-    assert ota.degeneration_ratio_of_op(op) == pytest.approx(0.1875, rel=0.01)
+    # one L for M3 and the pair: the current ratio is the W/L ratio of eq. (1), 0.1875, less the
+    # pair's drain-induced barrier lowering at its VSD against M3's small one (ota.LOW_VSD_V): 3.2 %
+    assert ota.degeneration_ratio_of_op(op) == pytest.approx(0.1875 * (1 - 0.032), rel=0.01)
+    assert ota.degeneration_ratio_of_op(op) < 0.1875
     bad = {"M3": {"if_a": 0.0}, "M1": {"id_a": 1e-6}}
     with pytest.raises(ValueError):
         ota.degeneration_ratio_of_op(bad)
