@@ -59,6 +59,7 @@ statistics.stdev); the figure is the side of larger magnitude, |mean| + 3σ.
 All quantities are SI or relative (σ/mean as a fraction); percent only in printed tables.
 """
 import math
+from functools import lru_cache
 from numbers import Integral
 
 import numpy as np
@@ -122,6 +123,8 @@ def check_gm_code(gm_code_s):
         raise CalibrationError("Gm(code) must be 32 numbers") from None
     if g.shape != (N_CODES,):
         raise CalibrationError(f"Gm(code) must hold {N_CODES} values (codes 0…31), got shape {g.shape}")
+    if g[0] > 0 and np.isfinite(g).all() and (g[1:] > g[:-1]).all():   # finite, positive, rising
+        return g
     if not np.all(np.isfinite(g)):
         raise CalibrationError("Gm(code) holds a non-finite value at code "
                                f"{int(np.flatnonzero(~np.isfinite(g))[0])}")
@@ -308,6 +311,15 @@ def _columns(t, u):
                       "comp": 2 * nu + 1, "width": 2 * nu + 2}
 
 
+@lru_cache(maxsize=8)
+def _normals(seed, n_samples, width):
+    """default_rng(seed).standard_normal((n_samples, width)), drawn once per (seed, shape) and
+    handed out read-only (the optimiser's reduced model asks for the same draw at every design)."""
+    z = np.random.default_rng(seed).standard_normal((n_samples, width))
+    z.flags.writeable = False
+    return z
+
+
 def mismatch_draw(gm_code_s, gm_needed_s, n_samples, sigma_ota_rel, k, seed=DEFAULT_SEED,
                   sigma_cm_v=0.0, slope_per_v=SLOPE_PER_V, sigma_comp_rel=0.0, rounding=True,
                   threshold_factor=None, sensitivities=None, topology=None, units=None):
@@ -332,7 +344,7 @@ def mismatch_draw(gm_code_s, gm_needed_s, n_samples, sigma_ota_rel, k, seed=DEFA
     s, t, u = check_model(sensitivities, topology, units)
 
     unit_ota, col = _columns(t, u)
-    z = np.random.default_rng(seed).standard_normal((n_samples, col["width"]))
+    z = _normals(int(seed), int(n_samples), col["width"])
     gm_unit = so * z[:, col["gm"]]
     cm_unit_v = scm * z[:, col["cm"]]
     e_rep = so * z[:, col["replica"]] / math.sqrt(k)

@@ -1,7 +1,8 @@
 """The kit as ngspice sees it (architecture plan section 3, stage `kit`).
 
 * corners(): the specification's five corners, read with tomllib from
-  signoff/channel_filter.limits.toml, so the tool and signoff use the same corners.
+  signoff/channel_filter.limits.toml, so the tool and signoff use the same corners (parsed
+  once per version of the file, by its path, modification time and size; copies handed out).
 * model_lines(): the `.lib` lines of a corner: cornerMOShv.lib mos_<process>, and
   cornerRES.lib / cornerCAP.lib sections res_<x> / cap_<x> (typ where the corner names none).
 * mos_lines(): the MOS section alone, for the gm/ID tables (jelly_gm/tables.py).
@@ -20,6 +21,7 @@ import re
 import shutil
 import subprocess
 import tomllib
+from functools import lru_cache
 from pathlib import Path
 
 KIT = "ihp-sg13g2"
@@ -49,10 +51,21 @@ def pdk_root():
 
 
 def corners(limits_path=LIMITS):
-    """The corners of the specification, each a dict with name, process, vdd_v, temp_c, res, cap."""
+    """The corners of the specification, each a dict with name, process, vdd_v, temp_c, res, cap.
+
+    The file is parsed once while its modification time and size stay the same (_parse_corners);
+    each call gets its own copies of the dicts."""
     path = Path(limits_path)
     if not path.is_file():
         raise KitError(f"no specification at {path}")
+    st = path.stat()
+    return [dict(c) for c in _parse_corners(str(path), st.st_mtime_ns, st.st_size)]
+
+
+@lru_cache(maxsize=8)
+def _parse_corners(path_text, mtime_ns, size):
+    """corners() of one version of the file (a tuple, never handed out itself)."""
+    path = Path(path_text)
     try:
         spec = tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as err:
@@ -66,7 +79,7 @@ def corners(limits_path=LIMITS):
                     "cap": c.get("cap", "typ")})
     if not out:
         raise KitError(f"{path}: no [[corner]] entries")
-    return out
+    return tuple(out)
 
 
 def corner(name, limits_path=LIMITS):

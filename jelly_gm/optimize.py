@@ -34,6 +34,7 @@ import json
 import math
 import time
 import tomllib
+from functools import lru_cache
 from pathlib import Path
 
 import numpy as np
@@ -235,8 +236,14 @@ def _fingers(w_m):
 
 
 def _id_per_w(kind, corner, gm_id, l_m, vds_v, tables_dir):
-    """ID/W (A/m) of a device at a gm/ID, from the tables' curve at L (the look-up's interpolation)."""
+    """ID/W (A/m) of a device at a gm/ID, from the tables' curve at L (the look-up's interpolation);
+    cached per table read (a rebuilt table is read anew) and arguments."""
     t = lookup.table(ota.MODELS[kind], corner, tables_dir)
+    return _id_per_w_of(t, kind, corner, float(gm_id), float(l_m), float(vds_v))
+
+
+@lru_cache(maxsize=4096)
+def _id_per_w_of(t, kind, corner, gm_id, l_m, vds_v):
     gmid = t.curve("gm_id_per_v", l_m, vds_v, 0.0)[1]
     idw = t.curve("id_a_per_um", l_m, vds_v, 0.0)[1] * 1e6
     i = int(np.argmax(gmid))
@@ -293,16 +300,22 @@ def node_swings(fc_hz, g_ac, f_hz=F_THD_HZ, vin_pk_v=INPUT_PEAK_V):
     """Differential peak at each OTA's input for the thd row's tone: {ota: v_pk}. Gin sees the divided
     input; the others their input node, from the ladder's state space with equal gm (ladder.transfer of
     a Butterworth ladder of 0 dB: the node gains relative to the input)."""
+    nodes = _node_gains(float(fc_hz), float(f_hz))
+    out = {}
+    for name, (inp, _) in ladder.OTA_NODES.items():
+        out[name] = vin_pk_v * g_ac * (1.0 if inp == "in" else nodes[inp])
+    return out
+
+
+@lru_cache(maxsize=64)
+def _node_gains(fc_hz, f_hz):
+    """|node n / input| of the 0 dB Butterworth ladder at f_hz (node_swings), cached per cutoff."""
     gm = ladder.equal_gm_s(1e-6)
     c = ladder.caps_f(1e-6, fc_hz)
     a, b, _, _ = ladder.state_space(gm, c)
     s = 2j * math.pi * f_hz
     x = np.linalg.solve(s * np.eye(a.shape[0]) - a, b).ravel()
-    nodes = {1: abs(x[0]), 2: abs(x[1]), 3: abs(x[2])}
-    out = {}
-    for name, (inp, _) in ladder.OTA_NODES.items():
-        out[name] = vin_pk_v * g_ac * (1.0 if inp == "in" else nodes[inp])
-    return out
+    return {1: abs(x[0]), 2: abs(x[1]), 3: abs(x[2])}
 
 
 def offset_factor(fc_hz):
@@ -595,8 +608,15 @@ def _idw_curve(kind, corner, vds_v, tables_dir, j):
 
 def _id_per_w_fast(kind, corner, gm_id, l_m, vds_v, tables_dir):
     """ID/W (A/m) at a gm/ID and L: each neighbouring grid L's curve at that gm/ID, linear in ln L
-    between them (within 2 % of _id_per_w's cubic look-up over the tails' range, docs/sizing.md §2)."""
-    ll = np.log(np.asarray(lookup.table(ota.MODELS[kind], corner, tables_dir).l_m, float))
+    between them (within 2 % of _id_per_w's cubic look-up over the tails' range, docs/sizing.md §2);
+    cached per table read (a rebuilt table is read anew) and arguments."""
+    t = lookup.table(ota.MODELS[kind], corner, tables_dir)
+    return _id_per_w_fast_of(t, kind, corner, float(gm_id), float(l_m), float(vds_v), tables_dir)
+
+
+@lru_cache(maxsize=4096)
+def _id_per_w_fast_of(t, kind, corner, gm_id, l_m, vds_v, tables_dir):
+    ll = np.log(np.asarray(t.l_m, float))
     x = math.log(l_m)
     if not ll[0] <= x <= ll[-1]:
         raise OptimiseError(f"L = {l_m * 1e6:g} um lies outside the tables' {math.exp(ll[0]) * 1e6:g}..."
@@ -765,6 +785,10 @@ class Anchor:
 
     def eta_of(self, corner, itail_a, v):
         coef, lo, hi = self.eta[corner]
+        if np.ndim(itail_a) == 0:         # one tail: the same Horner sum as np.polyval, in floats
+            d = min(max(math.log(float(itail_a) * v["l_pair_m"] / v["w_pair_m"]), lo), hi)
+            c0, c1, c2 = coef.tolist()
+            return math.exp((c0 * d + c1) * d + c2)
         d = np.clip(np.log(np.asarray(itail_a, float) * v["l_pair_m"] / v["w_pair_m"]), lo, hi)
         return np.exp(np.polyval(coef, d))
 
@@ -858,10 +882,11 @@ def reduced_raw(v, k, anchor):
     rho_eff = a.kappa * v["rho"]
     sp = spread_terms(v, rho_eff, a.g3, None, itail, a.tables_dir, a.slope_tail)
     slope = ota.cm_slope_per_v(rho_eff, a.g3)
-    s_cm = cm_sigma_hand(v, itail, a.g_cp, a.g_load, a.tables_dir)
+    s_cm_raw = cm_sigma_hand(v, itail, a.g_cp, a.g_load, a.tables_dir)
+    s_cm = s_cm_raw
     if a.raw is not None:
         s_cm *= fa["spread"]["sigma_cm_v"] / a.raw["sigma_cm_raw_v"]
-    out["sigma_cm_raw_v"] = cm_sigma_hand(v, itail, a.g_cp, a.g_load, a.tables_dir)
+    out["sigma_cm_raw_v"] = s_cm_raw
     ttc = out["corners"]["tt"]
     raw_sig = sp["total"]
     if a.raw is not None:

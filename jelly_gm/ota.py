@@ -131,12 +131,7 @@ LADDER_SHIFT_PER_FC_FP = 1.7  # DR-15: the ladder's -3 dB point moves by 1.7 fc/
 
 def _lagrange4(nodes, x):
     """Weights of the cubic through four nodes at x (what a cubic spline through four points is)."""
-    w = np.ones(4)
-    for j in range(4):
-        for m in range(4):
-            if m != j:
-                w[j] *= (x - nodes[m]) / (nodes[j] - nodes[m])
-    return w
+    return lookup.lagrange4(nodes, x)
 
 
 class _Dev:
@@ -145,8 +140,9 @@ class _Dev:
     The table's curve at (L, VDS, VSB) is the look-up's (jelly_gm/lookup.py, step 1): the cubic
     through the 4 x 4 x 4 grid points around the query, on the logarithm where the quantity is
     positive there; here written as its Lagrange weights (a cubic spline through four points is
-    that cubic), which is what scipy's spline solves for iteratively. Along VGS the cubic
-    through the four nearest grid points. Lengths above the tables' longest (10 um) up to
+    that cubic), the weights and curves cached in the table (lookup.Table.weights, columns).
+    Along VGS the cubic through the four nearest grid points; at() interpolates the block
+    only at those four VGS columns. Lengths above the tables' longest (10 um) up to
     LONG_L_FACTOR times it are read as a long channel: the device of length L is the table's
     device at L_max and width W L_max/L (the same W/L, so the same current, gm and white noise
     at the same voltages; its gds is the L_max device's, where a longer channel's is smaller by
@@ -192,33 +188,34 @@ class _Dev:
         return 1.0
 
     def curve(self, key, vds_v, vsb_v):
-        """The quantity at every VGS of the grid, per um of drawn width where it scales with W."""
+        """The quantity at every VGS of the grid, per um of drawn width where it scales with W
+        (the table's curve at this L, VDS, VSB is cached; the array returned is a new one)."""
         t = self.t
         vds_v = self._check("vds", vds_v, t.vds_v, "V")
         vsb_v = self._check("vsb", vsb_v, t.vsb_v, "V")
-        sl, sd, ss = t._block(t.l_m, self.l_tab), t._block(t.vds_v, vds_v), t._block(t.vsb_v, vsb_v)
-        blk = t.arrays[key][sl, sd, ss]
-        w = np.einsum("i,j,k->ijk", _lagrange4(np.log(t.l_m[sl]), np.log(self.l_tab)),
-                      _lagrange4(t.vds_v[sd], vds_v), _lagrange4(t.vsb_v[ss], vsb_v))
-        positive = np.all(blk > 0, axis=(0, 1, 2))
-        lin = np.einsum("ijk,ijkv->v", w, blk)
-        logv = np.exp(np.einsum("ijk,ijkv->v", w, np.log(np.where(blk > 0, blk, 1.0))))
-        out = np.where(positive, logv, lin)
+        out = t._raw_curve(key, self.l_tab, vds_v, vsb_v)
         if key in tables.PER_WIDTH:
             out = out / t.w_um
         return out * self._factor(key)
 
     def at(self, keys, vgs_v, vds_v, vsb_v):
         """{key: value} at one point (per um of drawn width where it scales with W); a point
-        whose current lies below the tables' floor raises QueryError."""
+        whose current lies below the tables' floor raises QueryError. Only the four VGS columns
+        the cubic along VGS uses are interpolated across L, VDS, VSB."""
         t = self.t
         vgs_v = self._check("vgs", vgs_v, t.vgs_v, "V")
+        vds_v = self._check("vds", vds_v, t.vds_v, "V")
+        vsb_v = self._check("vsb", vsb_v, t.vsb_v, "V")
         i = int(np.clip(np.searchsorted(t.vgs_v, vgs_v) - 2, 0, len(t.vgs_v) - 4))
         wv = _lagrange4(t.vgs_v[i:i + 4], vgs_v)
-        out = {}
-        for key in ("id_a",) + tuple(k for k in keys if k != "id_a"):
-            c = self.curve(key, vds_v, vsb_v)[i:i + 4]
-            out[key] = float(np.exp(wv @ np.log(c))) if np.all(c > 0) else float(wv @ c)
+        names = ("id_a",) + tuple(k for k in keys if k != "id_a")
+        sl, sd, ss, w = t.weights(self.l_tab, vds_v, vsb_v)
+        block = np.stack([t.arrays[k][sl, sd, ss, i:i + 4] for k in names], axis=3)   # 4 x 4 x 4 x keys x 4
+        scale = np.array([self._factor(k) / (t.w_um if k in tables.PER_WIDTH else 1.0) for k in names])
+        c = lookup.interp_block(block, w) * scale[:, None]
+        pos = np.all(c > 0, axis=1)
+        vals = np.where(pos, np.exp(np.log(np.where(c > 0, c, 1.0)) @ wv), c @ wv)
+        out = {k: float(x) for k, x in zip(names, vals)}
         floor = tables.ID_FLOOR_A / t.w_um * self.scale["i"]
         if not out["id_a"] >= floor:
             raise QueryError(f"{self.role}: vgs = {vgs_v:.4g} V, vds = {vds_v:.4g} V, vsb = {vsb_v:.4g} V "
