@@ -28,7 +28,10 @@ import argparse
 import sys
 from pathlib import Path
 
-from jelly_gm import filters, kit, lookup, netlist, ota, optimize, tables
+from jelly_gm import kit, lookup, tables
+
+# filters (scipy.signal), netlist, ota and optimize are imported by the commands that use them, so
+# that `lookup` answers without loading them (about 1.3 s of scipy.signal's import)
 
 
 def _parser():
@@ -51,7 +54,7 @@ def _parser():
     t.add_argument("out_dir", nargs="?", default=str(lookup.TABLES_DIR))
     f = sub.add_parser("cutoff", help="the channel filter's cutoff from the data rate (Manchester eye rule)")
     f.add_argument("--rate", required=True, help="data rate, b/s")
-    f.add_argument("--eye-min", dest="eye_min", default=str(filters.EYE_MIN),
+    f.add_argument("--eye-min", dest="eye_min", default=None,
                    help="least eye opening, a fraction of the chip swing (default 0.9)")
     f.add_argument("--out-dir", dest="out_dir", default="build", help="folder of the eye plot (default build)")
     s = sub.add_parser("spread", help="sigma/mean of one OTA's Gm under mismatch, term by term")
@@ -68,9 +71,9 @@ def _parser():
     z.add_argument("--out", default="build/design.json", help="the record's path (default build/design.json)")
     z.add_argument("--k", nargs="+", default=["1", "2", "3", "4"], help="replica copies to try, one run each")
     z.add_argument("--jobs", default="1", help="worker processes, one k each (default 1)")
-    z.add_argument("--passes", default=str(optimize.PASSES))
-    z.add_argument("--popsize", default=str(optimize.DE_POPSIZE))
-    z.add_argument("--maxiter", default=str(optimize.DE_MAXITER))
+    z.add_argument("--passes", default=None, help="trust-region passes (default optimize.PASSES)")
+    z.add_argument("--popsize", default=None, help="DE population (default optimize.DE_POPSIZE)")
+    z.add_argument("--maxiter", default=None, help="DE generations (default optimize.DE_MAXITER)")
     z.add_argument("--limits", default=str(kit.LIMITS), help="the specification (default the project's copy)")
     z.add_argument("--tables", default=str(lookup.TABLES_DIR), help="folder of the .npz tables")
     return p
@@ -78,6 +81,11 @@ def _parser():
 
 def _size(args):
     """The `size` command: see the module docstring."""
+    from jelly_gm import filters, optimize
+    for name, default in (("passes", optimize.PASSES), ("popsize", optimize.DE_POPSIZE),
+                          ("maxiter", optimize.DE_MAXITER)):
+        if getattr(args, name) is None:
+            setattr(args, name, str(default))
     try:
         rate_bps = float(args.rate)
         ks = [int(k) for k in args.k]
@@ -106,6 +114,7 @@ def _size(args):
 
 def _spread(args):
     """The `spread` command: see the module docstring."""
+    from jelly_gm import netlist, ota
     try:
         params = netlist.load_params(args.cell)
         ref = None
@@ -132,6 +141,9 @@ def _spread(args):
 
 def _cutoff(args):
     """The `cutoff` command: see the module docstring."""
+    from jelly_gm import filters
+    if args.eye_min is None:
+        args.eye_min = str(filters.EYE_MIN)
     try:
         rate_bps = float(args.rate)
         eye_min = float(args.eye_min)
