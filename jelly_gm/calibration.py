@@ -320,6 +320,28 @@ def _normals(seed, n_samples, width):
     return z
 
 
+@lru_cache(maxsize=8)
+def _draw_parts(seed, n_samples, topology, units):
+    """What mismatch_draw takes of the seed's standard normals for a topology and its units (tuples of
+    their items): per OTA the mean of its units' Gm columns, per driven node the mean of its drivers'
+    CM columns, the replica's and the comparator's column; drawn once (read-only arrays). mismatch_draw
+    scales them by the sigmas (sigma x mean of the normals: the mean of the scaled ones up to rounding)."""
+    t, u = dict(topology), dict(units)
+    unit_ota, col = _columns(t, u)
+    z = _normals(seed, n_samples, col["width"])
+    names = np.array(unit_ota)
+    gm, cm = z[:, col["gm"]], z[:, col["cm"]]
+    out = {"replica": z[:, col["replica"]], "comp": z[:, col["comp"]],
+           "gm_ota": {n: gm[:, names == n].mean(axis=1) for n in t},
+           "cm_node": {}}
+    for node in dict.fromkeys(out_node for _, out_node in t.values()):
+        drivers = np.isin(names, [n for n, (_, o) in t.items() if o == node])
+        out["cm_node"][node] = cm[:, drivers].mean(axis=1)
+    for a in [out["replica"], out["comp"], *out["gm_ota"].values(), *out["cm_node"].values()]:
+        a.flags.writeable = False
+    return out
+
+
 def mismatch_draw(gm_code_s, gm_needed_s, n_samples, sigma_ota_rel, k, seed=DEFAULT_SEED,
                   sigma_cm_v=0.0, slope_per_v=SLOPE_PER_V, sigma_comp_rel=0.0, rounding=True,
                   threshold_factor=None, sensitivities=None, topology=None, units=None):
@@ -343,22 +365,14 @@ def mismatch_draw(gm_code_s, gm_needed_s, n_samples, sigma_ota_rel, k, seed=DEFA
         raise CalibrationError(f"seed must be an integer, got {seed!r}")
     s, t, u = check_model(sensitivities, topology, units)
 
-    unit_ota, col = _columns(t, u)
-    z = _normals(int(seed), int(n_samples), col["width"])
-    gm_unit = so * z[:, col["gm"]]
-    cm_unit_v = scm * z[:, col["cm"]]
-    e_rep = so * z[:, col["replica"]] / math.sqrt(k)
-    e_comp = sc * z[:, col["comp"]]
-
-    names = np.array(unit_ota)
-    v_node = {}
-    for node in {out for _, out in t.values()}:
-        drivers = np.isin(names, [n for n, (_, out) in t.items() if out == node])
-        v_node[node] = cm_unit_v[:, drivers].mean(axis=1)
+    parts = _draw_parts(int(seed), int(n_samples), tuple(t.items()), tuple(u.items()))
+    e_rep = so * parts["replica"] / math.sqrt(k)
+    e_comp = sc * parts["comp"]
+    v_node = {node: scm * z_cm for node, z_cm in parts["cm_node"].items()}
     e_ota = {}
     log_fc = np.zeros(n_samples)
     for n, (inp, _) in t.items():
-        e = gm_unit[:, names == n].mean(axis=1)
+        e = so * parts["gm_ota"][n]
         if inp in v_node:
             e = e + slope * v_node[inp]
         if np.any(e <= -1):
