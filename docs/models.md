@@ -241,9 +241,10 @@ docs/ota_results.md holds R4's.
 A device is read from its table at its own L, VDS, VSB and VGS with the look-up's
 interpolation (docs/tables.md §4): the cubic through the 4 × 4 × 4 grid points around (log L,
 VDS, VSB), on the logarithm where the quantity is positive there, then the cubic through the
-four nearest VGS points. It is written here as Lagrange weights, which is the cubic spline
-through four points that scipy solves for iteratively (0.5 ms a curve against 1.2 s); it
-equals `lookup` within 0.2 % (test). Lengths above the tables' 10 µm, up to 2 × 10 µm, are
+four nearest VGS points, both as Lagrange weights (the cubic spline through four points), the
+same as `lookup`'s since the speed change (docs/sizing.md §6, run V1; tests/test_speed.py:
+within 1e-9 of the c096c03 reading of the device, whose curves scipy's iterative spline solve
+had put within 0.2 % of `lookup`'s); a point reads only the four VGS columns it uses. Lengths above the tables' 10 µm, up to 2 × 10 µm, are
 read as a long channel: the table's device at L_max with width W·L_max/L (same W/L, so the
 same I_D, g_m and white noise; g_ds is the L_max device's, read high by about L/L_max), its gate
 capacitance × L/L_max (overlaps included, so they are read high) and its flicker density

@@ -344,8 +344,38 @@ list was narrowed to 2 and 3 for time (§1).
 | S05 | 25 min 13 s (03:26:00–03:51:13 UTC) | 4 workers, beside S2 and P1 | 124 813 | 180 |
 | D1 | about 3 min each, two side by side | 2 workers each | 724 | 50 |
 
-A full-model corner evaluation takes about 5–8 s on one core. A reduced one takes about
-10 ms. S1's peak memory was 0.96 GB.
+Before the speed change (c096c03, the runs above) a full-model corner evaluation took about
+3–8 s on one core (run V1: 16 s for five corners) and a reduced one 10–23 ms (run V1); since
+it, about 0.6 s and 3 ms (run V1).
+S1's peak memory was 0.96 GB.
+
+**Run V1, 2026-12-22 06:09–06:13 UTC, 8 cores** (load average 2.3–3.7 from other work on the
+machine): c096c03 against the speed change (the look-up's cubic as Lagrange weights with caches,
+`_Dev.at` on its four VGS columns, one parse of the specification, the optimiser's repeated
+look-ups and the mismatch draw's normals cached), each one process after the other on the same
+machine, one core each (wall times; the full and reduced rows by tests/cases/speed_timing.py
+run in each tree, the commands timed with `date`):
+
+| what | c096c03 | speed change | factor |
+|---|---|---|---|
+| `optimize.full_figures` of S1's design (k = 3, fc 988.8 kHz), fresh process, two runs | 15.8 s, 16.0 s | 3.5 s, 2.8 s | 4.6–5.7 |
+| of it: sizing at tt (cell_params, 3 passes) | 7.0 s, 6.7 s | 0.50 s, 0.51 s | 13 |
+| of it: per corner tt, ss_hot, ff_cold, sf, fs | 0.74, 1.70, 1.93, 1.56, 1.46 s; 0.74, 1.50, 1.69, 1.42, 2.45 s | 0.18, 0.61, 0.69, 0.87, 0.63 s; 0.18, 0.51, 0.56, 0.57, 0.44 s | 2.5–4 |
+| of it: tt's spread | 1.40 s, 1.50 s | 0.02 s | 70 |
+| reduced model (`reduced_figures`) about S1's design, mean of 200 designs within ±5 % of each variable's range | 10.2 ms | 2.75 ms | 3.7 |
+| the same with `constraints`, three passes | 13.5, 13.3, 10.0 ms | 3.4, 3.2, 2.9 ms | 3.4–4.0 |
+| `python3 -m jelly_gm.cli size --rate 1e6 --k 1 --passes 1 --popsize 3 --maxiter 1 --jobs 1` (724 reduced, 50 full corner evaluations; both infeasible, binding ota_phase@ss_hot:code0:high, 36.92 µA) | 132.9 s | 19.6 s | 6.8 |
+| `python3 -m jelly_gm.cli lookup sg13_hv_nmos tt gm_id_per_v --l 1e-6 --vds 1.0 --ic 0.1`, three runs | 4.6, 3.1, 3.4 s | 0.89, 1.05, 1.14 s | 3–4 |
+
+Peak memory of that size command: 0.89 GB before, 0.92 GB after (the ten tables in float64, 75 MB
+each, are most of it; a fresh process reads them in about 1 s of the full evaluation's time).
+The same full evaluation under cProfile took 29.5 s before, of which 18.1 s in the look-up's 29
+curve calls (0.62 s each, scipy's iterative spline solve) and 6.6 s in 14 211 `_Dev.at` calls;
+5.9 s after. Another pass of the reduced model's timing on that day (60 designs, without
+`constraints`) read 20–23 ms before and 3.3–3.5 ms after. The look-up answers differ from
+c096c03's by at most about 1e-3 (the iterative solve's error): 26.84858 V⁻¹ before, 26.84869 V⁻¹
+after for the command above; tests/test_speed.py bounds every figure of a small sizing record to
+1e-3 of the c096c03 reading.
 
 ## 7. Attempts at cutoff_error_mismatch
 

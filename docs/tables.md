@@ -109,12 +109,15 @@ which prints `gm_id_per_v = 2.594703e+01` (T1): the OTA's input device at its co
 density (0.96 µA in 120 µm); the hand sizing of the OTA (docs/ota.md §3) read 25.98 V⁻¹ from a
 direct run of that device (8 fingers of 15 µm). Output in SI units ( the quantity's name carries its unit;
 quantities that scale with W are per µm of width: `id_a_per_um`, `gm_s_per_um`,
-`cgg_f_per_um`, `sid_a2_hz_per_um`, …; also `vgs_v`, `n`, `ispec_a_per_um`). Interpolation
-(scipy): across log L, VDS and VSB a cubic RegularGridInterpolator on the 4 × 4 × 4 grid points
-around the query, for every VGS at once, on the logarithm where the quantity is positive on all
-64 points and on the value elsewhere (cgd changes sign); values are scaled to order one first,
-because scipy's cubic solves its spline to an absolute tolerance and returned 0 for a block of
-femtofarads (found by the synthetic-table test of cgd). Along VGS a cubic spline; IC, ID/W and
+`cgg_f_per_um`, `sid_a2_hz_per_um`, …; also `vgs_v`, `n`, `ispec_a_per_um`). Interpolation:
+across log L, VDS and VSB the cubic through the 4 × 4 × 4 grid points around the query (the
+product of each axis's four-point Lagrange weights), for every VGS at once, on the logarithm
+where the quantity is positive on all 64 points and on the value elsewhere (cgd changes sign).
+That cubic is the spline scipy's cubic RegularGridInterpolator solves for on the same block;
+up to c096c03 the look-up called it, and its iterative solve, 0.6 s a curve, came within about
+1e-3 of the exact spline (tests/test_speed.py keeps that reading as its reference; docs/sizing.md
+§6, run V1). The weights, curves and splines of a table are cached while its file is unchanged;
+value() also takes arrays of points. Along VGS a cubic spline (scipy's CubicSpline); IC, ID/W and
 gm/ID are inverted to VGS on that spline (gm/ID on its falling part above the weak-inversion
 maximum). A request outside the grid raises QueryError naming the axis and the bound, e.g.
 `vsb = 2.5 V is above the table's upper bound 2 V (sg13_hv_pmos at tt)`; IC, ID/W and gm/ID are
