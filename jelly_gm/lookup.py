@@ -26,6 +26,7 @@ n and I_spec (per L and VSB) are read the same way across L and VSB on their log
 
 A Table keeps what repeats: the Lagrange weights of each (L, VDS, VSB), the curve of each
 (quantity, L, VDS, VSB) and its spline along VGS, in caches of at most CACHE_SIZE entries each
+(256 for the splines)
 (least recently used dropped first); a table file rebuilt is read anew (table()). value() and
 vgs_at() take arrays: of VGS, IC, gm/ID or ID/W (one curve, the points along it), and of L,
 VDS and VSB (broadcast together, one curve per distinct point); an array in gives an array out.
@@ -129,8 +130,8 @@ class Table:
         self._weights = _Cache()
         self._axis = _Cache()
         self._curves = _Cache()
-        self._splines = _Cache()
-        self._inverses = _Cache()
+        self._splines = _Cache(256)
+        self._inverses = _Cache(256)
         self._slopes = _Cache()
 
     # ---- the grid's bounds ----
@@ -195,8 +196,12 @@ class Table:
         return interp_block(self.arrays[key][sl, sd, ss, cols], w)
 
     def _raw_curve(self, key, l_m, vds_v, vsb_v):
-        """The array `key` at every VGS at a checked point, cached (do not write to it)."""
-        return self._curves.get((key, l_m, vds_v, vsb_v), lambda: self.columns(key, l_m, vds_v, vsb_v))
+        """The array `key` at every VGS at a checked point, cached (read-only)."""
+        def make():
+            out = self.columns(key, l_m, vds_v, vsb_v)
+            out.flags.writeable = False
+            return out
+        return self._curves.get((key, l_m, vds_v, vsb_v), make)
 
     # ---- step 1: the curve against VGS at the query's L, VDS, VSB ----
     def curve(self, quantity, l_m, vds_v, vsb_v=0.0):

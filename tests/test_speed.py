@@ -322,3 +322,16 @@ def test_the_cached_normals_are_the_seeds_draw_and_read_only():
     assert calibration._normals(7, 20, 18) is z
     with pytest.raises(ValueError):
         z[0, 0] = 1.0
+
+
+def test_a_cache_keeps_at_most_its_size_and_drops_the_least_recently_used():
+    made = []
+    c = lookup._Cache(2)
+
+    def make(k):
+        return lambda: made.append(k) or k.upper()
+    assert c.get("a", make("a")) == "A" and c.get("b", make("b")) == "B"
+    assert c.get("a", make("a")) == "A"          # a hit: not made again, and now the most recent
+    assert c.get("c", make("c")) == "C"          # b, the least recently used, goes
+    assert list(c.d) == ["a", "c"] and made == ["a", "b", "c"]
+    assert c.get("b", make("b")) == "B" and made == ["a", "b", "c", "b"] and list(c.d) == ["c", "b"]
