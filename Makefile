@@ -5,7 +5,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK = ihp-sg13g2
 export KLAYOUT_PATH = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-all: tables build/design.json build/netlist/ota.spice build/gds/ota.gds
+all: tables build/design.json build/netlist/ota.spice build/gds/ota.gds build/cell/ota.json
 
 # the optimiser's record at the data rate RATE (jelly_gm/optimize.py, docs/sizing.md): a design, or an
 # infeasible result with its binding row; one worker process a (k, start) pair
@@ -37,6 +37,12 @@ charts: $(CHARTS) docs/charts/README.md
 build/design.json: $(TABLES) jelly_gm/optimize.py jelly_gm/ota.py jelly_gm/ladder.py jelly_gm/calibration.py \
 		jelly_gm/filters.py signoff/channel_filter.limits.toml signoff/channel_filter.toml cells/ota.json
 	$(PYTHON) -m jelly_gm.cli size --rate $(RATE) --jobs $(JOBS) --out $@
+
+# the candidate OTA written from the 1 Mb/s record (run S1): parameter file of schema v2 and its schematic
+# netlist (jelly_gm/cell.py, docs/ota.md section 11); the tails' widths come from the tables
+build/cell/ota.json build/cell/ota.spice &: docs/sizing_S1.json $(TABLES) jelly_gm/cell.py jelly_gm/netlist.py \
+		jelly_gm/optimize.py cells/ota.json
+	$(PYTHON) -m jelly_gm.cli cell --record docs/sizing_S1.json --out build/cell/ota.json --netlist build/cell/ota.spice
 
 build/netlist/ota.spice: cells/ota.json jelly_gm/netlist.py
 	$(PYTHON) -m jelly_gm.netlist cells/ota.json $@

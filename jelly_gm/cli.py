@@ -8,6 +8,8 @@
                     [--shared-reference]
     jelly-gm size --rate R_BPS [--out build/design.json] [--k 1 2 3 4] [--jobs 1]
                   [--passes 3] [--popsize 10] [--maxiter 60] [--limits FILE] [--tables DIR]
+    jelly-gm cell --record RECORD.json --out CELL.json --netlist CELL.spice
+                  [--gate sense|vcm|kj|sense_held] [--candidate] [--tables DIR]
 
 `lookup` prints one figure of the gm/ID tables as `QUANTITY = value` in SI units (the
 quantity's name carries its unit; width-scaled ones are per um of W). A request the
@@ -23,12 +25,17 @@ then the node-CM slope and the sigma of the output common mode one OTA's CMFB le
 progress and its count of model evaluations, writes the record (a design, or an infeasible
 result with its binding row and closest candidate) to OUT and ends with `status = ...`; a bad
 argument, specification or table prints the reason and exits 1.
+`cell` writes the OTA of a sizing record (its design's variables and DAC table) as a parameter
+file of schema v2 (jelly_gm/cell.py, docs/ota.md section 11) and its schematic netlist
+(jelly_gm/netlist.py); --gate picks M3's gate (default: the input-CM sense where the design's
+gate_sense is 1, else VCM). A record without a design (infeasible: a closest candidate only)
+fails unless --candidate is given; a missing key or garbled JSON prints the reason and exits 1.
 """
 import argparse
 import sys
 from pathlib import Path
 
-from jelly_gm import filters, kit, lookup, netlist, ota, optimize, tables
+from jelly_gm import cell, filters, kit, lookup, netlist, ota, optimize, tables
 
 
 def _parser():
@@ -73,7 +80,35 @@ def _parser():
     z.add_argument("--maxiter", default=str(optimize.DE_MAXITER))
     z.add_argument("--limits", default=str(kit.LIMITS), help="the specification (default the project's copy)")
     z.add_argument("--tables", default=str(lookup.TABLES_DIR), help="folder of the .npz tables")
+    w = sub.add_parser("cell", help="write the OTA of a sizing record: parameter file (schema v2) and netlist")
+    w.add_argument("--record", required=True, help="the sizing record, e.g. docs/sizing_S1.json")
+    w.add_argument("--out", required=True, help="the cell's parameter file to write")
+    w.add_argument("--netlist", required=True, help="the schematic netlist to write")
+    w.add_argument("--gate", choices=cell.GATES, default=None,
+                   help="M3's gate (default: sense where the design's gate_sense is 1, else vcm)")
+    w.add_argument("--candidate", action="store_true",
+                   help="write an infeasible record's closest candidate")
+    w.add_argument("--tables", default=str(lookup.TABLES_DIR), help="folder of the .npz tables")
     return p
+
+
+def _cell(args):
+    """The `cell` command: see the module docstring."""
+    try:
+        c = cell.from_record(args.record, gate=args.gate, candidate=args.candidate, tables_dir=Path(args.tables))
+        text = netlist.ota_subckt(c)
+        path = cell.write_cell(c, args.out)
+        net = Path(args.netlist)
+        net.parent.mkdir(parents=True, exist_ok=True)
+        net.write_text(text)
+    except (cell.CellError, optimize.OptimiseError, lookup.QueryError, kit.KitError, ValueError, OSError) as err:
+        print(f"jelly-gm cell: {err}", file=sys.stderr)
+        return 1
+    print(f"gate = {c['gate']}")
+    print(f"itail16_tt_a = {cell.tail16_a_of_cell(c):.6e}")
+    print(f"cell = {path}")
+    print(f"netlist = {net}")
+    return 0
 
 
 def _size(args):
@@ -169,6 +204,8 @@ def main(argv=None):
         return _spread(args)
     if args.command == "size":
         return _size(args)
+    if args.command == "cell":
+        return _cell(args)
     try:
         value = lookup.lookup(args.device, args.corner, args.quantity, args.l, args.vds, args.vsb,
                               vgs_v=args.vgs, ic=args.ic, gm_id=args.gm_id, id_w=args.id_w,

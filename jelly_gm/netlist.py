@@ -18,8 +18,17 @@ Reads the cell's parameter file (cells/ota.json, SI units) and writes the SPICE 
 * MCA1/MCA2, MCB1/MCB2  CMFB pairs comparing OUTP and OUTN with VCM; the VCM sides feed
            the NMOS diode ML3 (net NCM), whose mirrors ML1, ML2 are the output loads.
            So the loads carry (cmfb_tail/ref)(k0 + code) units: biased from the same code.
+
+The same module writes the cell the tool makes from a design record (parameter file schema v2,
+jelly_gm/cell.py, docs/ota.md section 11): no DAC; the tails' gate line PBIAS is a port fed from
+the shared reference (architecture plan section 2.5); M3 is m unit devices in series S1 -> ... ->
+S2 with the middle node named X; the input-CM sense (feed MF, shifter units MX1..MXn, sink units
+MK1..MKq), the hold switch MH and cap CH, the S1-S2 capacitor C12: kit devices only
+(sg13_hv_nmos, sg13_hv_pmos, cap_cmim). v2_devices() is the device list both the netlist and
+the benches of jelly_gm/otasim.py read. The v1 file (cells/ota.json) is written as before.
 """
 import json
+import math
 import sys
 from pathlib import Path
 
@@ -37,17 +46,139 @@ def _mos(name, d, g, s, b, kind, w_finger_m, l_m, fingers):
             f"l={_fmt_m(l_m)} ng={int(fingers)}")
 
 
+V1_KEYS = ("pair", "degen", "mirror", "cmfb_pair", "load", "dac", "switch", "ports")
+V2_KEYS = ("pair", "degen", "mirror", "cmfb_pair", "load", "ports", "gate", "c12", "bench")
+MAX_FINGER_M = 10e-6      # optimize.MAX_FINGER_M (kept here: KLayout's Python imports this module alone)
+
+
 def load_params(path):
-    """The parameter file as a dict; a missing key fails here, not in the netlist."""
+    """The parameter file as a dict (schema 1, or 2 where it says so); a missing key fails here,
+    not in the netlist."""
     p = json.loads(Path(path).read_text())
-    for key in ("pair", "degen", "mirror", "cmfb_pair", "load", "dac", "switch", "ports"):
+    keys = V2_KEYS if p.get("schema", 1) == 2 else V1_KEYS
+    for key in keys:
         if key not in p:
             raise KeyError(f"{path}: no '{key}' entry")
+    if p.get("schema", 1) == 2:
+        if p["gate"] in ("sense", "sense_held") and "sense" not in p:
+            raise KeyError(f"{path}: gate {p['gate']} and no 'sense' entry")
+        if p["gate"] == "sense_held" and "hold" not in p:
+            raise KeyError(f"{path}: gate sense_held and no 'hold' entry")
     return p
 
 
+def _cap(name, plus, minus, c):
+    return f"X{name} {plus} {minus} cap_cmim w={_fmt_m(c['w_m'])} l={_fmt_m(c['l_m'])}"
+
+
+def _unit_fingers(w_m):
+    """Fingers of a drawn unit of width w_m: each at most MAX_FINGER_M (optimize._fingers' rule)."""
+    n = max(1, int(math.ceil(w_m / MAX_FINGER_M - 1e-9)))
+    return n, w_m / n
+
+
+def _chain(first, last, n, prefix, middle=None):
+    """Nodes of n devices in series from `first` to `last`: n + 1 names, inner ones prefix1...; the
+    node number `middle` (1...n-1) named X where given."""
+    nodes = [first] + [f"{prefix}{j}" for j in range(1, n)] + [last]
+    if middle is not None:
+        nodes[middle] = "X"
+    return nodes
+
+
+def v2_devices(p):
+    """The v2 cell's devices in netlist order, each a dict: name, role, kind ("pmos", "nmos" or "cap"),
+    nodes (d, g, s, b) or (plus, minus), and w_finger_m, l_m, fingers (MOS) or w_m, l_m (cap).
+    role: pair, degen, tail, cmfb_tail, cmfb_pair, load, feed, shifter, sink, hold_switch, hold_cap, c12."""
+    pr, dg, mi, cp, ld = (p[k] for k in ("pair", "degen", "mirror", "cmfb_pair", "load"))
+    gate = p["gate"]
+    out = []
+
+    def mos(name, role, d, g, s, b, part, fingers=None, w_finger_m=None):
+        out.append({"name": name, "role": role, "kind": part["kind"], "nodes": (d, g, s, b),
+                    "w_finger_m": part["w_finger_m"] if w_finger_m is None else w_finger_m, "l_m": part["l_m"],
+                    "fingers": part["fingers"] if fingers is None else fingers})
+    mos("M1", "pair", "OUTN", "INP", "S1", "VDD", pr)
+    mos("M2", "pair", "OUTP", "INN", "S2", "VDD", pr)
+    m = int(dg["series"])
+    if gate != "vcm" and m % 2:
+        raise ValueError(f"gate {gate} needs an even number of M3 units, not {m}")
+    nodes = _chain("S1", "S2", m, "N3_", None if gate == "vcm" else m // 2)
+    nfu, wfu = _unit_fingers(dg["unit_w_m"])
+    unit = {"kind": dg["kind"], "w_finger_m": wfu, "l_m": dg["unit_l_m"], "fingers": nfu}
+    for j in range(m):
+        g = {"vcm": "VCM", "sense": "G3", "sense_held": "G3H"}.get(gate) or ("INP" if j < m // 2 else "INN")
+        mos(f"M3_{j + 1}", "degen", nodes[j], g, nodes[j + 1], "VDD", unit)
+    tail = dict(mi, fingers=mi["tail_fingers_each"])
+    mos("MT1", "tail", "S1", "PBIAS", "VDD", "VDD", tail)
+    mos("MT2", "tail", "S2", "PBIAS", "VDD", "VDD", tail)
+    ctail = dict(mi, fingers=mi["cmfb_tail_fingers"])
+    mos("MC1", "cmfb_tail", "CS1", "PBIAS", "VDD", "VDD", ctail)
+    mos("MC2", "cmfb_tail", "CS2", "PBIAS", "VDD", "VDD", ctail)
+    mos("MCA1", "cmfb_pair", "VSS", "OUTP", "CS1", "VDD", cp)
+    mos("MCA2", "cmfb_pair", "NCM", "VCM", "CS1", "VDD", cp)
+    mos("MCB1", "cmfb_pair", "VSS", "OUTN", "CS2", "VDD", cp)
+    mos("MCB2", "cmfb_pair", "NCM", "VCM", "CS2", "VDD", cp)
+    mos("ML1", "load", "OUTP", "NCM", "VSS", "VSS", ld, fingers=ld["out_fingers"])
+    mos("ML2", "load", "OUTN", "NCM", "VSS", "VSS", ld, fingers=ld["out_fingers"])
+    mos("ML3", "load", "NCM", "NCM", "VSS", "VSS", ld, fingers=ld["ref_fingers"])
+    if gate in ("sense", "sense_held"):
+        se = p["sense"]
+        mos("MF", "feed", "X", "PBIAS", "VDD", "VDD", se["feed"])
+        sx = se["shifter"]
+        nx = _chain("X", "G3", int(sx["series"]), "NX")
+        for j in range(int(sx["series"])):
+            mos(f"MX{j + 1}", "shifter", nx[j + 1], "G3", nx[j], "VDD", sx)
+        sk = se["sink"]
+        nk = _chain("G3", "VSS", int(sk["series"]), "NK")
+        for j in range(int(sk["series"])):
+            mos(f"MK{j + 1}", "sink", nk[j], "NCM", nk[j + 1], "VSS", sk)
+    if gate == "sense_held":
+        sw = p["hold"]["switch"]
+        mos("MH", "hold_switch", "G3", "TRACK", "G3H", "VSS", dict(sw, w_finger_m=sw["w_m"], fingers=1))
+        c = p["hold"]["cap"]
+        out.append({"name": "CH", "role": "hold_cap", "kind": "cap", "nodes": ("G3H", "VSS"),
+                    "w_m": c["w_m"], "l_m": c["l_m"]})
+    if p["c12"] is not None:
+        c = p["c12"]
+        out.append({"name": "C12", "role": "c12", "kind": "cap", "nodes": ("S1", "S2"), "w_m": c["w_m"], "l_m": c["l_m"]})
+    return out
+
+
+_V2_TITLES = {"pair": "input pair", "degen": "degeneration M3: units in series S1 -> S2",
+              "tail": "tails and CMFB tails: mirrors of the shared reference on PBIAS", "cmfb_pair":
+              "CMFB pairs: output against VCM; the VCM sides feed the load diode",
+              "load": "NMOS output loads and their diode", "feed": "input-CM sense: feed, shifter units, sink units",
+              "hold_switch": "hold of M3's gate: switch (TRACK high = track) and cap", "c12": "S1-S2 capacitor"}
+
+
+def ota_subckt_v2(p):
+    """The subcircuit text of a v2 cell (jelly_gm/cell.py)."""
+    lines = [f"* ota: weak-inversion OTA with MOS degeneration (gate {p['gate']}) and CMFB; tails on PBIAS",
+             "* written by jelly_gm/netlist.py from a schema 2 cell file (jelly_gm/cell.py); do not edit",
+             ".subckt ota " + " ".join(p["ports"])]
+    for d in v2_devices(p):
+        if d["role"] in _V2_TITLES:
+            lines.append("* " + _V2_TITLES[d["role"]])
+        if d["kind"] == "cap":
+            lines.append(_cap(d["name"], *d["nodes"], d))
+        else:
+            lines.append(_mos(d["name"], *d["nodes"], d["kind"], d["w_finger_m"], d["l_m"], d["fingers"]))
+    # each title once
+    seen, out = set(), []
+    for line in lines:
+        if line.startswith("* ") and line in seen:
+            continue
+        seen.add(line)
+        out.append(line)
+    out.append(".ends ota")
+    return "\n".join(out) + "\n"
+
+
 def ota_subckt(p):
-    """The subcircuit text of the OTA from the parameter dict."""
+    """The subcircuit text of the OTA from the parameter dict (schema 1: cells/ota.json; 2: cell.py's)."""
+    if p.get("schema", 1) == 2:
+        return ota_subckt_v2(p)
     pr, dg, mi, cp, ld, dac, sw = (p[k] for k in
                                    ("pair", "degen", "mirror", "cmfb_pair", "load", "dac", "switch"))
     lines = [
@@ -88,7 +219,7 @@ def ota_subckt(p):
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 2:
-        print("usage: python3 -m jelly_gm.netlist cells/ota.json build/netlist/ota.spice", file=sys.stderr)
+        print("usage: python3 -m jelly_gm.netlist CELL.json OUT.spice  (schema 1 or 2)", file=sys.stderr)
         return 2
     params = load_params(argv[0])
     out = Path(argv[1])

@@ -1,0 +1,24 @@
+* ota_ac: Gm = (i_outp - i_outn)/v_id at one frequency, inputs +-0.5 ac at VCM + dcm, outputs held at VCM
+* The tool's schematic bench (jelly_gm/otasim.py, docs/ota.md section 11), not a signoff bench: otasim
+* puts vdd, temperature, the corner's models and the netlist after this title and fills the <<...>> fields.
+.param vcm=<<vcm_v>> iref=<<iref_a>> dcm=<<dcm_v>>
+VDD VDD 0 {vdd}
+VDDB VDDB 0 {vdd}
+* PBIAS reference: the mirror's finger x <<ref_ng>> (ref_fingers x reference_scale) at reference_scale x I_ref (DR-24)
+IB PBIAS 0 {<<reference_scale>>*iref}
+XR PBIAS PBIAS VDDB VDDB sg13_hv_pmos w=<<ref_w>> l=<<ref_l>> ng=<<ref_ng>>
+VCMS VCM 0 {vcm}
+VIP INP 0 dc {vcm+dcm} ac 0.5
+VIN INN 0 dc {vcm+dcm} ac -0.5
+VOP OUTP VCM 0
+VON OUTN VCM 0
+<<track_source>>
+XDUT VDD 0 INP INN OUTP OUTN VCM PBIAS <<track_port>> ota
+.control
+ac lin 1 <<f_hz>> <<f_hz>>
+let g = i(vop)-i(von)
+let gm_re_s = real(g)
+let gm_im_s = imag(g)
+print gm_re_s gm_im_s
+.endc
+.end

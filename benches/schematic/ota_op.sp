@@ -1,0 +1,24 @@
+* ota_op: operating point of a written OTA (schema 2): supply current, every device's op, V_X, V_G3
+* The tool's schematic bench (jelly_gm/otasim.py, docs/ota.md section 11), not a signoff bench: otasim
+* puts vdd, temperature, the corner's models and the netlist after this title and fills the <<...>> fields.
+.param vcm=<<vcm_v>> iref=<<iref_a>>
+VDD VDD 0 {vdd}
+VDDB VDDB 0 {vdd}
+* PBIAS reference: the mirror's finger x <<ref_ng>> (ref_fingers x reference_scale) at reference_scale x I_ref (DR-24)
+IB PBIAS 0 {<<reference_scale>>*iref}
+XR PBIAS PBIAS VDDB VDDB sg13_hv_pmos w=<<ref_w>> l=<<ref_l>> ng=<<ref_ng>>
+VCMS VCM 0 {vcm}
+VIP INP 0 {vcm}
+VIN INN 0 {vcm}
+VOP OUTP VCM 0
+VON OUTN VCM 0
+<<track_source>>
+XDUT VDD 0 INP INN OUTP OUTN VCM PBIAS <<track_port>> ota
+.control
+op
+let idd_a = -i(vdd)
+print idd_a
+<<sense_nodes>>
+<<device_ops>>
+.endc
+.end

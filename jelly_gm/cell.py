@@ -1,0 +1,270 @@
+"""The OTA cell the tool writes from a design record: its parameter file, schema v2 (jelly-gm:
+architecture §2.3 and §2.5; design review DR-25, DR-26, DR-30; docs/ota.md §11).
+
+cell_v2() turns the optimiser's design variables (the record's design.variables), the tail
+current at tt code 16 and the shared DAC's table into the v2 dict: the first OTA's topology
+without its DAC (the tails' gate line PBIAS is a port, fed from the shared reference), with
+M3 drawn as m series units, the input-CM sense (feed MF, shifter MX, sink MK) for the gate
+options that have it, the hold switch and cap for "sense_held" and the S1-S2 capacitor c12.
+
+Sizing rules (those of optimize.cell_params, whose constants are read from jelly_gm.optimize,
+plus the sense's of DR-25):
+  pair      W_pair, L_pair from the variables, fingers of at most MAX_FINGER_M;
+  M3        m units of W3 = rho m W_pair at L_pair in series S1 -> ... -> S2; the file's "degen"
+            holds the equivalent device W3/m at L_pair (the tables' reading) and the units;
+  tails     W from their gm/ID at L (the tables at tt, |VDS| 0.7 V) for I_tail/2 each; MR (not in
+            the cell) has TAIL_OVER_REF times fewer fingers; CMFB tails CMFB_OVER_TAIL of a tail;
+  CMFB pair W = L = sqrt(a_cmfb_m2);  loads at LOAD_GM_ID and LOAD_L_M for I_tail/2 (1 + 1/4);
+  MF        the feed, W = W_tail_each/8 at the tails' L (I_tail/16);
+  MX        n series units at L_pair, (W/L)_MX,eq = (W/L)_pair/8 (the pair's current density at
+            I_tail/16), total gate area a_sense_m2: W_unit = sqrt(a_sense (W/L)_pair/8),
+            n = max(1, round(a_sense/(W_unit L_pair))), then W_unit = (W/L)_pair/8 n L_pair;
+  MK        the sink, q = sink_units series units at LOAD_L_M, (W/L)_eq = (W/L)_ML3/2 (I_tail/16);
+  c12       a square cap_cmim whose nominal C (1.5 fF/um2 and 40 aF/um of edge, the kit's
+            cap_cmim model) is c12_f, at least the kit's least MIM (MIM.a 1.14 um, MIM.f 1.30 um2);
+  hold      (sense_held) a kit NMOS switch of 1 um / 0.45 um and a cap_cmim of about 1 pF: both
+            placeholders until the hold is sized.
+
+optimize.cell_params() may call cell_v2() later: this module reads optimize's constants at call
+time only (import jelly_gm.optimize, never `from ... import` of a name), so the two may import
+each other.
+"""
+import json
+import math
+from pathlib import Path
+
+from jelly_gm import lookup, optimize
+
+SCHEMA = 2
+GATES = ("sense", "vcm", "kj", "sense_held")
+PORTS = ["VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "VCM", "PBIAS"]
+VCM_V = 1.4                       # the benches' input and output common mode (docs/ota.md §4)
+REFERENCE_SCALE = 100             # the bench's PBIAS diode: ref_fingers x 100 fingers at 100 I_ref (DR-24)
+MX_OVER_PAIR = 1.0 / 8            # MX carries I_tail/16, a pair device I_tail/2 (DR-25)
+FEED_OVER_TAIL_EACH = 1.0 / 8     # MF: I_tail/16 = I_tail,each/8
+SINK_OVER_ML3 = 0.5               # MK: ML3 carries I_tail/8 (the CMFB pairs' VCM sides)
+
+# the kit's cap_cmim (capacitors_mod.lib: CJ = cap_carea = 1.5e-15 F/um2 at cap_typ, CJSW = 40e-18 F/um;
+# the KLayout tech file: MIM.a least width 1.14 um, MIM.f least area 1.30 um2; 5 nm grid)
+MIM_F_PER_UM2 = 1.5e-15
+MIM_EDGE_F_PER_UM = 40e-18
+MIM_MIN_W_UM = 1.14
+MIM_MIN_AREA_UM2 = 1.30
+GRID_UM = 0.005
+HOLD_C_F = 1e-12                  # placeholder of the hold cap (about 1 pF)
+HOLD_SWITCH = {"kind": "nmos", "w_m": 1e-6, "l_m": 0.45e-6}   # placeholder: the first OTA's trim switch
+
+VARIABLE_KEYS = ("w_pair_m", "l_pair_m", "rho", "m3_series", "l_tail_m", "gm_id_tail_per_v", "a_cmfb_m2",
+                 "a_sense_m2", "sink_units", "c12_f", "gate_sense", "k0_half", "fine_half")
+DAC_KEYS = ("k0_half_units", "units_half_by_code", "i_half_unit_tt_a", "tail_over_reference")
+
+
+class CellError(ValueError):
+    """A record or option the cell writer can't use."""
+
+
+def _fingers(w_m):
+    """(fingers, finger width) with every finger at most optimize.MAX_FINGER_M (optimize._fingers)."""
+    return optimize._fingers(w_m)
+
+
+def _grid_m(x_um):
+    """A length in um on the 5 nm grid, in metres (whole nanometres, so the JSON prints 2.41e-06)."""
+    return round(round(x_um / GRID_UM) * GRID_UM * 1000) / 1e9
+
+
+def mim_c_f(w_m, l_m):
+    """Nominal C of a cap_cmim of w x l (typical corner): area and edge terms of the kit's model."""
+    w_um, l_um = w_m * 1e6, l_m * 1e6
+    return MIM_F_PER_UM2 * w_um * l_um + MIM_EDGE_F_PER_UM * 2 * (w_um + l_um)
+
+
+def mim_min_side_m():
+    """The side of the least square cap_cmim the kit's rules allow (MIM.a and MIM.f), on the 5 nm grid."""
+    side = max(MIM_MIN_W_UM, math.sqrt(MIM_MIN_AREA_UM2))
+    return round(math.ceil(side / GRID_UM - 1e-9) * GRID_UM * 1000) / 1e9
+
+
+def mim_square(c_f):
+    """A square cap_cmim {w_m, l_m, c_f} whose nominal C is c_f (side on the 5 nm grid), or the least one
+    the kit allows with an "about" note where c_f lies below it; None for c_f = 0. Negative fails."""
+    if not math.isfinite(c_f) or c_f < 0:
+        raise CellError(f"a capacitance of {c_f!r} F can't be drawn")
+    if c_f == 0:
+        return None
+    a, b = MIM_F_PER_UM2, 4 * MIM_EDGE_F_PER_UM          # a s^2 + b s = C, s in um
+    side_m = _grid_m((-b + math.sqrt(b * b + 4 * a * c_f)) / (2 * a))
+    smin = mim_min_side_m()
+    out = {}
+    if side_m < smin - 1e-12:
+        side_m = smin
+        out["about"] = (f"{c_f:.4g} F lies below the kit's least cap_cmim (MIM.a 1.14 um, MIM.f 1.30 um2): "
+                        f"the least one, {mim_c_f(smin, smin):.4g} F, is drawn")
+    out.update({"w_m": side_m, "l_m": side_m, "c_f": mim_c_f(side_m, side_m)})
+    return out
+
+
+def gate_of(v, gate=None):
+    """The gate option: the one asked for, else "sense" where the design's gate_sense is 1, else "vcm"."""
+    if gate is None:
+        return "sense" if int(v["gate_sense"]) else "vcm"
+    if gate not in GATES:
+        raise CellError(f"gate {gate!r} is none of {', '.join(GATES)}")
+    return gate
+
+
+def cell_v2(v, itail16_a, units_by_code, iu_tt_a, base, gate=None, source="a design record",
+            tables_dir=lookup.TABLES_DIR):
+    """The v2 cell (SCHEMA.md) from the design variables v, the tail current at tt code 16 (both sides),
+    the DAC's table (half units at codes 0...31) and its unit current at tt; base: the first OTA's
+    parameter file (kinds and layout values are taken from it). Fails on a missing variable, an odd m
+    with a gate that needs M3's middle node, or a table that is not 32 integers."""
+    miss = [k for k in VARIABLE_KEYS if k not in v]
+    if miss:
+        raise CellError(f"the design's variables lack {', '.join(miss)}")
+    gate = gate_of(v, gate)
+    units = [int(u) for u in units_by_code]
+    if len(units) != optimize.N_CODES or any(u != x for u, x in zip(units, units_by_code)):
+        raise CellError(f"the DAC table holds {len(units_by_code)} entries, not {optimize.N_CODES} integers")
+    if not (itail16_a > 0 and iu_tt_a > 0):
+        raise CellError("the tail and unit currents must be positive")
+    m = int(v["m3_series"])
+    if m != v["m3_series"] or m < 1:
+        raise CellError(f"m3_series = {v['m3_series']!r} is not a positive integer")
+    if gate != "vcm" and m % 2:
+        raise CellError(f"gate {gate!r} needs an even m3_series (M3's middle node), not {m}")
+    # pair, M3, tails, CMFB pair and loads: optimize.cell_params' rules
+    wp, lp = float(v["w_pair_m"]), float(v["l_pair_m"])
+    nf, wf = _fingers(wp)
+    pair = {"kind": base["pair"]["kind"], "w_finger_m": wf, "l_m": lp, "fingers": nf}
+    w3 = v["rho"] * m * wp
+    nf3, wf3 = _fingers(w3 / m)
+    degen = {"kind": base["degen"]["kind"], "w_finger_m": wf3, "l_m": lp, "fingers": nf3, "series": m,
+             "unit_w_m": w3, "unit_l_m": lp}
+    i_each = itail16_a / 2.0
+    kind_t = base["mirror"]["kind"]
+    wt = i_each / optimize._id_per_w(kind_t, "tt", v["gm_id_tail_per_v"], v["l_tail_m"], 0.7, tables_dir)
+    nft, wft = _fingers(wt / optimize.TAIL_OVER_REF)
+    mirror = {"kind": kind_t, "w_finger_m": wft, "l_m": v["l_tail_m"], "ref_fingers": nft,
+              "tail_fingers_each": optimize.TAIL_OVER_REF * nft,
+              "cmfb_tail_fingers": int(round(optimize.TAIL_OVER_REF * nft * optimize.CMFB_OVER_TAIL))}
+    side = math.sqrt(v["a_cmfb_m2"])
+    nfc, wfc = _fingers(side)
+    cmfb = {"kind": base["cmfb_pair"]["kind"], "w_finger_m": wfc, "l_m": side, "fingers": nfc}
+    kind_l = base["load"]["kind"]
+    i_load = i_each * (1 + optimize.CMFB_OVER_TAIL)
+    wl = i_load / optimize._id_per_w(kind_l, "tt", optimize.LOAD_GM_ID, optimize.LOAD_L_M, 1.4, tables_dir)
+    nfl, wfl = _fingers(wl / 4.0)
+    load = {"kind": kind_l, "w_finger_m": wfl, "l_m": optimize.LOAD_L_M, "out_fingers": 4 * nfl, "ref_fingers": nfl}
+    cell = {
+        "cell": "ota", "schema": SCHEMA,
+        "made_by": f"jelly-gm cell (jelly_gm/cell.py) from {source}; generated, do not edit",
+        "gate": gate,
+        "ports": PORTS + (["TRACK"] if gate == "sense_held" else []),
+        "pair": pair, "degen": degen, "mirror": mirror, "cmfb_pair": cmfb, "load": load,
+        "c12": mim_square(float(v["c12_f"])),
+        "bench": {"vcm_v": VCM_V, "iu_tt_a": float(iu_tt_a), "units_by_code": units,
+                  "reference_scale": REFERENCE_SCALE},
+        "layout": base.get("layout", {}),
+    }
+    if gate in ("sense", "sense_held"):
+        cell["sense"] = sense_devices(v, mirror, load)
+    if gate == "sense_held":
+        hold_cap = mim_square(HOLD_C_F)
+        hold_cap["about"] = "placeholder of about 1 pF until the hold is sized (DR-30); so is the switch"
+        cell["hold"] = {"switch": dict(HOLD_SWITCH), "cap": hold_cap}
+    return cell
+
+
+def sense_devices(v, mirror, load):
+    """The input-CM sense (DR-25): feed MF, shifter MX (n series units at the pair's density), sink MK
+    (q series units at LOAD_L_M). Each entry's w_finger_m and fingers are one unit's."""
+    wp, lp = float(v["w_pair_m"]), float(v["l_pair_m"])
+    wl_mx = wp / lp * MX_OVER_PAIR
+    a = float(v["a_sense_m2"])
+    if not a > 0:
+        raise CellError(f"a_sense_m2 = {a!r} is not a positive area")
+    w_unit = math.sqrt(a * wl_mx)
+    n = max(1, int(round(a / (w_unit * lp))))
+    w_unit = wl_mx * n * lp
+    nfx, wfx = _fingers(w_unit)
+    w_feed = mirror["w_finger_m"] * mirror["tail_fingers_each"] * FEED_OVER_TAIL_EACH
+    nff, wff = _fingers(w_feed)
+    q = int(v["sink_units"])
+    if q != v["sink_units"] or q < 1:
+        raise CellError(f"sink_units = {v['sink_units']!r} is not a positive integer")
+    wl_k = load["w_finger_m"] * load["ref_fingers"] / load["l_m"] * SINK_OVER_ML3
+    w_k = wl_k * q * optimize.LOAD_L_M
+    nfk, wfk = _fingers(w_k)
+    return {"feed": {"kind": mirror["kind"], "w_finger_m": wff, "l_m": mirror["l_m"], "fingers": nff},
+            "shifter": {"kind": "pmos", "w_finger_m": wfx, "l_m": lp, "fingers": nfx, "series": n},
+            "sink": {"kind": load["kind"], "w_finger_m": wfk, "l_m": optimize.LOAD_L_M, "fingers": nfk, "series": q}}
+
+
+def tail16_a(dac):
+    """I_tail (both sides) at tt code 16: 2 tail_over_reference i_half_unit_tt_a units[16]."""
+    return 2 * dac["tail_over_reference"] * dac["i_half_unit_tt_a"] * dac["units_half_by_code"][16]
+
+
+def tail16_a_of_cell(cell):
+    """I_tail (both sides) at tt code 16 of a v2 cell: 2 (tail_fingers_each/ref_fingers) iu_tt_a units[16]."""
+    mi, b = cell["mirror"], cell["bench"]
+    return 2 * mi["tail_fingers_each"] / mi["ref_fingers"] * b["iu_tt_a"] * b["units_by_code"][16]
+
+
+def read_record(path, candidate=False):
+    """(design part, path) of a sizing record: its "design", or with candidate=True an infeasible
+    record's "closest_candidate". Garbled JSON, a missing part or key fails with CellError."""
+    path = Path(path)
+    try:
+        rec = json.loads(path.read_text())
+    except OSError as err:
+        raise CellError(f"{path}: {err}") from None
+    except json.JSONDecodeError as err:
+        raise CellError(f"{path}: not JSON ({err})") from None
+    if not isinstance(rec, dict):
+        raise CellError(f"{path}: not a sizing record")
+    if "design" in rec:
+        d = rec["design"]
+    elif "closest_candidate" in rec:
+        if not candidate:
+            raise CellError(f"{path}: the record is {rec.get('status', 'not feasible')} (no design, a closest "
+                            "candidate only); --candidate writes the candidate")
+        d = rec["closest_candidate"]
+    else:
+        raise CellError(f"{path}: neither 'design' nor 'closest_candidate'")
+    for part in ("variables", "dac"):
+        if not isinstance(d.get(part), dict):
+            raise CellError(f"{path}: the design has no '{part}'")
+    miss = [k for k in VARIABLE_KEYS if k not in d["variables"]] + [f"dac.{k}" for k in DAC_KEYS if k not in d["dac"]]
+    if miss:
+        raise CellError(f"{path}: the design lacks {', '.join(miss)}")
+    return d
+
+
+def from_record(path, gate=None, candidate=False, base=None, tables_dir=lookup.TABLES_DIR):
+    """The v2 cell of a sizing record (read_record) with the gate option; the record's DAC table must be
+    the one its k0_half and fine_half give (optimize.dac_units) and its mirror ratio the optimiser's."""
+    d = read_record(path, candidate)
+    v, dac = d["variables"], d["dac"]
+    if dac["tail_over_reference"] != optimize.TAIL_OVER_REF:
+        raise CellError(f"{path}: tail_over_reference {dac['tail_over_reference']} is not the optimiser's "
+                        f"{optimize.TAIL_OVER_REF}")
+    try:
+        table = optimize.dac_units(v["k0_half"], v["fine_half"]).tolist()
+    except optimize.OptimiseError as err:
+        raise CellError(f"{path}: {err}") from None
+    if list(dac["units_half_by_code"]) != table or dac["k0_half_units"] != table[0]:
+        raise CellError(f"{path}: the DAC table is not the one k0_half = {v['k0_half']} and fine_half = "
+                        f"{v['fine_half']} give")
+    base = json.loads(optimize.BASE_CELL.read_text()) if base is None else base
+    return cell_v2(v, tail16_a(dac), dac["units_half_by_code"], dac["i_half_unit_tt_a"], base, gate=gate,
+                   source=optimize._relative(path), tables_dir=tables_dir)
+
+
+def write_cell(cell, path):
+    """Write the cell as sorted, 2-space indented JSON."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(cell, sort_keys=True, indent=2) + "\n")
+    return path
