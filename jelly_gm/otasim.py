@@ -348,8 +348,8 @@ def replica(cell, netlist_path, corner_name, iref_a, v_refs_v, gm_small_s, workd
 
 def measure(cell, netlist_path, corner_name, bias_factor, v_pk_v, fc_hz, workdir, code=16,
             v_refs_v=(0.02, 0.05, 0.1), log=print, run=kit.run_deck):
-    """Every figure at one corner: op, Gm at 0/16/31, phase at fc, node-CM slope, THD, replica Gm; all at
-    `code` but Gm(codes). 1 + 3 + 1 + 2 + 1 + len(v_refs_v) runs."""
+    """Every figure at one corner: op, Gm at 0/16/31 (and `code`), phase at fc, node-CM slope, THD, replica
+    Gm; all at `code` but Gm(codes). 1 + 3 (4) + 1 + 2 + 1 + len(v_refs_v) runs."""
     cell = load_cell(cell)
     w = Path(workdir)
     iref = i_ref_a(cell, code, bias_factor)
@@ -358,8 +358,9 @@ def measure(cell, netlist_path, corner_name, bias_factor, v_pk_v, fc_hz, workdir
            "fc_hz": fc_hz, "runs": 0}
     out["op"] = op(cell, netlist_path, corner_name, iref, w / "op", run=run)
     out["runs"] += 1
-    out["gm"] = gm_codes(cell, netlist_path, corner_name, bias_factor, w, codes=(0, 16, 31), run=run)
-    out["runs"] += 3
+    codes = tuple(sorted({0, 16, 31, int(code)}))
+    out["gm"] = gm_codes(cell, netlist_path, corner_name, bias_factor, w, codes=codes, run=run)
+    out["runs"] += len(codes)
     ph = gm(cell, netlist_path, corner_name, iref, w / "phase", f_hz=fc_hz, run=run)
     out["phase_fc_deg"], out["gm_fc_mag_s"] = ph["gm_phase_deg"], ph["gm_mag_s"]
     out["runs"] += 1
@@ -408,6 +409,8 @@ def print_figures(m, out=sys.stdout):
         print(f"{name} = {value:.6g}" if isinstance(value, (int, float)) else f"{name} = {value}", file=out)
     p("corner", m["corner"])
     p("bias_factor", m["bias_factor"])
+    p("v_pk_v", m["v_pk_v"])
+    p("fc_hz", m["fc_hz"])
     p("i_ref_a", m["i_ref_a"])
     o = m["op"]
     p("idd_a", o["idd_a"])
@@ -436,20 +439,31 @@ def print_figures(m, out=sys.stdout):
 
 
 def main(argv=None):
-    """python3 -m jelly_gm.otasim CELL.json NETLIST.spice --corner C --bias-factor B --v-pk V --fc F --workdir D
-    [--json OUT]: every figure at one corner, printed as `name = value`."""
+    """python3 -m jelly_gm.otasim CELL.json NETLIST.spice --workdir D [--corner C] [--code 16]
+    (--record RECORD.json | --bias-factor B --v-pk V --fc F) [--json OUT]: every figure at one corner,
+    printed as `name = value`; with --record, b, the node swing and fc are the model's (model_inputs)
+    unless given."""
     a = argparse.ArgumentParser(prog="python3 -m jelly_gm.otasim")
     a.add_argument("cell")
     a.add_argument("netlist")
     a.add_argument("--corner", default="tt")
-    a.add_argument("--bias-factor", dest="bias_factor", type=float, default=1.0)
-    a.add_argument("--v-pk", dest="v_pk", type=float, required=True, help="THD's differential peak, V")
-    a.add_argument("--fc", type=float, required=True, help="the phase's frequency, Hz")
+    a.add_argument("--record", default=None, help="the sizing record: b, v_pk and fc from the model")
+    a.add_argument("--bias-factor", dest="bias_factor", type=float, default=None)
+    a.add_argument("--v-pk", dest="v_pk", type=float, default=None, help="THD's differential peak, V")
+    a.add_argument("--fc", type=float, default=None, help="the phase's frequency, Hz")
     a.add_argument("--code", type=int, default=16)
     a.add_argument("--workdir", required=True)
     a.add_argument("--json", default=None)
     args = a.parse_args(argv)
     try:
+        if args.record is not None:
+            mi = model_inputs(args.record, (args.corner,))
+            for key, val in (("bias_factor", mi["bias_factor"][args.corner]), ("v_pk", mi["v_pk_v"]),
+                             ("fc", mi["fc_hz"])):
+                if getattr(args, key) is None:
+                    setattr(args, key, val)
+        if None in (args.bias_factor, args.v_pk, args.fc):
+            raise ValueError("give --record or all of --bias-factor, --v-pk and --fc")
         m = measure(args.cell, args.netlist, args.corner, args.bias_factor, args.v_pk, args.fc, args.workdir,
                     code=args.code)
     except (kit.KitError, ValueError, KeyError, OSError) as err:

@@ -32,6 +32,8 @@ device and corner, in parallel; about 45 s on 8 cores); `make charts` redraws do
     jelly-gm cutoff --rate 1e6          # the cutoff rule, its eye and build/eye_1e+06bps.png
     jelly-gm spread --bench-reference   # sigma/mean of the OTA's Gm, term by term
     jelly-gm size --rate 1e6 --jobs 8   # the optimiser: build/design.json (docs/sizing.md)
+    jelly-gm cell --record docs/sizing_S1.json --out build/cell/ota.json --netlist build/cell/ota.spice
+                                        # the record's OTA, schema v2 and netlist (docs/ota.md §11)
 
 `make` runs `jelly-gm size` at RATE (default 1e6 b/s) with JOBS worker processes (default 8,
 one a (k, start) pair; about 25 minutes on 8 cores); `make test` does not need its record.
@@ -56,7 +58,7 @@ copies the lock again (`rsync -rl --exclude pending ../shared/lock/ .`).
 | path | what |
 |---|---|
 | cells/ota.json | the OTA's sizes (SI units), read by the netlist writer and the layout generator |
-| jelly_gm/ | the tool: kit and ngspice runs, gm/ID tables (tables.py), look-up (lookup.py), charts, the command `jelly-gm` (cli.py), netlist writer, the OTA's equations (ota.py), the cutoff rule (filters.py), the ladder (ladder.py), the high-pass (highpass.py), the calibration model (calibration.py), the optimiser (optimize.py) and its trade-off plots (sizing_plots.py) |
+| jelly_gm/ | the tool: kit and ngspice runs, gm/ID tables (tables.py), look-up (lookup.py), charts, the command `jelly-gm` (cli.py), netlist writer, the OTA's equations (ota.py), the cutoff rule (filters.py), the ladder (ladder.py), the high-pass (highpass.py), the calibration model (calibration.py), the optimiser (optimize.py) and its trade-off plots (sizing_plots.py), the cell writer of a sizing record (cell.py) and its schematic measurements (otasim.py, benches/schematic/) |
 | layout/ota.py | the OTA's KLayout generator (SG13_dev PCells) |
 | layout/rules/ | the project's own layout rules (guard ring) |
 | benches/ | the signoff bench decks |

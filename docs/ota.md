@@ -242,3 +242,85 @@ ihp-sg13g2 0.3.0, scratch decks of the session, not committed):
   under mismatch, which the OTA's benches do not see (the filter's THD row will).
 * The trim DAC's differential non-linearity: its units are weak-inversion 1 µm / 8 µm
   devices, sized for this cell's Gm only; the DAC cell's issue holds its monotonicity.
+
+## 11. The written OTA (parameter file schema v2) and its schematic benches
+
+`jelly-gm cell --record docs/sizing_S1.json --out build/cell/ota.json --netlist build/cell/ota.spice
+[--gate sense|vcm|kj|sense_held] [--candidate]` (jelly_gm/cell.py, jelly_gm/netlist.py; `make
+build/cell/ota.json`) writes the OTA of a sizing record: this section's topology without its DAC (the
+tails' gate line PBIAS is a port fed from the shared reference, architecture §2.5), kit devices only.
+The first OTA's file (cells/ota.json, schema 1) and its netlist stay as they are.
+
+### 11.1 Sizes
+
+The pair, M3, tails, CMFB pair and loads by the optimiser's rules (optimize.cell_params: M3 as m series
+units of W3 = ρ·m·W_pair at L_pair, tails from their gm/ID at L in the tables, CMFB pair W = L, loads at
+gm/ID 6 V⁻¹ and L = 10 µm, fingers ≤ 10 µm). The input-CM sense (design review DR-25): feed MF = a tail
+÷ 8 at the tails' L (I_tail/16); shifter MX at the pair's current density, (W/L)_eq = (W/L)_pair/8, as n
+series units at L_pair of total gate area a_sense; sink MK, q series units at 10 µm, (W/L)_eq =
+(W/L)_ML3/2. c12 is a square cap_cmim of C = 1.5 fF/µm²·A + 40 aF/µm·P (the kit's model), at least
+1.145 µm a side (MIM.a 1.14 µm, MIM.f 1.30 µm²). sense_held adds a switch (1 µm / 0.45 µm) and a
+1 pF cap_cmim on G3H, both placeholders. The S1 cell (gate sense), as the command above writes it:
+
+| device | drawn | equation |
+|---|---|---|
+| M1, M2 | 194.61 µm / 0.669 µm, 20 fingers | the record's w_pair, l_pair |
+| M3_1, M3_2 (S1 → X → S2) | 81.05 µm / 0.669 µm each, 9 fingers | W3 = ρ·m·W_pair, m = 2, ρ = 0.2082 |
+| MT1, MT2 | 13.08 µm / 8.02 µm, 4 fingers | gm/ID 9.47 V⁻¹ at I_tail/2 = 734 nA (tables, tt) |
+| MC1, MC2 | 3.27 µm / 8.02 µm, 1 finger | a tail ÷ 4 |
+| MCA1/2, MCB1/2 | 2.24 µm / 2.24 µm | W = L = √a_cmfb |
+| ML1, ML2; ML3 | 1.97 µm / 10 µm, 4 fingers; 0.49 µm / 10 µm | gm/ID 6 V⁻¹ |
+| MF | 1.63 µm / 8.02 µm | a tail ÷ 8 |
+| MX1…MX7 (X → G3, gates on G3) | 170.28 µm / 0.669 µm each, 18 fingers | n = round(a_sense/(W_unit·L)) = 7 |
+| MK1…MK7 (G3 → VSS, gates on NCM) | 1.72 µm / 10 µm each | q = sink_units = 7 |
+| C12 (S1–S2) | 2.41 µm × 2.41 µm, 9.10 fF | c12_f = 9.11 fF |
+
+I_tail at tt code 16 = 2·4·3.165 nA·58 = 1.468 µA (the record's DAC table). ngspice gives C12 as
+9.098 fF and the least cap_cmim (1.145 µm) as 2.150 fF, both as the equation (scratch AC deck).
+
+### 11.2 Benches
+
+benches/schematic/ota_op.sp, ota_ac.sp, ota_thd.sp, ota_dc.sp are the tool's schematic benches (not
+signoff's), one analysis each, filled and run by jelly_gm/otasim.py with the corner's vdd, temperature
+and model sections (as bench.standalone_deck). PBIAS comes from a kit PMOS diode of ref_fingers × 100
+fingers at 100·I_ref from its own supply, so I_DD is the cell's alone; I_ref = b·iu_tt·units(code), b
+the constant-gm bias factor; outputs held at VCM by 0 V sources.
+
+| figure | analysis | rule |
+|---|---|---|
+| op | op | every device saturated: \|V_DS\| > \|V_dsat\| (PSP's vdss) or, with V_GS − V_TH < 0, \|V_DS\| > 4 U_T; M3's units, the hold switch and the inner units of a series stack are not judged (a stack saturates at its drain-end unit; the inner units sit at a fraction of U_T by design) |
+| Gm(code), phase at fc | AC, ±0.5 V inputs | real(i_outp − i_outn) at 1 kHz; phase at fc |
+| node-CM slope | AC at VCM, ±2 mV | (Gm(±2 mV)/Gm − 1)/(±2 mV), as tests/cases/ota_node_cm.sp |
+| THD | tran, 2 ns fixed step | harmonics 2…5 of i_outp − i_outn over 8…12 µs; the fundamental over 4…8 µs must agree within 1 % (settled) |
+| replica Gm | op at v_id = v_ref | (i_outp − i_outn)/v_ref against the small-signal Gm (DR-30) |
+
+### 11.3 Figures of the S1 cell
+
+Run W1: `python3 -m jelly_gm.otasim build/cell/ota.json build/cell/ota.spice --record docs/sizing_S1.json
+--corner tt --workdir build/otasim/tt` (11 ngspice runs); W2 the same at ff_cold; W3 at ff_cold with
+--code 10 (the record's landed code there); W4 at tt on the cells of --gate vcm, kj, sense_held. b and
+the node swing are the model's (otasim.model_inputs): b = 1 at tt, 0.8464 at ff_cold; v_pk = 107.1 mV
+(optimize.node_swings, g_ac 0.962); fc = 988.8 kHz. ngspice 45, kit ihp-sg13g2.
+
+| figure | W1 tt, code 16 | W2 ff_cold, code 16 | W3 ff_cold, code 10 |
+|---|---|---|---|
+| I_DD of the cell | 1.931 µA | 1.636 µA | 1.383 µA |
+| every judged device saturated | yes | yes | yes |
+| V_S1, V_X, V_G3 | 2.3035, 2.3031, 1.3924 V | 2.3852, 2.3847, 1.3910 V | 2.3817, 2.3812, 1.3909 V |
+| Gm at codes 0 / 16 / 31 | 3.355 / 6.546 / 9.429 µS | 3.940 / 7.605 / 10.889 µS | (Gm(10) 6.484 µS) |
+| trim range about code 16 | −48.8 / +44.0 % | −48.2 / +43.2 % | |
+| phase of Gm at fc | −1.058° | −1.140° | −1.326° |
+| node-CM slope up / down | −0.033 / −0.033 V⁻¹ | +0.105 / −0.089 V⁻¹ | −0.022 / −0.022 V⁻¹ |
+| THD at 107.1 mV peak, 500 kHz | −39.7 dB | −34.2 dB | −35.5 dB |
+| replica Gm error at 20 / 50 / 100 mV | −0.84 / −5.15 / −18.7 % | −1.37 / −8.23 / −27.9 % | −1.39 / −8.32 / −28.1 % |
+
+W4 (tt, code 16): gate vcm: Gm 5.713 µS, node-CM slope 19.6 V⁻¹, THD −48.6 dB, phase −0.978°,
+replica +0.16 / +0.84 / +1.9 %; kj: Gm 5.713 µS, THD −18.1 dB, phase −1.855°, replica −2.4 / −13.4 /
+−36.9 %; sense_held with TRACK held high: as sense but THD −45.3 dB (the switch and 1 pF filter G3H).
+
+With the sense the node-CM slope falls from 19.6 V⁻¹ (vcm) to 0.03 V⁻¹, as DR-25 says. Gm at code 16
+is 6.8 % above the 6.13 µS the record needs at tt, where DR-26 found it 3–7 % below: in this cell the
+sink MK carries 104.7 nA against the feed's 94.5 nA (I_tail/16 = 91.8 nA), so MX's V_SG is larger and
+V_G3 sits 7.6 mV below VCM, ρ rises and so does Gm (with MK's width × 0.8, a scratch run: V_G3 1.4031 V,
+Gm 5.419 µS, THD −37.9 dB). Gm moves about 1.6 % per mV of V_G3: the sink's current ratio to the feed
+sets Gm as much as the DAC does.
