@@ -372,6 +372,7 @@ def measure(cell, netlist_path, corner_name, bias_factor, v_pk_v, fc_hz, workdir
     out["replica"] = replica(cell, netlist_path, corner_name, iref, v_refs_v, out["gm"]["gm_s"][code], w / "replica",
                              run=run)
     out["runs"] += len(v_refs_v)
+    out["replica_worst_vref_v"], out["replica_worst_error_pct"] = replica_worst(out["replica"])
     out["temp_c"], out["vdd_v"] = c["temp_c"], c["vdd_v"]
     return out
 
@@ -435,6 +436,8 @@ def print_figures(m, out=sys.stdout):
         p(f"replica_{v * 1e3:g}mv_error_pct", r["error_pct"])
         if r.get("v_g3_v") is not None:
             p(f"replica_{v * 1e3:g}mv_v_g3_v", r["v_g3_v"])
+    p("replica_worst_vref_v", m["replica_worst_vref_v"])
+    p("replica_worst_error_pct", m["replica_worst_error_pct"])
     p("ngspice_runs", m["runs"])
 
 

@@ -269,3 +269,16 @@ def test_s1_thd_settles(s1, s1_net):
     t = otasim.thd(s1, net, "tt", otasim.i_ref_a(s1, 16, 1.0), 0.107, d / "thd")
     print(f"thd_db = {t['thd_db']:.2f}")
     assert t["thd_db"] < -30.0 and abs(t["settle_rel"]) < otasim.SETTLE_REL
+
+
+def test_measure_runs_each_deck_once(s1, tmp_path):
+    """The full set on a stand-in runner: 11 decks at code 16 (op, 3 Gm, phase, 2 node-CM, THD, 3 replica),
+    12 at another code; the replica's worst is the 100 mV one."""
+    text = _op_text(s1) + "gm_re_s = 6e-06\ngm_im_s = -1e-07\nidiff_a = 5e-10\n" + \
+        "h1a_a = 1e-6\nh1_a = 1e-6\nh2_a = 0\nh3_a = 1e-8\nh4_a = 0\nh5_a = 0\n"
+    run = _runner(text)
+    m = otasim.measure(s1, tmp_path / "n.spice", "tt", 1.0, 0.1, 1e6, tmp_path, run=run)
+    assert m["runs"] == len(run.decks) == 11
+    assert m["replica_worst_vref_v"] == 0.1 and m["replica"][0.02]["gm_eff_s"] == pytest.approx(2.5e-8)
+    run = _runner(text)
+    assert otasim.measure(s1, tmp_path / "n.spice", "tt", 1.0, 0.1, 1e6, tmp_path, code=10, run=run)["runs"] == 12
