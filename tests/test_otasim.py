@@ -282,3 +282,11 @@ def test_measure_runs_each_deck_once(s1, tmp_path):
     assert m["replica_worst_vref_v"] == 0.1 and m["replica"][0.02]["gm_eff_s"] == pytest.approx(2.5e-8)
     run = _runner(text)
     assert otasim.measure(s1, tmp_path / "n.spice", "tt", 1.0, 0.1, 1e6, tmp_path, code=10, run=run)["runs"] == 12
+
+
+def test_small_signal_benches_set_tight_op_tolerances():
+    """The node-CM slope reads Gm to 1e-5: with ngspice's reltol 1e-3 it read +0.105 / -0.089 1/V at ff_cold
+    where reltol 1e-6 gives -0.021 / -0.021 1/V (docs/ota.md section 11.2)."""
+    for name in ("ota_ac.sp", "ota_dc.sp", "ota_op.sp"):
+        text = (otasim.BENCHES / name).read_text()
+        assert ".options reltol=1e-6 " in text, name

@@ -290,7 +290,7 @@ the constant-gm bias factor; outputs held at VCM by 0 V sources.
 |---|---|---|
 | op | op | every device saturated: \|V_DS\| > \|V_dsat\| (PSP's vdss) or, with V_GS − V_TH < 0, \|V_DS\| > 4 U_T; M3's units, the hold switch and the inner units of a series stack are not judged (a stack saturates at its drain-end unit; the inner units sit at a fraction of U_T by design) |
 | Gm(code), phase at fc | AC, ±0.5 V inputs | real(i_outp − i_outn) at 1 kHz; phase at fc |
-| node-CM slope | AC at VCM, ±2 mV | (Gm(±2 mV)/Gm − 1)/(±2 mV), as tests/cases/ota_node_cm.sp |
+| node-CM slope | AC at VCM, ±2 mV | (Gm(±2 mV)/Gm − 1)/(±2 mV), as tests/cases/ota_node_cm.sp; the op, AC and DC benches set reltol 10⁻⁶ (with ngspice's 10⁻³ W2 read +0.105 / −0.089 V⁻¹ at ff_cold, a slope of op tolerance) |
 | THD | tran, 2 ns fixed step | harmonics 2…5 of i_outp − i_outn over 8…12 µs; the fundamental over 4…8 µs must agree within 1 % (settled) |
 | replica Gm | op at v_id = v_ref | (i_outp − i_outn)/v_ref against the small-signal Gm (DR-30) |
 
@@ -310,7 +310,7 @@ the node swing are the model's (otasim.model_inputs): b = 1 at tt, 0.8464 at ff_
 | Gm at codes 0 / 16 / 31 | 3.355 / 6.546 / 9.429 µS | 3.940 / 7.605 / 10.889 µS | (Gm(10) 6.484 µS) |
 | trim range about code 16 | −48.8 / +44.0 % | −48.2 / +43.2 % | |
 | phase of Gm at fc | −1.058° | −1.140° | −1.326° |
-| node-CM slope up / down | −0.033 / −0.033 V⁻¹ | +0.105 / −0.089 V⁻¹ | −0.022 / −0.022 V⁻¹ |
+| node-CM slope up / down | −0.033 / −0.033 V⁻¹ | −0.021 / −0.021 V⁻¹ | −0.022 / −0.022 V⁻¹ |
 | THD at 107.1 mV peak, 500 kHz | −39.7 dB | −34.2 dB | −35.5 dB |
 | replica Gm error at 20 / 50 / 100 mV | −0.84 / −5.15 / −18.7 % | −1.37 / −8.23 / −27.9 % | −1.39 / −8.32 / −28.1 % |
 
