@@ -15,11 +15,13 @@ plus the sense's of DR-25):
   tails     W from their gm/ID at L (the tables at tt, |VDS| 0.7 V) for I_tail/2 each; MR (not in
             the cell) has TAIL_OVER_REF times fewer fingers; CMFB tails CMFB_OVER_TAIL of a tail;
   CMFB pair W = L = sqrt(a_cmfb_m2);  loads at LOAD_GM_ID and LOAD_L_M for I_tail/2 (1 + 1/4);
-  MF        the feed, W = W_tail_each/8 at the tails' L (I_tail/16);
+  MF        the feed, I_tail/16: s series units of f of the tails' fingers, f/s = tail_fingers_each/8;
   MX        n series units at L_pair, (W/L)_MX,eq = (W/L)_pair/8 (the pair's current density at
             I_tail/16), total gate area a_sense_m2: W_unit = sqrt(a_sense (W/L)_pair/8),
             n = max(1, round(a_sense/(W_unit L_pair))), then W_unit = (W/L)_pair/8 n L_pair;
-  MK        the sink, q = sink_units series units at LOAD_L_M, (W/L)_eq = (W/L)_ML3/2 (I_tail/16);
+  MK        the sink, I_tail/16: q series units (sink_units, made even) of q ref_fingers/2 of ML3's
+            fingers at the loads' L, so (W/L)_eq = (W/L)_ML3/2; feed and sink use their mirror's finger
+            width, since the tables (W = 10 um) do not hold a narrow finger's current density;
   c12       a square cap_cmim whose nominal C (1.5 fF/um2 and 40 aF/um of edge, the kit's
             cap_cmim model) is c12_f, at least the kit's least MIM (MIM.a 1.14 um, MIM.f 1.30 um2);
   hold      (sense_held) a kit NMOS switch of 1 um / 0.45 um and a cap_cmim of about 1 pF: both
@@ -188,17 +190,23 @@ def sense_devices(v, mirror, load):
     n = max(1, int(round(a / (w_unit * lp))))
     w_unit = wl_mx * n * lp
     nfx, wfx = _fingers(w_unit)
-    w_feed = mirror["w_finger_m"] * mirror["tail_fingers_each"] * FEED_OVER_TAIL_EACH
-    nff, wff = _fingers(w_feed)
+    # the feed and the sink are drawn of their mirror's own finger (the tails', ML3's), so that a
+    # narrow finger's current density, which the tables (W = 10 um) do not hold, cancels in the ratio:
+    # at 1 Mb/s's design a 1.72 um sink unit against ML3's 0.49 um fingers carried 14 % more than its
+    # W/L (docs/models.md section 10); the ratio is set by fingers over series units
+    t = int(mirror["tail_fingers_each"])
+    s_f = 8 // math.gcd(t, 8)                       # I_tail/16 = (t fingers)/8: t s_f/8 fingers, s_f in series
+    f_f = t * s_f // 8
     q = int(v["sink_units"])
     if q != v["sink_units"] or q < 1:
         raise CellError(f"sink_units = {v['sink_units']!r} is not a positive integer")
-    wl_k = load["w_finger_m"] * load["ref_fingers"] / load["l_m"] * SINK_OVER_ML3
-    w_k = wl_k * q * optimize.LOAD_L_M
-    nfk, wfk = _fingers(w_k)
-    return {"feed": {"kind": mirror["kind"], "w_finger_m": wff, "l_m": mirror["l_m"], "fingers": nff},
+    q += q % 2                                      # (W/L)_ML3/2 = ref_fingers/2 fingers a unit: q even
+    f_k = q * int(load["ref_fingers"]) // 2
+    return {"feed": {"kind": mirror["kind"], "w_finger_m": mirror["w_finger_m"], "l_m": mirror["l_m"],
+                     "fingers": f_f, "series": s_f},
             "shifter": {"kind": "pmos", "w_finger_m": wfx, "l_m": lp, "fingers": nfx, "series": n},
-            "sink": {"kind": load["kind"], "w_finger_m": wfk, "l_m": optimize.LOAD_L_M, "fingers": nfk, "series": q}}
+            "sink": {"kind": load["kind"], "w_finger_m": load["w_finger_m"], "l_m": load["l_m"], "fingers": f_k,
+                     "series": q}}
 
 
 def tail16_a(dac):

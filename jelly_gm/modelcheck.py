@@ -139,6 +139,7 @@ def model_figures(params, corner, code, fc_hz, v_pk_v, c12_f=0.0):
         out[f"gm_code{c}_s"] = ota.gm_model_s(params, corner, c)
     out["idd_a"] = ota.supply_current_model_a(params, corner, code)
     out["phase_deg"] = ota.excess_phase(params, corner, code, f_hz=fc_hz, c_wire_12_f=c12_f)["phase_deg"]
+    # (the S1-S2 capacitor is the kit's cap_cmim in the netlist; here its nominal c12_f)
     pm = ota.PairModel(params, corner, code=code)
     h = pm.harmonics(v_pk_v, sense_mean=True)
     out["thd_db"] = float(10 * np.log10(np.sum(h[1:5] ** 2) / h[0] ** 2))
@@ -153,3 +154,32 @@ def model_figures(params, corner, code, fc_hz, v_pk_v, c12_f=0.0):
     for v in VREF_V:
         out[f"replica_err_{round(v * 1e3)}mv_pct"] = 100 * (pm.replica_gm_s(v) / gss - 1)
     return out
+
+
+# ---- the simulated side --------------------------------------------------------------------------------
+
+def sim_figures(m):
+    """The figures of one corner's otasim.measure() under model_figures()' names; a missing entry fails."""
+    try:
+        out = {f"gm_code{c}_s": m["gm"]["gm_s"][c] for c in GM_CODES}
+        out["idd_a"] = m["op"]["idd_a"]
+        out["phase_deg"] = m["phase_fc_deg"]
+        out["thd_db"] = m["thd"]["thd_db"]
+        out["cm_slope_up_per_v"] = m["node_cm"]["slope_up_per_v"]
+        out["cm_slope_down_per_v"] = m["node_cm"]["slope_down_per_v"]
+        for v in VREF_V:
+            out[f"replica_err_{round(v * 1e3)}mv_pct"] = m["replica"][v]["error_pct"]
+    except (KeyError, TypeError) as err:
+        raise CheckError(f"the simulated figures lack {err}") from None
+    return {k: _finite(k, "simulated", x) for k, x in out.items()}
+
+
+def run_case(cell, netlist_path, corner, code, fc_hz, v_pk_v, workdir, run=None):
+    """Model and ngspice figures of the cell at one corner and code, and their comparison."""
+    from jelly_gm import otasim
+    kw = {} if run is None else {"run": run}
+    b = float(cell["bench"].get("bias_factor", {}).get(corner, 1.0))
+    m = otasim.measure(cell, netlist_path, corner, b, v_pk_v, fc_hz, workdir, code=code, log=lambda *a: None, **kw)
+    c12 = float((cell.get("c12") or {}).get("c_f", 0.0))
+    model = model_figures(cell, corner, code, fc_hz, v_pk_v, c12_f=c12)
+    return {"model": model, "sim": sim_figures(m), "runs": m["runs"], "comparison": compare(model, sim_figures(m))}

@@ -124,7 +124,10 @@ def v2_devices(p):
     mos("ML3", "load", "NCM", "NCM", "VSS", "VSS", ld, fingers=ld["ref_fingers"])
     if gate in ("sense", "sense_held"):
         se = p["sense"]
-        mos("MF", "feed", "X", "PBIAS", "VDD", "VDD", se["feed"])
+        sf = se["feed"]
+        nf = _chain("VDD", "X", int(sf.get("series", 1)), "NF")
+        for j in range(int(sf.get("series", 1))):
+            mos("MF" if int(sf.get("series", 1)) == 1 else f"MF{j + 1}", "feed", nf[j + 1], "PBIAS", nf[j], "VDD", sf)
         sx = se["shifter"]
         nx = _chain("X", "G3", int(sx["series"]), "NX")
         for j in range(int(sx["series"])):

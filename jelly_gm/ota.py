@@ -587,8 +587,7 @@ def _dims_v2(params):
         d[name] = (cp["kind"], cp["w_finger_m"] * cp["fingers"], cp["l_m"])
     if gate_of(params) in SENSE_GATES:
         s = params["sense"]
-        f = s["feed"]
-        d["MF"] = (f["kind"], f["w_finger_m"] * f["fingers"], f["l_m"])
+        d["MF"] = _unit_eq(s["feed"])
         d["MX"] = _unit_eq(s["shifter"])
         d["MK"] = _unit_eq(s["sink"])
     return d

@@ -54,3 +54,78 @@ def test_missing_or_garbled_figures_fail():
         mc.judge("gm_code16_s", math.nan, 6e-6)
     with pytest.raises(mc.CheckError):
         mc.judge("noise_figure", 1.0, 1.0)
+
+
+# ---- the model against ngspice at the 1 Mb/s design (run S1's record; docs/models.md section 10) ----
+# CI runs: 11 at tt (code 16), 12 at ff_cold (code 10, where the record's loop lands), 1 for the
+# shifter at W/L = 1: 24 ngspice runs.
+import json
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+from jelly_gm import cell as cellmod, kit, netlist, ota, otasim
+
+ROOT = Path(__file__).resolve().parent.parent
+RECORD = ROOT / "docs" / "sizing_S1.json"
+CASES = (("tt", 16), ("ff_cold", 10))
+
+
+def _wl1(c):
+    """The record's shifter as DR-25 found it: W/L = 1 (26.6 um x 26.6 um of gate), drawn here as three
+    units of 26.6 um / 8.87 um in series (the same W/L and area)."""
+    side = 26.56e-6
+    out = json.loads(json.dumps(c))
+    out["sense"]["shifter"] = {"kind": "pmos", "w_finger_m": side / 3, "fingers": 3, "l_m": side / 3, "series": 3}
+    return out
+
+
+@pytest.fixture(scope="module")
+def s1(tmp_path_factory):
+    work = tmp_path_factory.mktemp("s1")
+    c = cellmod.from_record(RECORD)
+    mi = otasim.model_inputs(RECORD, ("tt", "ff_cold"))
+    c["bench"]["bias_factor"] = mi["bias_factor"]
+    net = work / "ota.spice"
+    net.write_text(netlist.ota_subckt(c))
+    cases = {corner: mc.run_case(c, net, corner, code, mi["fc_hz"], mi["v_pk_v"], work / corner)
+             for corner, code in CASES}
+    bad = _wl1(c)
+    net1 = work / "ota_wl1.spice"
+    net1.write_text(netlist.ota_subckt(bad))
+    g_sim = otasim.gm(bad, net1, "tt", otasim.i_ref_a(bad, 16, 1.0), work / "wl1")["gm_s"]
+    return {"cell": c, "inputs": mi, "cases": cases, "wl1": bad, "wl1_gm_sim_s": g_sim}
+
+
+@pytest.mark.parametrize("corner", [c for c, _ in CASES])
+def test_the_model_holds_every_figure_at_the_1mbps_design(s1, corner):
+    cmp = s1["cases"][corner]["comparison"]
+    misses = {n: r for n, r in cmp["rows"].items() if not r["met"]}
+    assert cmp["all_met"], misses
+    assert len(cmp["rows"]) == 11
+
+
+def test_the_model_follows_the_shifter_off_the_pairs_density(s1):
+    """DR-25: the record's MX at W/L = 1 puts M3's gate about 200 mV low and Gm about three times the
+    design's; the model must see it."""
+    g_model = ota.gm_model_s(s1["wl1"], "tt", 16)
+    assert s1["wl1_gm_sim_s"] > 2.5 * s1["cases"]["tt"]["sim"]["gm_code16_s"]
+    assert mc.judge("gm_code16_s", g_model, s1["wl1_gm_sim_s"])[0], (g_model, s1["wl1_gm_sim_s"])
+
+
+def test_dropping_mxs_vsg_from_rho_fails_the_comparison(s1, tmp_path):
+    copy = tmp_path / "copy"
+    for part in ("jelly_gm", "signoff"):
+        shutil.copytree(ROOT / part, copy / part)
+    (copy / "build").mkdir()
+    (copy / "build" / "tables").symlink_to(ota.TABLES_DIR)
+    subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests/faults/drop_mx_vsg_from_rho.patch")], cwd=copy,
+                   check=True, capture_output=True)
+    cell_path = tmp_path / "wl1.json"
+    cell_path.write_text(json.dumps(s1["wl1"]))
+    code = ("import json; from jelly_gm import ota; "
+            f"p = json.load(open({str(cell_path)!r})); print(ota.gm_model_s(p, 'tt', 16))")
+    out = subprocess.run([sys.executable, "-c", code], cwd=copy, check=True, capture_output=True, text=True)
+    g_patched = float(out.stdout.strip())
+    assert not mc.judge("gm_code16_s", g_patched, s1["wl1_gm_sim_s"])[0], (g_patched, s1["wl1_gm_sim_s"])
