@@ -45,6 +45,18 @@ Mismatch draw of one calibrated filter (numpy default_rng(seed), standard normal
   at 41 MHz), and the common Gm the code sets moves fc by its Σs-th power. Without rounding the
   loop sets Gm(c)/Gm_needed = (1 + e_c)/(1 + e_rep) exactly.
 
+DAC mismatch (§2.5, DR-33), where the DAC's structure is given (k0 always-on units and the groups
+w_0…w_4 switched by the code's bits 0…4, dac_code_units) with its unit's σ(I)/I: each sample draws
+the k0 group's and each group's current, a group of w units with σ/I = σ_u/√w (one normal a group,
+from a stream of its own, so the draw without DAC mismatch is unchanged). The group currents are
+common to the replica and the filter (one DAC feeds every tail), so they only move the codes' Gm
+table: Gm_s(c) = Gm(c)·(I_s(c)/I(c))^a(c), a(c) = d ln Gm/d ln I of the nominal table. The SAR then
+runs bit by bit on that table (MSB first, a trial bit kept when the target lies at or above the
+trial code's lower rounding edge), which equals eq. (1)'s search on a monotonic table and lands where
+a real SAR lands on a non-monotonic one. Step c → c+1 switches on the group of the code's carry j and
+off the groups below it: σ(step) = σ_u·√(w_j + Σ_{i<j} w_i) units (dac_step_sigma_units); the MSB
+carry 15 → 16 switches every group and is the worst matched.
+
 Closed form without rounding (first order of (2)):
 
     σ_fc² = σ_OTA²·((Σs)²/k + Σ_i s_i²/u_i) + (slope·σ_cm)²·Σ_n S_n²/d_n + (Σs)²·σ_comp²      (3)
@@ -189,6 +201,68 @@ def gm_code_ideal_s(gm16_s, k0=K0_FIRST_OTA):
     return g16 * (k0 + np.arange(N_CODES)) / (k0 + 16.0)
 
 
+N_GROUPS = 5              # TRIM0…TRIM4 (§2.5)
+DAC_STREAM = 0xDAC        # the DAC groups' normals: default_rng((seed, DAC_STREAM)), a stream of their own
+
+
+def _bits():
+    """The 32 × 5 matrix of the codes' bits (bit i of code c switches group i)."""
+    c = np.arange(N_CODES)
+    return np.array([(c >> i) & 1 for i in range(N_GROUPS)], dtype=float).T
+
+
+def dac_code_units(k0_units, weights_units):
+    """Current of the trim DAC at codes 0…31 in its unit currents: k0 + Σ_i bit_i(c)·w_i, with k0
+    always-on units and the groups w_0…w_4 switched by TRIM0…TRIM4 (§2.5). k0 ≥ 0 and five positive
+    finite weights, else CalibrationError."""
+    k0 = _finite("k0_units", k0_units)
+    if k0 < 0:
+        raise CalibrationError(f"k0_units must be ≥ 0, got {k0_units!r}")
+    w = _weights(weights_units)
+    return k0 + _bits() @ w
+
+
+def _weights(weights_units):
+    try:
+        w = np.asarray(weights_units, dtype=float)
+    except (TypeError, ValueError):
+        raise CalibrationError(f"the DAC's weights must be {N_GROUPS} numbers, got {weights_units!r}") from None
+    if w.shape != (N_GROUPS,):
+        raise CalibrationError(f"the DAC's weights must be {N_GROUPS} numbers (TRIM0…TRIM4), got shape {w.shape}")
+    if not np.all(np.isfinite(w)) or np.any(w <= 0):
+        raise CalibrationError(f"the DAC's weights must be positive and finite, got {w.tolist()}")
+    return w
+
+
+def dac_step_sigma_units(weights_units, sigma_unit_rel):
+    """σ of each step c → c+1 (c = 0…30) in units: the step switches on group j (the carry, the lowest
+    zero bit of c) and off the groups below it, each group of w units with σ = σ_u·√w units, so
+    σ(step) = σ_u·√(w_j + Σ_{i<j} w_i). The k0 group never switches and is not in a step."""
+    w = _weights(weights_units)
+    su = _sigma("sigma_unit_rel", sigma_unit_rel)
+    out = np.empty(N_CODES - 1)
+    for c in range(N_CODES - 1):
+        j = 0
+        while (c >> j) & 1:
+            j += 1
+        out[c] = su * math.sqrt(w[j] + w[:j].sum())
+    return out
+
+
+def dac_dnl_3sigma(k0_units, weights_units, sigma_unit_rel):
+    """Differential non-linearity of each step at 3σ, in steps: 3·σ(step)/step (dac_step_sigma_units over
+    the nominal step of dac_code_units). A step's DNL below 1/2 keeps it between half and one and a half
+    of its size, and the DAC monotonic, in all but 0.13 % of samples a step (§2.5, DR-33). A nominal step
+    that is not positive fails (the DAC is not monotonic)."""
+    u = dac_code_units(k0_units, weights_units)
+    step = np.diff(u)
+    if np.any(step <= 0):
+        c = int(np.flatnonzero(step <= 0)[0])
+        raise CalibrationError(f"the DAC is not monotonic: code {c + 1} carries {u[c + 1]:g} units against "
+                               f"{u[c]:g} at code {c}")
+    return 3 * dac_step_sigma_units(weights_units, sigma_unit_rel) / step
+
+
 def rounding_edges_s(gm_code_s, threshold_factor=None):
     """The 31 edges E(c) between codes c and c+1 (eq. 1): √(Gm(c)·Gm(c+1)), or Gm(c+1)/h for a fixed
     v_th threshold_factor h ≥ 1."""
@@ -310,12 +384,17 @@ def _columns(t, u):
 
 def mismatch_draw(gm_code_s, gm_needed_s, n_samples, sigma_ota_rel, k, seed=DEFAULT_SEED,
                   sigma_cm_v=0.0, slope_per_v=SLOPE_PER_V, sigma_comp_rel=0.0, rounding=True,
-                  threshold_factor=None, sensitivities=None, topology=None, units=None):
+                  threshold_factor=None, sensitivities=None, topology=None, units=None,
+                  dac_k0_units=None, dac_weights_units=None, dac_sigma_unit_rel=0.0):
     """n_samples calibrated filters under mismatch (module docstring; eq. 2). One call
     default_rng(seed).standard_normal((n_samples, width)) draws every sample's row, so the first m
-    samples are the same for any n_samples ≥ m and for any σ. Returns a dict of arrays: fc_error
-    (fc/fc_target − 1), code (integer with rounding, a real code interpolated in ln Gm without),
-    in_range, e_replica, e_comp, e_ota {name: error incl. node CM}, v_cm_node_v {node: CM error}."""
+    samples are the same for any n_samples ≥ m and for any σ. With the DAC's structure (dac_k0_units,
+    dac_weights_units: the table gm_code_s was made on) and its unit σ dac_sigma_unit_rel, each sample
+    also draws the DAC's group currents (default_rng((seed, DAC_STREAM)), six normals a sample) and the
+    SAR runs bit by bit on that sample's Gm table (rounding only); without them the draw is as before.
+    Returns a dict of arrays: fc_error (fc/fc_target − 1), code (integer with rounding, a real code
+    interpolated in ln Gm without), in_range, e_replica, e_comp, e_ota {name: error incl. node CM},
+    v_cm_node_v {node: CM error}, and with the DAC's structure dac_units (n_samples × 32)."""
     g = check_gm_code(gm_code_s)
     t_s = _finite("gm_needed_s", gm_needed_s)
     if t_s <= 0:
@@ -330,6 +409,18 @@ def mismatch_draw(gm_code_s, gm_needed_s, n_samples, sigma_ota_rel, k, seed=DEFA
     if isinstance(seed, bool) or not isinstance(seed, Integral):
         raise CalibrationError(f"seed must be an integer, got {seed!r}")
     s, t, u = check_model(sensitivities, topology, units)
+    dac = None
+    if (dac_k0_units is None) != (dac_weights_units is None):
+        raise CalibrationError("the DAC's mismatch needs both dac_k0_units and dac_weights_units")
+    sdac = _sigma("dac_sigma_unit_rel", dac_sigma_unit_rel)
+    if dac_weights_units is not None:
+        if not rounding:
+            raise CalibrationError("the DAC's mismatch moves the rounding SAR's table; it needs rounding=True")
+        dac = (dac_code_units(dac_k0_units, dac_weights_units), float(dac_k0_units), _weights(dac_weights_units))
+        if np.any(np.diff(dac[0]) <= 0):
+            raise CalibrationError("the DAC's nominal table is not monotonic")
+    elif sdac > 0:
+        raise CalibrationError("dac_sigma_unit_rel needs the DAC's structure (dac_k0_units, dac_weights_units)")
 
     unit_ota, col = _columns(t, u)
     z = np.random.default_rng(seed).standard_normal((n_samples, col["width"]))
@@ -357,7 +448,12 @@ def mismatch_draw(gm_code_s, gm_needed_s, n_samples, sigma_ota_rel, k, seed=DEFA
         raise CalibrationError("the replica's or comparator's error reached −100 %; σ is far too large")
 
     target_eff = t_s * (1.0 + e_comp) / (1.0 + e_rep)     # what the replica's decision aims Gm(code) at
-    if rounding:
+    extra = {}
+    if dac is not None:
+        gs, extra["dac_units"] = _dac_tables(g, dac, sdac, n_samples, seed)
+        code, in_range = _sar(gs, target_eff, threshold_factor)
+        gm_ratio = gs[np.arange(n_samples), code] / t_s
+    elif rounding:
         e = rounding_edges_s(g, threshold_factor)
         lo, hi = range_ends_s(g, threshold_factor)
         code = np.searchsorted(e, target_eff, side="right")
@@ -371,7 +467,45 @@ def mismatch_draw(gm_code_s, gm_needed_s, n_samples, sigma_ota_rel, k, seed=DEFA
     sum_s = sum(s.values())                # 1 without excess phase; every Gm scaled by r moves fc by r^Σs
     fc_error = np.exp(log_fc) * gm_ratio ** sum_s - 1.0
     return {"fc_error": fc_error, "code": code, "in_range": in_range, "e_replica": e_rep,
-            "e_comp": e_comp, "e_ota": e_ota, "v_cm_node_v": v_node}
+            "e_comp": e_comp, "e_ota": e_ota, "v_cm_node_v": v_node, **extra}
+
+
+def _dac_exponent(g, units):
+    """a(c) = d ln Gm / d ln I of the nominal table (numpy's gradient on the codes' ln I)."""
+    return np.gradient(np.log(g), np.log(units))
+
+
+def _dac_tables(g, dac, sigma_unit, n_samples, seed):
+    """Each sample's Gm table (n_samples × 32) with the DAC's group currents drawn: the k0 group and
+    each group of w units at σ/I = σ_unit/√w, Gm scaled by (I_s/I)^a; and the currents (units)."""
+    units, k0, w = dac
+    z = np.random.default_rng((int(seed), DAC_STREAM)).standard_normal((n_samples, N_GROUPS + 1))
+    i_k0 = k0 * (1.0 + sigma_unit / math.sqrt(k0) * z[:, 0]) if k0 > 0 else np.zeros(n_samples)
+    i_grp = w * (1.0 + sigma_unit / np.sqrt(w) * z[:, 1:])
+    i_s = i_k0[:, None] + i_grp @ _bits().T
+    if np.any(i_s <= 0):
+        raise CalibrationError("a sample's DAC current reached zero; the DAC's unit σ is far too large")
+    return g * (i_s / units) ** _dac_exponent(g, units), i_s
+
+
+def _sar(gs, target, threshold_factor):
+    """The rounding SAR bit by bit on each sample's table gs (n × 32): MSB first, a trial code t kept
+    when the target lies at or above its lower edge E(t − 1) (eq. 1, or Gm(t)/h for a fixed v_th), so on
+    a monotonic table it ends where eq. (1)'s search does. Returns (code, in_range)."""
+    if threshold_factor is None:
+        e = np.sqrt(gs[:, :-1] * gs[:, 1:])
+    else:
+        h = _finite("threshold_factor", threshold_factor)
+        if h < 1:
+            raise CalibrationError(f"threshold_factor must be ≥ 1 (v_th raised), got {threshold_factor!r}")
+        e = gs[:, 1:] / h
+    rows = np.arange(gs.shape[0])
+    code = np.zeros(gs.shape[0], dtype=int)
+    for b in (16, 8, 4, 2, 1):
+        trial = code + b
+        code = np.where(target >= e[rows, trial - 1], trial, code)
+    lo, hi = gs[:, 0] ** 2 / e[:, 0], gs[:, -1] ** 2 / e[:, -1]
+    return code, (target >= lo) & (target <= hi)
 
 
 # ---- row statistic ----------------------------------------------------------------------------------

@@ -7,7 +7,9 @@ ln Gm. The mismatch draw (fixed seeds) without rounding against the closed form 
 at k = 1 and k = 4 over 2 000 draws, k = 10 000 at 0.71·σ_OTA, the node-CM term alone, the
 comparator alone; with rounding, a target on an edge splits two codes with σ = step/2 and a target
 mid-step has σ ≈ 0. The row statistic mean ± 3σ with unequal values in both orders, and garbled inputs
-that must fail with a clear message.
+that must fail with a clear message. The DAC's structure (§2.5, DR-33): its table and step σ by hand, a
+non-monotonic DAC refused, the draw with the DAC's element mismatch (zero σ reproduces the draw without
+it, σ grows with the unit's σ, fixed seed), the bit-by-bit SAR on a non-monotonic table, garbled input.
 """
 import importlib.util
 import math
@@ -412,3 +414,107 @@ def test_the_code_ratio_enters_with_the_sum_of_sensitivities():
     cf = cal.closed_form_sigma(0.01, 4, sigma_comp_rel=0.002, sensitivities=sens)
     assert cf["replica"] == pytest.approx(1.2 * 0.01 / 2, rel=1e-12)
     assert cf["comparator"] == pytest.approx(1.2 * 0.002, rel=1e-12)
+
+
+# ---- the DAC's structure and its element mismatch (§2.5, DR-28, DR-33) -------------------------------
+
+W_Q3 = (1, 2, 6, 12, 24)          # the optimiser's DAC at a coarse step of 3 units (optimize.dac_weights(3))
+
+
+def test_dac_table_by_hand():
+    u = cal.dac_code_units(30, W_Q3)
+    assert u[0] == 30 and u[1] == 31 and u[16] == 54 and u[19] == 57 and u[31] == 30 + 45
+    assert np.array_equal(cal.dac_code_units(24, (1, 2, 4, 8, 16)), 24 + np.arange(32))
+
+
+@pytest.mark.parametrize("k0, w, msg", [(30, (1, 2, 6, 12), "5 numbers"), (30, (1, 2, -6, 12, 24), "positive"),
+                                        (30, (1, 2, float("nan"), 12, 24), "positive"), (-1, W_Q3, "k0_units"),
+                                        ("x", W_Q3, "k0_units"), (30, "abcde", "5 numbers")])
+def test_dac_table_refuses_garbled_input(k0, w, msg):
+    with pytest.raises(CalibrationError, match=msg):
+        cal.dac_code_units(k0, w)
+
+
+def test_dac_step_sigma_by_hand():
+    """Step 0 -> 1 switches TRIM0 (1 unit): sigma_u; 15 -> 16 switches every group (45 units): sigma_u sqrt(45);
+    17 -> 18: TRIM1 on, TRIM0 off: sigma_u sqrt(3)."""
+    s = cal.dac_step_sigma_units(W_Q3, 0.05)
+    assert s[0] == pytest.approx(0.05, rel=1e-12)
+    assert s[15] == pytest.approx(0.05 * math.sqrt(45), rel=1e-12)
+    assert s[17] == pytest.approx(0.05 * math.sqrt(3), rel=1e-12)
+    assert np.argmax(s) == 15
+    d = cal.dac_dnl_3sigma(30, W_Q3, 0.05)
+    assert d[15] == pytest.approx(3 * 0.05 * math.sqrt(45) / 3, rel=1e-12)      # step 24 - 21 = 3 units
+
+
+def test_dac_dnl_refuses_a_non_monotonic_dac():
+    with pytest.raises(CalibrationError, match="not monotonic"):
+        cal.dac_dnl_3sigma(30, (1, 2, 6, 12, 20), 0.05)       # 15 -> 16: 20 - 21 < 0
+
+
+def _dac_table(k0=30, w=W_Q3):
+    u = cal.dac_code_units(k0, w)
+    return u / u[17] * 7e-6, u
+
+
+def test_draw_with_zero_dac_sigma_is_the_draw_without_it():
+    """Fixed seed: the DAC's structure at sigma 0 runs the bit-by-bit SAR on the nominal table and gives the
+    same codes and cutoff errors as the draw without the DAC (its stream is its own)."""
+    g, _ = _dac_table()
+    h = math.sqrt(g[18] / g[17])
+    for target in (float(g[17]), float(g[17] / h), float(g[18] / h)):
+        a = cal.mismatch_draw(g, target, 500, 0.01, 2, seed=4, threshold_factor=h, sigma_comp_rel=0.002)
+        b = cal.mismatch_draw(g, target, 500, 0.01, 2, seed=4, threshold_factor=h, sigma_comp_rel=0.002,
+                              dac_k0_units=30, dac_weights_units=W_Q3, dac_sigma_unit_rel=0.0)
+        assert np.array_equal(a["code"], b["code"])
+        assert np.array_equal(a["fc_error"], b["fc_error"])
+        assert np.array_equal(a["e_replica"], b["e_replica"])
+
+
+def test_dac_mismatch_grows_the_spread_and_is_fixed_by_the_seed():
+    """Target mid-code 17 with a small per-OTA spread: without DAC mismatch every sample lands on 17 (sigma ~ 0
+    from rounding); with the DAC's unit sigma the codes' table moves per sample and sigma grows with it. The
+    same seed gives the same draw; the group currents' mean is the nominal table."""
+    g, u = _dac_table()
+    h = math.sqrt(g[18] / g[17])
+    kw = dict(threshold_factor=h, dac_k0_units=30, dac_weights_units=W_Q3)
+    base = cal.mismatch_draw(g, float(g[17]), 2000, 1e-4, 2, seed=9, threshold_factor=h)
+    s0 = base["fc_error"].std(ddof=1)
+    d1 = cal.mismatch_draw(g, float(g[17]), 2000, 1e-4, 2, seed=9, dac_sigma_unit_rel=0.05, **kw)
+    d2 = cal.mismatch_draw(g, float(g[17]), 2000, 1e-4, 2, seed=9, dac_sigma_unit_rel=0.15, **kw)
+    s1, s2 = d1["fc_error"].std(ddof=1), d2["fc_error"].std(ddof=1)
+    print(f"sigma of fc: {100 * s0:.4f} % without, {100 * s1:.4f} % at 5 %, {100 * s2:.4f} % at 15 % a unit")
+    assert s0 < 1e-4 < s1 < s2
+    again = cal.mismatch_draw(g, float(g[17]), 2000, 1e-4, 2, seed=9, dac_sigma_unit_rel=0.05, **kw)
+    assert np.array_equal(d1["fc_error"], again["fc_error"])
+    assert np.allclose(d1["dac_units"].mean(axis=0), u, rtol=0.01)
+    first = cal.mismatch_draw(g, float(g[17]), 10, 1e-4, 2, seed=9, dac_sigma_unit_rel=0.05, **kw)
+    assert np.array_equal(first["fc_error"], d1["fc_error"][:10])
+    r0 = cal.row_figure(g, float(g[17] / h), 1e-4, 2, n_sets=100, threshold_factor=h)
+    r1 = cal.row_figure(g, float(g[17] / h), 1e-4, 2, n_sets=100, dac_sigma_unit_rel=0.05, **kw)
+    assert r1["sigma_all"] != r0["sigma_all"]          # row_figure passes the DAC's mismatch to the draw
+
+
+def test_sar_on_a_non_monotonic_table_lands_where_the_bits_lead():
+    """Gm(16) below Gm(15) (a drawn MSB too small): the SAR keeps the MSB (the target lies above edge 15|16),
+    tries 24, 20, 18, 17 and clears each: code 16, whatever a sorted search would say."""
+    gs = np.arange(1.0, 33.0)[None, :].copy()
+    gs[0, 16] = 15.5
+    code, in_range = cal._sar(gs, np.array([15.9]), None)
+    assert code.tolist() == [16] and in_range.tolist() == [True]
+    code, _ = cal._sar(gs, np.array([15.6]), None)          # below edge 15|16 = sqrt(16 x 15.5) = 15.75
+    assert code.tolist() == [15]
+
+
+@pytest.mark.parametrize("kw, msg", [
+    ({"dac_sigma_unit_rel": 0.05}, "needs the DAC's structure"),
+    ({"dac_k0_units": 30}, "both dac_k0_units and dac_weights_units"),
+    ({"dac_weights_units": W_Q3}, "both dac_k0_units and dac_weights_units"),
+    ({"dac_k0_units": 30, "dac_weights_units": W_Q3, "dac_sigma_unit_rel": -0.01}, "≥ 0"),
+    ({"dac_k0_units": 30, "dac_weights_units": W_Q3, "rounding": False}, "rounding=True"),
+    ({"dac_k0_units": 30, "dac_weights_units": W_Q3, "dac_sigma_unit_rel": 5.0}, "far too large"),
+])
+def test_draw_with_garbled_dac_input_fails(kw, msg):
+    g, _ = _dac_table()
+    with pytest.raises(CalibrationError, match=msg):
+        cal.mismatch_draw(g, float(g[17]), 200, 0.01, 2, seed=1, **kw)

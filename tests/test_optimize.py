@@ -8,7 +8,11 @@ and the binding constraint picked with unequal values in both orders; the DAC's 
 corner against the plan's R C products; the ladder's offset factor against a second calculation (the
 state space's DC solve); the tails' ID/W read against the look-up; the reduced model equal to the full
 one at its anchor and within a tolerance off it; a search that can't meet the specification reported
-as infeasible, never as a design; the same record written twice gives the same bytes.
+as infeasible, never as a design; the same record written twice gives the same bytes. The DAC of
+architecture §2.5 (DR-28, DR-33): its table by hand, monotonic, the MSB a physical group switched by
+TRIM4 alone, the fine steps 16 -> 19, garbled inputs failing, its DNL at 3 sigma just inside and just past
+half a step; the shared tail line's tau against DR-31's hand figure and the FSM's wait just inside and
+past 6 tau; short_msb_trim's figures by hand; the k cross-try (DR-27) on a stub full model, both ways.
 """
 import copy
 import json
@@ -85,22 +89,144 @@ def test_cli_size_refuses_a_bad_rate(tmp_path, capsys):
 # ---- the DAC, the kit's corners, the ladder ----------------------------------------------------------
 
 def test_binary_dac_is_k0_plus_code():
-    u = o.dac_units(48, 0)
-    assert np.array_equal(u, 48 + 2 * np.arange(32))
+    """A coarse step of one unit is the binary DAC 1, 2, 4, 8, 16 on k0."""
+    assert o.dac_weights(1) == (1, 2, 4, 8, 16)
+    u = o.dac_units(24, 1)
+    assert np.array_equal(u, 24 + np.arange(32))
 
 
-def test_fine_window_halves_the_steps_about_mid_scale():
-    u = o.dac_units(48, 4)
+def test_dac_table_by_hand_and_monotonic():
+    """q = 2: weights 1, 2, 5, 10, 20; code 19 = 16 + 2 + 1 carries k0 + 20 + 2 + 1; steps 1 at the carries 0
+    and 1, 2 at the carries 2, 3, 4; monotonic at every q of the range."""
+    assert o.dac_weights(2) == (1, 2, 5, 10, 20)
+    u = o.dac_units(30, 2)
+    assert u[0] == 30 and u[19] == 30 + 20 + 2 + 1 and u[31] == 30 + 38
     steps = np.diff(u)
-    assert np.all(steps > 0)
-    assert list(steps[12:20]) == [1] * 8 and steps[11] == 2 and steps[20] == 2
-    assert u[31] - u[0] == 2 * 31 - 8
+    for c in range(31):
+        carry = (~c & (c + 1)).bit_length() - 1
+        assert steps[c] == (1 if carry < 2 else 2), c
+    for q in range(1, 9):
+        assert np.all(np.diff(o.dac_units(30, q)) > 0)
 
 
-@pytest.mark.parametrize("k0, fine", [(48.5, 0), (48, -1), (48, 16), (True, 0)])
-def test_dac_refuses_bad_inputs(k0, fine):
+def test_fine_steps_sit_on_single_lower_elements_from_16_to_19():
+    """Codes 16 -> 17 -> 18 -> 19 are one-unit steps (TRIM0 alone; TRIM1 against TRIM0); the MSB carry
+    15 -> 16 and the carry 19 -> 20 are the coarse ones (DR-33)."""
+    u = o.dac_units(30, 3)
+    assert list(np.diff(u)[16:19]) == [1, 1, 1]
+    assert u[16] - u[15] == 3 and u[20] - u[19] == 3
+
+
+def test_msb_is_a_physical_group_switched_by_trim4_alone():
+    """Every code with bit 4 set carries exactly the MSB group w4 more than the same code without it, and
+    TRIM4 alone (code 16) carries k0 + w4 (architecture §1's short_msb_trim has a group to mis-size)."""
+    w = o.dac_weights(3)
+    u = o.dac_units(30, 3)
+    assert u[16] == 30 + w[4]
+    assert np.all(u[16:] - u[:16] == w[4])
+    for i in range(5):
+        assert u[1 << i] - u[0] == w[i]
+
+
+@pytest.mark.parametrize("k0, coarse", [(48.5, 1), (-1, 2), (0, 2), (48, 0), (48, 65), (True, 1), (48, "2"),
+                                        (48, float("nan")), (None, 1)])
+def test_dac_refuses_bad_inputs(k0, coarse):
     with pytest.raises(o.OptimiseError):
-        o.dac_units(k0, fine)
+        o.dac_units(k0, coarse)
+
+
+def test_dac_unit_sigma_by_hand():
+    """sigma/I of a 1 um x 8 um NMOS unit at gm/ID 20 /V: sqrt((20 x 7 mV um)^2 + (0.5 % um)^2)/sqrt(8 um2)."""
+    want = math.sqrt((20 * 7e-3) ** 2 + 0.005 ** 2) / math.sqrt(8)
+    assert o.dac_unit_sigma(20.0) == pytest.approx(want, rel=1e-12)
+    for bad in (0.0, -3.0, float("nan")):
+        with pytest.raises(o.OptimiseError):
+            o.dac_unit_sigma(bad)
+
+
+def test_dac_dnl_msb_carry_by_hand_and_just_inside_and_past_half_a_step():
+    """q = 3: the MSB carry switches every group (sum w = 24 + 7 q = 45 units) for a step of 3 units:
+    3 sigma_u sqrt(45)/3. The sigma_u that puts it at 1/2: just below it meets the kept DNL limit of
+    constraints() with no margin, just above it does not; the MSB carry is the worst step."""
+    d = o.dac_dnl(30, 3, 0.05)
+    assert d["msb_carry"] == pytest.approx(3 * 0.05 * math.sqrt(45) / 3, rel=1e-12)
+    assert d["worst_step"] == 15 and d["worst"] == d["msb_carry"]
+    assert d["by_step"][16] == pytest.approx(3 * 0.05, rel=1e-12)                  # TRIM0 alone: one unit
+    assert d["by_step"][17] == pytest.approx(3 * 0.05 * math.sqrt(3), rel=1e-12)   # TRIM1 on, TRIM0 off
+    s_half = 0.5 * 3 / (3 * math.sqrt(45))
+    assert o.dac_dnl(30, 3, s_half * 0.999)["worst"] < 0.5 < o.dac_dnl(30, 3, s_half * 1.001)["worst"]
+
+
+def test_dac_dnl_constraint_just_inside_and_past(first):
+    keep = o.DAC_DNL_MAX - o.MARGINS["dac_dnl"]
+    for eps, met in ((-0.001, True), (0.001, False)):
+        f = dict(first["full"], dac=dict(first["full"]["dac"], worst=keep + eps))
+        assert (o.constraints(f, first["spec"])["dac_dnl"][2] <= 0) is met
+
+
+def test_tail_line_tau_against_dr31():
+    """DR-31: about 8.7 pF of tail gates on MR's 1.74 uS gives tau = 5.0 us; a 50 % jump to a tenth of a
+    1.67 % step takes ln(10 x 0.5/0.0167) = 5.70 tau = 28.5 us. From an operating point: 11 OTA units (k = 3)
+    of tails 0.3 + 0.3 pF and CMFB tails 0.075 + 0.075 pF, MR 0.2 pF, DAC drains 0.25 fF a unit x 40."""
+    assert o.line_tau_s(8.7e-12, 1.74e-6) == pytest.approx(5.0e-6, rel=1e-3)
+    assert o.settle_time_s(5.0e-6, 0.5, 0.0167) == pytest.approx(5.0e-6 * math.log(10 * 0.5 / 0.0167), rel=1e-12)
+    assert o.settle_time_s(5.0e-6, 0.5, 0.0167) == pytest.approx(28.5e-6, rel=0.01)
+
+    def dev(cgg, gm=0.0, cgd=0.0, w=1e-6, i=0.0):
+        return {"cgg_f": cgg, "gm_s": gm, "cgd_f": cgd, "w_m": w, "id_a": i, "gm_id_per_v": 9.5}
+    op = {"MT1": dev(0.3e-12), "MT2": dev(0.3e-12), "MC1": dev(0.075e-12), "MC2": dev(0.075e-12),
+          "MR": dev(0.2e-12, gm=1.74e-6, i=184e-9), "MD0": dev(0.0, cgd=0.25e-15 * 24, w=24e-6)}
+    ln = o.tail_line(op, 3, 0, 40)
+    assert ln["c_line_f"] == pytest.approx(11 * 0.75e-12 + 0.2e-12 + 40 * 0.25e-15, rel=1e-12)
+    assert ln["tau_s"] == pytest.approx(ln["c_line_f"] / 1.74e-6, rel=1e-12)
+    assert ln["tau_s"] == pytest.approx(4.86e-6, rel=0.01)
+    sense = o.tail_line(op, 3, 1, 40)           # the sense's feed: an MT1 of 1/8 the width an OTA unit
+    assert sense["c_line_f"] - ln["c_line_f"] == pytest.approx(11 * 0.3e-12 / 8, rel=1e-12)
+    with pytest.raises(o.OptimiseError):
+        o.line_tau_s(8.7e-12, 0.0)
+    with pytest.raises(o.OptimiseError):
+        o.settle_time_s(5e-6, -0.5, 0.0167)
+
+
+def test_sar_largest_jump_by_hand():
+    """Binary DAC of k0 = 24: the SAR's largest move is 16 -> 8 (or 8 -> ...): |32 - 40|/32 = 25 %; the
+    finest relative step is 1/55 at the top."""
+    jump, step = o.sar_largest_jump(o.dac_units(24, 1))
+    assert jump == pytest.approx(8 / 32, rel=1e-12)
+    assert step == pytest.approx(1 / 55, rel=1e-12)
+
+
+def test_settle_constraint_just_inside_and_past(first):
+    """The FSM's wait N T_ref against 6 tau at the slowest corner: tau just below wait/6 meets it, just
+    above does not."""
+    wait = o.FSM_SETTLE_PERIODS * o.T_REF_S
+    for scale, met in ((0.999, True), (1.001, False)):
+        ln = dict(first["full"]["line"], tau_s=wait / o.SETTLE_TAUS * scale)
+        f = dict(first["full"], line=ln)
+        assert (o.constraints(f, first["spec"])["tail_line_settle"][2] <= 0) is met
+
+
+def test_line_figures_pick_the_slowest_corner_both_orders():
+    u = o.dac_units(24, 1)
+    a = {"tt": {"line": {"tau_s": 1e-6}}, "ss_hot": {"line": {"tau_s": 3e-6}}}
+    b = dict(reversed(list(a.items())))
+    for c in (a, b):
+        f = o.line_figures(c, u)
+        assert f["slowest_corner"] == "ss_hot" and f["tau_s"] == 3e-6
+
+
+def test_short_msb_trim_by_hand():
+    """MSB doubled on the binary DAC of k0 = 24 (w4 16 -> 32): code 15 carries 39, code 16 56: a jump of 17
+    units against a step of 1; with Gm proportional to the units, code 31 carries 24 + 15 + 32 = 71 and
+    trim_range_high = 71/56 - 1 = +26.8 % instead of 55/40 - 1 = +37.5 % (DR-4, DR-32)."""
+    u = o.dac_units(24, 1).astype(float)
+    g = u * 1e-7
+    f = o.short_msb_trim(24, 1, {"tt": {"gm_code_s": g}})
+    assert f["jump_15_16_units"] == 17 and f["nominal_step_15_16_units"] == 1
+    c = f["corners"]["tt"]
+    assert c["jump_15_16_pct"] == pytest.approx(100 * (56 / 39 - 1), rel=1e-9)
+    assert c["trim_high_pct"] == pytest.approx(100 * (71 / 56 - 1), rel=1e-9)
+    assert c["trim_high_nominal_pct"] == pytest.approx(100 * (55 / 40 - 1), rel=1e-9)
 
 
 def test_rc_corners_against_the_plan():
@@ -240,12 +366,12 @@ def test_spec_just_inside_passes_and_just_past_fails(first):
     full, spec = first["full"], first["spec"]
     inside = _spec_around(spec, full, 0.01)
     cons = o.constraints(full, inside)
-    others = {k: c for k, c in cons.items() if not k.startswith(("headroom", "mim", "code"))}
+    others = {k: c for k, c in cons.items() if not k.startswith(("headroom", "mim", "code", "dac_dnl", "tail_line"))}
     assert o.feasible(others)
     past = copy.deepcopy(inside)
     past["rows"]["supply_current"]["max"] -= 0.02
     cons = o.constraints(full, past)
-    others = {k: c for k, c in cons.items() if not k.startswith(("headroom", "mim", "code"))}
+    others = {k: c for k, c in cons.items() if not k.startswith(("headroom", "mim", "code", "dac_dnl", "tail_line"))}
     assert not o.feasible(others)
     assert o.binding(others)[0].startswith("supply_current@")
 
@@ -327,7 +453,7 @@ def test_current_against_a_hand_sum(first):
     """The full model's I_DD at ss_hot against (8 + k) OTA units of tails and CMFB tails plus the shared
     reference and the overheads, from the operating point's tail current: within 2 %."""
     c = first["full"]["corners"]["ss_hot"]
-    hand = 10 * c["itail_a"] * (1 + o.CMFB_OVER_TAIL) + c["itail_a"] / (2 * o.TAIL_OVER_REF) \
+    hand = 10 * c["itail_a"] * (1 + o.CMFB_OVER_TAIL) + c["itail_a"] / (2 * o.tail_over_ref(first["v"])) \
         + sum(o.OVERHEAD_A.values())
     assert c["idd_a"] == pytest.approx(hand, rel=0.02)
 
@@ -380,9 +506,11 @@ def test_spread_terms_by_hand_with_and_without_the_sense():
     assert s_["total"] == pytest.approx(math.sqrt(sum(x ** 2 for kk, x in s_.items() if kk != "total")))
 
 
-def test_threshold_factor_is_half_the_mid_step():
-    u = o.dac_units(48, 0)
-    assert o.threshold_factor(u) == pytest.approx(math.sqrt(82 / 80), rel=1e-12)
+def test_threshold_factor_is_half_tt_codes_step():
+    """Half the step of tt's code 17 -> 18 (a fine step) in ln units: sqrt(u(18)/u(17))."""
+    u = o.dac_units(30, 2)
+    assert o.TT_CODE == 17
+    assert o.threshold_factor(u) == pytest.approx(math.sqrt((30 + 22) / (30 + 21)), rel=1e-12)
 
 
 def test_cutoff_error_by_the_sensitivities():
@@ -399,7 +527,7 @@ def test_mismatch_row_takes_the_larger_edge_both_orders():
     """A DAC whose step below tt's code is twice the step above it: the row is the larger of the two
     edges' figures, whichever edge is larger."""
     from jelly_gm import calibration
-    u = o.dac_units(48, 1)                      # half-size steps at codes 15 and 16 only
+    u = o.dac_units(48, 2)                      # the MSB carry 15 -> 16 of 2 units, 16 -> 17 of 1
     g = u / u[16] * 7e-6
     h = o.threshold_factor(u)
     r = o.mismatch_row(g, 16, 0.005, 2, 0.0, 18.9, h, n_sets=300)
@@ -484,3 +612,90 @@ def test_corner_library_parameter_missing_fails():
         ota.corner_lib_param("cornerCAP.lib", "cap_nokit", "cap_carea")
     with pytest.raises(kit.KitError, match="sets no rsh_nokit"):
         ota.corner_lib_param("cornerRES.lib", "res_typ", "rsh_nokit")
+
+
+def test_reduced_model_carries_the_dac_and_the_line_at_its_anchor(first):
+    a = o.Anchor(first["v"], 2, first["fc"], first["full"], first["spec"])
+    r = o.reduced_figures(first["v"], 2, a)
+    assert r["line"]["tau_s"] == pytest.approx(first["full"]["line"]["tau_s"], rel=1e-9)
+    assert r["dac"]["worst"] == pytest.approx(first["full"]["dac"]["worst"], rel=1e-12)
+    faster = o.reduced_figures(dict(first["v"], mr_units=4), 2, a)      # 1 : 1 instead of 4 : 1 (DR-31)
+    assert faster["line"]["tau_s"] < r["line"]["tau_s"] / 2
+    assert faster["corners"]["ss_hot"]["idd_a"] > r["corners"]["ss_hot"]["idd_a"]
+
+
+# ---- the k cross-try (DR-27) ---------------------------------------------------------------------------
+
+def _stub_model(monkeypatch, table):
+    """full_figures and constraints replaced by a table {(design, k): (I_DD in A, g)}; a missing pair fails
+    as the full model would."""
+    def full(v, k, fc_hz, spec, base, tables_dir=None, counter=None):
+        if (v["id"], k) not in table:
+            raise o.OptimiseError(f"no figures for {v['id']} at k = {k}")
+        i, g = table[(v["id"], k)]
+        return {"corners": {"tt": {"idd_a": i}}, "spread": {"per_ota": 0.01}, "mismatch": {"pct": 4.0}, "g": g}
+
+    def cons(f, spec, margins=None):
+        return {"row@tt": (0.0, 0.0, f["g"])}
+    monkeypatch.setattr(o, "full_figures", full)
+    monkeypatch.setattr(o, "constraints", cons)
+
+
+def _own(design, k, table):
+    f = o.full_figures({"id": design}, k, 1e6, None, None)
+    res = {"v": {"id": design}, "full": f, "cons": o.constraints(f, None)}
+    return {"k": k, "best": res, "passes": [res], "reach": None, "start": "stub"}
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_cross_try_picks_a_design_better_at_another_k(monkeypatch, reverse):
+    """Run S1's case (DR-27): k = 3's own design (33.89 uA) is feasible at k = 2 with 31.37 uA, below k = 2's
+    own (37.64 uA): (k = 2, from k = 3) is chosen; the per-k table names where each best came from."""
+    table = {("d2", 2): (37.64e-6, -0.1), ("d3", 3): (33.89e-6, -0.1), ("d3", 2): (31.37e-6, -0.05),
+             ("d2", 3): (39.0e-6, -0.2)}
+    _stub_model(monkeypatch, table)
+    per_k = [_own("d2", 2, table), _own("d3", 3, table)]
+    if reverse:
+        per_k.reverse()
+    counter = o.new_counter()
+    o.cross_try(per_k, 1e6, None, None, None, None, 1, lambda *_: None, counter)
+    cands = [dict(r["best"], k=r["k"], from_k=r["k"]) for r in per_k] + [t for r in per_k for t in r["tried"]]
+    chosen = o.choose(cands)
+    assert (chosen["k"], chosen["from_k"]) == (2, 3)
+    t = o.per_k_table(per_k)
+    assert t["2"]["least_worst_current_a"] == 37.64e-6 and t["2"]["best_at_k"]["from_k"] == 3
+    assert t["2"]["cross_tries"]["3"]["least_worst_current_a"] == 31.37e-6
+    assert t["3"]["best_at_k"]["from_k"] == 3 and t["3"]["cross_tries"]["2"]["least_worst_current_a"] == 39.0e-6
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_cross_try_the_other_way(monkeypatch, reverse):
+    """k = 2's design is the better one at k = 3: (k = 3, from k = 2) is chosen."""
+    table = {("d2", 2): (36.0e-6, -0.1), ("d3", 3): (35.0e-6, -0.1), ("d3", 2): (40.0e-6, -0.05),
+             ("d2", 3): (33.0e-6, -0.2)}
+    _stub_model(monkeypatch, table)
+    per_k = [_own("d2", 2, table), _own("d3", 3, table)]
+    if reverse:
+        per_k.reverse()
+    o.cross_try(per_k, 1e6, None, None, None, None, 1, lambda *_: None, o.new_counter())
+    cands = [dict(r["best"], k=r["k"], from_k=r["k"]) for r in per_k] + [t for r in per_k for t in r["tried"]]
+    chosen = o.choose(cands)
+    assert (chosen["k"], chosen["from_k"]) == (3, 2)
+    assert o.per_k_table(per_k)["3"]["best_at_k"]["from_k"] == 2
+
+
+def test_cross_try_keeps_feasible_first_and_reports_a_failed_try(monkeypatch):
+    """A cross-try of less current that misses a constraint is not chosen; one the full model can't evaluate
+    is recorded as failed, never dropped silently."""
+    table = {("d2", 2): (37.0e-6, -0.1), ("d3", 3): (34.0e-6, -0.1), ("d3", 2): (30.0e-6, +0.3)}
+    _stub_model(monkeypatch, table)
+    per_k = [_own("d2", 2, table), _own("d3", 3, table)]
+    o.cross_try(per_k, 1e6, None, None, None, None, 1, lambda *_: None, o.new_counter())
+    cands = [dict(r["best"], k=r["k"], from_k=r["k"]) for r in per_k] + \
+        [t for r in per_k for t in r["tried"] if t.get("full") is not None]
+    assert (o.choose(cands)["k"], o.choose(cands)["from_k"]) == (3, 3)
+    t = o.per_k_table(per_k)
+    assert "no figures for d2 at k = 3" in t["3"]["cross_tries"]["2"]["failed"]
+    assert t["2"]["cross_tries"]["3"]["feasible"] is False
+    with pytest.raises(o.OptimiseError):
+        o.choose([])
