@@ -96,7 +96,8 @@ DAC_UNIT = {"kind": "nmos", "w_m": 1e-6, "l_m": 8e-6}     # the first OTA's DAC 
 DAC_SWITCH = {"kind": "nmos", "w_m": 1e-6, "l_m": 0.45e-6}  # its switch, one a group (cells/ota.json "switch")
 DAC_FINE_UNITS = 1            # the fine steps (TRIM0 alone, TRIM1 against TRIM0) are one unit each
 DAC_DNL_MAX = 0.5             # §2.5: the DAC's DNL below half a step (at 3 sigma: dac_dnl)
-TT_CODE = 17                  # tt's target on code 17's Gm: its edges 16|17 and 17|18 are fine steps (DR-33)
+TT_CODE = 18                  # tt's target on code 18's Gm: its edges 17|18 and 18|19 are fine steps, two codes
+                              # above the MSB carry 15 -> 16 (DR-33; at S1's sizes 4.17 % on the row against 5.10 % at 17)
 # the FSM's wait after each code change (DR-31): FSM_SETTLE_PERIODS periods of the reference clock. T_ref:
 # a trial of <= 64 periods (architecture §2.6) that lasts at most 15 us (DR-31: 5...15 us): 15 us / 64
 FSM_SETTLE_PERIODS = 64
@@ -828,7 +829,7 @@ def sink_size_m(v, itail_a, tables_dir):
 
 def threshold_factor(units):
     """The comparator's fixed threshold factor h: v_th set half a step high at tt's code (§2.6), half
-    the DAC's step TT_CODE -> TT_CODE + 1 in ln units, sqrt(units(18)/units(17))."""
+    the DAC's step TT_CODE -> TT_CODE + 1 in ln units, sqrt(units(19)/units(18))."""
     return math.sqrt(units[TT_CODE + 1] / units[TT_CODE])
 
 

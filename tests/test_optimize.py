@@ -507,10 +507,10 @@ def test_spread_terms_by_hand_with_and_without_the_sense():
 
 
 def test_threshold_factor_is_half_tt_codes_step():
-    """Half the step of tt's code 17 -> 18 (a fine step) in ln units: sqrt(u(18)/u(17))."""
+    """Half the step of tt's code 18 -> 19 (a fine step, TRIM0 alone) in ln units: sqrt(u(19)/u(18))."""
     u = o.dac_units(30, 2)
-    assert o.TT_CODE == 17
-    assert o.threshold_factor(u) == pytest.approx(math.sqrt((30 + 22) / (30 + 21)), rel=1e-12)
+    assert o.TT_CODE == 18
+    assert o.threshold_factor(u) == pytest.approx(math.sqrt((30 + 23) / (30 + 22)), rel=1e-12)
 
 
 def test_cutoff_error_by_the_sensitivities():
