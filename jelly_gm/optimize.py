@@ -511,9 +511,10 @@ def full_figures(v, k, fc_hz, spec, base, tables_dir=lookup.TABLES_DIR, counter=
     """Every figure of the design at every corner at its calibrated code, from the tables' OTA model.
 
     The design: variables v (VARIABLES), replica copies k, cutoff fc_hz. Steps (docs/sizing.md §2):
-      1. the tail at tt code 16 that gives Gm = omega_c C1: ota.tail_for_gm_a (ideal tails), then scaled
-         by Gm(16) with the mirror's own tails (ota.gm_model_s), up to 3 passes as the MOS caps follow
-         the sizes; the cell from cell_params(); I_u per half unit from it;
+      1. the tail at tt code TT_CODE that gives Gm = omega_c C1: ota.tail_for_gm_a (ideal tails), then
+         scaled by Gm(TT_CODE) with the mirror's own tails (ota.gm_model_s), up to 3 passes as the MOS
+         caps follow the sizes; the cell from cell_params() at code 16's tail; I_u per DAC unit
+         (dac_units) from it and tail : MR (tail_over_ref);
       2. at each corner, I_u x the constant-gm bias's factor b = (n U_T)_c/(n U_T)_tt x R_tt/R_c
          (architecture §2.5, rppd_factor); Gm at codes 0, 16, 31 (ota.gm_model_s), ln Gm quadratic in
          ln units between them; the replica's target omega_c (C_mim x MIM factor + C_MOS) of node 1; the
@@ -522,12 +523,18 @@ def full_figures(v, k, fc_hz, spec, base, tables_dir=lookup.TABLES_DIR, counter=
       3. at that code: the operating point (current), HD (ota.harmonic_distortion at the node swings),
          noise (ota.noise, the ladder's integral, ladder.input_noise_vrms with the divider), offset
          (ota.offset_sigma, offset_factor), phase at codes 0, the landed code and 31 (ota.excess_phase
-         with the S1/S2 wiring, plus composite_lead_deg), headroom of the tails;
+         with the S1/S2 wiring, plus composite_lead_deg), headroom of the tails; and at code 0 the
+         shared tail line (tail_line);
       4. at tt: the per-OTA Gm spread (spread_terms, with ota.gm_spread's tail term), the CMFB's CM
-         sigma, the slope, and cutoff_error_mismatch at tt's worst landing (mismatch_row: the larger of
-         the edges below and above tt's code).
+         sigma, the slope, the DAC unit's sigma (dac_unit_sigma at its gm/ID) and DNL (dac_dnl), the
+         line's settling (line_figures), and cutoff_error_mismatch at tt's worst landing (mismatch_row:
+         the larger of the edges below and above tt's code, the DAC's element mismatch in the draw).
     Returns a dict of per-corner records, tt's spread and the mismatch row (constraints() judges them)."""
     t0 = time.time()
+    missing = [n for n, *_ in VARIABLES if n not in v]
+    if missing:
+        raise OptimiseError(f"the design lacks the variables {missing} (a record of an older DAC: k0_half, "
+                            f"fine_half?)")
     corners = spec["corners"]
     wc = 2 * math.pi * fc_hz
     units = dac_units(v["dac_k0"], v["dac_coarse"])
@@ -1548,9 +1555,11 @@ def choose(cands):
 
 def design_record(rate_bps, cut, chosen, per_k, spec, counter):
     """build/design.json's content (docs/sizing.md §3): the cutoff, the status (feasible or infeasible
-    with the binding constraint), every device size, k0 and the DAC, k, C1...C3 and C_ac, the rows at
-    every corner with their margins, sigma/mean of one OTA's Gm and the predicted cutoff_error_mismatch.
-    An infeasible result carries its closest candidate under 'closest_candidate', never as 'design'."""
+    with the binding constraint), every device size, the DAC (dac_record), k, C1...C3 and C_ac, the rows
+    at every corner with their margins, sigma/mean of one OTA's Gm and the predicted cutoff_error_mismatch,
+    the tail line's settling (line_figures), short_msb_trim's figures, and per_k with the cross-tries
+    (per_k_table). chosen may come from another k's search (its from_k). An infeasible result carries
+    its closest candidate under 'closest_candidate', never as 'design'."""
     f, v, cons = chosen["full"], chosen["v"], chosen["cons"]
     b = binding(cons)
     worst_name, worst_i = worst_corner_current(f)

@@ -699,3 +699,13 @@ def test_cross_try_keeps_feasible_first_and_reports_a_failed_try(monkeypatch):
     assert t["2"]["cross_tries"]["3"]["feasible"] is False
     with pytest.raises(o.OptimiseError):
         o.choose([])
+
+
+def test_a_design_of_the_old_dac_fails_naming_the_variables(first):
+    """S1's record (docs/sizing_S1.json) holds k0_half and fine_half, not the drawn DAC's variables."""
+    v = dict(first["v"])
+    for n in ("dac_k0", "dac_coarse", "mr_units"):
+        v.pop(n)
+    v.update(k0_half=29, fine_half=3)
+    with pytest.raises(o.OptimiseError, match="lacks the variables"):
+        o.full_figures(v, 2, first["fc"], first["spec"], first["base"])

@@ -19,6 +19,8 @@ the binding row (§7), and what the optimiser leaves out (§8).
 | P1 | `python3 -m jelly_gm.sizing_plots build/design.json docs/` on S1's record (3 workers) | 03:26:00–03:39:54 |
 | D1 | `jelly-gm size --rate 1e6 --k 1 --passes 1 --popsize 3 --maxiter 1 --jobs 2`, twice side by side; `cmp` of the two records | 03:31–03:37 |
 | D2 | a scratch script: S1's design variables evaluated by full_figures at k = 2, a reduced search about them (box ±0.4), and the full model at its result | 03:47–03:51 |
+| D3 | a scratch script: S1's variables with the drawn DAC (k0 = 30, q = 3) evaluated by full_figures at k = 2, 3 and tail : MR 4 : 1, 1 : 1, tt's code 17 and 18 (4 worker processes; §2.8, §2.10) | 06:00–06:15 |
+| D4 | `python3 -m jelly_gm.cli size --rate 1e6 --k 2 3 --passes 1 --popsize 3 --maxiter 1 --jobs 2 --out build/small.json` (the drawn DAC, the tail line, the cross-try; 3 min 03 s, infeasible: a smoke run, not a sizing) | 06:24–06:27 |
 
 Every figure below names its run. S1, S05 and S2 ran on T1's tables with the default settings
 (5 trust-region passes, 3 reach passes, differential evolution of a population of 10 × 15
