@@ -57,8 +57,12 @@ HOLD_C_F = 1e-12                  # placeholder of the hold cap (about 1 pF)
 HOLD_SWITCH = {"kind": "nmos", "w_m": 1e-6, "l_m": 0.45e-6}   # placeholder: the first OTA's trim switch
 
 VARIABLE_KEYS = ("w_pair_m", "l_pair_m", "rho", "m3_series", "l_tail_m", "gm_id_tail_per_v", "a_cmfb_m2",
-                 "a_sense_m2", "sink_units", "c12_f", "gate_sense", "k0_half", "fine_half")
-DAC_KEYS = ("k0_half_units", "units_half_by_code", "i_half_unit_tt_a", "tail_over_reference")
+                 "a_sense_m2", "sink_units", "c12_f", "gate_sense")
+# the DAC's entry: a record of the drawn DAC (optimize.design_record: k0 and five groups) or of the
+# first sizing's thermometer (run S1: half units, k0_half and fine_half)
+DAC_KEYS = ("tail_over_reference",)
+DAC_FORMS = {"groups": ("k0_units", "units_by_code", "i_unit_tt_a"),
+             "thermometer": ("k0_half_units", "units_half_by_code", "i_half_unit_tt_a")}
 
 
 class CellError(ValueError):
@@ -146,10 +150,11 @@ def cell_v2(v, itail16_a, units_by_code, iu_tt_a, base, gate=None, source="a des
     i_each = itail16_a / 2.0
     kind_t = base["mirror"]["kind"]
     wt = i_each / optimize._id_per_w(kind_t, "tt", v["gm_id_tail_per_v"], v["l_tail_m"], 0.7, tables_dir)
-    nft, wft = _fingers(wt / optimize.TAIL_OVER_REF)
-    mirror = {"kind": kind_t, "w_finger_m": wft, "l_m": v["l_tail_m"], "ref_fingers": nft,
-              "tail_fingers_each": optimize.TAIL_OVER_REF * nft,
-              "cmfb_tail_fingers": int(round(optimize.TAIL_OVER_REF * nft * optimize.CMFB_OVER_TAIL))}
+    mr_units = int(v.get("mr_units", 1))             # tail : MR = TAIL_UNITS : mr_units (run S1: 4 : 1)
+    nft, wft = _fingers(wt / optimize.TAIL_UNITS)
+    mirror = {"kind": kind_t, "w_finger_m": wft, "l_m": v["l_tail_m"], "ref_fingers": mr_units * nft,
+              "tail_fingers_each": optimize.TAIL_UNITS * nft,
+              "cmfb_tail_fingers": int(round(optimize.TAIL_UNITS * nft * optimize.CMFB_OVER_TAIL))}
     side = math.sqrt(v["a_cmfb_m2"])
     nfc, wfc = _fingers(side)
     cmfb = {"kind": base["cmfb_pair"]["kind"], "w_finger_m": wfc, "l_m": side, "fingers": nfc}
@@ -210,8 +215,12 @@ def sense_devices(v, mirror, load):
 
 
 def tail16_a(dac):
-    """I_tail (both sides) at tt code 16: 2 tail_over_reference i_half_unit_tt_a units[16]."""
-    return 2 * dac["tail_over_reference"] * dac["i_half_unit_tt_a"] * dac["units_half_by_code"][16]
+    """I_tail (both sides) at tt code 16: 2 tail_over_reference x the unit current x units[16], of either
+    form of the record's DAC entry (DAC_FORMS)."""
+    for form, (_, table_key, iu_key) in DAC_FORMS.items():
+        if table_key in dac and iu_key in dac:
+            return 2 * dac["tail_over_reference"] * dac[iu_key] * dac[table_key][16]
+    raise CellError("the DAC entry holds no table and unit current")
 
 
 def tail16_a_of_cell(cell):
@@ -250,24 +259,49 @@ def read_record(path, candidate=False):
     return d
 
 
+def dac_table(d, path="the record"):
+    """(units by code, unit current at tt, form) of a record's DAC: the drawn DAC's table must be the one its
+    k0 and coarse step give (optimize.dac_units); the first sizing's thermometer (run S1, no longer a DAC
+    the optimiser models) must be 32 rising positive integers starting at its k0_half_units."""
+    v, dac = d["variables"], d["dac"]
+    for form, keys in DAC_FORMS.items():
+        if all(k in dac for k in keys):
+            break
+    else:
+        raise CellError(f"{path}: the DAC entry holds neither {', '.join(DAC_FORMS['groups'])} nor "
+                        f"{', '.join(DAC_FORMS['thermometer'])}")
+    k0_key, table_key, iu_key = DAC_FORMS[form]
+    table = dac[table_key]
+    if (not isinstance(table, list) or len(table) != optimize.N_CODES
+            or any(isinstance(u, bool) or not isinstance(u, int) or u < 1 for u in table)
+            or any(b <= a for a, b in zip(table, table[1:])) or table[0] != dac[k0_key]):
+        raise CellError(f"{path}: the DAC table is not {optimize.N_CODES} rising positive integers from {k0_key}")
+    if form == "groups":
+        try:
+            ref = optimize.dac_units(v["dac_k0"], v["dac_coarse"]).tolist()
+        except (KeyError, optimize.OptimiseError) as err:
+            raise CellError(f"{path}: {err}") from None
+        if table != ref:
+            raise CellError(f"{path}: the DAC table is not the one dac_k0 = {v['dac_k0']} and dac_coarse = "
+                            f"{v['dac_coarse']} give")
+    iu = float(dac[iu_key])
+    if not (math.isfinite(iu) and iu > 0):
+        raise CellError(f"{path}: the DAC's unit current {dac[iu_key]!r} is not a positive current")
+    return table, iu, form
+
+
 def from_record(path, gate=None, candidate=False, base=None, tables_dir=lookup.TABLES_DIR):
-    """The v2 cell of a sizing record (read_record) with the gate option; the record's DAC table must be
-    the one its k0_half and fine_half give (optimize.dac_units) and its mirror ratio the optimiser's."""
+    """The v2 cell of a sizing record (read_record) with the gate option; the DAC table (dac_table) and
+    the mirror's ratio must be the ones its variables give."""
     d = read_record(path, candidate)
     v, dac = d["variables"], d["dac"]
-    if dac["tail_over_reference"] != optimize.TAIL_OVER_REF:
-        raise CellError(f"{path}: tail_over_reference {dac['tail_over_reference']} is not the optimiser's "
-                        f"{optimize.TAIL_OVER_REF}")
-    try:
-        table = optimize.dac_units(v["k0_half"], v["fine_half"]).tolist()
-    except optimize.OptimiseError as err:
-        raise CellError(f"{path}: {err}") from None
-    if list(dac["units_half_by_code"]) != table or dac["k0_half_units"] != table[0]:
-        raise CellError(f"{path}: the DAC table is not the one k0_half = {v['k0_half']} and fine_half = "
-                        f"{v['fine_half']} give")
+    ratio = optimize.TAIL_UNITS / int(v.get("mr_units", 1))
+    if dac["tail_over_reference"] != ratio:
+        raise CellError(f"{path}: tail_over_reference {dac['tail_over_reference']} is not the variables' {ratio:g}")
+    table, iu, _ = dac_table(d, path)
     base = json.loads(optimize.BASE_CELL.read_text()) if base is None else base
-    return cell_v2(v, tail16_a(dac), dac["units_half_by_code"], dac["i_half_unit_tt_a"], base, gate=gate,
-                   source=optimize._relative(path), tables_dir=tables_dir)
+    return cell_v2(v, 2 * ratio * iu * table[16], table, iu, base, gate=gate, source=optimize._relative(path),
+                   tables_dir=tables_dir)
 
 
 def write_cell(cell, path):

@@ -46,7 +46,8 @@ THD_PERIODS = 2                 # periods per window
 THD_STEP_S = 2e-9               # fixed step (benches/ota_thd.sp)
 SETTLE_REL = 0.01               # |h1(first window)/h1(second window) - 1| at most this: settled
 SATURATED_ROLES = ("pair", "tail", "cmfb_tail", "cmfb_pair", "load", "feed", "shifter", "sink")
-STACKS = ("shifter", "sink")    # series stacks: judged by the unit at the stack's drain end
+STACKS = ("shifter", "sink", "feed")   # series stacks: judged by the unit at the stack's drain end
+STACK_DRAIN_ENDS = ("G3", "X")          # the shifter and sink end on G3, the feed on X
 _FIELD = re.compile(r"<<([a-z_0-9]+)>>")
 
 
@@ -185,7 +186,7 @@ def op_derive(cell, figs, temp_c):
     devices = {}
     for d in _mos(cell):
         n = _op_name(d["name"])
-        inner = d["role"] in STACKS and d["nodes"][0] != "G3"     # both stacks end with their drain on G3
+        inner = d["role"] in STACKS and d["nodes"][0] not in STACK_DRAIN_ENDS
         rec = {"role": d["role"], "id_a": abs(_need(figs[f"{n}_ids"], f"{n} ids")),
                "vds_v": abs(figs[f"{n}_vds"]), "vdsat_v": abs(figs[f"{n}_vdss"]), "vgt_v": figs[f"{n}_vgt"],
                "vgs_v": abs(figs[f"{n}_vgs"])}
@@ -378,30 +379,27 @@ def measure(cell, netlist_path, corner_name, bias_factor, v_pk_v, fc_hz, workdir
 
 
 def model_inputs(record_path, corner_names=("tt",), candidate=False):
-    """What the optimiser's model gives a record's design (optimize.full_figures' steps): fc_hz, the
-    thd row's node swing v_pk_v at tt (optimize.node_swings with g_ac from the pair's C_gg at tt code 16),
-    the tail current at tt code 16 and, per corner, the bias factor b = (n_pair U_T)_c/(n_pair U_T)_tt /
-    optimize.rppd_factor(c), n_pair from ota.operating_point of the v1-style cell at code 16."""
+    """What the optimiser's model gives a record's design (optimize.full_figures' steps), read on the
+    written cell (jelly_gm.cell): fc_hz, the thd row's node swing v_pk_v at tt (optimize.node_swings with
+    g_ac from the pair's C_gg at tt code 16), the tail current at tt code 16 and, per corner, the bias
+    factor b = (n_pair U_T)_c/(n_pair U_T)_tt / optimize.rppd_factor(c), n_pair from ota.operating_point
+    of the cell at code 16 (at tt's reference current)."""
     from jelly_gm import cell as cellmod, ladder, optimize, ota
     rec = json.loads(Path(record_path).read_text())
     d = cellmod.read_record(record_path, candidate)
-    v, dac = d["variables"], d["dac"]
-    base = json.loads(optimize.BASE_CELL.read_text())
-    units = dac["units_half_by_code"]
-    itail = cellmod.tail16_a(dac)
-    iu = dac["i_half_unit_tt_a"]
-    params = optimize.cell_params(v, itail, base)
-    op_tt = ota.operating_point(optimize.units_of(params, units[16], iu), "tt", 0)
+    v = d["variables"]
+    c = cellmod.from_record(record_path, candidate=candidate)
+    op_tt = ota.operating_point(c, "tt", 16)
     g_ac = v["c_ac_f"] / (v["c_ac_f"] + ladder.OTA_UNITS["Gin"] * op_tt["M1"]["cgg_f"])
     fc = rec["cutoff"]["fc_hz"]
     nut_tt = op_tt["M1"]["n"] * float(ota.ut_v(27.0))
     b = {}
     for name in corner_names:
         temp = kit.corner(name)["temp_c"]
-        n = optimize._n_pair(params, name, units[16], iu, optimize.lookup.TABLES_DIR)
+        n = ota.operating_point(c, name, 16)["M1"]["n"]
         b[name] = float(n * ota.ut_v(temp) / nut_tt / optimize.rppd_factor(name))
     return {"fc_hz": fc, "g_ac": float(g_ac), "v_pk_v": float(max(optimize.node_swings(fc, g_ac).values())),
-            "itail16_tt_a": itail, "bias_factor": b}
+            "itail16_tt_a": cellmod.tail16_a(d["dac"]), "bias_factor": b}
 
 
 def print_figures(m, out=sys.stdout):

@@ -35,7 +35,9 @@ def _write(tmp_path, obj, name="rec.json"):
 
 def test_s1_keeps_the_optimisers_sizes(s1, rec):
     d = rec["design"]
-    p = optimize.cell_params(d["variables"], cell.tail16_a(d["dac"]), json.loads(optimize.BASE_CELL.read_text()))
+    # run S1's record predates the tail : MR variable; its ratio was 4 : 1 (mr_units = 1)
+    p = optimize.cell_params(dict(d["variables"], mr_units=1), cell.tail16_a(d["dac"]),
+                             json.loads(optimize.BASE_CELL.read_text()))
     for part in ("pair", "degen", "mirror", "cmfb_pair", "load"):
         assert s1[part] == p[part], part
     assert cell.tail16_a(d["dac"]) == pytest.approx(2 * 4 * 3.16471e-9 * 58, rel=1e-12)
@@ -52,10 +54,13 @@ def test_s1_sense_at_the_pairs_density(s1, rec):
     assert sx["l_m"] == v["l_pair_m"] and sx["w_finger_m"] <= optimize.MAX_FINGER_M
     mi = s1["mirror"]
     fe = s1["sense"]["feed"]
-    assert fe["w_finger_m"] * fe["fingers"] == pytest.approx(mi["w_finger_m"] * mi["tail_fingers_each"] / 8, rel=1e-12)
-    assert fe["l_m"] == mi["l_m"]
+    # the feed of the tails' own finger: fingers over series units = tail_fingers_each/8 (I_tail/16)
+    assert fe["w_finger_m"] == mi["w_finger_m"] and fe["l_m"] == mi["l_m"]
+    assert fe["fingers"] / fe["series"] == pytest.approx(mi["tail_fingers_each"] / 8, rel=1e-12)
     sk, ld = s1["sense"]["sink"], s1["load"]
-    assert sk["series"] == v["sink_units"] and sk["l_m"] == optimize.LOAD_L_M
+    # the sink of ML3's own finger, its series count made even (7 -> 8), (W/L)_eq = (W/L)_ML3/2
+    assert sk["series"] == v["sink_units"] + v["sink_units"] % 2 and sk["l_m"] == ld["l_m"]
+    assert sk["w_finger_m"] == ld["w_finger_m"]
     wl_eq = sk["w_finger_m"] * sk["fingers"] / (sk["series"] * sk["l_m"])
     assert wl_eq == pytest.approx(ld["w_finger_m"] * ld["ref_fingers"] / ld["l_m"] / 2, rel=1e-12)
 
@@ -133,7 +138,7 @@ def test_every_gate_writes_kit_devices_only(gate):
     gates3 = [dev[f"M3_{j}"]["nodes"][1] for j in (1, 2)]
     assert gates3 == {"sense": ["G3", "G3"], "vcm": ["VCM", "VCM"], "kj": ["INP", "INN"],
                       "sense_held": ["G3H", "G3H"]}[gate]
-    assert ("MF" in dev) == (gate in ("sense", "sense_held"))
+    assert any(n.startswith("MF") for n in dev) == (gate in ("sense", "sense_held"))
     assert ("MH" in dev and "CH" in dev) == (gate == "sense_held")
     assert (c["ports"][-1] == "TRACK") == (gate == "sense_held")
 
@@ -151,7 +156,7 @@ def test_m3_units_chain_through_x(s1):
     assert dev["M3_2"]["nodes"][0] == "X" and dev["M3_2"]["nodes"][2] == "S2"
     assert dev["M3_1"]["w_finger_m"] * dev["M3_1"]["fingers"] == pytest.approx(s1["degen"]["unit_w_m"])
     assert dev["MX1"]["nodes"] == ("NX1", "G3", "X", "VDD") and dev["MX7"]["nodes"] == ("G3", "G3", "NX6", "VDD")
-    assert dev["MK1"]["nodes"] == ("G3", "NCM", "NK1", "VSS") and dev["MK7"]["nodes"] == ("NK6", "NCM", "VSS", "VSS")
+    assert dev["MK1"]["nodes"] == ("G3", "NCM", "NK1", "VSS") and dev["MK8"]["nodes"] == ("NK7", "NCM", "VSS", "VSS")
 
 
 def _variant(rec, tmp_path, **changes):
@@ -208,7 +213,7 @@ def test_garbled_json_and_missing_file_fail(tmp_path):
 
 def test_dac_table_unlike_its_variables_fails(rec, tmp_path):
     r = copy.deepcopy(rec)
-    r["design"]["dac"]["units_half_by_code"][20] += 1
+    r["design"]["dac"]["units_half_by_code"][20] = r["design"]["dac"]["units_half_by_code"][19]   # not rising
     with pytest.raises(cell.CellError, match="DAC table"):
         cell.from_record(_write(tmp_path, r))
 
@@ -257,7 +262,7 @@ def test_s1_op_at_tt_every_device_in_its_region(s1, tmp_path):
     print(f"idd_a = {o['idd_a']:.4e}  v_x_v = {o['v_x_v']:.4f}  v_g3_v = {o['v_g3_v']:.4f}")
     assert o["all_saturated"], o["not_saturated"]
     judged = {n for n, r in o["devices"].items() if r["region"] == "saturated"}
-    assert {"M1", "M2", "MT1", "MT2", "MC1", "MC2", "MCA1", "MCA2", "MCB1", "MCB2", "ML1", "ML2", "ML3", "MF",
+    assert {"M1", "M2", "MT1", "MT2", "MC1", "MC2", "MCA1", "MCA2", "MCB1", "MCB2", "ML1", "ML2", "ML3", "MF2",
             "MX7", "MK1"} <= judged
     assert o["devices"]["M3_1"]["region"] == "exempt"
     # tails, CMFB tails and feed from the mirror (2 x 4 I_ref + 2 x I_ref + I_ref/2): within 10 %
