@@ -856,3 +856,101 @@ Weaknesses, named:
 - The cutoff at 1 Mb/s test holds the tool's own figure (0.9152 at 1.0 MHz), not the plan's.
 - The rate-scaling test of the cutoff (fc/R equal at 0.5, 1 and 2 Mb/s) holds by construction:
   the rule works in chip times, so the test catches only an absolute frequency put in later.
+
+## 10. The written cell in the tables' model, held against ngspice (design review DR-25, DR-26, DR-30)
+
+### 10.1 The cell and its gate options
+The cell the tool writes from a design record (`jelly-gm cell`, jelly_gm/cell.py; docs/ota.md
+section 11) has no DAC: the tails' gate line PBIAS is a port fed from the shared reference
+(architecture §2.5), read in the model as a diode MR of the cell's ref_fingers carrying
+I_ref = b·I_u·units(code), b the constant-gm bias's factor of the corner. M3 is m units in series,
+read as its equivalent device (W3/m at the unit's L). jelly_gm/ota.py (operating_point, PairModel)
+holds four gate options of M3 (gate_of):
+
+| option | M3's gate | large-signal model |
+|---|---|---|
+| vcm | VCM | as the first OTA |
+| sense | V_G3 = V_X − V_SG,MX(I_K, V_SB = VDD − V_X) (10.1) | X from I_F(V_X) = (I_F(V_S1) + I_F(V_S2))/2 + (I_feed − I_K)/4, a fixed point on V_G3 |
+| sense_held | (10.1) at v_id = 0, then held | as vcm at the held voltage |
+| kj | the S1 half on INP, the S2 half on INN | V_S1, V_S2, V_X solved together (3 × 3 Newton) |
+
+The sense's devices are devices of the model like any other: the feed MF (PBIAS, VDD → X, I_tail/16),
+the shifter MX (n units, a diode X → G3 at the pair's current density) and the sink MK (q units,
+G3 → VSS, gate on the loads' line NCM). Its excess I_feed − I_K leaves X through M3's halves, half to
+each source. MX's current density enters ρ through (10.1): ρ = I_F,M3/I_M1 at the solved V_G3.
+X's capacitance and the sense's noise and offset enter by a three-node analysis of S1, X, S2
+(sense_transfer): with equal sides X carries no differential signal, so the feed's, shifter's and
+sink's noise and current error transfer as 0 (computed, shown in noise() and offset_sigma()); MX's
+threshold moves V_G3, a Gm error that the optimiser's spread terms hold.
+
+Small-signal, the four options are the same at balance: M3 carries no current at VDS = 0, so a
+change of its gate moves no current to first order. They differ in the large signal:
+PairModel.replica_gm_s(v_ref), the Gm the replica reads at a steady v_ref (DR-30: the sense lifts
+V_G3 with the even part of V_X and ρ falls; sense_held does not), and harmonics(), THD at a node
+swing. At 500 kHz the sense follows the period's mean lift and not its harmonics
+(harmonics(..., sense_mean=True)): in the transient of run C1 at tt, V_G3's 2f part was 0.40 of
+V_X's and led it by 58°, which no single pole gives; the model leaves that part out.
+
+### 10.2 Readings mended against ngspice
+Each found by the runs of 10.3, its cause traced (scratch decks of one device or one node, not
+committed):
+
+| error | cause | mend |
+|---|---|---|
+| Gm 4.8 % high with M3's gate on VCM | M3's forward current read at VSD = V_S − VCM ≈ 0.9 V carries a saturated device's DIBL; M3 sits at VDS ≈ 0 | I_F read at ota.LOW_VSD_V = 0.2 V (reverse current below 0.1 %), g3 = gm + gmb there: Gm within 0.5 % |
+| V_G3 7.6 mV low, Gm 8 % high with the sense | the sink's 1.72 µm units against ML3's 0.49 µm fingers: the tables hold one 10 µm finger, and a 0.49 µm NMOS finger carries 0.82 of its density (a 1.72 µm one 0.91) | the writer draws the sink of ML3's own finger and the feed of the tails' (fingers over series units set the ratio): the narrow-finger density cancels |
+| MX's V_SG 2.1 mV low | the diode stack's V_SG is set by its source-end unit at a small VDS | MX read at LOW_VSD_V: within 0.6 mV |
+| phase 0.44° too lagging | M3's units are m times the equivalent's width: their end diffusions and the S-side gate are missing | ota.composite_source_c_f in excess_phase: (m − 1)·c_side, the end diffusion at the unit's width, inner nodes by (1 − 2j/m)² |
+
+The first OTA's model (schema 1) takes the same M3 reading; its tests hold (test_ota_model,
+test_ota_spread, with ρ now read against the pair at M3's VSD). Its figures in §4.7 and §4.9 are run
+M1's, made before this reading.
+
+### 10.3 Model against ngspice at the 1 Mb/s design (run C1)
+Run C1: 2026-12-22 09:20 UTC, jelly_gm.modelcheck.run_case on the cell `jelly-gm cell --record
+docs/sizing_S1.json` writes (gate sense, MX as 7 units of 170.3 µm / 0.67 µm at the pair's density,
+sink 8 units of 4 × 0.49 µm / 10 µm, feed 2 units of 3.27 µm / 8.02 µm, C12 9.1 fF), b from the
+cell's operating point (tt 1.000, ff_cold 0.846), v_pk = 107.1 mV, fc = 988.8 kHz; tt at code 16,
+ff_cold at code 10 (where the record's loop lands); 11 and 12 ngspice runs. tests/test_modelcheck.py
+repeats it in CI. The tolerances (jelly_gm/modelcheck.py) were fixed before the first comparison.
+
+| figure | tolerance | tt model | tt ngspice | ff_cold model | ff_cold ngspice |
+|---|---|---|---|---|---|
+| Gm code 0 | ratio ±5 % | 3.045 µS | 3.041 µS (+0.1 %) | 3.408 µS | 3.384 µS (+0.7 %) |
+| Gm code 16 | ratio ±5 % | 5.991 µS | 6.034 µS (−0.7 %) | 6.684 µS | 6.723 µS (−0.6 %) |
+| Gm code 31 | ratio ±5 % | 8.653 µS | 8.756 µS (−1.2 %) | 9.638 µS | 9.755 µS (−1.2 %) |
+| I_DD of the cell | ratio ±5 % | 1.928 µA | 1.929 µA | 1.380 µA | 1.380 µA |
+| phase of Gm at fc | ±0.3° | −1.02° | −1.01° | −1.26° | −1.29° |
+| THD at 107 mV, 500 kHz | ±3 dB | −40.0 dB | −40.8 dB | −34.5 dB | −37.0 dB |
+| node-CM slope up / down | ±1 V⁻¹ | −0.061 / −0.057 | −0.033 / −0.033 | −0.055 / −0.053 | −0.020 / −0.020 |
+| replica Gm error, 20 mV | ±max(0.5, 0.2·|sim|) points | −0.93 % | −0.93 % | −1.61 % | −1.62 % |
+| replica Gm error, 50 mV | same | −5.61 % | −5.67 % | −9.52 % | −9.67 % |
+| replica Gm error, 100 mV | same | −19.8 % | −20.4 % | −30.6 % | −31.6 % |
+
+Every figure is inside its tolerance. The same test holds the record's own shifter (W/L = 1, DR-25)
+at tt (run C2, 2026-12-22 09:40 UTC, the CI case's cell): ngspice 19.12 µS at code 16, the model
+19.08 µS with V_G3 200 mV below VCM, three times the design's Gm. The deliberate test bug
+tests/faults/drop_mx_vsg_from_rho.patch (ρ ignores MX's V_SG) gives about 5.7 µS there (scratch run
+on the earlier sink) and fails the comparison in CI.
+
+What the design shows (for the next issue's judge, no limit touched): with the sense, THD at the
+node swing is −40.8 dB at tt and −37.0 dB at ff_cold on the schematic, against the optimiser's kept
+−42 dB (the record predicted −57.2 dB); the replica reads Gm 5.7 % low at 50 mV and 20 % at 100 mV
+of v_ref (tt): the sense as sized does not serve the loop without v_ref ≤ 20 mV or a held gate.
+The other options at the same sizes (run W4 of docs/ota.md section 11, tt): VCM gate THD −48.6 dB,
+node-CM slope 19.6 V⁻¹; sense_held −45.3 dB; kj −18.1 dB (M3 not sized for it).
+
+### 10.4 Not covered, weaknesses
+- The comparison is at one design and two corners; ss_hot, sf and fs are not run, nor a second
+  design (a model tested at one design is not trusted at another).
+- The sense's THD model leaves out V_G3's harmonics (10.1); at ff_cold it reads 2.5 dB worse than
+  ngspice.
+- The node-CM slope's model is twice ngspice's in size (−0.06 against −0.03 V⁻¹), inside the
+  tolerance only because both are small.
+- The tables still carry no narrow-width effect: the sizes are drawn so that it cancels in the
+  mirrors, but absolute levels (V_NCM 30 mV off at run C1's design) keep it.
+- The hold of sense_held is a placeholder (switch and 1 pF), not simulated as a hold; kj is
+  modelled but no design is sized for it.
+- The optimiser (jelly_gm/optimize.py) still sizes with the first cell's schema and the hand sense
+  of docs/sizing.md §2.6; the written cell's model is not yet in its passes (signoff/pending,
+  unbuilt:step:sim_in_loop).

@@ -1,4 +1,4 @@
-# Review table: findings DR-1…DR-24
+# Review table: findings DR-1…DR-34
 
 One row for each finding of *Design review of the channel filter plan*, naming the test or
 run that shows its fix and the state: **met** (shown by the run named), **open** (built,
@@ -9,7 +9,9 @@ design runs of docs/ota.md §8; T1 and P1 are the table build and test runs of d
 docs/ota.md §7.1 (the benches' VBN diode at 100× its area, finished 22:27:54 UTC, figures in
 docs/ota_results.md); M1 is the design models' run of docs/models.md §1 (tests and the
 modules' own reports); S1 is the optimiser's run of docs/sizing.md §1 (`jelly-gm size --rate 1e6`,
-2026-12-22 02:58:54–03:19:08 UTC).
+2026-12-22 02:58:54–03:19:08 UTC); C1 and C2 are the model-against-ngspice runs of docs/models.md §10.3
+on the cell `jelly-gm cell` writes from S1's record, repeated by tests/test_modelcheck.py in CI; W1–W4 are the
+written cell's schematic runs of docs/ota.md §11; D3, D4 and V1 are runs of docs/sizing.md §1 and §6.
 
 | id | fix | test or run | figure | state |
 |---|---|---|---|---|
@@ -37,3 +39,13 @@ modules' own reports); S1 is the optimiser's run of docs/sizing.md §1 (`jelly-g
 | DR-22 | Gin = 2·gm is two OTAs' current; k = 2 | the ladder's and calibration's topology counts Gin as two units (docs/models.md §3.1, §6.2) | —; the optimiser (run S1 of docs/sizing.md, k = 3): 8 filter units (Gin twice) + k = 3 replica units; least worst-corner current k = 1: 33.2 µA (infeasible, mismatch 4.85 %), k = 2: 37.6 µA, k = 3: 33.9 µA, k = 4: 37.4 µA (infeasible, offset) | open: k = 3 chosen by the optimiser; the block is not built |
 | DR-23 | a long composite M3 costs excess phase | the OTA model's excess phase from the source nodes (docs/models.md §4.5) is the tool the optimiser will use for a composite M3 | the schematic cell: −1.54° (model) against −1.29° (ngspice) at 1.1 MHz; the optimiser (run S1 of docs/sizing.md, k = 3): M3 as 2 units of 81.0 µm at 0.67 µm with a 9.1 fF capacitor between S1 and S2; predicted phase of Gm at fc −0.03 … −0.47° over five corners at codes 0, the landed code and 31 (limit kept ±0.54°) | open: a prediction for the re-sized OTA's ota_phase; the extracted cell's phase is not predicted by the model (docs/models.md §4.8) |
 | DR-24 | the benches' own reference out of the per-OTA spread | benches/*.sp: VBN diode of 800 DAC-unit fingers at 800·I_u (6 400 µm², 100× the 8-finger diode); signoff run R4 (docs/ota.md §7.1); the model's reference term (docs/models.md §4.9) | σ/mean of Gm at code 16 on the extracted OTA 0.0232 (R4) against 0.0284 (R3); model term of the 8-finger diode 1.72 %, of the 800-finger one 0.18 % | met: the per-OTA spread is measured with the reference out of the draw; ota_gm_spread still misses (0.0232 against 0.0047) |
+| DR-25 | the sense's MX sized for mismatch only, not for its gate voltage | the sense in the tables' model (ota.py: MX, feed, sink; ρ from V_G3 = V_X − V_SG,MX); the writer's MX at the pair's density (jelly_gm/cell.py); tests/test_modelcheck.py with the record's MX at W/L = 1 and the deliberate test bug drop_mx_vsg_from_rho.patch | C2: MX at W/L = 1 gives 19.12 µS (ngspice) and 19.08 µS (model) at code 16, V_G3 200 mV low; at the pair's density (C1) Gm at code 16 6.03 µS (ngspice), 5.99 µS (model), node-CM slope −0.03 V⁻¹ | met in the model and the writer; the optimiser still sizes with the hand sense (signoff/pending: sim_in_loop) |
+| DR-26 | the optimiser trusts its model at the designs it picks | the model against ngspice at S1's design, tt and ff_cold (docs/models.md §10.3, run C1), each figure in a tolerance fixed beforehand | every figure inside: Gm at codes 0, 16, 31 within 1.2 %, I_DD 0.04 %, phase within 0.03°, THD within 2.5 dB, replica error within 1 point; four readings mended at their cause (§10.2) | open: the optimiser's passes do not simulate their candidates yet (the next issue) |
+| DR-27 | each k searched alone | optimize.cross_try and choose; tests/test_optimize.py's cross-try cases (a stub full model, both orders) | D4, the smoke run of docs/sizing.md §1 (k = 2 and 3), records the cross-tries; S1 is not re-run | open: built and tested on stubs; no full sizing run since |
+| DR-28 | the chosen DAC has no MSB | optimize.dac_units/dac_weights: k0 plus five groups switched by TRIM0…TRIM4, weights (1, 2, q+3, 2q+6, 4q+12), no decoder (0 A, 0 µm²), its area in the area figure; tests/test_optimize.py | at S1's sizes (D3): k0 = 30, q = 3; the MSB group 24 units; short_msb_trim's predicted jump 15 → 16 of 27 units against a step of 3 | open: a model; the DAC cell and its trim bench are not built |
+| DR-29 | landed codes assume the model's Gm | the model now agrees with ngspice's Gm at codes 0, 16, 31 within 1.2 % at tt and ff_cold (C1) | — | open: the landing from simulated Gm is the next issue's judge |
+| DR-30 | the sense lifts M3's gate with the signal: the replica reads Gm low | PairModel.replica_gm_s and the gate options (ota.py); C1 against ngspice | at S1's design, tt: −0.93 / −5.67 / −20.4 % at 20 / 50 / 100 mV (ngspice), model within 0.6 point; ff_cold −1.62 / −9.67 / −31.6 %; sense_held removes it in the model (+0.1 / +0.5 / +0.9 %) | open: no option is chosen yet; THD with the sense −40.8 dB at tt and −37.0 dB at ff_cold against the kept −42 dB |
+| DR-31 | the shared tail line cannot settle within a trial | optimize's tail-line model (τ = C_line/gm_MR at code 0 at every corner, tail : MR a variable, FSM_SETTLE_PERIODS a parameter and constraint) | D3 at S1's sizes: τ 7.65 µs at ss_hot code 0 with 4 : 1 (6τ = 45.9 µs, missed), 1.96 µs with 1 : 1 (met, +0.69 µA); hand check 8.7 pF / 1.74 µS = 5.0 µs | open: a model; no trim bench yet |
+| DR-32 | short_msb_trim against trim_range_high is no catch | the record's short_msb_trim figures (jump 15 → 16, trim_range_high with the MSB doubled) | D3: +50.7 % Gm jump against a 5.7 % step; trim_range_high +25.4…+25.7 % from +37 % | not yet built: no patch, no trim bench |
+| DR-33 | a fine step at the MSB carry is the worst matched | the DAC's DNL at 3σ a constraint (≤ 0.45 step), fine steps on TRIM0 and TRIM1 (codes 16 → 19), tt landing at code 18; the DAC's element mismatch in calibration.mismatch_draw | D3: the mismatch row 4.17 % with tt at code 18 against 5.10 % at code 17 | open: a model; no DAC cell |
+| DR-34 | the loop's schematic figures are not the signed-off ones | — | — | not yet built: the phase with the extracted S1/S2 wiring and the 160-seed σ are the next issues' |
