@@ -114,21 +114,6 @@ def node_swing_v(params, fc_hz, c_ac_f):
     return float(max(optimize.node_swings(fc_hz, g_ac).values()))
 
 
-def sense_pole_hz(params, corner, code):
-    """The sense's gate pole: MX's (gm + gmb) and the sink's gds over G3's capacitance to ground (M3's
-    units' gates, m^2 times the equivalent's gate at VSD = 50 mV, MX's C_gd and the sink's C_gd at
-    their series counts). An estimate: docs/models.md section 10 holds it against the transient."""
-    op = ota.operating_point(params, corner, code)
-    if "MX" not in op:
-        raise CheckError("the cell has no sense")
-    m = int(params["degen"].get("series", 1))
-    n = int(params["sense"]["shifter"].get("series", 1))
-    q = int(params["sense"]["sink"].get("series", 1))
-    g = op["MX"]["gm_s"] + op["MX"]["gmb_s"] + op["MK"]["gds_s"]
-    c = m * m * 2 * op["M3"]["c_side_f"] + n * n * op["MX"]["cgd_f"] + q * q * op["MK"]["cgd_f"]
-    return float(g / (2 * math.pi * c))
-
-
 def model_figures(params, corner, code, fc_hz, v_pk_v, c12_f=0.0):
     """The tables model's figures of the cell at a corner: Gm at GM_CODES, and at `code` the cell's
     supply current, the phase of Gm at fc_hz (with the S1-S2 capacitor c12_f), THD at v_pk_v and
