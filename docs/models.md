@@ -907,7 +907,7 @@ test_ota_spread, with ρ now read against the pair at M3's VSD). Its figures in 
 M1's, made before this reading.
 
 ### 10.3 Model against ngspice at the 1 Mb/s design (run C1)
-Run C1: 2026-12-22 09:20 UTC, jelly_gm.modelcheck.run_case on the cell `jelly-gm cell --record
+Run C1: 2026-12-22 06:38 UTC, jelly_gm.modelcheck.run_case on the cell `jelly-gm cell --record
 docs/sizing_S1.json` writes (gate sense, MX as 7 units of 170.3 µm / 0.67 µm at the pair's density,
 sink 8 units of 4 × 0.49 µm / 10 µm, feed 2 units of 3.27 µm / 8.02 µm, C12 9.1 fF), b from the
 cell's operating point (tt 1.000, ff_cold 0.846), v_pk = 107.1 mV, fc = 988.8 kHz; tt at code 16,
@@ -928,10 +928,10 @@ repeats it in CI. The tolerances (jelly_gm/modelcheck.py) were fixed before the 
 | replica Gm error, 100 mV | same | −19.8 % | −20.4 % | −30.6 % | −31.6 % |
 
 Every figure is inside its tolerance. The same test holds the record's own shifter (W/L = 1, DR-25)
-at tt (run C2, 2026-12-22 09:40 UTC, the CI case's cell): ngspice 19.12 µS at code 16, the model
+at tt (run C2, 2026-12-22 06:38 UTC, the CI case's cell): ngspice 19.12 µS at code 16, the model
 19.08 µS with V_G3 200 mV below VCM, three times the design's Gm. The deliberate test bug
-tests/faults/drop_mx_vsg_from_rho.patch (ρ ignores MX's V_SG) gives about 5.7 µS there (scratch run
-on the earlier sink) and fails the comparison in CI.
+tests/faults/drop_mx_vsg_from_rho.patch (ρ ignores MX's V_SG) gives 5.68 µS there (run C2, the
+patched copy) and fails the comparison in CI.
 
 What the design shows (for the next issue's judge, no limit touched): with the sense, THD at the
 node swing is −40.8 dB at tt and −37.0 dB at ff_cold on the schematic, against the optimiser's kept
