@@ -57,7 +57,10 @@ HOLD_C_F = 1e-12                  # placeholder of the hold cap (about 1 pF)
 HOLD_SWITCH = {"kind": "nmos", "w_m": 1e-6, "l_m": 0.45e-6}   # placeholder: the first OTA's trim switch
 
 VARIABLE_KEYS = ("w_pair_m", "l_pair_m", "rho", "m3_series", "l_tail_m", "gm_id_tail_per_v", "a_cmfb_m2",
-                 "a_sense_m2", "sink_units", "c12_f", "gate_sense")
+                 "a_sense_m2", "sink_units", "c12_f")
+# the gate option of a record's variables: "gate", an index of GATE_ORDER (the optimiser's), or run S1's
+# "gate_sense" (1: sense, 0: VCM)
+GATE_ORDER = ("vcm", "sense", "kj", "sense_held")
 # the DAC's entry: a record of the drawn DAC (optimize.design_record: k0 and five groups) or of the
 # first sizing's thermometer (run S1: half units, k0_half and fine_half)
 DAC_KEYS = ("tail_over_reference",)
@@ -111,8 +114,16 @@ def mim_square(c_f):
 
 
 def gate_of(v, gate=None):
-    """The gate option: the one asked for, else "sense" where the design's gate_sense is 1, else "vcm"."""
+    """The gate option: the one asked for, else the design's: GATE_ORDER[gate], or "sense" where run S1's
+    gate_sense is 1 and "vcm" where it is 0; a design with neither fails."""
     if gate is None:
+        if "gate" in v:
+            g = v["gate"]
+            if isinstance(g, bool) or int(g) != g or not 0 <= int(g) < len(GATE_ORDER):
+                raise CellError(f"the design's gate {g!r} is not an index of {', '.join(GATE_ORDER)}")
+            return GATE_ORDER[int(g)]
+        if "gate_sense" not in v:
+            raise CellError("the design's variables lack gate (or gate_sense)")
         return "sense" if int(v["gate_sense"]) else "vcm"
     if gate not in GATES:
         raise CellError(f"gate {gate!r} is none of {', '.join(GATES)}")

@@ -274,8 +274,20 @@ def _dims(params):
     one unit over the count, at the unit's L."""
     if schema_of(params) == 2:
         return _dims_v2(params)
-    pr, dg, mi, cp, ld, dac, sw = (params[k] for k in
-                                   ("pair", "degen", "mirror", "cmfb_pair", "load", "dac", "switch"))
+    d = _dims_ota(params)
+    dac, sw = params["dac"], params["switch"]
+    d["MD0"] = (dac["kind"], dac["w_finger_m"] * dac["k0"], dac["l_m"])
+    for i, units in enumerate(dac["groups"], start=1):
+        d[f"MD{i}"] = (dac["kind"], dac["w_finger_m"] * units, dac["l_m"])
+        d[f"MS{i}"] = (sw["kind"], sw["w_m"], sw["l_m"])
+    d["XB"] = (dac["kind"], dac["w_finger_m"] * params["bench"]["vbn_ref_fingers"], dac["l_m"])
+    return d
+
+
+def _dims_ota(params):
+    """The devices both schemas share: the pair, M3 (its equivalent), the mirror's MR, tails and CMFB
+    tails, the CMFB pairs and the loads."""
+    pr, dg, mi, cp, ld = (params[k] for k in ("pair", "degen", "mirror", "cmfb_pair", "load"))
     d = {"M1": (pr["kind"], pr["w_finger_m"] * pr["fingers"], pr["l_m"]),
          "M2": (pr["kind"], pr["w_finger_m"] * pr["fingers"], pr["l_m"]),
          "M3": (dg["kind"], dg["w_finger_m"] * dg["fingers"], dg["l_m"]),
@@ -286,14 +298,9 @@ def _dims(params):
          "MC2": (mi["kind"], mi["w_finger_m"] * mi["cmfb_tail_fingers"], mi["l_m"]),
          "ML1": (ld["kind"], ld["w_finger_m"] * ld["out_fingers"], ld["l_m"]),
          "ML2": (ld["kind"], ld["w_finger_m"] * ld["out_fingers"], ld["l_m"]),
-         "ML3": (ld["kind"], ld["w_finger_m"] * ld["ref_fingers"], ld["l_m"]),
-         "MD0": (dac["kind"], dac["w_finger_m"] * dac["k0"], dac["l_m"])}
+         "ML3": (ld["kind"], ld["w_finger_m"] * ld["ref_fingers"], ld["l_m"])}
     for name in ("MCA1", "MCA2", "MCB1", "MCB2"):
         d[name] = (cp["kind"], cp["w_finger_m"] * cp["fingers"], cp["l_m"])
-    for i, units in enumerate(dac["groups"], start=1):
-        d[f"MD{i}"] = (dac["kind"], dac["w_finger_m"] * units, dac["l_m"])
-        d[f"MS{i}"] = (sw["kind"], sw["w_m"], sw["l_m"])
-    d["XB"] = (dac["kind"], dac["w_finger_m"] * params["bench"]["vbn_ref_fingers"], dac["l_m"])
     return d
 
 
@@ -435,25 +442,7 @@ def _solve_op(params, corner, code, vcm_v, tables_dir):
         raise QueryError(f"M1: no source voltage between {vs_lo:.3f} and {vs_hi:.3f} V carries the tail")
     vs = brentq(fs, vs_lo, vs_hi, xtol=1e-10)
 
-    # CMFB: tails MC1/MC2, pairs at balance (gates OUTP/OUTN = VCM), VCM sides into ML3
-    vncm = 0.6
-    for _ in range(50):
-        def fc(v):
-            ia = w["MCA1"] * 1e6 * (dev["MCA1"].at((), v - vcm_v, v, vdd - v)["id_a"]
-                                    + dev["MCA2"].at((), v - vcm_v, v - vncm, vdd - v)["id_a"])
-            return ia - tail("MC1", v)
-        hi = min(vdd - dev["MC1"].t.vds_v[0], dev["MCA1"].t.vds_v[-1]) - 1e-6
-        lo = _first_above_floor(lambda v: fc(v) + tail("MC1", v),
-                                max(vcm_v + 0.05, vncm + 0.05, vdd - 2.0) + 1e-6, hi)
-        vcs = brentq(fc, lo, hi, xtol=1e-10)
-        i_a2 = w["MCA2"] * 1e6 * dev["MCA2"].at((), vcs - vcm_v, vcs - vncm, vdd - vcs)["id_a"]
-        new = dev["ML3"].vgs_for(2 * i_a2, w["ML3"], 0.0)
-        done = abs(new - vncm) < 1e-9
-        vncm = new
-        if done:
-            break
-    else:
-        raise QueryError(f"V_NCM did not settle within 1 nV in 50 passes ({vncm:.6f} V)")
+    vcs, vncm = _cmfb_solve(dev, w, tail, vcm_v, vdd)
 
     op = {}
     op["XB"] = _point(dev["XB"], w["XB"], vbn, vbn, 0.0)
@@ -495,6 +484,28 @@ def _solve_op(params, corner, code, vcm_v, tables_dir):
              "vcs_v": vcs, "vncm_v": vncm, "idac_a": idac, "temp_c": c["temp_c"],
              **{f"vg{i}_v": vgrp[f"MD{i}"] for i in range(1, len(bits) + 1)}}
     return op, nodes
+
+
+def _cmfb_solve(dev, w, tail, vcm_v, vdd):
+    """The CMFB at balance (gates OUTP/OUTN = VCM): V_CS where MCA1 and MCA2 carry MC1's tail
+    (tail(name, V_drain)), the VCM sides into the diode ML3; fixed point on V_NCM (1 nV). (V_CS, V_NCM)."""
+    vncm = 0.6
+    for _ in range(50):
+        def fc(v):
+            ia = w["MCA1"] * 1e6 * (dev["MCA1"].at((), v - vcm_v, v, vdd - v)["id_a"]
+                                    + dev["MCA2"].at((), v - vcm_v, v - vncm, vdd - v)["id_a"])
+            return ia - tail("MC1", v)
+        hi = min(vdd - dev["MC1"].t.vds_v[0], dev["MCA1"].t.vds_v[-1]) - 1e-6
+        lo = _first_above_floor(lambda v: fc(v) + tail("MC1", v),
+                                max(vcm_v + 0.05, vncm + 0.05, vdd - 2.0) + 1e-6, hi)
+        vcs = brentq(fc, lo, hi, xtol=1e-10)
+        i_a2 = w["MCA2"] * 1e6 * dev["MCA2"].at((), vcs - vcm_v, vcs - vncm, vdd - vcs)["id_a"]
+        new = dev["ML3"].vgs_for(2 * i_a2, w["ML3"], 0.0)
+        done = abs(new - vncm) < 1e-9
+        vncm = new
+        if done:
+            return vcs, vncm
+    raise QueryError(f"V_NCM did not settle within 1 nV in 50 passes ({vncm:.6f} V)")
 
 
 def _first_above_floor(fn, lo, hi, steps=60):
@@ -571,20 +582,7 @@ def _unit_eq(part):
 
 
 def _dims_v2(params):
-    pr, dg, mi, cp, ld = (params[k] for k in ("pair", "degen", "mirror", "cmfb_pair", "load"))
-    d = {"M1": (pr["kind"], pr["w_finger_m"] * pr["fingers"], pr["l_m"]),
-         "M2": (pr["kind"], pr["w_finger_m"] * pr["fingers"], pr["l_m"]),
-         "M3": (dg["kind"], dg["w_finger_m"] * dg["fingers"], dg["l_m"]),
-         "MR": (mi["kind"], mi["w_finger_m"] * mi["ref_fingers"], mi["l_m"]),
-         "MT1": (mi["kind"], mi["w_finger_m"] * mi["tail_fingers_each"], mi["l_m"]),
-         "MT2": (mi["kind"], mi["w_finger_m"] * mi["tail_fingers_each"], mi["l_m"]),
-         "MC1": (mi["kind"], mi["w_finger_m"] * mi["cmfb_tail_fingers"], mi["l_m"]),
-         "MC2": (mi["kind"], mi["w_finger_m"] * mi["cmfb_tail_fingers"], mi["l_m"]),
-         "ML1": (ld["kind"], ld["w_finger_m"] * ld["out_fingers"], ld["l_m"]),
-         "ML2": (ld["kind"], ld["w_finger_m"] * ld["out_fingers"], ld["l_m"]),
-         "ML3": (ld["kind"], ld["w_finger_m"] * ld["ref_fingers"], ld["l_m"])}
-    for name in ("MCA1", "MCA2", "MCB1", "MCB2"):
-        d[name] = (cp["kind"], cp["w_finger_m"] * cp["fingers"], cp["l_m"])
+    d = _dims_ota(params)
     if gate_of(params) in SENSE_GATES:
         s = params["sense"]
         d["MF"] = _unit_eq(s["feed"])
@@ -619,25 +617,8 @@ def _solve_op_v2(params, corner, code, vcm_v, tables_dir):
     def tail(name, vd):
         return cur(name, vsg_r, vdd - vd, 0.0)
 
-    # CMFB: tails MC1/MC2, pairs at balance, VCM sides into ML3 (fixed point on V_NCM), as schema 1
-    vncm = 0.6
-    for _ in range(50):
-        def fc(v):
-            ia = w["MCA1"] * 1e6 * (dev["MCA1"].at((), v - vcm_v, v, vdd - v)["id_a"]
-                                    + dev["MCA2"].at((), v - vcm_v, v - vncm, vdd - v)["id_a"])
-            return ia - tail("MC1", v)
-        hi = min(vdd - dev["MC1"].t.vds_v[0], dev["MCA1"].t.vds_v[-1]) - 1e-6
-        lo = _first_above_floor(lambda v: fc(v) + tail("MC1", v),
-                                max(vcm_v + 0.05, vncm + 0.05, vdd - 2.0) + 1e-6, hi)
-        vcs = brentq(fc, lo, hi, xtol=1e-10)
-        i_a2 = cur("MCA2", vcs - vcm_v, vcs - vncm, vdd - vcs)
-        new = dev["ML3"].vgs_for(2 * i_a2, w["ML3"], 0.0)
-        done = abs(new - vncm) < 1e-9
-        vncm = new
-        if done:
-            break
-    else:
-        raise QueryError(f"V_NCM did not settle within 1 nV in 50 passes ({vncm:.6f} V)")
+    # CMFB: tails MC1/MC2, pairs at balance, VCM sides into ML3, as schema 1
+    vcs, vncm = _cmfb_solve(dev, w, tail, vcm_v, vdd)
 
     def pair_vs(extra_a):
         def fs(vs):
@@ -1048,10 +1029,12 @@ class PairModel:
         gate's harmonics are the low-pass of the static target's, iterated to 1e-10 V); otherwise
         the gate is static (the sense follows every harmonic). sense_mean=True: the gate follows the
         period's mean of its static target only (the lift's DC part; its harmonics left out), the
-        reading docs/models.md section 10 holds against the transient."""
+        reading docs/models.md section 10 holds against the transient. The filter's OTAs of the option
+        sense_held track (their gate is held only in the replica during integration), so with sense_mean
+        or a pole they are read as the sense; without, as held."""
         ph = np.arange(points) / points
         vid = vpk_v * np.sin(2 * np.pi * ph)
-        if self.gate == "sense" and (sense_mean or (f_hz is not None and sense_pole_hz is not None)):
+        if self.gate in SENSE_GATES and (sense_mean or (f_hz is not None and sense_pole_hz is not None)):
             g1 = self.vcm_v + vid / 2
             g2 = self.vcm_v - vid / 2
             k = np.fft.rfftfreq(points, 1.0 / points)
@@ -1142,8 +1125,10 @@ def gm_tail_slope(params, corner, code, vcm_v=None, tables_dir=TABLES_DIR, rel_s
 def harmonic_distortion(params, corner, code, vpk_v, vcm_v=None, tables_dir=TABLES_DIR, points=256):
     """HD2, HD3 and THD (2nd-5th) in dB of i_outp - i_outn for v_id = vpk_v sin(wt) from the
     large-signal model (PairModel, one period of `points` samples, FFT); the model is static,
-    so the figure holds where the source nodes' poles lie far above the signal (§6)."""
-    h = PairModel(params, corner, code=code, vcm_v=vcm_v, tables_dir=tables_dir).harmonics(vpk_v, points)
+    so the figure holds where the source nodes' poles lie far above the signal (§6); with the sense, M3's
+    gate follows the period's mean lift only (harmonics(sense_mean=True), docs/models.md section 10.1)."""
+    h = PairModel(params, corner, code=code, vcm_v=vcm_v, tables_dir=tables_dir).harmonics(vpk_v, points,
+                                                                                         sense_mean=True)
     return {"hd2_db": float(20 * np.log10(max(h[1], 1e-300) / h[0])),
             "hd3_db": float(20 * np.log10(h[2] / h[0])),
             "thd_db": float(10 * np.log10(np.sum(h[1:5] ** 2) / h[0] ** 2)),
@@ -1666,13 +1651,17 @@ def gm_spread(params, corner="tt", code=16, slope=None, bench_reference=None,
     Returns a dict of sigma terms (relative) in order and 'total' (root of the sum of squares).
     """
     tables_dir = TABLES_DIR if tables_dir is None else tables_dir
-    for key in ("pair", "degen", "mirror", "dac", "bench"):
+    v2 = schema_of(params) == 2
+    for key in ("pair", "degen", "mirror", "bench") + (() if v2 else ("dac",)):
         if key not in params:
             raise ValueError(f"the cell has no {key!r} entry: the spread model needs it")
     if shared_reference and bench_reference is not None:
         raise ValueError("a bench reference and a shared reference: the shared one leaves both out")
-    dac = params["dac"]
-    bits = _code_bits(code, len(dac["groups"]))
+    if v2 and not shared_reference:
+        raise ValueError("the written cell (schema 2) has no DAC or reference of its own: give shared_reference")
+    if not v2:
+        dac = params["dac"]
+        bits = _code_bits(code, len(dac["groups"]))
     op = operating_point(params, corner, code, vcm_v=vcm_v, tables_dir=tables_dir)
     if slope is None:
         slope = gm_tail_slope(params, corner, code, vcm_v=vcm_v, tables_dir=tables_dir)

@@ -57,8 +57,8 @@ def test_missing_or_garbled_figures_fail():
 
 
 # ---- the model against ngspice at the 1 Mb/s design (run S1's record; docs/models.md section 10) ----
-# CI runs: 11 at tt (code 16), 12 at ff_cold (code 10, where the record's loop lands), 1 for the
-# shifter at W/L = 1: 24 ngspice runs.
+# CI runs: 11 at tt (code 16), 12 at ff_cold (code 10, where the record's loop lands), 12 at ss_hot
+# (code 22), 1 for the shifter at W/L = 1, 1 THD of the held gate: 37 ngspice runs.
 import json
 import shutil
 import subprocess
@@ -69,7 +69,7 @@ from jelly_gm import cell as cellmod, kit, netlist, ota, otasim
 
 ROOT = Path(__file__).resolve().parent.parent
 RECORD = ROOT / "docs" / "sizing_S1.json"
-CASES = (("tt", 16), ("ff_cold", 10))
+CASES = (("tt", 16), ("ff_cold", 10), ("ss_hot", 22))
 
 
 def _wl1(c):
@@ -85,7 +85,7 @@ def _wl1(c):
 def s1(tmp_path_factory):
     work = tmp_path_factory.mktemp("s1")
     c = cellmod.from_record(RECORD)
-    mi = otasim.model_inputs(RECORD, ("tt", "ff_cold"))
+    mi = otasim.model_inputs(RECORD, tuple(c for c, _ in CASES))
     c["bench"]["bias_factor"] = mi["bias_factor"]
     net = work / "ota.spice"
     net.write_text(netlist.ota_subckt(c))
@@ -129,3 +129,18 @@ def test_dropping_mxs_vsg_from_rho_fails_the_comparison(s1, tmp_path):
     out = subprocess.run([sys.executable, "-c", code], cwd=copy, check=True, capture_output=True, text=True)
     g_patched = float(out.stdout.strip())
     assert not mc.judge("gm_code16_s", g_patched, s1["wl1_gm_sim_s"])[0], (g_patched, s1["wl1_gm_sim_s"])
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: the held gate's THD at tt, -47.0 dB in ngspice against the "
+                   "model's -40.0 dB (docs/models.md section 10.4): the model follows the sense's mean lift only, "
+                   "and the hold capacitor's filtering of V_G3's 2f part, which moves THD by about 6 dB, is not "
+                   "in it")
+def test_the_held_gates_thd_at_tt(s1, tmp_path):
+    h = cellmod.from_record(RECORD, gate="sense_held")
+    h["bench"]["bias_factor"] = s1["inputs"]["bias_factor"]
+    net = tmp_path / "held.spice"
+    net.write_text(netlist.ota_subckt(h))
+    mi = s1["inputs"]
+    sim = otasim.thd(h, net, "tt", otasim.i_ref_a(h, 16, 1.0), mi["v_pk_v"], tmp_path / "thd")["thd_db"]
+    model = mc.model_figures(h, "tt", 16, mi["fc_hz"], mi["v_pk_v"], c12_f=h["c12"]["c_f"])["thd_db"]
+    assert mc.judge("thd_db", model, sim)[0], (model, sim)

@@ -412,10 +412,12 @@ def test_a_lower_limit_just_past_and_inside(first, row, key):
 
 
 def test_sense_needs_an_even_composite(first):
-    for m, ok in ((1, False), (2, True), (3, False), (4, True)):
-        f = dict(first["full"], variables=dict(first["v"], gate_sense=1, m3_series=m))
-        assert (o.constraints(f, first["spec"])["sense_needs_even_m"][2] <= 0) is ok
-    f = dict(first["full"], variables=dict(first["v"], gate_sense=0, m3_series=3))
+    # every gate option but VCM takes M3's middle node X (the sense's source, the Krummenacher-Joehl halves)
+    for gate in (1, 2, 3):
+        for m, ok in ((1, False), (2, True), (3, False), (4, True)):
+            f = dict(first["full"], variables=dict(first["v"], gate=gate, m3_series=m))
+            assert (o.constraints(f, first["spec"])["sense_needs_even_m"][2] <= 0) is ok
+    f = dict(first["full"], variables=dict(first["v"], gate=0, m3_series=3))
     assert "sense_needs_even_m" not in o.constraints(f, first["spec"])
 
 
@@ -487,21 +489,23 @@ def test_spread_terms_by_hand_with_and_without_the_sense():
     """M3 of m = 2 units of W3 = rho m W = 0.2 x 2 x 100 um at 1 um: area 80 um2; (N-1)/N at rho 0.2 is
     5/7; with (gm/ID)_M3 = 25 /V the M3 term is 5/7 x 25 x 4.5 mV um/sqrt(80 um2). On VCM the pair's
     term is there and MX's is not; with the sense the pair's leaves and MX's (W = L = 20 um) enters."""
-    v = dict(o.start_design(), rho=0.2, m3_series=2, w_pair_m=100e-6, l_pair_m=1e-6, gate_sense=0,
+    v = dict(o.start_design(), rho=0.2, m3_series=2, w_pair_m=100e-6, l_pair_m=1e-6, gate=0,
              a_sense_m2=400e-12)
     frac = 5.0 / 7.0
     t = o.spread_terms(v, 0.2, 25.0, 0.002, 2e-6, lookup.TABLES_DIR)
     assert t["m3_vt"] == pytest.approx(frac * 25 * 4.5e-3 / math.sqrt(80), rel=1e-9)
     assert t["pair_vt"] == pytest.approx(frac * 25 * 4.5e-3 / math.sqrt(100) / math.sqrt(2), rel=1e-9)
     assert "mx_vt" not in t and t["tails"] == 0.002
-    s_ = o.spread_terms(dict(v, gate_sense=1), 0.2, 25.0, 0.002, 2e-6, lookup.TABLES_DIR)
+    s_ = o.spread_terms(dict(v, gate=1, sink_units=2), 0.2, 25.0, 0.002, 2e-6, lookup.TABLES_DIR)
     assert "pair_vt" not in s_ and "pair_beta" not in s_
     assert s_["mx_vt"] == pytest.approx(frac * 25 * 4.5e-3 / 20, rel=1e-9)
     assert s_["mx_bias"] > 0
-    s4 = o.spread_terms(dict(v, gate_sense=1, sink_units=4), 0.2, 25.0, 0.002, 2e-6, lookup.TABLES_DIR)
-    w1, l1 = o.sink_size_m(dict(v, sink_units=1), 2e-6, lookup.TABLES_DIR)
-    w4, l4 = o.sink_size_m(dict(v, sink_units=4), 2e-6, lookup.TABLES_DIR)
+    # the written cell's sink: q units (made even) of q ref_fingers/2 load fingers: area as q^2
+    s4 = o.spread_terms(dict(v, gate=1, sink_units=8), 0.2, 25.0, 0.002, 2e-6, lookup.TABLES_DIR)
+    w1, l1 = o.sink_size_m(dict(v, sink_units=2), 2e-6, lookup.TABLES_DIR)
+    w4, l4 = o.sink_size_m(dict(v, sink_units=8), 2e-6, lookup.TABLES_DIR)
     assert (w4, l4) == pytest.approx((4 * w1, 4 * l1))
+    assert o.sink_size_m(dict(v, sink_units=1), 2e-6, lookup.TABLES_DIR) == pytest.approx((w1, l1))
     assert s4["mx_bias"] < s_["mx_bias"] / 3      # sigma_VT over an area x16
     assert s_["total"] == pytest.approx(math.sqrt(sum(x ** 2 for kk, x in s_.items() if kk != "total")))
 
@@ -709,3 +713,110 @@ def test_a_design_of_the_old_dac_fails_naming_the_variables(first):
     v.update(k0_half=29, fine_half=3)
     with pytest.raises(o.OptimiseError, match="lacks the variables"):
         o.full_figures(v, 2, first["fc"], first["spec"], first["base"])
+
+
+# ---- the written cell in the optimiser (docs/models.md section 10; docs/sizing.md section 2.11) ----
+
+def test_the_gate_options_are_the_writers():
+    from jelly_gm import cell, ota
+    assert o.GATES == cell.GATE_ORDER == ota.GATES
+
+
+@pytest.mark.parametrize("gate,sensed,follows", [(0, False, False), (1, True, True), (2, False, True), (3, True, True)])
+def test_gate_option_flags(gate, sensed, follows):
+    v = {"gate": gate}
+    assert o.sensed(v) is sensed and o.follows_input_cm(v) is follows
+
+
+@pytest.mark.parametrize("bad", [4, -1, 1.5, True, "1"])
+def test_a_gate_option_outside_the_list_fails(bad):
+    with pytest.raises((o.OptimiseError, TypeError, ValueError)):
+        o.sensed({"gate": bad})
+
+
+def test_replica_factor_by_hand_both_signs_and_garbled():
+    # the replica reads Gm 5 % low at a corner and 2 % low at tt: the filter lands (0.98/0.95) high
+    assert o.replica_factor(-5.0, -2.0) == pytest.approx(0.98 / 0.95, rel=1e-12)
+    assert o.replica_factor(-2.0, -5.0) == pytest.approx(0.95 / 0.98, rel=1e-12)
+    assert o.replica_factor(-5.0, -2.0) > 1 > o.replica_factor(-2.0, -5.0)
+    assert o.replica_factor(3.0, 3.0) == 1.0
+    for bad in ((math.nan, 0.0), (0.0, math.inf), (-100.0, 0.0), (0.0, -150.0)):
+        with pytest.raises(o.OptimiseError):
+            o.replica_factor(*bad)
+
+
+def test_cell_gate_area_by_hand():
+    """A toy written cell: pair 2 x 10 um x 1 um, M3 2 units of 4 um x 1 um, tails 2 x 2 fingers + CMFB
+    tails 2 x 1 finger of 1 um x 5 um, CMFB pairs 4 x 2 um x 2 um, loads (2 x 4 + 1) fingers of 1 um x
+    10 um, a sense of feed 1 finger x 2 units of 1 um x 5 um, shifter 3 units of 5 um x 1 um, sink 2 units
+    of 1 finger of 1 um x 10 um: 20 + 8 + 30 + 16 + 90 + 10 + 15 + 20 = 209 um2."""
+    p = {"pair": {"w_finger_m": 10e-6, "fingers": 1, "l_m": 1e-6},
+         "degen": {"w_finger_m": 2e-6, "fingers": 1, "l_m": 1e-6, "series": 2, "unit_w_m": 4e-6, "unit_l_m": 1e-6},
+         "mirror": {"w_finger_m": 1e-6, "l_m": 5e-6, "tail_fingers_each": 2, "cmfb_tail_fingers": 1, "ref_fingers": 1},
+         "cmfb_pair": {"w_finger_m": 2e-6, "fingers": 1, "l_m": 2e-6},
+         "load": {"w_finger_m": 1e-6, "l_m": 10e-6, "out_fingers": 4, "ref_fingers": 1},
+         "sense": {"feed": {"w_finger_m": 1e-6, "fingers": 1, "l_m": 5e-6, "series": 2},
+                   "shifter": {"w_finger_m": 5e-6, "fingers": 1, "l_m": 1e-6, "series": 3},
+                   "sink": {"w_finger_m": 1e-6, "fingers": 1, "l_m": 10e-6, "series": 2}}}
+    assert o.cell_gate_area_m2(p) * 1e12 == pytest.approx(209.0, rel=1e-12)
+    q = {k: x for k, x in p.items() if k != "sense"}
+    assert o.cell_gate_area_m2(q) * 1e12 == pytest.approx(209.0 - 45.0, rel=1e-12)
+
+
+@pytest.fixture(scope="module")
+def sensed_pair():
+    """The plan's fixes with the sense and with its gate held: one full evaluation each."""
+    spec = o.read_spec()
+    base = json.loads(o.BASE_CELL.read_text())
+    fc = 988808.0
+    out = {}
+    for name in ("plan's fixes", "plan's fixes, gate held"):
+        v = o.STARTS[name](base, fc)
+        out[name] = (v, o.full_figures(v, 2, fc, spec, base))
+    return out
+
+
+def test_the_sense_is_in_the_current_and_the_record_holds_the_written_cell(sensed_pair):
+    from jelly_gm import ota
+    v, f = sensed_pair["plan's fixes"]
+    p = f["params"]
+    assert p["schema"] == 2 and p["gate"] == "sense" and "dac" not in p
+    assert len(p["bench"]["units_by_code"]) == o.N_CODES and set(p["bench"]["bias_factor"]) == set(f["corners"])
+    c = f["corners"]["tt"]
+    op = ota.operating_point(p, "tt", c["code"])
+    tails = sum(op[d]["id_a"] for d in ("MT1", "MT2", "MC1", "MC2"))
+    # the feed carries I_tail/16 (within the mirror's drain-voltage error), counted in the OTA's current
+    assert op["MF"]["id_a"] == pytest.approx((op["MT1"]["id_a"] + op["MT2"]["id_a"]) / 16, rel=0.05)
+    assert c["i_ota_a"] == pytest.approx(tails + op["MF"]["id_a"], rel=1e-3)
+
+
+def test_the_held_gate_removes_the_replicas_even_error(sensed_pair):
+    """DR-30: the sense's replica reads Gm several per cent low at v_ref = 50 mV, more at ff_cold than at
+    tt; the held gate does not; the landing follows the difference to tt (replica_factor)."""
+    _, fs = sensed_pair["plan's fixes"]
+    _, fh = sensed_pair["plan's fixes, gate held"]
+    es = {n: c["replica_err_pct"] for n, c in fs["corners"].items()}
+    eh = {n: c["replica_err_pct"] for n, c in fh["corners"].items()}
+    assert es["ff_cold"] < es["tt"] < -2.0
+    assert all(abs(x) < 1.5 for x in eh.values())
+    # same sizes: the filter's THD is the sense's in both (the held gate is the replica's only)
+    assert fh["corners"]["tt"]["thd_db"] == pytest.approx(fs["corners"]["tt"]["thd_db"], abs=0.05)
+
+
+@pytest.mark.parametrize("start", ["plan's fixes", "plan's fixes, gate held"])
+def test_reduced_model_equals_the_full_at_a_sensed_anchor(sensed_pair, start):
+    """The reduced model at its anchor with the sense and with the held gate (their current, THD, the
+    replica's error in the landing, phase), as for the first OTA."""
+    v, full = sensed_pair[start]
+    spec = o.read_spec()
+    a = o.Anchor(v, 2, 988808.0, full, spec)
+    r = o.reduced_figures(v, 2, a)
+    for name, c in full["corners"].items():
+        rc = r["corners"][name]
+        assert rc["idd_a"] == pytest.approx(c["idd_a"], rel=1e-9)
+        assert rc["thd_db"] == pytest.approx(c["thd_db"], abs=1e-9)
+        assert rc["code"] == c["code"], name
+        assert rc["residual_pct"] == pytest.approx(c["residual_pct"], abs=0.05)
+        for key in (0, c["code"], 31):
+            assert rc["phase_deg"][key] == pytest.approx(c["phase_deg"][key], abs=1e-6)
+    assert r["mismatch"]["pct"] == pytest.approx(full["mismatch"]["pct"], abs=1e-6)

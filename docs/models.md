@@ -88,7 +88,7 @@ differential, Gm = (i_outp − i_outn)/v_id, as in the OTA benches. At gm = 6.9 
 fc = 1.1 MHz, (1) gives C1 = C3 = 0.9983 pF and C2 = 1.9967 pF.
 
 | OTA | Gin | Gt1 | G12 | G21 | G23 | G32 | Gt3 |
-|---|---|---|---|---|---|---|---|
+|---|---|---|---|---|---|---|---|---|---|
 | reads → drives (OTA_NODES) | in → 1 | 1 → 1 | 2 → 1 | 1 → 2 | 3 → 2 | 2 → 3 | 3 → 3 |
 | sign in (2) (OTA_SIGNS) | + | − | − | + | − | + | − |
 | units (OTA_UNITS) | 2 | 1 | 1 | 1 | 1 | 1 | 1 |
@@ -121,7 +121,7 @@ fc ∝ Gm/C, Σs over the Gm = 1 and Σs over the C = −1 at any design point w
 the gain, so s = 0.
 
 | x | Gin | Gt1, Gt3 | G12, G21, G23, G32 | C1, C3 | C2 | Σ Gm | Σ C | √Σs²(Gm) |
-|---|---|---|---|---|---|---|---|---|
+|---|---|---|---|---|---|---|---|---|---|---|
 | hand (DR-18) | 0 | −1/6 | +1/3 | −1/6 | −2/3 | 1 | −1 | 0.71 |
 | model | 0 | −0.166667 | +0.333333 | −0.166667 | −0.666667 | 1 + 5.5e-10 | −1 − 2.7e-10 | 0.7071 |
 
@@ -135,7 +135,7 @@ Every OTA's Gm gets a pole at f_p. fc rises (sign +): the lag removes damping fr
 loops. Gin's pole lies outside the loops and lowers fc a little (alone, < 0).
 
 | f_p / fc | model, all 7 | model, Gin without pole | read from transfer() on a grid | 1.7·fc/f_p | DR-15 |
-|---|---|---|---|---|---|
+|---|---|---|---|---|---|---|---|
 | 10 | +16.637 % | +16.998 % | +16.637 % | +17.0 % | +16.7 % |
 | 20 | +8.469 % | +8.558 % | +8.469 % | +8.5 % | +8.5 % |
 | 90 | +1.863 % | +1.867 % | +1.863 % | +1.89 % | — |
@@ -423,7 +423,7 @@ tails (ε_T), the CMFB tails (ε_C; the shared reference cancels) and the loads 
 Terms for cells/ota.json at tt, code 16 (run M1, `jelly-gm spread --bench-reference`):
 
 | term | devices | area a device | σ_VT | gm/ID | σ of Gm |
-|---|---|---|---|---|---|
+|---|---|---|---|---|---|---|---|
 | (a) M3's threshold | M3 | 22.5 µm² | 0.949 mV | 25.97 V⁻¹ | 1.792 % |
 | (a) the pair's threshold | M1, M2 | 120 µm² | 0.411 mV | 25.97 V⁻¹ (M3's) | 0.549 % |
 | (a) β of M3 and the pair | M3, M1, M2 | — | — | — | 0.275 % |
@@ -665,7 +665,7 @@ set" is the larger of |mean ± 3σ| of the seed's first 10 samples; median and 9
 1 000 sets of 10; "3σ all" over the 10 000 draws; closed form σ_fc from (6.3), which has no rounding.
 
 | σ_OTA | k | landing | node CM + comp. | fixed set, larger of mean ± 3σ | median of sets | 90th pct. of sets | 3σ of all draws | closed-form σ_fc | closed-form 3σ |
-|---|---|---|---|---|---|---|---|---|---|
+|---|---|---|---|---|---|---|---|---|---|---|---|
 | 2.84 % | 1 | mid | no | 7.65 % | 11.01 % | 14.61 % | 10.60 % | 3.48 % | 10.43 % |
 | 2.84 % | 1 | mid | yes | 8.62 % | 12.89 % | 17.02 % | 12.34 % | 4.09 % | 12.27 % |
 | 2.84 % | 1 | edge | no | 7.54 % | 11.06 % | 14.60 % | 10.63 % | 3.48 % | 10.43 % |
@@ -804,7 +804,7 @@ existing), 2026-12-21; each green, signoff's verdict SIGNOFF OPEN with nothing f
 signoff/pending (the lock N/A in a clone without ../shared):
 
 | commit | cores | wall | tables | pytest | ngspice runs own / signoff |
-|---|---|---|---|---|---|
+|---|---|---|---|---|---|---|---|
 | cf4dbbd (the models, before their reading) | 8 | 366 s | — | 407 passed, 1 listed miss, 211.7 s | 36 / 105 |
 | cf4dbbd | 2 (`taskset -c 0,1`) | 701 s | 106.7 s | 407 passed, 1 listed miss, 245.5 s | 36 / 105 |
 | 60210dc (after the reading) | 8 | 390 s | 48.9 s | 443 passed, 2 listed misses, 229.5 s | 37 / 105 |
@@ -911,21 +911,21 @@ Run C1: 2026-12-22 06:38 UTC, jelly_gm.modelcheck.run_case on the cell `jelly-gm
 docs/sizing_S1.json` writes (gate sense, MX as 7 units of 170.3 µm / 0.67 µm at the pair's density,
 sink 8 units of 4 × 0.49 µm / 10 µm, feed 2 units of 3.27 µm / 8.02 µm, C12 9.1 fF), b from the
 cell's operating point (tt 1.000, ff_cold 0.846), v_pk = 107.1 mV, fc = 988.8 kHz; tt at code 16,
-ff_cold at code 10 (where the record's loop lands); 11 and 12 ngspice runs. tests/test_modelcheck.py
-repeats it in CI. The tolerances (jelly_gm/modelcheck.py) were fixed before the first comparison.
+ff_cold at code 10 and ss_hot at code 22 (where the record's loop lands; ss_hot run C3, 06:47 UTC,
+b = 1.110); 11, 12 and 12 ngspice runs. tests/test_modelcheck.py repeats it in CI. The tolerances (jelly_gm/modelcheck.py) were fixed before the first comparison.
 
-| figure | tolerance | tt model | tt ngspice | ff_cold model | ff_cold ngspice |
-|---|---|---|---|---|---|
-| Gm code 0 | ratio ±5 % | 3.045 µS | 3.041 µS (+0.1 %) | 3.408 µS | 3.384 µS (+0.7 %) |
-| Gm code 16 | ratio ±5 % | 5.991 µS | 6.034 µS (−0.7 %) | 6.684 µS | 6.723 µS (−0.6 %) |
-| Gm code 31 | ratio ±5 % | 8.653 µS | 8.756 µS (−1.2 %) | 9.638 µS | 9.755 µS (−1.2 %) |
-| I_DD of the cell | ratio ±5 % | 1.928 µA | 1.929 µA | 1.380 µA | 1.380 µA |
-| phase of Gm at fc | ±0.3° | −1.02° | −1.01° | −1.26° | −1.29° |
-| THD at 107 mV, 500 kHz | ±3 dB | −40.0 dB | −40.8 dB | −34.5 dB | −37.0 dB |
-| node-CM slope up / down | ±1 V⁻¹ | −0.061 / −0.057 | −0.033 / −0.033 | −0.055 / −0.053 | −0.020 / −0.020 |
-| replica Gm error, 20 mV | ±max(0.5, 0.2·|sim|) points | −0.93 % | −0.93 % | −1.61 % | −1.62 % |
-| replica Gm error, 50 mV | same | −5.61 % | −5.67 % | −9.52 % | −9.67 % |
-| replica Gm error, 100 mV | same | −19.8 % | −20.4 % | −30.6 % | −31.6 % |
+| figure | tolerance | tt model | tt ngspice | ff_cold model | ff_cold ngspice | ss_hot model | ss_hot ngspice |
+|---|---|---|---|---|---|---|---|
+| Gm code 0 | ratio ±5 % | 3.045 µS | 3.041 µS (+0.1 %) | 3.408 µS | 3.384 µS (+0.7 %) | 2.743 µS | 2.744 µS (−0.0 %) |
+| Gm code 16 | ratio ±5 % | 5.991 µS | 6.034 µS (−0.7 %) | 6.684 µS | 6.723 µS (−0.6 %) | 5.406 µS | 5.445 µS (−0.7 %) |
+| Gm code 31 | ratio ±5 % | 8.653 µS | 8.756 µS (−1.2 %) | 9.638 µS | 9.755 µS (−1.2 %) | 7.820 µS | 7.903 µS (−1.1 %) |
+| I_DD of the cell | ratio ±5 % | 1.928 µA | 1.929 µA | 1.380 µA | 1.380 µA | 2.470 µA | 2.471 µA |
+| phase of Gm at fc | ±0.3° | −1.02° | −1.01° | −1.26° | −1.29° | −0.85° | −0.78° |
+| THD at 107 mV, 500 kHz | ±3 dB | −40.0 dB | −40.8 dB | −34.5 dB | −37.0 dB | −44.2 dB | −43.9 dB |
+| node-CM slope up / down | ±1 V⁻¹ | −0.061 / −0.057 | −0.033 / −0.033 | −0.055 / −0.053 | −0.020 / −0.020 | −0.070 / −0.070 | −0.047 / −0.047 |
+| replica Gm error, 20 mV | ±max(0.5, 0.2·\|sim\|) points | −0.93 % | −0.93 % | −1.61 % | −1.62 % | −0.61 % | −0.61 % |
+| replica Gm error, 50 mV | same | −5.61 % | −5.67 % | −9.52 % | −9.67 % | −3.74 % | −3.77 % |
+| replica Gm error, 100 mV | same | −19.8 % | −20.4 % | −30.6 % | −31.6 % | −13.8 % | −14.1 % |
 
 Every figure is inside its tolerance. The same test holds the record's own shifter (W/L = 1, DR-25)
 at tt (run C2, 2026-12-22 06:38 UTC, the CI case's cell): ngspice 19.12 µS at code 16, the model
@@ -941,10 +941,15 @@ The other options at the same sizes (run W4 of docs/ota.md section 11, tt): VCM 
 node-CM slope 19.6 V⁻¹; sense_held −45.3 dB; kj −18.1 dB (M3 not sized for it).
 
 ### 10.4 Not covered, weaknesses
-- The comparison is at one design and two corners; ss_hot, sf and fs are not run, nor a second
-  design (a model tested at one design is not trusted at another).
-- The sense's THD model leaves out V_G3's harmonics (10.1); at ff_cold it reads 2.5 dB worse than
-  ngspice.
+- The comparison is at one design (and its shifter at W/L = 1 for Gm) and three corners; sf and fs
+  are not run, nor a second design (a model tested at one design is not trusted at another).
+- The sense's THD model leaves out V_G3's harmonics (10.1), and its agreement for the sense is partly
+  a coincidence: V_G3's 2f part moves THD strongly. The held gate's cell (sense_held, its 1 pF hold
+  capacitor on M3's gates, TRACK high) has the same mean lift (V_G3 1405.1 mV in both) and V_G3's 2f
+  part at 1.01 mV against the sense's 1.77 mV, and reads −47.0 dB against the sense's −40.8 dB in
+  ngspice (run C3's transients, tt); the model gives −40.0 dB for both. A listed miss
+  (tests/test_modelcheck.py::test_the_held_gates_thd_at_tt); at ff_cold the sense reads 2.5 dB worse
+  than ngspice.
 - The node-CM slope's model is twice ngspice's in size (−0.06 against −0.03 V⁻¹), inside the
   tolerance only because both are small.
 - The tables still carry no narrow-width effect: the sizes are drawn so that it cancels in the

@@ -63,8 +63,9 @@ starts from ota.tail_for_gm_a (ideal tails) and is then scaled by Gm(18) with th
 tails (ota.gm_model_s). cell_params takes the widths from the variables and the tails' width from
 their gm/ID at L, in fingers of at most 10 µm. M3's composite, m units of W₃ at L_pair, is read
 in the tables as its equivalent device W₃/m at L_pair: the units keep their own threshold. Its
-true gate area m·W₃·L_pair enters the spread. Its gate capacitance (m² times the
-equivalent's) and its diffusions enter the phase (composite_extra_c_f). The bias is constant-gm (§2.5), so at a corner I_u is I_u,tt·b with
+true gate area m·W₃·L_pair enters the spread. Its units' extra capacitance at the sources enters
+the phase (ota.composite_source_c_f, docs/models.md §10.2; runs S1…D4 used an m² rule,
+composite_extra_c_f, since removed). The bias is constant-gm (§2.5), so at a corner I_u is I_u,tt·b with
 
     b = (n·U_T)_corner / (n·U_T)_tt · R_tt / R_corner,                       (1)
 
@@ -151,15 +152,18 @@ DR-27: run S1 chose k = 3 at 33.89 µA where its own design at k = 2 met every c
 of least worst-corner current is chosen, else the one of least violation (choose).
 
 ### 2.5 Excess phase of a composite M3 (DR-23)
+Since §2.11 the optimiser no longer adds eq. (2): the written cell's phase (ota.excess_phase with M3's
+units, composite_source_c_f) held ngspice's within 0.03° without it (docs/models.md §10.3). What
+follows is how runs S1…D4 added it.
 The nodal model holds M3 lumped, which holds one unit at L_pair. m units in series add the
 diffusion lead of their longer channel,
 
     Δφ = (N − 1)/N · ω·((m·L)² − L²)/(12·µ·U_T),                              (2)
 
 with µ from the tables: I_spec = 2·n·µ·C_ox·U_T²·W/L, and C_ox from C_gg per area at the
-grid's top V_GS (composite_lead_deg).
+grid's top V_GS (composite_lead_deg, since removed).
 
-### 2.6 The gate on the input common mode (DR-19), a hand model
+### 2.6 The gate on the input common mode (DR-19), a hand model (runs S1…D4; since §2.11 in the tables' model)
 With M3's gate on the global VCM, Gm moves 18.9 %/V with its input node's common-mode error
 (docs/models.md §4.9). The common-mode error is its drivers' CMFB offsets, 2.7–3.5 mV σ an
 OTA, and for the first OTA that term alone gives 2.5 % σ of the cutoff. The option modelled
@@ -279,6 +283,33 @@ The 4 : 1 mirror of S1 misses the wait by 3×. 1 : 1 meets it for +0.69 µA (DR-
 coarse one (4.1 %), and the comparator's one threshold, half a fine step high, puts its residual
 low. A new search is needed (§8). Under short_msb_trim, trim_range_high falls to +25.4…+25.7 %,
 below the specification's +30 %, and the jump 15 → 16 is 27 units against a step of 3.
+
+### 2.11 The written cell in the optimiser (DR-25, DR-26, DR-30)
+cell_params() now returns the cell `jelly-gm cell` writes (jelly_gm.cell.cell_v2, schema 2): no DAC,
+the tails on PBIAS from the shared reference, M3's gate by the variable gate, an index of GATES
+(vcm, sense, kj, sense_held), and the sense's feed, shifter (at the pair's density) and sink drawn
+as devices; the tables' model evaluates it (docs/models.md §10), so:
+
+- the OTA's current is its operating point's tails, CMFB tails and feed (no I_tail/16 hand term);
+- ρ follows M3's solved gate: for the sense V_X − V_SG,MX at the sink's current (eq. 10.1 of
+  docs/models.md), so a shifter off the pair's density shows in Gm, THD and the trim range;
+- THD at the node swing is PairModel's with the sense following the period's mean lift (the filter's
+  OTAs track in every sensed option; the held gate is the replica's only);
+- the replica's Gm at its steady v_ref (V_REF_V = 50 mV, inside the plan's ≤ 100 mV) against the
+  small-signal Gm, e at each corner at code 16, moves the landing: the loop lands on
+  Gm_ss = target·(1 + e_tt)/(1 + e) (replica_factor; the target pre-distorted at tt), and the
+  reduced model holds the anchor's e;
+- the phase holds M3's units (composite_source_c_f) and adds no eq. (2);
+- the area counts each drawn device (cell_gate_area_m2), the S1–S2 and hold capacitors.
+
+The gate option is held within a pass (a trust region does not flip it: the reduced model's
+corrections are the anchor's); STARTS has one start per option: the first OTA (vcm), the plan's fixes
+with the sense, the same with the gate held, and with the Krummenacher–Joehl connection. The record's
+design.ota is the written cell with its DAC table and each corner's bias factor on its bench.
+At the plan's fixes (k = 2, tests/test_optimize.py's fixture) the full model gives, at v_ref 50 mV,
+e = −5.5 % at tt and −9.2 % at ff_cold with the sense, +0.8 % and +1.1 % with the gate held; the
+sense's THD at ff_cold −37.1 dB. No sizing has been run on this model yet (signoff/pending:
+sim_in_loop; the next issue).
 
 ## 3. The record (build/design.json)
 `jelly-gm size --rate R` prints its progress and its counts of model evaluations, and writes
