@@ -956,6 +956,6 @@ node-CM slope 19.6 V⁻¹; sense_held −45.3 dB; kj −18.1 dB (M3 not sized fo
   mirrors, but absolute levels (V_NCM 30 mV off at run C1's design) keep it.
 - The hold of sense_held is a placeholder (switch and 1 pF), not simulated as a hold; kj is
   modelled but no design is sized for it.
-- The optimiser (jelly_gm/optimize.py) still sizes with the first cell's schema and the hand sense
-  of docs/sizing.md §2.6; the written cell's model is not yet in its passes (signoff/pending,
-  unbuilt:step:sim_in_loop).
+- The optimiser evaluates the written cell in this model (docs/sizing.md §2.11), but its passes do not
+  simulate their candidates yet (signoff/pending, unbuilt:step:sim_in_loop), and no sizing has been
+  run on it (a smoke run only, D5 of docs/sizing.md §1).

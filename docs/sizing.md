@@ -21,6 +21,7 @@ the binding row (§7), and what the optimiser leaves out (§8).
 | D2 | a scratch script: S1's design variables evaluated by full_figures at k = 2, a reduced search about them (box ±0.4), and the full model at its result | 03:47–03:51 |
 | D3 | a scratch script: S1's variables with the drawn DAC (k0 = 30, q = 3) evaluated by full_figures at k = 2, 3 and tail : MR 4 : 1, 1 : 1, tt's code 17 and 18 (4 worker processes; §2.8, §2.10) | 06:00–06:15 |
 | D4 | `python3 -m jelly_gm.cli size --rate 1e6 --k 2 3 --passes 1 --popsize 3 --maxiter 1 --jobs 2 --out build/small.json` (the drawn DAC, the tail line, the cross-try; 3 min 03 s, infeasible: a smoke run, not a sizing) | 06:24–06:27 |
+| D5 | `python3 -m jelly_gm.cli size --rate 1e6 --k 2 3 --passes 1 --popsize 3 --maxiter 1 --jobs 8 --out build/smoke.json` (the written cell of §2.11, four starts, one a gate option; 63 s on 8 cores, infeasible, binding thd@ff_cold of the held gate's start at 44.0 µA: a smoke run, not a sizing) | 06:43:04–06:44:07 |
 
 Every figure below names its run. S1, S05 and S2 ran on T1's tables with the default settings
 (5 trust-region passes, 3 reach passes, differential evolution of a population of 10 × 15
@@ -308,8 +309,10 @@ with the sense, the same with the gate held, and with the Krummenacher–Joehl c
 design.ota is the written cell with its DAC table and each corner's bias factor on its bench.
 At the plan's fixes (k = 2, tests/test_optimize.py's fixture) the full model gives, at v_ref 50 mV,
 e = −5.5 % at tt and −9.2 % at ff_cold with the sense, +0.8 % and +1.1 % with the gate held; the
-sense's THD at ff_cold −37.1 dB. No sizing has been run on this model yet (signoff/pending:
-sim_in_loop; the next issue).
+sense's THD at ff_cold −37.1 dB. No sizing has been run on this model yet, only the smoke run D5
+(signoff/pending: sim_in_loop; the next issue). The model's THD of the held gate reads about 7 dB
+worse than ngspice's at run S1's sizes (docs/models.md §10.4): the searches judge that option
+pessimistically.
 
 ## 3. The record (build/design.json)
 `jelly-gm size --rate R` prints its progress and its counts of model evaluations, and writes
