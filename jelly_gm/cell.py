@@ -311,8 +311,15 @@ def from_record(path, gate=None, candidate=False, base=None, tables_dir=lookup.T
         raise CellError(f"{path}: tail_over_reference {dac['tail_over_reference']} is not the variables' {ratio:g}")
     table, iu, _ = dac_table(d, path)
     base = json.loads(optimize.BASE_CELL.read_text()) if base is None else base
-    return cell_v2(v, 2 * ratio * iu * table[16], table, iu, base, gate=gate, source=optimize._relative(path),
-                   tables_dir=tables_dir)
+    c = cell_v2(v, 2 * ratio * iu * table[16], table, iu, base, gate=gate, source=optimize._relative(path),
+                tables_dir=tables_dir)
+    # a record of the optimiser that sized the written cell carries each corner's bias factor on its bench
+    bias = ((d.get("ota") or {}).get("bench") or {}).get("bias_factor")
+    if bias:
+        if not all(isinstance(x, (int, float)) and math.isfinite(x) and x > 0 for x in bias.values()):
+            raise CellError(f"{path}: the design's bias factors {bias!r} are not positive numbers")
+        c["bench"]["bias_factor"] = {k: float(x) for k, x in sorted(bias.items())}
+    return c
 
 
 def write_cell(cell, path):

@@ -36,9 +36,10 @@ def _write(tmp_path, obj, name="rec.json"):
 def test_s1_keeps_the_optimisers_sizes(s1, rec):
     d = rec["design"]
     # run S1's record predates the tail : MR variable; its ratio was 4 : 1 (mr_units = 1)
-    p = optimize.cell_params(dict(d["variables"], mr_units=1), cell.tail16_a(d["dac"]),
+    # (and its gate_sense = 1 is the optimiser's gate option 1, the sense)
+    p = optimize.cell_params(dict(d["variables"], mr_units=1, gate=1), cell.tail16_a(d["dac"]),
                              json.loads(optimize.BASE_CELL.read_text()))
-    for part in ("pair", "degen", "mirror", "cmfb_pair", "load"):
+    for part in ("pair", "degen", "mirror", "cmfb_pair", "load", "sense", "c12", "gate", "ports"):
         assert s1[part] == p[part], part
     assert cell.tail16_a(d["dac"]) == pytest.approx(2 * 4 * 3.16471e-9 * 58, rel=1e-12)
     assert cell.tail16_a_of_cell(s1) == pytest.approx(cell.tail16_a(d["dac"]), rel=1e-12)
@@ -269,3 +270,15 @@ def test_s1_op_at_tt_every_device_in_its_region(s1, tmp_path):
     i_ref = otasim.i_ref_a(s1, 16, 1.0)
     assert o["idd_a"] == pytest.approx(10.5 * i_ref, rel=0.10)
     assert abs(o["v_g3_v"] - 1.4) < 0.05 and math.isfinite(o["v_x_v"])
+
+
+def test_the_records_bias_factors_reach_the_bench(rec, tmp_path):
+    r = copy.deepcopy(rec)
+    r["design"]["ota"]["bench"]["bias_factor"] = {"tt": 1.0, "ff_cold": 0.85}
+    c = cell.from_record(_write(tmp_path, r))
+    assert c["bench"]["bias_factor"] == {"ff_cold": 0.85, "tt": 1.0}
+    assert "bias_factor" not in cell.from_record(S1)["bench"]      # run S1's record carries none
+    for bad in (-0.85, 0.0, float("nan"), "0.85"):
+        r["design"]["ota"]["bench"]["bias_factor"] = {"tt": 1.0, "ff_cold": bad}
+        with pytest.raises(cell.CellError):
+            cell.from_record(_write(tmp_path, r))
