@@ -513,6 +513,13 @@ c096c03's by at most about 1e-3 (the iterative solve's error): 26.84858 V⁻¹ b
 after for the command above; tests/test_speed.py bounds every figure of a small sizing record to
 1e-3 of the c096c03 reading.
 
+**Run V2, 2026-12-22 06:52 UTC, 8 cores (load average 1.1–1.8), one process:** `optimize.full_figures`
+of each start at k = 2 on the written cell of §2.11, one after the other (the later ones reuse the
+look-up's caches): first OTA (vcm) 5.4 s with the tables' loading, plan's fixes (sense) 8.9 s, the
+same with the gate held 9.1 s, with the Krummenacher–Joehl connection 1.6 s. The sense's fixed point
+on V_G3 and the replica's Gm at v_ref (a static large-signal solve at each corner) are the new cost;
+a full evaluation still takes seconds. The smoke run D5 (§1) took 63 s on 8 cores for 2 k × 4 starts.
+
 ## 7. Attempts at cutoff_error_mismatch
 
 The row is out of reach of every design the optimiser found. Three recorded attempts, each a
