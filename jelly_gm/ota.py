@@ -1158,6 +1158,11 @@ def small_signal(params, corner, code, vcm_v=None, tables_dir=TABLES_DIR):
         ss[f"cgdt{k}"] = op[f"MT{k}"]["cgd_f"]
     ss["g3"] = op["M3"]["g3_s"]
     ss["c3"] = op["M3"]["c_side_f"]
+    if schema_of(params) == 2 and gate_of(params) == "kj":
+        # the Krummenacher-Joehl connection: the unit of M3 next to each source has its gate on that
+        # side's input, so its side of the gate (m times the equivalent's, composite_source_c_f) is driven
+        # by v_g rather than held at AC ground
+        ss["gate_drive_f"] = int(params["degen"].get("series", 1)) * ss["c3"]
     if "MX" in op:
         # the sense's node X, M3's middle: MX's source side (its C_gs, the n units' channel read as the
         # equivalent's), the feed's C_gd and M3's inner gate share (an estimate; by symmetry X carries
@@ -1212,7 +1217,8 @@ def nodal_transfer(ss, f_hz=0.0, c_s_f=0.0, c_12_f=0.0):
     y = np.array([[ss["gms1"] + ss["gt1"] + y12 + jw * (ss["cgs1"] + ss["c3"] + ss["cgdt1"] + cs1), -y12],
                   [-y12, ss["gms2"] + ss["gt2"] + y12 + jw * (ss["cgs2"] + ss["c3"] + ss["cgdt2"] + cs2)]])
     vg1, vg2 = 0.5, -0.5
-    cases = {"gm": (np.array([(ss["gm1"] + jw * ss["cgs1"]) * vg1, (ss["gm2"] + jw * ss["cgs2"]) * vg2]),
+    cd = jw * ss.get("gate_drive_f", 0.0)          # M3's gates driven by the inputs (kj)
+    cases = {"gm": (np.array([(ss["gm1"] + jw * ss["cgs1"] + cd) * vg1, (ss["gm2"] + jw * ss["cgs2"] + cd) * vg2]),
                     (-ss["gm2"] + jw * ss["cgd2"]) * vg2 - (-ss["gm1"] + jw * ss["cgd1"]) * vg1),
              "M1": (np.array([-1.0, 0.0]), -1.0), "M2": (np.array([0.0, -1.0]), 1.0),
              "M3": (np.array([-1.0, 1.0]), 0.0), "MT1": (np.array([1.0, 0.0]), 0.0),

@@ -57,8 +57,9 @@ def test_missing_or_garbled_figures_fail():
 
 
 # ---- the model against ngspice at the 1 Mb/s design (run S1's record; docs/models.md section 10) ----
-# CI runs: 11 at tt (code 16), 12 at ff_cold (code 10, where the record's loop lands), 12 at ss_hot
-# (code 22), 1 for the shifter at W/L = 1, 1 THD of the held gate: 37 ngspice runs.
+# CI runs: the sense at tt (code 16, 11 runs), ff_cold (code 10, where the record's loop lands, 12) and
+# ss_hot (code 22, 12); M3's gate on VCM and the Krummenacher-Joehl connection at tt (11 each); the
+# shifter at W/L = 1 (1); the held gate's THD (1): 59 ngspice runs.
 import json
 import shutil
 import subprocess
@@ -70,6 +71,7 @@ from jelly_gm import cell as cellmod, kit, netlist, ota, otasim
 ROOT = Path(__file__).resolve().parent.parent
 RECORD = ROOT / "docs" / "sizing_S1.json"
 CASES = (("tt", 16), ("ff_cold", 10), ("ss_hot", 22))
+OPTIONS = ("vcm", "kj")                   # the other gate options at the same sizes, tt, code 16
 
 
 def _wl1(c):
@@ -91,6 +93,12 @@ def s1(tmp_path_factory):
     net.write_text(netlist.ota_subckt(c))
     cases = {corner: mc.run_case(c, net, corner, code, mi["fc_hz"], mi["v_pk_v"], work / corner)
              for corner, code in CASES}
+    for gate in OPTIONS:
+        g = cellmod.from_record(RECORD, gate=gate)
+        g["bench"]["bias_factor"] = mi["bias_factor"]
+        net_g = work / f"ota_{gate}.spice"
+        net_g.write_text(netlist.ota_subckt(g))
+        cases[gate] = mc.run_case(g, net_g, "tt", 16, mi["fc_hz"], mi["v_pk_v"], work / gate)
     bad = _wl1(c)
     net1 = work / "ota_wl1.spice"
     net1.write_text(netlist.ota_subckt(bad))
@@ -98,7 +106,7 @@ def s1(tmp_path_factory):
     return {"cell": c, "inputs": mi, "cases": cases, "wl1": bad, "wl1_gm_sim_s": g_sim}
 
 
-@pytest.mark.parametrize("corner", [c for c, _ in CASES])
+@pytest.mark.parametrize("corner", [c for c, _ in CASES] + list(OPTIONS))
 def test_the_model_holds_every_figure_at_the_1mbps_design(s1, corner):
     cmp = s1["cases"][corner]["comparison"]
     misses = {n: r for n, r in cmp["rows"].items() if not r["met"]}

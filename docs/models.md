@@ -883,8 +883,11 @@ X's capacitance and the sense's noise and offset enter by a three-node analysis 
 sink's noise and current error transfer as 0 (computed, shown in noise() and offset_sigma()); MX's
 threshold moves V_G3, a Gm error that the optimiser's spread terms hold.
 
-Small-signal, the four options are the same at balance: M3 carries no current at VDS = 0, so a
-change of its gate moves no current to first order. They differ in the large signal:
+Small-signal at DC the four options are the same at balance: M3 carries no current at VDS = 0, so a
+change of its gate moves no current to first order. At fc the Krummenacher–Joehl connection differs:
+the unit of M3 next to each source has its gate on that side's input, so its side of the gate
+(m·c_side) is driven by v_g (small_signal's gate_drive_f): −1.78° against −1.00° for VCM at run S1's
+sizes (ngspice −1.85° and −0.98°, run C4). They differ in the large signal:
 PairModel.replica_gm_s(v_ref), the Gm the replica reads at a steady v_ref (DR-30: the sense lifts
 V_G3 with the even part of V_X and ρ falls; sense_held does not), and harmonics(), THD at a node
 swing. At 500 kHz the sense follows the period's mean lift and not its harmonics
@@ -927,7 +930,19 @@ b = 1.110); 11, 12 and 12 ngspice runs. tests/test_modelcheck.py repeats it in C
 | replica Gm error, 50 mV | same | −5.61 % | −5.67 % | −9.52 % | −9.67 % | −3.74 % | −3.77 % |
 | replica Gm error, 100 mV | same | −19.8 % | −20.4 % | −30.6 % | −31.6 % | −13.8 % | −14.1 % |
 
-Every figure is inside its tolerance. The same test holds the record's own shifter (W/L = 1, DR-25)
+Every figure is inside its tolerance. Run C4 (06:57 UTC) compares the other two options at the same
+sizes at tt, code 16, every figure inside its tolerance too:
+
+| figure | VCM model | VCM ngspice | Krummenacher–Joehl model | Krummenacher–Joehl ngspice |
+|---|---|---|---|---|
+| Gm codes 0 / 16 / 31 | 2.882 / 5.682 / 8.219 µS | 2.895 / 5.713 / 8.274 µS | 2.882 / 5.681 / 8.218 µS | 2.895 / 5.713 / 8.274 µS |
+| I_DD of the cell | 1.836 µA | 1.836 µA | 1.836 µA | 1.836 µA |
+| phase of Gm at fc | −1.00° | −0.98° | −1.78° | −1.85° |
+| THD at 107 mV | −47.4 dB | −48.6 dB | −18.3 dB | −18.1 dB |
+| node-CM slope up / down | 19.55 / 19.16 V⁻¹ | 19.63 / 19.22 V⁻¹ | −0.12 / −0.12 V⁻¹ | −0.07 / −0.07 V⁻¹ |
+| replica Gm error, 20 / 50 / 100 mV | +0.16 / +0.88 / +2.18 % | +0.16 / +0.84 / +1.92 % | −2.42 / −13.2 / −36.2 % | −2.44 / −13.4 / −36.9 % |
+
+The same test holds the record's own shifter (W/L = 1, DR-25)
 at tt (run C2, 2026-12-22 06:38 UTC, the CI case's cell): ngspice 19.12 µS at code 16, the model
 19.08 µS with V_G3 200 mV below VCM, three times the design's Gm. The deliberate test bug
 tests/faults/drop_mx_vsg_from_rho.patch (ρ ignores MX's V_SG) gives 5.68 µS there (run C2, the
@@ -937,8 +952,9 @@ What the design shows (for the next issue's judge, no limit touched): with the s
 node swing is −40.8 dB at tt and −37.0 dB at ff_cold on the schematic, against the optimiser's kept
 −42 dB (the record predicted −57.2 dB); the replica reads Gm 5.7 % low at 50 mV and 20 % at 100 mV
 of v_ref (tt): the sense as sized does not serve the loop without v_ref ≤ 20 mV or a held gate.
-The other options at the same sizes (run W4 of docs/ota.md section 11, tt): VCM gate THD −48.6 dB,
-node-CM slope 19.6 V⁻¹; sense_held −45.3 dB; kj −18.1 dB (M3 not sized for it).
+The other options at the same sizes (run C4 above; W4 of docs/ota.md section 11, tt): VCM gate THD
+−48.6 dB, node-CM slope 19.6 V⁻¹; sense_held −47.0 dB (its hold capacitor on M3's gates, tracking);
+kj −18.1 dB (M3 not sized for it).
 
 ### 10.4 Not covered, weaknesses
 - The comparison is at one design (and its shifter at W/L = 1 for Gm) and three corners; sf and fs

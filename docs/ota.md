@@ -255,10 +255,13 @@ The first OTA's file (cells/ota.json, schema 1) and its netlist stay as they are
 
 The pair, M3, tails, CMFB pair and loads by the optimiser's rules (optimize.cell_params: M3 as m series
 units of W3 = ρ·m·W_pair at L_pair, tails from their gm/ID at L in the tables, CMFB pair W = L, loads at
-gm/ID 6 V⁻¹ and L = 10 µm, fingers ≤ 10 µm). The input-CM sense (design review DR-25): feed MF = a tail
-÷ 8 at the tails' L (I_tail/16); shifter MX at the pair's current density, (W/L)_eq = (W/L)_pair/8, as n
-series units at L_pair of total gate area a_sense; sink MK, q series units at 10 µm, (W/L)_eq =
-(W/L)_ML3/2. c12 is a square cap_cmim of C = 1.5 fF/µm²·A + 40 aF/µm·P (the kit's model), at least
+gm/ID 6 V⁻¹ and L = 10 µm, fingers ≤ 10 µm). The input-CM sense (design review DR-25): feed MF, a tail
+÷ 8 (I_tail/16) as s series units of f of the tails' own fingers, f/s = tail_fingers_each/8; shifter MX
+at the pair's current density, (W/L)_eq = (W/L)_pair/8, as n series units at L_pair of total gate area
+a_sense; sink MK, q series units (sink_units made even) of q·ref_fingers/2 of ML3's own fingers, so
+(W/L)_eq = (W/L)_ML3/2. Feed and sink are drawn of their mirror's finger because the tables hold one
+10 µm finger: a 0.49 µm NMOS finger carries 0.82 of its current density and a 1.72 µm one 0.91, which
+put a first sink of 1.72 µm units 14 % above its ratio to ML3 (docs/models.md §10.2). c12 is a square cap_cmim of C = 1.5 fF/µm²·A + 40 aF/µm·P (the kit's model), at least
 1.145 µm a side (MIM.a 1.14 µm, MIM.f 1.30 µm²). sense_held adds a switch (1 µm / 0.45 µm) and a
 1 pF cap_cmim on G3H, both placeholders. The S1 cell (gate sense), as the command above writes it:
 
@@ -270,9 +273,9 @@ series units at L_pair of total gate area a_sense; sink MK, q series units at 10
 | MC1, MC2 | 3.27 µm / 8.02 µm, 1 finger | a tail ÷ 4 |
 | MCA1/2, MCB1/2 | 2.24 µm / 2.24 µm | W = L = √a_cmfb |
 | ML1, ML2; ML3 | 1.97 µm / 10 µm, 4 fingers; 0.49 µm / 10 µm | gm/ID 6 V⁻¹ |
-| MF | 1.63 µm / 8.02 µm | a tail ÷ 8 |
+| MF1, MF2 (VDD → X, gates on PBIAS) | 3.27 µm / 8.02 µm each, 1 finger | a tail ÷ 8: 1 finger, 2 in series |
 | MX1…MX7 (X → G3, gates on G3) | 170.28 µm / 0.669 µm each, 18 fingers | n = round(a_sense/(W_unit·L)) = 7 |
-| MK1…MK7 (G3 → VSS, gates on NCM) | 1.72 µm / 10 µm each | q = sink_units = 7 |
+| MK1…MK8 (G3 → VSS, gates on NCM) | 4 × 0.49 µm / 10 µm each | q = 8 (sink_units 7 made even), 4 of ML3's fingers |
 | C12 (S1–S2) | 2.41 µm × 2.41 µm, 9.10 fF | c12_f = 9.11 fF |
 
 I_tail at tt code 16 = 2·4·3.165 nA·58 = 1.468 µA (the record's DAC table). ngspice gives C12 as
@@ -296,31 +299,33 @@ the constant-gm bias factor; outputs held at VCM by 0 V sources.
 
 ### 11.3 Figures of the S1 cell
 
-Run W1: `python3 -m jelly_gm.otasim build/cell/ota.json build/cell/ota.spice --record docs/sizing_S1.json
---corner tt --workdir build/otasim/tt` (11 ngspice runs); W2 the same at ff_cold; W3 at ff_cold with
---code 10 (the record's landed code there); W4 at tt on the cells of --gate vcm, kj, sense_held. b and
-the node swing are the model's (otasim.model_inputs): b = 1 at tt, 0.8464 at ff_cold; v_pk = 107.1 mV
-(optimize.node_swings, g_ac 0.962); fc = 988.8 kHz. ngspice 45, kit ihp-sg13g2.
+Run W1 (2026-12-22 06:53 UTC): `python3 -m jelly_gm.otasim build/cell/ota.json build/cell/ota.spice
+--record docs/sizing_S1.json --corner tt --workdir build/otasim/tt` (11 ngspice runs); W2 the same at
+ff_cold; W3 at ff_cold with --code 10 (the record's landed code there); W4 at tt on the cells of --gate
+vcm, kj, sense_held (`jelly-gm cell ... --gate G`). b and the node swing are the model's
+(otasim.model_inputs): b = 1 at tt, 0.8464 at ff_cold; v_pk = 107.1 mV (optimize.node_swings, g_ac
+0.962); fc = 988.8 kHz. ngspice 45, kit ihp-sg13g2.
 
 | figure | W1 tt, code 16 | W2 ff_cold, code 16 | W3 ff_cold, code 10 |
 |---|---|---|---|
-| I_DD of the cell | 1.931 µA | 1.636 µA | 1.383 µA |
+| I_DD of the cell | 1.929 µA | 1.633 µA | 1.380 µA |
 | every judged device saturated | yes | yes | yes |
-| V_S1, V_X, V_G3 | 2.3035, 2.3031, 1.3924 V | 2.3852, 2.3847, 1.3910 V | 2.3817, 2.3812, 1.3909 V |
-| Gm at codes 0 / 16 / 31 | 3.355 / 6.546 / 9.429 µS | 3.940 / 7.605 / 10.889 µS | (Gm(10) 6.484 µS) |
-| trim range about code 16 | −48.8 / +44.0 % | −48.2 / +43.2 % | |
-| phase of Gm at fc | −1.058° | −1.140° | −1.326° |
-| node-CM slope up / down | −0.033 / −0.033 V⁻¹ | −0.021 / −0.021 V⁻¹ | −0.022 / −0.022 V⁻¹ |
-| THD at 107.1 mV peak, 500 kHz | −39.7 dB | −34.2 dB | −35.5 dB |
-| replica Gm error at 20 / 50 / 100 mV | −0.84 / −5.15 / −18.7 % | −1.37 / −8.23 / −27.9 % | −1.39 / −8.32 / −28.1 % |
+| V_S1, V_X, V_G3 | 2.3037, 2.3036, 1.3971 V | 2.3854, 2.3853, 1.3965 V | 2.3819, 2.3818, 1.3967 V |
+| Gm at codes 0 / 16 / 31 | 3.041 / 6.034 / 8.756 µS | 3.384 / 6.723 / 9.755 µS | (Gm(10) 5.696 µS) |
+| trim range about code 16 | −49.6 / +45.1 % | −49.7 / +45.1 % | |
+| phase of Gm at fc | −1.010° | −1.107° | −1.286° |
+| node-CM slope up / down | −0.033 / −0.033 V⁻¹ | −0.020 / −0.020 V⁻¹ | −0.020 / −0.020 V⁻¹ |
+| THD at 107.1 mV peak, 500 kHz | −40.8 dB | −35.4 dB | −37.0 dB |
+| replica Gm error at 20 / 50 / 100 mV | −0.93 / −5.67 / −20.4 % | −1.59 / −9.52 / −31.3 % | −1.62 / −9.67 / −31.6 % |
 
 W4 (tt, code 16): gate vcm: Gm 5.713 µS, node-CM slope 19.6 V⁻¹, THD −48.6 dB, phase −0.978°,
 replica +0.16 / +0.84 / +1.9 %; kj: Gm 5.713 µS, THD −18.1 dB, phase −1.855°, replica −2.4 / −13.4 /
-−36.9 %; sense_held with TRACK held high: as sense but THD −45.3 dB (the switch and 1 pF filter G3H).
+−36.9 %; sense_held with TRACK held high (tracking): as sense but THD −47.0 dB (the switch and 1 pF
+filter V_G3H's 2f part).
 
-With the sense the node-CM slope falls from 19.6 V⁻¹ (vcm) to 0.03 V⁻¹, as DR-25 says. Gm at code 16
-is 6.8 % above the 6.13 µS the record needs at tt, where DR-26 found it 3–7 % below: in this cell the
-sink MK carries 104.7 nA against the feed's 94.5 nA (I_tail/16 = 91.8 nA), so MX's V_SG is larger and
-V_G3 sits 7.6 mV below VCM, ρ rises and so does Gm (with MK's width × 0.8, a scratch run: V_G3 1.4031 V,
-Gm 5.419 µS, THD −37.9 dB). Gm moves about 1.6 % per mV of V_G3: the sink's current ratio to the feed
-sets Gm as much as the DAC does.
+With the sense the node-CM slope falls from 19.6 V⁻¹ (vcm) to 0.03 V⁻¹, as DR-25 says, and V_G3 sits
+2.9 mV below VCM. Gm at code 16 is 1.6 % below the 6.13 µS the record needs at tt (DR-26 found it
+3–7 % below on its own netlist). A first draw of this cell, with the sink of 1.72 µm units and the
+feed of one 1.63 µm finger, gave Gm 6.8 % above it (V_G3 7.6 mV below VCM: the narrow-finger density
+of §11.1); Gm moves about 1.6 % per mV of V_G3, so the sink's current ratio to the feed sets Gm as much
+as the DAC does. docs/models.md §10 holds the tables' model against these figures.
