@@ -930,7 +930,7 @@ b = 1.110); 11, 12 and 12 ngspice runs. tests/test_modelcheck.py repeats it in C
 | replica Gm error, 50 mV | same | −5.61 % | −5.67 % | −9.52 % | −9.67 % | −3.74 % | −3.77 % |
 | replica Gm error, 100 mV | same | −19.8 % | −20.4 % | −30.6 % | −31.6 % | −13.8 % | −14.1 % |
 
-Every figure is inside its tolerance. Run C4 (06:57 UTC) compares the other two options at the same
+Every figure is inside its tolerance. Run C4 (06:53 UTC) compares the other two options at the same
 sizes at tt, code 16, every figure inside its tolerance too:
 
 | figure | VCM model | VCM ngspice | Krummenacher–Joehl model | Krummenacher–Joehl ngspice |
