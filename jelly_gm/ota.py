@@ -460,19 +460,29 @@ def _solve_op(params, corner, code, vcm_v, tables_dir):
             rec = _off(dev[f"MS{i}"], w[f"MS{i}"], 0.0, 0.0, 0.0)
             rec["on"] = False
             op[f"MS{i}"] = rec
-    op["MR"] = _point(dev["MR"], w["MR"], vsg_r, vsg_r, 0.0)
+    op.update(_ota_points(dev, w, vdd, vcm_v, vsg_r, vs, vcs, vncm, vcm_v))
+    nodes = {"vdd_v": vdd, "vcm_v": vcm_v, "vbn_v": vbn, "vpref_v": vpref, "vs_v": vs,
+             "vcs_v": vcs, "vncm_v": vncm, "idac_a": idac, "temp_c": c["temp_c"],
+             **{f"vg{i}_v": vgrp[f"MD{i}"] for i in range(1, len(bits) + 1)}}
+    return op, nodes
+
+
+def _ota_points(dev, w, vdd, vcm_v, vsg_r, vs, vcs, vncm, vg3):
+    """Operating-point records of the devices both schemas share, at the solved nodes: MR, the tails and
+    CMFB tails at MR's VSG, the pair (gates and drains at VCM), M3 at balance with its gate at vg3 (no
+    current; its forward current at the small VSD LOW_VSD_V sets its conductance g3 = gm + gmb, and
+    c_side_f is half its C_gs + C_gd at the grid's lowest VSD), the CMFB pairs and the loads."""
+    op = {"MR": _point(dev["MR"], w["MR"], vsg_r, vsg_r, 0.0)}
     for name in ("MT1", "MT2"):
         op[name] = _point(dev[name], w[name], vsg_r, vdd - vs, 0.0)
     for name in ("MC1", "MC2"):
         op[name] = _point(dev[name], w[name], vsg_r, vdd - vcs, 0.0)
     for name in ("M1", "M2"):
         op[name] = _point(dev[name], w[name], vs - vcm_v, vs - vcm_v, vdd - vs)
-    # M3 at balance: no current; its forward current (saturated, drain at VCM) sets its conductance
-    fwd = _point(dev["M3"], w["M3"], vs - vcm_v, LOW_VSD_V, vdd - vs)
+    fwd = _point(dev["M3"], w["M3"], vs - vg3, LOW_VSD_V, vdd - vs)
     m3 = dict(fwd)
-    m3.update({"id_a": 0.0, "vds_v": 0.0, "if_a": fwd["id_a"],
-               "g3_s": fwd["gm_s"] + fwd["gmb_s"]})
-    lo3 = dev["M3"].at(("cgs_f", "cgd_f"), vs - vcm_v, float(dev["M3"].t.vds_v[0]), vdd - vs)
+    m3.update({"id_a": 0.0, "vds_v": 0.0, "if_a": fwd["id_a"], "g3_s": fwd["gm_s"] + fwd["gmb_s"], "vg_v": vg3})
+    lo3 = dev["M3"].at(("cgs_f", "cgd_f"), vs - vg3, float(dev["M3"].t.vds_v[0]), vdd - vs)
     m3["c_side_f"] = 0.5 * (lo3["cgs_f"] + lo3["cgd_f"]) * w["M3"] * 1e6
     op["M3"] = m3
     for a, b in (("MCA1", 0.0), ("MCA2", vncm), ("MCB1", 0.0), ("MCB2", vncm)):
@@ -480,10 +490,7 @@ def _solve_op(params, corner, code, vcm_v, tables_dir):
     op["ML3"] = _point(dev["ML3"], w["ML3"], vncm, vncm, 0.0)
     for name in ("ML1", "ML2"):
         op[name] = _point(dev[name], w[name], vncm, vcm_v, 0.0)
-    nodes = {"vdd_v": vdd, "vcm_v": vcm_v, "vbn_v": vbn, "vpref_v": vpref, "vs_v": vs,
-             "vcs_v": vcs, "vncm_v": vncm, "idac_a": idac, "temp_c": c["temp_c"],
-             **{f"vg{i}_v": vgrp[f"MD{i}"] for i in range(1, len(bits) + 1)}}
-    return op, nodes
+    return op
 
 
 def _cmfb_solve(dev, w, tail, vcm_v, vdd):
@@ -656,24 +663,7 @@ def _solve_op_v2(params, corner, code, vcm_v, tables_dir):
     else:
         vx = vs
 
-    op = {"MR": _point(dev["MR"], w["MR"], vsg_r, vsg_r, 0.0)}
-    for name in ("MT1", "MT2"):
-        op[name] = _point(dev[name], w[name], vsg_r, vdd - vs, 0.0)
-    for name in ("MC1", "MC2"):
-        op[name] = _point(dev[name], w[name], vsg_r, vdd - vcs, 0.0)
-    for name in ("M1", "M2"):
-        op[name] = _point(dev[name], w[name], vs - vcm_v, vs - vcm_v, vdd - vs)
-    fwd, g3 = m3_forward(vs, vg3)
-    m3 = dict(fwd)
-    m3.update({"id_a": 0.0, "vds_v": 0.0, "if_a": fwd["id_a"], "g3_s": g3, "vg_v": vg3})
-    lo3 = dev["M3"].at(("cgs_f", "cgd_f"), vs - vg3, float(dev["M3"].t.vds_v[0]), vdd - vs)
-    m3["c_side_f"] = 0.5 * (lo3["cgs_f"] + lo3["cgd_f"]) * w["M3"] * 1e6
-    op["M3"] = m3
-    for a, b in (("MCA1", 0.0), ("MCA2", vncm), ("MCB1", 0.0), ("MCB2", vncm)):
-        op[a] = _point(dev[a], w[a], vcs - vcm_v, vcs - b, vdd - vcs)
-    op["ML3"] = _point(dev["ML3"], w["ML3"], vncm, vncm, 0.0)
-    for name in ("ML1", "ML2"):
-        op[name] = _point(dev[name], w[name], vncm, vcm_v, 0.0)
+    op = _ota_points(dev, w, vdd, vcm_v, vsg_r, vs, vcs, vncm, vg3)
     if sense:
         op["MF"] = _point(dev["MF"], w["MF"], vsg_r, vdd - vx, 0.0)
         op["MX"] = _point(dev["MX"], w["MX"], vsg_x, LOW_VSD_V, vdd - vx)
