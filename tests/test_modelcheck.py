@@ -57,9 +57,9 @@ def test_missing_or_garbled_figures_fail():
 
 
 # ---- the model against ngspice at the 1 Mb/s design (run S1's record; docs/models.md section 10) ----
-# CI runs: the sense at tt (code 16, 11 runs), ff_cold (code 10, where the record's loop lands, 12) and
-# ss_hot (code 22, 12); M3's gate on VCM and the Krummenacher-Joehl connection at tt (11 each); the
-# shifter at W/L = 1 (1); the held gate's THD (1): 59 ngspice runs.
+# CI runs: the sense at each corner's landed code of the record, tt 16 (11 runs), ff_cold 10 (12),
+# ss_hot 22 (12), sf 16 and fs 16 (11 each); M3's gate on VCM and the Krummenacher-Joehl connection at
+# tt (11 each); the shifter at W/L = 1 (1); the held gate's THD (1): 81 ngspice runs.
 import json
 import shutil
 import subprocess
@@ -70,7 +70,7 @@ from jelly_gm import cell as cellmod, kit, netlist, ota, otasim
 
 ROOT = Path(__file__).resolve().parent.parent
 RECORD = ROOT / "docs" / "sizing_S1.json"
-CASES = (("tt", 16), ("ff_cold", 10), ("ss_hot", 22))
+CASES = (("tt", 16), ("ff_cold", 10), ("ss_hot", 22), ("sf", 16), ("fs", 16))
 OPTIONS = ("vcm", "kj")                   # the other gate options at the same sizes, tt, code 16
 
 

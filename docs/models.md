@@ -930,6 +930,12 @@ b = 1.110); 11, 12 and 12 ngspice runs. tests/test_modelcheck.py repeats it in C
 | replica Gm error, 50 mV | same | −5.61 % | −5.67 % | −9.52 % | −9.67 % | −3.74 % | −3.77 % |
 | replica Gm error, 100 mV | same | −19.8 % | −20.4 % | −30.6 % | −31.6 % | −13.8 % | −14.1 % |
 
+Run C5 (06:59 UTC) adds sf and fs at code 16 (b = 0.994 and 1.006): Gm at codes 0 / 16 / 31 within
+0.0 / −0.7 / −1.3 % (model against ngspice), I_DD within 0.1 %, phase −1.10° against −1.09° (sf) and
+−0.96° against −0.94° (fs), THD −39.8 against −40.7 dB and −40.1 against −41.0 dB, node-CM slope
+−0.05…−0.07 against −0.03 V⁻¹, replica errors within 0.6 point; the largest share of a tolerance is
+THD's, 0.31.
+
 Every figure is inside its tolerance. Run C4 (06:53 UTC) compares the other two options at the same
 sizes at tt, code 16, every figure inside its tolerance too:
 
@@ -957,8 +963,9 @@ The other options at the same sizes (run C4 above; W4 of docs/ota.md section 11,
 kj −18.1 dB (M3 not sized for it).
 
 ### 10.4 Not covered, weaknesses
-- The comparison is at one design (and its shifter at W/L = 1 for Gm) and three corners; sf and fs
-  are not run, nor a second design (a model tested at one design is not trusted at another).
+- The comparison is at one design (and its shifter at W/L = 1 for Gm, and its two other gate options
+  at tt) at the five corners; no second sizing is compared (a model tested at one design is not
+  trusted at another).
 - The sense's THD model leaves out V_G3's harmonics (10.1), and its agreement for the sense is partly
   a coincidence: V_G3's 2f part moves THD strongly. The held gate's cell (sense_held, its 1 pF hold
   capacitor on M3's gates, TRACK high) has the same mean lift (V_G3 1405.1 mV in both) and V_G3's 2f
