@@ -40,7 +40,7 @@ written cell's schematic runs of docs/ota.md §11; D3, D4 and V1 are runs of doc
 | DR-23 | a long composite M3 costs excess phase | the OTA model's excess phase from the source nodes (docs/models.md §4.5) is the tool the optimiser will use for a composite M3 | the schematic cell: −1.54° (model) against −1.29° (ngspice) at 1.1 MHz; the optimiser (run S1 of docs/sizing.md, k = 3): M3 as 2 units of 81.0 µm at 0.67 µm with a 9.1 fF capacitor between S1 and S2; predicted phase of Gm at fc −0.03 … −0.47° over five corners at codes 0, the landed code and 31 (limit kept ±0.54°) | open: a prediction for the re-sized OTA's ota_phase; the extracted cell's phase is not predicted by the model (docs/models.md §4.8) |
 | DR-24 | the benches' own reference out of the per-OTA spread | benches/*.sp: VBN diode of 800 DAC-unit fingers at 800·I_u (6 400 µm², 100× the 8-finger diode); signoff run R4 (docs/ota.md §7.1); the model's reference term (docs/models.md §4.9) | σ/mean of Gm at code 16 on the extracted OTA 0.0232 (R4) against 0.0284 (R3); model term of the 8-finger diode 1.72 %, of the 800-finger one 0.18 % | met: the per-OTA spread is measured with the reference out of the draw; ota_gm_spread still misses (0.0232 against 0.0047) |
 | DR-25 | the sense's MX sized for mismatch only, not for its gate voltage | the sense in the tables' model (ota.py: MX, feed, sink; ρ from V_G3 = V_X − V_SG,MX); the writer's MX at the pair's density (jelly_gm/cell.py); tests/test_modelcheck.py with the record's MX at W/L = 1 and the deliberate test bug drop_mx_vsg_from_rho.patch | C2: MX at W/L = 1 gives 19.12 µS (ngspice) and 19.08 µS (model) at code 16, V_G3 200 mV low; at the pair's density (C1) Gm at code 16 6.03 µS (ngspice), 5.99 µS (model), node-CM slope −0.03 V⁻¹ | met in the model, the writer and the optimiser's full model (docs/sizing.md §2.11); no sizing run on it yet, and the passes do not simulate their candidates (signoff/pending: sim_in_loop) |
-| DR-26 | the optimiser trusts its model at the designs it picks | the model against ngspice at S1's design, tt and ff_cold (docs/models.md §10.3, run C1), each figure in a tolerance fixed beforehand | every figure inside: Gm at codes 0, 16, 31 within 1.2 %, I_DD 0.04 %, phase within 0.03°, THD within 2.5 dB, replica error within 1 point; four readings mended at their cause (§10.2) | open: the optimiser's passes do not simulate their candidates yet (the next issue) |
+| DR-26 | the optimiser trusts its model at the designs it picks | the model against ngspice at S1's design at the five corners (docs/models.md §10.3, runs C1, C3, C5) and with M3's gate on VCM and the Krummenacher–Joehl connection at tt (C4), each figure in a tolerance fixed beforehand; tests/test_modelcheck.py in CI | every figure inside: Gm at codes 0, 16, 31 within 1.3 %, I_DD 0.1 %, phase within 0.08°, THD within 2.5 dB, replica error within 1 point; five readings mended at their cause (§10.2, and the Krummenacher–Joehl gate capacitance); the held gate's THD a listed miss (−40.0 dB model, −47.0 dB ngspice) | open: the optimiser's passes do not simulate their candidates yet (the next issue) |
 | DR-27 | each k searched alone | optimize.cross_try and choose; tests/test_optimize.py's cross-try cases (a stub full model, both orders) | D4, the smoke run of docs/sizing.md §1 (k = 2 and 3), records the cross-tries; S1 is not re-run | open: built and tested on stubs; no full sizing run since |
 | DR-28 | the chosen DAC has no MSB | optimize.dac_units/dac_weights: k0 plus five groups switched by TRIM0…TRIM4, weights (1, 2, q+3, 2q+6, 4q+12), no decoder (0 A, 0 µm²), its area in the area figure; tests/test_optimize.py | at S1's sizes (D3): k0 = 30, q = 3; the MSB group 24 units; short_msb_trim's predicted jump 15 → 16 of 27 units against a step of 3 | open: a model; the DAC cell and its trim bench are not built |
 | DR-29 | landed codes assume the model's Gm | the model now agrees with ngspice's Gm at codes 0, 16, 31 within 1.2 % at tt and ff_cold (C1) | — | open: the landing from simulated Gm is the next issue's judge |
