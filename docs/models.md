@@ -904,6 +904,7 @@ committed):
 | V_G3 7.6 mV low, Gm 8 % high with the sense | the sink's 1.72 µm units against ML3's 0.49 µm fingers: the tables hold one 10 µm finger, and a 0.49 µm NMOS finger carries 0.82 of its density (a 1.72 µm one 0.91) | the writer draws the sink of ML3's own finger and the feed of the tails' (fingers over series units set the ratio): the narrow-finger density cancels |
 | MX's V_SG 2.1 mV low | the diode stack's V_SG is set by its source-end unit at a small VDS | MX read at LOW_VSD_V: within 0.6 mV |
 | phase 0.44° too lagging | M3's units are m times the equivalent's width: their end diffusions and the S-side gate are missing | ota.composite_source_c_f in excess_phase: (m − 1)·c_side, the end diffusion at the unit's width, inner nodes by (1 − 2j/m)² |
+| the Krummenacher–Joehl phase 0.85° too leading (−1.00° against ngspice's −1.85°) | the gates of M3's units next to the sources are on the inputs, not at AC ground | their side of the gate, m·c_side, driven by v_g in nodal_transfer (gate_drive_f): −1.78° |
 
 The first OTA's model (schema 1) takes the same M3 reading; its tests hold (test_ota_model,
 test_ota_spread, with ρ now read against the pair at M3's VSD). Its figures in §4.7 and §4.9 are run
