@@ -26,7 +26,7 @@ written cell's schematic runs of docs/ota.md §11; D3, D4 and V1 are runs of doc
 | DR-9 | noise at each corner's temperature and caps | the gm/ID tables at each corner's temperature (docs/tables.md, runs T1, P1); the OTA's ξ from the tables' drain noise at each corner (docs/models.md §4.5, §4.7) against ngspice .noise of the schematic OTA at tt; the ladder's state-space noise integral over 1 kHz–20 MHz against kT/C (docs/models.md §3.6); run M1 | S_id at 100 kHz within 1 % of .noise; ξ white = 4.62 (tt), 4.90 (ss_hot), 4.28 (ff_cold), not the plan's ≈ 2: M3's channel noise 43 %, loads 29 %, tails 19 %, pair 9 %; the ladder gives 2.77·ξ·kT/C1 in band (the plan's 5.5·ξ·kT/C1 is 2× in mean square); the design case (ξ = 2, 358 K, C1 = 1.10 pF: 157.9 µVrms input-referred) scaled by √(4.9/2) is 247 µVrms before the divider | open: the noise budget of architecture §7 needs ξ ≈ 4.6–4.9; the filter's noise bench is not built |
 | DR-10 | current at each corner's calibrated code | row ota_idd31 bounds one OTA at code 31 (signoff 2026-12-21, R4); the OTA model's current and the tail a Gm needs at each corner (docs/models.md §4.6, run M1) | I_DD at code 31 ≤ 4.15 µA (ff_cold) against 4.4 µA; model I_DD within 1.5 % of R4 at every corner (2.942 against 2.967 µA at code 16, tt); the current for a fixed fc on each corner's C: ss_hot ×1.367 of tt; the optimiser (run S1 of docs/sizing.md, k = 3): I_DD at each corner's calibrated code 33.89 µA at ss_hot (code 22), 27.93 µA at tt (code 16), 21.89 µA at ff_cold (code 10), with 8 + k OTA units, the shared DAC's reference, the CMFB and 6 µA of allocations for the bias, comparator, reference ladder and VCM source | open: predicted 33.89 µA against 40 µA; the block's supply_current is not built |
 | DR-11 | THD at each corner's code from the large-signal characteristic | row ota_thd at code 16 at five corners (R4); the OTA model's large-signal pair from the tables (docs/models.md §4.3–§4.4, run M1) | THD at 115 mV pk, code 16: model −49.40 / −48.62 / −53.94 dB against R4's −49.52 / −49.24 / −53.52 dB at tt / ss_hot / ff_cold; HD3 of a tied weak-inversion pair within 0.5 % of a²/12 | open: the model is built and agrees at code 16; the corners' own codes and the ladder's node swings are the optimiser's and the filter's |
-| DR-12 | CI budget in core-minutes, runs counted | .ci/run prints its wall time and its counts of ngspice runs (pytest and signoff) | .ci/run on a clean clone of commit 65cf3a9 with an empty environment: 144 s on 8 cores, 436 s under `taskset -c 0,1` (13.7 CPU-minutes in all, every tool); 8 ngspice runs in pytest, 105 in signoff (5 benches × 5 corners + 2 benches × 40 mismatch samples at tt); with the gm/ID tables (10 more ngspice runs in `make tables`): .ci/run on a clean clone of commit d28b98d, empty environment, 301 s on 8 cores (tables 48.5 s), and of commit 13c938e under `taskset -c 0,1` 695 s (tables 124.5 s with 8 workers on the 2 cores; 144 pytest cases 171 s); 27 own ngspice runs (tables and pytest), 105 in signoff; with the design models (docs/models.md): .ci/run on clean clones, empty environment, of commit cf4dbbd 366 s on 8 cores and 701 s under `taskset -c 0,1`, and of commit 60210dc 390 s on 8 cores (tables 48.9 s; 443 pytest cases and 2 listed misses in 229.5 s) and 711 s under `taskset -c 0,1` (tables 112.5 s, pytest 233.3 s, signoff's spec 344 s); 37 own ngspice runs, 105 in signoff | open: proven once on 2 cores for the OTA alone; the calibration's co-simulation counts are not set yet |
+| DR-12 | CI budget in core-minutes, runs counted | .ci/run prints its wall time and its counts of ngspice runs (pytest and signoff) | .ci/run on a clean clone of commit 65cf3a9 with an empty environment: 144 s on 8 cores, 436 s under `taskset -c 0,1` (13.7 CPU-minutes in all, every tool); 8 ngspice runs in pytest, 105 in signoff (5 benches × 5 corners + 2 benches × 40 mismatch samples at tt); with the gm/ID tables (10 more ngspice runs in `make tables`): .ci/run on a clean clone of commit d28b98d, empty environment, 301 s on 8 cores (tables 48.5 s), and of commit 13c938e under `taskset -c 0,1` 695 s (tables 124.5 s with 8 workers on the 2 cores; 144 pytest cases 171 s); 27 own ngspice runs (tables and pytest), 105 in signoff; with the design models (docs/models.md): .ci/run on clean clones, empty environment, of commit cf4dbbd 366 s on 8 cores and 701 s under `taskset -c 0,1`, and of commit 60210dc 390 s on 8 cores (tables 48.9 s; 443 pytest cases and 2 listed misses in 229.5 s) and 711 s under `taskset -c 0,1` (tables 112.5 s, pytest 233.3 s, signoff's spec 344 s); 37 own ngspice runs, 105 in signoff; with the written cell, the model against ngspice and the speed change (this issue): .ci/run on clean clones, empty environment, of commit e7abae4: 268 s on 8 cores and 437 s under `taskset -c 0,1`, 647 pytest cases and 4 listed misses, 122 own ngspice runs (10 tables and 112 in pytest), 105 in signoff | open: proven once on 2 cores for the OTA alone; the calibration's co-simulation counts are not set yet |
 | DR-13 | no per-slice resistors | the OTA has no resistor; drawn area (signoff 2026-12-21, lvs figure ota.area_um2) | 6 571 µm² drawn (68.6 × 95.8 µm) against 1 500 µm² an OTA in the plan | open: the stretch row ota_area misses (docs/ota.md §9) |
 | DR-14 | one stage, no internal node amplifying its errors | rows ota_thd (five corners), ota_thd_mismatch (40 samples), ota_vos, ota_idd31 (signoff 2026-12-21) | THD −49.2 … −53.5 dB (corners), worst −45.2 dB of 40 samples; input offset −3.04 … +3.40 mV at mean ∓ 3σ; I_DD at code 16 2.93 … 3.03 µA | met for the OTA; noise not built |
 | DR-15 | no slow internal node; the target pre-distorts the shift | row ota_phase at 1.1 MHz (R4); the OTA model's excess phase and the ladder's cutoff shift from an OTA pole (docs/models.md §3.4, §4.5, run M1) | phase of Gm at 1.1 MHz −0.03 … −0.28° on the extracted OTA (limit ±0.64°); model −1.54° against the schematic's −1.29° (the extracted cell's S1/S2 wiring, a lead, is not predicted: −0.93° against −0.16°); a pole at 10·fc / 20·fc / 90·fc on every OTA moves fc by +16.6 / +8.5 / +1.9 % (the plan's 1.7·fc/f_p within 2 %); −0.16° on every OTA gives +0.47 % | open: the ladder's shift is modelled; the extracted phase is not, and the pre-distortion is the calibration's |
