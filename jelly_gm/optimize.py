@@ -507,14 +507,8 @@ def _quad_ln(x_units, g):
 
 
 def _mu_p(corner, l_m, tables_dir):
-    """Hole mobility of the hv PMOS at L from the tables: I_spec = 2 n mu C_ox U_T^2 W/L gives mu C_ox;
-    C_ox from C_gg per area at the grid's top VGS (strong inversion, VDS = 0.05 V)."""
-    t = lookup.table("sg13_hv_pmos", corner, tables_dir)
-    ut = ota.ut_v(t.meta["temp_c"])
-    n = t.slope("n", l_m, 0.0)
-    ispec = t.slope("ispec", l_m, 0.0) * 1e6                       # A per m of W
-    cox = float(t.curve("cgg_f_per_um", l_m, 0.05, 0.0)[1][-1]) * 1e6 / l_m
-    return ispec * l_m / (2 * n * ut ** 2) / cox
+    """Hole mobility of the hv PMOS at L from the tables (ota.mobility_m2_vs)."""
+    return ota.mobility_m2_vs("pmos", corner, l_m, tables_dir)
 
 
 def _gm_of(params, units, iu_a, corner, tables_dir):
@@ -632,16 +626,17 @@ def full_figures(v, k, fc_hz, spec, base, tables_dir=lookup.TABLES_DIR, counter=
         vn = ladder.input_noise_vrms(gm_by, c_lad, nz["xi_white"], fk, temp, g_ac=g_ac)
         osg = ota.offset_sigma(pc, name, 0, tables_dir=tables_dir)["sigma_v"]
         vos3 = 3 * osg * math.sqrt(f_os) / (g_ac * h200)
-        # S1/S2 wiring (an estimate of the drawn cell); M3's units are in ota.excess_phase
-        # (composite_source_c_f), whose phase held ngspice's within 0.03 deg without DR-23's distributed
-        # lead (docs/models.md section 10.3), so that lead is not added
+        # S1/S2 wiring (an estimate of the drawn cell); M3's units (composite_source_c_f) and DR-23's
+        # lead of their channel are in ota.excess_phase (docs/models.md section 10.3)
         wire = WIRE_F_PER_M * (v["w_pair_m"] + v["rho"] * v["m3_series"] * v["w_pair_m"]) / 2 + 2e-15
         mu = _mu_p(name, v["l_pair_m"], tables_dir)
-        phases, dphase = {}, {}
+        phases, dphase, leads = {}, {}, {}
         for cc in sorted({0, code, 31}):
             pcc = units_of(params, units[cc], iu)
-            ph = ota.excess_phase(pcc, name, 0, f_hz=fc_hz, tables_dir=tables_dir, c_wire_s_f=wire,
-                                  c_wire_12_f=v["c12_f"])["phase_deg"]
+            ep = ota.excess_phase(pcc, name, 0, f_hz=fc_hz, tables_dir=tables_dir, c_wire_s_f=wire,
+                                  c_wire_12_f=v["c12_f"])
+            ph = ep["phase_deg"]
+            leads[cc] = ep["composite_lead_deg"]
             ph2 = ota.excess_phase(pcc, name, 0, f_hz=fc_hz, tables_dir=tables_dir, c_wire_s_f=wire,
                                    c_wire_12_f=v["c12_f"] + 10e-15)["phase_deg"]
             phases[cc] = ph
@@ -667,7 +662,7 @@ def full_figures(v, k, fc_hz, spec, base, tables_dir=lookup.TABLES_DIR, counter=
             "trim_low_pct": 100 * (g3[0] / g3[1] - 1), "trim_high_pct": 100 * (g3[2] / g3[1] - 1),
             "i_ota_a": i_ota, "i_ref_a": i_ref, "idd_a": idd, "itail_a": opc["MT1"]["id_a"] + opc["MT2"]["id_a"],
             "thd_db": hd["thd_db"], "xi_white": nz["xi_white"], "flicker_corner_hz": fk, "vn_in_vrms": vn,
-            "offset_sigma_v": osg, "vos_3sigma_v": vos3, "phase_deg": phases,
+            "offset_sigma_v": osg, "vos_3sigma_v": vos3, "phase_deg": phases, "composite_lead_deg": leads,
             "vsd_tail_v": vsd_t, "vdsat_tail_v": vdsat_t, "headroom_v": vsd_t - vdsat_t,
             "n_pair": opc["M1"]["n"], "gm_id_pair_per_v": opc["M1"]["gm_id_per_v"], "vsg_pair_v": opc["M1"]["vgs_v"],
             "c_s_junction_f": float(np.mean(ota.source_junctions_f(pc, name, 0, tables_dir=tables_dir))),
@@ -742,6 +737,14 @@ def mismatch_row(gm_code_s, code_tt, sigma_ota, k, sigma_cm_v, slope_per_v, h=No
             "fixed_set_pct": 100 * fig["fixed_set"]["worst_abs"] + SYSTEMATIC_PCT,
             "sigma_pct": 100 * fig["sigma_all"], "n_out_of_range": fig["n_out_of_range"],
             "landing_code": code}
+
+
+def _lead_scale(v, va):
+    """DR-23's lead of a design against its anchor's (ota.composite_lead_deg): ((mL)^2 - L^2) over the
+    anchor's, at the anchor's rho, mobility and corner (0 for one unit)."""
+    def ln(x):
+        return (int(x["m3_series"]) * x["l_pair_m"]) ** 2 - x["l_pair_m"] ** 2
+    return ln(v) / ln(va) if ln(va) > 0 else 0.0
 
 
 def cell_gate_area_m2(p):
@@ -1058,13 +1061,14 @@ def reduced_raw(v, k, anchor):
         cs_a = cj_a + c3_a + c["wire_s_f"]
         phases = {}
         for key_a, key in ((0, 0), (c["code"], code), (31, 31)):
-            ph_a = c["phase_deg"][key_a]
+            lead_a = c["composite_lead_deg"][key_a]
+            ph_a = c["phase_deg"][key_a] - lead_a          # DR-23's lead scaled apart (_lead_scale)
             i_a = c["itail_at_code_a"][key_a]
             if a.raw is not None:      # the anchor's tail in the reduced model's own terms (exact at the anchor)
                 i_a *= a.raw["itail16_tt_a"] / fa["itail16_tt_a"]
             ph_0 = ph_a - c["dphase_dc12_deg_per_f"][key_a] * va["c12_f"]       # without the S1-S2 cap
             phases[key] = (ph_0 * (cs / cs_a) + c["dphase_dc12_deg_per_f"][key_a] * v["c12_f"]) \
-                * (i_a / it_units[key])
+                * (i_a / it_units[key]) + lead_a * _lead_scale(v, va)
         vsg = c["vsg_pair_v"] + c["n_pair"] * ut * math.log(
             (it_units[31] * v["l_pair_m"] / v["w_pair_m"]) / (c["itail_at_code_a"][31] * va["l_pair_m"] / va["w_pair_m"]))
         head = c["vdd_v"] - fa["params"]["bench"]["vcm_v"] - vsg - 2.0 / v["gm_id_tail_per_v"]

@@ -22,6 +22,7 @@ approximations; docs/models.md (the OTA's section) holds them with the test figu
 """
 import copy
 import json
+import math
 import re
 from functools import lru_cache
 
@@ -1449,14 +1450,42 @@ def excess_phase(params, corner, code=16, f_hz=1.1e6, vcm_v=None, tables_dir=TAB
     ss = small_signal(params, corner, code, vcm_v, tables_dir)
     cj = source_junctions_f(params, corner, code, vcm_v, tables_dir) if junctions else (0.0, 0.0)
     cw = (c_wire_s_f, c_wire_s_f) if np.ndim(c_wire_s_f) == 0 else tuple(c_wire_s_f)
-    ce = composite_source_c_f(params, ss["op"], corner) if schema_of(params) == 2 else 0.0
+    v2 = schema_of(params) == 2
+    ce = composite_source_c_f(params, ss["op"], corner) if v2 else 0.0
     cs = (cj[0] + cw[0] + ce, cj[1] + cw[1] + ce)
     g = (sense_transfer if "c_x" in ss else nodal_transfer)(ss, f_hz, cs, c_wire_12_f)["gm"]
+    lead = 0.0
+    m = int(params["degen"].get("series", 1))
+    if v2 and m > 1:
+        dg = params["degen"]
+        lead = composite_lead_deg(degeneration_ratio_of_op(ss["op"]), dg["unit_l_m"], m, f_hz, ss["temp_c"],
+                                  mobility_m2_vs(dg["kind"], corner, dg["unit_l_m"], tables_dir))
+        g = g * np.exp(1j * np.radians(lead))
     ph = float(np.angle(g))
     fp = float(f_hz / np.tan(-ph)) if ph != 0 else float("inf")
     fc = f_hz if fc_hz is None else fc_hz
     return {"phase_deg": float(np.degrees(ph)), "gm_s": float(abs(g)), "f_p_hz": fp,
-            "cutoff_shift": LADDER_SHIFT_PER_FC_FP * fc / fp, "c_junction_f": cj}
+            "cutoff_shift": LADDER_SHIFT_PER_FC_FP * fc / fp, "c_junction_f": cj, "composite_lead_deg": lead}
+
+
+def mobility_m2_vs(kind, corner, l_m, tables_dir=TABLES_DIR):
+    """Carrier mobility at L from the tables: I_spec = 2 n mu C_ox U_T^2 W/L gives mu C_ox; C_ox from C_gg
+    per area at the grid's top VGS (strong inversion, VDS = 0.05 V)."""
+    t = lookup.table(MODELS[kind], corner, tables_dir)
+    ut = float(ut_v(t.meta["temp_c"]))
+    n = t.slope("n", l_m, 0.0)
+    ispec = t.slope("ispec", l_m, 0.0) * 1e6                       # A per m of W
+    cox = float(t.curve("cgg_f_per_um", l_m, 0.05, 0.0)[1][-1]) * 1e6 / l_m
+    return ispec * l_m / (2 * n * ut ** 2) / cox
+
+
+def composite_lead_deg(rho_eff, l_unit_m, m, f_hz, temp_c, mu_m2_vs):
+    """DR-23: the phase lead of M3 as m units in series (a channel of length m L) over one unit's (the
+    lumped nodal model holds one unit): (N-1)/N w ((mL)^2 - L^2)/(12 mu U_T), in degrees. Held against
+    ngspice at m = 2 and m = 4 (docs/models.md section 10.3, runs C1 and C6)."""
+    ut = float(ut_v(temp_c))
+    nd = degeneration_factor(rho_eff)
+    return math.degrees((nd - 1) / nd * 2 * math.pi * f_hz * ((m * l_unit_m) ** 2 - l_unit_m ** 2) / (12 * mu_m2_vs * ut))
 
 
 # ---- 7. current, DR-17 ----

@@ -152,3 +152,44 @@ def test_the_held_gates_thd_at_tt(s1, tmp_path):
     sim = otasim.thd(h, net, "tt", otasim.i_ref_a(h, 16, 1.0), mi["v_pk_v"], tmp_path / "thd")["thd_db"]
     model = mc.model_figures(h, "tt", 16, mi["fc_hz"], mi["v_pk_v"], c12_f=h["c12"]["c_f"])["thd_db"]
     assert mc.judge("thd_db", model, sim)[0], (model, sim)
+
+
+# ---- a second design: the closest candidate of run S3 (docs/sizing.md section 1), its gate on the sense --
+# tests/cases/size_S3.json is S3's record, made by `jelly-gm size --rate 1e6 --jobs 8` (jelly_gm/optimize.py)
+# and copied unchanged. CI runs: tt 18 (11), ff_cold 11 (12), ss_hot 24 (12): 35 ngspice runs.
+RECORD_S3 = ROOT / "tests" / "cases" / "size_S3.json"
+CASES_S3 = ("tt", "ff_cold", "ss_hot")
+
+
+@pytest.fixture(scope="module")
+def s3(tmp_path_factory):
+    work = tmp_path_factory.mktemp("s3")
+    rec = json.loads(RECORD_S3.read_text())
+    c = cellmod.from_record(RECORD_S3, gate="sense", candidate=True)
+    mi = otasim.model_inputs(RECORD_S3, ("tt",), candidate=True)
+    net = work / "ota.spice"
+    net.write_text(netlist.ota_subckt(c))
+    codes = rec["predicted"]["codes"]
+    return {corner: mc.run_case(c, net, corner, codes[corner], rec["cutoff"]["fc_hz"], mi["v_pk_v"], work / corner)
+            for corner in CASES_S3}
+
+
+@pytest.mark.parametrize("corner", CASES_S3)
+def test_a_second_design_holds_every_figure_but_thd(s3, corner):
+    rows = s3[corner]["comparison"]["rows"]
+    assert len(rows) == 11
+    misses = {n: r for n, r in rows.items() if not r["met"] and n != "thd_db"}
+    assert not misses, misses
+
+
+THD_MISS = pytest.mark.xfail(strict=True, reason="listed miss: at run S3's design (M3 as 4 units) the model's THD "
+                             "with the sense's mean lift reads -49.1 dB at tt and -55.2 dB at ss_hot against "
+                             "ngspice's -44.6 and -47.3 dB (docs/models.md section 10.4): V_G3's 2f part is not "
+                             "modelled")
+
+
+@pytest.mark.parametrize("corner", [pytest.param("tt", marks=THD_MISS), "ff_cold",
+                                    pytest.param("ss_hot", marks=THD_MISS)])
+def test_a_second_designs_thd(s3, corner):
+    r = s3[corner]["comparison"]["rows"]["thd_db"]
+    assert r["met"], r

@@ -36,7 +36,7 @@ device and corner, in parallel; about 45 s on 8 cores); `make charts` redraws do
                                         # the record's OTA, schema v2 and netlist (docs/ota.md §11)
 
 `make` runs `jelly-gm size` at RATE (default 1e6 b/s) with JOBS worker processes (default 8,
-one a (k, start) pair, four starts a k, one for each gate option of M3; run S1 took 20 minutes on 8 cores before the speed change and the written cell (docs/sizing.md §6), a full default run has not been timed since); `make test` does not need its record.
+one a (k, start) pair, four starts a k, one for each gate option of M3; 12 minutes on 8 cores, run S3 of docs/sizing.md §6); `make test` does not need its record.
 
 `.ci/run` installs what it uses (pip and
 apt), runs `make test`, and prints its wall time, its count of ngspice runs and

@@ -904,6 +904,7 @@ committed):
 | V_G3 7.6 mV low, Gm 8 % high with the sense | the sink's 1.72 µm units against ML3's 0.49 µm fingers: the tables hold one 10 µm finger, and a 0.49 µm NMOS finger carries 0.82 of its density (a 1.72 µm one 0.91) | the writer draws the sink of ML3's own finger and the feed of the tails' (fingers over series units set the ratio): the narrow-finger density cancels |
 | MX's V_SG 2.1 mV low | the diode stack's V_SG is set by its source-end unit at a small VDS | MX read at LOW_VSD_V: within 0.6 mV |
 | phase 0.44° too lagging | M3's units are m times the equivalent's width: their end diffusions and the S-side gate are missing | ota.composite_source_c_f in excess_phase: (m − 1)·c_side, the end diffusion at the unit's width, inner nodes by (1 − 2j/m)² |
+| phase 0.42° too lagging at m = 4 (run C6: −0.22° against +0.20° at tt), within 0.03° at m = 2 | DR-23's distributed lead of the composite's channel ((m·L)² − L², 5× larger at m = 4 than at m = 2) had been left out after the m = 2 comparison | ota.composite_lead_deg added in excess_phase for m > 1: +0.21°, +0.10°, +0.30° against +0.20°, +0.10°, +0.29° at tt, ff_cold, ss_hot (C6); at m = 2 −0.93° against −1.01° (C1) |
 | the Krummenacher–Joehl phase 0.85° too leading (−1.00° against ngspice's −1.85°) | the gates of M3's units next to the sources are on the inputs, not at AC ground | their side of the gate, m·c_side, driven by v_g in nodal_transfer (gate_drive_f): −1.78° |
 
 The first OTA's model (schema 1) takes the same M3 reading; its tests hold (test_ota_model,
@@ -949,6 +950,24 @@ sizes at tt, code 16, every figure inside its tolerance too:
 | node-CM slope up / down | 19.55 / 19.16 V⁻¹ | 19.63 / 19.22 V⁻¹ | −0.12 / −0.12 V⁻¹ | −0.07 / −0.07 V⁻¹ |
 | replica Gm error, 20 / 50 / 100 mV | +0.16 / +0.88 / +2.18 % | +0.16 / +0.84 / +1.92 % | −2.42 / −13.2 / −36.2 % | −2.44 / −13.4 / −36.9 % |
 
+**Run C6** (07:29 UTC): a second design, the closest candidate of run S3 (docs/sizing.md §1; M3 as 4
+units of 121 µm / 0.66 µm, ρ 0.230, its S1–S2 capacitor of 0.08 fF drawn as the least cap_cmim, 2.15 fF, k0 28 with coarse steps of 3), written with its
+gate on the sense (`jelly-gm cell --record tests/cases/size_S3.json --gate sense --candidate`), at the
+record's landed codes tt 18, ff_cold 11, ss_hot 24, sf 18, fs 18; tests/test_modelcheck.py repeats tt,
+ff_cold and ss_hot in CI. Every figure but THD is inside its tolerance at every corner (Gm within 1.7 %,
+I_DD 0.1 %, phase within 0.03°, replica error within 0.2 point). THD:
+
+| corner | model (mean lift) | ngspice |
+|---|---|---|
+| tt | −49.1 dB | −44.6 dB |
+| ff_cold | −41.6 dB | −43.5 dB |
+| ss_hot | −55.2 dB | −47.3 dB |
+| sf | −48.7 dB | −44.4 dB |
+| fs | −49.1 dB | −44.9 dB |
+
+So the sense's THD model holds run S1's design (within 2.5 dB) but not this one (up to 8 dB optimistic
+at ss_hot): listed misses in CI at tt and ss_hot.
+
 The same test holds the record's own shifter (W/L = 1, DR-25)
 at tt (run C2, 2026-12-22 06:38 UTC, the CI case's cell): ngspice 19.12 µS at code 16, the model
 19.08 µS with V_G3 200 mV below VCM, three times the design's Gm. The deliberate test bug
@@ -964,16 +983,17 @@ The other options at the same sizes (run C4 above; W4 of docs/ota.md section 11,
 kj −18.1 dB (M3 not sized for it).
 
 ### 10.4 Not covered, weaknesses
-- The comparison is at one design (and its shifter at W/L = 1 for Gm, and its two other gate options
-  at tt) at the five corners; no second sizing is compared (a model tested at one design is not
-  trusted at another).
+- The comparison is at two designs: run S1's at the five corners (with its shifter at W/L = 1 for Gm,
+  and its two other gate options at tt), and run S3's closest candidate at the five corners (C6).
 - The sense's THD model leaves out V_G3's harmonics (10.1), and its agreement for the sense is partly
   a coincidence: V_G3's 2f part moves THD strongly. The held gate's cell (sense_held, its 1 pF hold
   capacitor on M3's gates, TRACK high) has the same mean lift (V_G3 1405.1 mV in both) and V_G3's 2f
   part at 1.01 mV against the sense's 1.77 mV, and reads −47.0 dB against the sense's −40.8 dB in
   ngspice (run C3's transients, tt); the model gives −40.0 dB for both. A listed miss
   (tests/test_modelcheck.py::test_the_held_gates_thd_at_tt); at ff_cold the sense reads 2.5 dB worse
-  than ngspice.
+  than ngspice. At a second design (run C6) the sense's THD model is up to 8 dB optimistic (listed
+  misses test_a_second_designs_thd at tt and ss_hot): the model's THD of a sensed option cannot judge
+  a design's thd row; the next issue's ngspice judge must.
 - The node-CM slope's model is twice ngspice's in size (−0.06 against −0.03 V⁻¹), inside the
   tolerance only because both are small.
 - The tables still carry no narrow-width effect: the sizes are drawn so that it cancels in the

@@ -37,7 +37,7 @@ written cell's schematic runs of docs/ota.md §11; D3, D4 and V1 are runs of doc
 | DR-20 | rounding at the worst landing | the calibration draw at a rounding edge against the hand case σ = step/2 (docs/models.md §6.5, run M1) | two codes, equal split (990/1010 of 2 000): σ 1.235 % against step/2 = 1.25 %; at σ_OTA 0.69 %, k = 2, the edge landing gives \|mean\| + 3σ 4.28 % (median of 1 000 sets of 10; plan ≈ 4.1 %); the optimiser (run S1 of docs/sizing.md, k = 3): a thermometer DAC of k0 = 14.5 units with half-size steps over the 6 codes about mid-scale (step 1.7 % at code 16), the comparator's fixed threshold; tt's worst edge gives 4.28 % | open: predicted; the DAC is the next cells' (the short_msb_trim fault assumes binary groups, docs/sizing.md §8) |
 | DR-21 | the comparator's offset outside the chopper | the calibration draw's comparator term (docs/models.md §6.5) | σ_comp = 0.2 % in gives 0.204 % in the cutoff; the optimiser (run S1 of docs/sizing.md, k = 3): σ_c/v_th = 0.2 % in the draw, 2 µA in the current | not yet built: an allocation for the comparator cell |
 | DR-22 | Gin = 2·gm is two OTAs' current; k = 2 | the ladder's and calibration's topology counts Gin as two units (docs/models.md §3.1, §6.2) | —; the optimiser (run S1 of docs/sizing.md, k = 3): 8 filter units (Gin twice) + k = 3 replica units; least worst-corner current k = 1: 33.2 µA (infeasible, mismatch 4.85 %), k = 2: 37.6 µA, k = 3: 33.9 µA, k = 4: 37.4 µA (infeasible, offset) | open: k = 3 chosen by the optimiser; the block is not built |
-| DR-23 | a long composite M3 costs excess phase | the OTA model's excess phase from the source nodes (docs/models.md §4.5) is the tool the optimiser will use for a composite M3 | the schematic cell: −1.54° (model) against −1.29° (ngspice) at 1.1 MHz; the optimiser (run S1 of docs/sizing.md, k = 3): M3 as 2 units of 81.0 µm at 0.67 µm with a 9.1 fF capacitor between S1 and S2; predicted phase of Gm at fc −0.03 … −0.47° over five corners at codes 0, the landed code and 31 (limit kept ±0.54°) | open: a prediction for the re-sized OTA's ota_phase; the extracted cell's phase is not predicted by the model (docs/models.md §4.8) |
+| DR-23 | a long composite M3 costs excess phase | the OTA model's excess phase from the source nodes (docs/models.md §4.5) is the tool the optimiser will use for a composite M3 | the schematic cell: −1.54° (model) against −1.29° (ngspice) at 1.1 MHz; the optimiser (run S1 of docs/sizing.md, k = 3): M3 as 2 units of 81.0 µm at 0.67 µm with a 9.1 fF capacitor between S1 and S2; predicted phase of Gm at fc −0.03 … −0.47° over five corners at codes 0, the landed code and 31 (limit kept ±0.54°); the written cell's model (docs/models.md §10.2, runs C1, C6): M3's units' source capacitance and eq. (2)'s lead in ota.excess_phase, within 0.1° of ngspice at m = 2 (−0.93° against −1.01°) and m = 4 (+0.21° against +0.20°, tt) | open: a prediction for the re-sized OTA's ota_phase; the extracted cell's phase is not predicted by the model (docs/models.md §4.8) |
 | DR-24 | the benches' own reference out of the per-OTA spread | benches/*.sp: VBN diode of 800 DAC-unit fingers at 800·I_u (6 400 µm², 100× the 8-finger diode); signoff run R4 (docs/ota.md §7.1); the model's reference term (docs/models.md §4.9) | σ/mean of Gm at code 16 on the extracted OTA 0.0232 (R4) against 0.0284 (R3); model term of the 8-finger diode 1.72 %, of the 800-finger one 0.18 % | met: the per-OTA spread is measured with the reference out of the draw; ota_gm_spread still misses (0.0232 against 0.0047) |
 | DR-25 | the sense's MX sized for mismatch only, not for its gate voltage | the sense in the tables' model (ota.py: MX, feed, sink; ρ from V_G3 = V_X − V_SG,MX); the writer's MX at the pair's density (jelly_gm/cell.py); tests/test_modelcheck.py with the record's MX at W/L = 1 and the deliberate test bug drop_mx_vsg_from_rho.patch | C2: MX at W/L = 1 gives 19.12 µS (ngspice) and 19.08 µS (model) at code 16, V_G3 200 mV low; at the pair's density (C1) Gm at code 16 6.03 µS (ngspice), 5.99 µS (model), node-CM slope −0.03 V⁻¹ | met in the model, the writer and the optimiser's full model (docs/sizing.md §2.11); no sizing run on it yet, and the passes do not simulate their candidates (signoff/pending: sim_in_loop) |
 | DR-26 | the optimiser trusts its model at the designs it picks | the model against ngspice at S1's design at the five corners (docs/models.md §10.3, runs C1, C3, C5) and with M3's gate on VCM and the Krummenacher–Joehl connection at tt (C4), each figure in a tolerance fixed beforehand; tests/test_modelcheck.py in CI | every figure inside: Gm at codes 0, 16, 31 within 1.3 %, I_DD 0.1 %, phase within 0.08°, THD within 2.5 dB, replica error within 1 point; five readings mended at their cause (§10.2, and the Krummenacher–Joehl gate capacitance); the held gate's THD a listed miss (−40.0 dB model, −47.0 dB ngspice) | open: the optimiser's passes do not simulate their candidates yet (the next issue) |

@@ -21,6 +21,7 @@ the binding row (§7), and what the optimiser leaves out (§8).
 | D2 | a scratch script: S1's design variables evaluated by full_figures at k = 2, a reduced search about them (box ±0.4), and the full model at its result | 03:47–03:51 |
 | D3 | a scratch script: S1's variables with the drawn DAC (k0 = 30, q = 3) evaluated by full_figures at k = 2, 3 and tail : MR 4 : 1, 1 : 1, tt's code 17 and 18 (4 worker processes; §2.8, §2.10) | 06:00–06:15 |
 | D4 | `python3 -m jelly_gm.cli size --rate 1e6 --k 2 3 --passes 1 --popsize 3 --maxiter 1 --jobs 2 --out build/small.json` (the drawn DAC, the tail line, the cross-try; 3 min 03 s, infeasible: a smoke run, not a sizing) | 06:24–06:27 |
+| S3 | `python3 -m jelly_gm.cli size --rate 1e6 --jobs 8 --out build/full_size.json` (the written cell of §2.11 before eq. (2) was put back, defaults: k = 1…4, four starts, 16 jobs on 8 workers; 12 min 18 s, infeasible, binding thd@ff_cold at −41.64 dB against the kept −42 dB, closest candidate k = 1 with k = 3's design, gate sense_held, 31.97 µA; 524 239 reduced and 720 full corner evaluations; its record is tests/cases/size_S3.json; model figures, not simulated but for run C6 of docs/models.md §10.3) | 07:12:51–07:25:09 |
 | D5 | `python3 -m jelly_gm.cli size --rate 1e6 --k 2 3 --passes 1 --popsize 3 --maxiter 1 --jobs 8 --out build/smoke.json` (the written cell of §2.11, four starts, one a gate option; 63 s on 8 cores, infeasible, binding thd@ff_cold of the held gate's start at 44.0 µA: a smoke run, not a sizing) | 06:43:04–06:44:07 |
 
 Every figure below names its run. S1, S05 and S2 ran on T1's tables with the default settings
@@ -153,9 +154,10 @@ DR-27: run S1 chose k = 3 at 33.89 µA where its own design at k = 2 met every c
 of least worst-corner current is chosen, else the one of least violation (choose).
 
 ### 2.5 Excess phase of a composite M3 (DR-23)
-Since §2.11 the optimiser no longer adds eq. (2): the written cell's phase (ota.excess_phase with M3's
-units, composite_source_c_f) held ngspice's within 0.03° without it (docs/models.md §10.3). What
-follows is how runs S1…D4 added it.
+Since §2.11 eq. (2) is part of ota.excess_phase for the written cell (composite_lead_deg), beside the
+units' extra source capacitance (composite_source_c_f); with both the phase held ngspice's within
+0.1° at m = 2 (run S1's design) and m = 4 (run S3's), without eq. (2) 0.42° too lagging at m = 4
+(docs/models.md §10.2).
 The nodal model holds M3 lumped, which holds one unit at L_pair. m units in series add the
 diffusion lead of their longer channel,
 
@@ -300,7 +302,7 @@ as devices; the tables' model evaluates it (docs/models.md §10), so:
   small-signal Gm, e at each corner at code 16, moves the landing: the loop lands on
   Gm_ss = target·(1 + e_tt)/(1 + e) (replica_factor; the target pre-distorted at tt), and the
   reduced model holds the anchor's e;
-- the phase holds M3's units (composite_source_c_f) and adds no eq. (2);
+- the phase holds M3's units (composite_source_c_f) and eq. (2)'s lead, both in ota.excess_phase;
 - the area counts each drawn device (cell_gate_area_m2), the S1–S2 and hold capacitors.
 
 The gate option is held within a pass (a trust region does not flip it: the reduced model's
@@ -309,8 +311,10 @@ with the sense, the same with the gate held, and with the Krummenacher–Joehl c
 design.ota is the written cell with its DAC table and each corner's bias factor on its bench.
 At the plan's fixes (k = 2, tests/test_optimize.py's fixture) the full model gives, at v_ref 50 mV,
 e = −5.5 % at tt and −9.2 % at ff_cold with the sense, +0.8 % and +1.1 % with the gate held; the
-sense's THD at ff_cold −37.1 dB. No sizing has been run on this model yet, only the smoke run D5
-(signoff/pending: sim_in_loop; the next issue). The model's THD of the held gate reads about 7 dB
+sense's THD at ff_cold −37.1 dB. One default sizing has run on this model (S3, infeasible by 0.36 dB
+of THD at ff_cold, model figures), and the smoke run D5 (signoff/pending: sim_in_loop; the next
+issue). The model's THD of the sensed options is not to be trusted for a design's feasibility: at S3's
+design it reads up to 8 dB better than ngspice (docs/models.md §10.4). The model's THD of the held gate reads about 7 dB
 worse than ngspice's at run S1's sizes (docs/models.md §10.4): the searches judge that option
 pessimistically.
 
@@ -479,6 +483,7 @@ list was narrowed to 2 and 3 for time (§1).
 | S2 | 25 min 04 s (03:26:00–03:51:03 UTC) | 4 workers, beside S05 and P1 | 124 815 | 180 |
 | S05 | 25 min 13 s (03:26:00–03:51:13 UTC) | 4 workers, beside S2 and P1 | 124 813 | 180 |
 | D1 | about 3 min each, two side by side | 2 workers each | 724 | 50 |
+| S3 | 12 min 18 s (07:12:51–07:25:09 UTC), the written cell, 4 starts a k | 8 workers on 8 cores | 524 239 | 720 |
 
 Before the speed change (c096c03, the runs above) a full-model corner evaluation took about
 3–8 s on one core (run V1: 16 s for five corners) and a reduced one 10–23 ms (run V1); since
