@@ -631,14 +631,15 @@ def full_figures(v, k, fc_hz, spec, base, tables_dir=lookup.TABLES_DIR, counter=
         wire = WIRE_F_PER_M * (v["w_pair_m"] + v["rho"] * v["m3_series"] * v["w_pair_m"]) / 2 + 2e-15
         mu = _mu_p(name, v["l_pair_m"], tables_dir)
         phases, dphase, leads = {}, {}, {}
+        c12_drawn = c12_drawn_f(v)                                    # the drawn cap_cmim (cell_v2)
         for cc in sorted({0, code, 31}):
             pcc = units_of(params, units[cc], iu)
             ep = ota.excess_phase(pcc, name, 0, f_hz=fc_hz, tables_dir=tables_dir, c_wire_s_f=wire,
-                                  c_wire_12_f=v["c12_f"])
+                                  c_wire_12_f=c12_drawn)
             ph = ep["phase_deg"]
             leads[cc] = ep["composite_lead_deg"]
             ph2 = ota.excess_phase(pcc, name, 0, f_hz=fc_hz, tables_dir=tables_dir, c_wire_s_f=wire,
-                                   c_wire_12_f=v["c12_f"] + 10e-15)["phase_deg"]
+                                   c_wire_12_f=c12_drawn + 10e-15)["phase_deg"]
             phases[cc] = ph
             dphase[cc] = (ph2 - ph) / 10e-15
         p0 = units_of(params, units[0], iu)
@@ -737,6 +738,13 @@ def mismatch_row(gm_code_s, code_tt, sigma_ota, k, sigma_cm_v, slope_per_v, h=No
             "fixed_set_pct": 100 * fig["fixed_set"]["worst_abs"] + SYSTEMATIC_PCT,
             "sigma_pct": 100 * fig["sigma_all"], "n_out_of_range": fig["n_out_of_range"],
             "landing_code": code}
+
+
+def c12_drawn_f(v):
+    """The S1-S2 capacitor as the written cell draws it (jelly_gm.cell.mim_square: the kit's least
+    cap_cmim where c12_f lies below it; none for 0)."""
+    c = cell.mim_square(float(v["c12_f"]))
+    return float(c["c_f"]) if c else 0.0
 
 
 def _lead_scale(v, va):
@@ -1066,8 +1074,8 @@ def reduced_raw(v, k, anchor):
             i_a = c["itail_at_code_a"][key_a]
             if a.raw is not None:      # the anchor's tail in the reduced model's own terms (exact at the anchor)
                 i_a *= a.raw["itail16_tt_a"] / fa["itail16_tt_a"]
-            ph_0 = ph_a - c["dphase_dc12_deg_per_f"][key_a] * va["c12_f"]       # without the S1-S2 cap
-            phases[key] = (ph_0 * (cs / cs_a) + c["dphase_dc12_deg_per_f"][key_a] * v["c12_f"]) \
+            ph_0 = ph_a - c["dphase_dc12_deg_per_f"][key_a] * c12_drawn_f(va)       # without the S1-S2 cap
+            phases[key] = (ph_0 * (cs / cs_a) + c["dphase_dc12_deg_per_f"][key_a] * c12_drawn_f(v)) \
                 * (i_a / it_units[key]) + lead_a * _lead_scale(v, va)
         vsg = c["vsg_pair_v"] + c["n_pair"] * ut * math.log(
             (it_units[31] * v["l_pair_m"] / v["w_pair_m"]) / (c["itail_at_code_a"][31] * va["l_pair_m"] / va["w_pair_m"]))

@@ -820,3 +820,14 @@ def test_reduced_model_equals_the_full_at_a_sensed_anchor(sensed_pair, start):
         for key in (0, c["code"], 31):
             assert rc["phase_deg"][key] == pytest.approx(c["phase_deg"][key], abs=1e-6)
     assert r["mismatch"]["pct"] == pytest.approx(full["mismatch"]["pct"], abs=1e-6)
+
+
+def test_the_s1_s2_capacitor_is_read_as_drawn():
+    """The writer's cap_cmim: none for 0, the kit's least (1.145 um square, 2.15 fF) below it, about the
+    asked value above it (9.10 fF for run S1's 9.11 fF); a negative value fails."""
+    from jelly_gm import cell
+    assert o.c12_drawn_f({"c12_f": 0.0}) == 0.0
+    assert o.c12_drawn_f({"c12_f": 1e-16}) == pytest.approx(2.1497e-15, rel=1e-3)
+    assert o.c12_drawn_f({"c12_f": 9.11131e-15}) == pytest.approx(9.11e-15, rel=2e-3)
+    with pytest.raises(cell.CellError):
+        o.c12_drawn_f({"c12_f": -1e-15})

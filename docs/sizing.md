@@ -302,7 +302,9 @@ as devices; the tables' model evaluates it (docs/models.md §10), so:
   small-signal Gm, e at each corner at code 16, moves the landing: the loop lands on
   Gm_ss = target·(1 + e_tt)/(1 + e) (replica_factor; the target pre-distorted at tt), and the
   reduced model holds the anchor's e;
-- the phase holds M3's units (composite_source_c_f) and eq. (2)'s lead, both in ota.excess_phase;
+- the phase holds M3's units (composite_source_c_f) and eq. (2)'s lead, both in ota.excess_phase, and
+  the S1–S2 capacitor as drawn (c12_drawn_f: the kit's least cap_cmim, 2.15 fF, where c12_f lies below
+  it);
 - the area counts each drawn device (cell_gate_area_m2), the S1–S2 and hold capacitors.
 
 The gate option is held within a pass (a trust region does not flip it: the reduced model's
