@@ -307,7 +307,8 @@ def from_record(path, gate=None, candidate=False, base=None, tables_dir=lookup.T
     d = read_record(path, candidate)
     v, dac = d["variables"], d["dac"]
     ratio = optimize.TAIL_UNITS / int(v.get("mr_units", 1))
-    if dac["tail_over_reference"] != ratio:
+    # the record holds its numbers to 6 significant digits (optimize._plain): 4/3 is 1.33333 there
+    if not abs(float(dac["tail_over_reference"]) / ratio - 1) <= 1e-5:
         raise CellError(f"{path}: tail_over_reference {dac['tail_over_reference']} is not the variables' {ratio:g}")
     table, iu, _ = dac_table(d, path)
     base = json.loads(optimize.BASE_CELL.read_text()) if base is None else base

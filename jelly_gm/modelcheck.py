@@ -20,7 +20,7 @@ import math
 
 import numpy as np
 
-from jelly_gm import kit, ladder, optimize, ota
+from jelly_gm import ota
 
 GM_CODES = (0, 16, 31)
 VREF_V = (0.02, 0.05, 0.1)
@@ -87,32 +87,6 @@ def compare(model, sim):
 
 
 # ---- the model's side ----------------------------------------------------------------------------------
-
-def bias_factor(params, corner, code=16):
-    """The constant-gm bias's factor at a corner (architecture §2.5; optimize.full_figures): the pair's
-    n U_T over tt's, over the rppd sheet resistance's factor."""
-    if corner == "tt":
-        return 1.0
-    p = {**params, "bench": {**params["bench"], "bias_factor": {}}}
-    n_tt = ota.operating_point(p, "tt", code)["M1"]["n"] * float(ota.ut_v(27.0))
-    n_c = ota.operating_point(p, corner, code)["M1"]["n"] * float(ota.ut_v(kit.corner(corner)["temp_c"]))
-    return n_c / n_tt / optimize.rppd_factor(corner)
-
-
-def with_bias(params, corners=("tt", "ss_hot", "ff_cold", "sf", "fs")):
-    """A copy of the cell whose bench carries each corner's bias factor."""
-    out = {**params, "bench": {**params["bench"]}}
-    out["bench"]["bias_factor"] = {c: float(bias_factor(params, c)) for c in corners}
-    return out
-
-
-def node_swing_v(params, fc_hz, c_ac_f):
-    """The largest differential peak at an OTA's input for the thd row's tone (optimize.node_swings)
-    with the AC-coupling divider of Gin's two units' C_gg at tt, code 16."""
-    c_in = ota.operating_point(params, "tt", 16)["M1"]["cgg_f"]
-    g_ac = c_ac_f / (c_ac_f + ladder.OTA_UNITS["Gin"] * c_in)
-    return float(max(optimize.node_swings(fc_hz, g_ac).values()))
-
 
 def model_figures(params, corner, code, fc_hz, v_pk_v, c12_f=0.0):
     """The tables model's figures of the cell at a corner: Gm at GM_CODES, and at `code` the cell's

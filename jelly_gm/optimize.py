@@ -318,15 +318,17 @@ def follows_input_cm(v):
     return sensed(v) or int(v["gate"]) == GATES.index("kj")
 
 
-def tail_line(op, k, gate_sense, dac_units_total):
+def tail_line(op, k, gate_sense, dac_units_total, feed_series=1):
     """The shared tail gate line (DR-31) at one operating point: C_line = (8 + k) OTA units' tail gates
     (MT1, MT2, MC1, MC2, and the sense's feed of I_tail/16, an MT1 of 1/8 the width, where the gate is the
     sense) + MR's own gate + the DAC units' C_gd (every unit's drain is on the line; MD0's per unit);
     gm_MR from the operating point ((gm/ID)_MR I_ref, MR at the tails' L and density); tau = C_line/gm_MR.
-    Junction capacitance of the drains on the line is left out."""
+    The written cell's feed MF is read as its equivalent device (W/s at the unit's L); its s units in
+    series have s^2 times that gate area, so its C_gg counts s^2 times. Junction capacitance of the
+    drains on the line is left out."""
     c_ota = sum(op[d]["cgg_f"] for d in ("MT1", "MT2", "MC1", "MC2"))
     if gate_sense and "MF" in op:                  # the written cell's feed (its equivalent device)
-        c_ota += op["MF"]["cgg_f"]
+        c_ota += op["MF"]["cgg_f"] * int(feed_series) ** 2
     elif gate_sense:
         c_ota += op["MT1"]["cgg_f"] * SENSE_OVER_TAIL * 2
     c_dac = op["MD0"]["cgd_f"] / max(op["MD0"]["w_m"] / DAC_UNIT["w_m"], 1e-12) * dac_units_total
@@ -592,7 +594,9 @@ def full_figures(v, k, fc_hz, spec, base, tables_dir=lookup.TABLES_DIR, counter=
             / rppd_factor(name)
         bias[name] = b
         rep_err[name] = replica_error_pct(units_of(params, units[16], iu_tt * b), name, tables_dir)
-    e_tt = rep_err.get("tt", 0.0)
+    if "tt" not in rep_err:
+        raise OptimiseError("the specification has no corner tt: the replica's target is pre-distorted there")
+    e_tt = rep_err["tt"]
     for name in corners:
         c = kit.corner(name)
         temp = c["temp_c"]
@@ -645,7 +649,8 @@ def full_figures(v, k, fc_hz, spec, base, tables_dir=lookup.TABLES_DIR, counter=
         p0 = units_of(params, units[0], iu)
         op0 = ota.operating_point(p0, name, 0, tables_dir=tables_dir)
         op0["MD0"] = dac_unit_op(name, iu, ota.bias_nodes(p0, name, 0, tables_dir=tables_dir)["vpref_v"], tables_dir)
-        line = tail_line(op0, k, sensed(v), units[-1])
+        line = tail_line(op0, k, sensed(v), units[-1],
+                         feed_series=((params.get("sense") or {}).get("feed") or {}).get("series", 1))
         op31 = ota.operating_point(units_of(params, units[31], iu), name, 0, tables_dir=tables_dir)
         nodes31 = ota.bias_nodes(units_of(params, units[31], iu), name, 0, tables_dir=tables_dir)
         vsd_t = nodes31["vdd_v"] - nodes31["vs_v"]
@@ -1048,8 +1053,7 @@ def reduced_raw(v, k, anchor):
         if a.gcorr is not None:
             g_code = g_code * a.gcorr[name]
         c_node = mim * c["mim_factor"] + mos
-        need = wc * c_node[0] * replica_factor(c.get("replica_err_pct", 0.0),
-                                               fa["corners"]["tt"].get("replica_err_pct", 0.0))
+        need = wc * c_node[0] * replica_factor(c["replica_err_pct"], fa["corners"]["tt"]["replica_err_pct"])
         land = calibration.land(g_code, need, threshold_factor=threshold_factor(units))
         code = land["code"]
         fc_err = cutoff_error_pct(g_code[code], wc * total[0], c_node, total)

@@ -282,3 +282,15 @@ def test_the_records_bias_factors_reach_the_bench(rec, tmp_path):
         r["design"]["ota"]["bench"]["bias_factor"] = {"tt": 1.0, "ff_cold": bad}
         with pytest.raises(cell.CellError):
             cell.from_record(_write(tmp_path, r))
+
+
+def test_a_records_rounded_mirror_ratio_is_read(rec, tmp_path):
+    """tail : MR = 4 : 3 stands as 1.33333 in a record (6 digits); a ratio off by more than that fails."""
+    r = copy.deepcopy(rec)
+    r["design"]["variables"]["mr_units"] = 3
+    r["design"]["dac"]["tail_over_reference"] = 1.33333
+    c = cell.from_record(_write(tmp_path, r))
+    assert c["mirror"]["ref_fingers"] == 3 * c["mirror"]["tail_fingers_each"] // 4
+    r["design"]["dac"]["tail_over_reference"] = 1.3334
+    with pytest.raises(cell.CellError, match="tail_over_reference"):
+        cell.from_record(_write(tmp_path, r))

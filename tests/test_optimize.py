@@ -182,6 +182,11 @@ def test_tail_line_tau_against_dr31():
     assert ln["tau_s"] == pytest.approx(4.86e-6, rel=0.01)
     sense = o.tail_line(op, 3, 1, 40)           # the sense's feed: an MT1 of 1/8 the width an OTA unit
     assert sense["c_line_f"] - ln["c_line_f"] == pytest.approx(11 * 0.3e-12 / 8, rel=1e-12)
+    # the written cell's feed as its equivalent device: 2 units in series hold 4 times its gate
+    op_mf = dict(op, MF=dev(0.01e-12))
+    two = o.tail_line(op_mf, 3, 1, 40, feed_series=2)
+    assert two["c_line_f"] - ln["c_line_f"] == pytest.approx(11 * 4 * 0.01e-12, rel=1e-12)
+    assert o.tail_line(op_mf, 3, 1, 40)["c_line_f"] - ln["c_line_f"] == pytest.approx(11 * 0.01e-12, rel=1e-12)
     with pytest.raises(o.OptimiseError):
         o.line_tau_s(8.7e-12, 0.0)
     with pytest.raises(o.OptimiseError):
