@@ -83,6 +83,14 @@ def _parser():
     z.add_argument("--maxiter", default=None, help="DE generations (default optimize.DE_MAXITER)")
     z.add_argument("--limits", default=str(kit.LIMITS), help="the specification (default the project's copy)")
     z.add_argument("--tables", default=str(lookup.TABLES_DIR), help="folder of the .npz tables")
+    z.add_argument("--starts", nargs="+", default=None, help="the starts to search from (default all: "
+                   "optimize.STARTS, one a gate option)")
+    z.add_argument("--judge-dir", dest="judge_dir", default=None,
+                   help="the ngspice judge's run folder (default build/judge)")
+    z.add_argument("--model-only", dest="model_only", action="store_true",
+                   help="no ngspice judge: the model's figures alone (a study, never a design)")
+    z.add_argument("--mc-seeds", dest="mc_seeds", default=None,
+                   help="seeds of the final design's sigma/mean check (default optimize.MC_SEEDS)")
     w = sub.add_parser("cell", help="write the OTA of a sizing record: parameter file (schema v2) and netlist")
     w.add_argument("--record", required=True, help="the sizing record, e.g. docs/sizing_S1.json")
     w.add_argument("--out", required=True, help="the cell's parameter file to write")
@@ -126,15 +134,20 @@ def _size(args):
         rate_bps = float(args.rate)
         ks = [int(k) for k in args.k]
         jobs, passes, popsize, maxiter = (int(x) for x in (args.jobs, args.passes, args.popsize, args.maxiter))
+        mc_seeds = optimize.MC_SEEDS if args.mc_seeds is None else int(args.mc_seeds)
     except ValueError:
         print(f"jelly-gm size: --rate, --k, --jobs, --passes, --popsize and --maxiter must be numbers", file=sys.stderr)
         return 1
-    if not (rate_bps > 0) or not ks or min(ks) < 1 or min(jobs, passes, popsize, maxiter) < 1:
+    if args.starts is not None and not set(args.starts) <= set(optimize.STARTS):
+        print(f"jelly-gm size: --starts names none of {', '.join(optimize.STARTS)}", file=sys.stderr)
+        return 1
+    if not (rate_bps > 0) or not ks or min(ks) < 1 or min(jobs, passes, popsize, maxiter) < 1 or mc_seeds < 0:
         print("jelly-gm size: the rate, every k and the counts must be positive", file=sys.stderr)
         return 1
     try:
         rec, _ = optimize.size(rate_bps, ks, limits_path=args.limits, tables_dir=Path(args.tables), passes=passes,
-                               popsize=popsize, maxiter=maxiter, jobs=jobs,
+                               popsize=popsize, maxiter=maxiter, jobs=jobs, starts=args.starts, mc_seeds=mc_seeds,
+                               judge_dir=None if args.model_only else (args.judge_dir or optimize.JUDGE_DIR),
                                log=lambda line: print(line, flush=True))
         path = optimize.write_design(rec, args.out)
     except (optimize.OptimiseError, filters.FilterError, lookup.QueryError, kit.KitError, OSError) as err:
@@ -143,6 +156,8 @@ def _size(args):
     ev = rec["evaluations"]
     print(f"evaluations_reduced = {ev['reduced']}")
     print(f"evaluations_full_corner = {ev['full_corner']}")
+    print(f"candidates_judged = {ev.get('judged', 0)}")
+    print(f"ngspice_runs = {ev.get('ngspice_runs', 0)}")
     print(f"design = {path}")
     print(f"status = {rec['status']}")
     return 0

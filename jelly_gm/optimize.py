@@ -1401,11 +1401,46 @@ def _better(new, old, mode):
     return mn[1] < mo[1]
 
 
+def evaluate(v, k, fc_hz, spec, base, tables_dir, counter, margins=None, extra=None, judge=None, tag="eval",
+             reuse=None):
+    """One candidate: the full model's figures and, with a judge (the dict of judge_config), the candidate
+    written and simulated by ngspice (jelly_gm.judge): feasibility by the simulated figures, the model's kept
+    beside them. Returns {v, full (the figures the constraints read: merged when judged), model, sim, cons,
+    judge_error}. The full model's own failure raises as before."""
+    full = full_figures(v, k, fc_hz, spec, base, tables_dir, counter)
+    res = {"v": v, "full": full, "model": full, "sim": None, "judge_error": None}
+    if judge is None:
+        res["cons"] = constraints(full, spec, margins)
+    else:
+        from jelly_gm import judge as jg
+        figs, cons, sim, err = jg.judge(full, k, fc_hz, spec, Path(judge["dir"]) / tag, margins=margins,
+                                        run=judge.get("run") or kit.run_deck, annotate=judge.get("annotate"),
+                                        line_sim=judge.get("line_sim"), reuse=reuse)
+        res.update(full=figs, cons=cons, sim=sim, judge_error=err)
+        counter["judged"] = counter.get("judged", 0) + 1
+        counter["ngspice_runs"] = counter.get("ngspice_runs", 0) + (sim["runs"] if sim is not None else 0)
+        if err is not None:
+            counter["judge_failed"] = counter.get("judge_failed", 0) + 1
+    if extra is not None:
+        res["cons"].update(extra(res["full"]))
+    return res
+
+
+def _judged_note(res):
+    if res.get("judge_error"):
+        return f"; ngspice judge FAILED ({res['judge_error']})"
+    if res.get("sim") is not None:
+        return f"; judged by ngspice ({res['sim']['runs']} runs)"
+    return ""
+
+
 def _trust_passes(k, fc_hz, spec, base, tables_dir, start, passes, log, counter, popsize, maxiter, margins,
-                  extra, mode):
-    """Trust-region passes: search the reduced model about the anchor inside trust_box(); the full model
-    judges the result; a better result (_better) becomes the anchor and the radius grows x1.5 (up to
-    TRUST_MAX), a worse one is kept in the record and the radius halves; stop below TRUST_MIN."""
+                  extra, mode, judge=None, tag="k"):
+    """Trust-region passes: search the reduced model about the anchor inside trust_box(); the candidate is
+    evaluated (evaluate(): the full model and, with a judge, ngspice); a better result (_better, by the judged
+    figures) becomes the anchor and the radius grows x1.5 (up to TRUST_MAX), a worse one is kept in the record
+    and the radius halves; stop below TRUST_MIN. The anchor's figures are the judged ones, so the reduced
+    model is corrected at the anchor by the simulated figures (reduced_figures)."""
     cur = start
     radius = TRUST_START
     out = [start]
@@ -1416,23 +1451,22 @@ def _trust_passes(k, fc_hz, spec, base, tables_dir, start, passes, log, counter,
                               reach=mode, box=trust_box(cur["v"], radius))
         v_new = from_vector(x)
         try:
-            full_new = full_figures(v_new, k, fc_hz, spec, base, tables_dir, counter)
+            res = evaluate(v_new, k, fc_hz, spec, base, tables_dir, counter, margins, extra, judge,
+                           tag=f"{tag}/{'pass' if mode is None else 'reach'}{p}")
         except (OptimiseError, ota.QueryError, ValueError) as err:
             log(f"  k = {k}, {label} {p}: the full model can't evaluate the result ({err}); radius halved")
             radius /= 2
             if radius < TRUST_MIN:
                 break
             continue
-        res = {"pass": len(out), "v": v_new, "full": full_new, "cons": constraints(full_new, spec, margins)}
-        if extra is not None:
-            res["cons"].update(extra(full_new))
+        res["pass"] = len(out)
         out.append(res)
         b = binding(res["cons"])
         ok = _better(res, cur, mode)
-        log(f"  k = {k}, {label} {p}: I_DD {1e6 * worst_corner_current(full_new)[1]:.2f} uA, binding {b[0]} "
+        log(f"  k = {k}, {label} {p}: I_DD {1e6 * worst_corner_current(res['full'])[1]:.2f} uA, binding {b[0]} "
             f"(g = {b[3]:+.3f}); {'taken' if ok else 'refused'}, radius {radius:.3f}; {counter['reduced']} reduced, "
-            f"{counter['full_corner']} full corner evaluations")
-        if ok:
+            f"{counter['full_corner']} full corner evaluations{_judged_note(res)}")
+        if ok and not res.get("judge_error"):
             cur = res
             radius = min(radius * 1.5, TRUST_MAX)
         else:
@@ -1443,26 +1477,28 @@ def _trust_passes(k, fc_hz, spec, base, tables_dir, start, passes, log, counter,
 
 
 def optimise_k(k, fc_hz, spec, base, tables_dir=lookup.TABLES_DIR, passes=PASSES, start=None, log=print,
-               counter=None, popsize=DE_POPSIZE, maxiter=DE_MAXITER, margins=None, extra=None):
-    """One k: the full model at the start (the first OTA), then trust-region passes of least current
-    (_trust_passes). If the best is infeasible, passes of the binding row's reach: its least figure with
-    every other constraint met (merit with mode = that row). Returns the passes, the best and the reach."""
+               counter=None, popsize=DE_POPSIZE, maxiter=DE_MAXITER, margins=None, extra=None, judge=None, tag=None):
+    """One k: the start evaluated (the first OTA unless given; judged with a judge), then trust-region passes
+    of least current (_trust_passes). If the best is infeasible, passes of the binding row's reach: its least
+    figure with every other constraint met (merit with mode = that row). Returns the passes, the best and the
+    reach."""
     counter = counter if counter is not None else new_counter()
+    tag = tag or f"k{k}"
     v = _clip_to_bounds(start or start_design(base, fc_hz))
-    full = full_figures(v, k, fc_hz, spec, base, tables_dir, counter)
-    cons = constraints(full, spec, margins)
-    if extra is not None:
-        cons.update(extra(full))
-    first = {"pass": 0, "v": v, "full": full, "cons": cons}
-    log(f"  k = {k}, pass 0 (anchor): I_DD {1e6 * worst_corner_current(full)[1]:.2f} uA, binding "
-        f"{binding(cons)[0]} (g = {binding(cons)[3]:+.3f})")
+    first = evaluate(v, k, fc_hz, spec, base, tables_dir, counter, margins, extra, judge, tag=f"{tag}/pass0")
+    first["pass"] = 0
+    if first.get("judge_error"):
+        raise OptimiseError(f"the start can't be judged: {first['judge_error']}")
+    cons = first["cons"]
+    log(f"  k = {k}, pass 0 (anchor): I_DD {1e6 * worst_corner_current(first['full'])[1]:.2f} uA, binding "
+        f"{binding(cons)[0]} (g = {binding(cons)[3]:+.3f}){_judged_note(first)}")
     best, passes_out = _trust_passes(k, fc_hz, spec, base, tables_dir, first, passes, log, counter, popsize,
-                                     maxiter, margins, extra, None)
+                                     maxiter, margins, extra, None, judge, tag)
     reach = None
     if not feasible(best["cons"]):
         row = binding(best["cons"])[0].split("@")[0]
         r_best, _ = _trust_passes(k, fc_hz, spec, base, tables_dir, best, REACH_PASSES, log, counter, popsize,
-                                  maxiter, margins, extra, row)
+                                  maxiter, margins, extra, row, judge, tag)
         rc = r_best["cons"]
         reach = {"row": row, "v": r_best["v"], "full": r_best["full"], "cons": rc,
                  "row_g": max(g for kk, (_, _, g) in rc.items() if kk.split("@")[0] == row),
@@ -1485,7 +1521,8 @@ def best_pass(passes):
 
 
 def new_counter():
-    return {"reduced": 0, "reduced_failed": 0, "full_gm": 0, "full_corner": 0}
+    return {"reduced": 0, "reduced_failed": 0, "full_gm": 0, "full_corner": 0, "judged": 0, "judge_failed": 0,
+            "ngspice_runs": 0}
 
 
 # ---- what a binding row would take, the sweeps, the design record -----------------------------------
@@ -1706,20 +1743,38 @@ def design_record(rate_bps, cut, chosen, per_k, spec, counter):
     return _plain(rec)
 
 
+JUDGE_DIR = kit.project_root() / "build" / "judge"
+MC_SEEDS = 160                # the final design's sigma/mean by ngspice (DR-34: >= 160 seeds)
+
+
+def judge_config(judge_dir=JUDGE_DIR, run=None, annotate=None, line_sim=None):
+    """The judge's settings (picklable for the worker processes): its run folder and optional test doubles of
+    the ngspice runner, the wiring annotation and the line's bench; judge_dir None: the model alone."""
+    if judge_dir is None:
+        return None
+    return {"dir": str(judge_dir), "run": run, "annotate": annotate, "line_sim": line_sim}
+
+
 def size(rate_bps, ks=(1, 2, 3, 4), limits_path=kit.LIMITS, cell_rows_path=CELL_ROWS, tables_dir=lookup.TABLES_DIR,
-         passes=PASSES, popsize=DE_POPSIZE, maxiter=DE_MAXITER, log=print, margins=None, jobs=1):
-    """The whole sizing at one data rate: the cutoff (filters.cutoff), one optimise_k() a (k, start), the
-    best of the starts at each k, every k's best tried at every other k (cross_try, DR-27), the choice
-    among all the (k, design) pairs (choose: the feasible one of least worst-corner current, else the
-    least violation) and its design_record()."""
+         passes=PASSES, popsize=DE_POPSIZE, maxiter=DE_MAXITER, log=print, margins=None, jobs=1,
+         judge_dir=JUDGE_DIR, mc_seeds=MC_SEEDS, starts=None):
+    """The whole sizing at one data rate: the cutoff (filters.cutoff), one optimise_k() a (k, start) with every
+    candidate judged by ngspice (jelly_gm.judge; judge_dir None: the model alone, never a design), the best of
+    the starts at each k, every k's best tried at every other k (cross_try, DR-27), the choice among all the
+    (k, design) pairs (choose: the feasible one of least worst-corner current, else the least violation), the
+    chosen design's sigma/mean of Gm by mc_seeds ngspice seeds at tt (spread_check), and its design_record()."""
+    t0 = time.time()
     cut = filters.cutoff(rate_bps)
     spec = read_spec(limits_path, cell_rows_path)
     base = json.loads(BASE_CELL.read_text())
     counter = new_counter()
+    judge = judge_config(judge_dir)
+    names = list(STARTS) if starts is None else list(starts)
     log(f"jelly-gm size: rate {rate_bps:g} b/s, cutoff {cut.fc_hz / 1e3:.1f} kHz (eye {cut.eye_fraction:.3f}); "
-        f"k in {list(ks)}, {passes} passes, DE popsize {popsize}, maxiter {maxiter}")
-    args = [(k, cut.fc_hz, spec, base, tables_dir, passes, popsize, maxiter, margins, name)
-            for k in ks for name in STARTS]
+        f"k in {list(ks)}, {passes} passes, DE popsize {popsize}, maxiter {maxiter}; "
+        f"{'judged by ngspice in ' + str(judge_dir) if judge else 'the model alone (not judged)'}")
+    args = [(k, cut.fc_hz, spec, base, tables_dir, passes, popsize, maxiter, margins, name, judge)
+            for k in ks for name in names]
     got = []
     if jobs > 1:
         from concurrent.futures import ProcessPoolExecutor
@@ -1730,13 +1785,14 @@ def size(rate_bps, ks=(1, 2, 3, 4), limits_path=kit.LIMITS, cell_rows_path=CELL_
                 got.append(r)
     else:
         got = [_optimise_k_job(a, log) for a in args]
-    per_k, failed = [], []
+    per_k, failed, by_start = [], [], []
     for r, cnt, lines, err in got:
-        for key in counter:
-            counter[key] += cnt[key]
+        for key in cnt:
+            counter[key] = counter.get(key, 0) + cnt[key]
         if r is None:
             failed.append(err)
             continue
+        by_start.append(r)
         same = [q for q in per_k if q["k"] == r["k"]]
         if not same:
             per_k.append(r)
@@ -1744,23 +1800,111 @@ def size(rate_bps, ks=(1, 2, 3, 4), limits_path=kit.LIMITS, cell_rows_path=CELL_
             per_k[per_k.index(same[0])] = r
     if not per_k:
         raise OptimiseError("every (k, start) failed: " + "; ".join(failed))
-    cross_try(per_k, cut.fc_hz, spec, base, tables_dir, margins, jobs, log, counter)
+    cross_try(per_k, cut.fc_hz, spec, base, tables_dir, margins, jobs, log, counter, judge)
     cands = [dict(r["best"], k=r["k"], from_k=r["k"]) for r in per_k]
     cands += [t for r in per_k for t in r["tried"] if t.get("full") is not None]
     chosen = choose(cands)
     rec = design_record(rate_bps, cut, chosen, per_k, spec, counter)
     rec["failed"] = failed
+    rec["gate_choice"] = gate_table(by_start, chosen)
+    if judge is not None:
+        rec["judge"] = judged_record(chosen, counter)
+        if mc_seeds:
+            rec["spread_check"] = spread_check(chosen, Path(judge_dir) / "mc", mc_seeds, jobs, spec, margins)
+            counter["ngspice_runs"] = counter.get("ngspice_runs", 0) + rec["spread_check"]["runs"]
+            rec["evaluations"] = dict(counter)
+            rec["judge"]["ngspice_runs_total"] = counter.get("ngspice_runs", 0)
+    else:
+        rec["judge"] = None
+        rec["status"] = "not judged (the model alone): " + rec["status"]
+    rec["cost"] = {"wall_s_not_in_record": "printed by the command (docs/sizing.md section 6); not kept, so the "
+                                           "record is the same bytes for the same inputs"}
     log(f"jelly-gm size: {rec['status']}, k = {chosen['k']} (the design of k = {chosen['from_k']}'s search), worst-corner I_DD "
         f"{1e6 * rec['predicted']['supply_current_worst_a']:.2f} uA, binding {rec['binding']['constraint']}; "
-        f"{counter['reduced']} reduced-model and {counter['full_corner']} full-model corner evaluations")
+        f"{counter['reduced']} reduced-model and {counter['full_corner']} full-model corner evaluations, "
+        f"{counter.get('judged', 0)} candidates judged by {counter.get('ngspice_runs', 0)} ngspice runs "
+        f"({counter.get('judge_failed', 0)} failed); wall {time.time() - t0:.0f} s")
     return rec, per_k
 
 
-def cross_try(per_k, fc_hz, spec, base, tables_dir, margins, jobs, log, counter):
-    """DR-27: every k's best design (its variables) evaluated by the full model at every other k of per_k
-    (full_figures and constraints). Each entry of per_k gets "tried": [{k, from_k, v, full, cons}, or
-    {k, from_k, v, full None, error} where the full model failed]. Runs in jobs worker processes."""
-    args = [(q["k"], r["k"], r["best"]["v"], fc_hz, spec, base, tables_dir, margins)
+def gate_table(by_start, chosen):
+    """Why the gate option: every (k, start)'s best by its judged figures, {gate: {k: summary}}, and the chosen
+    one's gate with the reason (the feasible design of least worst-corner current, else the least violation)."""
+    out = {}
+    for r in by_start:
+        g = GATES[int(r["best"]["v"]["gate"])]
+        out.setdefault(g, {})[str(r["k"])] = dict(_summary(r["best"]), start=r.get("start"))
+    g = GATES[int(chosen["v"]["gate"])]
+    why = ("the feasible (k, design) of least worst-corner current by the simulated figures"
+           if feasible(chosen["cons"]) else "no option is feasible; the least violation by the simulated figures")
+    return {"chosen": g, "why": why, "by_gate": out}
+
+
+def judged_record(chosen, counter):
+    """The record's judge part: the simulated figures of the chosen design beside the model's (judge.compare),
+    every corner's simulated code, Gm, current, phase, THD, replica error, node-CM slope and saturation, the
+    line, and the counts."""
+    from jelly_gm import judge as jg
+    f = chosen["full"]
+    if not f.get("judged"):
+        return {"judged": False, "error": f.get("judge_error")}
+    sim = chosen["sim"]
+    corners = {}
+    for n, c in sim["corners"].items():
+        corners[n] = {"code": c["code"], "gm_sampled_s": c["gm_sampled_s"], "phase_fc_deg": c["phase_fc_deg"],
+                      "idd_cell_a": c["idd_cell_a"], "idd_block_a": f["corners"][n]["idd_a"],
+                      "thd_db": c["thd_db"], "replica_err_pct": c["replica_err_pct"],
+                      "node_cm": c["node_cm"], "all_saturated": c["all_saturated"],
+                      "not_saturated": c["not_saturated"], "runs": c["runs"]}
+    return {"judged": True, "by": "ngspice on the written cell's schematic netlist with the S1/S2 wiring annotated "
+                                  "from the first OTA's extracted cell (jelly_gm/judge.py, jelly_gm/wiring.py)",
+            "netlist_sha256": sim["netlist_sha256"], "v_ref_v": sim["v_ref_v"], "simulated": corners,
+            "line": sim["line"], "model_vs_sim": jg.compare(f), "model": f["model_figures"],
+            "mismatch_pct_sim_landing": f["mismatch"]["pct"],
+            "candidates_judged": counter.get("judged", 0), "judge_failed": counter.get("judge_failed", 0),
+            "ngspice_runs": counter.get("ngspice_runs", 0)}
+
+
+def spread_check(chosen, workdir, seeds, jobs, spec, margins=None):
+    """DR-34: the chosen design's sigma/mean of one OTA's Gm by ngspice over `seeds` fixed seeds at tt at tt's
+    simulated code, the bench's reference out of the draw (jelly_gm.mcspread), against the model's; the
+    mismatch row with the simulated sigma, and whether the row's margin covers the estimate's uncertainty
+    (the row's move when sigma rises by its relative standard error 1/sqrt(2(n - 1)))."""
+    from jelly_gm import mcspread, otasim
+    f = chosen["full"]
+    cell = otasim.load_cell(f["params"])
+    tt = f["corners"]["tt"]
+    path, _ = __import__("jelly_gm.judge", fromlist=["write_netlist"]).write_netlist(cell, Path(workdir))
+    gms = mcspread.gm_samples(cell, path, "tt", float(cell["bench"]["bias_factor"]["tt"]), int(tt["code"]),
+                              mcspread.SEEDS[:seeds], Path(workdir), jobs=max(1, jobs))
+    st = mcspread.sigma_over_mean(gms)
+    v = f["variables"]
+    units = f["units"]
+    k = chosen["k"]
+
+    def row(sig):
+        return mismatch_row(np.array(tt["gm_code_s"]), tt["code"], sig, k, f["spread"]["sigma_cm_draw_v"],
+                            f["spread"].get("slope_sim_per_v", f["spread"]["slope_per_v"]), threshold_factor(units),
+                            dac=(v["dac_k0"], dac_weights(v["dac_coarse"]), f["dac"]["sigma_unit_rel"]))["pct"]
+    s_sim, s_mod = st["sigma_over_mean"], f["spread"]["per_ota"]
+    m = dict(MARGINS if margins is None else margins)["cutoff_error_mismatch"]
+    move = row(s_sim * (1 + st["uncertainty_rel"])) - row(s_sim)
+    with_sim = row(s_sim)
+    lim = spec["rows"]["cutoff_error_mismatch"]["max"]
+    return {"seeds": seeds, "corner": "tt", "code": int(tt["code"]), "runs": len(gms), "sigma_over_mean_sim": s_sim,
+            "sigma_over_mean_model": s_mod, "ratio_model_over_sim": s_mod / s_sim, "uncertainty_rel": st["uncertainty_rel"],
+            "ci95": st.get("ci95"), "mean_gm_s": st["mean_s"],
+            "cutoff_error_mismatch_pct_with_sim_sigma": with_sim,
+            "cutoff_error_mismatch_met_with_sim_sigma": with_sim <= lim - m,
+            "row_move_at_one_standard_error_pct": move, "margin_pct": m, "margin_covers_uncertainty": m >= move}
+
+
+def cross_try(per_k, fc_hz, spec, base, tables_dir, margins, jobs, log, counter, judge=None):
+    """DR-27: every k's best design (its variables) evaluated at every other k of per_k (evaluate(): the full
+    model, and with a judge the simulated figures: the cell is the same at every k, so its corners are reused
+    and the tail line with 8 + k OTAs runs again). Each entry of per_k gets "tried": [{k, from_k, v, full,
+    cons}, or {k, from_k, v, full None, error} where the evaluation failed]. Runs in jobs worker processes."""
+    args = [(q["k"], r["k"], r["best"]["v"], fc_hz, spec, base, tables_dir, margins, judge, r["best"].get("sim"))
             for q in per_k for r in per_k if r["k"] != q["k"]]
     if jobs > 1 and len(args) > 1:
         from concurrent.futures import ProcessPoolExecutor
@@ -1772,8 +1916,8 @@ def cross_try(per_k, fc_hz, spec, base, tables_dir, margins, jobs, log, counter)
         r["tried"] = []
     by_k = {r["k"]: r for r in per_k}
     for res, cnt in got:
-        for key in counter:
-            counter[key] += cnt.get(key, 0)
+        for key in cnt:
+            counter[key] = counter.get(key, 0) + cnt[key]
         by_k[res["k"]]["tried"].append(res)
         if res["full"] is None:
             log(f"  cross-try: k = {res['from_k']}'s design at k = {res['k']}: FAILED: {res['error']}")
@@ -1781,24 +1925,25 @@ def cross_try(per_k, fc_hz, spec, base, tables_dir, margins, jobs, log, counter)
             b = binding(res["cons"])
             log(f"  cross-try: k = {res['from_k']}'s design at k = {res['k']}: I_DD "
                 f"{1e6 * worst_corner_current(res['full'])[1]:.2f} uA, "
-                f"{'feasible' if b[3] <= 0 else 'infeasible'}, binding {b[0]} (g = {b[3]:+.3f})")
+                f"{'feasible' if b[3] <= 0 else 'infeasible'}, binding {b[0]} (g = {b[3]:+.3f}){_judged_note(res)}")
     return per_k
 
 
 def _cross_job(args):
-    """One cross-try in a worker: ({k, from_k, v, full, cons} or with full None and the error, counter)."""
-    k, from_k, v, fc_hz, spec, base, tables_dir, margins = args
+    """One cross-try in a worker: ({k, from_k, v, full, cons, sim} or with full None and the error, counter)."""
+    k, from_k, v, fc_hz, spec, base, tables_dir, margins, judge, sim = args
     counter = new_counter()
     try:
-        full = full_figures(v, k, fc_hz, spec, base, tables_dir, counter)
-        return {"k": k, "from_k": from_k, "v": v, "full": full, "cons": constraints(full, spec, margins)}, counter
+        res = evaluate(v, k, fc_hz, spec, base, tables_dir, counter, margins, None, judge,
+                       tag=f"cross/k{k}_from_k{from_k}", reuse=sim)
+        return dict(res, k=k, from_k=from_k), counter
     except (OptimiseError, ota.QueryError, calibration.CalibrationError, ValueError) as err:
         return {"k": k, "from_k": from_k, "v": v, "full": None, "error": f"{type(err).__name__}: {err}"}, counter
 
 
 def _optimise_k_job(args, log=None):
-    """One k in a worker: (optimise_k's result, its evaluation counter, its log lines)."""
-    k, fc_hz, spec, base, tables_dir, passes, popsize, maxiter, margins, start = args
+    """One (k, start) in a worker: (optimise_k's result, its evaluation counter, its log lines)."""
+    k, fc_hz, spec, base, tables_dir, passes, popsize, maxiter, margins, start, judge = args
     lines = []
 
     def keep(line):
@@ -1807,9 +1952,10 @@ def _optimise_k_job(args, log=None):
             log(line)
     counter = new_counter()
     keep(f"  k = {k}: start '{start}'")
+    tag = f"k{k}_" + "".join(ch if ch.isalnum() else "_" for ch in start)
     try:
         r = optimise_k(k, fc_hz, spec, base, tables_dir, passes, start=STARTS[start](base, fc_hz), log=keep,
-                       counter=counter, popsize=popsize, maxiter=maxiter, margins=margins)
+                       counter=counter, popsize=popsize, maxiter=maxiter, margins=margins, judge=judge, tag=tag)
     except Exception as err:            # one (k, start) that fails is reported, the others go on
         keep(f"  k = {k}, start '{start}': FAILED: {type(err).__name__}: {err}")
         return None, counter, lines, f"k = {k}, start '{start}': {type(err).__name__}: {err}"

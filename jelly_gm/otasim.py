@@ -345,6 +345,39 @@ def replica(cell, netlist_path, corner_name, iref_a, v_refs_v, gm_small_s, workd
     return out
 
 
+HELD_T_HOLD_S = 10e-6          # G3 tracks at v_id = 0 for 10 us (the sense's tau ~ 0.64 us, DR-30)
+HELD_T_STEP_S = 11e-6          # v_id steps 1 us after the hold
+HELD_T_A_S = 13e-6             # the window of the DC reading: 13...15 us
+HELD_T_END_S = 15e-6
+HELD_EDGE_S = 10e-9            # TRACK's fall and v_id's rise
+HELD_STEP_S = 10e-9            # the transient's fixed step
+HELD_NAMES = ["idiff_a", "v_g3h_track_v", "v_g3h_held_v"]
+
+
+def replica_held(cell, netlist_path, corner_name, iref_a, v_refs_v, gm_small_s, workdir, run=kit.run_deck):
+    """The replica of gate sense_held at each steady v_ref (one transient each, benches/schematic/ota_held.sp):
+    M3's gate tracks at v_id = 0, is held (TRACK low), then v_id steps to v_ref; the steady i_outp - i_outn
+    over the window against the small-signal Gm: {v_ref: {gm_eff_s, error_pct, v_g3h_track_v, v_g3h_held_v}}."""
+    cell = load_cell(cell)
+    if cell["gate"] != "sense_held":
+        raise kit.KitError(f"replica_held needs the gate sense_held, not {cell['gate']}")
+    c = kit.corner(corner_name)
+    out = {}
+    for v in v_refs_v:
+        values = dict(bench_values(cell, iref_a), vid_v=f"{v:.6g}", t_hold_s=f"{HELD_T_HOLD_S:.6g}",
+                      t_hold_end_s=f"{HELD_T_HOLD_S + HELD_EDGE_S:.6g}", t_step_s=f"{HELD_T_STEP_S:.6g}",
+                      t_step_end_s=f"{HELD_T_STEP_S + HELD_EDGE_S:.6g}", t_a_s=f"{HELD_T_A_S:.6g}",
+                      t_end_s=f"{HELD_T_END_S:.6g}", step_s=f"{HELD_STEP_S:.6g}", t_win_s=f"{1e-6:.6g}")
+        values.pop("track_source")
+        values.pop("track_port")
+        figs = _run(run, deck("ota_held.sp", cell, netlist_path, c, values), Path(workdir) / f"held_{v * 1e3:g}mV",
+                    HELD_NAMES)
+        out[v] = dict(replica_derive(figs["idiff_a"], v, gm_small_s),
+                      v_g3h_track_v=_need(figs["v_g3h_track_v"], "v_g3h_track_v"),
+                      v_g3h_held_v=_need(figs["v_g3h_held_v"], "v_g3h_held_v"))
+    return out
+
+
 # ---- the full set ------------------------------------------------------------------------------------
 
 def measure(cell, netlist_path, corner_name, bias_factor, v_pk_v, fc_hz, workdir, code=16,
