@@ -1003,3 +1003,101 @@ kj −18.1 dB (M3 not sized for it).
 - The optimiser evaluates the written cell in this model (docs/sizing.md §2.11), but its passes do not
   simulate their candidates yet (signoff/pending, unbuilt:step:sim_in_loop), and no sizing has been
   run on it (a smoke run only, D5 of docs/sizing.md §1).
+
+## 11. σ/mean of Gm by 160 seeds on the written cell (design review DR-24, DR-34)
+
+DR-34 keeps the model's σ in the loop and asks for the final design's figure by ≥ 160 seeds in
+ngspice; DR-24 keeps the bench's reference out of the draw. jelly_gm/mcspread.py measures it:
+`python3 -m jelly_gm.mcspread CELL.json NETLIST.spice --code 16 --seeds 160 --jobs 8 --workdir D`.
+
+### 11.1 Deck, seeds and statistic
+
+benches/schematic/ota_mc.sp is the AC bench of docs/ota.md §11.2 (ota_ac.sp) at one seed: the corner's
+`.lib cornerMOShv.lib mos_<process>` becomes `mos_<process>_mismatch` (its model subcircuits draw each
+instance's V_T, mobility, W and L by agauss), `.options seed=N` fixes the draw, and the PBIAS diode XR
+carries `mm_ok=0`. One AC run at 1 kHz a seed prints Gm = real(i_outp − i_outn) for ±0.5 V inputs at VCM.
+Seeds 1…160 (mcspread.SEEDS), one run folder each, one ngspice thread a run. A failed run, a missing or
+garbled gm_re_s, or an operating point found only by ngspice's transient op after gmin and source
+stepping failed (§11.3) raises; no seed is dropped. Over n samples:
+
+    (11.1)  s/m = std(Gm, ddof 1)/mean(Gm),   u = 1/√(2(n − 1)),   95 %: s/m·(1 ∓ 1.96·u)
+
+u is the relative uncertainty of a normal sample's σ: 5.6 % at n = 160, 11.3 % at n = 40.
+
+XR out of the draw (scratch run MC0, 2026-12-22 08:00:43 UTC, seeds 1, 2, 3): V(PBIAS) 2.480205 V at
+every seed with mm_ok=0, equal to the op bench's value on mos_tt; with mm_ok=1 2.480274, 2.480369,
+2.480065 V.
+
+### 11.2 Figure at tt, code 16, b = 1.0 (run S1's design, build/cell/ota.json)
+
+| | σ/mean of Gm | source |
+|---|---|---|
+| ngspice, 160 seeds (n = 160, mean Gm 6.0302 µS, σ 0.16476 µS, Gm 5.629…6.475 µS) | **2.732 %**, 95 %: 2.432…3.032 % | run MC1 |
+| model, ota.gm_spread(cell, "tt", 16, shared_reference=True): total | **1.842 %** | run MC1 (`--model`) |
+| — M3's threshold (m3_vt) | 1.691 % | |
+| — the pair's threshold (pair_vt) | 0.546 % | |
+| — β of M3 and the pair (m3_pair_beta) | 0.391 % | |
+| — the tails (tails) | 0.289 % | |
+
+The model lies 32.6 % below ngspice, outside the 95 % interval: **a miss**. Run MC1: 2026-12-22
+07:58:48 UTC, 14.3 s wall with 8 jobs (0.090 s a seed). Run MC2, the same command with 4 jobs at
+07:59:04 UTC, gave the same figure to the printed digit in 8.2 s (0.051 s a seed); a first run of the
+same command at 07:54:49 UTC took 54.6 s with 8 jobs (0.34 s a seed) while the machine's other work
+held its load near 7 on 8 cores, again with the same figure. One run alone takes 0.19 s.
+
+### 11.3 Where the model falls short (scratch runs MC3, MC4)
+
+Run MC3 (2026-12-22 07:56:30–07:57:59 UTC, a script in /tmp, not committed): the same 160 seeds with
+one device group in the draw, every other device `mm_ok=0` (so each group's draw is its own):
+
+| group in the draw | σ/mean of Gm (ngspice) | 95 % | model term |
+|---|---|---|---|
+| pair XM1, XM2 | 0.011 % | 0.010…0.012 % | 0.546 % (pair_vt) |
+| M3 (XM3_1, XM3_2) | 1.070 % | 0.952…1.187 % | 1.691 % (m3_vt), 0.391 % (β) |
+| tails XMT1, XMT2 | 0.099 % | 0.088…0.110 % | 0.289 % |
+| CMFB tails and pairs XMC* | 1.473 % | 1.311…1.635 % | none |
+| loads XML1…3 | 1.618 % (159 seeds: seed 42 below) | 1.440…1.797 % | none |
+| sense feed XMF* | 0.052 % | 0.046…0.057 % | none |
+| sense shifter XMX* | 0.470 % | 0.419…0.522 % | none |
+| sense sink XMK* | 0.301 % | 0.268…0.334 % | none |
+| root sum of squares | 2.50 % | | 1.84 % |
+
+The groups' root sum of squares, 2.50 %, lies inside MC1's interval. Readings:
+
+- CMFB and loads, left out by §4.9 ("the loads, the CMFB and ML3 leave Gm alone while the outputs are
+  held"): with the sense that is no longer so, since the sink MK's gate is NCM, ML3's diode. Run MC4
+  (2026-12-22 08:00 UTC, scratch) printed V(NCM) and V(G3) − V(X) at each seed: with the loads alone in
+  the draw σ(V_NCM) 3.33 mV, σ(V_G3 − V_X) 0.80 mV, and ln Gm correlates +1.000 with V_NCM and −1.000
+  with V_G3 − V_X; with the CMFB alone 3.03 mV, 0.73 mV, the same correlations. Their mismatch moves
+  the sink's current, MX's V_SG, M3's gate against X, and ρ.
+- The pair's threshold: the sense lifts M3's gate with the sources' log-mean (DR-30), so a pair
+  device's threshold, which moves the sources, barely moves ρ (0.011 % against 0.546 %).
+- M3: the model reads M3's area as the equivalent single device (degen w_finger × fingers =
+  40.5 µm by 0.669 µm, 27.1 µm²); the netlist draws two series units of 81.0 µm by 0.669 µm
+  (54.3 µm² each). A reading of ota.gm_spread and the netlist, not a run: it would explain part of
+  1.69 % (model, threshold alone) against 1.07 % (ngspice).
+- The tails' 0.29 % against 0.10 % is not explained here.
+
+In MC3's loads group, seed 42's operating point was found only by the transient op after gmin and
+source stepping failed, and Gm read 1.7 nS (σ/mean 8.12 % with it); an op printed in the same deck
+before the AC landed elsewhere again (V_X 3.27 V, M3 off). The cell under this draw has more than one
+operating point ngspice can land on. mcspread now raises on such a run (mcspread.op_trusted); MC1's
+160 runs have none.
+
+### 11.4 Tests (tests/test_mcspread.py) and what is not covered
+
+The statistic on made-up arrays (a known σ/mean, both orders, two samples pass, one fails, NaN and ±inf
+fail, a mean not above zero fails); the deck's text (the section swapped at tt and ss_hot, XR's
+mm_ok=0, the seed; no or two MOS lines and the process nokit fail; bad seeds fail); stand-in runners: a
+failed seed, a garbled, NaN or missing gm_re_s, an untrusted op log, a repeated seed or none fail; 24
+ngspice runs on run S1's cell (seeds 1…8 twice give identical Gm, 9…16 other Gm), jobs 2, 2.5 s; and
+the miss of §11.2 as a strict xfail, test_the_model_within_160_seeds_interval (the model inside the
+160 seeds' 95 % interval; 160 runs, up to 4 jobs, 8.3 s). The file took 12.1 s, 25 passed and 1 xfailed (run MC5:
+`PYTHONPATH=$PWD python3 -m pytest -q -s -rxX tests/test_mcspread.py`, 2026-12-22 08:01:31 UTC, 8 cores).
+
+Not covered: one corner (tt), one code (16), one design; the schematic, not the extracted cell; the
+capacitors and resistors stay out of the draw (cap_typ, res_typ); the 95 % interval is the normal
+approximation (11.1), not a χ² interval; the kit draws anew when the device list changes (DR-34), so
+two designs' figures come from different draws. The model's figure is 33 % low at this design: the
+loop's σ by the model (DR-34) under-reads the written cell with the sense until §4.9 carries the CMFB,
+load and sense terms and the sense's cancellation of the pair's term.
