@@ -20,7 +20,7 @@ the specification (one ngspice thread a run, one folder a run, counts not second
             otasim.op), the node-CM slope (otasim.node_cm, two AC runs), THD at the ladder's node swing
             full["v_pk_v"] (otasim.thd);
   line      the shared tail line's settling at the model's slowest corner, code 0 side of the SAR's largest jump
-            (jelly_gm.linesim, DR-31), with 8 + k OTAs on the line.
+            (jelly_gm.linesim, DR-31; optimize.sar_largest_jump_codes), with 8 + k OTAs on the line.
 
 merge() puts the simulated figures in the place of the model's (the per-corner code, residual, Gm(code), trim
 range, supply current (8 + k) I_cell + I_ref + overheads, THD, phase at codes 0, landed and 31, the replica's
@@ -234,14 +234,18 @@ def simulate(full, k, fc_hz, workdir, v_ref_v=None, run=kit.run_deck, annotate=N
 
 
 def simulate_line(cell, netlist_path, full, k, workdir, run=kit.run_deck, line_sim=None):
-    """The tail line at the model's slowest corner: the SAR's largest jump (linesim.largest_jump_codes) with
-    8 + k OTAs on the line; {corner, code_from, code_to, t_settle_s, tau_s, runs}."""
-    from jelly_gm import linesim, optimize
+    """The tail line at the model's slowest corner: the SAR's largest jump with
+    8 + k OTAs on the line (optimize.sar_largest_jump_codes); {corner, code_from, code_to, t_settle_s, tau_s,
+    runs}."""
+    from jelly_gm import optimize
     units = cell["bench"]["units_by_code"]
     corner = full["line"]["slowest_corner"]
-    a, b = linesim.largest_jump_codes(units)
+    a, b = optimize.sar_largest_jump_codes(units)
     jump, step = optimize.sar_largest_jump(units)
-    fn = linesim.line_settle if line_sim is None else line_sim
+    if line_sim is None:
+        from jelly_gm import linesim
+        line_sim = linesim.line_settle
+    fn = line_sim
     r = fn(cell, netlist_path, corner, k, a, b, step, workdir, run=run)
     return {"corner": corner, "code_from": a, "code_to": b, "jump_rel": jump, "step_rel": step, **r}
 

@@ -368,6 +368,19 @@ def sar_largest_jump(units):
     return best, float(np.min(np.diff(u) / u[1:]))
 
 
+def sar_largest_jump_codes(units):
+    """The (from, to) codes of sar_largest_jump's largest jump (the first such pair in its traversal)."""
+    u = np.asarray(units, float)
+    best, pair = -1.0, None
+    for x in range(calibration.N_CODES):
+        seq = [16] + [(x & ~((1 << (b + 1)) - 1)) | (1 << b) for b in (3, 2, 1, 0)] + [x]
+        for a, b in zip(seq[:-1], seq[1:]):
+            j = abs(u[b] - u[a]) / u[b]
+            if j > best:
+                best, pair = j, (int(a), int(b))
+    return pair
+
+
 def line_figures(corners, units):
     """The line's record from each corner's tail_line at code 0: the slowest corner's tau, the SAR's
     largest jump and finest step, the time to a tenth of a step, and the FSM's wait (FSM_SETTLE_PERIODS

@@ -836,3 +836,16 @@ def test_the_s1_s2_capacitor_is_read_as_drawn():
     assert o.c12_drawn_f({"c12_f": 9.11131e-15}) == pytest.approx(9.11e-15, rel=2e-3)
     with pytest.raises(cell.CellError):
         o.c12_drawn_f({"c12_f": -1e-15})
+
+
+def test_the_largest_jumps_codes_in_both_orders():
+    """sar_largest_jump_codes names the pair whose jump sar_largest_jump reports; a table and one with
+    another step made the largest give other pairs."""
+    u = np.array(o.dac_units(30, 3), float)
+    a, b = o.sar_largest_jump_codes(u)
+    assert abs(u[b] - u[a]) / u[b] == pytest.approx(o.sar_largest_jump(u)[0])
+    u2 = u.copy()
+    u2[24:] += 40.0                           # code 24 and up lifted: a jump into code 24 or out of it is larger
+    a2, b2 = o.sar_largest_jump_codes(u2)
+    assert abs(u2[b2] - u2[a2]) / u2[b2] == pytest.approx(o.sar_largest_jump(u2)[0])
+    assert (a2, b2) != (a, b)
