@@ -1887,7 +1887,10 @@ def spread_check(chosen, workdir, seeds, jobs, spec, margins=None):
     f = chosen["full"]
     cell = otasim.load_cell(f["params"])
     tt = f["corners"]["tt"]
-    path, _ = __import__("jelly_gm.judge", fromlist=["write_netlist"]).write_netlist(cell, Path(workdir))
+    from jelly_gm import netlist as netmod
+    path = Path(workdir) / "ota.spice"            # Gm at 1 kHz: the S1/S2 wiring is left out
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(netmod.ota_subckt(cell))
     gms = mcspread.gm_samples(cell, path, "tt", float(cell["bench"]["bias_factor"]["tt"]), int(tt["code"]),
                               mcspread.SEEDS[:seeds], Path(workdir), jobs=max(1, jobs))
     st = mcspread.sigma_over_mean(gms)
