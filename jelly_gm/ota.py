@@ -1165,22 +1165,26 @@ def small_signal(params, corner, code, vcm_v=None, tables_dir=TABLES_DIR):
 SENSE_SOURCES = ("MF", "MX", "MK")
 
 
-def sense_transfer(ss, f_hz=0.0, c_s_f=0.0, c_12_f=0.0):
+def sense_transfer(ss, f_hz=0.0, c_s_f=0.0, c_12_f=0.0, c_in_same_f=0.0, c_in_cross_f=0.0):
     """The source nodes with M3's middle node X (three nodes, M3 as two halves of 2 g3 each, C_x at X):
     {'gm': (i_outp - i_outn)/v_id, 'MF': .../i into X, 'MX': .../i out of X, 'MK': ..., 'M3a', 'M3b'}
     (complex). The feed MF and the shifter MX inject at X; the sink MK only moves V_G3, which changes
     M3's current by dI/dV_G = (I_F - I_R)/(n U_T) = 0 at balance (VDS = 0), so its transfer is 0. With
     equal sides X carries no differential signal and the MF, MX transfers vanish; they are computed,
-    not assumed (architecture §2.3, the sense; design review DR-25)."""
+    not assumed (architecture §2.3, the sense; design review DR-25). c_in_same_f, c_in_cross_f: wiring
+    from each source to its own input and to the opposite one (nodal_transfer)."""
     jw = 2j * np.pi * f_hz
     cs1, cs2 = (c_s_f, c_s_f) if np.ndim(c_s_f) == 0 else tuple(c_s_f)
+    ci1, ci2 = _pair_of(c_in_same_f)
+    cx1, cx2 = _pair_of(c_in_cross_f)
     gh = 2.0 * ss["g3"]
     y12 = jw * c_12_f
-    y = np.array([[ss["gms1"] + ss["gt1"] + gh + y12 + jw * (ss["cgs1"] + ss["c3"] + ss["cgdt1"] + cs1), -gh, -y12],
+    y = np.array([[ss["gms1"] + ss["gt1"] + gh + y12 + jw * (ss["cgs1"] + ss["c3"] + ss["cgdt1"] + cs1 + ci1 + cx1), -gh, -y12],
                   [-gh, 2 * gh + jw * ss["c_x"], -gh],
-                  [-y12, -gh, ss["gms2"] + ss["gt2"] + gh + y12 + jw * (ss["cgs2"] + ss["c3"] + ss["cgdt2"] + cs2)]])
+                  [-y12, -gh, ss["gms2"] + ss["gt2"] + gh + y12 + jw * (ss["cgs2"] + ss["c3"] + ss["cgdt2"] + cs2 + ci2 + cx2)]])
     vg1, vg2 = 0.5, -0.5
-    cases = {"gm": (np.array([(ss["gm1"] + jw * ss["cgs1"]) * vg1, 0.0, (ss["gm2"] + jw * ss["cgs2"]) * vg2]),
+    cases = {"gm": (np.array([(ss["gm1"] + jw * ss["cgs1"]) * vg1 + jw * (ci1 * vg1 + cx1 * vg2), 0.0,
+                              (ss["gm2"] + jw * ss["cgs2"]) * vg2 + jw * (ci2 * vg2 + cx2 * vg1)]),
                     (-ss["gm2"] + jw * ss["cgd2"]) * vg2 - (-ss["gm1"] + jw * ss["cgd1"]) * vg1),
              "MF": (np.array([0.0, 1.0, 0.0]), 0.0), "MX": (np.array([0.0, -1.0, 0.0]), 0.0),
              "MK": (np.array([0.0, 0.0, 0.0]), 0.0),
@@ -1192,7 +1196,12 @@ def sense_transfer(ss, f_hz=0.0, c_s_f=0.0, c_12_f=0.0):
     return out
 
 
-def nodal_transfer(ss, f_hz=0.0, c_s_f=0.0, c_12_f=0.0):
+def _pair_of(c_f):
+    """(S1's, S2's) of one value for both or a pair."""
+    return (c_f, c_f) if np.ndim(c_f) == 0 else tuple(c_f)
+
+
+def nodal_transfer(ss, f_hz=0.0, c_s_f=0.0, c_12_f=0.0, c_in_same_f=0.0, c_in_cross_f=0.0):
     """Solve the two source nodes (KCL at S1 and S2, outputs and gates at AC ground but the
     driven input) and return {'gm': (i_outp - i_outn)/v_id, source: (i_outp - i_outn)/i_k}
     (complex). v_id drives INP by +v_id/2 and INN by -v_id/2. A source current i_k flows
@@ -1201,15 +1210,22 @@ def nodal_transfer(ss, f_hz=0.0, c_s_f=0.0, c_12_f=0.0):
         Y11 = gms1 + g_t1 + g3 + jw(C_gs1 + C_3 + C_gd,t1 + C_s1) + jw C_12,  Y12 = -(g3 + jw C_12);
     the input drives S1 through gm1 + jw C_gs1, and C_gd of a pair device carries jw C_gd v_g
     into its drain (the held output). c_s_f: further capacitance from each source to AC
-    ground (junctions, wiring), one value for both or a pair (S1, S2); c_12_f: between them."""
+    ground (junctions, wiring), one value for both or a pair (S1, S2); c_12_f: between them.
+    c_in_same_f: wiring from each source to its own input (INP-S1, INN-S2), in parallel with C_gs;
+    c_in_cross_f: from each source to the opposite input (INN-S1, INP-S2), driven by that input
+    (DR-34); each one value for both or a pair (S1, S2). Both are on the diagonal of Y and inject
+    jw C v_g of their input into the source."""
     jw = 2j * np.pi * f_hz
     cs1, cs2 = (c_s_f, c_s_f) if np.ndim(c_s_f) == 0 else tuple(c_s_f)
+    ci1, ci2 = _pair_of(c_in_same_f)
+    cx1, cx2 = _pair_of(c_in_cross_f)
     y12 = ss["g3"] + jw * c_12_f
-    y = np.array([[ss["gms1"] + ss["gt1"] + y12 + jw * (ss["cgs1"] + ss["c3"] + ss["cgdt1"] + cs1), -y12],
-                  [-y12, ss["gms2"] + ss["gt2"] + y12 + jw * (ss["cgs2"] + ss["c3"] + ss["cgdt2"] + cs2)]])
+    y = np.array([[ss["gms1"] + ss["gt1"] + y12 + jw * (ss["cgs1"] + ss["c3"] + ss["cgdt1"] + cs1 + ci1 + cx1), -y12],
+                  [-y12, ss["gms2"] + ss["gt2"] + y12 + jw * (ss["cgs2"] + ss["c3"] + ss["cgdt2"] + cs2 + ci2 + cx2)]])
     vg1, vg2 = 0.5, -0.5
     cd = jw * ss.get("gate_drive_f", 0.0)          # M3's gates driven by the inputs (kj)
-    cases = {"gm": (np.array([(ss["gm1"] + jw * ss["cgs1"] + cd) * vg1, (ss["gm2"] + jw * ss["cgs2"] + cd) * vg2]),
+    cases = {"gm": (np.array([(ss["gm1"] + jw * ss["cgs1"] + cd) * vg1 + jw * (ci1 * vg1 + cx1 * vg2),
+                              (ss["gm2"] + jw * ss["cgs2"] + cd) * vg2 + jw * (ci2 * vg2 + cx2 * vg1)]),
                     (-ss["gm2"] + jw * ss["cgd2"]) * vg2 - (-ss["gm1"] + jw * ss["cgd1"]) * vg1),
              "M1": (np.array([-1.0, 0.0]), -1.0), "M2": (np.array([0.0, -1.0]), 1.0),
              "M3": (np.array([-1.0, 1.0]), 0.0), "MT1": (np.array([1.0, 0.0]), 0.0),
@@ -1438,11 +1454,14 @@ def offset_sigma(params, corner, code=16, vcm_v=None, tables_dir=TABLES_DIR):
 # ---- 6. excess phase ----
 
 def excess_phase(params, corner, code=16, f_hz=1.1e6, vcm_v=None, tables_dir=TABLES_DIR,
-                 c_wire_s_f=0.0, c_wire_12_f=0.0, junctions=True, fc_hz=None):
+                 c_wire_s_f=0.0, c_wire_12_f=0.0, junctions=True, fc_hz=None, c_wire_in_same_f=0.0,
+                 c_wire_in_cross_f=0.0):
     """Phase of Gm at f_hz from nodal_transfer() with the tables' C_gs, C_gd of the pair, M3's
     gate capacitance at each source, the tails' C_gd, the junctions of source_junctions_f()
     (junctions=False leaves them out) and optional wiring: c_wire_s_f from each source to
-    ground (one value for both or a pair S1, S2), c_wire_12_f between S1 and S2. Returns
+    ground (one value for both or a pair S1, S2), c_wire_12_f between S1 and S2, c_wire_in_same_f
+    from each source to its own input and c_wire_in_cross_f to the opposite one (DR-34; the S1/S2
+    wiring of jelly_gm.wiring.model_caps_f; nodal_transfer()). Returns
     phase_deg, |Gm| (gm_s), the equivalent pole f_p = f/tan(-phase) (negative for a lead), the
     plan's rule for the ladder's -3 dB shift, 1.7 fc/f_p (DR-15; fc = f_hz unless given), and
     c_junction_f. The ladder's own model of that shift is jelly_gm.ladder.cutoff_shift_from_pole
@@ -1453,7 +1472,8 @@ def excess_phase(params, corner, code=16, f_hz=1.1e6, vcm_v=None, tables_dir=TAB
     v2 = schema_of(params) == 2
     ce = composite_source_c_f(params, ss["op"], corner) if v2 else 0.0
     cs = (cj[0] + cw[0] + ce, cj[1] + cw[1] + ce)
-    g = (sense_transfer if "c_x" in ss else nodal_transfer)(ss, f_hz, cs, c_wire_12_f)["gm"]
+    g = (sense_transfer if "c_x" in ss else nodal_transfer)(ss, f_hz, cs, c_wire_12_f, c_wire_in_same_f,
+                                                            c_wire_in_cross_f)["gm"]
     lead = 0.0
     m = int(params["degen"].get("series", 1))
     if v2 and m > 1:
