@@ -15,11 +15,12 @@ with that wiring annotated. The method:
   2. The table (cells/ota_s_wiring.json, written by `python3 -m jelly_gm.wiring`) holds those
      sums in farads and the first OTA's scaling length L_ref = W_pair + W_M3 (one side's pair,
      8 x 15 um, plus M3, 2 x 11.25 um: 142.5 um), read from the first OTA's parameter file.
-  3. annotation_f() scales each entry to a candidate by (W_pair + W_M3,unit)/L_ref. The scaling
+  3. annotation_f() scales each entry to a candidate by (W_pair + W_M3)/L_ref. The scaling
      law: the S1/S2 wiring runs along the devices' widths (the source straps of the pair's fingers
-     and of M3's unit next to each source), so its capacitance grows with the width it spans.
-     W_pair = w_finger_m x fingers (one side); W_M3,unit = degen unit_w_m (the width of one
-     series unit of M3, cell.py's schema 2), or w_finger_m x fingers for the first OTA's file.
+     and of M3's drawn units), so its capacitance grows in proportion to the width it spans.
+     W_pair = w_finger_m x fingers (one side); W_M3 = the composite's drawn units' total width,
+     degen unit_w_m x series (cell.py's schema 2 stores one unit's width in unit_w_m and the
+     number of series units in series), or w_finger_m x fingers for the first OTA's file.
   4. annotate_subckt() writes one C line a capacitor before `.ends ota` of a netlist for the
      judge's schematic runs; model_caps_f() groups the capacitors for ota.excess_phase().
 
@@ -116,12 +117,14 @@ def s_caps_of_extracted(text):
 
 
 def reference_length_m(params):
-    """L_ref = W_pair + W_M3 of a parameter file: one side's pair (w_finger_m x fingers) plus M3's unit
-    (degen unit_w_m, or w_finger_m x fingers where the file has no units: the first OTA's)."""
+    """(W_pair + W_M3, W_pair, W_M3) of a parameter file: one side's pair (w_finger_m x fingers) plus M3's
+    drawn units in all (degen unit_w_m x series, or w_finger_m x fingers where the file has no units:
+    the first OTA's)."""
     try:
         pr, dg = params["pair"], params["degen"]
         w_pair = float(pr["w_finger_m"]) * int(pr["fingers"])
-        w3 = float(dg["unit_w_m"]) if "unit_w_m" in dg else float(dg["w_finger_m"]) * int(dg["fingers"])
+        w3 = (float(dg["unit_w_m"]) * int(dg["series"]) if "unit_w_m" in dg
+              else float(dg["w_finger_m"]) * int(dg["fingers"]))
     except (KeyError, TypeError) as err:
         raise ValueError(f"the cell lacks the pair's or M3's width: {err}") from None
     if not (w_pair > 0 and w3 > 0):
@@ -144,7 +147,7 @@ def table_of(caps, params_ref, source, command, digest=""):
         "source_sha256": digest,
         "about": "S1/S2 wiring capacitors summed per (S-node, net), nets renamed to the schema-2 cell's "
                  "(pref -> PBIAS; other internal nets and the DAC's ports -> VSS, AC ground for the "
-                 "differential signal); scaled to a candidate by (W_pair + W_M3,unit)/l_ref_m (DR-34)",
+                 "differential signal); scaled to a candidate by (W_pair + W_M3)/l_ref_m, W_pair one side's pair, W_M3 M3's drawn units in all (DR-34)",
         "s_total_f": s_totals_f(caps),
         "l_ref_m": l_ref, "w_pair_ref_m": w_pair, "w_m3_ref_m": w3,
         "caps_f": [{"s": a, "net": b, "c_f": c} for (a, b), c in sorted(caps.items())],
@@ -164,7 +167,7 @@ def caps_of_table(table):
 
 
 def annotation_f(cell_v2, table):
-    """{(nodeA, nodeB): c_f} of a candidate: each table entry times (W_pair + W_M3,unit)/L_ref."""
+    """{(nodeA, nodeB): c_f} of a candidate: each table entry times (W_pair + W_M3)/L_ref."""
     caps, l_ref = caps_of_table(table)
     scale = reference_length_m(cell_v2)[0] / l_ref
     return {k: c * scale for k, c in caps.items()}
@@ -192,6 +195,29 @@ def annotate_subckt(subckt_text, caps):
     return "\n".join(out) + ("\n" if subckt_text.endswith("\n") else "")
 
 
+TABLE_PATH = Path(__file__).resolve().parent.parent / "cells" / "ota_s_wiring.json"
+_TABLE = {}
+
+
+def table(path=None):
+    """The committed table (cells/ota_s_wiring.json), read once a path; a missing or garbled file raises."""
+    p = Path(TABLE_PATH if path is None else path)
+    if p not in _TABLE:
+        try:
+            t = json.loads(p.read_text())
+        except (OSError, json.JSONDecodeError) as err:
+            raise ValueError(f"the wiring table {p}: {err}") from None
+        caps_of_table(t)
+        _TABLE[p] = t
+    return _TABLE[p]
+
+
+def annotate_cell(cell, text, table_path=None):
+    """The judge's annotation (jelly_gm.judge.write_netlist): the cell's netlist text with its S1/S2
+    wiring, annotate_subckt(text, annotation_f(cell, the committed table))."""
+    return annotate_subckt(text, annotation_f(cell, table(table_path)))
+
+
 def model_caps_f(caps):
     """What ota.excess_phase() takes: c_s_gnd_f (S1, S2) to AC ground (VDD, VSS, VCM, PBIAS and the
     outputs, held at VCM on the Gm bench, and any other net but the inputs and the other source),
@@ -214,9 +240,15 @@ def model_caps_f(caps):
             "c_in_same_f": 0.5 * (same[0] + same[1]), "c_in_cross_f": 0.5 * (cross[0] + cross[1])}
 
 
+DEFAULT_SOURCE = ("the first OTA's extracted cell (Magic, parasitics c), signoff run of 2026-12-22 "
+                  "(signoff run signoff/channel_filter.toml) on commit c2bdceb")
+
+
 def main(argv=None):
-    """python3 -m jelly_gm.wiring EXTRACTED.spice FIRST_OTA.json OUT.json --source TEXT"""
+    """python3 -m jelly_gm.wiring EXTRACTED.spice FIRST_OTA.json OUT.json [--source TEXT]"""
     argv = list(sys.argv[1:] if argv is None else argv)
+    if len(argv) == 3:
+        argv += ["--source", DEFAULT_SOURCE]
     if len(argv) != 5 or argv[3] != "--source":
         print("usage: python3 -m jelly_gm.wiring EXTRACTED.spice cells/ota.json OUT.json --source TEXT",
               file=sys.stderr)
@@ -227,7 +259,7 @@ def main(argv=None):
     params = json.loads(Path(ref).read_text())
     if params.get("schema", 1) != 1:
         raise ValueError(f"{ref} is not the first OTA's (schema 1) parameter file")
-    cmd = f"python3 -m jelly_gm.wiring {ext} {ref} {out} --source '{source}'"
+    cmd = f"python3 -m jelly_gm.wiring {ext} {ref} {out}" + ("" if source == DEFAULT_SOURCE else f" --source '{source}'")
     table = table_of(caps, params, source, cmd, hashlib.sha256(text.encode()).hexdigest())
     Path(out).write_text(json.dumps(table, indent=2) + "\n")
     tot = s_totals_f(caps)
