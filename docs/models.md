@@ -1101,3 +1101,79 @@ approximation (11.1), not a χ² interval; the kit draws anew when the device li
 two designs' figures come from different draws. The model's figure is 33 % low at this design: the
 loop's σ by the model (DR-34) under-reads the written cell with the sense until §4.9 carries the CMFB,
 load and sense terms and the sense's cancellation of the pair's term.
+
+## 12. S1/S2 wiring annotated from the first OTA's extracted cell (DR-34)
+
+### 12.1 Method
+
+Design review DR-34 asks that the loop's phase be simulated with the S1/S2 wiring annotated from the
+generator's extracted cell: the first OTA gave −1.29° on the schematic and −0.16° extracted (docs/ota.md
+§7). jelly_gm/wiring.py reads the first OTA's extracted netlist (Magic, parasitics "c", signoff run of
+2026-12-22 on commit c2bdceb; the extraction output itself is not committed) and keeps every wiring
+capacitor with s1 or s2 on one side, summed per (S-node, other net). The other net takes its schema-2
+name: pref → PBIAS; the ports VDD VSS INP INN OUTP OUTN VCM kept; every other net (ncm, cs1, cs2, g1…g5,
+and the DAC's ports VBN, TRIM0…4) → VSS, since none carries the differential signal. The sums are the
+generated table cells/ota_s_wiring.json (`python3 -m jelly_gm.wiring build/first_ota_extracted.spice
+cells/ota.json cells/ota_s_wiring.json`). The judge's schematic runs (jelly_gm/judge.py) add one C line
+for each entry before `.ends ota` (wiring.annotate_cell). These are estimates carried over from another
+cell, not drawn parts.
+
+### 12.2 Scaling law
+
+The wiring runs along the devices' widths (the source straps of the pair's fingers and of M3's units),
+so every capacitor scales with the width it spans:
+
+    C_candidate = C_first · (W_pair + W_M3) / L_ref,   L_ref = 8 · 15 µm + 2 · 11.25 µm = 142.5 µm   (12.1)
+
+where W_pair is one side's pair (w_finger_m · fingers) and W_M3 is the composite's drawn units in all
+(degen unit_w_m · series in the schema-2 file). For the S1 cell (docs/sizing_S1.json): W_pair = 194.6 µm,
+W_M3 = 2 · 81.05 µm = 162.1 µm, so the scale is 356.7/142.5 = 2.50.
+
+### 12.3 Table (fF; first OTA from the extraction, S1 cell by 12.1)
+
+| S-node | net | first OTA | S1 cell |
+|---|---|---|---|
+| S1 | INN | 0.23 | 0.57 |
+| S1 | INP | 3.72 | 9.31 |
+| S1 | OUTN | 3.72 | 9.32 |
+| S1 | OUTP | 0.21 | 0.53 |
+| S1 | PBIAS | 2.22 | 5.57 |
+| S1 | S2 | 1.89 | 4.74 |
+| S1 | VCM | 1.06 | 2.67 |
+| S1 | VDD | 8.83 | 22.10 |
+| S1 | VSS | 0.64 | 1.60 |
+| S2 | INN | 3.54 | 8.87 |
+| S2 | INP | 0.05 | 0.13 |
+| S2 | OUTN | 0.07 | 0.18 |
+| S2 | OUTP | 3.50 | 8.77 |
+| S2 | PBIAS | 2.53 | 6.33 |
+| S2 | VCM | 0.91 | 2.27 |
+| S2 | VDD | 11.17 | 27.96 |
+| S2 | VSS | 0.80 | 2.00 |
+
+In all, the first OTA has 22.53 fF at S1 and 24.47 fF at S2, counting S1–S2 at both. docs/ota.md §7
+gives 22.5 and 24.5 fF. For the model (wiring.model_caps_f), the caps to VDD, VSS, VCM, PBIAS and the
+outputs are to AC ground, because the Gm bench holds the outputs at VCM. Each source's own input
+(INP–S1, INN–S2) is in parallel with C_gs. The opposite input (INN–S1, INP–S2) is a cross coupling that
+the opposite input drives. Both enter ota.nodal_transfer and ota.sense_transfer as c_in_same_f and
+c_in_cross_f: on Y's diagonal, plus an injection jωC·v_g. Their default of 0 leaves every earlier
+figure unchanged. The old and new code gave the same phase, bit for bit, at one point (tt, code 16,
+1 MHz, 3 fF and 1 fF wiring).
+
+### 12.4 Comparison (run WIRE1, 2026-12-22 10:20 UTC)
+
+This compares the S1 cell (build/cell/ota.json, the same as cell.from_record of docs/sizing_S1.json)
+at tt, code 16 (I_ref = otasim.i_ref_a(cell, 16, 1.0)), f = 1 MHz. The ngspice figures come from
+otasim.gm on the cell's netlist; the model's come from ota.excess_phase with the cell as params:
+
+| netlist | ngspice phase of Gm | model phase of Gm | model − ngspice | within ±0.3°? |
+|---|---|---|---|---|
+| plain (no wiring) | −1.022° | −1.345° (no wiring caps) | −0.323° | no |
+| annotated (12.3) | −0.274° | −0.313° (model_caps_f of 12.3) | −0.039° | yes |
+
+The annotation gives a lead of 0.75° in ngspice and 1.03° in the model. |Gm| is 6.04 µS in ngspice and
+5.99 µS in the model for both netlists. The annotated pair meets modelcheck's ±0.3° tolerance. The
+plain pair misses it by 0.02°. That miss does not come from the wiring: it is the model's lag without
+any wiring (the junctions, M3's units and DR-23's lead, §10). It is not mended here. The loop runs on
+the annotated netlist, so the plain pair is not a gate. tests/test_wiring.py repeats the annotated pair
+in CI (2 ngspice runs).
