@@ -1101,3 +1101,50 @@ approximation (11.1), not a χ² interval; the kit draws anew when the device li
 two designs' figures come from different draws. The model's figure is 33 % low at this design: the
 loop's σ by the model (DR-34) under-reads the written cell with the sense until §4.9 carries the CMFB,
 load and sense terms and the sense's cancellation of the pair's term.
+
+## 11. The tail line's settling by ngspice (DR-31)
+
+**Bench.** benches/schematic/ota_line.sp, filled and run by jelly_gm/linesim.py (`line_settle`, `compare`): MR
+(the mirror's finger × ref_fingers) a diode on PBIAS from VDD; 8 + k instances of the written OTA on PBIAS
+(inputs and outputs tied to VCM, TRACK high for sense_held), the probe XP1 on its own supply VDDP; the DAC as
+drawn in units (DAC_UNIT 1 µm / 8 µm, DAC_SWITCH 1 µm / 0.45 µm): a VBN diode of N units at N·iu,
+units_by_code[code_to] units always on, |u_from − u_to| units behind one switch that opens (a fall) or
+closes (a rise) at 1 µs. iu = b·iu_tt_a, b the cell's bias factor at the corner (1 where the cell holds
+none, ota.reference_current_a's rule: build/cell/ota.json holds none).
+
+**Method.** One transient, 201 µs, 20 ns fixed max step. I = I(VDDP); e(t) = |I(t)/I(end) − 1| after the
+step; t_settle = the last crossing of e = step/10 less the step time; τ_sim = t_settle / ln(10·jump/step).
+A run where e never reaches the tolerance prints never_exceeded = 1 and raises; so does t_settle ≥ half the
+window after the step (I(end) then is no final value). The step is the SAR's largest jump
+(largest_jump_codes: 16 → 8, jump 0.2889 against the new current, finest step 1/61 = 0.01639), the model
+is optimize.tail_line on ota.operating_point of the cell at the code with MD0 from optimize.dac_unit_op
+(full_figures' op0), τ = C_line/gm_MR, settle = ln(10·jump/step)·τ = 5.17 τ (settle_time_s).
+
+**Figures** (cell build/cell/ota.json, gate sense; ngspice-45; runs L1–L4 by
+`python3 -m jelly_gm.linesim build/cell/ota.json build/cell/ota.spice --corner C --k 3 --vbn-units N`,
+started 2026-12-22 08:26:11 UTC, four in parallel, wall 45 s (ss_hot) and 70 s (ff_cold) each; run L5 is
+tests/test_linesim.py's ngspice case, 2026-12-22 ≈ 09:31 UTC, 25.8 s wall). By the model at code 0 with b = 1,
+the slowest corner is ss_hot (τ 9.89 µs; tt 8.82, sf 8.86, fs 8.80, ff_cold 7.69 µs, k = 3).
+
+| run | corner, k | VBN diode | t_settle sim | τ_sim | model τ, code 8 | model settle, code 8 | sim/model | model τ, code 0 (sizing's) | settle, code 0 |
+|---|---|---|---|---|---|---|---|---|---|
+| L1 | ss_hot, 3 | 1 unit | 64.8 µs | 12.53 µs | 7.78 µs | 40.3 µs | 1.61 | 9.89 µs | 51.1 µs |
+| L2 | ss_hot, 3 | 100 units | 39.0 µs | 7.53 µs | 7.78 µs | 40.3 µs | 0.97 | 9.89 µs | 51.1 µs |
+| L3 | ff_cold, 3 | 1 unit | 50.3 µs | 9.73 µs | 6.10 µs | 31.5 µs | 1.60 | 7.69 µs | 39.8 µs |
+| L4 | ff_cold, 3 | 100 units | 30.0 µs | 5.79 µs | 6.10 µs | 31.5 µs | 0.95 | 7.69 µs | 39.8 µs |
+| L5 | tt, 1 | 1 unit | 54.4 µs | 10.51 µs | 5.72 µs | 29.6 µs | 1.84 | – | – |
+
+The model's C_line at ss_hot, k = 3: 9.96 pF (code 8) on gm_MR 1.28 µS at I_ref 142 nA.
+
+**Reading.** With a stiff VBN (100 units) the line alone settles as tail_line says, within 5 % (L2, L4): a
+factor-of-2 error in C_line or gm_MR would show. With VBN from one unit diode at iu (as the bench draws the
+DAC), VBN's own settling after the switch moves the step units' source adds 60–85 %: the model leaves
+VBN out. Either way the line needs 30–65 µs to settle to a tenth of a step against the FSM's wait of
+15 µs (FSM_SETTLE_PERIODS · T_REF_S): this cell does not meet DR-31's constraint.
+
+**Not covered, weaknesses.** The cell holds no bias factors, so every corner ran at b = 1 (the sizing's
+b differs at ss_hot and ff_cold). The largest jump lands on code 8; the sizing's figure at code 0 is the
+model's alone (no SAR jump of that size lands on code 0). The bench switches the step's net units behind
+one switch; the drawn DAC toggles two groups at 16 → 8 (TRIM4 off, TRIM3 on). Only falling steps were
+run; the rising case is drawn but not simulated. The chip's VBN source is not drawn: the unit diode is
+the bench's. The settled rule trusts I(end) once t_settle is within half the window.
