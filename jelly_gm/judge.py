@@ -19,8 +19,10 @@ the specification (one ngspice thread a run, one folder a run, counts not second
   stage 2   at the landed code: the operating point (every device's region, the cell's supply current;
             otasim.op), the node-CM slope (otasim.node_cm, two AC runs), THD at the ladder's node swing
             full["v_pk_v"] (otasim.thd);
-  line      the shared tail line's settling at the model's slowest corner, code 0 side of the SAR's largest jump
-            (jelly_gm.linesim, DR-31; optimize.sar_largest_jump_codes), with 8 + k OTAs on the line.
+  line      the shared tail line's settling at the model's slowest corner after the SAR's largest jump
+            (jelly_gm.linesim, DR-31; optimize.sar_largest_jump_codes), with 8 + k OTAs on the line; the sizing
+            runs it on its chosen design only (optimize.final_line: 45...70 s a run), the passes keep the
+            model's line (line_sim False).
 
 merge() puts the simulated figures in the place of the model's (the per-corner code, residual, Gm(code), trim
 range, supply current (8 + k) I_cell + I_ref + overheads, THD, phase at codes 0, landed and 31, the replica's

@@ -1760,9 +1760,11 @@ JUDGE_DIR = kit.project_root() / "build" / "judge"
 MC_SEEDS = 160                # the final design's sigma/mean by ngspice (DR-34: >= 160 seeds)
 
 
-def judge_config(judge_dir=JUDGE_DIR, run=None, annotate=None, line_sim=None):
+def judge_config(judge_dir=JUDGE_DIR, run=None, annotate=None, line_sim=False):
     """The judge's settings (picklable for the worker processes): its run folder and optional test doubles of
-    the ngspice runner, the wiring annotation and the line's bench; judge_dir None: the model alone."""
+    the ngspice runner, the wiring annotation and the line's bench; judge_dir None: the model alone. The tail
+    line's bench (8 + k OTAs, 45...70 s a run, docs/models.md section 13) is left out of the passes
+    (line_sim False: the model's line, DR-31) and run once on the chosen design (size: final_line)."""
     if judge_dir is None:
         return None
     return {"dir": str(judge_dir), "run": run, "annotate": annotate, "line_sim": line_sim}
@@ -1822,6 +1824,7 @@ def size(rate_bps, ks=(1, 2, 3, 4), limits_path=kit.LIMITS, cell_rows_path=CELL_
     rec["gate_choice"] = gate_table(by_start, chosen)
     if judge is not None:
         rec["judge"] = judged_record(chosen, counter)
+        rec["judge"]["line_final"] = final_line(chosen, Path(judge_dir) / "line", spec, margins)
         if mc_seeds:
             rec["spread_check"] = spread_check(chosen, Path(judge_dir) / "mc", mc_seeds, jobs, spec, margins)
             counter["ngspice_runs"] = counter.get("ngspice_runs", 0) + rec["spread_check"]["runs"]
@@ -1876,6 +1879,27 @@ def judged_record(chosen, counter):
             "mismatch_pct_sim_landing": f["mismatch"]["pct"],
             "candidates_judged": counter.get("judged", 0), "judge_failed": counter.get("judge_failed", 0),
             "ngspice_runs": counter.get("ngspice_runs", 0)}
+
+
+def final_line(chosen, workdir, spec, margins=None):
+    """The chosen design's tail line by ngspice (jelly_gm.linesim through judge.simulate_line: the SAR's
+    largest jump at the model's slowest corner with 8 + k OTAs), its tau against the model's, and the
+    constraint tail_line_settle with the simulated tau (6 tau against the FSM's wait, DR-31). A failed run is
+    reported as such (met False), never as a pass."""
+    from jelly_gm import judge as jg, otasim
+    f = chosen["full"]
+    try:
+        cell = otasim.load_cell(f["params"])
+        path, _ = jg.write_netlist(cell, Path(workdir))
+        ln = jg.simulate_line(cell, path, f, chosen["k"], Path(workdir))
+    except (kit.KitError, ValueError, OSError) as err:
+        return {"error": f"{type(err).__name__}: {err}", "met": False}
+    m = dict(MARGINS if margins is None else margins)["tail_line_settle_us"]
+    needed_us = 1e6 * SETTLE_TAUS * ln["tau_s"]
+    wait_us = 1e6 * f["line"]["wait_s"]
+    return {**ln, "model_tau_s": f["line"]["tau_s"], "model_slowest_corner": f["line"]["slowest_corner"],
+            "ratio_sim_over_model": ln["tau_s"] / f["line"]["tau_s"], "needed_us": needed_us, "wait_us": wait_us,
+            "kept_wait_us": wait_us - m, "met": needed_us <= wait_us - m}
 
 
 def spread_check(chosen, workdir, seeds, jobs, spec, margins=None):
