@@ -1165,14 +1165,16 @@ def small_signal(params, corner, code, vcm_v=None, tables_dir=TABLES_DIR):
 SENSE_SOURCES = ("MF", "MX", "MK")
 
 
-def sense_transfer(ss, f_hz=0.0, c_s_f=0.0, c_12_f=0.0, c_in_same_f=0.0, c_in_cross_f=0.0):
+def sense_transfer(ss, f_hz=0.0, c_s_f=0.0, c_12_f=0.0, c_in_same_f=0.0, c_in_cross_f=0.0, c_out_same_f=0.0,
+                   c_out_cross_f=0.0):
     """The source nodes with M3's middle node X (three nodes, M3 as two halves of 2 g3 each, C_x at X):
     {'gm': (i_outp - i_outn)/v_id, 'MF': .../i into X, 'MX': .../i out of X, 'MK': ..., 'M3a', 'M3b'}
     (complex). The feed MF and the shifter MX inject at X; the sink MK only moves V_G3, which changes
     M3's current by dI/dV_G = (I_F - I_R)/(n U_T) = 0 at balance (VDS = 0), so its transfer is 0. With
     equal sides X carries no differential signal and the MF, MX transfers vanish; they are computed,
     not assumed (architecture §2.3, the sense; design review DR-25). c_in_same_f, c_in_cross_f: wiring
-    from each source to its own input and to the opposite one (nodal_transfer)."""
+    from each source to its own input and to the opposite one; c_out_same_f, c_out_cross_f: the share of
+    c_s_f that ends on an output (nodal_transfer)."""
     jw = 2j * np.pi * f_hz
     cs1, cs2 = (c_s_f, c_s_f) if np.ndim(c_s_f) == 0 else tuple(c_s_f)
     ci1, ci2 = _pair_of(c_in_same_f)
@@ -1192,7 +1194,7 @@ def sense_transfer(ss, f_hz=0.0, c_s_f=0.0, c_12_f=0.0, c_in_same_f=0.0, c_in_cr
     out = {}
     for name, (b, direct) in cases.items():
         v1, _, v2 = np.linalg.solve(y, b.astype(complex))
-        out[name] = complex(ss["gms2"] * v2 - ss["gms1"] * v1 + direct)
+        out[name] = complex(ss["gms2"] * v2 - ss["gms1"] * v1 + direct + _out_wire(jw, v1, v2, c_out_same_f, c_out_cross_f))
     return out
 
 
@@ -1201,7 +1203,16 @@ def _pair_of(c_f):
     return (c_f, c_f) if np.ndim(c_f) == 0 else tuple(c_f)
 
 
-def nodal_transfer(ss, f_hz=0.0, c_s_f=0.0, c_12_f=0.0, c_in_same_f=0.0, c_in_cross_f=0.0):
+def _out_wire(jw, v1, v2, c_out_same_f, c_out_cross_f):
+    """(i_outp - i_outn) carried by wiring from the sources to the held outputs: S1-OUTN and S2-OUTP
+    (a source's own drain, c_out_same_f), S1-OUTP and S2-OUTN (c_out_cross_f); one value or a pair."""
+    co1, co2 = _pair_of(c_out_same_f)
+    cx1, cx2 = _pair_of(c_out_cross_f)
+    return jw * ((cx1 - co1) * v1 + (co2 - cx2) * v2)
+
+
+def nodal_transfer(ss, f_hz=0.0, c_s_f=0.0, c_12_f=0.0, c_in_same_f=0.0, c_in_cross_f=0.0, c_out_same_f=0.0,
+                   c_out_cross_f=0.0):
     """Solve the two source nodes (KCL at S1 and S2, outputs and gates at AC ground but the
     driven input) and return {'gm': (i_outp - i_outn)/v_id, source: (i_outp - i_outn)/i_k}
     (complex). v_id drives INP by +v_id/2 and INN by -v_id/2. A source current i_k flows
@@ -1214,7 +1225,9 @@ def nodal_transfer(ss, f_hz=0.0, c_s_f=0.0, c_12_f=0.0, c_in_same_f=0.0, c_in_cr
     c_in_same_f: wiring from each source to its own input (INP-S1, INN-S2), in parallel with C_gs;
     c_in_cross_f: from each source to the opposite input (INN-S1, INP-S2), driven by that input
     (DR-34); each one value for both or a pair (S1, S2). Both are on the diagonal of Y and inject
-    jw C v_g of their input into the source."""
+    jw C v_g of their input into the source. c_out_same_f (S1-OUTN, S2-OUTP), c_out_cross_f (S1-OUTP,
+    S2-OUTN): the share of c_s_f that ends on an output; at AC ground for KCL at the sources, its
+    current jw C v_s flows into the output the bench measures (_out_wire)."""
     jw = 2j * np.pi * f_hz
     cs1, cs2 = (c_s_f, c_s_f) if np.ndim(c_s_f) == 0 else tuple(c_s_f)
     ci1, ci2 = _pair_of(c_in_same_f)
@@ -1234,7 +1247,7 @@ def nodal_transfer(ss, f_hz=0.0, c_s_f=0.0, c_12_f=0.0, c_in_same_f=0.0, c_in_cr
     out = {}
     for name, (b, direct) in cases.items():
         v1, v2 = np.linalg.solve(y, b.astype(complex))
-        out[name] = complex(ss["gms2"] * v2 - ss["gms1"] * v1 + direct)
+        out[name] = complex(ss["gms2"] * v2 - ss["gms1"] * v1 + direct + _out_wire(jw, v1, v2, c_out_same_f, c_out_cross_f))
     return out
 
 
@@ -1455,13 +1468,15 @@ def offset_sigma(params, corner, code=16, vcm_v=None, tables_dir=TABLES_DIR):
 
 def excess_phase(params, corner, code=16, f_hz=1.1e6, vcm_v=None, tables_dir=TABLES_DIR,
                  c_wire_s_f=0.0, c_wire_12_f=0.0, junctions=True, fc_hz=None, c_wire_in_same_f=0.0,
-                 c_wire_in_cross_f=0.0):
+                 c_wire_in_cross_f=0.0, c_wire_out_same_f=0.0, c_wire_out_cross_f=0.0):
     """Phase of Gm at f_hz from nodal_transfer() with the tables' C_gs, C_gd of the pair, M3's
     gate capacitance at each source, the tails' C_gd, the junctions of source_junctions_f()
     (junctions=False leaves them out) and optional wiring: c_wire_s_f from each source to
     ground (one value for both or a pair S1, S2), c_wire_12_f between S1 and S2, c_wire_in_same_f
     from each source to its own input and c_wire_in_cross_f to the opposite one (DR-34; the S1/S2
-    wiring of jelly_gm.wiring.model_caps_f; nodal_transfer()). Returns
+    wiring of jelly_gm.wiring.model_caps_f; nodal_transfer()); c_wire_out_same_f, c_wire_out_cross_f: the
+    part of c_wire_s_f that ends on a source's own and on the other output, whose current the bench
+    measures (nodal_transfer()). Returns
     phase_deg, |Gm| (gm_s), the equivalent pole f_p = f/tan(-phase) (negative for a lead), the
     plan's rule for the ladder's -3 dB shift, 1.7 fc/f_p (DR-15; fc = f_hz unless given), and
     c_junction_f. The ladder's own model of that shift is jelly_gm.ladder.cutoff_shift_from_pole
@@ -1473,7 +1488,8 @@ def excess_phase(params, corner, code=16, f_hz=1.1e6, vcm_v=None, tables_dir=TAB
     ce = composite_source_c_f(params, ss["op"], corner) if v2 else 0.0
     cs = (cj[0] + cw[0] + ce, cj[1] + cw[1] + ce)
     g = (sense_transfer if "c_x" in ss else nodal_transfer)(ss, f_hz, cs, c_wire_12_f, c_wire_in_same_f,
-                                                            c_wire_in_cross_f)["gm"]
+                                                            c_wire_in_cross_f, c_wire_out_same_f,
+                                                            c_wire_out_cross_f)["gm"]
     lead = 0.0
     m = int(params["degen"].get("series", 1))
     if v2 and m > 1:

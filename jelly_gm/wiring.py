@@ -222,9 +222,12 @@ def model_caps_f(caps):
     """What ota.excess_phase() takes: c_s_gnd_f (S1, S2) to AC ground (VDD, VSS, VCM, PBIAS and the
     outputs, held at VCM on the Gm bench, and any other net but the inputs and the other source),
     c_12_f (S1-S2), c_in_same_f (the mean of INP-S1 and INN-S2: a source's own gate), c_in_cross_f
-    (the mean of INN-S1 and INP-S2: the opposite input)."""
+    (the mean of INN-S1 and INP-S2: the opposite input); c_out_same_f (S1-OUTN, S2-OUTP) and
+    c_out_cross_f (S1-OUTP, S2-OUTN), per side: the part of c_s_gnd_f on the outputs, whose current
+    the Gm bench measures."""
     gnd = {"S1": 0.0, "S2": 0.0}
     same, cross = [0.0, 0.0], [0.0, 0.0]
+    o_same, o_cross = [0.0, 0.0], [0.0, 0.0]
     c12 = 0.0
     for (a, b), c in caps.items():
         if a not in S_NODES:
@@ -236,8 +239,12 @@ def model_caps_f(caps):
             (same if own else cross)[S_NODES.index(a)] += c
         else:
             gnd[a] += c
+            if b in ("OUTP", "OUTN"):
+                own = (a, b) in (("S1", "OUTN"), ("S2", "OUTP"))
+                (o_same if own else o_cross)[S_NODES.index(a)] += c
     return {"c_s_gnd_f": (gnd["S1"], gnd["S2"]), "c_12_f": c12,
-            "c_in_same_f": 0.5 * (same[0] + same[1]), "c_in_cross_f": 0.5 * (cross[0] + cross[1])}
+            "c_in_same_f": 0.5 * (same[0] + same[1]), "c_in_cross_f": 0.5 * (cross[0] + cross[1]),
+            "c_out_same_f": tuple(o_same), "c_out_cross_f": tuple(o_cross)}
 
 
 DEFAULT_SOURCE = ("the first OTA's extracted cell (Magic, parasitics c), signoff run of 2026-12-22 "

@@ -115,8 +115,32 @@ def test_annotation_leads_and_model_follows(tmp_path):
         (tmp_path / f"{k}.spice").write_text(t)
         ph[k] = otasim.gm(c, tmp_path / f"{k}.spice", "tt", iref, tmp_path / k, f_hz=1e6)["gm_phase_deg"]
     mc = wiring.model_caps_f(wiring.annotation_f(c, wiring.table()))
-    model = ota.excess_phase(c, "tt", 16, f_hz=1e6, c_wire_s_f=mc["c_s_gnd_f"], c_wire_12_f=mc["c_12_f"],
-                             c_wire_in_same_f=mc["c_in_same_f"], c_wire_in_cross_f=mc["c_in_cross_f"])["phase_deg"]
+    c12 = float(c["c12"]["c_f"])                   # the drawn S1-S2 cap_cmim (XC12), in both netlists
+    model = ota.excess_phase(c, "tt", 16, f_hz=1e6, c_wire_s_f=mc["c_s_gnd_f"], c_wire_12_f=c12 + mc["c_12_f"],
+                             c_wire_in_same_f=mc["c_in_same_f"], c_wire_in_cross_f=mc["c_in_cross_f"],
+                             c_wire_out_same_f=mc["c_out_same_f"],
+                             c_wire_out_cross_f=mc["c_out_cross_f"])["phase_deg"]
     print(f"phase_plain_deg = {ph['plain']:.4f}\nphase_annotated_deg = {ph['ann']:.4f}\nmodel_annotated_deg = {model:.4f}")
     assert ph["ann"] > ph["plain"] + 0.1
     assert abs(model - ph["ann"]) <= TOLERANCES["phase"][1]
+
+
+def test_model_caps_split_the_outputs():
+    """S1-OUTN, S2-OUTP are a source's own drain; S1-OUTP, S2-OUTN the other; all stay in c_s_gnd_f."""
+    caps = {("S1", "OUTN"): 3e-15, ("S1", "OUTP"): 1e-15, ("S2", "OUTP"): 5e-15, ("S2", "OUTN"): 2e-15,
+            ("S1", "VDD"): 7e-15}
+    mc = wiring.model_caps_f(caps)
+    assert mc["c_out_same_f"] == (3e-15, 5e-15)
+    assert mc["c_out_cross_f"] == (1e-15, 2e-15)
+    assert mc["c_s_gnd_f"] == pytest.approx((11e-15, 7e-15))
+
+
+def test_output_wiring_current_sign():
+    """(12.2): a cap to a source's own drain carries jwC v_s with the sign of that device's gms v_s term
+    (S1 into OUTN: -, S2 into OUTP: +), one to the other output the opposite; zero adds exactly zero."""
+    jw = 2j * 3.141592653589793 * 1e6
+    assert ota._out_wire(jw, 1.0, 0.0, 0.0, 0.0) == 0
+    assert ota._out_wire(jw, 1.0, 0.0, 2e-15, 0.0) == pytest.approx(-jw * 2e-15)
+    assert ota._out_wire(jw, 1.0, 0.0, 0.0, 2e-15) == pytest.approx(jw * 2e-15)
+    assert ota._out_wire(jw, 0.0, 1.0, (0.0, 2e-15), 0.0) == pytest.approx(jw * 2e-15)
+    assert ota._out_wire(jw, 0.0, 1.0, 0.0, (0.0, 2e-15)) == pytest.approx(-jw * 2e-15)

@@ -1160,20 +1160,43 @@ c_in_cross_f: on Y's diagonal, plus an injection jωC·v_g. Their default of 0 l
 figure unchanged. The old and new code gave the same phase, bit for bit, at one point (tt, code 16,
 1 MHz, 3 fF and 1 fF wiring).
 
-### 12.4 Comparison (run WIRE1, 2026-12-22 10:20 UTC)
+### 12.4 Comparison (run WIRE2, 2026-12-22 11:14 UTC)
 
-This compares the S1 cell (build/cell/ota.json, the same as cell.from_record of docs/sizing_S1.json)
-at tt, code 16 (I_ref = otasim.i_ref_a(cell, 16, 1.0)), f = 1 MHz. The ngspice figures come from
-otasim.gm on the cell's netlist; the model's come from ota.excess_phase with the cell as params:
+The S1 cell (build/cell/ota.json, the same as cell.from_record of docs/sizing_S1.json) is compared at
+tt, code 16 (I_ref = otasim.i_ref_a(cell, 16, 1.0)), f = 1 MHz. The ngspice figures come from otasim.gm
+on the cell's netlist, plain and annotated. The model figures come from ota.excess_phase with the cell
+as params. Both model calls carry the drawn S1-S2 capacitor (c12, 9.10 fF nominal), because the netlist
+draws it as XC12, as modelcheck.run_case does:
 
 | netlist | ngspice phase of Gm | model phase of Gm | model − ngspice | within ±0.3°? |
 |---|---|---|---|---|
-| plain (no wiring) | −1.022° | −1.345° (no wiring caps) | −0.323° | no |
-| annotated (12.3) | −0.274° | −0.313° (model_caps_f of 12.3) | −0.039° | yes |
+| plain | −1.022° | −0.943° (c_wire_12_f = c12) | +0.079° | yes |
+| annotated (12.3) | −0.274° | +0.088° (model_caps_f of 12.3, input terms only) | +0.362° | no |
+| annotated (12.3) | −0.274° | −0.184° (with the output terms, 12.5) | +0.090° | yes |
 
-The annotation gives a lead of 0.75° in ngspice and 1.03° in the model. |Gm| is 6.04 µS in ngspice and
-5.99 µS in the model for both netlists. The annotated pair meets modelcheck's ±0.3° tolerance. The
-plain pair misses it by 0.02°. That miss does not come from the wiring: it is the model's lag without
-any wiring (the junctions, M3's units and DR-23's lead, §10). It is not mended here. The loop runs on
-the annotated netlist, so the plain pair is not a gate. tests/test_wiring.py repeats the annotated pair
-in CI (2 ngspice runs).
+In ngspice the annotation leads by 0.748°. The model with the input terms alone leads by 1.031° and
+misses the tolerance by 0.06°. |Gm| is 6.04 µS in ngspice and 6.00 µS in the model.
+
+Run WIRE1 (10:20 UTC, the first version of this section) left the drawn c12 out of both model calls.
+Its model figures (−1.345° and −0.313°) compared unlike circuits and are withdrawn. Its ngspice figures
+are the same as WIRE2's.
+
+### 12.5 The miss and its mend: wiring from a source to an output
+
+Wiring from S1 to OUTN (S1's own drain, 9.32 fF here) and from S2 to OUTP (8.77 fF) is at AC ground for
+KCL at the source, because the bench holds the outputs at VCM. Its current jωC·v_s, however, flows into
+the output source that the bench measures. So it adds to Gm:
+
+    Δ(i_outp − i_outn) = jω[(C_S1,OUTP − C_S1,OUTN)·v_S1 + (C_S2,OUTP − C_S2,OUTN)·v_S2]   (12.2)
+
+The source follows its gate, so the own-drain terms subtract a quadrature current. That is a lag,
+which the input terms alone did not have. ota.nodal_transfer and ota.sense_transfer take it as
+c_out_same_f (S1–OUTN, S2–OUTP) and c_out_cross_f (S1–OUTP, S2–OUTN); excess_phase takes it as
+c_wire_out_same_f and c_wire_out_cross_f; wiring.model_caps_f returns both, per side. These caps stay
+in c_s_gnd_f as well, for the KCL at the sources. With these terms the model lies 0.090° from ngspice.
+With their default of 0, the phase at six points (first OTA and S1 cell; tt, ss_hot, ff_cold; code 16,
+1 MHz, 3 fF and 5 fF wiring) came out bit for bit the same as before the change. The same holds for
+the input terms.
+
+The scaling law (12.1) is tested at this one point only (one cell, one corner, one code). It is an
+estimate until a re-sized OTA is extracted (DR-34's second half).
