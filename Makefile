@@ -12,6 +12,13 @@ all: tables build/design.json build/netlist/ota.spice build/gds/ota.gds build/ce
 RATE ?= 1e6
 JOBS ?= 8
 
+# the committed design records (docs/sizing.md sections 1 and 9): `jelly-gm size` judged by ngspice at each
+# rate, RATE in b/s in the name (docs/sizing_1e6.json, docs/sizing_5e5.json, docs/sizing_2e6.json). No
+# prerequisites: a record is remade only when asked (make -B docs/sizing_1e6.json), never by a clone's
+# file times; the run folder is build/judge_RATE, the command prints its wall time and counts.
+docs/sizing_%.json:
+	$(PYTHON) -m jelly_gm.cli size --rate $* --jobs $(JOBS) --out $@ --judge-dir build/judge_$*
+
 # gm/ID tables (jelly_gm/tables.py, docs/tables.md): one ngspice run a device and corner, the
 # corners read from the specification; built in parallel by one command, never committed
 DEVICES := sg13_hv_nmos sg13_hv_pmos

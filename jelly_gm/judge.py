@@ -388,6 +388,9 @@ def compare(merged):
             tol_name = {"idd_cell_a": "idd", "replica_err_pct": "replica"}.get(key, key.split("_")[0])
             met, meas = modelcheck.judge(tol_name, model[key], simf[key])
             rows[key] = {"model": float(model[key]), "sim": float(simf[key]), "measure": meas, "met": bool(met)}
+        met, meas = modelcheck.judge("cm_slope", ms["cm_slope_per_v"], c["node_cm_slope_per_v"])
+        rows["cm_slope_per_v"] = {"model": float(ms["cm_slope_per_v"]), "sim": float(c["node_cm_slope_per_v"]),
+                                  "measure": meas, "met": bool(met), "note": "the model's slope is tt's at every corner"}
         rows["code"] = {"model": m["code"], "sim": c["code"], "measure": c["code"] - m["code"],
                         "met": c["code"] == m["code"]}
         out[name] = rows

@@ -48,7 +48,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import NonlinearConstraint, differential_evolution
 
-from jelly_gm import calibration, cell, filters, kit, ladder, lookup, ota
+from jelly_gm import calibration, cell, filters, kit, ladder, lookup, ota, wiring
 
 # ---- specification -------------------------------------------------------------------------------
 
@@ -83,7 +83,6 @@ OVERHEAD_A = {"bias generator": 1.0e-6,          # §7: bias and DAC 2.2 uA, les
 INPUT_PEAK_V = 0.1            # thd row: 200 mVpp differential
 F_THD_HZ = 500e3              # thd row: 500 kHz input
 MIM_F_PER_M2 = 1.5e-15 / 1e-12  # §4: cap_cmim about 1.5 fF/um2
-WIRE_F_PER_M = 0.1e-15 / 1e-6  # S1/S2 wiring, Metal1-Metal2 about 0.1 fF/um (an estimate, DR-23)
 LAYOUT_FACTOR = 4.0           # drawn OTA area over its devices' gate area (an estimate, docs/sizing.md)
 
 # the mirror (shared DAC's reference MR to each OTA's tails): a tail is TAIL_UNITS fingers of the mirror's
@@ -403,11 +402,16 @@ def to_vector(design_vars):
 
 
 def from_vector(x):
-    """{name: value} in SI from the optimiser's vector (integers rounded)."""
+    """{name: value} in SI from the optimiser's vector (integers rounded). With a sensed gate (gate != 0:
+    sense, kj, sense_held take M3's middle node) m3_series is rounded to the nearest even count >= 2 (halves
+    up), so that no search proposes a cell the writer can't draw (the sense_needs_even_m constraint)."""
     out = {}
     for v, (n, lo, hi, lg, integer) in zip(x, VARIABLES):
         val = 10 ** v if lg else float(v)
         out[n] = int(round(val)) if integer else float(val)
+    if out.get("gate", 0) != 0:
+        m = float(x[[n for n, *_ in VARIABLES].index("m3_series")])
+        out["m3_series"] = max(2, 2 * int(math.floor(m / 2 + 0.5)))
     return out
 
 
@@ -643,20 +647,25 @@ def full_figures(v, k, fc_hz, spec, base, tables_dir=lookup.TABLES_DIR, counter=
         vn = ladder.input_noise_vrms(gm_by, c_lad, nz["xi_white"], fk, temp, g_ac=g_ac)
         osg = ota.offset_sigma(pc, name, 0, tables_dir=tables_dir)["sigma_v"]
         vos3 = 3 * osg * math.sqrt(f_os) / (g_ac * h200)
-        # S1/S2 wiring (an estimate of the drawn cell); M3's units (composite_source_c_f) and DR-23's
-        # lead of their channel are in ota.excess_phase (docs/models.md section 10.3)
-        wire = WIRE_F_PER_M * (v["w_pair_m"] + v["rho"] * v["m3_series"] * v["w_pair_m"]) / 2 + 2e-15
+        # S1/S2 wiring: the judge's annotation from the first OTA's extracted cell scaled by (W_pair + W_M3)
+        # (jelly_gm.wiring, DR-34; docs/sizing.md section 2.12), so model and judge hold the same wiring;
+        # M3's units (composite_source_c_f) and DR-23's lead of their channel are in ota.excess_phase
+        # (docs/models.md section 10.3)
+        wcap = wiring.model_caps_f(wiring.annotation_f(params, wiring.table()))
+        wire = wcap["c_s_gnd_f"]
+        wire_kw = {"c_wire_in_same_f": wcap["c_in_same_f"], "c_wire_in_cross_f": wcap["c_in_cross_f"],
+                   "c_wire_out_same_f": wcap["c_out_same_f"], "c_wire_out_cross_f": wcap["c_out_cross_f"]}
         mu = _mu_p(name, v["l_pair_m"], tables_dir)
         phases, dphase, leads = {}, {}, {}
         c12_drawn = c12_drawn_f(v)                                    # the drawn cap_cmim (cell_v2)
         for cc in sorted({0, code, 31}):
             pcc = units_of(params, units[cc], iu)
             ep = ota.excess_phase(pcc, name, 0, f_hz=fc_hz, tables_dir=tables_dir, c_wire_s_f=wire,
-                                  c_wire_12_f=c12_drawn)
+                                  c_wire_12_f=c12_drawn + wcap["c_12_f"], **wire_kw)
             ph = ep["phase_deg"]
             leads[cc] = ep["composite_lead_deg"]
             ph2 = ota.excess_phase(pcc, name, 0, f_hz=fc_hz, tables_dir=tables_dir, c_wire_s_f=wire,
-                                   c_wire_12_f=c12_drawn + 10e-15)["phase_deg"]
+                                   c_wire_12_f=c12_drawn + wcap["c_12_f"] + 10e-15, **wire_kw)["phase_deg"]
             phases[cc] = ph
             dphase[cc] = (ph2 - ph) / 10e-15
         p0 = units_of(params, units[0], iu)
@@ -685,7 +694,7 @@ def full_figures(v, k, fc_hz, spec, base, tables_dir=lookup.TABLES_DIR, counter=
             "vsd_tail_v": vsd_t, "vdsat_tail_v": vdsat_t, "headroom_v": vsd_t - vdsat_t,
             "n_pair": opc["M1"]["n"], "gm_id_pair_per_v": opc["M1"]["gm_id_per_v"], "vsg_pair_v": opc["M1"]["vgs_v"],
             "c_s_junction_f": float(np.mean(ota.source_junctions_f(pc, name, 0, tables_dir=tables_dir))),
-            "c_side_m3_f": opc["M3"]["c_side_f"], "wire_s_f": wire,
+            "c_side_m3_f": opc["M3"]["c_side_f"], "wire_s_f": 0.5 * (wire[0] + wire[1]),
             "itail_at_code_a": {cc: 2 * ratio * iu * units[cc] for cc in phases},
             "dphase_dc12_deg_per_f": dphase,
             "offset_pair_share": _pair_share(pc, name, tables_dir)}
@@ -1080,7 +1089,7 @@ def reduced_raw(v, k, anchor):
         vos = math.sqrt(share * a_pa / a_p + (1 - share)) / g_ac
         # phase: C_S as junctions (pair and M3 widths) and M3's gate (its W L), at the anchor's split
         cj_a, c3_a = c["c_s_junction_f"], c["c_side_m3_f"]
-        wire = WIRE_F_PER_M * (v["w_pair_m"] + w3) / 2 + 2e-15
+        wire = c["wire_s_f"] * (v["w_pair_m"] + w3) / (va["w_pair_m"] + w3a)   # the annotation's scaling
         cs = cj_a * (v["w_pair_m"] + w3) / (va["w_pair_m"] + w3a) \
             + c3_a * (w3 * v["m3_series"] * v["l_pair_m"]) / (w3a * va["m3_series"] * va["l_pair_m"]) + wire
         cs_a = cj_a + c3_a + c["wire_s_f"]
@@ -1385,6 +1394,8 @@ def trust_box(v, radius):
             d = 0                        # held within a pass (the gate option)
         elif integer:
             d = max(1, int(round(INT_STEPS[name] * radius / TRUST_START)))
+            if name == "m3_series" and int(v.get("gate", 0)) != 0:
+                d *= 2                   # even counts only with a sensed gate (from_vector)
         elif lg:
             d = radius
         else:
@@ -1614,15 +1625,21 @@ def _relative(path):
         return p.name
 
 
-def row_table(figs, cons, spec):
+def row_table(figs, cons, spec, model_cons=None):
     """The predicted rows at every corner: {row: {corner or point: {figure, kept_limit (the specification's
-    limit less MARGINS), margin (figure to kept limit, row units, positive inside), g, met}}}."""
+    limit less MARGINS), margin (figure to kept limit, row units, positive inside), g, met}}}. With model_cons
+    (the model's own constraints of a judged design) each entry also holds model_figure and model_g beside the
+    figure that decides it (the simulated one where the judge measures it); None where the model has no such
+    constraint (the judge's own op_saturated)."""
     table = {}
     for key, (fig, keep, g) in sorted(cons.items()):
         row, _, where = key.partition("@")
         margin = -math.copysign(abs(fig - keep), g)        # to the kept limit, row units, > 0 inside
-        table.setdefault(row, {})[where] = {"figure": fig, "kept_limit": keep, "margin": margin, "g": g,
-                                            "met": g <= 0}
+        entry = {"figure": fig, "kept_limit": keep, "margin": margin, "g": g, "met": g <= 0}
+        if model_cons is not None:
+            mc = model_cons.get(key)
+            entry.update(model_figure=None if mc is None else mc[0], model_g=None if mc is None else mc[2])
+        table.setdefault(row, {})[where] = entry
     return table
 
 
@@ -1731,7 +1748,8 @@ def design_record(rate_bps, cut, chosen, per_k, spec, counter):
         "status": "feasible" if b[3] <= 0 else "infeasible",
         "binding": {"constraint": b[0], "figure": b[1], "kept_limit": b[2], "g": b[3]},
         "predicted": predicted,
-        "rows": row_table(f, cons, spec),
+        "rows": row_table(f, cons, spec, model_cons=(constraints(chosen["model"], spec) if f.get("judged") and
+                                                     chosen.get("model") is not None else None)),
         "per_k": per_k_table(per_k),
         "chosen_from_k": chosen.get("from_k", chosen["k"]),
         "evaluations": dict(counter),

@@ -188,14 +188,18 @@ def test_the_phase_past_its_kept_limit_is_refused(case, tmp_path):
     ("thd_db", -50.0, -50.0 - 2.99, -50.0 - 3.01),
     ("phase_code0_deg", -0.5, -0.5 + 0.299, -0.5 + 0.301),
     ("replica_err_pct", -1.0, -1.0 + 0.49, -1.0 + 0.51),
+    ("cm_slope_per_v", 0.5, 0.5 - 0.99, 0.5 - 1.01),
 ])
 def test_model_beside_sim_just_inside_and_just_past(key, model, inside, past):
     def merged(sim_value):
         m = {"gm_code0_s": 3e-6, "gm_code16_s": 6e-6, "gm_code31_s": 9e-6, "idd_cell_a": 2e-6, "thd_db": -50.0,
              "replica_err_pct": -1.0, "phase_deg": {0: -0.5, 18: -0.5, 31: -0.5}, "code": 18}
         m2 = dict(m)
+        slope_sim = 0.5
         if key.startswith("phase"):
             m2["phase_deg"] = {0: sim_value, 18: -0.5, 31: -0.5}
+        elif key == "cm_slope_per_v":
+            slope_sim = sim_value
         elif key.startswith("gm"):
             m2[key] = sim_value
         else:
@@ -203,8 +207,8 @@ def test_model_beside_sim_just_inside_and_just_past(key, model, inside, past):
         mm = dict(m, **({key: model} if not key.startswith("phase") else {}))
         c = {"gm_code_s": [m2["gm_code0_s"]] + [6e-6] * 15 + [m2["gm_code16_s"]] + [8e-6] * 14 + [m2["gm_code31_s"]],
              "i_ota_a": m2["idd_cell_a"], "thd_db": m2["thd_db"], "replica_err_pct": m2["replica_err_pct"],
-             "phase_deg": m2["phase_deg"], "code": 18}
-        return {"corners": {"tt": c}, "model_figures": {"tt": mm}}
+             "phase_deg": m2["phase_deg"], "code": 18, "node_cm_slope_per_v": slope_sim}
+        return {"corners": {"tt": c}, "model_figures": {"tt": mm, "cm_slope_per_v": 0.5}}
     assert jg.compare(merged(inside))["tt"][key]["met"]
     assert not jg.compare(merged(past))["tt"][key]["met"]
 
@@ -250,3 +254,13 @@ def test_the_judge_that_drops_the_phase_accepts_what_the_judge_refuses(tmp_path)
                    check=True, capture_output=True)
     patched = _small_sizing(copy, tmp_path / "patched")
     assert patched["feasible"], patched
+
+
+def test_the_record_rows_hold_the_model_figure_beside_the_simulated_one():
+    cons = {"thd@tt": (-41.0, -42.0, 0.5), "op_saturated@tt": (1, 1, 0.0)}
+    model_cons = {"thd@tt": (-55.0, -42.0, -6.5)}
+    t = optimize.row_table({}, cons, {}, model_cons=model_cons)
+    assert t["thd"]["tt"]["figure"] == -41.0 and t["thd"]["tt"]["model_figure"] == -55.0
+    assert not t["thd"]["tt"]["met"] and t["thd"]["tt"]["model_g"] < 0
+    assert t["op_saturated"]["tt"]["model_figure"] is None
+    assert "model_figure" not in optimize.row_table({}, cons, {})["thd"]["tt"]

@@ -849,3 +849,20 @@ def test_the_largest_jumps_codes_in_both_orders():
     a2, b2 = o.sar_largest_jump_codes(u2)
     assert abs(u2[b2] - u2[a2]) / u2[b2] == pytest.approx(o.sar_largest_jump(u2)[0])
     assert (a2, b2) != (a, b)
+
+
+@pytest.mark.parametrize("gate,m_in,m_out", [(1, 3.0, 4), (1, 4.9, 4), (1, 5.0, 6), (3, 1.0, 2), (2, 6.9, 6),
+                                             (0, 3.0, 3), (0, 5.0, 5)])
+def test_a_sensed_gate_gets_an_even_m3_series(gate, m_in, m_out):
+    v = dict(o.plan_start(), gate=gate)
+    x = o.to_vector(v)
+    x[[n for n, *_ in o.VARIABLES].index("m3_series")] = m_in
+    assert o.from_vector(x)["m3_series"] == m_out
+
+
+def test_the_trust_box_steps_m3_series_by_two_with_a_sensed_gate():
+    names = [n for n, *_ in o.VARIABLES]
+    i = names.index("m3_series")
+    lo1, hi1 = o.trust_box(dict(o.plan_start(), gate=1, m3_series=4), o.TRUST_START)[i]
+    lo0, hi0 = o.trust_box(dict(o.plan_start(), gate=0, m3_series=4), o.TRUST_START)[i]
+    assert (hi1 - lo1) == 2 * (hi0 - lo0)

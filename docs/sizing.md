@@ -320,6 +320,56 @@ design it reads up to 8 dB better than ngspice (docs/models.md §10.4). The mode
 worse than ngspice's at run S1's sizes (docs/models.md §10.4): the searches judge that option
 pessimistically.
 
+### 2.12 The ngspice judge (DR-25, DR-26, DR-29, DR-30, DR-31, DR-34)
+Every candidate a pass evaluates is written (jelly_gm.cell, the writer of docs/ota.md §11) and
+simulated by ngspice on its schematic netlist (jelly_gm/judge.py; *jelly-gm: architecture*, §3
+"Simulation in the loop", step 3b of §8). Feasibility is by the simulated figures:
+
+1. **The netlist.** The cell's netlist with the S1/S2 wiring annotated from the first OTA's
+   extracted cell (jelly_gm/wiring.py, cells/ota_s_wiring.json; docs/models.md §12): each
+   extracted capacitor at S1 or S2 (to the inputs, the outputs, the other source, the rails,
+   PBIAS and VCM) scaled by (W_pair + W_M3)/142.5 µm, the first OTA's sum, and added as a C line.
+   The S1–S2 cap_cmim is the drawn one. The same annotation is in the full model's phase
+   (full_figures: wiring.model_caps_f of the same scaled table), and the reduced model scales the
+   anchor's ground part by (W_pair + W_M3).
+2. **Stage 1, each corner.** Gm at 1 kHz and the phase of Gm at fc at codes 0, 16 and 31 (one AC
+   run a code, benches/schematic/ota_ac2.sp); the replica's Gm at v_ref = 50 mV at code 16 against
+   the small-signal Gm (DR-30; for the held gate the bench tracks at v_id = 0, holds, then steps
+   v_id, so the hold switch's pedestal is in the figure).
+3. **The landing (DR-29).** ln Gm(code) through the simulated codes (a quadratic in ln units
+   through 0, 16, 31, corrected piecewise at each further simulated code); the target
+   ω_c·C_1(corner)·(1 + e_tt)/(1 + e) with the replica's simulated e; calibration.land with the
+   comparator's fixed threshold. A landed code not yet simulated is simulated and the landing
+   redone, at most twice.
+4. **Stage 2, at the landed code.** The operating point (every device's region, the cell's supply
+   current), the node-CM slope (two AC runs at ±2 mV of input CM), THD at the ladder's node swing
+   (a 500 kHz transient, harmonics 2…5 by the control script).
+5. **Merge.** The simulated figures replace the model's: code, residual, Gm at every code, trim
+   range, current (8 + k)·I_cell + I_ref + the allocations, THD, phase at codes 0, landed and 31,
+   replica error, node-CM slope, and the mismatch row at tt's simulated landing with the simulated
+   slope. Noise, offset, headroom, σ/mean of Gm and the DAC's DNL stay the model's. Each corner adds
+   the constraint op_saturated (every judged device in saturation).
+6. **Correction at the anchor.** A judged result that becomes the anchor carries its merged figures,
+   so the reduced model about it equals the simulated figures there (reduced_figures: Gm at every
+   code and current by the ratio, THD and the trim range by the difference, the phase by its scaling
+   law from the anchor's simulated phase, the mismatch row by the difference).
+7. **A failure is never a pass.** A failed run, a missing or garbled printed figure, an unsettled
+   THD transient or a landing outside 0…31 fails the candidate (constraint ngspice_judge at
+   g = 100): it is refused and the record says why.
+8. **The tail line (DR-31)** takes 45–70 s a run with 8 + k OTAs on the line (docs/models.md §13):
+   the passes keep the model's line, and the chosen design runs the line bench once (final_line).
+9. **σ/mean of Gm (DR-34)** is the model's in every pass; at the chosen design 160 fixed seeds at tt
+   at tt's simulated code, the bench reference out of the draw (jelly_gm/mcspread.py), give the
+   simulated figure, the mismatch row with it, and whether the row's margin covers one standard
+   error of the estimate (spread_check).
+
+Every ngspice run has one thread (the kit's .spiceinit beside the deck) and its own folder under
+the judge's folder (build/judge_RATE/TAG/pass/corner/bench); seeds are fixed, limits are counts.
+tests/test_judge.py tests the measurements with a fake ngspice (tests/cases/judge_fake.py): each
+tolerance just inside and just past, the worst corner in both orders, a failed run and a missing or
+garbled figure failing the candidate, and the deliberate test bug judge_ignores_phase.patch with
+which a small fixed sizing accepts a design the unpatched judge refuses.
+
 ## 3. The record (build/design.json)
 `jelly-gm size --rate R` prints its progress and its counts of model evaluations, and writes
 sorted JSON (the same inputs give the same bytes; no time is written). The record holds:
