@@ -371,8 +371,10 @@ def model_side(full):
 
 def compare(merged):
     """Each figure of the model beside the simulated one, per corner, with modelcheck's tolerances:
-    {corner: {figure: {model, sim, measure, met}}}; the phase compared at codes 0 and 31 (and the landed code
-    where model and simulation landed alike). A missing figure fails (modelcheck.CheckError)."""
+    {corner: {figure: {model, sim, measure, met}}}; the phase compared at codes 0 and 31; the cell's current
+    at the simulated code (the model's moved there by the DAC's units where the two landed on different
+    codes); the node-CM slope (the model's tt figure at every corner). A missing figure fails
+    (modelcheck.CheckError)."""
     out = {}
     ms = merged["model_figures"]
     for name, c in merged["corners"].items():
@@ -380,6 +382,12 @@ def compare(merged):
         model = {"gm_code0_s": m["gm_code0_s"], "gm_code16_s": m["gm_code16_s"], "gm_code31_s": m["gm_code31_s"],
                  "idd_cell_a": m["idd_cell_a"], "thd_db": m["thd_db"], "replica_err_pct": m["replica_err_pct"],
                  "phase_code0_deg": m["phase_deg"][0], "phase_code31_deg": m["phase_deg"][31]}
+        if c["code"] != m["code"]:        # the model's current at the simulated code: every current of the
+            u = merged.get("units")         # cell is mirrored from the line, so it moves as the DAC's units
+            if u is None or len(u) <= max(c["code"], m["code"]):
+                raise modelcheck.CheckError(f"{name}: codes {m['code']} and {c['code']} differ and the record "
+                                            "lacks the DAC's units to move the model's current")
+            model["idd_cell_a"] = m["idd_cell_a"] * u[c["code"]] / u[m["code"]]
         simf = {"gm_code0_s": c["gm_code_s"][0], "gm_code16_s": c["gm_code_s"][16], "gm_code31_s": c["gm_code_s"][31],
                 "idd_cell_a": c["i_ota_a"], "thd_db": c["thd_db"], "replica_err_pct": c["replica_err_pct"],
                 "phase_code0_deg": c["phase_deg"][0], "phase_code31_deg": c["phase_deg"][31]}

@@ -1439,7 +1439,7 @@ def evaluate(v, k, fc_hz, spec, base, tables_dir, counter, margins=None, extra=N
         from jelly_gm import judge as jg
         figs, cons, sim, err = jg.judge(full, k, fc_hz, spec, Path(judge["dir"]) / tag, margins=margins,
                                         run=judge.get("run") or kit.run_deck, annotate=judge.get("annotate"),
-                                        line_sim=judge.get("line_sim"), reuse=reuse)
+                                        line_sim=judge.get("line_sim"), reuse=reuse, jobs=int(judge.get("jobs") or 1))
         res.update(full=figs, cons=cons, sim=sim, judge_error=err)
         counter["judged"] = counter.get("judged", 0) + 1
         counter["ngspice_runs"] = counter.get("ngspice_runs", 0) + (sim["runs"] if sim is not None else 0)
@@ -1501,7 +1501,8 @@ def _trust_passes(k, fc_hz, spec, base, tables_dir, start, passes, log, counter,
 
 
 def optimise_k(k, fc_hz, spec, base, tables_dir=lookup.TABLES_DIR, passes=PASSES, start=None, log=print,
-               counter=None, popsize=DE_POPSIZE, maxiter=DE_MAXITER, margins=None, extra=None, judge=None, tag=None):
+               counter=None, popsize=DE_POPSIZE, maxiter=DE_MAXITER, margins=None, extra=None, judge=None, tag=None,
+               reuse=None):
     """One k: the start evaluated (the first OTA unless given; judged with a judge), then trust-region passes
     of least current (_trust_passes). If the best is infeasible, passes of the binding row's reach: its least
     figure with every other constraint met (merit with mode = that row). Returns the passes, the best and the
@@ -1509,7 +1510,8 @@ def optimise_k(k, fc_hz, spec, base, tables_dir=lookup.TABLES_DIR, passes=PASSES
     counter = counter if counter is not None else new_counter()
     tag = tag or f"k{k}"
     v = _clip_to_bounds(start or start_design(base, fc_hz))
-    first = evaluate(v, k, fc_hz, spec, base, tables_dir, counter, margins, extra, judge, tag=f"{tag}/pass0")
+    first = evaluate(v, k, fc_hz, spec, base, tables_dir, counter, margins, extra, judge, tag=f"{tag}/pass0",
+                     reuse=reuse)
     first["pass"] = 0
     if first.get("judge_error"):
         raise OptimiseError(f"the start can't be judged: {first['judge_error']}")
@@ -1837,7 +1839,16 @@ def size(rate_bps, ks=(1, 2, 3, 4), limits_path=kit.LIMITS, cell_rows_path=CELL_
     cands = [dict(r["best"], k=r["k"], from_k=r["k"]) for r in per_k]
     cands += [t for r in per_k for t in r["tried"] if t.get("full") is not None]
     chosen = choose(cands)
+    polish = None
+    if judge is not None and passes > 0 and chosen.get("from_k", chosen["k"]) != chosen["k"]:
+        polish = polish_cross_try(chosen, cut.fc_hz, spec, base, tables_dir, passes, popsize, maxiter, margins,
+                                  dict(judge, jobs=max(1, min(jobs, 5))), log, counter)
+        if polish["result"] is not None:
+            chosen = choose(cands + [polish["result"]])
     rec = design_record(rate_bps, cut, chosen, per_k, spec, counter)
+    if polish is not None:
+        rec["polish"] = {k_: v_ for k_, v_ in polish.items() if k_ != "result"}
+        rec["polish"]["chosen"] = chosen is polish["result"]
     rec["failed"] = failed
     rec["gate_choice"] = gate_table(by_start, chosen)
     if judge is not None:
@@ -1859,6 +1870,28 @@ def size(rate_bps, ks=(1, 2, 3, 4), limits_path=kit.LIMITS, cell_rows_path=CELL_
         f"{counter.get('judged', 0)} candidates judged by {counter.get('ngspice_runs', 0)} ngspice runs "
         f"({counter.get('judge_failed', 0)} failed); wall {time.time() - t0:.0f} s")
     return rec, per_k
+
+
+def polish_cross_try(chosen, fc_hz, spec, base, tables_dir, passes, popsize, maxiter, margins, judge, log, counter):
+    """The chosen result came from another k's search (a cross-try, DR-27): no pass has searched about it at
+    its own k. optimise_k's passes (and the binding row's reach when infeasible) from it at that k, judged,
+    its own figures reused for the start (judge jobs: the corners in threads). Returns {k, from_k, passes,
+    best (a summary), reach, result: the best as a candidate for choose(), or None where the search failed}."""
+    k, from_k = chosen["k"], chosen.get("from_k", chosen["k"])
+    log(f"  polish: k = {from_k}'s design at k = {k}, {passes} passes from it")
+    try:
+        r = optimise_k(k, fc_hz, spec, base, tables_dir, passes, start=chosen["v"], log=log, counter=counter,
+                       popsize=popsize, maxiter=maxiter, margins=margins, judge=judge, tag=f"polish_k{k}_from_k{from_k}",
+                       reuse=chosen.get("sim"))
+    except (OptimiseError, ota.QueryError, calibration.CalibrationError, ValueError) as err:
+        log(f"  polish: FAILED: {type(err).__name__}: {err}")
+        return {"k": k, "from_k": from_k, "error": f"{type(err).__name__}: {err}", "result": None}
+    best = dict(r["best"], k=k, from_k=from_k, polished=True)
+    reach = r.get("reach")
+    return {"k": k, "from_k": from_k, "passes": len(r["passes"]), "best": _summary(best),
+            "reach": None if reach is None else {"row": reach["row"], "row_g": reach["row_g"],
+                                                 "others_g": reach["others_g"]},
+            "result": best}
 
 
 def gate_table(by_start, chosen):
@@ -2022,8 +2055,9 @@ def _optimise_k_job(args, log=None):
 
 
 def write_design(rec, path):
-    """Write the record as sorted, indented JSON (same record, same bytes)."""
+    """Write the record as sorted, indented JSON (same record, same bytes); every part through _plain, so a
+    numpy scalar in a part added after design_record (the judge's, the spread check's) is written as a number."""
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps(rec, sort_keys=True, indent=1, ensure_ascii=True) + "\n")
+    path.write_text(json.dumps(_plain(rec), sort_keys=True, indent=1, ensure_ascii=True) + "\n")
     return path

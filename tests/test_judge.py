@@ -18,7 +18,7 @@ import numpy as np
 import pytest
 
 from jelly_gm import judge as jg
-from jelly_gm import kit, optimize, otasim
+from jelly_gm import kit, modelcheck, optimize, otasim
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tests" / "cases"))
@@ -211,6 +211,31 @@ def test_model_beside_sim_just_inside_and_just_past(key, model, inside, past):
         return {"corners": {"tt": c}, "model_figures": {"tt": mm, "cm_slope_per_v": 0.5}}
     assert jg.compare(merged(inside))["tt"][key]["met"]
     assert not jg.compare(merged(past))["tt"][key]["met"]
+
+
+def _idd_case(model_code, sim_code, with_units=True):
+    units = tuple(range(30, 62))
+    m = {"gm_code0_s": 3e-6, "gm_code16_s": 6e-6, "gm_code31_s": 9e-6, "idd_cell_a": 2.0e-6, "thd_db": -50.0,
+         "replica_err_pct": -1.0, "phase_deg": {0: -0.5, 31: -0.5}, "code": model_code}
+    c = {"gm_code_s": [3e-6] + [6e-6] * 30 + [9e-6], "i_ota_a": 2.0e-6 * units[sim_code] / units[model_code] / 1.049,
+         "thd_db": -50.0, "replica_err_pct": -1.0, "phase_deg": {0: -0.5, 31: -0.5}, "code": sim_code,
+         "node_cm_slope_per_v": 0.5}
+    out = {"corners": {"tt": c}, "model_figures": {"tt": m, "cm_slope_per_v": 0.5}}
+    if with_units:
+        out["units"] = list(units)
+    return out
+
+
+@pytest.mark.parametrize("model_code,sim_code", [(12, 11), (11, 12)])
+def test_the_current_is_compared_at_the_simulated_code_in_both_orders(model_code, sim_code):
+    r = jg.compare(_idd_case(model_code, sim_code))["tt"]["idd_cell_a"]
+    assert r["met"] and r["measure"] == pytest.approx(0.049, abs=1e-9)
+    assert r["model"] == pytest.approx(2.0e-6 * (30 + sim_code) / (30 + model_code))
+
+
+def test_codes_that_differ_without_the_dac_units_fail():
+    with pytest.raises(modelcheck.CheckError):
+        jg.compare(_idd_case(12, 11, with_units=False))
 
 
 # ---- the deliberate test bug: the judge drops the phase --------------------------------------------------------

@@ -866,3 +866,39 @@ def test_the_trust_box_steps_m3_series_by_two_with_a_sensed_gate():
     lo1, hi1 = o.trust_box(dict(o.plan_start(), gate=1, m3_series=4), o.TRUST_START)[i]
     lo0, hi0 = o.trust_box(dict(o.plan_start(), gate=0, m3_series=4), o.TRUST_START)[i]
     assert (hi1 - lo1) == 2 * (hi0 - lo0)
+
+
+def test_a_record_with_numpy_scalars_in_a_late_part_is_written(tmp_path):
+    rec = {"judge": {"line_final": {"met": np.bool_(True), "tau_s": np.float64(2.4e-6), "runs": np.int64(1)}},
+           "spread_check": {"met": np.float64(1.0) <= 2.0}}
+    o.write_design(rec, tmp_path / "r.json")
+    back = json.loads((tmp_path / "r.json").read_text())
+    assert back["judge"]["line_final"] == {"met": True, "runs": 1, "tau_s": 2.4e-6} and back["spread_check"]["met"] is True
+
+
+def _fake_best(g, current_a):
+    return {"v": {"gate": 0}, "cons": {"thd@ff_cold": (-41.0, -42.0, g)},
+            "full": {"corners": {"tt": {"idd_a": current_a}}, "spread": {"per_ota": 0.01}, "mismatch": {"pct": 4.0}}}
+
+
+def test_the_polish_searches_a_cross_tried_design_at_its_k(monkeypatch):
+    seen = {}
+
+    def fake_optimise_k(k, *a, start=None, reuse=None, tag=None, **kw):
+        seen.update(k=k, start=start, reuse=reuse, tag=tag)
+        return {"k": k, "passes": [1, 2, 3], "best": _fake_best(-0.1, 30e-6), "reach": None}
+    monkeypatch.setattr(o, "optimise_k", fake_optimise_k)
+    chosen = dict(_fake_best(0.8, 31e-6), k=2, from_k=4, sim={"netlist_sha256": "x"})
+    out = o.polish_cross_try(chosen, 1e6, {}, {}, None, 5, 10, 25, None, {"dir": "d"}, lambda *_: None, {})
+    assert seen == {"k": 2, "start": chosen["v"], "reuse": {"netlist_sha256": "x"}, "tag": "polish_k2_from_k4"}
+    assert out["result"]["k"] == 2 and out["result"]["from_k"] == 4 and out["best"]["feasible"]
+    assert o.choose([chosen, out["result"]]) is out["result"]
+
+
+def test_a_failed_polish_is_reported_and_offers_no_candidate(monkeypatch):
+    def boom(*a, **kw):
+        raise o.OptimiseError("the start can't be judged")
+    monkeypatch.setattr(o, "optimise_k", boom)
+    chosen = dict(_fake_best(0.8, 31e-6), k=2, from_k=4)
+    out = o.polish_cross_try(chosen, 1e6, {}, {}, None, 5, 10, 25, None, {"dir": "d"}, lambda *_: None, {})
+    assert out["result"] is None and "can't be judged" in out["error"]
