@@ -31,12 +31,16 @@ device and corner, in parallel; about 45 s on 8 cores); `make charts` redraws do
     jelly-gm lookup sg13_hv_nmos tt gm_id_per_v --l 1e-6 --vds 1.0 --ic 0.1
     jelly-gm cutoff --rate 1e6          # the cutoff rule, its eye and build/eye_1e+06bps.png
     jelly-gm spread --bench-reference   # sigma/mean of the OTA's Gm, term by term
-    jelly-gm size --rate 1e6 --jobs 8   # the optimiser: build/design.json (docs/sizing.md)
+    jelly-gm size --rate 1e6 --jobs 8   # the optimiser, every candidate judged by ngspice: build/design.json
+    make -B docs/sizing_1e6.json        # the committed judged records (also 5e5, 2e6; docs/sizing.md §1, §9)
     jelly-gm cell --record docs/sizing_S1.json --out build/cell/ota.json --netlist build/cell/ota.spice
                                         # the record's OTA, schema v2 and netlist (docs/ota.md §11)
 
 `make` runs `jelly-gm size` at RATE (default 1e6 b/s) with JOBS worker processes (default 8,
-one a (k, start) pair, four starts a k, one for each gate option of M3; 12 minutes on 8 cores, run S3 of docs/sizing.md §6); `make test` does not need its record.
+one a (k, start) pair, four starts a k, one for each gate option of M3), every candidate written and
+judged by ngspice at the five corners (docs/sizing.md §2.12): about half an hour on 8 cores and some
+6 000 ngspice runs (runs J2, J3 of docs/sizing.md §6); `jelly-gm size --model-only` is the model alone
+(a study, never a design). `make test` does not need its record.
 
 `.ci/run` installs what it uses (pip and
 apt), runs `make test`, and prints its wall time, its count of ngspice runs and
@@ -64,4 +68,4 @@ copies the lock again (`rsync -rl --exclude pending ../shared/lock/ .`).
 | benches/ | the signoff bench decks |
 | signoff/ | the configuration, the locked limits, the pending list |
 | tests/ | pytest; tests/cases/ own inputs, tests/faults/ deliberate test bugs |
-| docs/ | tables.md (the gm/ID tables), charts/ (their design charts), models.md (the design models), ota.md (the OTA), ota_results.md (its signoff figures), sizing.md (the optimiser and the 1 Mb/s sizing), review.md (findings DR-1…DR-24), second_review.md (the second review's cases) |
+| docs/ | tables.md (the gm/ID tables), charts/ (their design charts), models.md (the design models), ota.md (the OTA), ota_results.md (its signoff figures), sizing.md (the optimiser and the 1 Mb/s sizing), review.md (findings DR-1…DR-34), second_review.md (the second review's cases) |

@@ -1000,9 +1000,9 @@ kj −18.1 dB (M3 not sized for it).
   mirrors, but absolute levels (V_NCM 30 mV off at run C1's design) keep it.
 - The hold of sense_held is a placeholder (switch and 1 pF), not simulated as a hold; kj is
   modelled but no design is sized for it.
-- The optimiser evaluates the written cell in this model (docs/sizing.md §2.11), but its passes do not
-  simulate their candidates yet (signoff/pending, unbuilt:step:sim_in_loop), and no sizing has been
-  run on it (a smoke run only, D5 of docs/sizing.md §1).
+- The optimiser evaluates the written cell in this model (docs/sizing.md §2.11), and since the judge
+  (docs/sizing.md §2.12) every candidate of its passes is also simulated; feasibility is by the
+  simulated figures (runs J1…J20 of docs/sizing.md §1).
 
 ## 11. σ/mean of Gm by 160 seeds on the written cell (design review DR-24, DR-34)
 

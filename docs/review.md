@@ -11,7 +11,7 @@ docs/ota_results.md); M1 is the design models' run of docs/models.md §1 (tests 
 modules' own reports); S1 is the optimiser's run of docs/sizing.md §1 (`jelly-gm size --rate 1e6`,
 2026-12-22 02:58:54–03:19:08 UTC); C1 and C2 are the model-against-ngspice runs of docs/models.md §10.3
 on the cell `jelly-gm cell` writes from S1's record, repeated by tests/test_modelcheck.py in CI; W1–W4 are the
-written cell's schematic runs of docs/ota.md §11; D3, D4 and V1 are runs of docs/sizing.md §1 and §6.
+written cell's schematic runs of docs/ota.md §11; D3, D4 and V1 are runs of docs/sizing.md §1 and §6; J1, J2, J3, J05, J20 and PH1 are the judged sizing runs of docs/sizing.md §1 and §9 (2026-12-22).
 
 | id | fix | test or run | figure | state |
 |---|---|---|---|---|
@@ -39,13 +39,13 @@ written cell's schematic runs of docs/ota.md §11; D3, D4 and V1 are runs of doc
 | DR-22 | Gin = 2·gm is two OTAs' current; k = 2 | the ladder's and calibration's topology counts Gin as two units (docs/models.md §3.1, §6.2) | —; the optimiser (run S1 of docs/sizing.md, k = 3): 8 filter units (Gin twice) + k = 3 replica units; least worst-corner current k = 1: 33.2 µA (infeasible, mismatch 4.85 %), k = 2: 37.6 µA, k = 3: 33.9 µA, k = 4: 37.4 µA (infeasible, offset) | open: k = 3 chosen by the optimiser; the block is not built |
 | DR-23 | a long composite M3 costs excess phase | the OTA model's excess phase from the source nodes (docs/models.md §4.5) is the tool the optimiser will use for a composite M3 | the schematic cell: −1.54° (model) against −1.29° (ngspice) at 1.1 MHz; the optimiser (run S1 of docs/sizing.md, k = 3): M3 as 2 units of 81.0 µm at 0.67 µm with a 9.1 fF capacitor between S1 and S2; predicted phase of Gm at fc −0.03 … −0.47° over five corners at codes 0, the landed code and 31 (limit kept ±0.54°); the written cell's model (docs/models.md §10.2, runs C1, C6): M3's units' source capacitance and eq. (2)'s lead in ota.excess_phase, within 0.1° of ngspice at m = 2 (−0.93° against −1.01°) and m = 4 (+0.21° against +0.20°, tt) | open: a prediction for the re-sized OTA's ota_phase; the extracted cell's phase is not predicted by the model (docs/models.md §4.8) |
 | DR-24 | the benches' own reference out of the per-OTA spread | benches/*.sp: VBN diode of 800 DAC-unit fingers at 800·I_u (6 400 µm², 100× the 8-finger diode); signoff run R4 (docs/ota.md §7.1); the model's reference term (docs/models.md §4.9) | σ/mean of Gm at code 16 on the extracted OTA 0.0232 (R4) against 0.0284 (R3); model term of the 8-finger diode 1.72 %, of the 800-finger one 0.18 % | met: the per-OTA spread is measured with the reference out of the draw; ota_gm_spread still misses (0.0232 against 0.0047) |
-| DR-25 | the sense's MX sized for mismatch only, not for its gate voltage | the sense in the tables' model (ota.py: MX, feed, sink; ρ from V_G3 = V_X − V_SG,MX); the writer's MX at the pair's density (jelly_gm/cell.py); tests/test_modelcheck.py with the record's MX at W/L = 1 and the deliberate test bug drop_mx_vsg_from_rho.patch | C2: MX at W/L = 1 gives 19.12 µS (ngspice) and 19.08 µS (model) at code 16, V_G3 200 mV low; at the pair's density (C1) Gm at code 16 6.03 µS (ngspice), 5.99 µS (model), node-CM slope −0.03 V⁻¹ | met in the model, the writer and the optimiser's full model (docs/sizing.md §2.11); no sizing run on it yet, and the passes do not simulate their candidates (signoff/pending: sim_in_loop) |
-| DR-26 | the optimiser trusts its model at the designs it picks | the model against ngspice at S1's design at the five corners (docs/models.md §10.3, runs C1, C3, C5) and with M3's gate on VCM and the Krummenacher–Joehl connection at tt (C4), each figure in a tolerance fixed beforehand; tests/test_modelcheck.py in CI | every figure inside: Gm at codes 0, 16, 31 within 1.3 %, I_DD 0.1 %, phase within 0.08°, THD within 2.5 dB, replica error within 1 point; five readings mended at their cause (§10.2, and the Krummenacher–Joehl gate capacitance); the held gate's THD a listed miss (−40.0 dB model, −47.0 dB ngspice) | open: the optimiser's passes do not simulate their candidates yet (the next issue) |
-| DR-27 | each k searched alone | optimize.cross_try and choose; tests/test_optimize.py's cross-try cases (a stub full model, both orders) | D4, the smoke run of docs/sizing.md §1 (k = 2 and 3), records the cross-tries; S1 is not re-run | open: built and tested on stubs; no full sizing run since |
-| DR-28 | the chosen DAC has no MSB | optimize.dac_units/dac_weights: k0 plus five groups switched by TRIM0…TRIM4, weights (1, 2, q+3, 2q+6, 4q+12), no decoder (0 A, 0 µm²), its area in the area figure; tests/test_optimize.py | at S1's sizes (D3): k0 = 30, q = 3; the MSB group 24 units; short_msb_trim's predicted jump 15 → 16 of 27 units against a step of 3 | open: a model; the DAC cell and its trim bench are not built |
-| DR-29 | landed codes assume the model's Gm | the model now agrees with ngspice's Gm at codes 0, 16, 31 within 1.2 % at tt and ff_cold (C1) | — | open: the landing from simulated Gm is the next issue's judge |
-| DR-30 | the sense lifts M3's gate with the signal: the replica reads Gm low | PairModel.replica_gm_s and the gate options (ota.py); C1 against ngspice | at S1's design, tt: −0.93 / −5.67 / −20.4 % at 20 / 50 / 100 mV (ngspice), model within 0.6 point; ff_cold −1.62 / −9.67 / −31.6 %; sense_held removes it in the model (+0.1 / +0.5 / +0.9 %) | open: no option is chosen yet; THD with the sense −40.8 dB at tt and −37.0 dB at ff_cold against the kept −42 dB |
-| DR-31 | the shared tail line cannot settle within a trial | optimize's tail-line model (τ = C_line/gm_MR at code 0 at every corner, tail : MR a variable, FSM_SETTLE_PERIODS a parameter and constraint) | D3 at S1's sizes: τ 7.65 µs at ss_hot code 0 with 4 : 1 (6τ = 45.9 µs, missed), 1.96 µs with 1 : 1 (met, +0.69 µA); hand check 8.7 pF / 1.74 µS = 5.0 µs | open: a model; no trim bench yet |
-| DR-32 | short_msb_trim against trim_range_high is no catch | the record's short_msb_trim figures (jump 15 → 16, trim_range_high with the MSB doubled) | D3: +50.7 % Gm jump against a 5.7 % step; trim_range_high +25.4…+25.7 % from +37 % | not yet built: no patch, no trim bench |
-| DR-33 | a fine step at the MSB carry is the worst matched | the DAC's DNL at 3σ a constraint (≤ 0.45 step), fine steps on TRIM0 and TRIM1 (codes 16 → 19), tt landing at code 18; the DAC's element mismatch in calibration.mismatch_draw | D3: the mismatch row 4.17 % with tt at code 18 against 5.10 % at code 17 | open: a model; no DAC cell |
-| DR-34 | the loop's schematic figures are not the signed-off ones | — | — | not yet built: the phase with the extracted S1/S2 wiring and the 160-seed σ are the next issues' |
+| DR-25 | the sense's MX sized for mismatch only, not for its gate voltage | the sense in the tables' model (ota.py: MX, feed, sink; ρ from V_G3 = V_X − V_SG,MX); the writer's MX at the pair's density (jelly_gm/cell.py); tests/test_modelcheck.py with the record's MX at W/L = 1 and the deliberate test bug drop_mx_vsg_from_rho.patch; every candidate judged by ngspice (docs/sizing.md §2.12) | C2: MX at W/L = 1 gives 19.12 µS (ngspice) and 19.08 µS (model) at code 16; J3's chosen design (the gate held, k = 2): Gm within 1.5 % of ngspice at codes 0, 16, 31 at five corners, node-CM slope −0.02…−0.05 V⁻¹ by ngspice; THD by ngspice −39.42 dB at ff_cold (model −34.87 dB) | open: the sense works on the schematic; its THD misses the kept −42 dB at ff_cold (J3), and its THD model is 4.6–13.5 dB pessimistic (J3, J05) |
+| DR-26 | the optimiser trusts its model at the designs it picks | jelly_gm/judge.py: every pass's candidate written and simulated at five corners at its landed code, feasibility by the simulated figures, the model corrected at the anchor; tests/test_judge.py (fake ngspice: each tolerance just inside and past, the worst corner in both orders, a failed run or garbled output failing the candidate) and the deliberate test bug judge_ignores_phase.patch; runs J1…J20 of docs/sizing.md | J3 (1 Mb/s): 155 candidates judged by 6 550 ngspice runs; the chosen design's Gm, current and phase inside their tolerances, THD (4.6–5.2 dB), the held replica's error (1.7–5.3 points), σ/mean (×0.41) and the line's τ (×2.21) outside; the phase model mended (+0.70° → +2.81° against ngspice's +2.85°, run PH1, docs/sizing.md §2.13) | open: the judge is built and decides; the misses named in docs/sizing.md §2.13 are not all mended |
+| DR-27 | each k searched alone | optimize.cross_try and choose, and the polish of a chosen cross-try (polish_cross_try); tests/test_optimize.py (stub full model, both orders) | J3: every k's best judged at every other k (12 cross-tries, 0 new ngspice runs); the least violation is k = 4's design at k = 2 (30.93 µA, thd@ff_cold g +0.858), and the polish's 6 judged passes from it found nothing better | met: the cross-try and its polish run in every judged sizing (J3, J05, J20) |
+| DR-28 | the chosen DAC has no MSB | optimize.dac_units/dac_weights: k0 plus five groups switched by TRIM0…TRIM4, weights (1, 2, q+3, 2q+6, 4q+12), no decoder (0 A, 0 µm²), its area in the area figure; tests/test_optimize.py | at S1's sizes (D3): k0 = 30, q = 3; the MSB group 24 units; short_msb_trim's predicted jump 15 → 16 of 27 units against a step of 3; J3's closest candidate: k0 = 34, q = 2, weights (1, 2, 5, 10, 20), short_msb_trim's jump 15 → 16 of 22 units against a step of 2 (model figures) | open: a model; the DAC cell and its trim bench are not built |
+| DR-29 | landed codes assume the model's Gm | judge.land: the landing on the simulated Gm(code) and the DAC's table, at most two more codes simulated; tests/test_judge.py | J3: ngspice lands one code below the model at tt, sf, fs (Gm 0.8–1.1 % above the model at code 16), the same code at ss_hot and ff_cold; the cutoff_error rows use the simulated landing | met in the sizing; the calibration bench is not built |
+| DR-30 | the sense lifts M3's gate with the signal: the replica reads Gm low | the gate option chosen by the judged figures (gate_choice of each record); the held gate's replica by ngspice with a track, a hold and then v_ref (otasim.replica_held) | J3: the gate held chosen, the replica's Gm at 50 mV +2.19…+6.06 % above the small-signal Gm by ngspice (model +0.46…+0.79 %: the hold's pedestal is not in it); J05 +1.52…+3.48 % | open: the option is chosen by simulated figures; the held replica's error is modelled low and the replica cell is not built |
+| DR-31 | the shared tail line cannot settle within a trial | optimize's tail-line model in every pass; the chosen design's line by its bench once (final_line: 8 + k OTAs, the SAR's largest jump at the slowest corner) | J3: τ 4.61 µs by ngspice against 2.09 µs (model), 6τ = 27.7 µs against the FSM's 15 µs: missed; J05: 2.09 against 0.78 µs, 12.6 µs: met; J1: 2.39 against 1.63 µs, 14.4 µs: met | open: the 1 Mb/s choice misses; the model leaves out VBN's own settling (docs/models.md §13) |
+| DR-32 | short_msb_trim against trim_range_high is no catch | the record's short_msb_trim figures (jump 15 → 16, trim_range_high with the MSB doubled) | D3: +50.7 % Gm jump against a 5.7 % step; trim_range_high +25.4…+25.7 % from +37 %; J3's closest candidate: jump 15 → 16 +40.5…+40.7 % against a 3.7 % step, trim_range_high +23.1…+23.2 % with the MSB doubled (model) | not yet built: no patch, no trim bench |
+| DR-33 | a fine step at the MSB carry is the worst matched | the DAC's DNL at 3σ a constraint (≤ 0.45 step), fine steps on TRIM0 and TRIM1 (codes 16 → 19), tt landing at code 18; the DAC's element mismatch in calibration.mismatch_draw | D3: the mismatch row 4.17 % with tt at code 18 against 5.10 % at code 17; J3's closest candidate: DNL at 3σ 0.51 step at the step from code 15 (kept 0.45): missed | open: a model; no DAC cell |
+| DR-34 | the loop's schematic figures are not the signed-off ones | the judge's netlist with the S1/S2 wiring annotated from the first OTA's extracted cell, the same in the model's phase (jelly_gm/wiring.py, docs/sizing.md §2.12); the chosen design's σ/mean by 160 fixed seeds at tt, the bench reference out of the draw (spread_check) | J3: phase −0.38…+0.16° by ngspice at five corners and codes 0, landed, 31 (kept ±0.54°); σ/mean 2.740 % (160 seeds, 95 % 2.44–3.04 %) against the model's 1.111 %, one standard error moves the mismatch row 0.43 points against a 0.25-point margin; J05: 2.018 % against 0.764 % | open: the phase with the annotation is in the loop; the model's σ is 2.5× low at the sensed designs and the margin does not cover it; the extracted re-sized cell is the next issue's |

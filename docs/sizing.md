@@ -6,7 +6,8 @@ code its calibration chooses (*jelly-gm: architecture*, §2.3, §2.5, §2.6, §3
 review of the channel filter plan*, DR-10, DR-17…DR-23). It is built on the design models of
 docs/models.md. This document gives the method (§2), the record it writes (§3), the 1 Mb/s
 result against the first OTA (§4), the other rates (§5), the run's cost (§6), the attempts at
-the binding row (§7), and what the optimiser leaves out (§8).
+the binding row (§7), what the optimiser leaves out (§8), and the designs judged by ngspice at
+0.5, 1 and 2 Mb/s (§9; the judge's method in §2.12, its findings in §2.13, its cost in §6.1).
 
 ## 1. Runs
 
@@ -23,6 +24,13 @@ the binding row (§7), and what the optimiser leaves out (§8).
 | D4 | `python3 -m jelly_gm.cli size --rate 1e6 --k 2 3 --passes 1 --popsize 3 --maxiter 1 --jobs 2 --out build/small.json` (the drawn DAC, the tail line, the cross-try; 3 min 03 s, infeasible: a smoke run, not a sizing) | 06:24–06:27 |
 | S3 | `python3 -m jelly_gm.cli size --rate 1e6 --jobs 8 --out build/full_size.json` (the written cell of §2.11 before eq. (2) was put back, defaults: k = 1…4, four starts, 16 jobs on 8 workers; 12 min 18 s, infeasible, binding thd@ff_cold at −41.64 dB against the kept −42 dB, closest candidate k = 1 with k = 3's design, gate sense_held, 31.97 µA; 524 239 reduced and 720 full corner evaluations; its record is tests/cases/size_S3.json; model figures, not simulated but for run C6 of docs/models.md §10.3) | 07:12:51–07:25:09 |
 | D5 | `python3 -m jelly_gm.cli size --rate 1e6 --k 2 3 --passes 1 --popsize 3 --maxiter 1 --jobs 8 --out build/smoke.json` (the written cell of §2.11, four starts, one a gate option; 63 s on 8 cores, infeasible, binding thd@ff_cold of the held gate's start at 44.0 µA: a smoke run, not a sizing) | 06:43:04–06:44:07 |
+| J1 | `jelly-gm size --rate 1e6 --jobs 8` judged by ngspice (§2.12), code of commit c11285c (the judge's phase annotated, the model's phase the wiring estimate): attempt 1 of §9.3; record kept in the run folder, not committed | 15:54:18–16:11:51 |
+| PH1 | a scratch script: the full model's phase at the starts "plan's fixes" and "first OTA" (k = 1) with the wiring estimate (c11285c) and with the annotation (715ac1b), against J1's and J2's pass-0 ngspice runs | 16:09–16:35 |
+| J2 | the same command on commit 715ac1b (the annotation in the model's phase, even m3_series for a sensed gate): attempt 2; the search and the 160 seeds ran, then writing the record failed (a numpy bool in a late part, mended in 198bda5); its log is what is left | 16:12:30–16:39:15 |
+| SM1 | `python3 -m jelly_gm.cli size --rate 1e6 --k 1 2 --starts "first OTA" --passes 1 --popsize 3 --maxiter 1 --mc-seeds 8 --jobs 8` on 198bda5: a smoke run of the polish and the record's write (92 s, infeasible; not a sizing) | 16:45:11–16:46:43 |
+| J3 | `python3 -m jelly_gm.cli size --rate 1e6 --jobs 8 --out … --judge-dir …` on 198bda5 (J2's search, then the polish of a chosen cross-try): attempt 3; its record is docs/sizing_1e6.json | 16:46:50–J3END |
+| J05 | the same at `--rate 5e5`, beside J3 and J20 on the same 8 cores; its record is docs/sizing_5e5.json | 16:54:31–J05END |
+| J20 | the same at `--rate 2e6`, beside J05; its record is docs/sizing_2e6.json | J20START–J20END |
 
 Every figure below names its run. S1, S05 and S2 ran on T1's tables with the default settings
 (5 trust-region passes, 3 reach passes, differential evolution of a population of 10 × 15
@@ -314,8 +322,7 @@ design.ota is the written cell with its DAC table and each corner's bias factor 
 At the plan's fixes (k = 2, tests/test_optimize.py's fixture) the full model gives, at v_ref 50 mV,
 e = −5.5 % at tt and −9.2 % at ff_cold with the sense, +0.8 % and +1.1 % with the gate held; the
 sense's THD at ff_cold −37.1 dB. One default sizing has run on this model (S3, infeasible by 0.36 dB
-of THD at ff_cold, model figures), and the smoke run D5 (signoff/pending: sim_in_loop; the next
-issue). The model's THD of the sensed options is not to be trusted for a design's feasibility: at S3's
+of THD at ff_cold, model figures), and the smoke run D5; since §2.12 every candidate is judged by ngspice. The model's THD of the sensed options is not to be trusted for a design's feasibility: at S3's
 design it reads up to 8 dB better than ngspice (docs/models.md §10.4). The model's THD of the held gate reads about 7 dB
 worse than ngspice's at run S1's sizes (docs/models.md §10.4): the searches judge that option
 pessimistically.
@@ -370,6 +377,21 @@ tolerance just inside and just past, the worst corner in both orders, a failed r
 garbled figure failing the candidate, and the deliberate test bug judge_ignores_phase.patch with
 which a small fixed sizing accepts a design the unpatched judge refuses.
 
+### 2.13 What the judge found in the model, and what was mended
+Each figure the judge measures is set beside the model's with modelcheck's tolerances (Gm and current
+|model/sim − 1| ≤ 5 %, phase ±0.3°, THD ±3 dB, node-CM slope ±1 V⁻¹, replica error ±max(0.5 point, 20 %)).
+Where a figure fell outside, its cause:
+
+| figure | where | model | ngspice | cause | mended |
+|---|---|---|---|---|---|
+| phase of Gm at fc | the plan's fixes (sense, m = 4), k = 1, pass 0 of run J1 | +0.70° (tt, code 0), +0.98° (ss_hot, code 0) | +2.85°, +3.25° | the full model held a wiring estimate (0.1 fF/µm to ground, 2 fF), not the judge's annotated wiring: the S-to-own-input coupling (25 fF a side at this pair) and the S1–S2 wiring lead | yes: full_figures takes the same scaled annotation (§2.12, step 1); run PH1: +2.81°, +3.19° against the same ngspice figures; at the first OTA's start −1.52° against J2's pass 0 (−1.35…−0.74° over corners and codes) |
+| the search at sensed gates | every sensed start of run J1 | — | — | the reduced model proposed odd m3_series, which a sensed gate can't draw; the full model refused each: 39 of J1's 112 passes after pass 0 (all in the 12 sensed jobs), after which the trust box shrank and the sensed jobs went to their reach passes | yes: from_vector gives a sensed gate an even count, the trust box steps it by 2 (run J2 on) |
+| the cell's current | J1's chosen design, ff_cold | 2.009 µA at code 12 | 1.901 µA at code 11 | the two landed one code apart (below); at code 11 the model reads 1.900 µA (×35/37 units) | in the comparison: the model's current is moved to the simulated code by the DAC's units (compare) |
+| landed code | J1's chosen design, every corner | one code higher | — | the simulated Gm is 0.9–1.8 % above the model's (inside the 5 % tolerance), against steps of 1.9–5.7 % at the landed codes | not a model error: the judge lands on the simulated Gm (DR-29) |
+| tail line τ | J1's chosen design, ss_hot, 16 → 8 | 1.63 µs | 2.39 µs (×1.47) | the bench's VBN is one DAC unit's diode, whose own settling the model leaves out (docs/models.md §13: ×0.95–0.97 with a stiff VBN) | no: the chosen design's line is judged by its bench (final_line); a listed miss |
+| σ/mean of Gm | the first written cell (run MC1, docs/models.md §11) | 1.84 % | 2.73 % | V_NCM through the CMFB and loads, the shifter and sink terms, the pair's cancellation, M3's area as drawn | no: a listed miss; at J1's chosen design the model reads 0.905 % against 0.825 % by 160 seeds (×1.10, inside) |
+| the held gate's replica error | run S3's closest candidate (previous issue's smoke run) | +0.02 % | +1.7 % (tt), +2.4 % (ff_cold) | the hold switch's pedestal on G3H (≈ −1 mV) | no: a listed miss; no judged design of this issue chose the held gate |
+
 ## 3. The record (build/design.json)
 `jelly-gm size --rate R` prints its progress and its counts of model evaluations, and writes
 sorted JSON (the same inputs give the same bytes; no time is written). The record holds:
@@ -394,6 +416,31 @@ sorted JSON (the same inputs give the same bytes; no time is written). The recor
   with `from_k`, the k whose search found it; `chosen_from_k`;
 - `best_reached` (the chosen k's own reach), `would_take` (infeasible), the evaluations, and the
   failed runs.
+
+A judged sizing (§2.12) adds:
+- in `rows`, beside each figure (the simulated one where the judge measures it), `model_figure` and
+  `model_g`: the model's own figure and constraint at the same design (none for the judge's own
+  op_saturated);
+- `judge`: `simulated` (each corner's simulated code, Gm at the simulated codes, current of the cell
+  and of the block, phase at fc by code, THD, replica error at v_ref, node-CM slopes, saturation and
+  its run count), `model_vs_sim` (each corner: Gm at codes 0, 16, 31, the cell's current at the
+  simulated code, phase at codes 0 and 31, THD, replica error, node-CM slope and the code, each with
+  model, ngspice, measure and whether it is inside its tolerance), `model` (the model's figures the
+  judge replaced), the netlist's sha256, `line_final` (the tail line's bench on the chosen design:
+  τ, t_settle, the model's τ, their ratio, 6τ against the FSM's wait) and the counts (candidates
+  judged, failed, ngspice runs);
+- `spread_check`: σ/mean of one OTA's Gm by 160 seeds at tt at tt's simulated code against the
+  model's, its 95 % interval and relative standard error, the mismatch row with the simulated σ, and
+  whether the row's margin covers one standard error;
+- `gate_choice`: every (k, start)'s best by its judged figures, grouped by gate option, the chosen
+  option and why;
+- `polish` (where the choice was a cross-try): the passes run from that design at its own k and
+  whether their best was chosen.
+
+The records committed from judged runs are docs/sizing_1e6.json, docs/sizing_5e5.json and
+docs/sizing_2e6.json, each made by `make -B docs/sizing_RATE.json` (the Makefile's rule:
+`python3 -m jelly_gm.cli size --rate RATE --jobs 8 --out docs/sizing_RATE.json --judge-dir
+build/judge_RATE`); the runs that made them are named in §1.
 
 D1 ran the same small sizing twice side by side, and `cmp` found the two records identical to
 the byte. tests/test_optimize.py writes one record twice and compares the bytes.
@@ -577,6 +624,32 @@ same with the gate held 9.1 s, with the Krummenacher–Joehl connection 1.6 s. T
 on V_G3 and the replica's Gm at v_ref (a static large-signal solve at each corner) are the new cost;
 a full evaluation still takes seconds. The smoke run D5 (§1) took 63 s on 8 cores for 2 k × 4 starts.
 
+### 6.1 The judged sizing (runs J1, J2, J3, J05, J20)
+
+| run | rate | wall time | cores | candidates judged | ngspice runs | reduced / full corner evaluations |
+|---|---|---|---|---|---|---|
+| J1 | 1 Mb/s | 17 min 32 s (15:54:18–16:11:51 UTC) | 8 workers on 8 cores; tests and scratch scripts beside it for about 5 min | 101 (2 failed) | 4 071 (160 of them the spread check) | 466 003 / 505 |
+| J2 | 1 Mb/s | 26 min 45 s (16:12:30–16:39:15 UTC), record not written | 8 workers on 8 cores, alone but for PH1 | 148 | 6 280 | 499 286 / 740 |
+| J3 | 1 Mb/s | 1 h 48 min 28 s (16:46:50–18:35:18 UTC) | 8 workers, beside J05 (8) and from 18:01 J20 (4) on 8 cores | 155 | 6 550 | 524 250 / 775 |
+| J05 | 0.5 Mb/s | 1 h 34 min 42 s (16:54:31–18:29:14 UTC) | 8 workers beside J3 and J20 | 156 (20 failed) | 5 743 | 532 547 / 780 |
+| J20 | 2 Mb/s | J20COST |
+
+The target of ≤ 10 minutes on 8 cores for `jelly-gm size --rate 1e6` is **missed**: the run alone on
+8 cores takes 27 minutes (J2; J3 adds the polish's 6 judged passes). The line bench and the 160 seeds are
+a few minutes of it; the rest is the passes. Where the time goes (J2's run folders, each run's deck to
+output times, summed over runs, 8 runs in parallel): THD transients 2 050 s (680 runs, 3.0 s each),
+AC runs for Gm and phase 1 139 s (2 720 runs, 0.42 s), node-CM 554 s (1 360), replica 434 s (680),
+operating points 278 s (680): about 4 500 s of ngspice against 10 892 s of user CPU, the rest the
+models and the searches (the full model's corners and the differential evolution of the reduced model).
+
+How the cost grows: a judged candidate is about 9 ngspice runs a corner (3 AC codes, the replica, up to
+two landing codes, op, two node-CM runs, THD), so 45 runs at five corners; a (k, start) job judges
+1 + PASSES + REACH_PASSES ≤ 9 candidates; the sizing runs |k| × |starts| = 16 jobs, the cross-tries reuse
+the candidates' runs (0 new runs) and the polish adds up to 6 candidates. The runs therefore grow
+linearly with the corners, with the passes and with the number of (k, start) pairs: 16 × 9 × 45 ≈
+6 500 at most, as J2 and J3 show. A user who re-sizes at every rate pays about half an hour each on 8
+cores; fewer starts (one gate option known to win) or fewer passes cut it in proportion.
+
 ## 7. Attempts at cutoff_error_mismatch
 
 The row is out of reach of every design the optimiser found. Three recorded attempts, each a
@@ -593,6 +666,100 @@ reads above 5 % in 10 % of the seeds (the 90th percentile of sets is 5.40 %), so
 specification's fixed-seed set could miss on the extracted block. The design holds the row
 only with a circuit not yet drawn (§2.6).
 
+## 9. The judged designs (runs J1, J2, J3, J05, J20)
+
+Every figure of this section is from the run named; "ngspice" is the judge's schematic run of the
+chosen design's written cell with the annotated S1/S2 wiring (§2.12), "model" the full model at the
+same design. No design below is feasible by its simulated figures; each record names its binding row,
+its best figure and its closest candidate (never a design). The chosen designs' rows and figures are
+in the records (docs/sizing_1e6.json, docs/sizing_5e5.json, docs/sizing_2e6.json).
+
+### 9.1 1 Mb/s (run J3, docs/sizing_1e6.json)
+fc 988.8 kHz. Chosen: k = 2, the design of k = 4's search (a cross-try), the gate held (sense_held),
+M3 as 2 units, W_pair 166.9 µm, L_pair 0.789 µm, ρ 0.201, C1 0.906 pF, C12 12.2 fF, k0 34 units,
+q = 2. Infeasible: **thd@ff_cold −39.42 dB** by ngspice against the kept −42 dB (the specification's
+−40 dB less the 2 dB margin), g +0.858; its worst-corner current 30.93 µA (ss_hot, ngspice). The polish
+(§2.4: 3 passes and 3 reach passes from it at k = 2, each judged) found nothing better: the reach of thd stopped at the
+same −39.42 dB.
+
+| figure (chosen design, J3) | tt | ss_hot | ff_cold | sf | fs |
+|---|---|---|---|---|---|
+| code, ngspice (model) | 17 (18) | 25 (25) | 11 (11) | 17 (18) | 17 (18) |
+| Gm at code 16, ngspice / model | 5.488 / 5.434 µS | 4.954 / 4.910 µS | 6.114 / 6.059 µS | 5.488 / 5.444 µS | 5.487 / 5.426 µS |
+| Gm at code 0 / 31, ngspice | 3.490 / 7.245 µS | 3.150 / 6.542 µS | 3.888 / 8.068 µS | 3.490 / 7.247 µS | 3.490 / 7.242 µS |
+| cell current at the landed code, ngspice / model | 1.848 / 1.847 µA | 2.423 / 2.422 µA | 1.337 / 1.336 µA | 1.837 / 1.837 µA | 1.859 / 1.858 µA |
+| block current (8 + k cells, reference, allocations), ngspice | 25.01 µA | 30.93 µA | 19.75 µA | 24.90 µA | 25.12 µA |
+| phase of Gm at fc, code 0, ngspice / model | −0.129 / −0.026° | +0.156 / +0.148° | −0.382 / −0.210° | −0.226 / −0.129° | −0.034 / +0.059° |
+| phase at code 31, ngspice / model | −0.129 / −0.100° | +0.016 / −0.018° | −0.265 / −0.191° | −0.177 / −0.146° | −0.083 / −0.058° |
+| THD at the node swing, ngspice / model | −45.42 / −40.31 dB | −49.22 / −44.52 dB | **−39.42** / −34.87 dB | −45.28 / −40.12 dB | −45.58 / −40.40 dB |
+| replica Gm error at v_ref 50 mV, ngspice / model | +3.59 / +0.63 % | +2.19 / +0.46 % | +6.06 / +0.79 % | +3.51 / +0.64 % | +3.67 / +0.63 % |
+| node-CM slope, ngspice | −0.032 V⁻¹ | −0.047 V⁻¹ | −0.020 V⁻¹ | −0.032 V⁻¹ | −0.033 V⁻¹ |
+| every device saturated (ngspice op) | yes | yes | yes | yes | yes |
+
+Inside the tolerances of §2.13: Gm at every code (−1.5…−0.2 %), the cell's current (0.05 %), the phase
+(within 0.18°). Outside: **THD** (the model 4.6–5.2 dB worse than ngspice), **the held replica's error**
+(ngspice 1.7–5.3 points above the model: the hold's pedestal and more at ff_cold), and **the node-CM
+slope**'s comparison (the record sets the VCM gate's hand slope, +19.5 V⁻¹, beside the sensed cell's
+measured −0.03 V⁻¹: the comparison, not the cell, is wrong; the mismatch row takes the simulated slope).
+
+The chosen design's own checks (J3): **σ/mean of one OTA's Gm** by 160 seeds at tt, code 17: 2.740 %
+(95 % interval 2.44–3.04 %) against the model's 1.111 % (model/ngspice 0.41); with it the mismatch row
+reads 10.44 % against the kept 4.75 % (5.37 % with the model's σ), and one standard error moves the row
+by 0.43 points, more than the 0.25-point margin. **The tail line** (ss_hot, code 16 → 8, 8 + k = 10 OTAs on
+the line, one-unit VBN diode): t_settle 23.5 µs, τ 4.61 µs against the model's 2.09 µs
+(×2.21), 6τ = 27.7 µs against the FSM's 15 µs wait: missed. The record's tail_line_settle row (12.53 µs,
+met) is the model's; the line's bench overrules it.
+
+The other rows missed at the chosen design (figure by ngspice where judged): cutoff_error_mismatch
+5.37 % (kept 4.75 %), input_offset 9.45–9.79 mV (model; kept 9 mV, the specification's 10 mV),
+trim_range_high +31.96 % at ff_cold and +32.00 % at fs (kept +32 %), dac_dnl 0.51 step (kept 0.45).
+
+**Gate option (J3's gate_choice).** Each option's best by its judged figures, least violation:
+
+| option | best k | worst-corner current | binding | g |
+|---|---|---|---|---|
+| sense_held | 4 | 35.77 µA | thd@ff_cold | +0.858 |
+| sense | 4 | 34.70 µA | cutoff_error@ff_cold | +3.670 |
+| vcm | 4 | 37.62 µA | cutoff_error_mismatch@tt (12.2 %) | +7.48 |
+| kj | 3 | 44.21 µA | thd@ff_cold | +7.82 |
+
+The held gate is chosen as the least violation by the simulated figures. M3's gate on VCM misses the
+mismatch row by 7 points through the node-CM term (J1: slope 13.7–18.6 V⁻¹ by ngspice); the
+Krummenacher–Joehl connection distorts (THD about −18 dB at ff_cold at its start, model and ngspice alike).
+
+### 9.2 Three attempts at the binding row (1 Mb/s)
+
+| attempt | run | what changed | result (ngspice figures) |
+|---|---|---|---|
+| 1 | J1 | the judge in every pass; the model's phase with the wiring estimate | infeasible: cutoff_error_mismatch 9.95 % (kept 4.75 %), k = 4 with k = 1's design, gate vcm, 51.7 µA; every sensed start stuck on the phase (+2.9…+3.3° by ngspice where the model said +0.7…+1.0°) and on odd m3_series |
+| 2 | J2 | the annotated wiring in the model's phase, even m3_series for sensed gates | infeasible: thd@ff_cold −39.42 dB, k = 2 with k = 4's design, sense_held, 30.93 µA (the record was lost in writing; its log is the figure) |
+| 3 | J3 | J2's search (the same, to the line) and the polish of a chosen cross-try | infeasible: the same −39.42 dB; the polish's 6 judged passes reached no better |
+
+The best simulated figure of the binding row is −39.42 dB at ff_cold, 0.58 dB short of the
+specification's −40 dB and 2.58 dB short of the kept limit. The searches were steered by a model that
+reads the held gate's THD 4.6–5.2 dB worse than ngspice and its σ/mean 2.5× better; a design feasible
+by both is not shown.
+
+### 9.3 0.5 Mb/s (run J05, docs/sizing_5e5.json)
+fc 494.4 kHz. Chosen: k = 1, its own search, sense_held (M3 2 units, W_pair 222.4 µm, L_pair 1.06 µm,
+ρ 0.216, C1 2.53 pF). Infeasible: **input_offset@fs 9.94 mV** (the model's; kept 9 mV, the
+specification's 10 mV), g +0.469; worst-corner current 37.69 µA. 20 of the 156 judged candidates were
+refused by a THD transient that had not settled (the fundamental moved 1.03–2.14 % between the two
+windows). Beside the model: Gm and current inside; THD 8.9–13.5 dB better by ngspice (−54.5 dB at tt,
+−45.5 dB at ff_cold); the held replica +1.5…+3.5 % against +0.2…+0.3 %; σ/mean 2.018 % (160 seeds; 95 %
+1.80–2.24 %) against 0.764 %, the mismatch row 9.85 % with it; the line τ 2.09 µs against 0.78 µs
+(×2.69), 6τ = 12.6 µs within the 15 µs wait.
+
+### 9.4 2 Mb/s (run J20, docs/sizing_2e6.json)
+J20TEXT
+
+### 9.5 The sizing at three rates
+| run | rate | fc | chosen k, gate | binding (ngspice where judged) | worst-corner current | σ/mean model / 160 seeds |
+|---|---|---|---|---|---|---|
+| J05 | 0.5 Mb/s | 494.4 kHz | 1, sense_held | input_offset@fs 9.94 mV (kept 9) | 37.69 µA | 0.764 / 2.018 % |
+| J3 | 1 Mb/s | 988.8 kHz | 2 (k = 4's design), sense_held | thd@ff_cold −39.42 dB (kept −42) | 30.93 µA | 1.111 / 2.740 % |
+J20ROW
+
 ## 8. What the optimiser leaves out, and its weaknesses
 
 - **The input CM sense is a hand model** (§2.6): MX, its sink and M3's middle node are not in
@@ -606,10 +773,18 @@ only with a circuit not yet drawn (§2.6).
 - **calibration_converges** has no model (a co-simulation's flag).
 - **The allocations** of cells not built are budget figures, not designs: bias 1 µA,
   comparator 2 µA with σ_c/v_th 0.2 %, reference ladder and VCM source 3 µA, 4 000 µm².
-- **The phase** is the schematic-like nodal model with the junctions, a wiring estimate
-  (0.1 fF/µm) and the composite's extra capacitance and lead (§2.5). The extracted first OTA's
-  phase, −0.16° at tt, is not predicted by it (−1.5° at 1.1 MHz, docs/models.md §4.8), so the
-  S1–S2 capacitor that S1 chose (9.1 fF) has to be set again from the extracted re-sized cell.
+- **The phase** is the schematic-like nodal model with the junctions, the composite's extra
+  capacitance and lead (§2.5) and, since §2.12, the S1/S2 wiring annotated from the first OTA's
+  extracted cell, scaled by (W_pair + W_M3); the judge simulates the same annotation. The scaling is
+  one extracted cell's: the re-sized OTA's own extraction (the next issue) may differ.
+- **The judge's findings not mended** (§2.13, §9): σ/mean of Gm at sensed designs is 2.5–2.6× the
+  model's by 160 seeds (J3, J05), so the loop's mismatch row is optimistic and the margin does not
+  cover it; the held gate's THD model is 4.6–13.5 dB worse than ngspice and its replica error
+  1.3–5.3 points better; the line's τ is 1.5–2.7× the model's with the one-unit VBN diode; the
+  node-CM slope's comparison sets the VCM gate's hand slope beside a sensed cell.
+- **The THD bench refuses unsettled transients**: 20 of J05's 156 candidates failed on it (the
+  fundamental moving more than 1 % between the two windows); such a candidate is refused, never passed,
+  but the search loses it.
 - **The rounding** uses one fixed threshold half a step high at tt's code 18, a fine step.
   Where a corner lands on a coarse step (q units), its residual runs from −(coarse − ½ fine) to
   +½ fine, mostly low (§2.10). The cutoff_error at a corner is the model's landing there (no
@@ -632,4 +807,5 @@ only with a circuit not yet drawn (§2.6).
 - **Loads** are held at L = 10 µm and gm/ID 6 V⁻¹, and the CMFB's own loop is not modelled
   beyond its output-CM σ. The high-pass's pseudo-resistor noise and capacitance are not in
   the noise or the divider.
-- **The runs at 0.5 and 2 Mb/s** tried k = 2 and 3 only (§5).
+- **The runs at 0.5 and 2 Mb/s** of §5 (S05, S2) tried k = 2 and 3 only; the judged runs of §9 (J05,
+  J20) tried k = 1…4 with the cross-tries.
