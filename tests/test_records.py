@@ -1,0 +1,55 @@
+"""The committed judged sizing records (docs/sizing_1e6.json, docs/sizing_5e5.json, docs/sizing_2e6.json; made
+by `make -B docs/sizing_RATE.json`, docs/sizing.md sections 1, 3 and 9): each holds the simulated figures
+beside the model's, the 160-seed spread check, the gate option's reason and, when infeasible, its binding row
+and the best reached. Reads the files only; no run."""
+import json
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+RATES = {"1e6": 1e6, "5e5": 5e5, "2e6": 2e6}
+
+
+@pytest.fixture(params=sorted(RATES))
+def record(request):
+    path = ROOT / "docs" / f"sizing_{request.param}.json"
+    return request.param, json.loads(path.read_text())
+
+
+def test_the_record_is_judged_at_its_rate(record):
+    name, r = record
+    assert r["rate_bps"] == RATES[name]
+    assert r["status"] in ("feasible", "infeasible")
+    assert r["judge"]["judged"] and r["judge"]["ngspice_runs_total"] > 0
+    assert set(r["judge"]["simulated"]) == {"tt", "ss_hot", "ff_cold", "sf", "fs"}
+    assert sorted(r["per_k"]) == ["1", "2", "3", "4"]
+    for row in r["per_k"].values():
+        assert len(row["cross_tries"]) == 3
+
+
+def test_every_judged_row_holds_the_model_figure_beside_the_simulated_one(record):
+    _, r = record
+    entries = [e for d in r["rows"].values() for e in d.values()]
+    assert entries and all("model_figure" in e for e in entries)
+    for corner in r["judge"]["model_vs_sim"].values():
+        for key in ("gm_code0_s", "gm_code16_s", "gm_code31_s", "idd_cell_a", "phase_code0_deg", "phase_code31_deg",
+                    "thd_db", "replica_err_pct", "cm_slope_per_v"):
+            assert {"model", "sim", "met"} <= set(corner[key])
+
+
+def test_the_spread_check_and_the_line_ran_on_the_chosen_design(record):
+    _, r = record
+    sc = r["spread_check"]
+    assert sc["seeds"] >= 160 and sc["runs"] == sc["seeds"] and sc["corner"] == "tt"
+    assert "met" in r["judge"]["line_final"] and "tau_s" in r["judge"]["line_final"]
+
+
+def test_the_gate_option_and_an_infeasible_result_say_why(record):
+    _, r = record
+    assert r["gate_choice"]["chosen"] in r["gate_choice"]["by_gate"] and r["gate_choice"]["why"]
+    if r["status"] == "infeasible":
+        assert "closest_candidate" in r and "design" not in r
+        assert r["binding"]["g"] > 0 and r["binding"]["constraint"]
+    else:
+        assert "design" in r and r["binding"]["g"] <= 0

@@ -28,9 +28,14 @@ the binding row (§7), what the optimiser leaves out (§8), and the designs judg
 | PH1 | a scratch script: the full model's phase at the starts "plan's fixes" and "first OTA" (k = 1) with the wiring estimate (c11285c) and with the annotation (715ac1b), against J1's and J2's pass-0 ngspice runs | 16:09–16:35 |
 | J2 | the same command on commit 715ac1b (the annotation in the model's phase, even m3_series for a sensed gate): attempt 2; the search and the 160 seeds ran, then writing the record failed (a numpy bool in a late part, mended in 198bda5); its log is what is left | 16:12:30–16:39:15 |
 | SM1 | `python3 -m jelly_gm.cli size --rate 1e6 --k 1 2 --starts "first OTA" --passes 1 --popsize 3 --maxiter 1 --mc-seeds 8 --jobs 8` on 198bda5: a smoke run of the polish and the record's write (92 s, infeasible; not a sizing) | 16:45:11–16:46:43 |
-| J3 | `python3 -m jelly_gm.cli size --rate 1e6 --jobs 8 --out … --judge-dir …` on 198bda5 (J2's search, then the polish of a chosen cross-try): attempt 3; its record is docs/sizing_1e6.json | 16:46:50–J3END |
-| J05 | the same at `--rate 5e5`, beside J3 and J20 on the same 8 cores; its record is docs/sizing_5e5.json | 16:54:31–J05END |
-| J20 | the same at `--rate 2e6`, beside J05; its record is docs/sizing_2e6.json | J20START–J20END |
+| J3 | `python3 -m jelly_gm.cli size --rate 1e6 --jobs 8 --out … --judge-dir …` on 198bda5 (J2's search, then the polish of a chosen cross-try): attempt 3; its record is docs/sizing_1e6.json | 16:46:50–18:35:18 |
+| J05 | the same at `--rate 5e5`, beside J3 and J20 on the same 8 cores; its record is docs/sizing_5e5.json | 16:54:31–18:29:14 |
+| J20 | the same at `--rate 2e6 --jobs 4` (memory: three sizings of 8 workers would not fit 23 GB), beside J3, J05 and a CI run; its record is docs/sizing_2e6.json | 18:01:32–19:01:38 |
+
+J3, J05 and J20 ran the Makefile rule's command with the record and the run folder elsewhere
+(`--out` and `--judge-dir` in a scratch folder); the records hold no path (a search of the three files
+for the scratch folder's name finds none), and each was copied to docs/ unchanged. They ran the code of
+commit 198bda5; the commits after it change documents and tests only.
 
 Every figure below names its run. S1, S05 and S2 ran on T1's tables with the default settings
 (5 trust-region passes, 3 reach passes, differential evolution of a population of 10 × 15
@@ -632,7 +637,7 @@ a full evaluation still takes seconds. The smoke run D5 (§1) took 63 s on 8 cor
 | J2 | 1 Mb/s | 26 min 45 s (16:12:30–16:39:15 UTC), record not written | 8 workers on 8 cores, alone but for PH1 | 148 | 6 280 | 499 286 / 740 |
 | J3 | 1 Mb/s | 1 h 48 min 28 s (16:46:50–18:35:18 UTC) | 8 workers, beside J05 (8) and from 18:01 J20 (4) on 8 cores | 155 | 6 550 | 524 250 / 775 |
 | J05 | 0.5 Mb/s | 1 h 34 min 42 s (16:54:31–18:29:14 UTC) | 8 workers beside J3 and J20 | 156 (20 failed) | 5 743 | 532 547 / 780 |
-| J20 | 2 Mb/s | J20COST |
+| J20 | 2 Mb/s | 1 h 00 min 05 s (18:01:32–19:01:38 UTC) | 4 workers beside J3 and J05, then the CI of 35d3a36 | 159 | 6 728 | 540 899 / 795 |
 
 The target of ≤ 10 minutes on 8 cores for `jelly-gm size --rate 1e6` is **missed**: the run alone on
 8 cores takes 27 minutes (J2; J3 adds the polish's 6 judged passes). The line bench and the 160 seeds are
@@ -751,14 +756,25 @@ windows). Beside the model: Gm and current inside; THD 8.9–13.5 dB better by n
 (×2.69), 6τ = 12.6 µs within the 15 µs wait.
 
 ### 9.4 2 Mb/s (run J20, docs/sizing_2e6.json)
-J20TEXT
+fc 1.978 MHz. Chosen: k = 2, the design of k = 4's search (a cross-try), sense_held (M3 2 units,
+W_pair 122.9 µm, L_pair 0.637 µm, ρ 0.221, C1 0.705 pF, k0 21 units, q = 3). Infeasible:
+**cutoff_error_mismatch@tt 5.89 %** at tt's simulated landing (kept 4.75 %; the specification's 5 %),
+g +1.139; worst-corner current 42.56 µA at ss_hot by ngspice (kept 38 µA: missed too), input_noise
+294.8–318.0 µVrms (model; kept 285), ota_phase +0.73° by ngspice at ss_hot, code 0 (kept ±0.54°). The
+polish (3 passes and 3 reach passes from it) found nothing better. Beside the model: Gm within 1.6 %,
+the cell's current within 0.05 %, the phase within 0.1°; THD here reads 3.0–5.0 dB *better* in the
+model than by ngspice at tt, ss_hot and sf (−46.46 dB at tt by ngspice, −49.69 dB model), the opposite
+sense to 1 and 0.5 Mb/s, inside at ff_cold (−43.68 / −43.05 dB); the held replica +1.75…+4.32 %
+against −0.03…+0.13 %. σ/mean 2.137 % (160 seeds, 95 % 1.90–2.37 %) against 1.124 %: the mismatch row
+10.47 % with it. The line τ 2.74 µs against 1.86 µs (×1.47), 6τ = 16.4 µs against the 15 µs wait:
+missed. No candidate failed in the judge.
 
 ### 9.5 The sizing at three rates
 | run | rate | fc | chosen k, gate | binding (ngspice where judged) | worst-corner current | σ/mean model / 160 seeds |
 |---|---|---|---|---|---|---|
 | J05 | 0.5 Mb/s | 494.4 kHz | 1, sense_held | input_offset@fs 9.94 mV (kept 9) | 37.69 µA | 0.764 / 2.018 % |
 | J3 | 1 Mb/s | 988.8 kHz | 2 (k = 4's design), sense_held | thd@ff_cold −39.42 dB (kept −42) | 30.93 µA | 1.111 / 2.740 % |
-J20ROW
+| J20 | 2 Mb/s | 1.978 MHz | 2 (k = 4's design), sense_held | cutoff_error_mismatch@tt 5.89 % (kept 4.75) | 42.56 µA | 1.124 / 2.137 % |
 
 ## 8. What the optimiser leaves out, and its weaknesses
 
