@@ -393,9 +393,11 @@ Where a figure fell outside, its cause:
 | the search at sensed gates | every sensed start of run J1 | — | — | the reduced model proposed odd m3_series, which a sensed gate can't draw; the full model refused each: 39 of J1's 112 passes after pass 0 (all in the 12 sensed jobs), after which the trust box shrank and the sensed jobs went to their reach passes | yes: from_vector gives a sensed gate an even count, the trust box steps it by 2 (run J2 on) |
 | the cell's current | J1's chosen design, ff_cold | 2.009 µA at code 12 | 1.901 µA at code 11 | the two landed one code apart (below); at code 11 the model reads 1.900 µA (×35/37 units) | in the comparison: the model's current is moved to the simulated code by the DAC's units (compare) |
 | landed code | J1's chosen design, every corner | one code higher | — | the simulated Gm is 0.9–1.8 % above the model's (inside the 5 % tolerance), against steps of 1.9–5.7 % at the landed codes | not a model error: the judge lands on the simulated Gm (DR-29) |
-| tail line τ | J1's chosen design, ss_hot, 16 → 8 | 1.63 µs | 2.39 µs (×1.47) | the bench's VBN is one DAC unit's diode, whose own settling the model leaves out (docs/models.md §13: ×0.95–0.97 with a stiff VBN) | no: the chosen design's line is judged by its bench (final_line); a listed miss |
-| σ/mean of Gm | the first written cell (run MC1, docs/models.md §11) | 1.84 % | 2.73 % | V_NCM through the CMFB and loads, the shifter and sink terms, the pair's cancellation, M3's area as drawn | no: a listed miss; at J1's chosen design the model reads 0.905 % against 0.825 % by 160 seeds (×1.10, inside) |
-| the held gate's replica error | run S3's closest candidate (previous issue's smoke run) | +0.02 % | +1.7 % (tt), +2.4 % (ff_cold) | the hold switch's pedestal on G3H (≈ −1 mV) | no: a listed miss; no judged design of this issue chose the held gate |
+| tail line τ | the chosen designs, ss_hot, 16 → 8: J1; J3; J05; J20 | 1.63; 2.09; 0.78; 1.86 µs | 2.39; 4.61; 2.09; 2.74 µs (×1.47; ×2.21; ×2.69; ×1.47) | the bench's VBN is one DAC unit's diode, whose own settling the model leaves out (docs/models.md §13: ×0.95–0.97 with a stiff VBN) | no: the chosen design's line is judged by its bench (final_line); a listed miss |
+| σ/mean of Gm | the first written cell (run MC1, docs/models.md §11); the chosen designs of J3, J05, J20 (160 seeds each, tt) | 1.84 %; 1.111, 0.764, 1.124 % | 2.73 %; 2.740, 2.018, 2.137 % | at the sensed cells: V_NCM through the CMFB and loads, the shifter and sink terms, the pair's cancellation, M3's area as drawn (docs/models.md §11) | no: a listed miss (×0.38–0.53 at the sensed designs); at J1's chosen design (gate on VCM) 0.905 % against 0.825 % (×1.10, inside 25 %) |
+| THD at the node swing | the chosen designs (held gate) of J3, J05, J20 | J3 ff_cold −34.87 dB; J05 ff_cold −35.25 dB; J20 tt −49.69 dB | −39.42; −45.51; −46.46 dB | the sensed pair's large-signal model with the sense following the period's mean lift (docs/models.md §10.4); not found further | no: a listed miss, 4.6–13.5 dB pessimistic at 1 and 0.5 Mb/s, 3.0–5.0 dB optimistic at 2 Mb/s (tt, ss_hot, sf) |
+| the held gate's replica error | the chosen designs of J3, J05, J20 (and run S3's closest candidate) | +0.46…+0.79 %; +0.21…+0.27 %; −0.03…+0.13 % | +2.19…+6.06 %; +1.52…+3.48 %; +1.75…+4.32 % | the hold switch's pedestal on G3H (≈ −1 mV at S3's candidate), not in the model | no: a listed miss |
+| node-CM slope | the chosen designs of J3, J05, J20 | +18.6…+19.5 V⁻¹ | −0.02…−0.05 V⁻¹ | the comparison sets the VCM gate's hand slope (the model's spread figure) beside a sensed cell; the model's own sensed slope (PairModel, as modelcheck computes it) is not taken | no: a listed miss of the comparison; the mismatch row takes the simulated slope |
 
 ## 3. The record (build/design.json)
 `jelly-gm size --rate R` prints its progress and its counts of model evaluations, and writes
