@@ -53,3 +53,30 @@ def test_the_gate_option_and_an_infeasible_result_say_why(record):
         assert r["binding"]["g"] > 0 and r["binding"]["constraint"]
     else:
         assert "design" in r and r["binding"]["g"] <= 0
+
+
+# ---- listed misses (docs/sizing.md section 2.13): the model against ngspice at the chosen designs ----------------
+# Each case states what a mended model must show; it fails today (strict xfail), so it stays in as a listed miss.
+
+@pytest.mark.xfail(strict=True, reason="listed miss: the model's sigma/mean of Gm is 0.38-0.53 of the 160-seed "
+                                       "figure at the sensed designs (J3, J05, J20; docs/sizing.md 2.13)")
+def test_the_model_sigma_is_within_25_percent_of_160_seeds(record):
+    _, r = record
+    assert abs(r["spread_check"]["ratio_model_over_sim"] - 1) <= 0.25
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: THD of the held gate 3-13.5 dB off ngspice, the held replica's "
+                                       "error 1.3-5.3 points low (the hold's pedestal), and the node-CM comparison "
+                                       "sets the VCM gate's slope beside a sensed cell (docs/sizing.md 2.13)")
+@pytest.mark.parametrize("figure", ["thd_db", "replica_err_pct", "cm_slope_per_v"])
+def test_the_model_is_inside_its_tolerance_at_every_corner(record, figure):
+    _, r = record
+    assert all(c[figure]["met"] for c in r["judge"]["model_vs_sim"].values())
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: the tail line's tau by its bench is 1.47-2.69 times the "
+                                       "model's (VBN's own settling, docs/models.md 13); J3 and J20 miss the wait")
+def test_the_line_settles_within_the_wait_and_the_model_within_a_factor_of_1_25(record):
+    _, r = record
+    ln = r["judge"]["line_final"]
+    assert ln["met"] and ln["ratio_sim_over_model"] <= 1.25
