@@ -22,6 +22,13 @@ plus the sense's of DR-25):
   MK        the sink, I_tail/16: q series units (sink_units, made even) of q ref_fingers/2 of ML3's
             fingers at the loads' L, so (W/L)_eq = (W/L)_ML3/2; feed and sink use their mirror's finger
             width, since the tables (W = 10 um) do not hold a narrow finger's current density;
+  NBIAS     (DR-35, DR-38, DR-39) the sink's gate line, a port of the cell, made once for every OTA by
+            the generator nbias_gen: NBIAS_OVER_SINK copies of the feed stack in parallel (the tails'
+            fingers, gate PBIAS) drain into a copy of the pair at the pair's current density whose gate is
+            on VCM, so that their drain sits at the tails' drain potential V_S = VCM + V_SG,pair; that
+            copy drains into NBIAS_OVER_SINK copies of the sink stack in parallel, gates and top drain on
+            NBIAS (a diode). Each sink then carries the generator's current / NBIAS_OVER_SINK = I_tail/16
+            at every code and corner, and the loads' and CMFB's mismatch no longer reach M3's gate;
   c12       a square cap_cmim whose nominal C (1.5 fF/um2 and 40 aF/um of edge, the kit's
             cap_cmim model) is c12_f, at least the kit's least MIM (MIM.a 1.14 um, MIM.f 1.30 um2);
   hold      (sense_held) a kit NMOS switch of 1 um / 0.45 um and a cap_cmim of about 1 pF: both
@@ -45,6 +52,7 @@ REFERENCE_SCALE = 100             # the bench's PBIAS diode: ref_fingers x 100 f
 MX_OVER_PAIR = 1.0 / 8            # MX carries I_tail/16, a pair device I_tail/2 (DR-25)
 FEED_OVER_TAIL_EACH = 1.0 / 8     # MF: I_tail/16 = I_tail,each/8
 SINK_OVER_ML3 = 0.5               # MK: ML3 carries I_tail/8 (the CMFB pairs' VCM sides)
+NBIAS_OVER_SINK = 10              # the NBIAS generator carries 10 sinks' current (DR-38: tau ~ 0.75 us)
 
 # the kit's cap_cmim (capacitors_mod.lib: CJ = cap_carea = 1.5e-15 F/um2 at cap_typ, CJSW = 40e-18 F/um;
 # the KLayout tech file: MIM.a least width 1.14 um, MIM.f least area 1.30 um2; 5 nm grid)
@@ -187,6 +195,8 @@ def cell_v2(v, itail16_a, units_by_code, iu_tt_a, base, gate=None, source="a des
     }
     if gate in ("sense", "sense_held"):
         cell["sense"] = sense_devices(v, mirror, load)
+        cell["ports"] = PORTS + ["NBIAS"] + (["TRACK"] if gate == "sense_held" else [])
+        cell["nbias_gen"] = nbias_generator(pair, cell["sense"])
     if gate == "sense_held":
         hold_cap = mim_square(HOLD_C_F)
         hold_cap["about"] = "placeholder of about 1 pF until the hold is sized (DR-30); so is the switch"
@@ -223,6 +233,20 @@ def sense_devices(v, mirror, load):
             "shifter": {"kind": "pmos", "w_finger_m": wfx, "l_m": lp, "fingers": nfx, "series": n},
             "sink": {"kind": load["kind"], "w_finger_m": load["w_finger_m"], "l_m": load["l_m"], "fingers": f_k,
                      "series": q}}
+
+
+def nbias_generator(pair, sense, ratio=NBIAS_OVER_SINK):
+    """The shared NBIAS generator (DR-35, DR-38, DR-39; module docstring): ratio copies of the feed stack
+    (tails' fingers, I_tail/16 each), a copy of the pair at its current density (ratio/8 of a pair device's
+    fingers, at least one; gate on VCM), ratio copies of the sink stack as a diode. Each entry's w_finger_m
+    and fingers are one series unit's."""
+    if int(ratio) != ratio or ratio < 1:
+        raise CellError(f"the generator's ratio {ratio!r} is not a positive integer")
+    f, k = sense["feed"], sense["sink"]
+    return {"ratio": int(ratio),
+            "feed": dict(f, fingers=int(f["fingers"]) * int(ratio)),
+            "pair_copy": dict(pair, fingers=max(1, int(round(pair["fingers"] * ratio / 8.0)))),
+            "diode": dict(k, fingers=int(k["fingers"]) * int(ratio))}
 
 
 def tail16_a(dac):

@@ -78,12 +78,16 @@ def line_deck(cell, netlist_path, corner, k, code_from, code_to, iu_a, tol_rel, 
     mi = cell["mirror"]
     held = cell["gate"] == "sense_held"
     track = " TRACK" if held else ""
-    inst = [f"XO{i} VDD 0 VCM VCM VCM VCM VCM PBIAS{track} ota" for i in range(2, n_ota + 1)]
+    gen = "nbias_gen" in cell                      # the sinks' line NBIAS from one generator on PBIAS (DR-38)
+    nb = " NBIAS" if gen else ""
+    inst = [f"XO{i} VDD 0 VCM VCM VCM VCM VCM PBIAS{nb}{track} ota" for i in range(2, n_ota + 1)]
     vdd = corner["vdd_v"]
     on, off = f"{vdd:.6g}", "0"
     falling = u_to < u_from                        # the step's units on before, off after
     values = {"vcm_v": f"{cell['bench']['vcm_v']:.6g}", "iu_a": f"{iu_a:.6e}", "n_ota": n_ota,
               "track_source": "VTR TRACK 0 {vdd}" if held else "* no TRACK port", "track_port": track.strip(),
+              "nbias_source": "XGEN VDD 0 VCM PBIAS NBIAS nbias_gen" if gen else "* no NBIAS line",
+              "nbias_port": nb.strip(),
               "ref_w": netlist._fmt_m(mi["w_finger_m"] * int(mi["ref_fingers"])), "ref_l": netlist._fmt_m(mi["l_m"]),
               "ref_ng": int(mi["ref_fingers"]),
               "vbn_units": int(vbn_units),

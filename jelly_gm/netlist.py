@@ -62,6 +62,8 @@ def load_params(path):
     if p.get("schema", 1) == 2:
         if p["gate"] in ("sense", "sense_held") and "sense" not in p:
             raise KeyError(f"{path}: gate {p['gate']} and no 'sense' entry")
+        if p["gate"] in ("sense", "sense_held") and "nbias_gen" not in p:
+            raise KeyError(f"{path}: gate {p['gate']} and no 'nbias_gen' entry (the sink's NBIAS line)")
         if p["gate"] == "sense_held" and "hold" not in p:
             raise KeyError(f"{path}: gate sense_held and no 'hold' entry")
     return p
@@ -135,7 +137,7 @@ def v2_devices(p):
         sk = se["sink"]
         nk = _chain("G3", "VSS", int(sk["series"]), "NK")
         for j in range(int(sk["series"])):
-            mos(f"MK{j + 1}", "sink", nk[j], "NCM", nk[j + 1], "VSS", sk)
+            mos(f"MK{j + 1}", "sink", nk[j], "NBIAS", nk[j + 1], "VSS", sk)
     if gate == "sense_held":
         sw = p["hold"]["switch"]
         mos("MH", "hold_switch", "G3", "TRACK", "G3H", "VSS", dict(sw, w_finger_m=sw["w_m"], fingers=1))
@@ -178,10 +180,47 @@ def ota_subckt_v2(p):
     return "\n".join(out) + "\n"
 
 
+def nbias_gen_devices(p):
+    """The NBIAS generator's devices (jelly_gm/cell.py nbias_generator) in netlist order, as v2_devices':
+    the feed copies VDD -> NGS (gate PBIAS), the pair copy NGS -> NBIAS (gate VCM), the sink copies as a
+    diode NBIAS -> VSS (gates on NBIAS). Roles gen_feed, gen_pair, gen_diode."""
+    g = p["nbias_gen"]
+    out = []
+
+    def mos(name, role, d, gate, s, b, part):
+        out.append({"name": name, "role": role, "kind": part["kind"], "nodes": (d, gate, s, b),
+                    "w_finger_m": part["w_finger_m"], "l_m": part["l_m"], "fingers": int(part["fingers"])})
+    n = int(g["feed"].get("series", 1))
+    nf = _chain("VDD", "NGS", n, "NGF")
+    for j in range(n):
+        mos(f"MGF{j + 1}", "gen_feed", nf[j + 1], "PBIAS", nf[j], "VDD", g["feed"])
+    mos("MGP", "gen_pair", "NBIAS", "VCM", "NGS", "VDD", g["pair_copy"])
+    n = int(g["diode"].get("series", 1))
+    nk = _chain("NBIAS", "VSS", n, "NGK")
+    for j in range(n):
+        mos(f"MGK{j + 1}", "gen_diode", nk[j], "NBIAS", nk[j + 1], "VSS", g["diode"])
+    return out
+
+
+def nbias_gen_subckt(p):
+    """The subcircuit text of the NBIAS generator; its parameter mm_ok (default 1) goes to every device,
+    so a bench can keep the shared generator out of one OTA's mismatch draw (mm_ok=0)."""
+    lines = [f"* nbias_gen: the sinks' gate line NBIAS from the tail line PBIAS, {p['nbias_gen']['ratio']} sinks' "
+             "current, drains at the tails' potential",
+             "* written by jelly_gm/netlist.py from a schema 2 cell file (jelly_gm/cell.py); do not edit",
+             ".subckt nbias_gen VDD VSS VCM PBIAS NBIAS mm_ok=1"]
+    for d in nbias_gen_devices(p):
+        lines.append(_mos(d["name"], *d["nodes"], d["kind"], d["w_finger_m"], d["l_m"], d["fingers"])
+                     + " mm_ok={mm_ok}")
+    lines.append(".ends nbias_gen")
+    return "\n".join(lines) + "\n"
+
+
 def ota_subckt(p):
     """The subcircuit text of the OTA from the parameter dict (schema 1: cells/ota.json; 2: cell.py's)."""
     if p.get("schema", 1) == 2:
-        return ota_subckt_v2(p)
+        text = ota_subckt_v2(p)
+        return text + nbias_gen_subckt(p) if "nbias_gen" in p else text
     pr, dg, mi, cp, ld, dac, sw = (p[k] for k in
                                    ("pair", "degen", "mirror", "cmfb_pair", "load", "dac", "switch"))
     lines = [

@@ -97,15 +97,26 @@ def _mos(cell):
     return [d for d in netlist.v2_devices(cell) if d["kind"] != "cap"]
 
 
+def nbias_lines(cell):
+    """(source lines, port) of the sinks' NBIAS line (DR-35, DR-39): with a sense, the cell's own generator
+    nbias_gen (jelly_gm/netlist.py) on PBIAS and VCM, on a supply VDDG of its own (so I_DD is the cell's alone)
+    and out of the mismatch draw (mm_ok=0: in the block one generator serves every OTA, as the reference);
+    without a sense, no port."""
+    if "nbias_gen" not in cell:
+        return "* no NBIAS port", ""
+    return "VDDG VDDG 0 {vdd}\nXGEN VDDG 0 VCM PBIAS NBIAS nbias_gen mm_ok=0", "NBIAS"
+
+
 def bench_values(cell, iref_a):
-    """The fields every schematic bench shares: VCM, I_ref, the PBIAS diode, TRACK."""
+    """The fields every schematic bench shares: VCM, I_ref, the PBIAS diode, TRACK, the NBIAS generator."""
     mi, b = cell["mirror"], cell["bench"]
     ng = int(mi["ref_fingers"]) * int(b["reference_scale"])
     held = cell["gate"] == "sense_held"
+    src, port = nbias_lines(cell)
     return {"vcm_v": f"{b['vcm_v']:.6g}", "iref_a": f"{iref_a:.6e}", "reference_scale": int(b["reference_scale"]),
             "ref_w": netlist._fmt_m(mi["w_finger_m"] * ng), "ref_l": netlist._fmt_m(mi["l_m"]), "ref_ng": ng,
             "track_source": "VTR TRACK 0 {vdd}" if held else "* no TRACK port",
-            "track_port": "TRACK" if held else ""}
+            "track_port": "TRACK" if held else "", "nbias_source": src, "nbias_port": port}
 
 
 def _sense_nodes(cell):
@@ -163,6 +174,7 @@ def region(role, vds_v, vdss_v, vgt_v, ut, stack_inner=False):
 
 def op_names(cell):
     names = ["idd_a", "v_s1_v"] + (["v_x_v", "v_g3_v"] if cell["gate"] in ("sense", "sense_held") else [])
+    names += ["idd_gen_a", "v_nbias_v"] if "nbias_gen" in cell else []
     for d in _mos(cell):
         names += [f"{_op_name(d['name'])}_{q}" for q in ("ids", "vds", "vdss", "vgt", "vgs")]
     return names
@@ -175,7 +187,10 @@ def op_deck(cell, netlist_path, corner, iref_a):
         for q in ("ids", "vds", "vdss", "vgt", "vgs"):
             lines.append(f"let {n}_{q} = {path}[{q}]")
         lines.append("print " + " ".join(f"{n}_{q}" for q in ("ids", "vds", "vdss", "vgt", "vgs")))
-    values = dict(bench_values(cell, iref_a), device_ops="\n".join(lines), sense_nodes=_sense_nodes(cell))
+    gen = ("let idd_gen_a = -i(vddg)\nlet v_nbias_v = v(nbias)\nprint idd_gen_a v_nbias_v" if "nbias_gen" in cell
+           else "* no NBIAS generator")
+    values = dict(bench_values(cell, iref_a), device_ops="\n".join(lines), sense_nodes=_sense_nodes(cell),
+                  gen_print=gen)
     return deck("ota_op.sp", cell, netlist_path, corner, values)
 
 
@@ -194,7 +209,10 @@ def op_derive(cell, figs, temp_c):
         devices[d["name"]] = rec
     judged = [r for r in devices.values() if r["region"] != "exempt"]
     sense = cell["gate"] in ("sense", "sense_held")
+    gen = "nbias_gen" in cell
     return {"idd_a": _need(figs["idd_a"], "idd_a"), "v_s1_v": figs["v_s1_v"],
+            "idd_gen_a": _need(figs["idd_gen_a"], "idd_gen_a") if gen else 0.0,
+            "v_nbias_v": _need(figs["v_nbias_v"], "v_nbias_v") if gen else None,
             "v_x_v": figs["v_x_v"] if sense else None, "v_g3_v": figs["v_g3_v"] if sense else None,
             "devices": devices, "all_saturated": bool(judged) and all(r["region"] == "saturated" for r in judged),
             "not_saturated": sorted(n for n, r in devices.items() if r["region"] == "triode")}
@@ -370,6 +388,7 @@ def replica_held(cell, netlist_path, corner_name, iref_a, v_refs_v, gm_small_s, 
                       t_end_s=f"{HELD_T_END_S:.6g}", step_s=f"{HELD_STEP_S:.6g}", t_win_s=f"{1e-6:.6g}")
         values.pop("track_source")
         values.pop("track_port")
+        values.pop("nbias_port")
         figs = _run(run, deck("ota_held.sp", cell, netlist_path, c, values), Path(workdir) / f"held_{v * 1e3:g}mV",
                     HELD_NAMES)
         out[v] = dict(replica_derive(figs["idiff_a"], v, gm_small_s),
@@ -446,9 +465,11 @@ def print_figures(m, out=sys.stdout):
     p("i_ref_a", m["i_ref_a"])
     o = m["op"]
     p("idd_a", o["idd_a"])
-    for k in ("v_s1_v", "v_x_v", "v_g3_v"):
-        if o[k] is not None:
+    for k in ("v_s1_v", "v_x_v", "v_g3_v", "v_nbias_v"):
+        if o.get(k) is not None:
             p(k, o[k])
+    if o.get("v_nbias_v") is not None:
+        p("idd_gen_a", o["idd_gen_a"])
     for n, r in o["devices"].items():
         print(f"op_{n.lower()} = {r['region']} id_a {r['id_a']:.4g} vds_v {r['vds_v']:.4g} vdsat_v {r['vdsat_v']:.4g} "
               f"vgt_v {r['vgt_v']:.4g}", file=out)

@@ -14,7 +14,8 @@ VIN INN 0 dc {vcm} ac -0.5
 VOP OUTP VCM 0
 VON OUTN VCM 0
 <<track_source>>
-XDUT VDD 0 INP INN OUTP OUTN VCM PBIAS <<track_port>> ota
+<<nbias_source>>
+XDUT VDD 0 INP INN OUTP OUTN VCM PBIAS <<nbias_port>> <<track_port>> ota
 .options reltol=1e-6 abstol=1e-16 vntol=1e-10
 .control
 ac lin 3 <<f_lo_hz>> <<f_hi_hz>>

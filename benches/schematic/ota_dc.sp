@@ -13,7 +13,8 @@ VIN INN 0 {vcm-vid/2}
 VOP OUTP VCM 0
 VON OUTN VCM 0
 <<track_source>>
-XDUT VDD 0 INP INN OUTP OUTN VCM PBIAS <<track_port>> ota
+<<nbias_source>>
+XDUT VDD 0 INP INN OUTP OUTN VCM PBIAS <<nbias_port>> <<track_port>> ota
 * tight op tolerances: the node-CM slope reads Gm to 1e-5 (ngspice's reltol 1e-3 moved it by 0.1 1/V)
 .options reltol=1e-6 abstol=1e-16 vntol=1e-10
 .control

@@ -15,7 +15,8 @@ VIN INN 0 pwl(0 {vcm} <<t_step_s>> {vcm} <<t_step_end_s>> {vcm-vid/2})
 VOP OUTP VCM 0
 VON OUTN VCM 0
 VTR TRACK 0 pwl(0 {vdd} <<t_hold_s>> {vdd} <<t_hold_end_s>> 0)
-XDUT VDD 0 INP INN OUTP OUTN VCM PBIAS TRACK ota
+<<nbias_source>>
+XDUT VDD 0 INP INN OUTP OUTN VCM PBIAS <<nbias_port>> TRACK ota
 .control
 tran <<step_s>> <<t_end_s>> 0 <<step_s>>
 linearize

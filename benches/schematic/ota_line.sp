@@ -13,6 +13,7 @@ VDD VDD 0 {vdd}
 VDDP VDDP 0 {vdd}
 VCMS VCM 0 {vcm}
 <<track_source>>
+<<nbias_source>>
 XR PBIAS PBIAS VDD VDD sg13_hv_pmos w=<<ref_w>> l=<<ref_l>> ng=<<ref_ng>>
 IU VDD VBN {<<vbn_units>>*iu}
 XB VBN VBN 0 0 sg13_hv_nmos w=<<vbn_w>> l=<<unit_l>> ng=<<vbn_units>>
@@ -20,7 +21,7 @@ XDON PBIAS VBN 0 0 sg13_hv_nmos w=<<on_w>> l=<<unit_l>> ng=<<n_on>>
 XDST PBIAS VBN NSW 0 sg13_hv_nmos w=<<step_w>> l=<<unit_l>> ng=<<n_step>>
 XSW NSW GSW 0 0 sg13_hv_nmos w=<<sw_w>> l=<<sw_l>> ng=1
 VSW GSW 0 pwl(0 <<sw_before_v>> <<t_step_s>> <<sw_before_v>> <<t_edge_s>> <<sw_after_v>>)
-XP1 VDDP 0 VCM VCM VCM VCM VCM PBIAS <<track_port>> ota
+XP1 VDDP 0 VCM VCM VCM VCM VCM PBIAS <<nbias_port>> <<track_port>> ota
 <<instances>>
 .control
 tran <<step_s>> <<t_end_s>> 0 <<step_s>>

@@ -14,7 +14,8 @@ VIN INN 0 dc {vcm} sin({vcm} {-va} {fin})
 VOP OUTP VCM 0
 VON OUTN VCM 0
 <<track_source>>
-XDUT VDD 0 INP INN OUTP OUTN VCM PBIAS <<track_port>> ota
+<<nbias_source>>
+XDUT VDD 0 INP INN OUTP OUTN VCM PBIAS <<nbias_port>> <<track_port>> ota
 .control
 tran <<step_s>> <<t_end_s>> <<t0_s>> <<step_s>>
 linearize
