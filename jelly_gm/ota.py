@@ -599,12 +599,22 @@ def _dims_v2(params):
     return d
 
 
+def nbias_v(dev, w, cur, vsg_r, vdd, vs):
+    """V(NBIAS) of the shared generator (jelly_gm/cell.py nbias_generator; DR-35, DR-39): its feed copies
+    carry the feed's current at the tails' drain potential vs (the pair copy's source, the pair's V_SG
+    above VCM), and its sink copies, as a diode, carry the same current per copy: V(NBIAS) is the sink
+    unit's V_GS = V_DS at one feed's current."""
+    i_g = cur("MF", vsg_r, vdd - vs, 0.0)
+    return dev["MK"].vgs_for(i_g, w["MK"], 0.0)
+
+
 def _solve_op_v2(params, corner, code, vcm_v, tables_dir):
     """Operating point of a schema-2 cell (operating_point() holds the keys). The tails' gate line
     PBIAS comes from the reference MR (the cell's ref_fingers, the shared reference's density)
     carrying I_ref (reference_current_a). The CMFB is solved as in schema 1. With the sense (gate
-    'sense' or 'sense_held'): the feed MF (gate PBIAS, VDD -> X) carries I_F, the sink MK (gate NCM,
-    G3 -> VSS, VDS = V_G3) I_K, and MX, a diode from X to G3, carries I_K:
+    'sense' or 'sense_held'): the feed MF (gate PBIAS, VDD -> X) carries I_F, the sink MK (gate on the
+    shared NBIAS line, nbias_v(), or on NCM in a cell without the generator; G3 -> VSS, VDS = V_G3) I_K,
+    and MX, a diode from X to G3, carries I_K:
         V_G3 = V_X - V_SG,MX(I_K, VSB = VDD - V_X)                                  (DR-25)
     The excess I_F - I_K leaves X through M3's two halves, half to each source, so each pair
     device carries its tail's current plus (I_F - I_K)/2, and X sits above the sources by
@@ -645,12 +655,13 @@ def _solve_op_v2(params, corner, code, vcm_v, tables_dir):
     sense = gate in SENSE_GATES
     extra, vg3, vx, i_f, i_k, vsg_x = 0.0, vcm_v, None, 0.0, 0.0, 0.0
     vs = pair_vs(0.0)
+    vnb = nbias_v(dev, w, cur, vsg_r, vdd, vs) if sense and "nbias_gen" in params else vncm
     if sense:
         for _ in range(60):
             _, g3 = m3_forward(vs, vg3)
             vx = vs + extra / (2.0 * g3)
             i_f = cur("MF", vsg_r, vdd - vx, 0.0)
-            i_k = cur("MK", vncm, vg3, 0.0)
+            i_k = cur("MK", vnb, vg3, 0.0)
             vsg_x = dev["MX"].vgs_for(i_k, w["MX"], vdd - vx, LOW_VSD_V)
             new = vx - vsg_x
             extra = (i_f - i_k) / 2.0
@@ -668,9 +679,9 @@ def _solve_op_v2(params, corner, code, vcm_v, tables_dir):
     if sense:
         op["MF"] = _point(dev["MF"], w["MF"], vsg_r, vdd - vx, 0.0)
         op["MX"] = _point(dev["MX"], w["MX"], vsg_x, LOW_VSD_V, vdd - vx)
-        op["MK"] = _point(dev["MK"], w["MK"], vncm, vg3, 0.0)
+        op["MK"] = _point(dev["MK"], w["MK"], vnb, vg3, 0.0)
     nodes = {"vdd_v": vdd, "vcm_v": vcm_v, "vpref_v": vdd - vsg_r, "vs_v": vs, "vx_v": vx, "vg3_v": vg3,
-             "vcs_v": vcs, "vncm_v": vncm, "i_ref_a": i_ref, "idac_a": i_ref, "temp_c": c["temp_c"],
+             "vcs_v": vcs, "vncm_v": vncm, "vnbias_v": vnb, "i_ref_a": i_ref, "idac_a": i_ref, "temp_c": c["temp_c"],
              "gate": gate, "sense_excess_a": 2 * extra, "i_feed_a": i_f, "i_sink_a": i_k}
     return op, nodes
 

@@ -388,7 +388,6 @@ def replica_held(cell, netlist_path, corner_name, iref_a, v_refs_v, gm_small_s, 
                       t_end_s=f"{HELD_T_END_S:.6g}", step_s=f"{HELD_STEP_S:.6g}", t_win_s=f"{1e-6:.6g}")
         values.pop("track_source")
         values.pop("track_port")
-        values.pop("nbias_port")
         figs = _run(run, deck("ota_held.sp", cell, netlist_path, c, values), Path(workdir) / f"held_{v * 1e3:g}mV",
                     HELD_NAMES)
         out[v] = dict(replica_derive(figs["idiff_a"], v, gm_small_s),

@@ -68,7 +68,7 @@ def test_s1_sense_at_the_pairs_density(s1, rec):
 
 def test_s1_file_is_schema_2(s1):
     assert s1["schema"] == 2 and s1["cell"] == "ota" and s1["gate"] == "sense"
-    assert s1["ports"] == ["VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "VCM", "PBIAS"]
+    assert s1["ports"] == ["VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "VCM", "PBIAS", "NBIAS"]
     assert "dac" not in s1 and "switch" not in s1 and "hold" not in s1
     assert s1["made_by"].startswith("jelly-gm cell (jelly_gm/cell.py) from docs/sizing_S1.json")
     b = s1["bench"]
@@ -157,7 +157,8 @@ def test_m3_units_chain_through_x(s1):
     assert dev["M3_2"]["nodes"][0] == "X" and dev["M3_2"]["nodes"][2] == "S2"
     assert dev["M3_1"]["w_finger_m"] * dev["M3_1"]["fingers"] == pytest.approx(s1["degen"]["unit_w_m"])
     assert dev["MX1"]["nodes"] == ("NX1", "G3", "X", "VDD") and dev["MX7"]["nodes"] == ("G3", "G3", "NX6", "VDD")
-    assert dev["MK1"]["nodes"] == ("G3", "NCM", "NK1", "VSS") and dev["MK8"]["nodes"] == ("NK7", "NCM", "VSS", "VSS")
+    # the sink's gate on the shared NBIAS line, not on the loads' diode NCM (DR-35)
+    assert dev["MK1"]["nodes"] == ("G3", "NBIAS", "NK1", "VSS") and dev["MK8"]["nodes"] == ("NK7", "NBIAS", "VSS", "VSS")
 
 
 def _variant(rec, tmp_path, **changes):
@@ -294,3 +295,46 @@ def test_a_records_rounded_mirror_ratio_is_read(rec, tmp_path):
     r["design"]["dac"]["tail_over_reference"] = 1.3334
     with pytest.raises(cell.CellError, match="tail_over_reference"):
         cell.from_record(_write(tmp_path, r))
+
+
+# ---- the sinks' NBIAS generator (DR-35, DR-38, DR-39) ---------------------------------------------------
+
+def test_nbias_generator_copies_feed_pair_and_sink(s1):
+    """ratio copies of the feed and of the sink (same units, series and L), a pair copy at the pair's
+    current density: ratio I_tail/16 against a pair device's I_tail/2, so ratio/8 of its fingers."""
+    g, se, pr = s1["nbias_gen"], s1["sense"], s1["pair"]
+    r = g["ratio"]
+    assert r == cell.NBIAS_OVER_SINK >= 10
+    for part, src in (("feed", se["feed"]), ("diode", se["sink"])):
+        assert g[part]["fingers"] == r * src["fingers"]
+        for key in ("series", "w_finger_m", "l_m", "kind"):
+            assert g[part][key] == src[key]
+    assert g["pair_copy"]["fingers"] == max(1, round(pr["fingers"] * r / 8))
+    assert g["pair_copy"]["w_finger_m"] == pr["w_finger_m"] and g["pair_copy"]["l_m"] == pr["l_m"]
+
+
+def test_nbias_generator_netlist(s1):
+    """The generator's subcircuit: the feed copies from VDD to NGS on PBIAS, the pair copy NGS -> NBIAS with
+    its gate on VCM, the sink copies as a diode on NBIAS; every device takes mm_ok from the subcircuit."""
+    text = netlist.ota_subckt(s1)
+    assert text.count(".subckt ") == 2 and ".subckt nbias_gen VDD VSS VCM PBIAS NBIAS mm_ok=1" in text
+    dev = {d["name"]: d for d in netlist.nbias_gen_devices(s1)}
+    n_f, n_k = s1["sense"]["feed"]["series"], s1["sense"]["sink"]["series"]
+    assert dev["MGF1"]["nodes"][1:] == ("PBIAS", "VDD", "VDD") and dev[f"MGF{n_f}"]["nodes"][0] == "NGS"
+    assert dev["MGP"]["nodes"] == ("NBIAS", "VCM", "NGS", "VDD")
+    assert dev["MGK1"]["nodes"][:2] == ("NBIAS", "NBIAS") and dev[f"MGK{n_k}"]["nodes"][2:] == ("VSS", "VSS")
+    gen = text.split(".subckt nbias_gen", 1)[1]
+    assert gen.count("mm_ok={mm_ok}") == len(dev)
+
+
+def test_a_sensed_cell_without_its_generator_fails(s1, tmp_path):
+    bad = {k: v for k, v in s1.items() if k != "nbias_gen"}
+    f = cell.write_cell(bad, tmp_path / "c.json")
+    with pytest.raises(KeyError, match="nbias_gen"):
+        netlist.load_params(f)
+
+
+def test_a_vcm_cell_has_no_nbias_port():
+    c = cell.from_record(S1, gate="vcm")
+    assert "NBIAS" not in c["ports"] and "nbias_gen" not in c
+    assert ".subckt nbias_gen" not in netlist.ota_subckt(c)

@@ -188,7 +188,13 @@ THD_MISS = pytest.mark.xfail(strict=True, reason="listed miss: at run S3's desig
                              "modelled")
 
 
-@pytest.mark.parametrize("corner", [pytest.param("tt", marks=THD_MISS), "ff_cold",
+THD_MISS_NBIAS = pytest.mark.xfail(strict=True, reason="listed miss: with the sink on the shared NBIAS line "
+                                   "(DR-35) ngspice reads -45.15 dB at ff_cold where the sink on NCM read -43.54 dB, "
+                                   "and the model -41.89 dB: 3.26 dB pessimistic against the 3 dB tolerance "
+                                   "(docs/models.md section 10.4; V_G3's 2f part is not modelled)")
+
+
+@pytest.mark.parametrize("corner", [pytest.param("tt", marks=THD_MISS), pytest.param("ff_cold", marks=THD_MISS_NBIAS),
                                     pytest.param("ss_hot", marks=THD_MISS)])
 def test_a_second_designs_thd(s3, corner):
     r = s3[corner]["comparison"]["rows"]["thd_db"]

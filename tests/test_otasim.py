@@ -114,7 +114,8 @@ def test_region_garbled_fails():
 
 
 def _op_text(p, overrides=None):
-    lines = ["idd_a = 1.93e-06", "v_s1_v = 2.3035", "v_x_v = 2.3031", "v_g3_v = 1.3924"]
+    lines = ["idd_a = 1.93e-06", "v_s1_v = 2.3035", "v_x_v = 2.3031", "v_g3_v = 1.3924", "idd_gen_a = 8.9e-07",
+             "v_nbias_v = 0.8622"]
     for d in otasim._mos(p):
         n = d["name"].lower()
         vals = {"ids": 1e-7, "vds": 0.9, "vdss": 0.1, "vgt": -0.1, "vgs": 0.9}

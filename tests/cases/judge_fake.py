@@ -27,6 +27,7 @@ class FakeNgspice:
                  garble=None, cm_slope_per_v=0.0):
         self.cell, self.gm_s, self.phase_deg, self.thd_db = cell, gm_s, phase_deg, thd_db
         self.replica_err_pct, self.idd_a, self.fail_on, self.garble = replica_err_pct, idd_a, fail_on, garble
+        self.idd_gen_a = 10 * idd_a / 20       # the NBIAS generator: 10 sinks of I_tail/16 against ~1.25 I_tail
         self.cm_slope_per_v = cm_slope_per_v
         self.runs = []
         self.process_of = {c["process"]: c["name"] for c in kit.corners()}
@@ -72,7 +73,8 @@ class FakeNgspice:
             out = {"h1a_a": h1, "h1_a": h1, "h2_a": 0.0, "h3_a": h1 * 10 ** (self.thd_db / 20), "h4_a": 0.0,
                    "h5_a": 0.0}
         elif bench == "ota_op":
-            out = {"idd_a": self.idd_a, "v_s1_v": 1.9, "v_x_v": 1.9, "v_g3_v": 1.4}
+            out = {"idd_a": self.idd_a, "v_s1_v": 1.9, "v_x_v": 1.9, "v_g3_v": 1.4, "idd_gen_a": self.idd_gen_a,
+                   "v_nbias_v": 0.86}
             for n in names:
                 q = n.rsplit("_", 1)[1]
                 if q in ("ids", "vds", "vdss", "vgt", "vgs"):
