@@ -52,7 +52,6 @@ REFERENCE_SCALE = 100             # the bench's PBIAS diode: ref_fingers x 100 f
 MX_OVER_PAIR = 1.0 / 8            # MX carries I_tail/16, a pair device I_tail/2 (DR-25)
 FEED_OVER_TAIL_EACH = 1.0 / 8     # MF: I_tail/16 = I_tail,each/8
 SINK_OVER_ML3 = 0.5               # MK: ML3 carries I_tail/8 (the CMFB pairs' VCM sides)
-NBIAS_OVER_SINK = 10              # the NBIAS generator carries 10 sinks' current (DR-38: tau ~ 0.75 us)
 
 # the kit's cap_cmim (capacitors_mod.lib: CJ = cap_carea = 1.5e-15 F/um2 at cap_typ, CJSW = 40e-18 F/um;
 # the KLayout tech file: MIM.a least width 1.14 um, MIM.f least area 1.30 um2; 5 nm grid)
@@ -235,11 +234,12 @@ def sense_devices(v, mirror, load):
                      "series": q}}
 
 
-def nbias_generator(pair, sense, ratio=NBIAS_OVER_SINK):
+def nbias_generator(pair, sense, ratio=None):
     """The shared NBIAS generator (DR-35, DR-38, DR-39; module docstring): ratio copies of the feed stack
     (tails' fingers, I_tail/16 each), a copy of the pair at its current density (ratio/8 of a pair device's
     fingers, at least one; gate on VCM), ratio copies of the sink stack as a diode. Each entry's w_finger_m
-    and fingers are one series unit's."""
+    and fingers are one series unit's. ratio: optimize.NBIAS_OVER_SINK unless given."""
+    ratio = optimize.NBIAS_OVER_SINK if ratio is None else ratio
     if int(ratio) != ratio or ratio < 1:
         raise CellError(f"the generator's ratio {ratio!r} is not a positive integer")
     f, k = sense["feed"], sense["sink"]

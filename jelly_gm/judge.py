@@ -111,6 +111,12 @@ def land(units, sampled, need_s, threshold_factor):
 
 # ---- a corner ---------------------------------------------------------------------------------------------
 
+def _finite(x, what):
+    if x is None or not math.isfinite(x):
+        raise JudgeError(f"{what} is {x!r}")
+    return float(x)
+
+
 def _b(cell, corner_name):
     b = (cell["bench"].get("bias_factor") or {}).get(corner_name)
     if b is None or not b > 0:
@@ -160,8 +166,17 @@ def stage2(cell, netlist_path, corner_name, fc_hz, s1, need_s, threshold_factor,
     cm = otasim.node_cm(cell, netlist_path, corner_name, iref, w / "node_cm", gm0_s=gm_s[code], run=run)
     h = otasim.thd(cell, netlist_path, corner_name, iref, v_pk_v, w / "thd", run=run)
     runs += 1 + 2 + 1
+    gate_gap = {code: o["v_g3_v"]} if o.get("v_g3_v") is not None else {}
+    for c_end in (0, 31) if gate_gap else ():          # V_in,CM - V_G3 at the end codes too (DR-39)
+        if c_end not in gate_gap:
+            gate_gap[c_end] = otasim.op(cell, netlist_path, corner_name, otasim.i_ref_a(cell, c_end, b),
+                                        w / f"op_code{c_end}", run=run)["v_g3_v"]
+            runs += 1
+    vcm = float(cell["bench"]["vcm_v"])
     return {"code": code, "landing": landing, "gm_code_s": curve.tolist(), "gm_sampled_s": gm_s,
             "phase_fc_deg": ph, "replica_err_pct": s1["replica_err_pct"], "replica_v_g3_v": s1["replica_v_g3_v"],
+            "vcm_minus_vg3_v": {cc: vcm - _finite(v, f"V_G3 at code {cc}") for cc, v in sorted(gate_gap.items())},
+            "idd_gen_a": o.get("idd_gen_a", 0.0), "v_nbias_v": o.get("v_nbias_v"),
             "idd_cell_a": o["idd_a"], "i_ref_a": iref, "all_saturated": o["all_saturated"],
             "not_saturated": o["not_saturated"], "node_cm": cm, "thd_db": h["thd_db"], "hd2_db": h["hd2_db"],
             "hd3_db": h["hd3_db"], "runs": s1["runs"] + runs, "bias_factor": b}
@@ -277,7 +292,9 @@ def merge(full, sim, k):
         c["trim_high_pct"] = 100 * (s["gm_sampled_s"][31] / s["gm_sampled_s"][16] - 1)
         c["i_ota_a"] = s["idd_cell_a"]
         c["i_ref_a"] = s["i_ref_a"]
-        c["idd_a"] = (8 + k) * s["idd_cell_a"] + s["i_ref_a"] + sum(optimize.OVERHEAD_A.values())
+        c["i_gen_a"] = s.get("idd_gen_a", 0.0)      # the shared NBIAS generator, once (DR-38)
+        c["idd_a"] = (8 + k) * s["idd_cell_a"] + s["i_ref_a"] + c["i_gen_a"] + sum(optimize.OVERHEAD_A.values())
+        c["vcm_minus_vg3_v"] = dict(s.get("vcm_minus_vg3_v") or {})
         c["thd_db"] = s["thd_db"]
         c["replica_err_pct"] = s["replica_err_pct"]
         ph = s["phase_fc_deg"]

@@ -95,6 +95,7 @@ MAX_FINGER_M = 10e-6          # the kit's valid model range: W <= 10 um a finger
 N_CODES = calibration.N_CODES
 
 SENSE_OVER_TAIL = 1.0 / 16    # the CM sense's level shifter MX carries I_tail/16
+NBIAS_OVER_SINK = 10          # the sinks' shared NBIAS generator: 10 sinks' current, once for the block (DR-38)
 # M3's gate option (the variable "gate" is its index; docs/models.md section 10.1): held within a pass,
 # each start has its own (STARTS)
 GATES = ("vcm", "sense", "kj", "sense_held")
@@ -320,20 +321,24 @@ def follows_input_cm(v):
 def tail_line(op, k, gate_sense, dac_units_total, feed_series=1):
     """The shared tail gate line (DR-31) at one operating point: C_line = (8 + k) OTA units' tail gates
     (MT1, MT2, MC1, MC2, and the sense's feed of I_tail/16, an MT1 of 1/8 the width, where the gate is the
-    sense) + MR's own gate + the DAC units' C_gd (every unit's drain is on the line; MD0's per unit);
+    sense) + MR's own gate + the DAC units' C_gd (every unit's drain is on the line; MD0's per unit) + the
+    NBIAS generator's NBIAS_OVER_SINK feed copies (once, with the sense);
     gm_MR from the operating point ((gm/ID)_MR I_ref, MR at the tails' L and density); tau = C_line/gm_MR.
     The written cell's feed MF is read as its equivalent device (W/s at the unit's L); its s units in
     series have s^2 times that gate area, so its C_gg counts s^2 times. Junction capacitance of the
     drains on the line is left out."""
     c_ota = sum(op[d]["cgg_f"] for d in ("MT1", "MT2", "MC1", "MC2"))
+    c_gen = 0.0
     if gate_sense and "MF" in op:                  # the written cell's feed (its equivalent device)
         c_ota += op["MF"]["cgg_f"] * int(feed_series) ** 2
+        c_gen = NBIAS_OVER_SINK * op["MF"]["cgg_f"] * int(feed_series) ** 2    # the NBIAS generator's feeds, once
     elif gate_sense:
         c_ota += op["MT1"]["cgg_f"] * SENSE_OVER_TAIL * 2
     c_dac = op["MD0"]["cgd_f"] / max(op["MD0"]["w_m"] / DAC_UNIT["w_m"], 1e-12) * dac_units_total
-    c_line = (8 + k) * c_ota + op["MR"]["cgg_f"] + c_dac
+    c_line = (8 + k) * c_ota + op["MR"]["cgg_f"] + c_dac + c_gen
     gm = op["MR"]["gm_s"]
     return {"c_ota_f": float(c_ota), "c_mr_f": float(op["MR"]["cgg_f"]), "c_dac_f": float(c_dac),
+            "c_gen_f": float(c_gen),
             "c_line_f": float(c_line), "gm_mr_s": float(gm), "i_ref_a": float(op["MR"]["id_a"]),
             "gm_id_mr_per_v": float(op["MR"]["gm_id_per_v"]), "tau_s": line_tau_s(c_line, gm)}
 
@@ -637,7 +642,8 @@ def full_figures(v, k, fc_hz, spec, base, tables_dir=lookup.TABLES_DIR, counter=
         opc["MD0"] = dac_unit_op(name, iu, ota.bias_nodes(pc, name, 0, tables_dir=tables_dir)["vpref_v"], tables_dir)
         i_ota = sum(opc[d]["id_a"] for d in ("MT1", "MT2", "MC1", "MC2", "MF") if d in opc)
         i_ref = opc["MR"]["id_a"]
-        idd = (8 + k) * i_ota + i_ref + sum(OVERHEAD_A.values())
+        i_gen = NBIAS_OVER_SINK * opc["MF"]["id_a"] if "MF" in opc else 0.0    # the NBIAS generator, once
+        idd = (8 + k) * i_ota + i_ref + i_gen + sum(OVERHEAD_A.values())
         hd = ota.harmonic_distortion(pc, name, 0, vpk, tables_dir=tables_dir)
         nz = ota.noise(pc, name, 0, tables_dir=tables_dir)
         gm_l = g_code[code]
@@ -688,7 +694,7 @@ def full_figures(v, k, fc_hz, spec, base, tables_dir=lookup.TABLES_DIR, counter=
             "landing_residual_pct": 100 * landing["residual"],
             "in_range": landing["in_range"], "step_pct": 100 * landing["step"],
             "trim_low_pct": 100 * (g3[0] / g3[1] - 1), "trim_high_pct": 100 * (g3[2] / g3[1] - 1),
-            "i_ota_a": i_ota, "i_ref_a": i_ref, "idd_a": idd, "itail_a": opc["MT1"]["id_a"] + opc["MT2"]["id_a"],
+            "i_ota_a": i_ota, "i_ref_a": i_ref, "i_gen_a": i_gen, "idd_a": idd, "itail_a": opc["MT1"]["id_a"] + opc["MT2"]["id_a"],
             "thd_db": hd["thd_db"], "xi_white": nz["xi_white"], "flicker_corner_hz": fk, "vn_in_vrms": vn,
             "offset_sigma_v": osg, "vos_3sigma_v": vos3, "phase_deg": phases, "composite_lead_deg": leads,
             "vsd_tail_v": vsd_t, "vdsat_tail_v": vdsat_t, "headroom_v": vsd_t - vdsat_t,
@@ -1081,7 +1087,7 @@ def reduced_raw(v, k, anchor):
         fc_err = cutoff_error_pct(g_code[code], wc * total[0], c_node, total)
         it = it_units[code]
         idd = (8 + k) * (1 + CMFB_OVER_TAIL + SENSE_OVER_TAIL * sensed(v)) * it + it / (2 * ratio) \
-            + sum(OVERHEAD_A.values())
+            + NBIAS_OVER_SINK * SENSE_OVER_TAIL * sensed(v) * it + sum(OVERHEAD_A.values())
         thd = ota.thd_db(a.kappa * v["rho"], vpk, c["n_pair"], ut)
         c_eff = needed_gm_s(1 / (2 * math.pi), c_node)
         vn = math.sqrt((c["temp_c"] + 273.15) / c_eff) / g_ac
@@ -1147,7 +1153,7 @@ def _line_scaled(v, k, a, c, itail, units):
     i_ref = a.raw["itail16_tt_a"] if a.raw is not None else a.full["itail16_tt_a"]
     r_area = _tail_area_m2(v, itail, a.tables_dir) / _tail_area_m2(va, i_ref, a.tables_dir)
     c_line = (8 + k) * la["c_ota_f"] * r_area + la["c_mr_f"] * r_area * v["mr_units"] / va["mr_units"] \
-        + la["c_dac_f"] * units[-1] / ua[-1]
+        + la["c_dac_f"] * units[-1] / ua[-1] + la.get("c_gen_f", 0.0) * r_area * sensed(v)
     r_i = (itail / i_ref) * (units[0] / units[16]) / (ua[0] / ua[16]) * tail_over_ref(va) / tail_over_ref(v)
     gm = la["gm_mr_s"] * r_i * v["gm_id_tail_per_v"] / va["gm_id_tail_per_v"]
     return {**la, "c_line_f": c_line, "gm_mr_s": gm, "tau_s": line_tau_s(c_line, gm)}

@@ -304,7 +304,7 @@ def test_nbias_generator_copies_feed_pair_and_sink(s1):
     current density: ratio I_tail/16 against a pair device's I_tail/2, so ratio/8 of its fingers."""
     g, se, pr = s1["nbias_gen"], s1["sense"], s1["pair"]
     r = g["ratio"]
-    assert r == cell.NBIAS_OVER_SINK >= 10
+    assert r == optimize.NBIAS_OVER_SINK >= 10
     for part, src in (("feed", se["feed"]), ("diode", se["sink"])):
         assert g[part]["fingers"] == r * src["fingers"]
         for key in ("series", "w_finger_m", "l_m", "kind"):

@@ -122,8 +122,15 @@ def test_the_merged_figures_are_the_simulated_ones(case, tmp_path):
     for n, c in figs["corners"].items():
         assert c["thd_db"] == pytest.approx(-55.0, abs=1e-6)
         assert c["phase_deg"][0] == pytest.approx(-0.1, abs=1e-9)
-        assert c["idd_a"] == pytest.approx((8 + case["k"]) * 2.2e-6 + c["i_ref_a"]
+        # the block's current: 8 + k cells, the reference, the NBIAS generator once (the double's 10/20 of a
+        # cell's current where the cell has one) and the overheads
+        gen = 10 * 2.2e-6 / 20 if "nbias_gen" in case["full"]["params"] else 0.0
+        assert c["i_gen_a"] == pytest.approx(gen)
+        assert c["idd_a"] == pytest.approx((8 + case["k"]) * 2.2e-6 + c["i_ref_a"] + gen
                                            + sum(optimize.OVERHEAD_A.values()))
+        if "nbias_gen" in case["full"]["params"]:       # V_in,CM - V_G3 at codes 0, landed and 31 (DR-39)
+            assert set(c["vcm_minus_vg3_v"]) == {0, c["code"], 31}
+            assert all(x == pytest.approx(0.0) for x in c["vcm_minus_vg3_v"].values())
         assert figs["model_figures"][n]["thd_db"] == case["full"]["corners"][n]["thd_db"]
     assert sim["runs"] == len(run.runs) + 1 == sum(c["runs"] for c in sim["corners"].values()) + 1   # + the line's
     assert cons["thd@ff_cold"][0] == pytest.approx(-55.0, abs=1e-6)
