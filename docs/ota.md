@@ -329,3 +329,61 @@ With the sense the node-CM slope falls from 19.6 V⁻¹ (vcm) to 0.03 V⁻¹, as
 feed of one 1.63 µm finger, gave Gm 6.8 % above it (V_G3 7.6 mV below VCM: the narrow-finger density
 of §11.1); Gm moves about 1.6 % per mV of V_G3, so the sink's current ratio to the feed sets Gm as much
 as the DAC does. docs/models.md §10 holds the tables' model against these figures.
+
+### 11.4 The sinks' NBIAS line and its generator (design review DR-35, DR-38, DR-39)
+
+The sink MK took its gate from NCM, the loads' own diode. The loads' and the CMFB's mismatch then moved
+the sink's current, MX's V_SG and M3's gate, by an amount that depends on the output's common-mode loop
+(DR-35). The sink's gate is now a port NBIAS of the cell, made once for the block by `nbias_gen`, which
+jelly_gm/netlist.py writes beside the OTA from the cell's `nbias_gen` entry (jelly_gm/cell.py,
+nbias_generator). It is built from the cell's own fingers, r = NBIAS_OVER_SINK = 10:
+
+| device | drawn | role |
+|---|---|---|
+| MGF1…MGFs (VDD → NGS, gates on PBIAS) | r copies of the feed in parallel, s in series (the tails' finger and L) | r·I_tail/16 from the tail line, as the feed |
+| MGP (NGS → NBIAS, gate on VCM) | the pair's finger and L, round(r/8 · the pair's fingers) fingers | a copy of a pair device at its current density: NGS sits at V_S = VCM + V_SG,pair, the tails' (and the feed's) drain potential (DR-39) |
+| MGK1…MGKq (NBIAS → VSS, gates on NBIAS) | r copies of the sink in parallel, q in series (ML3's finger, 10 µm) | the diode: each OTA's sink carries the generator's current / r |
+
+So I_MK = I_MF = I_tail/16 at every code and corner, the generator's own mismatch is common to every OTA
+(it moves ρ in all of them together, which calibration restores in Gm and THD then shows: DR-39), and it
+runs at 10 sinks' current so that NBIAS settles after a code step (DR-38: τ ≈ 0.75 µs planned). Its
+current, 10·I_tail/16 once for the block (0.46–1.29 µA at J3's candidate, table below), is in the
+optimiser's current (optimize.full_figures and the reduced model) and in the judge's, simulated on its
+own supply VDDG.
+
+The benches drive NBIAS from the cell's generator on PBIAS and VCM, on its own supply VDDG (so I_DD is the
+cell's alone), with `mm_ok=0` on its devices: out of the mismatch draw, as the bench reference (DR-24).
+The op bench prints its current `idd_gen_a` and `v_nbias_v`. A cell with the gate vcm or kj has no sink,
+no port and no generator.
+
+Runs on J3's candidate (the 1 Mb/s judged record's OTA, `jelly-gm cell --record docs/sizing_1e6.json
+--candidate`; each corner at its bias factor and at the record's landed code):
+NB0 on the circuit before this change (commit ea7685b, sink on NCM) and NB2 on this one (2026-12-22
+21:45 UTC, one op run a corner and code, scratch script over otasim.op):
+
+| corner | V_in,CM − V_G3 at codes 0 / landed / 31, sink on NCM (NB0) | the same, sink on NBIAS (NB2) | I_MK/I_MF (NB0 → NB2) at the landed code | generator's current (NB2) at 0 / landed / 31 |
+|---|---|---|---|---|
+| tt (17) | 1.86 / 2.06 / 2.16 mV | 1.75 / 1.73 / 1.72 mV | 1.0106 → 1.0030 | 548 / 887 / 1161 nA |
+| ss_hot (25) | 1.42 / 1.64 / 1.67 mV | 1.37 / 1.39 / 1.39 mV | 1.0069 → 1.0022 | 609 / 1164 / 1289 nA |
+| ff_cold (11) | 2.24 / 2.41 / 2.64 mV | 2.06 / 2.05 / 2.04 mV | 1.0152 → 1.0043 | 464 / 641 / 982 nA |
+| sf (17) | 1.80 / 2.00 / 2.10 mV | 1.70 / 1.69 / 1.68 mV | 1.0100 → 1.0028 | 545 / 882 / 1154 nA |
+| fs (17) | 1.93 / 2.13 / 2.23 mV | 1.79 / 1.78 / 1.77 mV | 1.0112 → 1.0033 | 552 / 892 / 1168 nA |
+
+With the generator V_G3 no longer moves with the code (≤ 0.02 mV from code 0 to 31, where the sink on NCM
+moved it 0.2–0.4 mV) and the sink's current holds the feed's within 0.5 %. Gm moves about 1.6 %/mV of
+V_G3 (§11.3), so the NCM sink's code-dependent 0.4 mV at ff_cold was a 0.6 % Gm error that calibration
+would have taken but THD would have kept.
+
+Run NB1 (2026-12-22 21:18 UTC): `python3 -m jelly_gm.mcspread build/j3n/ota.json build/j3n/ota.spice
+--code 17 --seeds 160 --jobs 6` on the same candidate with the sink on NBIAS (tt, b = 1, outputs held at
+VCM, the bench reference and the generator out of the draw): σ/mean of Gm = 1.159 % (95 % interval
+1.032…1.287 %), mean Gm 5.560 µS, 7.5 s. The same cell with the sink on NCM read 2.740 % (the J3
+record's 160 seeds), and the review's probe with the sink's gate on an ideal source at V(NCM) read
+1.154 % (DR-35). The device-by-device split on both benches is in docs/models.md ("σ(Gm) device by
+device").
+
+The model (jelly_gm/ota.py, nbias_v) takes V(NBIAS) as the sink unit's V_GS = V_DS at one feed's current
+with the feed at the tails' drain potential. On run S3's second design (tests/test_modelcheck.py) ngspice's
+THD at ff_cold moved from −43.54 dB (sink on NCM) to −45.15 dB with the generator, while the model reads
+−41.89 dB: 3.26 dB pessimistic against the 3 dB tolerance, a listed miss (strict xfail) beside the two
+known THD misses of docs/models.md §10.4.
