@@ -19,6 +19,9 @@ the specification (one ngspice thread a run, one folder a run, counts not second
   stage 2   at the landed code: the operating point (every device's region, the cell's supply current;
             otasim.op), the node-CM slope (otasim.node_cm, two AC runs), THD at the ladder's node swing
             full["v_pk_v"] (otasim.thd);
+  spread    sigma/mean of Gm at tt at the landed code from the device-by-device contributions (jelly_gm.match,
+            DR-36: one ngspice process), in the model's place in the mismatch row; the reduced model's sigma is
+            corrected to it at the anchor (optimize.reduced_raw's ratio);
   line      the shared tail line's settling at the model's slowest corner after the SAR's largest jump
             (jelly_gm.linesim, DR-31; optimize.sar_largest_jump_codes), with 8 + k OTAs on the line; the sizing
             runs it on its chosen design only (optimize.final_line: 45...70 s a run), the passes keep the
@@ -27,7 +30,8 @@ the specification (one ngspice thread a run, one folder a run, counts not second
 merge() puts the simulated figures in the place of the model's (the per-corner code, residual, Gm(code), trim
 range, supply current (8 + k) I_cell + I_ref + overheads, THD, phase at codes 0, landed and 31, the replica's
 error, the line's tau, and the mismatch row recomputed at tt's simulated landing with the simulated node-CM
-slope); noise, offset, headroom, the spread and the DAC's DNL stay the model's (no ngspice figure here).
+slope and the contributions' sigma); noise, offset, headroom and the DAC's DNL stay the model's (no ngspice
+figure here).
 constraints() is then optimize.constraints on the merged figures plus, at each corner, every judged device
 saturated. A run that fails, a figure missing or garbled, a landing that can't be made: the candidate fails
 (constraint "ngspice_judge" at FAILED_G) and is never a pass. compare() sets each figure of the model beside the
@@ -213,7 +217,7 @@ def node_caps(full, corner):
 
 
 def simulate(full, k, fc_hz, workdir, v_ref_v=None, run=kit.run_deck, annotate=None, line_sim=None, jobs=1,
-             reuse=None):
+             reuse=None, spread_sim=None):
     """Every corner of the candidate simulated (module docstring). reuse: an earlier simulate() result of the
     same cell (the netlist's text equal), whose corners are kept (a cross-try at another k: only the line runs
     again). Returns {netlist_sha256, corners: {name: record}, line, runs}. Raises JudgeError (or kit.KitError)
@@ -243,11 +247,43 @@ def simulate(full, k, fc_hz, workdir, v_ref_v=None, run=kit.run_deck, annotate=N
             return stage2(cell, path, n, fc_hz, s1[n], need, th, full["v_pk_v"], w / n, run)
         corners = dict(zip(names, _pmap(one, names, jobs)))
         runs += sum(c["runs"] for c in corners.values())
+    spread = None
+    if spread_sim is not False:                  # sigma by the contributions at tt's landed code (DR-36)
+        if reuse is not None and reuse.get("netlist_sha256") == sha and reuse.get("spread") is not None:
+            spread = copy.deepcopy(reuse["spread"])
+        else:
+            spread = simulate_spread(cell, path, corners["tt"], w / "spread", run, spread_sim)
+            runs += spread["runs"]
     line = None
     if line_sim is not False:
         line = simulate_line(cell, path, full, k, w / "line", run, line_sim)
         runs += line["runs"]
-    return {"netlist_sha256": sha, "corners": corners, "line": line, "runs": runs, "v_ref_v": v_ref_v}
+    return {"netlist_sha256": sha, "corners": corners, "line": line, "runs": runs, "v_ref_v": v_ref_v,
+            "spread": spread}
+
+
+SPREAD_OUTPUTS = "held"        # the loop's sigma bench: both outputs held at VCM (the project's 160-seed bench)
+
+
+def simulate_spread(cell, netlist_path, tt, workdir, run=kit.run_deck, spread_sim=None):
+    """sigma/mean of one OTA's Gm at tt at its simulated (landed) code from the device-by-device contributions
+    (jelly_gm.match, DR-36): each instance's one-sigma threshold, mobility, W and L shift one at a time in one
+    ngspice process, their root sum of squares; outputs held at VCM (SPREAD_OUTPUTS), the bench reference and
+    the NBIAS generator out of the draw. spread_sim is match.contributions' signature (the tests' stand-in);
+    {sigma_over_mean, groups {role: sigma_rel}, outputs, code, runs}. A figure that is not a positive finite
+    number fails."""
+    if spread_sim is None:
+        from jelly_gm import match
+        spread_sim = match.contributions
+    code = int(tt["code"])
+    iref = otasim.i_ref_a(cell, code, _b(cell, "tt"))
+    r = spread_sim(cell, netlist_path, "tt", iref, Path(workdir), outputs=SPREAD_OUTPUTS, run=run)
+    s = _finite(r.get("sigma_over_mean"), "the contributions' sigma/mean")
+    if not s > 0:
+        raise JudgeError(f"the contributions' sigma/mean is {s!r}")
+    grp = {g["group"]: float(g["sigma_rel"]) for g in r.get("groups") or []}
+    return {"sigma_over_mean": s, "groups": grp, "outputs": SPREAD_OUTPUTS, "code": code,
+            "runs": int(r.get("runs", 1))}
 
 
 def simulate_line(cell, netlist_path, full, k, workdir, run=kit.run_deck, line_sim=None):
@@ -310,6 +346,11 @@ def merge(full, sim, k):
     slope = max(abs(c["node_cm_slope_per_v"]) for c in out["corners"].values())
     v = full["variables"]
     out["spread"] = dict(out["spread"], slope_sim_per_v=slope)
+    if sim.get("spread") is not None:      # the contributions' sigma in the model's place (DR-36); the model kept
+        sp = sim["spread"]
+        out["spread"].update(model_per_ota=full["spread"]["per_ota"], model_total=full["spread"]["total"],
+                             per_ota=sp["sigma_over_mean"], total=sp["sigma_over_mean"], sim_groups=sp["groups"],
+                             sim_outputs=sp["outputs"], sim_code=sp["code"], source="contributions")
     out["mismatch"] = optimize.mismatch_row(np.array(tt["gm_code_s"]), tt["code"], out["spread"]["per_ota"], k,
                                             out["spread"]["sigma_cm_draw_v"], slope, optimize.threshold_factor(units),
                                             dac=(v["dac_k0"], optimize.dac_weights(v["dac_coarse"]),
@@ -356,12 +397,12 @@ def failed_constraints(full, spec, error, margins=None):
 
 
 def judge(full, k, fc_hz, spec, workdir, margins=None, run=kit.run_deck, annotate=None, line_sim=None, jobs=1,
-          reuse=None):
+          reuse=None, spread_sim=None):
     """(figures, constraints, sim, error): the merged figures and their constraints, or on a failure the model's
     figures with the constraint ngspice_judge refusing the candidate and the error's text."""
     try:
         sim = simulate(full, k, fc_hz, workdir, run=run, annotate=annotate, line_sim=line_sim, jobs=jobs,
-                       reuse=reuse)
+                       reuse=reuse, spread_sim=spread_sim)
         merged = merge(dict(full, fc_hz=fc_hz), sim, k)
     except (kit.KitError, ValueError, KeyError, OSError, ZeroDivisionError) as err:
         f = dict(full, judged=False, judge_error=f"{type(err).__name__}: {err}")
@@ -382,6 +423,7 @@ def model_side(full):
                      "phase_deg": dict(c["phase_deg"]), "residual_pct": c["residual_pct"]}
     out["line_tau_s"] = full["line"]["tau_s"]
     out["mismatch_pct"] = full["mismatch"]["pct"]
+    out["sigma_over_mean"] = full["spread"]["per_ota"]
     out["cm_slope_per_v"] = full["spread"]["slope_per_v"]
     return out
 

@@ -1445,7 +1445,8 @@ def evaluate(v, k, fc_hz, spec, base, tables_dir, counter, margins=None, extra=N
         from jelly_gm import judge as jg
         figs, cons, sim, err = jg.judge(full, k, fc_hz, spec, Path(judge["dir"]) / tag, margins=margins,
                                         run=judge.get("run") or kit.run_deck, annotate=judge.get("annotate"),
-                                        line_sim=judge.get("line_sim"), reuse=reuse, jobs=int(judge.get("jobs") or 1))
+                                        line_sim=judge.get("line_sim"), reuse=reuse, jobs=int(judge.get("jobs") or 1),
+                                        spread_sim=judge.get("spread_sim"))
         res.update(full=figs, cons=cons, sim=sim, judge_error=err)
         counter["judged"] = counter.get("judged", 0) + 1
         counter["ngspice_runs"] = counter.get("ngspice_runs", 0) + (sim["runs"] if sim is not None else 0)

@@ -38,11 +38,12 @@ def case():
     return {"v": v, "k": k, "spec": spec, "base": base, "fc": fc, "full": full}
 
 
-def _judge(case, tmp_path, **fake):
+def _judge(case, tmp_path, spread=None, **fake):
     full = case["full"]
     run = judge_fake.FakeNgspice(full["params"], judge_fake.gm_table(full), **fake)
     out = jg.judge(full, case["k"], case["fc"], case["spec"], tmp_path, run=run, annotate=lambda c, t: t,
-                   line_sim=judge_fake.line_from_model(full))
+                   line_sim=judge_fake.line_from_model(full),
+                   spread_sim=spread if spread is not None else judge_fake.spread_from_model(full))
     return out, run
 
 
@@ -132,7 +133,8 @@ def test_the_merged_figures_are_the_simulated_ones(case, tmp_path):
             assert set(c["vcm_minus_vg3_v"]) == {0, c["code"], 31}
             assert all(x == pytest.approx(0.0) for x in c["vcm_minus_vg3_v"].values())
         assert figs["model_figures"][n]["thd_db"] == case["full"]["corners"][n]["thd_db"]
-    assert sim["runs"] == len(run.runs) + 1 == sum(c["runs"] for c in sim["corners"].values()) + 1   # + the line's
+    # + the line's run and the contributions' (stand-ins, one each)
+    assert sim["runs"] == len(run.runs) + 2 == sum(c["runs"] for c in sim["corners"].values()) + 2
     assert cons["thd@ff_cold"][0] == pytest.approx(-55.0, abs=1e-6)
 
 
@@ -259,7 +261,8 @@ spec = optimize.read_spec(); base = json.load(open(optimize.BASE_CELL))
 fc = rec["cutoff"]["fc_hz"]
 full = optimize.full_figures(v, k, fc, spec, base)
 run = judge_fake.FakeNgspice(full["params"], judge_fake.gm_table(full), phase_deg=-2.0)
-judge = {{"dir": {workdir!r}, "run": run, "annotate": lambda c, t: t, "line_sim": judge_fake.line_from_model(full)}}
+judge = {{"dir": {workdir!r}, "run": run, "annotate": lambda c, t: t, "line_sim": judge_fake.line_from_model(full),
+         "spread_sim": judge_fake.spread_from_model(full)}}
 r = optimize.optimise_k(k, fc, spec, base, passes=1, start=v, popsize=2, maxiter=1, judge=judge,
                           log=lambda *a: None)
 b = optimize.binding(r["best"]["cons"])
@@ -296,3 +299,32 @@ def test_the_record_rows_hold_the_model_figure_beside_the_simulated_one():
     assert not t["thd"]["tt"]["met"] and t["thd"]["tt"]["model_g"] < 0
     assert t["op_saturated"]["tt"]["model_figure"] is None
     assert "model_figure" not in optimize.row_table({}, cons, {})["thd"]["tt"]
+
+
+# ---- sigma/mean of Gm by the contributions (DR-36) --------------------------------------------------------------
+
+def test_the_contributions_sigma_takes_the_models_place(case, tmp_path):
+    """sigma 2.5x the model's: the merged spread and the mismatch row carry it, the model's stays beside it."""
+    full = case["full"]
+    (figs, cons, sim, err), _ = _judge(case, tmp_path, spread=judge_fake.spread_from_model(full, 2.5))
+    assert err is None
+    sp = figs["spread"]
+    assert sp["per_ota"] == pytest.approx(2.5 * full["spread"]["per_ota"]) and sp["source"] == "contributions"
+    assert sp["model_per_ota"] == full["spread"]["per_ota"] and sp["sim_outputs"] == "held"
+    assert sp["sim_code"] == figs["corners"]["tt"]["code"] and set(sp["sim_groups"]) == {"degen", "shifter"}
+    (lo, _, _, _), _ = _judge(case, tmp_path / "lo", spread=judge_fake.spread_from_model(full, 1.0))
+    assert figs["mismatch"]["pct"] > lo["mismatch"]["pct"]        # more sigma, a larger mismatch row
+    assert cons["cutoff_error_mismatch@tt"][0] == pytest.approx(figs["mismatch"]["pct"])
+
+
+@pytest.mark.parametrize("bad", [math.nan, 0.0, -0.01, "missing", math.inf])
+def test_a_garbled_contributions_sigma_fails_the_candidate(case, tmp_path, bad):
+    (figs, cons, sim, err), _ = _judge(case, tmp_path, spread=judge_fake.spread_from_model(case["full"], sigma=bad))
+    assert err is not None and sim is None and cons["ngspice_judge"][2] == jg.FAILED_G
+
+
+def test_a_failed_contributions_run_fails_the_candidate(case, tmp_path):
+    def broken(*a, **kw):
+        raise kit.KitError("ngspice exited 1 (test double)")
+    (figs, cons, sim, err), _ = _judge(case, tmp_path, spread=broken)
+    assert err is not None and "exited 1" in err and cons["ngspice_judge"][2] == jg.FAILED_G

@@ -101,3 +101,16 @@ def line_from_model(full):
 def gm_table(full):
     """{corner: {code: Gm}} of the full model's Gm(code) at every code."""
     return {n: dict(enumerate(c["gm_code_s"])) for n, c in full["corners"].items()}
+
+
+def spread_from_model(full, factor=1.0, sigma=None):
+    """A stand-in of jelly_gm.match.contributions: the model's sigma/mean times factor (or sigma where given;
+    "missing": no sigma in the answer), split into two groups, no simulation."""
+    def spread_sim(cell, netlist_path, corner, iref_a, workdir, outputs="held", run=None):
+        if sigma == "missing":
+            return {"groups": [], "outputs": outputs, "runs": 1}
+        s = full["spread"]["per_ota"] * factor if sigma is None else sigma
+        g = [{"group": "degen", "sigma_rel": s * 0.8}, {"group": "shifter", "sigma_rel": s * 0.6}] \
+            if isinstance(s, float) and s == s and s > 0 else []
+        return {"sigma_over_mean": s, "groups": g, "outputs": outputs, "corner": corner, "runs": 1}
+    return spread_sim
