@@ -132,11 +132,19 @@ def kit_version():
     return {"kit": KIT, "changelog": heading, "mos_models_sha256": digest.hexdigest()}
 
 
+ONE_THREAD_LINE = "set num_threads=1"
+
+
 def prepare_run_dir(workdir):
-    """Make the run's folder and copy the kit's .spiceinit beside the deck."""
+    """Make the run's folder and copy the kit's .spiceinit beside the deck, with one line added: `set
+    num_threads=1`. ngspice 45 here is built with OpenMP and runs its device loads on 2 threads unless
+    num_threads says otherwise; OMP_NUM_THREADS=1 in the environment does not change that (a transient of
+    the THD bench: 2 threads with it, 1 with the line, read from /proc/PID/task)."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    shutil.copy(pdk_root() / KIT / "libs.tech" / "ngspice" / ".spiceinit", workdir / ".spiceinit")
+    text = (pdk_root() / KIT / "libs.tech" / "ngspice" / ".spiceinit").read_text()
+    (workdir / ".spiceinit").write_text(text.rstrip("\n") + "\n* one thread a run (jelly_gm/kit.py)\n"
+                                        + ONE_THREAD_LINE + "\n")
     return workdir
 
 

@@ -77,3 +77,13 @@ def test_the_built_netlist_is_the_writers():
     built = ROOT / "build/netlist/ota.spice"
     assert built.is_file(), "run make first"
     assert built.read_text() == netlist.ota_subckt(netlist.load_params(ROOT / "cells/ota.json"))
+
+
+
+def test_a_runs_spiceinit_is_the_kits_with_one_thread(tmp_path):
+    """The run's .spiceinit holds the kit's lines and ends with `set num_threads=1` (ngspice 45's OpenMP build
+    runs 2 threads without it, OMP_NUM_THREADS=1 notwithstanding)."""
+    d = kit.prepare_run_dir(tmp_path / "run")
+    kit_text = (kit.pdk_root() / kit.KIT / "libs.tech" / "ngspice" / ".spiceinit").read_text()
+    text = (d / ".spiceinit").read_text()
+    assert text.startswith(kit_text.rstrip("\n")) and text.rstrip().endswith(kit.ONE_THREAD_LINE)
