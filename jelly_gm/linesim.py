@@ -157,7 +157,8 @@ def line_deck(cell, netlist_path, corner, k, code_from, code_to, iu_a, tol_rel, 
     n_ota = 8 + int(k)
     mi = cell["mirror"]
     held = is_held(cell)
-    t_win, t_hold = float(t_end_s), T_STEP_S + fsm_wait_s() if t_hold_s is None else float(t_hold_s)
+    t_win = float(t_end_s)
+    t_hold = (T_STEP_S + fsm_wait_s()) if t_hold_s is None else float(t_hold_s)
     t_gm = t_win + T_PRE_S
     if not T_STEP_S < t_hold < t_win:
         raise ValueError(f"the hold at {t_hold!r} s is not between the step and the Gm read")
@@ -280,13 +281,13 @@ def _taus(out, jump, step_rel):
 
 
 def line_settle(cell, netlist_path, corner_name, k, code_from, code_to, step_rel, workdir, t_end_s=None,
-                run=kit.run_deck, vbn_units=VBN_UNITS):
+                run=kit.run_deck, vbn_units=VBN_UNITS, wait_s=None):
     """The lines' settle times to a tenth of step_rel after the step code_from -> code_to at a corner, with
     8 + k OTAs on the lines, and (gate sense_held) the Gm error the hold froze at the FSM's wait:
     {t_settle_s, tau_s (PBIAS), t_settle_nbias_s, tau_nbias_s (with a generator), gm_hold_err_rel (with a hold),
     i_end_a, i_start_a, e_max_rel, jump_rel, tol_rel, bias_factor, iu_a, covers()'s verdict at no margin,
     runs}. One ngspice run (run=, kit.run_deck's signature) in workdir; with a hold two, in workdir/wait_fsm and
-    workdir/wait_long."""
+    workdir/wait_long. wait_s: the FSM's wait (fsm_wait_s() where not given), the hold's instant after the step."""
     cell = otasim.load_cell(cell)
     if int(k) != k or not 1 <= k <= 4:
         raise ValueError(f"k = {k!r}: the replica's copies are 1...4")
@@ -299,22 +300,23 @@ def line_settle(cell, netlist_path, corner_name, k, code_from, code_to, step_rel
     tol = 0.1 * step_rel
     jump = jump_rel(cell["bench"]["units_by_code"], code_from, code_to)
     held, wd = is_held(cell), Path(workdir)
+    wait = fsm_wait_s() if wait_s is None else float(wait_s)
 
     def deck(t_hold):
         return line_deck(cell, netlist_path, c, k, code_from, code_to, iu, tol, t_end, vbn_units=vbn_units,
                          t_hold_s=t_hold)
-    figs = run(deck(None), wd / "wait_fsm" if held else wd, names(cell))
+    figs = run(deck(T_STEP_S + wait), wd / "wait_fsm" if held else wd, names(cell))
     out = settle_derive(figs, t_end)
     if "nbias_gen" in cell:
         out.update(nbias_derive(figs, t_end))
     _taus(out, jump, step_rel)
-    out.update(nbias="nbias_gen" in cell, held=held, gm_late_s=figs["gm_late_s"], t_hold_s=T_STEP_S + fsm_wait_s())
+    out.update(nbias="nbias_gen" in cell, held=held, gm_late_s=figs["gm_late_s"], t_hold_s=T_STEP_S + wait)
     if held:
         t_long = t_end - T_LONG_BEFORE_S
         long = run(deck(t_long), wd / "wait_long", names(cell))
         slower = max(out["t_settle_s"], out.get("t_settle_nbias_s", 0.0))
         out.update(hold_derive(figs, long, t_long, slower), t_hold_long_s=t_long)
-    out.update(covers(out, step_rel))
+    out.update(covers(out, step_rel, wait))
     out.update(jump_rel=jump, tol_rel=tol, step_rel=float(step_rel), bias_factor=b, iu_a=iu, vbn_units=int(vbn_units),
                t_end_s=t_end, code_from=int(code_from), code_to=int(code_to), k=int(k), corner=corner_name,
                runs=2 if held else 1)
@@ -352,7 +354,8 @@ def model_nbias(cell, corner_name, k, code):
             "i_sink_a": float(op["id_a"]), "tau_s": float(c_line / gm), "tau_floor_s": float(c_stack / op["gm_s"])}
 
 
-def compare(cell, netlist_path, corner_name, k, workdir, vbn_units=VBN_UNITS, run=kit.run_deck, codes=None):
+def compare(cell, netlist_path, corner_name, k, workdir, vbn_units=VBN_UNITS, run=kit.run_deck, codes=None,
+            wait_s=None):
     """A code step (the SAR's largest jump where codes is None) by ngspice (line_settle) against the model:
     tail_line's tau at code 0 (the sizing's figure) and at the step's landing code, each with settle_time_s."""
     cell = otasim.load_cell(cell)
@@ -360,7 +363,8 @@ def compare(cell, netlist_path, corner_name, k, workdir, vbn_units=VBN_UNITS, ru
     (a, b), _ = largest_jump_codes(u) if codes is None else (tuple(codes), None)
     jump = jump_rel(u, a, b)
     step = optimize.sar_largest_jump(u)[1]
-    sim = line_settle(cell, netlist_path, corner_name, k, a, b, step, workdir, run=run, vbn_units=vbn_units)
+    sim = line_settle(cell, netlist_path, corner_name, k, a, b, step, workdir, run=run, vbn_units=vbn_units,
+                      wait_s=wait_s)
     out = {"sim": sim}
     for code in (0, b):
         m = model_line(cell, corner_name, k, code)
@@ -388,8 +392,9 @@ def print_sim(s, out=None):
 
 def main(argv=None):
     """python3 -m jelly_gm.linesim CELL.json NETLIST.spice --corner C --k K --workdir D [--vbn-units N]
-    [--codes FROM TO]: the lines' settling after the SAR's largest jump (or the given step) by ngspice, with the
-    hold where the cell has one, against the model, as `name = value`."""
+    [--codes FROM TO] [--wait-periods N]: the lines' settling after the SAR's largest jump (or the given step) by
+    ngspice, with the hold where the cell has one (at N periods of T_REF_S after the step, FSM_SETTLE_PERIODS where not given),
+    against the model, as `name = value`."""
     import argparse
     import json
     import sys
@@ -401,12 +406,14 @@ def main(argv=None):
     a.add_argument("--k", type=int, default=3)
     a.add_argument("--vbn-units", dest="vbn_units", type=int, default=VBN_UNITS)
     a.add_argument("--codes", type=int, nargs=2, metavar=("FROM", "TO"))
+    a.add_argument("--wait-periods", dest="wait_periods", type=int)
     a.add_argument("--workdir", required=True)
     args = a.parse_args(argv)
     t0 = time.time()
     try:
         r = compare(json.loads(Path(args.cell).read_text()), args.netlist, args.corner, args.k, args.workdir,
-                    vbn_units=args.vbn_units, codes=args.codes)
+                    vbn_units=args.vbn_units, codes=args.codes,
+                    wait_s=None if args.wait_periods is None else args.wait_periods * optimize.T_REF_S)
     except (kit.KitError, ValueError, KeyError, OSError) as err:
         print(f"linesim: {err}", file=sys.stderr)
         return 1

@@ -327,6 +327,22 @@ def test_held_line_settle_runs_the_fsm_wait_and_a_long_wait(s1_held, held_net):
     assert r["t_hold_s"] == pytest.approx(t_hold) and r["hold_met"] is False    # 2.4e-3 against (1/61)/10
 
 
+def test_a_longer_wait_moves_the_hold_and_the_verdict(s1_held, held_net):
+    d, net = held_net
+    decks = {}
+
+    def run(deck_text, workdir, names):
+        decks[Path(workdir).name] = deck_text
+        return _figs(_text(t="2.4e-05", tn="2.46e-05"), names)
+    wait = 128 * optimize.T_REF_S
+    r = linesim.line_settle(s1_held, net, "tt", 1, 16, 8, 1 / 61, d / "wait128", run=run, wait_s=wait)
+    assert f"VTR TRACK 0 pwl(0 {{vdd}} {linesim.T_STEP_S + wait:.6g} {{vdd}}" in decks["wait_fsm"]
+    assert r["wait_s"] == pytest.approx(30e-6) and r["t_hold_s"] == pytest.approx(31e-6)
+    n = math.log(10 * linesim.jump_rel(s1_held["bench"]["units_by_code"], 16, 8) * 61)
+    assert r["tau_slower_s"] == pytest.approx(2.46e-5 / n)
+    assert r["lines_met"] is True and r["needed_s"] < 30e-6 < 2 * linesim.fsm_wait_s()   # 6 x 4.74 us = 28.4 us
+
+
 def test_the_hold_must_fall_inside_the_window(s1_held, held_net):
     d, net = held_net
     c = kit.corner("tt")
