@@ -1933,24 +1933,25 @@ def judged_record(chosen, counter):
 
 
 def final_line(chosen, workdir, spec, margins=None):
-    """The chosen design's tail line by ngspice (jelly_gm.linesim through judge.simulate_line: the SAR's
-    largest jump at the model's slowest corner with 8 + k OTAs), its tau against the model's, and the
-    constraint tail_line_settle with the simulated tau (6 tau against the FSM's wait, DR-31). A failed run is
-    reported as such (met False), never as a pass."""
-    from jelly_gm import judge as jg, otasim
+    """The chosen design's lines by ngspice (jelly_gm.linesim through judge.simulate_line: the SAR's largest jump
+    at the model's slowest corner with 8 + k OTAs; PBIAS, NBIAS and, with a held gate, the Gm error the hold
+    froze), PBIAS's tau against the model's, and the constraint tail_line_settle with the simulated figures
+    (linesim.covers: 6 tau of the slower line against the FSM's wait less the margin, DR-31; the hold's Gm error
+    within a tenth of the finest step, DR-38). A failed run is reported as such (met False), never as a pass."""
+    from jelly_gm import judge as jg, linesim, otasim
     f = chosen["full"]
     try:
         cell = otasim.load_cell(f["params"])
         path, _ = jg.write_netlist(cell, Path(workdir))
         ln = jg.simulate_line(cell, path, f, chosen["k"], Path(workdir))
+        m = dict(MARGINS if margins is None else margins)["tail_line_settle_us"]
+        cov = linesim.covers(ln, ln["step_rel"], f["line"]["wait_s"], margin_s=1e-6 * m)
     except (kit.KitError, ValueError, OSError) as err:
         return {"error": f"{type(err).__name__}: {err}", "met": False}
-    m = dict(MARGINS if margins is None else margins)["tail_line_settle_us"]
-    needed_us = 1e6 * SETTLE_TAUS * ln["tau_s"]
     wait_us = 1e6 * f["line"]["wait_s"]
-    return {**ln, "model_tau_s": f["line"]["tau_s"], "model_slowest_corner": f["line"]["slowest_corner"],
-            "ratio_sim_over_model": ln["tau_s"] / f["line"]["tau_s"], "needed_us": needed_us, "wait_us": wait_us,
-            "kept_wait_us": wait_us - m, "met": needed_us <= wait_us - m}
+    return {**ln, **cov, "model_tau_s": f["line"]["tau_s"], "model_slowest_corner": f["line"]["slowest_corner"],
+            "ratio_sim_over_model": ln["tau_s"] / f["line"]["tau_s"], "needed_us": 1e6 * cov["needed_s"],
+            "needed_pbias_us": 1e6 * SETTLE_TAUS * ln["tau_s"], "wait_us": wait_us, "kept_wait_us": wait_us - m}
 
 
 def spread_check(chosen, workdir, seeds, jobs, spec, margins=None):
