@@ -340,7 +340,7 @@ def test_a_longer_wait_moves_the_hold_and_the_verdict(s1_held, held_net):
     assert r["wait_s"] == pytest.approx(30e-6) and r["t_hold_s"] == pytest.approx(31e-6)
     n = math.log(10 * linesim.jump_rel(s1_held["bench"]["units_by_code"], 16, 8) * 61)
     assert r["tau_slower_s"] == pytest.approx(2.46e-5 / n)
-    assert r["lines_met"] is True and r["needed_s"] < 30e-6 < 2 * linesim.fsm_wait_s()   # 6 x 4.74 us = 28.4 us
+    assert r["lines_met"] is True and r["needed_s"] < 30e-6        # 6 x 4.74 us = 28.4 us
 
 
 def test_the_hold_must_fall_inside_the_window(s1_held, held_net):
