@@ -1247,3 +1247,136 @@ model's alone (no SAR jump of that size lands on code 0). The bench switches the
 one switch; the drawn DAC toggles two groups at 16 → 8 (TRIM4 off, TRIM3 on). Only falling steps were
 run; the rising case is drawn but not simulated. The chip's VBN source is not drawn: the unit diode is
 the bench's. The settled rule trusts I(end) once t_settle is within half the window.
+
+The bench has since changed: §14 reads PBIAS on the probe's tail current, adds NBIAS and the hold, and
+gives the reason for the change.
+
+## 14. The tail line with NBIAS and the hold (DR-31, DR-38)
+
+### 14.1 Bench and conditions
+benches/schematic/ota_line.sp, filled and run by jelly_gm/linesim.py (`line_settle`, `covers`,
+`model_nbias`). It is the bench of §13 with three additions. First, one generator nbias_gen (XGEN, on PBIAS
+and VCM) drives the NBIAS port of all 8 + k OTAs. Second, TRACK of every OTA falls, with a 10 ns edge, at
+t_hold = t_step + FSM_SETTLE_PERIODS·T_REF_S = 1 µs + 64 · 0.234 µs = 16 µs. Third, the probe XP1 has input
+sources of its own, and 0 V sources hold its outputs at VCM. Conditions:
+- Nominal devices: the corner's plain MOS section, so no device is in a mismatch draw.
+- No bench reference: PBIAS carries the DAC's current, from a one-unit VBN diode at b·iu_tt_a, with b the
+  cell's bias factor.
+- The other OTAs have their inputs and outputs tied to VCM. Every output is held, so every CMFB loop is open.
+- The generator and the OTAs share VDD. The probe has its own supply, VDDP.
+- Fixed max step 20 ns; ngspice's default tolerances.
+
+### 14.2 Method
+Each deck runs one transient (221 µs). The lines' window runs from t_step to t_win = t_step + 200 µs.
+- **PBIAS**: I_P is the probe's tail current (ids of MT1). The error is e_P = |I_P(t)/I_P(t_win) − 1|.
+  t_settle,P is the last time e_P crosses a tenth of the finest step, less t_step. Then
+  τ_P = t_settle,P / ln(10·jump/step), as in §13.
+- **NBIAS**: the same measure on the probe's sink current (ids of MK1). This gives t_settle,N and
+  τ_N,eff = t_settle,N / ln(10·jump/step): NBIAS as the sinks see it, PBIAS's settling through the
+  generator followed by NBIAS's own. The lag t_settle,N − t_settle,P is about NBIAS's own τ when that τ is
+  well below PBIAS's. `model_nbias` gives that τ as τ_N = ((8 + k) + r)·C_stack/(r·gm_MK). Here r is the
+  generator's ratio (10), and C_stack is the tables' cgg of the sink's equivalent device times q² (q units
+  in series). As r grows without bound, τ_N falls to a floor of C_stack/gm_MK.
+- **Residuals at the hold**: r_P = I_P(t_hold)/I_P(t_win) − 1, and r_K is the same ratio for the sink.
+- **The hold**: 4 µs after t_win, the probe's inputs step by ±10 mV (v_id = 20 mV). Then
+  Gm_late = Δ(i(VOP) − i(VON))/v_id, from averages over the 4 µs before the step and over the 10 µs that
+  start 6 µs after it. A second deck is identical except that TRACK falls at 181 µs, 20 µs before t_win,
+  when both lines have settled. The figure is ε_hold = Gm_late(FSM's wait)/Gm_late(long wait) − 1.
+  - ε_hold is the Gm error of the state the hold froze (V_G3H), read once both lines have settled, so the
+    tail's own residual is not in it.
+  - The switch's pedestal and the read's non-linearity are the same in both decks and cancel.
+  - The deck also prints ΔV_G3H (the first deck's less the second's).
+- **The constraint** (`covers`), with both parts required:
+  - 6·max(τ_P, τ_N,eff) ≤ the FSM's wait less the sizing's margin (DR-31);
+  - |ε_hold| ≤ a tenth of the finest step (DR-38, with DR-31's tolerance).
+  At a frozen gate, Gm at the start of the trial is ≈ (1 + ε_hold)(1 + r_P) − 1. This is an estimate, not
+  a read: ρ follows V_G3H − V_in,CM, not the tail current, so Gm ∝ I_tail. The r_P part of it is the lines'
+  criterion.
+- **Why the tail current and not I(VDDP)** (§13's measure). A voltage source's branch current carries the
+  trapezoidal rule's point-to-point ringing:
+  - 2.7·10⁻⁵ of I at the default reltol, 6.8·10⁻⁴ at reltol 10⁻⁵, and ±3·10⁻⁴ after the hold's edge
+    (scratch run LX1);
+  - against a tolerance of 1.39·10⁻³, this moved t_settle,P by 0.9 µs between the two reltols;
+  - a device's ids is computed from the node voltages and shows none of this ringing.
+  On the tail current, LN1's case at the default reltol and at reltol 10⁻⁵ (scratch run LX2) agrees to 6 ns
+  on t_settle,P, 6 ns on t_settle,N and 2.3·10⁻⁶ on ε_hold.
+
+### 14.3 Figures
+Cell build/j3n/ota.json, written by `python3 -m jelly_gm.cli cell --record docs/sizing_1e6.json --candidate
+--out build/j3n/ota.json --netlist build/j3n/ota.spice` (the 1 Mb/s record's candidate, gate sense_held).
+k = 2. Step 16 → 8: this is DR-38's case and also the SAR's largest jump (largest_jump_codes). The jump is
+0.2273 against the new current; the finest step is 1/72 = 1.389 %, so the tolerance is 0.139 %. ngspice-45,
+two runs at a time, two decks each:
+
+| run | command (UTC, 2026-12-22) | wall |
+|---|---|---|
+| LN1 | `python3 -m jelly_gm.linesim build/j3n/ota.json build/j3n/ota.spice --corner ss_hot --k 2 --workdir build/ln/LN1` (22:01:58, commit f06a73c) | 67.8 s |
+| LN2 | the same, `--corner tt`, `build/ln/LN2` (22:01:58, f06a73c) | 69.7 s |
+| LN3 | LN1 with `--wait-periods 128` (a 30 µs wait), `build/ln/LN3` (22:07:29, 05de8f4) | 90.8 s |
+| LN4 | LN2 with `--wait-periods 128`, `build/ln/LN4` (22:07:29, 05de8f4) | 90.8 s |
+| LN5 | `python3 -m pytest -q -s tests/test_linesim.py` (22:12:11, 93 passed; its one ngspice case: S1's cell, gate sense, no hold, tt, k = 1, 16 → 8) | 28.9 s |
+
+| figure | LN1 ss_hot, 15 µs | LN2 tt, 15 µs | LN3 ss_hot, 30 µs | LN4 tt, 30 µs |
+|---|---|---|---|---|
+| t_settle,P / τ_P | 24.02 / 4.71 µs | 23.19 / 4.55 µs | 24.02 / 4.71 µs | 23.19 / 4.55 µs |
+| t_settle,N / τ_N,eff | 24.61 / 4.83 µs | 23.75 / 4.66 µs | 24.61 / 4.83 µs | 23.75 / 4.66 µs |
+| NBIAS lag (model τ_N, code 8) | 0.59 (0.45) µs | 0.57 (0.44) µs | 0.59 µs | 0.57 µs |
+| r_P, r_K at the hold | +0.741 %, +0.835 % | +0.681 %, +0.768 % | +0.059 %, +0.063 % | +0.051 %, +0.055 % |
+| ΔV_G3H (FSM's − long wait) | −86 µV | −65 µV | −5 µV | −4 µV |
+| Gm_late FSM / long | 4.22854 / 4.22295 µS | 4.78822 / 4.78252 µS | 4.22324 / 4.22295 µS | 4.78279 / 4.78252 µS |
+| ε_hold (limit 0.139 %) | +0.132 % met | +0.119 % met | +0.007 % met | +0.006 % met |
+| Gm at the trial's start (estimate) | +0.87 % | +0.80 % | +0.07 % | +0.06 % |
+| 6τ of the slower line (NBIAS) against the wait | 28.97 against 15 µs: missed | 27.96 against 15 µs: missed | 28.97 against 30 µs: met | 27.96 against 30 µs: met |
+| covers | no | no | yes | yes |
+
+LN5, S1's cell: t_settle,P 56.95 µs (τ_P 11.01 µs against the model's 5.72 µs; §13's L5 read 54.4 µs on the
+supply current, without the generator), t_settle,N 59.06 µs, lag 2.11 µs against model_nbias's 1.72 µs.
+
+The model (optimize.tail_line, code 8) gives τ_P = 1.83 µs at ss_hot and 1.73 µs at tt, so the bench
+reads 2.58 and 2.62 times the model. Sources of the remaining figures: V(NBIAS) at the end is 0.8932 V
+(ss_hot) and 0.8625 V (tt); I_K at the end is 80.8 nA and 73.6 nA; model_nbias gives τ_N 0.454 µs
+(ss_hot) and 0.440 µs (tt), with a floor of 0.227 µs and 0.220 µs.
+
+### 14.4 Reading
+- **The FSM's 15 µs covers neither line.** The slower line is NBIAS (τ_N,eff 4.83 µs at ss_hot), and
+  6τ_N,eff = 29.0 µs. Both lines settle to a tenth of a step only at 24.0 µs (PBIAS) and 24.6 µs (NBIAS),
+  9.0 and 9.6 µs after the hold. At the hold the tail is still 0.74 % high, half of a finest step.
+- **What would cover it.** A wait of at least 6 · 4.83 µs / T_REF_S = 124 periods; 128 periods (30 µs)
+  covers both lines and the hold at ss_hot and tt (LN3, LN4). The other way is a stronger MR (DR-31).
+- **NBIAS at 10 sinks' current is not what misses.** It settles 0.59 µs after PBIAS, against
+  model_nbias's 0.45 µs. It is late against the 15 µs wait only because PBIAS is: NBIAS follows PBIAS
+  through the generator, so no ratio can bring it in before PBIAS. Raising the ratio without bound would
+  save at most 0.59 − 0.23 = 0.36 µs of NBIAS's own lag, by model_nbias's floor. The ratio of 10 is left
+  as written.
+- **The hold meets its tolerance, narrowly.** NBIAS follows PBIAS, so at the hold the sink-to-tail ratio is
+  off by only r_K − r_P = +0.094 % (ss_hot). DR-38's 2.1 % was for NBIAS at one sink's current. V_G3H is
+  held 86 µV low, and ε_hold = +0.132 % against the 0.139 % tolerance: a 5 % margin at ss_hot and 14 % at
+  tt. The Gm read per held volt is −15.4 V⁻¹ (ss_hot) and −18.3 V⁻¹ (tt).
+
+### 14.5 Not covered, weaknesses
+- Only the falling step 16 → 8, at ss_hot and tt. ff_cold, sf and fs, rising steps, and other SAR jumps were
+  not run.
+- The hold's margin is 5 % at ss_hot. A slower NBIAS, or any corner not run, could cross it.
+- ε_hold comes from a 20 mV differential step at one instant, not from an AC Gm. Both decks read it the same
+  way.
+- Gm at the trial's start is an estimate ((1 + ε_hold)(1 + r_P) − 1), not a read. Gm was not read during the
+  trial.
+- ΔV_G3H is not explained in full. The sink-to-tail ratio alone, r_P/(gm/ID)_pair − r_K/(gm/ID)_MX, gives
+  −42 µV (ss_hot) and −32 µV (tt) against −86 µV and −65 µV measured: about half. The gm/ID values are the
+  tables', 22.5 V⁻¹ and 27.6 V⁻¹ (ota.operating_point, code 8).
+- No mismatch is in the bench. The generator's ratio error (DR-39) moves the final value of every OTA
+  alike; the bench does not show its effect on settling.
+- τ_N,eff is a two-pole cascade read as one τ, so 6τ_N,eff is DR-31's single-pole rule applied to it.
+- The model's tail_line leaves out the generator's feed gates on PBIAS: 10 feed stacks, 0.80 pF against the
+  model's 4.92 pF at ss_hot, code 8 (+16 %). optimize.tail_line was not changed. The bench reads τ_P
+  2.6 times the model's, most of it VBN's own settling (§13).
+- The bench's VBN is one unit's diode (§13). The step's units sit behind one switch. The chip's VBN source
+  is not drawn.
+- Each ngspice-45 process here shows two busy threads although OMP_NUM_THREADS=1: user time is about twice
+  the wall time.
+- LX1 and LX2 are scratch runs (21:31–21:51 UTC), made before commit f06a73c.
+  - LX1 measured PBIAS on the supply current. It ran LN1's case through line_settle at the default reltol,
+    10⁻⁴ and 10⁻⁵ (t_settle,P 24.19, 25.07 and 25.05 µs). Two of its decks (the default reltol and 10⁻⁵)
+    also had their waveforms written out; in those decks the Gm step was at t_win.
+  - LX2 ran LN1's case on the tail current through line_settle, at both the default reltol and 10⁻⁵.
+  - Their waveforms are not kept.
