@@ -3,8 +3,8 @@ largest jump's codes on made-up DAC tables (the largest in both orders); the set
 made-up ngspice output (just inside and just past settled-before-the-end, never left the band, a missing or
 garbled figure); the hold's Gm error (a non-positive Gm, a reference held before the lines settled); the
 constraint covers() (just past the wait and just past the hold's tolerance, the slower line in both orders, a
-missing or garbled figure); stand-in runners (the decks' hold instants, a failed run of either deck); and one
-ngspice run (k = 1, tt, the S1 cell: gate sense with the NBIAS generator, no hold) against the model."""
+missing or garbled figure); stand-in runners (the decks' hold instants, a failed run of either deck); the
+sizing's call optimize.final_line on a stand-in (its verdict by covers, a failed run no pass); and one ngspice run (k = 1, tt, the S1 cell: gate sense with the NBIAS generator, no hold) against the model."""
 import math
 import re
 from pathlib import Path
@@ -387,3 +387,39 @@ def test_model_nbias_without_a_generator_fails(s1):
     c.pop("nbias_gen")
     with pytest.raises(ValueError, match="generator"):
         linesim.model_nbias(c, "tt", 1, 8)
+
+
+# ---- the sizing's call: optimize.final_line through judge.simulate_line ------------------------------------
+
+def _chosen(c, tau_model=2e-6):
+    return {"k": 1, "full": {"params": c, "line": {"slowest_corner": "tt", "wait_s": 15e-6, "tau_s": tau_model}}}
+
+
+@pytest.mark.parametrize("gm_fsm, met", [("4.2055e-06", True), ("4.21e-06", False)])
+def test_final_line_judges_by_covers_with_the_margin(s1_held, tmp_path, monkeypatch, gm_fsm, met):
+    """final_line keeps its fields (tau_s of PBIAS, ratio to the model, needed_us, wait_us) and takes met from
+    covers: NBIAS the slower line (settled at 11 us against PBIAS's 10 us), 6 tau within 15 us less the sizing's
+    margin; the hold at +1.31e-3 met and +2.38e-3 not, against a tenth of S1's finest step 1/61 (1.64e-3)."""
+    real = linesim.line_settle
+
+    def stand_in(*args, **kw):
+        def run(deck_text, workdir, names):
+            gm = gm_fsm if Path(workdir).name == "wait_fsm" else "4.2e-06"
+            return _figs(_text(t="1.0e-05", tn="1.1e-05", gm=gm), names)
+        return real(*args, **dict(kw, run=run))
+    monkeypatch.setattr(linesim, "line_settle", stand_in)
+    r = optimize.final_line(_chosen(s1_held), tmp_path, spec=None)
+    step = optimize.sar_largest_jump(s1_held["bench"]["units_by_code"])[1]
+    assert "error" not in r and r["slower_line"] == "nbias" and r["lines_met"] is True
+    assert r["needed_us"] == pytest.approx(6e6 * r["tau_nbias_s"])
+    assert r["needed_pbias_us"] == pytest.approx(6e6 * r["tau_s"])
+    assert r["ratio_sim_over_model"] == pytest.approx(r["tau_s"] / 2e-6) and r["wait_us"] == pytest.approx(15.0)
+    assert r["hold_tol_rel"] == pytest.approx(0.1 * step) and r["met"] is met
+
+
+def test_final_line_a_failed_run_is_no_pass(s1_held, tmp_path, monkeypatch):
+    def failed(*args, **kw):
+        raise kit.KitError("ngspice failed (exit 1)")
+    monkeypatch.setattr(linesim, "line_settle", failed)
+    r = optimize.final_line(_chosen(s1_held), tmp_path, spec=None)
+    assert r["met"] is False and "failed" in r["error"]
