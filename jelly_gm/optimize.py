@@ -111,9 +111,11 @@ DAC_FINE_UNITS = 1            # the fine steps (TRIM0 alone, TRIM1 against TRIM0
 DAC_DNL_MAX = 0.5             # §2.5: the DAC's DNL below half a step (at 3 sigma: dac_dnl)
 TT_CODE = 18                  # tt's target on code 18's Gm: its edges 17|18 and 18|19 are fine steps, two codes
                               # above the MSB carry 15 -> 16 (DR-33; at S1's sizes 4.17 % on the row against 5.10 % at 17)
-# the FSM's wait after each code change (DR-31): FSM_SETTLE_PERIODS periods of the reference clock. T_ref:
-# a trial of <= 64 periods (architecture §2.6) that lasts at most 15 us (DR-31: 5...15 us): 15 us / 64
-FSM_SETTLE_PERIODS = 64
+# the FSM's wait after each code change (DR-31, DR-38): FSM_SETTLE_PERIODS periods of the reference clock. T_ref:
+# a trial of <= 64 periods (architecture §2.6) that lasts at most 15 us (DR-31: 5...15 us): 15 us / 64. The wait
+# is 128 periods (30 us): the line bench with PBIAS, NBIAS and the hold (docs/models.md section 14, runs LN1-LN4)
+# read 6 tau of the slower line 28.97 us at ss_hot and 27.96 us at tt at J3's candidate, past 64 periods' 15 us
+FSM_SETTLE_PERIODS = 128
 T_REF_S = 15e-6 / 64
 SETTLE_TAUS = 6.0             # DR-31: the wait covers >= 6 tau of the tail line
 
