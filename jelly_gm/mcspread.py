@@ -9,6 +9,11 @@ agauss; `.options seed=N` fixes the draw of a run. The bench's PBIAS reference d
 is out of the draw: in the block one reference serves every OTA, so it is no part of one OTA's spread
 (DR-24). The final design's figure is checked with at least 160 seeds (DR-34): SEEDS = 1...160.
 
+Two output conditions (OUTPUTS; design review DR-35, DR-36): `held`, the project's bench, both outputs held
+at VCM by 0 V sources so that the CMFB loop is open, Gm = real(i(vop) - i(von)); `shorted`, the outputs
+shorted together by one 0 V source VSH and their common mode left to the CMFB, Gm = real(2 i(vsh)) (the
+OTA's output current through the short is half the differential one). held is the default.
+
 The statistic (sigma_over_mean): over n samples, mean and sample standard deviation (ddof 1) of Gm;
 sigma/mean; its relative uncertainty 1/sqrt(2 (n - 1)) (a normal sample's sigma), and a 95 % interval
 sigma/mean x (1 -+ 1.96 x that). Fewer than two samples, a non-finite one or a mean not above zero fail.
@@ -35,6 +40,16 @@ TEMPLATE = "ota_mc.sp"
 F_GM_HZ = otasim.F_GM_HZ        # 1 kHz, as otasim.gm
 SEEDS = tuple(range(1, 161))    # DR-34: the final design's check with >= 160 seeds
 Z95 = 1.959963984540054         # two-sided 95 % point of the normal distribution
+OUTPUTS = {"held": {"output_sources": "VOP OUTP VCM 0\nVON OUTN VCM 0", "gm_expr": "i(vop)-i(von)"},
+           "shorted": {"output_sources": "VSH OUTP OUTN 0", "gm_expr": "2*i(vsh)"}}
+
+
+def output_values(outputs):
+    """The template fields of an output condition (OUTPUTS): output_sources, gm_expr, outputs_name; a name
+    that is none of held, shorted fails."""
+    if outputs not in OUTPUTS:
+        raise ValueError(f"outputs {outputs!r} is none of {', '.join(OUTPUTS)}")
+    return dict(OUTPUTS[outputs], outputs_name=outputs)
 
 
 def seeds_of(n):
@@ -89,12 +104,13 @@ def _check_seed(seed):
     return int(seed)
 
 
-def deck_mc(cell, netlist_path, corner_name, iref_a, seed, f_hz=F_GM_HZ):
+def deck_mc(cell, netlist_path, corner_name, iref_a, seed, f_hz=F_GM_HZ, outputs="held"):
     """The text of one mismatch run: benches/schematic/ota_mc.sp at the corner with its MOS section's
-    _mismatch one, the reference diode out of the draw, the seed fixed."""
+    _mismatch one, the reference diode out of the draw, the seed fixed, the outputs held or shorted."""
     cell = otasim.load_cell(cell)
     c = kit.corner(corner_name)
-    values = dict(otasim.bench_values(cell, iref_a), f_hz=f"{f_hz:.6g}", seed=_check_seed(seed))
+    values = dict(otasim.bench_values(cell, iref_a), f_hz=f"{f_hz:.6g}", seed=_check_seed(seed),
+                  **output_values(outputs))
     return swap_to_mismatch(otasim.deck(TEMPLATE, cell, netlist_path, c, values), c["process"])
 
 
@@ -106,11 +122,13 @@ def _one(run, text, workdir, seed):
         raise kit.KitError(f"seed {seed}: {err}") from err
 
 
-def gm_samples(cell, netlist_path, corner_name, bias_factor, code, seeds, workdir, jobs=1, run=run_deck_checked):
+def gm_samples(cell, netlist_path, corner_name, bias_factor, code, seeds, workdir, jobs=1, run=run_deck_checked,
+               outputs="held"):
     """Gm in S of each seed (in seed order): one run a seed in workdir/seed_NNNN, I_ref of the code at the
-    bias factor (otasim.i_ref_a); with jobs > 1 a pool of that many processes, each run one ngspice thread
-    (kit.run_env). run is kit.run_deck's signature (run_deck_checked by default; a pool needs it picklable,
-    a module-level function). Any failed run raises; a repeated seed fails."""
+    bias factor (otasim.i_ref_a), the outputs held or shorted (OUTPUTS); with jobs > 1 a pool of that many
+    processes, each run one ngspice thread (kit.run_env). run is kit.run_deck's signature (run_deck_checked
+    by default; a pool needs it picklable, a module-level function). Any failed run raises; a repeated seed
+    fails."""
     cell = otasim.load_cell(cell)
     seeds = [_check_seed(s) for s in seeds]
     if not seeds:
@@ -121,7 +139,8 @@ def gm_samples(cell, netlist_path, corner_name, bias_factor, code, seeds, workdi
         raise ValueError(f"jobs = {jobs!r} is not a positive integer")
     iref = otasim.i_ref_a(cell, code, bias_factor)
     w = Path(workdir)
-    tasks = [(deck_mc(cell, netlist_path, corner_name, iref, s), w / f"seed_{s:04d}", s) for s in seeds]
+    tasks = [(deck_mc(cell, netlist_path, corner_name, iref, s, outputs=outputs), w / f"seed_{s:04d}", s)
+             for s in seeds]
     if jobs == 1:
         return [_one(run, t, d, s) for t, d, s in tasks]
     with ProcessPoolExecutor(max_workers=int(jobs)) as pool:
@@ -155,8 +174,9 @@ def model_spread(cell, corner_name="tt", code=16):
 
 def main(argv=None):
     """python3 -m jelly_gm.mcspread CELL.json NETLIST.spice --workdir D [--corner tt] [--code 16]
-    [--bias-factor 1.0] [--seeds 160] [--jobs 8] [--model]: sigma/mean of Gm over seeds 1...N, printed as
-    `name = value` (with --model, the tables' model beside it)."""
+    [--bias-factor 1.0] [--seeds 160] [--jobs 8] [--outputs held|shorted] [--model]: sigma/mean of Gm over
+    seeds 1...N on the bench with the outputs held (default) or shorted, printed as `name = value` (the first
+    line names the outputs; with --model, the tables' model beside it)."""
     a = argparse.ArgumentParser(prog="python3 -m jelly_gm.mcspread")
     a.add_argument("cell")
     a.add_argument("netlist")
@@ -166,6 +186,8 @@ def main(argv=None):
     a.add_argument("--seeds", type=int, default=len(SEEDS), help="seeds 1...N")
     a.add_argument("--jobs", type=int, default=1)
     a.add_argument("--workdir", required=True)
+    a.add_argument("--outputs", choices=tuple(OUTPUTS), default="held",
+                   help="outputs held at VCM (CMFB loop open; default) or shorted, their CM left to the CMFB")
     a.add_argument("--model", action="store_true", help="print the tables' model (ota.gm_spread) beside it")
     args = a.parse_args(argv)
     try:
@@ -173,14 +195,14 @@ def main(argv=None):
         started = datetime.now(timezone.utc)
         t0 = time.monotonic()
         g = gm_samples(args.cell, args.netlist, args.corner, args.bias_factor, args.code, seeds, args.workdir,
-                       jobs=args.jobs)
+                       jobs=args.jobs, outputs=args.outputs)
         wall_s = time.monotonic() - t0
         st = sigma_over_mean(g)
         model = model_spread(args.cell, args.corner, args.code) if args.model else None
     except (kit.KitError, ValueError, KeyError, OSError) as err:
         print(f"mcspread: {err}", file=sys.stderr)
         return 1
-    out = [("corner", args.corner), ("code", args.code), ("bias_factor", args.bias_factor),
+    out = [("outputs", args.outputs), ("corner", args.corner), ("code", args.code), ("bias_factor", args.bias_factor),
            ("seeds", f"{seeds[0]}...{seeds[-1]}"), ("n", st["n"]), ("mean_s", f"{st['mean_s']:.6e}"),
            ("sigma_s", f"{st['sigma_s']:.6e}"), ("sigma_over_mean", f"{st['sigma_over_mean']:.6g}"),
            ("uncertainty_rel", f"{st['uncertainty_rel']:.6g}"), ("ci95_low", f"{st['ci95'][0]:.6g}"),

@@ -1,9 +1,10 @@
 """Tests of sigma/mean of Gm by ngspice over fixed seeds (jelly_gm/mcspread.py; design review DR-24, DR-34):
 the statistic on made-up arrays (a known figure, unequal values in both orders, just past its limits: one
 sample, a NaN, a mean not above zero), the deck's text (the mismatch section swapped in, the reference out
-of the draw, the seed), failed and garbled runs through stand-in runners (they must raise), then 24 ngspice
-runs on run S1's cell at tt: seeds 1...8 twice (identical Gm) and seeds 9...16 (other Gm), jobs 2; and
-the listed miss: the model against 160 seeds (160 runs, a strict xfail)."""
+of the draw, the seed, the outputs held or shorted; an unknown condition fails), failed and garbled runs
+through stand-in runners (they must raise), then 24 ngspice runs on run S1's cell at tt: seeds 1...8 twice
+(identical Gm) and seeds 9...16 (other Gm), jobs 2; 8 runs, seeds 1...4 with the outputs held and shorted;
+and the listed miss: the model against 160 seeds (160 runs, a strict xfail)."""
 import math
 import os
 from pathlib import Path
@@ -94,6 +95,27 @@ def test_deck_swaps_the_section_and_takes_the_reference_out(s1, s1_net):
     ss = mcspread.deck_mc(s1, net, "ss_hot", 1.8e-7, 7)
     proc = kit.corner("ss_hot")["process"]
     assert f".lib cornerMOShv.lib mos_{proc}_mismatch" in ss.splitlines()
+
+
+def test_outputs_held_by_default_or_shorted(s1, s1_net):
+    """held (the default): VOP, VON from the outputs to VCM, Gm = i(vop) - i(von); shorted: one VSH between
+    the outputs, no source to VCM on them, Gm = 2 i(vsh). Each deck names its condition."""
+    _, net = s1_net
+    held = mcspread.deck_mc(s1, net, "tt", 1.8e-7, 7).splitlines()
+    assert mcspread.deck_mc(s1, net, "tt", 1.8e-7, 7, outputs="held").splitlines() == held
+    assert {"VOP OUTP VCM 0", "VON OUTN VCM 0", "let g = i(vop)-i(von)"} <= set(held)
+    assert not any(l.startswith("VSH ") for l in held)
+    assert any("Outputs held" in l for l in held)
+    sh = mcspread.deck_mc(s1, net, "tt", 1.8e-7, 7, outputs="shorted").splitlines()
+    assert {"VSH OUTP OUTN 0", "let g = 2*i(vsh)"} <= set(sh)
+    assert not any(l.startswith(("VOP ", "VON ")) for l in sh)
+    assert any("Outputs shorted" in l for l in sh)
+
+
+@pytest.mark.parametrize("bad", ["open", "HELD", "", None])
+def test_an_unknown_output_condition_fails(s1, s1_net, bad):
+    with pytest.raises(ValueError, match="outputs"):
+        mcspread.deck_mc(s1, s1_net[1], "tt", 1.8e-7, 7, outputs=bad)
 
 
 def test_swap_without_or_with_two_mos_lines_fails():
@@ -196,6 +218,18 @@ def test_seeds_fix_the_draw(s1, s1_net):
     st = mcspread.sigma_over_mean(a + c)
     print(f"sigma_over_mean_16 = {st['sigma_over_mean']:.4f}")
     assert 0.0 < st["sigma_over_mean"] < 0.2
+
+
+def test_shorted_outputs_run_and_read_another_gm(s1, s1_net):
+    """ngspice runs: 8 (seeds 1...4 held and shorted, jobs 2). Each seed's Gm is positive on both benches,
+    and no seed reads the same Gm on both (the output conditions differ)."""
+    d, net = s1_net
+    held = mcspread.gm_samples(s1, net, "tt", 1.0, 16, range(1, 5), d / "oh", jobs=2)
+    sh = mcspread.gm_samples(s1, net, "tt", 1.0, 16, range(1, 5), d / "os", jobs=2, outputs="shorted")
+    print("gm_held_seeds_1_4_s = " + " ".join(f"{x:.6e}" for x in held))
+    print("gm_shorted_seeds_1_4_s = " + " ".join(f"{x:.6e}" for x in sh))
+    assert min(held) > 0 and min(sh) > 0
+    assert all(a != b for a, b in zip(held, sh))
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss (docs/models.md section 11.2): the tables' model (1.84 %) lies "

@@ -2,6 +2,8 @@
 * The tool's schematic bench (jelly_gm/mcspread.py; docs/models.md, "sigma/mean of Gm by 160 seeds on the
 * written cell"), not a signoff bench: mcspread puts vdd, temperature, the corner's models (the MOS section's
 * _mismatch one) and the netlist after this title and fills the <<...>> fields. The seed fixes the draw.
+* Outputs <<outputs_name>> (mcspread.OUTPUTS): held at VCM by 0 V sources, the CMFB loop open; or
+* shorted by one 0 V source, their common mode left to the CMFB, i_outp - i_outn = 2 i(short).
 .param vcm=<<vcm_v>> iref=<<iref_a>>
 .options seed=<<seed>>
 VDD VDD 0 {vdd}
@@ -13,14 +15,13 @@ XR PBIAS PBIAS VDDB VDDB sg13_hv_pmos w=<<ref_w>> l=<<ref_l>> ng=<<ref_ng>> mm_o
 VCMS VCM 0 {vcm}
 VIP INP 0 dc {vcm} ac 0.5
 VIN INN 0 dc {vcm} ac -0.5
-VOP OUTP VCM 0
-VON OUTN VCM 0
+<<output_sources>>
 <<track_source>>
 XDUT VDD 0 INP INN OUTP OUTN VCM PBIAS <<track_port>> ota
 .options reltol=1e-6 abstol=1e-16 vntol=1e-10
 .control
 ac lin 1 <<f_hz>> <<f_hz>>
-let g = i(vop)-i(von)
+let g = <<gm_expr>>
 let gm_re_s = real(g)
 let gm_im_s = imag(g)
 print gm_re_s gm_im_s
