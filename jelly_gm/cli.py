@@ -10,6 +10,8 @@
                   [--passes 3] [--popsize 10] [--maxiter 60] [--limits FILE] [--tables DIR]
     jelly-gm cell --record RECORD.json --out CELL.json --netlist CELL.spice
                   [--gate sense|vcm|kj|sense_held] [--candidate] [--tables DIR]
+    jelly-gm match CELL.json NETLIST.spice --code N [--corner tt] [--bias-factor B]
+                   [--outputs held|shorted] [--workdir build/match] [--chart PNG] [--json OUT]
 
 `lookup` prints one figure of the gm/ID tables as `QUANTITY = value` in SI units (the
 quantity's name carries its unit; width-scaled ones are per um of W). A request the
@@ -30,6 +32,14 @@ file of schema v2 (jelly_gm/cell.py, docs/ota.md section 11) and its schematic n
 (jelly_gm/netlist.py); --gate picks M3's gate (default: the input-CM sense where the design's
 gate_sense is 1, else VCM). A record without a design (infeasible: a closest candidate only)
 fails unless --candidate is given; a missing key or garbled JSON prints the reason and exits 1.
+`match` gives sigma/mean of a written cell's Gm device by device (jelly_gm/match.py; docs/models.md
+section 14): the kit's one-sigma shift of each MOS instance's threshold, mobility factor, W and L, read
+from the kit's mismatch library, applied one at a time by `alter` between AC runs of one ngspice process
+on the nominal models; it prints each term's Gm move and share of the variance, sorted, the groups (the
+netlist roles), their root sum of squares and the largest term at +-3 sigma, every name led by the
+output condition (held: the outputs at VCM, the CMFB loop open; shorted: the CMFB sets their common
+mode), and draws the shares as a bar chart (PNG). A failed run, a figure not printed, an alter that did
+not take or a device the kit draws no mismatch for prints the reason and exits 1.
 """
 import argparse
 import sys
@@ -100,6 +110,10 @@ def _parser():
     w.add_argument("--candidate", action="store_true",
                    help="write an infeasible record's closest candidate")
     w.add_argument("--tables", default=str(lookup.TABLES_DIR), help="folder of the .npz tables")
+    m = sub.add_parser("match", help="sigma/mean of a written cell's Gm device by device (ngspice, one "
+                       "mismatch shift at a time)")
+    from jelly_gm import match
+    match.add_arguments(m)
     return p
 
 
@@ -234,6 +248,9 @@ def main(argv=None):
         return _size(args)
     if args.command == "cell":
         return _cell(args)
+    if args.command == "match":
+        from jelly_gm import match
+        return match.command(args)
     try:
         value = lookup.lookup(args.device, args.corner, args.quantity, args.l, args.vds, args.vsb,
                               vgs_v=args.vgs, ic=args.ic, gm_id=args.gm_id, id_w=args.id_w,
