@@ -425,12 +425,12 @@ def shares(items, key="term_rel"):
     return out, math.sqrt(total)
 
 
-def groups(term_list):
-    """Per role: {group, sigma_rel = sqrt(sum t^2), n}, sorted by share with shares()."""
-    by = {}
+def groups(term_list, by="role", name="group"):
+    """Per role (or per `by`): {name: the role, sigma_rel = sqrt(sum t^2), n}, sorted by share (shares())."""
+    sums = {}
     for t in term_list:
-        by.setdefault(t["role"], []).append(t["term_rel"])
-    items = [{"group": g, "sigma_rel": math.sqrt(sum(x * x for x in v)), "n": len(v)} for g, v in by.items()]
+        sums.setdefault(t[by], []).append(t["term_rel"])
+    items = [{name: g, "sigma_rel": math.sqrt(sum(x * x for x in v)), "n": len(v)} for g, v in sums.items()]
     return shares(items, key="sigma_rel")[0]
 
 
@@ -443,30 +443,31 @@ def sets(term_list):
 # ---- the measurement ---------------------------------------------------------------------------------
 
 def contributions(cell, netlist_path, corner_name, iref_a, workdir, outputs="held", run=mcspread.run_deck_checked):
-    """Gm's moves under each term, sorted shares, group sums, the review's sets, sigma_over_mean (the RSS) and
-    the largest term at +-3 sigma: two ngspice runs (workdir/ones, workdir/threes). run is kit.run_deck's
-    signature (mcspread.run_deck_checked by default: an operating point found only by the transient op
-    fails). Any failure raises kit.KitError."""
+    """Gm's moves under each term, sorted shares, device and group sums, the review's sets, sigma_over_mean
+    (the RSS) and the largest term at +-3 sigma: two ngspice runs (workdir/ones, workdir/threes). run is
+    kit.run_deck's signature (mcspread.run_deck_checked by default: an operating point found only by the
+    transient op fails). Any failure raises kit.KitError."""
     cell = otasim.load_cell(cell)
     c = kit.corner(corner_name)
     mcspread.output_values(outputs)
     devs = devices(cell, netlist_path, mismatch_model(c["process"]))
-    w = Path(workdir)
+
+    def one_run(steps, folder):
+        text = deck_match(cell, netlist_path, c, iref_a, steps, outputs)
+        return moves(run(text, Path(workdir) / folder, names_of(steps)), steps)
     steps = plan(devs)
-    mv, g0 = moves(run(deck_match(cell, netlist_path, c, iref_a, steps, outputs), w / "ones", names_of(steps)), steps)
+    mv, g0 = one_run(steps, "ones")
     tl, rss = shares(terms(mv, devs))
-    big = tl[0]
-    steps3 = plan(devs, ks=(NONLINEAR_K, -NONLINEAR_K), only=(big["device"], big["param"]))
-    mv3, g03 = moves(run(deck_match(cell, netlist_path, c, iref_a, steps3, outputs), w / "threes", names_of(steps3)),
-                     steps3)
+    big = (tl[0]["device"], tl[0]["param"])
+    steps3 = plan(devs, ks=(NONLINEAR_K, -NONLINEAR_K), only=big)
+    mv3, g03 = one_run(steps3, "threes")
     if abs(g03 / g0 - 1) > RESTORE_REL:
         raise kit.KitError(f"the second run's nominal Gm {g03:.12e} S is not the first's {g0:.12e} S")
-    largest = {"device": big["device"], "param": big["param"], "plus1_rel": big["plus1_rel"],
-               "minus1_rel": big["minus1_rel"], "plus3_rel": mv3[(big["device"], big["param"], NONLINEAR_K)],
-               "minus3_rel": mv3[(big["device"], big["param"], -NONLINEAR_K)]}
+    largest = {"device": big[0], "param": big[1], "plus1_rel": tl[0]["plus1_rel"], "minus1_rel": tl[0]["minus1_rel"],
+               "plus3_rel": mv3[(*big, NONLINEAR_K)], "minus3_rel": mv3[(*big, -NONLINEAR_K)]}
     return {"outputs": outputs, "corner": corner_name, "iref_a": iref_a, "gm_s": g0, "terms": tl,
-            "groups": groups(tl), "sets": sets(tl), "sigma_over_mean": rss, "largest": largest,
-            "ngspice_runs": 2, "ac_runs": len(steps) + len(steps3) + 4}
+            "devices": groups(tl, by="device", name="device"), "groups": groups(tl), "sets": sets(tl),
+            "sigma_over_mean": rss, "largest": largest, "ngspice_runs": 2, "ac_runs": len(steps) + len(steps3) + 4}
 
 
 def against_seeds(sigma_over_mean, seeds):
@@ -490,13 +491,17 @@ def figure_lines(r):
         n = f"{o}_{t['device']}_{t['param']}"
         out += [f"{n}_sigma_{UNIT[t['param']]} = {t['sigma']:.4e}", f"{n}_term_pct = {100 * t['term_rel']:.5f}",
                 f"{n}_share_pct = {100 * t['share']:.3f}"]
+    for d in r["devices"]:
+        out += [f"{o}_device_{d['device']}_pct = {100 * d['sigma_rel']:.5f}",
+                f"{o}_device_{d['device']}_share_pct = {100 * d['share']:.3f}"]
     for g in r["groups"]:
         out += [f"{o}_group_{g['group']}_pct = {100 * g['sigma_rel']:.5f}",
                 f"{o}_group_{g['group']}_share_pct = {100 * g['share']:.3f}"]
     out += [f"{o}_set_{k}_pct = {100 * v:.5f}" for k, v in r["sets"].items()]
     b = r["largest"]
     out += [f"{o}_largest = {b['device']}_{b['param']}",
-            f"{o}_largest_plus3_pct = {100 * b['plus3_rel']:.5f}", f"{o}_largest_3x_plus1_pct = {300 * b['plus1_rel']:.5f}",
+            f"{o}_largest_plus3_pct = {100 * b['plus3_rel']:.5f}",
+            f"{o}_largest_3x_plus1_pct = {300 * b['plus1_rel']:.5f}",
             f"{o}_largest_minus3_pct = {100 * b['minus3_rel']:.5f}",
             f"{o}_largest_3x_minus1_pct = {300 * b['minus1_rel']:.5f}",
             f"{o}_sigma_over_mean_pct = {100 * r['sigma_over_mean']:.5f}",

@@ -19,7 +19,7 @@ from pathlib import Path
 
 import pytest
 
-from jelly_gm import cli, kit, match, mcspread, netlist, otasim
+from jelly_gm import cli, kit, match, mcspread, otasim
 
 ROOT = Path(__file__).resolve().parents[1]
 CELL = ROOT / "tests" / "cases" / "j3_candidate_ota.json"
@@ -247,6 +247,7 @@ def test_known_terms_come_back(cell, tmp_path):
     assert r["sets"]["loads_cmfb"] == pytest.approx(0.04, rel=1e-6)
     assert r["sets"]["not_loads_cmfb"] == pytest.approx(0.03, rel=1e-6)
     assert r["sets"]["pair"] == 0.0
+    assert [(d["device"], round(d["sigma_rel"], 9)) for d in r["devices"][:2]] == [("xml3", 0.04), ("xm3_1", 0.03)]
     b = r["largest"]
     assert (b["device"], b["param"]) == ("xml3", "delvto")
     quad = 100.0 * (3 * SIG_VT_ML3) ** 2
