@@ -35,6 +35,8 @@ device and corner, in parallel; about 45 s on 8 cores); `make charts` redraws do
     make -B docs/sizing_1e6.json        # the committed judged records (also 5e5, 2e6; docs/sizing.md §1, §9)
     jelly-gm cell --record docs/sizing_S1.json --out build/cell/ota.json --netlist build/cell/ota.spice
                                         # the record's OTA, schema v2 and netlist (docs/ota.md §11)
+    jelly-gm match build/cell/ota.json build/cell/ota.spice --code 16 --outputs held
+                                        # sigma/mean of its Gm device by device (docs/models.md §14)
 
 `make` runs `jelly-gm size` at RATE (default 1e6 b/s) with JOBS worker processes (default 8,
 one a (k, start) pair, four starts a k, one for each gate option of M3), every candidate written and

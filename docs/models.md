@@ -1016,6 +1016,8 @@ benches/schematic/ota_mc.sp is the AC bench of docs/ota.md §11.2 (ota_ac.sp) at
 `.lib cornerMOShv.lib mos_<process>` becomes `mos_<process>_mismatch` (its model subcircuits draw each
 instance's V_T, mobility, W and L by agauss), `.options seed=N` fixes the draw, and the PBIAS diode XR
 carries `mm_ok=0`. One AC run at 1 kHz a seed prints Gm = real(i_outp − i_outn) for ±0.5 V inputs at VCM.
+The outputs are held at VCM (the default, as in every figure of this section) or shorted with their common
+mode left to the CMFB (`--outputs shorted`, §14.1).
 Seeds 1…160 (mcspread.SEEDS), one run folder each, one ngspice thread a run. A failed run, a missing or
 garbled gm_re_s, or an operating point found only by ngspice's transient op after gmin and source
 stepping failed (§11.3) raises; no seed is dropped. Over n samples:
@@ -1247,3 +1249,213 @@ model's alone (no SAR jump of that size lands on code 0). The bench switches the
 one switch; the drawn DAC toggles two groups at 16 → 8 (TRIM4 off, TRIM3 on). Only falling steps were
 run; the rising case is drawn but not simulated. The chip's VBN source is not drawn: the unit diode is
 the bench's. The settled rule trusts I(end) once t_settle is within half the window.
+
+## 14. σ(Gm) device by device (design review DR-35, DR-36)
+
+DR-36 (*Design review of the channel filter plan*) finds the loop's model of σ/mean of Gm missing the terms
+that dominate, and asks for σ(Gm) device by device: each instance's one-sigma shift of its threshold, mobility
+factor, width and length, one at a time in one ngspice process, their root sum of squares held against ≥ 160
+seeds. `jelly-gm match` (jelly_gm/match.py) gives it. The cell here is J3's candidate, the 1 Mb/s judged
+record's OTA as written at commit ea7685b (tests/cases/j3_candidate_ota.json and .spice, gate sense_held,
+the sense's sink gate on the load diode's node NCM: the circuit as judged), at tt, code 17, b = 1.0
+(I_ref = 527.8 nA, otasim.i_ref_a).
+
+### 14.1 Method
+
+**The kit's shifts, read, not retyped.** The corner's mismatch section (cornerMOShv.lib mos_tt_mismatch)
+names the files it includes. Their `.param` lines give the one-sigma constants and their model subcircuits
+give each instance parameter's draw as agauss(nom, avar, sig). ngspice's agauss has the standard deviation
+avar/sig, and sig is 1 (0 with mm_ok = 0: out of the draw). For an instance of width W (total), length L and
+multiplier m, in µm, match evaluates:
+
+    (14.1)  σ_VT = A_VT/√(m·W·L),   σ_f = A_f/√(m·W·L),   σ_W = ΔW,   σ_L = ΔL
+
+From the kit: A_VT = 4.5 mV·µm (PMOS) and 7 mV·µm (NMOS); A_f = 0.4 and 0.5 %·µm; ΔW = ΔL = 3 nm, W the
+total width (§4.9). A device kind, or one of the four parameters, without such a formula fails, as does a
+constant that no `.param` defines.
+
+**One process, one shift at a time.** benches/schematic/ota_match.sp is the AC bench of ota_ac.sp (±0.5 V
+ac inputs at VCM, 1 kHz, PBIAS from the bench's reference diode at reference_scale × I_ref) on the corner's
+nominal section mos_tt. Its control block reads Gm₀. Then, for each of the 28 MOS instances and 4
+parameters, at k = +1 and then −1, it reads the parameter (`let n = @n.xdut.xm3_1.nsg13_hv_pmos[l]`),
+sets `alter … = nominal + k·σ` and reads it back. It then runs `ac`, reads Gm and the device's own ids,
+vgs and vds, and restores the parameter with the netlist's own text (`166.882u`), so that ngspice parses
+the same number. Gm₀ is read again at the end. That makes 226 AC analyses. A second run takes the largest
+term to ±3σ (4 more analyses). Per term, share and sum:
+
+    (14.2)  t_i = [Gm(p_i + σ_i) − Gm(p_i − σ_i)] / (2·Gm₀)
+    (14.3)  (σ/mean)² = Σ_i t_i²,   share_i = t_i² / Σ_j t_j²,   σ_g² = Σ_{i ∈ g} t_i²
+
+where a group g is a netlist role (pair, degen, tail, cmfb_tail, cmfb_pair, load, feed, shifter, sink,
+hold_switch). Each of the following fails the run:
+- a failed run, an unprinted or garbled figure, or an operating point found only by the transient op;
+- a parameter that reads other than the formula's nominal before the alter, or other than the value set
+  after it;
+- an alter that did not take. Either the device's own ids, vgs and vds are unchanged within 1e−8 (the
+  least move at this cell is 1.5e−7, XMX1's W), or Gm is unchanged at one sign while it moves at the other;
+- Gm₀ at the end, or in the second run, off the first by more than 1e−6.
+
+A term can be exactly zero. With the outputs held, the output loads ML1 and ML2 move only the current into
+the holding sources.
+
+**Alter of W and L takes on this PSP instance** (the OSDI psp103 model of the kit, ngspice-45). A scratch
+deck on J3's cell (2026-12-22, before MA1, not committed) read PSP's own outputs after an alter of XM1 (17
+fingers):
+- W + 3 nm moved weff by 3 nm/17 (9.816588 → 9.816765 µm);
+- L + 3 nm moved leff by 3 nm (0.717445 → 0.720445 µm);
+- delvto + 10 mV moved vto by 10.000 mV.
+
+No op output shows factuo alone: beff depends on the bias. Test test_alter_of_w_and_l_equals_the_netlist_edited
+writes XM3_1's W, then its L, +3 nm into the netlist and runs a fresh AC. Gm moved −3.208735e−3 against the
+alter's −3.208733e−3 for L, and 1.6154e−5 against 1.6184e−5 for W (0.2 %, the op's history below).
+
+**An op depends on the ones before it.** At the 1e−8 level, each op's result depends on the ops before it.
+Gm₀ read at the end moved −1.5e−9 (held) and +1.1e−8 (shorted), and the zero terms of ML1 and ML2 (held) read
+up to 2.7e−8. Terms below ≈ 3e−8 are not resolved, and they carry less than 1e−12 of the variance.
+
+**Outputs.** held: both outputs at VCM by 0 V sources, the CMFB loop open (the project's bench), Gm =
+real(i(vop) − i(von)). shorted: one 0 V source between the outputs, their common mode left to the CMFB,
+Gm = real(2·i(vsh)). The 160-seed bench (§11) takes the same option (mcspread `--outputs`, default held).
+On the shorted bench, 3 of the 224 ops at ngspice's default 100 DC iterations failed gmin stepping,
+source stepping and the transient op (a first attempt at this cell before MA4, the same deck without itl1). After such a failure ngspice printed the
+previous step's Gm, with the device's vds as nan; the run's error lines failed it. The bench therefore sets
+itl1 = 1000: no op fails on either bench, and the held figures are the same to the printed digit.
+
+### 14.2 Runs
+
+Machine: 8 cores, shared with other work (load ≈ 18 when read at 21:44 UTC); ngspice-45. One ngspice run of
+the match deck, read while it ran with OMP_NUM_THREADS=1, had two threads of equal CPU time, and its CPU time
+was 1.9× its wall time.
+
+| run | what | command | started (UTC, 2026-12-22), wall |
+|---|---|---|---|
+| MA1 | 160 seeds, held (commit 6e64190) | `python3 -m jelly_gm.mcspread tests/cases/j3_candidate_ota.json tests/cases/j3_candidate_ota.spice --corner tt --code 17 --bias-factor 1.0 --seeds 160 --jobs 4 --outputs held --workdir D` | 22:10:33, 36.0 s |
+| MA2 | 160 seeds, shorted (6e64190) | the same with `--outputs shorted` | 22:11:09, 41.7 s |
+| MA3 | contributions, held (b588781) | `python3 -m jelly_gm.cli match tests/cases/j3_candidate_ota.json tests/cases/j3_candidate_ota.spice --corner tt --code 17 --bias-factor 1.0 --outputs held --workdir D --chart docs/sigma_gm_j3_held.png` | 22:22:38, 35.7 s, 2 ngspice runs |
+| MA4 | contributions, shorted (b588781) | the same with `--outputs shorted --chart docs/sigma_gm_j3_shorted.png` | 22:23:13, 48.0 s, 2 ngspice runs |
+| MA5 | the kit's draws (scratch, a script in /tmp, not committed) | MA1's and MA2's decks with every MOS's delvto, factuo, w and l printed, seeds 1…160, 4 jobs | 22:24:21, 49 s and 61 s |
+
+MA1 and MA2 repeat the design review's every-device figures (DR-35) to the printed digit: 2.740 % and 1.340 %.
+
+### 14.3 Contributions by device
+
+σ part = √(Σ over the device's four terms of t²), in % of Gm. share = part of σ² (%). The largest term is
+named by its parameter. Gm₀ = 5.586238 µS (held, MA3) and 5.563179 µS (shorted, MA4).
+
+| device | role | held: σ part (MA3) | held: share | largest term | shorted: σ part (MA4) | shorted: share | largest term |
+|---|---|---|---|---|---|---|---|
+| XML3 | load (diode) | 1.6746 % | 43.21 % | delvto | 0.0025 % | 0.00 % | delvto |
+| XMCA1, XMCA2, XMCB1, XMCB2 (each) | cmfb_pair | 0.7010 % | 7.57 % | delvto | 0.0010 % | 0.00 % | delvto |
+| XM3_1, XM3_2 (each) | degen | 0.6741 % | 7.00 % | delvto | 0.6761 % | 24.85 % | delvto |
+| XMK1 | sink | 0.4784 % | 3.53 % | delvto | 0.4518 % | 11.10 % | delvto |
+| XMC1, XMC2 (each) | cmfb_tail | 0.3309 % | 1.69 % | delvto | 0.0005 % | 0.00 % | delvto |
+| XMK2 | sink | 0.2731 % | 1.15 % | delvto | 0.2580 % | 3.62 % | delvto |
+| XMK3 | sink | 0.2209 % | 0.75 % | delvto | 0.2087 % | 2.37 % | delvto |
+| XMK4 | sink | 0.1931 % | 0.57 % | delvto | 0.1825 % | 1.81 % | delvto |
+| XMX1…XMX6 (each) | shifter | 0.176…0.183 % | 0.48…0.52 % | delvto | 0.176…0.184 % | 1.69…1.84 % | delvto |
+| XMT1, XMT2 (each) | tail | 0.0583 % | 0.05 % | delvto | 0.2116 % | 2.43 % | delvto |
+| XMF2 | feed | 0.0497 % | 0.04 % | delvto | 0.0241 % | 0.03 % | delvto |
+| XMF1 | feed | 0.0257 % | 0.01 % | delvto | 0.0125 % | 0.01 % | delvto |
+| XM1, XM2 (each) | pair | 0.0041 % | 0.00 % | l | 0.0042 % | 0.00 % | l |
+| XML1, XML2 (each) | load (outputs) | 0.0000 % | 0.00 % | – | 0.3826 % | 7.96 % | delvto |
+| XMH | hold_switch | 0.0000 % | 0.00 % | – | 0.0000 % | 0.00 % | – |
+
+By parameter (√Σt² over every device): delvto 2.424 % / 1.237 %, factuo 0.216 % / 0.099 %, W 0.537 % /
+0.152 %, L 0.529 % / 0.527 % (held / shorted). The thresholds carry 90.5 % / 83.1 % of the variance.
+
+The largest term at ±3σ (non-linearity):
+- held, XML3's threshold: +4.724 % against 3 × (+1σ) = +4.747 %, and −4.787 % against −4.768 % (MA3);
+- shorted, XM3_2's threshold: −1.797 % against −1.787 %, and +1.765 % against +1.776 % (MA4).
+
+Both are within 0.6 % of linear.
+
+![σ(Gm) shares, outputs held (run MA3)](sigma_gm_j3_held.png)
+![σ(Gm) shares, outputs shorted (run MA4)](sigma_gm_j3_shorted.png)
+
+**Reading.** With the outputs held, the CMFB loop is open. NCM is then ML3's diode, fed by the CMFB pairs'
+VCM sides, so ML3's and the CMFB's mismatch moves V(NCM). That moves the sink's current, M3's gate and ρ:
+loads and CMFB carry 76.9 % of the variance. With the outputs shorted, the CMFB loop sets the outputs'
+common mode so that ML1 and ML2 carry the tails' current. V(NCM) then follows ML1's and ML2's thresholds,
+and ML3, the CMFB pairs and their tails drop out (< 0.01 %). M3 (49.7 %) and the sense (sink 18.9 %,
+shifter 10.6 %) lead. On both benches the pair's threshold barely moves Gm: the sense lifts M3's gate with
+the sources (§11.3).
+
+### 14.4 By group and in sum, against the seeds
+
+The design review's figures come from its own 160-seed runs with only the named groups in the draw (DR-35;
+the M3, sense and pair figures from the issue "The OTA's Gm spread explained device by device"). Their
+95 % interval at n = 160 is the figure × (1 ∓ 0.110), by (11.1). Only the every-device figures were re-run
+here (MA1, MA2). The contribution sets are √Σt² over their terms (14.3).
+
+| in the draw | held: contributions (MA3) | held: 160 seeds | held: inside? | shorted: contributions (MA4) | shorted: 160 seeds | shorted: inside? |
+|---|---|---|---|---|---|---|
+| every device | **2.548 %** | **2.740 %** (MA1), 95 %: 2.439…3.041 % | yes | **1.356 %** | **1.340 %** (MA2), 95 %: 1.193…1.487 % | yes |
+| loads and CMFB only | 2.234 % | 2.560 % (review), 2.279…2.841 % | **no** | 0.541 % | 0.580 % (review), 0.516…0.644 % | yes |
+| every device but loads and CMFB | 1.225 % | 1.236 % (review), 1.100…1.372 % | yes | 1.244 % | 1.248 % (review), 1.111…1.385 % | yes |
+| M3 only | 0.953 % | 0.944 % (review), 0.840…1.048 % | yes | 0.956 % | – | – |
+| the sense only (feed, MX, sink, hold switch) | 0.765 % | 0.776 % (review), 0.691…0.861 % | yes | 0.737 % | – | – |
+| the pair only | 0.0059 % | 0.010 % (review), 0.0089…0.0111 % | **no** | 0.0059 % | – | – |
+
+**The sum lies inside the 160 seeds' 95 % interval on both benches**: 2.548 % in 2.439…3.041 % (held, 0.930 of
+the seeds' figure) and 1.356 % in 1.193…1.487 % (shorted, 1.012).
+
+**Why the held sum reads 7 % below its seeds (MA5).** MA5 printed the kit's draw of every parameter at
+every seed. In units of match's σ, the 17 920 draws have a standard deviation of 1.0085 and a mean of 0.004.
+By parameter the figures are 0.996 (delvto), 1.036 (factuo), 1.000 (W) and 1.002 (L). The kit's σ is the
+one match reads; factuo's 1.036 lies 3.4 standard errors high, but factuo carries 0.7 % of the variance.
+Gm predicted per seed as Gm₀·(1 + Σ_i t_i x_i), with x_i the seed's draw in σ, follows the seeds' Gm with
+a correlation of 0.9999, residual σ 0.032 % (held) and 0.024 % (shorted). The prediction's own σ over the
+same 160 draws is 2.735 % held (the seeds: 2.740 %) and 1.338 % shorted (1.340 %). The linear sum thus
+explains each seed. The gap between the expected sum (2.548 %) and the seeds (2.740 %) is this sample's
+draw: its loads-and-CMFB part reads 2.433 % against the expected 2.234 %.
+
+**Misses** (group figures outside the review's interval):
+- *Held, loads and CMFB only*: 2.234 % against 2.560 % (review), 12.7 % low, just below 2.279 %. Cause,
+  by MA5: the draw. The same part of MA1's draw reads 2.433 % linear, 8.9 % above its expectation. The
+  review's subset run draws anew (the kit's draw changes with the devices in it, §11.4), so its figure is
+  another sample of the same σ. It is not re-run here.
+- *The pair only*: 0.0059 % against 0.010 %. Part of the pair's effect is second order. XM1's
+  threshold moves Gm −1.80e−5 at +1σ and −0.36e−5 at −1σ (MA3): the same sign, a part that (14.2) leaves
+  out. Each term's second-order part q = (move(+1σ) + move(−1σ))/2 gives a σ of √2·|q|. Over the pair's
+  eight terms that is 0.0027 %, or 0.0065 % with the linear part. This is a reading of MA3's moves, not a
+  run. It does not reach 0.010 %, and the cross term of M1's and M2's thresholds (an offset acts through
+  their difference) is not run. At 1e−5 of the variance this miss does not move the sum.
+
+### 14.5 Tests (tests/test_match.py) and what is not covered
+
+Tests:
+- the kit's formulas: a hand device, W 10 µm by L 1 µm: σ_VT = 1.42302 mV (PMOS);
+- failures: a made-up kind nokit, a kit copy without the PMOS factuo draw or without the .param of
+  σ_VT, and the process nokit each fail;
+- the cell against its netlist: an extra or a missing instance fails;
+- the deck's text, held and shorted;
+- a stand-in ngspice that answers each alter with a set Gm. Known terms (3 % and 4 %) come back as a 5 %
+  sum with shares of 36 % and 64 %, and a quadratic part shows at ±3σ. Each of these fails: a missing,
+  garbled or NaN figure, a failed run, an alter that did not take (own op unchanged; Gm unchanged at one
+  sign only), a read-back off its value, a restore that moved by 1.1e−6 (0.9e−6 passes), and every term
+  zero;
+- the sort in both orders and the sum of known terms;
+- the comparison just inside and just past each end of the interval;
+- the command's `name = value` lines (each led by the condition), its chart and its failures.
+
+Then ngspice on J3's candidate (held):
+- the contributions: 112 terms, ML1 and ML2 below 1e−6, sets consistent;
+- alter of W and L against the netlist edited (§14.1);
+- the deliberate test bug tests/faults/match_drops_length_term.patch against 12 seeds (1…12, held:
+  95 % 1.407…3.427 %). The bug doubles σ_VT, because dropping L moves the sum too little to catch: it would
+  read 2.492 % held and 1.250 % shorted, −2.2 % and −7.8 %, against the interval's ±11 % at 160 seeds. The
+  product's 2.548 % lies inside the interval; the bug's 4.910 % lies outside it.
+
+Twelve seeds keep both decisive with room. Over MA1's seeds 1…n the product's sum lies inside and the
+bug's outside at each n tried: 6, 8, 10, 12, 16, 20, 24, 30, 40 and 160. At n = 12 the bug's sum lies 43 % above the
+interval's top, and the product's 1.8× above its bottom. The ngspice part costs 18 runs. The file's result
+is in §14.6.
+
+Not covered:
+- one design (J3's candidate), one corner (tt), one code (17). DR-36 asks for two designs; the second is
+  the re-sized one, which does not exist yet;
+- the capacitors and resistors stay out of the draw, as on the 160-seed bench;
+- second-order and cross terms are left out. Their size shows only through the ±3σ run of the largest term
+  and through MA5's residual (0.03 %);
+- the sum's own uncertainty is not given, since the terms are not samples;
+- the loop's use of the sum (DR-36's build item 2) is not built here.
