@@ -1459,3 +1459,13 @@ Not covered:
   and through MA5's residual (0.03 %);
 - the sum's own uncertainty is not given, since the terms are not samples;
 - the loop's use of the sum (DR-36's build item 2) is not built here.
+
+### 14.6 Test runs
+
+| run | command | started (UTC, 2026-12-22), commit | result |
+|---|---|---|---|
+| MA6 | `python3 -m pytest -q -rxX tests/test_match.py tests/test_mcspread.py` | 22:31:20, 64bf487 | 85 passed, 1 xfailed (§11.2's listed miss), 137.9 s |
+| MA7 | `python3 -m pytest -q -s --durations=6 tests/test_match.py` | 22:33:57, 64bf487 | 54 passed, 73.7 s: the contributions 36.8 s, the deliberate test bug with its 12 seeds 34.7 s, the rest under 1 s each |
+
+MA7 printed the sums (product 2.548 %, bug 4.910 %, 12 seeds' 95 % 1.407…3.427 %) and the alter against the
+netlist edit (§14.1).
