@@ -255,6 +255,8 @@ def instances(netlist_text):
         elif inside and low.startswith("x"):
             toks = line.split()
             plain = [t for t in toks[1:] if "=" not in t]
+            if len(plain) < 2:
+                raise kit.KitError(f"netlist line {line!r}: no nodes and model")
             texts = dict(tok.lower().split("=", 1) for tok in toks[1:] if "=" in tok)
             out[toks[0].upper()] = {"model": plain[-1].lower(), "texts": texts,
                                     "params": {k: spice_number(v) for k, v in texts.items()}}
@@ -446,7 +448,14 @@ def contributions(cell, netlist_path, corner_name, iref_a, workdir, outputs="hel
     """Gm's moves under each term, sorted shares, device and group sums, the review's sets, sigma_over_mean
     (the RSS) and the largest term at +-3 sigma: two ngspice runs (workdir/ones, workdir/threes). run is
     kit.run_deck's signature (mcspread.run_deck_checked by default: an operating point found only by the
-    transient op fails). Any failure raises kit.KitError."""
+    transient op fails). Any failure raises kit.KitError (a bad cell, netlist or argument too)."""
+    try:
+        return _contributions(cell, netlist_path, corner_name, iref_a, workdir, outputs, run)
+    except (ValueError, KeyError, IndexError, OSError) as err:
+        raise kit.KitError(f"match: {type(err).__name__}: {err}") from err
+
+
+def _contributions(cell, netlist_path, corner_name, iref_a, workdir, outputs, run):
     cell = otasim.load_cell(cell)
     c = kit.corner(corner_name)
     mcspread.output_values(outputs)

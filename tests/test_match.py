@@ -326,6 +326,25 @@ def test_a_restore_that_moved_fails_just_past_its_limit(cell, tmp_path, rel, fai
         _run(cell, tmp_path, slope=slope, edit=edit)
 
 
+def test_a_bad_argument_netlist_or_cell_fails_as_a_kit_error(cell, tmp_path):
+    with pytest.raises(kit.KitError, match="outputs"):
+        match.contributions(cell, NET, "tt", 5.278e-7, tmp_path, outputs="open", run=FakeNgspice())
+    with pytest.raises(kit.KitError, match="none.spice"):
+        match.contributions(cell, tmp_path / "none.spice", "tt", 5.278e-7, tmp_path, run=FakeNgspice())
+    garbled = _net_copy(tmp_path, "w=166.882u", "w=166.882uu")
+    with pytest.raises(kit.KitError, match="166.882uu"):
+        match.contributions(cell, garbled, "tt", 5.278e-7, tmp_path, run=FakeNgspice())
+    with pytest.raises(kit.KitError, match="nokit"):
+        match.contributions(cell, NET, "nokit", 5.278e-7, tmp_path, run=FakeNgspice())
+    v1 = json.loads(json.dumps(cell))
+    v1.pop("schema")
+    with pytest.raises(kit.KitError, match="schema 2"):
+        match.contributions(v1, NET, "tt", 5.278e-7, tmp_path, run=FakeNgspice())
+    cut = _net_copy(tmp_path, "XMH G3 TRACK G3H VSS sg13_hv_nmos w=1u l=0.45u ng=1", "XMH")
+    with pytest.raises(kit.KitError, match="no nodes and model"):
+        match.contributions(cell, cut, "tt", 5.278e-7, tmp_path, run=FakeNgspice())
+
+
 def test_every_term_zero_fails(cell, tmp_path):
     with pytest.raises(kit.KitError, match="every term is zero"):
         _run(cell, tmp_path)
