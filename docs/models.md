@@ -1466,6 +1466,7 @@ Not covered:
 |---|---|---|---|
 | MA6 | `python3 -m pytest -q -rxX tests/test_match.py tests/test_mcspread.py` | 22:31:20, 64bf487 | 85 passed, 1 xfailed (§11.2's listed miss), 137.9 s |
 | MA7 | `python3 -m pytest -q -s --durations=6 tests/test_match.py` | 22:33:57, 64bf487 | 54 passed, 73.7 s: the contributions 36.8 s, the deliberate test bug with its 12 seeds 34.7 s, the rest under 1 s each |
+| MA8 | as MA6, after the contributions' failures were all made kit.KitError (one case more) | 22:36:16, 381a6c5 | 86 passed, 1 xfailed, 72.9 s |
 
 MA7 printed the sums (product 2.548 %, bug 4.910 %, 12 seeds' 95 % 1.407…3.427 %) and the alter against the
 netlist edit (§14.1).
