@@ -62,8 +62,6 @@ def load_params(path):
     if p.get("schema", 1) == 2:
         if p["gate"] in ("sense", "sense_held") and "sense" not in p:
             raise KeyError(f"{path}: gate {p['gate']} and no 'sense' entry")
-        if p["gate"] in ("sense", "sense_held") and "nbias_gen" not in p:
-            raise KeyError(f"{path}: gate {p['gate']} and no 'nbias_gen' entry (the sink's NBIAS line)")
         if p["gate"] == "sense_held" and "hold" not in p:
             raise KeyError(f"{path}: gate sense_held and no 'hold' entry")
     return p
@@ -135,9 +133,12 @@ def v2_devices(p):
         for j in range(int(sx["series"])):
             mos(f"MX{j + 1}", "shifter", nx[j + 1], "G3", nx[j], "VDD", sx)
         sk = se["sink"]
+        # the sink's gate: the shared NBIAS line where the file holds its generator (the writer since DR-35);
+        # a file of the earlier writer, without one, keeps its sink on the loads' diode NCM, as it was judged
+        sink_gate = "NBIAS" if "nbias_gen" in p else "NCM"
         nk = _chain("G3", "VSS", int(sk["series"]), "NK")
         for j in range(int(sk["series"])):
-            mos(f"MK{j + 1}", "sink", nk[j], "NBIAS", nk[j + 1], "VSS", sk)
+            mos(f"MK{j + 1}", "sink", nk[j], sink_gate, nk[j + 1], "VSS", sk)
     if gate == "sense_held":
         sw = p["hold"]["switch"]
         mos("MH", "hold_switch", "G3", "TRACK", "G3H", "VSS", dict(sw, w_finger_m=sw["w_m"], fingers=1))

@@ -327,11 +327,16 @@ def test_nbias_generator_netlist(s1):
     assert gen.count("mm_ok={mm_ok}") == len(dev)
 
 
-def test_a_sensed_cell_without_its_generator_fails(s1, tmp_path):
-    bad = {k: v for k, v in s1.items() if k != "nbias_gen"}
-    f = cell.write_cell(bad, tmp_path / "c.json")
-    with pytest.raises(KeyError, match="nbias_gen"):
-        netlist.load_params(f)
+def test_a_file_of_the_earlier_writer_keeps_its_sink_on_ncm():
+    """tests/cases/j3_candidate_ota.json (written at ea7685b, before the generator): no NBIAS port, the sink's
+    gate on NCM and no nbias_gen subcircuit, the circuit as it was judged."""
+    p = netlist.load_params(ROOT / "tests" / "cases" / "j3_candidate_ota.json")
+    assert "nbias_gen" not in p and "NBIAS" not in p["ports"]
+    mk = [d for d in netlist.v2_devices(p) if d["role"] == "sink"]
+    assert mk and all(d["nodes"][1] == "NCM" for d in mk)
+    text = netlist.ota_subckt(p)
+    assert ".subckt nbias_gen" not in text
+    assert text == (ROOT / "tests" / "cases" / "j3_candidate_ota.spice").read_text()
 
 
 def test_a_vcm_cell_has_no_nbias_port():

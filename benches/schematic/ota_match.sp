@@ -16,7 +16,8 @@ VIP INP 0 dc {vcm} ac 0.5
 VIN INN 0 dc {vcm} ac -0.5
 <<output_sources>>
 <<track_source>>
-XDUT VDD 0 INP INN OUTP OUTN VCM PBIAS <<track_port>> ota
+<<nbias_source>>
+XDUT VDD 0 INP INN OUTP OUTN VCM PBIAS <<nbias_port>> <<track_port>> ota
 * itl1=1000: with the outputs shorted, 3 of 224 ops at the default 100 DC iterations failed gmin and source
 * stepping and the transient op at J3's candidate (docs/models.md section 14.1); with 1000 none did
 .options reltol=1e-6 abstol=1e-16 vntol=1e-10 itl1=1000
