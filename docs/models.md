@@ -1591,7 +1591,8 @@ Not covered:
 - second-order and cross terms are left out. Their size shows only through the ±3σ run of the largest term
   and through MA5's residual (0.03 %);
 - the sum's own uncertainty is not given, since the terms are not samples;
-- the loop's use of the sum (DR-36's build item 2) is not built here.
+- the loop's use of the sum (DR-36's build item 2) is in jelly_gm/judge.py (simulate_spread, docs/sizing.md
+  §2.14).
 
 ### 15.6 Test runs
 
@@ -1603,3 +1604,34 @@ Not covered:
 
 MA7 printed the sums (product 2.548 %, bug 4.910 %, 12 seeds' 95 % 1.407…3.427 %) and the alter against the
 netlist edit (§15.1).
+
+### 15.7 J3's candidate with the sink on NBIAS (runs MN1–MN3), and the model's groups
+
+The same candidate written by the cell writer with the generator (docs/ota.md §11.4; build/j3n, tt, code 17,
+b = 1; 2026-12-22 22:39 UTC, on the tree committed as d9e0b81, the commands of §15.2 with `--outputs held` (MN1),
+`--outputs shorted` (MN2), and `python3 -m jelly_gm.mcspread … --outputs shorted --seeds 160 --jobs 4` (MN3);
+the held 160 seeds are run NB1 of docs/ota.md §11.4). The generator and the bench reference are out of the
+draw; 28 MOS instances of the cell (the generator's are not the cell's).
+
+| group | contributions, held (MN1) | contributions, shorted (MN2) | the loop's model (optimize.spread_terms, tt, code 18) |
+|---|---|---|---|
+| degen (M3) | 0.957 % | 0.957 % | 0.864 % (m3_vt 0.853, m3_beta 0.138) |
+| sink (MK) | 0.629 % | 0.629 % | 0.535 % (mx_bias) |
+| shifter (MX) | 0.441 % | 0.441 % | 0.356 % (mx_vt 0.356, mx_beta 0.017) |
+| tail | 0.082 % | 0.082 % | 0.272 % (tails) |
+| feed | 0.057 % | 0.057 % | – |
+| pair | 0.006 % | 0.006 % | – |
+| loads, CMFB pairs and tails | 0.000 % | 0.0002 % | – |
+| **root sum of squares** | **1.231 %** | **1.231 %** | **1.111 %** |
+| 160 seeds (95 % interval) | 1.159 % (1.032…1.287 %), NB1 | 1.159 % (1.032…1.287 %), MN3 | |
+
+With the sink's gate off NCM the two benches read the same to four digits, by contributions and by seeds:
+the loads' and CMFB's share (2.234 % held, 0.541 % shorted, §15.4) is gone, and the output's common-mode
+loop no longer matters. The sum lies inside the seeds' interval on both benches (1.231 % against
+1.032…1.287 %, 1.06 of the seeds' figure).
+
+Groups above a tenth of the variance: degen (60.4 %), sink (26.1 %), shifter (12.8 %); the model carries
+each of them (m3, mx_bias, mx). Its terms read 10 %, 15 % and 19 % low and its tails term 3.3× high; the
+judge takes σ/mean from the contributions in every judged pass and the reduced model is corrected at the
+anchor by their ratio (docs/sizing.md §2.14), so the search holds the right slope in M3's and the sense's
+areas. The feed (0.057 %) and the pair (0.006 %) lie below a tenth and are not in the model.
