@@ -50,6 +50,9 @@ RESTORE_REL = 1e-6              # |Gm(end)/Gm(nominal) - 1| at most this: the be
 WITNESS = ("ids", "vgs", "vds")  # the altered device's own op, read after its AC
 WITNESS_FLOOR = 1e-8            # an alter took if ids moved by more than this (relative) or vgs, vds (V); the
                                 # least move at J3's candidate is 1.5e-7 (XMX1's W, runs MA3, MA4)
+GM_NOISE_REL = 1e-7             # a Gm move at most this is no move (zero terms read up to 2.7e-8, run MA3; a CMFB
+                                # tail's threshold read 6.8e-11 at one sign and 0 at the other in a judged pass)
+ONE_SIDED_REL = 1e-6            # ... and a move past this at the other sign, where one sign reads none: no take
 READBACK_REL = 1e-9             # an instance parameter read back against the value set
 READBACK_ABS = 1e-15            # ... and against a zero (delvto's nominal)
 SETS = {"all": None, "loads_cmfb": ("load", "cmfb_tail", "cmfb_pair"),
@@ -398,7 +401,7 @@ def moves(figs, steps):
         out[(s["device"], s["param"], s["k"])] = figs[f"gm_{t}"] / g0 - 1
     for (dev, par, k), m in out.items():
         other = out.get((dev, par, -k))
-        if m == 0 and other not in (None, 0):
+        if abs(m) <= GM_NOISE_REL and other is not None and abs(other) > ONE_SIDED_REL:
             raise kit.KitError(f"{dev} {par}: Gm is unchanged at {k:+d} sigma but moves at {-k:+d} sigma: the "
                                "alter did not take")
     return out, g0

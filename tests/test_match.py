@@ -304,6 +304,31 @@ def test_gm_unchanged_at_one_sign_where_the_term_is_not_zero_fails(cell, tmp_pat
         _run(cell, tmp_path, slope=slope, edit=edit)
 
 
+def _moved(device, param, up_rel, down_rel):
+    """Gm of the device's +1 and -1 sigma steps set to the nominal times (1 + up_rel), (1 + down_rel)."""
+    def edit(tag_of, figs):
+        for tag, (dev, par, value) in tag_of.items():
+            if dev == device and par == param:
+                up = value > figs[f"n_{tag}"]
+                figs[f"gm_{tag}"] = figs["gm_nom_s"] * (1 + (up_rel if up else down_rel))
+    return edit
+
+
+@pytest.mark.parametrize("up, down, fails", [
+    (6.8e-11, 0.0, False),                                   # the judged pass's CMFB tail: op noise, no term
+    (0.0, 0.99 * match.ONE_SIDED_REL, False),                # just inside: a move too small to call one-sided
+    (0.0, 1.01 * match.ONE_SIDED_REL, True),                 # just past
+    (1.01 * match.ONE_SIDED_REL, 0.0, True),                 # the other order
+    (1.01 * match.GM_NOISE_REL, 2e-6, False)])               # both signs move: a term, taken
+def test_a_one_sided_move_past_the_noise_fails(cell, tmp_path, up, down, fails):
+    edit = _moved("xmc1", "delvto", up, down)
+    if fails:
+        with pytest.raises(kit.KitError, match="xmc1 delvto: Gm is unchanged"):
+            _run(cell, tmp_path, edit=edit)
+    else:
+        _run(cell, tmp_path, edit=edit)
+
+
 def test_a_read_back_off_its_value_fails(cell, tmp_path):
     edit = _spoil_step("xmt1", "factuo", +1, lambda t, f: f.__setitem__(f"p_{t}", f[f"n_{t}"]))
     with pytest.raises(kit.KitError, match="after the alter"):
