@@ -399,6 +399,28 @@ Where a figure fell outside, its cause:
 | the held gate's replica error | the chosen designs of J3, J05, J20 (and run S3's closest candidate) | +0.46…+0.79 %; +0.21…+0.27 %; −0.03…+0.13 % | +2.19…+6.06 %; +1.52…+3.48 %; +1.75…+4.32 % | the hold switch's pedestal on G3H (≈ −1 mV at S3's candidate), not in the model | no: a listed miss |
 | node-CM slope | the chosen designs of J3, J05, J20 | +18.6…+19.5 V⁻¹ | −0.02…−0.05 V⁻¹ | the comparison sets the VCM gate's hand slope (the model's spread figure) beside a sensed cell; the model's own sensed slope (PairModel, as modelcheck computes it) is not taken | no: a listed miss of the comparison; the mismatch row takes the simulated slope |
 
+### 2.14 The sink on NBIAS, σ by contributions in the loop, and the FSM's wait (DR-35…DR-40)
+Since the issue "The OTA's Gm spread explained device by device" the loop differs from §2.12 in four places:
+
+1. **The circuit.** The written cell's sink takes its gate from the shared NBIAS line, and the generator
+   `nbias_gen` is in the judged netlist (docs/ota.md §11.4). The block's current counts it once:
+   I_DD = (8 + k)·I_cell + I_ref + I_gen + the allocations, I_gen = NBIAS_OVER_SINK·I_tail/16 = 10·I_tail/16
+   (the full model from the feed's own current, the reduced model from I_tail, the judge from the
+   generator's own supply VDDG in the op bench). The tail line's capacitance holds the generator's feeds.
+   The model's sink current comes from V(NBIAS) (ota.nbias_v).
+2. **V_in,CM − V_G3** (DR-39) is a judged figure at every corner at codes 0, landed and 31 (the op bench at
+   each code; the record's corners carry `vcm_minus_vg3_v`). No row holds it: THD, which it sets, is judged.
+3. **σ/mean of Gm** (DR-36) at tt at the landed code is the root sum of squares of the device-by-device
+   contributions (jelly_gm.match: every MOS instance's one-sigma threshold, mobility, W and L shift, ±1σ, one
+   ngspice process, outputs held at VCM; 224 AC runs at a cell of 28 MOS), in the model's place in the
+   spread and in the mismatch row; the model's figure is kept beside it (`spread.model_per_ota`) and the
+   reduced model's σ is corrected at the anchor by the ratio of the two (reduced_raw). A failed or garbled
+   contribution run fails the candidate. At the chosen design the 160 fixed seeds (spread_check) still give
+   the row's figure and its uncertainty.
+4. **The FSM's wait** is 128 reference periods (30 µs; FSM_SETTLE_PERIODS): the line bench with PBIAS,
+   NBIAS and the hold read 6τ of the slower line 28.97 µs at J3's candidate, ss_hot (docs/models.md §14,
+   runs LN1–LN4). The chosen design's line is judged by that bench (final_line, linesim.covers).
+
 ## 3. The record (build/design.json)
 `jelly-gm size --rate R` prints its progress and its counts of model evaluations, and writes
 sorted JSON (the same inputs give the same bytes; no time is written). The record holds:
