@@ -26,6 +26,8 @@ XDUT VDD 0 INP INN OUTP OUTN VCM PBIAS <<nbias_port>> <<track_port>> ota
 .control
 * 12 digits: the errors are read to the microvolt and below
 set numdgt=12
+* one thread: ngspice-45 built with OpenMP runs 2 unless told (OMP_NUM_THREADS does not take)
+set num_threads=1
 save v(xdut.g3) v(xdut.g3h) v(xdut.x) v(xdut.ncm) v(nbias) v(xdut.s1) v(pbias) i(vdd) i(vddg) <<current_saves>>
 tran <<step_s>> <<t_end_s>> uic
 let n = length(time) - 1

@@ -24,6 +24,8 @@ XDUT VDD 0 INP INN OUTP OUTN VCM PBIAS <<nbias_port>> <<track_port>> ota
 .control
 * 12 digits: the errors are read to the microvolt and below
 set numdgt=12
+* one thread: ngspice-45 built with OpenMP runs 2 unless told (OMP_NUM_THREADS does not take)
+set num_threads=1
 op
 let v_g3_v = v(xdut.g3)
 let v_g3h_v = v(xdut.g3h)
