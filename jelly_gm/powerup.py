@@ -6,8 +6,10 @@ What it models: the cell (parameter file schema v2, jelly_gm/cell.py; netlist je
 NBIAS generator, on two decks of benches/schematic/ filled by otasim.deck() and otasim.bench_values():
   ota_powerup.sp     one transient with uic: every node starts at 0 V, the hold cap's node G3H included; the
                      supplies VDD, VDDB (the reference's) and VDDG (the generator's), VCM and TRACK ramp from
-                     0 V to their end values over T_RAMP_S; the bench's reference current follows V(VDDB)
-                     (with a mirror output's compliance near V(PBIAS) = 0); the nodes read at the end;
+                     0 V to their end values over T_RAMP_S; the bench's reference current (an ideal element
+                     of the bench) rises over the same ramp, or after a delay (ref_delay_s: a reference that
+                     comes up after the supply), with a mirror output's compliance near V(PBIAS) = 0; the
+                     nodes read T_SETTLE_S after the later end;
   ota_powerup_op.sp  the same elements in the same order, every source at its end value: the DC op.
 Outputs are held at VCM (the CMFB loop is open), as on the project's op bench; the bench's reference diode
 and the generator are out of the mismatch draw (mm_ok=0).
@@ -131,15 +133,26 @@ def gm_tolerance_v(cell, corner_name, code):
     return min(GM_REL / s, LAND_V)
 
 
-def deck(cell, netlist_path, corner_name, iref_a, tol_gm_v, t_ramp_s=T_RAMP_S, seed=None):
+def reference_pwl(t_ramp_s, ref_delay_s):
+    """The bench reference's control V(REFR): 0 -> 1 V over the supply's ramp, delayed by ref_delay_s."""
+    if ref_delay_s == 0:
+        return f"pwl(0 0 {t_ramp_s:.6g} 1)"
+    return f"pwl(0 0 {ref_delay_s:.6g} 0 {ref_delay_s + t_ramp_s:.6g} 1)"
+
+
+def deck(cell, netlist_path, corner_name, iref_a, tol_gm_v, t_ramp_s=T_RAMP_S, seed=None, ref_delay_s=0.0):
     """The power-up transient's text (benches/schematic/ota_powerup.sp); with a seed, the corner's MOS
-    section's _mismatch one and `.options seed=N`."""
+    section's _mismatch one and `.options seed=N`; the reference's rise delayed by ref_delay_s (0: with the
+    supply). The TRACK time counts from the later end, t_ramp_s + ref_delay_s."""
     cell = otasim.load_cell(cell)
-    if not (t_ramp_s > 0 and 0 < tol_gm_v <= LAND_V):
-        raise ValueError(f"t_ramp {t_ramp_s!r} s must be positive and the tolerance {tol_gm_v!r} V in (0, 1 mV]")
+    if not (t_ramp_s > 0 and ref_delay_s >= 0 and 0 < tol_gm_v <= LAND_V):
+        raise ValueError(f"t_ramp {t_ramp_s!r} s must be positive, the reference's delay {ref_delay_s!r} s not "
+                         f"negative and the tolerance {tol_gm_v!r} V in (0, 1 mV]")
     c = kit.corner(corner_name)
-    t_end = t_ramp_s + T_SETTLE_S
+    t_bias = t_ramp_s + ref_delay_s
+    t_end = t_bias + T_SETTLE_S
     v = dict(_values(cell, iref_a, seed, True), t_ramp_s=f"{t_ramp_s:.6g}", t_end_s=f"{t_end:.6g}",
+             t_bias_s=f"{t_bias:.6g}", t_ref0_s=f"{ref_delay_s:.6g}", ref_pwl=reference_pwl(t_ramp_s, ref_delay_s),
              t_win_s=f"{T_WIN_S:.6g}", step_s=f"{t_end / N_STEPS:.6g}", tol_gm_v=f"{tol_gm_v:.6g}",
              tol_1mv_v=f"{LAND_V:.6g}", current_saves=" ".join(otasim._dev_path(d) + "[ids]"
                                                              for d in probe_devices(cell).values()))
@@ -228,7 +241,7 @@ def derive(tran_figs, op_figs, tol_gm_v):
 # ---- runs ---------------------------------------------------------------------------------------------------
 
 def run(cell, netlist_path, corner_name, code, bias_factor, workdir, t_ramp_s=T_RAMP_S, seed=None, tol_gm_v=None,
-        run_tran=kit.run_deck, run_op=mcspread.run_deck_checked):
+        run_tran=kit.run_deck, run_op=mcspread.run_deck_checked, ref_delay_s=0.0):
     """The power-up at one corner and code (I_ref = otasim.i_ref_a(cell, code, bias_factor)), with a seed
     under mismatch: the transient in workdir/tran, the DC op in workdir/op (run_op reads its log: an
     operating point found only by the transient op fails). The derive()'s dict with the run's conditions."""
@@ -236,25 +249,26 @@ def run(cell, netlist_path, corner_name, code, bias_factor, workdir, t_ramp_s=T_
     iref = otasim.i_ref_a(cell, code, bias_factor)
     tol = gm_tolerance_v(cell, corner_name, code) if tol_gm_v is None else tol_gm_v
     w = Path(workdir)
-    tran = run_tran(deck(cell, netlist_path, corner_name, iref, tol, t_ramp_s, seed), w / "tran", tran_names())
+    tran = run_tran(deck(cell, netlist_path, corner_name, iref, tol, t_ramp_s, seed, ref_delay_s), w / "tran",
+                    tran_names())
     op = run_op(op_deck(cell, netlist_path, corner_name, iref, seed), w / "op", op_names())
     out = derive(tran, op, tol)
     out.update(corner=corner_name, code=int(code), bias_factor=float(bias_factor), i_ref_a=iref, seed=seed,
-               t_ramp_s=t_ramp_s, tol_gm_v=tol, op_trusted=True)
+               t_ramp_s=t_ramp_s, ref_delay_s=ref_delay_s, tol_gm_v=tol, op_trusted=True)
     return out
 
 
 def _seed_run(args):
     """One seed's run in its own folder; a failure is returned as {seed, failed, landed False}, never skipped."""
-    cell, netlist_path, corner_name, code, b, w, t_ramp_s, seed, tol, run_tran, run_op = args
+    cell, netlist_path, corner_name, code, b, w, t_ramp_s, seed, tol, run_tran, run_op, ref_delay_s = args
     try:
-        return run(cell, netlist_path, corner_name, code, b, w, t_ramp_s, seed, tol, run_tran, run_op)
+        return run(cell, netlist_path, corner_name, code, b, w, t_ramp_s, seed, tol, run_tran, run_op, ref_delay_s)
     except (kit.KitError, ValueError, OSError) as err:
         return {"seed": seed, "failed": str(err), "landed": False}
 
 
 def run_seeds(cell, netlist_path, corner_name, code, bias_factor, seeds, workdir, jobs=1, t_ramp_s=T_RAMP_S,
-              run_tran=kit.run_deck, run_op=mcspread.run_deck_checked):
+              run_tran=kit.run_deck, run_op=mcspread.run_deck_checked, ref_delay_s=0.0):
     """The power-up under mismatch, one run pair a seed in workdir/seed_NNNN, in seed order; jobs > 1 runs a
     process pool (each ngspice run one thread, kit.run_env). A repeated seed or no seed fails."""
     cell = otasim.load_cell(cell)
@@ -265,7 +279,7 @@ def run_seeds(cell, netlist_path, corner_name, code, bias_factor, seeds, workdir
         raise ValueError(f"jobs = {jobs!r} is not a positive integer")
     tol = gm_tolerance_v(cell, corner_name, code)
     tasks = [(cell, netlist_path, corner_name, code, bias_factor, Path(workdir) / f"seed_{s:04d}", t_ramp_s, s, tol,
-              run_tran, run_op) for s in seeds]
+              run_tran, run_op, ref_delay_s) for s in seeds]
     if jobs == 1:
         return [_seed_run(t) for t in tasks]
     with ProcessPoolExecutor(max_workers=int(jobs)) as pool:
@@ -340,7 +354,7 @@ def print_seeds(results, s, out=sys.stdout):
 
 def main(argv=None):
     """python3 -m jelly_gm.powerup CELL NETLIST --corner C --code N --bias-factor B --workdir D [--seeds N]
-    [--jobs J] [--ramp T] [--json OUT]: the power-up at one corner and code, or over seeds 1...N under
+    [--jobs J] [--ramp T] [--ref-delay T] [--json OUT]: the power-up at one corner and code, or over seeds 1...N under
     mismatch; `name = value` lines. Exit 0 where every run landed, 2 where one did not, 1 where a run
     could not be made."""
     a = argparse.ArgumentParser(prog="python3 -m jelly_gm.powerup")
@@ -353,24 +367,28 @@ def main(argv=None):
     a.add_argument("--seeds", type=int, default=None, help="seeds 1...N under the kit's mismatch")
     a.add_argument("--jobs", type=int, default=1)
     a.add_argument("--ramp", type=float, default=T_RAMP_S, help="the supplies' ramp time, s")
+    a.add_argument("--ref-delay", dest="ref_delay", type=float, default=0.0,
+                   help="the bench reference's rise delayed after the supply's start, s")
     a.add_argument("--json", default=None)
     args = a.parse_args(argv)
     started = datetime.now(timezone.utc)
     t0 = time.monotonic()
     try:
         if args.seeds is None:
-            res = run(args.cell, args.netlist, args.corner, args.code, args.bias_factor, args.workdir, args.ramp)
+            res = run(args.cell, args.netlist, args.corner, args.code, args.bias_factor, args.workdir, args.ramp,
+                      ref_delay_s=args.ref_delay)
             landed, record = res["landed"], res
         else:
             results = run_seeds(args.cell, args.netlist, args.corner, args.code, args.bias_factor,
-                                mcspread.seeds_of(args.seeds), args.workdir, args.jobs, args.ramp)
+                                mcspread.seeds_of(args.seeds), args.workdir, args.jobs, args.ramp,
+                                ref_delay_s=args.ref_delay)
             summ = seeds_summary(results)
             landed, record = summ["landed_all"], {"summary": summ, "seeds": results}
     except (kit.KitError, ValueError, KeyError, OSError) as err:
         print(f"powerup: {err}", file=sys.stderr)
         return 1
     for k, v in (("corner", args.corner), ("code", args.code), ("bias_factor", args.bias_factor),
-                 ("t_ramp_s", args.ramp), ("started_utc", started.strftime("%Y-%m-%d %H:%M:%S")),
+                 ("t_ramp_s", args.ramp), ("ref_delay_s", args.ref_delay), ("started_utc", started.strftime("%Y-%m-%d %H:%M:%S")),
                  ("wall_s", round(time.monotonic() - t0, 1)), ("jobs", args.jobs)):
         _p(k, v, sys.stdout)
     if args.seeds is None:

@@ -10,7 +10,8 @@
 VDD VDD 0 {vdd}
 VDDB VDDB 0 {vdd}
 * PBIAS reference: the mirror's finger x <<ref_ng>> (ref_fingers x reference_scale) at reference_scale x I_ref (DR-24)
-BIB PBIAS 0 I = {<<reference_scale>>*iref/vdd}*v(vddb)*tanh(v(pbias)/<<v_comp_v>>)
+VRR REFR 0 1
+BIB PBIAS 0 I = {<<reference_scale>>*iref}*v(refr)*tanh(v(pbias)/<<v_comp_v>>)
 XR PBIAS PBIAS VDDB VDDB sg13_hv_pmos w=<<ref_w>> l=<<ref_l>> ng=<<ref_ng>> mm_ok=0
 VCMS VCM 0 {vcm}
 VIP INP VCM 0
@@ -20,7 +21,9 @@ VON OUTN VCM 0
 <<track_source>>
 <<nbias_source>>
 XDUT VDD 0 INP INN OUTP OUTN VCM PBIAS <<nbias_port>> <<track_port>> ota
-.options reltol=1e-6 abstol=1e-16 vntol=1e-10
+* tight tolerances (errors read to the microvolt); abstol 1e-14 A, not the op bench's 1e-16: with 1e-16 the
+* transient stalls (timestep too small) while the reference is off and every current is a leakage
+.options reltol=1e-6 abstol=1e-14 vntol=1e-10
 .control
 * 12 digits: the errors are read to the microvolt and below
 set numdgt=12
