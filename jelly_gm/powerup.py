@@ -160,11 +160,21 @@ def deck(cell, netlist_path, corner_name, iref_a, tol_gm_v, t_ramp_s=T_RAMP_S, s
     return text if seed is None else mcspread.swap_to_mismatch(text, c["process"])
 
 
-def op_deck(cell, netlist_path, corner_name, iref_a, seed=None):
-    """The DC op's text (benches/schematic/ota_powerup_op.sp), the mismatch swap as deck()'s."""
+def second_state_nodeset(vdd_v):
+    """{node: V} near the second state of DR-37 (M3 off, X near the supply) and with the sinks' line at 0 V:
+    X 30 mV below the supply, M3's gate (G3 and G3H) 0.5 V below it, NBIAS 0 V."""
+    return {"xdut.x": vdd_v - 0.03, "xdut.g3": vdd_v - 0.5, "xdut.g3h": vdd_v - 0.5, "nbias": 0.0}
+
+
+def op_deck(cell, netlist_path, corner_name, iref_a, seed=None, nodeset=None):
+    """The DC op's text (benches/schematic/ota_powerup_op.sp), the mismatch swap as deck()'s; nodeset
+    {node: V} starts the solver there (the probe of a second state)."""
     cell = otasim.load_cell(cell)
     c = kit.corner(corner_name)
-    text = otasim.deck(OP_TEMPLATE, cell, netlist_path, c, _values(cell, iref_a, seed, False))
+    v = _values(cell, iref_a, seed, False)
+    v["nodeset_line"] = (".nodeset " + " ".join(f"v({n})={x:.6g}" for n, x in nodeset.items()) if nodeset
+                         else "* no nodeset")
+    text = otasim.deck(OP_TEMPLATE, cell, netlist_path, c, v)
     return text if seed is None else mcspread.swap_to_mismatch(text, c["process"])
 
 
@@ -240,11 +250,24 @@ def derive(tran_figs, op_figs, tol_gm_v):
 
 # ---- runs ---------------------------------------------------------------------------------------------------
 
+def probe_derive(probe_figs, op_figs):
+    """The DC op started near the second state against the plain one: probe_error_v {node: probe - op},
+    second_state (True where a node lies more than LAND_V away: ngspice found another operating point),
+    probe_v {node: V}. A missing or garbled figure fails."""
+    pr = _checked(probe_figs, op_names(), "the probe's DC op")
+    op = _checked(op_figs, op_names(), "the DC op")
+    err = {n: pr[f"v_{n}_v"] - op[f"v_{n}_v"] for n in NODES}
+    return {"probe_error_v": err, "second_state": any(abs(e) > LAND_V for e in err.values()),
+            "probe_v": {n: pr[f"v_{n}_v"] for n in NODES + OTHER_NODES}}
+
+
 def run(cell, netlist_path, corner_name, code, bias_factor, workdir, t_ramp_s=T_RAMP_S, seed=None, tol_gm_v=None,
-        run_tran=kit.run_deck, run_op=mcspread.run_deck_checked, ref_delay_s=0.0):
+        run_tran=kit.run_deck, run_op=mcspread.run_deck_checked, ref_delay_s=0.0, probe=False):
     """The power-up at one corner and code (I_ref = otasim.i_ref_a(cell, code, bias_factor)), with a seed
     under mismatch: the transient in workdir/tran, the DC op in workdir/op (run_op reads its log: an
-    operating point found only by the transient op fails). The derive()'s dict with the run's conditions."""
+    operating point found only by the transient op fails); with probe, a third run in workdir/probe, the DC op
+    started near the second state (second_state_nodeset, probe_derive). The derive()'s dict with the run's
+    conditions."""
     cell = otasim.load_cell(cell)
     iref = otasim.i_ref_a(cell, code, bias_factor)
     tol = gm_tolerance_v(cell, corner_name, code) if tol_gm_v is None else tol_gm_v
@@ -253,6 +276,10 @@ def run(cell, netlist_path, corner_name, code, bias_factor, workdir, t_ramp_s=T_
                     tran_names())
     op = run_op(op_deck(cell, netlist_path, corner_name, iref, seed), w / "op", op_names())
     out = derive(tran, op, tol)
+    if probe:
+        ns = second_state_nodeset(kit.corner(corner_name)["vdd_v"])
+        pr = run_op(op_deck(cell, netlist_path, corner_name, iref, seed, ns), w / "probe", op_names())
+        out.update(probe_derive(pr, op))
     out.update(corner=corner_name, code=int(code), bias_factor=float(bias_factor), i_ref_a=iref, seed=seed,
                t_ramp_s=t_ramp_s, ref_delay_s=ref_delay_s, tol_gm_v=tol, op_trusted=True)
     return out
@@ -260,15 +287,16 @@ def run(cell, netlist_path, corner_name, code, bias_factor, workdir, t_ramp_s=T_
 
 def _seed_run(args):
     """One seed's run in its own folder; a failure is returned as {seed, failed, landed False}, never skipped."""
-    cell, netlist_path, corner_name, code, b, w, t_ramp_s, seed, tol, run_tran, run_op, ref_delay_s = args
+    cell, netlist_path, corner_name, code, b, w, t_ramp_s, seed, tol, run_tran, run_op, ref_delay_s, probe = args
     try:
-        return run(cell, netlist_path, corner_name, code, b, w, t_ramp_s, seed, tol, run_tran, run_op, ref_delay_s)
+        return run(cell, netlist_path, corner_name, code, b, w, t_ramp_s, seed, tol, run_tran, run_op, ref_delay_s,
+                   probe)
     except (kit.KitError, ValueError, OSError) as err:
         return {"seed": seed, "failed": str(err), "landed": False}
 
 
 def run_seeds(cell, netlist_path, corner_name, code, bias_factor, seeds, workdir, jobs=1, t_ramp_s=T_RAMP_S,
-              run_tran=kit.run_deck, run_op=mcspread.run_deck_checked, ref_delay_s=0.0):
+              run_tran=kit.run_deck, run_op=mcspread.run_deck_checked, ref_delay_s=0.0, probe=False):
     """The power-up under mismatch, one run pair a seed in workdir/seed_NNNN, in seed order; jobs > 1 runs a
     process pool (each ngspice run one thread, kit.run_env). A repeated seed or no seed fails."""
     cell = otasim.load_cell(cell)
@@ -279,7 +307,7 @@ def run_seeds(cell, netlist_path, corner_name, code, bias_factor, seeds, workdir
         raise ValueError(f"jobs = {jobs!r} is not a positive integer")
     tol = gm_tolerance_v(cell, corner_name, code)
     tasks = [(cell, netlist_path, corner_name, code, bias_factor, Path(workdir) / f"seed_{s:04d}", t_ramp_s, s, tol,
-              run_tran, run_op, ref_delay_s) for s in seeds]
+              run_tran, run_op, ref_delay_s, probe) for s in seeds]
     if jobs == 1:
         return [_seed_run(t) for t in tasks]
     with ProcessPoolExecutor(max_workers=int(jobs)) as pool:
@@ -302,9 +330,13 @@ def seeds_summary(results):
                           "sigma_v": statistics.stdev(e) if len(e) > 1 else 0.0}
     if ok:
         t = [r["t_track_s"] for r in ok]
-        out.update(t_track_max_s=max(t), t_track_median_s=statistics.median(t),
+        out.update(t_track_max_s=max(t), t_track_median_s=statistics.median(t), t_track_min_s=min(t),
+                   t_track_sigma_s=statistics.stdev(t) if len(t) > 1 else 0.0,
                    t_track_max_seed=ok[t.index(max(t))]["seed"],
                    x_above_s1_max_v=max(r["x_above_s1_max_v"] for r in ok))
+        probed = [r for r in ok if "second_state" in r]
+        if probed:
+            out.update(n_probed=len(probed), second_state_seeds=[r["seed"] for r in probed if r["second_state"]])
     return out
 
 
@@ -326,6 +358,10 @@ def print_run(r, out=sys.stdout, prefix=""):
     for n in r["end_v"]:
         _p(f"{prefix}end_{n}_v", r["end_v"][n], out)
         _p(f"{prefix}op_{n}_v", r["op_v"][n], out)
+    if "second_state" in r:
+        for n, e in r["probe_error_v"].items():
+            _p(f"{prefix}probe_error_{n}_v", e, out)
+        _p(prefix + "second_state", int(r["second_state"]), out)
     _p(prefix + "op_trusted", int(r["op_trusted"]), out)
     _p(prefix + "landed", int(r["landed"]), out)
 
@@ -339,6 +375,8 @@ def print_seeds(results, s, out=sys.stdout):
         _p(f"seed_{r['seed']}_worst_error_v", r["worst_error_v"], out)
         _p(f"seed_{r['seed']}_t_track_s", r["t_track_s"], out)
         _p(f"seed_{r['seed']}_landed", int(r["landed"]), out)
+        if "second_state" in r:
+            _p(f"seed_{r['seed']}_second_state", int(r["second_state"]), out)
     for k in ("n", "n_landed"):
         _p(k, s[k], out)
     _p("n_failed", len(s["failed"]), out)
@@ -346,15 +384,19 @@ def print_seeds(results, s, out=sys.stdout):
     for n, d in s["node"].items():
         for k, v in d.items():
             _p(f"{n}_{k}", v, out)
-    for k in ("t_track_max_s", "t_track_median_s", "t_track_max_seed", "x_above_s1_max_v"):
+    for k in ("t_track_max_s", "t_track_median_s", "t_track_min_s", "t_track_sigma_s", "t_track_max_seed",
+              "x_above_s1_max_v", "n_probed"):
         if k in s:
             _p(k, s[k], out)
+    if "second_state_seeds" in s:
+        _p("n_second_state", len(s["second_state_seeds"]), out)
+        _p("second_state_seeds", " ".join(str(x) for x in s["second_state_seeds"]) or "none", out)
     _p("landed_all", int(s["landed_all"]), out)
 
 
 def main(argv=None):
     """python3 -m jelly_gm.powerup CELL NETLIST --corner C --code N --bias-factor B --workdir D [--seeds N]
-    [--jobs J] [--ramp T] [--ref-delay T] [--json OUT]: the power-up at one corner and code, or over seeds 1...N under
+    [--jobs J] [--ramp T] [--ref-delay T] [--probe] [--json OUT]: the power-up at one corner and code, or over seeds 1...N under
     mismatch; `name = value` lines. Exit 0 where every run landed, 2 where one did not, 1 where a run
     could not be made."""
     a = argparse.ArgumentParser(prog="python3 -m jelly_gm.powerup")
@@ -369,6 +411,8 @@ def main(argv=None):
     a.add_argument("--ramp", type=float, default=T_RAMP_S, help="the supplies' ramp time, s")
     a.add_argument("--ref-delay", dest="ref_delay", type=float, default=0.0,
                    help="the bench reference's rise delayed after the supply's start, s")
+    a.add_argument("--probe", action="store_true",
+                   help="also the DC op started near the second state (M3 off, X near the supply, NBIAS at 0 V)")
     a.add_argument("--json", default=None)
     args = a.parse_args(argv)
     started = datetime.now(timezone.utc)
@@ -376,12 +420,12 @@ def main(argv=None):
     try:
         if args.seeds is None:
             res = run(args.cell, args.netlist, args.corner, args.code, args.bias_factor, args.workdir, args.ramp,
-                      ref_delay_s=args.ref_delay)
+                      ref_delay_s=args.ref_delay, probe=args.probe)
             landed, record = res["landed"], res
         else:
             results = run_seeds(args.cell, args.netlist, args.corner, args.code, args.bias_factor,
                                 mcspread.seeds_of(args.seeds), args.workdir, args.jobs, args.ramp,
-                                ref_delay_s=args.ref_delay)
+                                ref_delay_s=args.ref_delay, probe=args.probe)
             summ = seeds_summary(results)
             landed, record = summ["landed_all"], {"summary": summ, "seeds": results}
     except (kit.KitError, ValueError, KeyError, OSError) as err:

@@ -282,3 +282,30 @@ def test_track_time_within_dr40_settle_count_at_ff_cold(j3, j3_net, tmp_path):
     r = powerup.run(j3, j3_net, "ff_cold", 11, j3["bench"]["bias_factor"]["ff_cold"], tmp_path)
     assert r["landed"]
     assert r["t_track_s"] <= 8e-6
+
+
+# ---- the probe of a second state (the DC op started near it) --------------------------------------------------
+
+@pytest.mark.parametrize("node", powerup.NODES)
+def test_a_probe_just_past_one_millivolt_is_a_second_state(node):
+    _, op = figures()
+    past, _ = figures({node: -1.0005e-3})
+    inside, _ = figures({node: 0.9995e-3})
+    past = {k: v for k, v in past.items() if k in powerup.op_names()}
+    inside = {k: v for k, v in inside.items() if k in powerup.op_names()}
+    assert powerup.probe_derive(past, op)["second_state"] is True
+    assert powerup.probe_derive(inside, op)["second_state"] is False
+
+
+def test_a_probe_with_a_missing_figure_fails():
+    _, op = figures()
+    pr = dict(op)
+    del pr["v_x_v"]
+    with pytest.raises(kit.KitError, match="v_x_v"):
+        powerup.probe_derive(pr, op)
+
+
+def test_the_probe_deck_starts_near_the_second_state(j3, j3_net):
+    text = powerup.op_deck(j3, j3_net, "ss_hot", 5e-7, nodeset=powerup.second_state_nodeset(3.0))
+    assert ".nodeset v(xdut.x)=2.97 v(xdut.g3)=2.5 v(xdut.g3h)=2.5 v(nbias)=0" in text.splitlines()
+    assert "* no nodeset" in powerup.op_deck(j3, j3_net, "ss_hot", 5e-7).splitlines()

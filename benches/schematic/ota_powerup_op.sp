@@ -21,6 +21,8 @@ VON OUTN VCM 0
 <<track_source>>
 <<nbias_source>>
 XDUT VDD 0 INP INN OUTP OUTN VCM PBIAS <<nbias_port>> <<track_port>> ota
+* a start for the solver near another state, where the probe asks for one (none on the plain op)
+<<nodeset_line>>
 * tight tolerances (errors read to the microvolt); abstol 1e-14 A, not the op bench's 1e-16: with 1e-16 the
 * transient stalls (timestep too small) while the reference is off and every current is a leakage
 .options reltol=1e-6 abstol=1e-14 vntol=1e-10
