@@ -10,12 +10,16 @@ NBIAS generator, on two decks of benches/schematic/ filled by otasim.deck() and 
                      of the bench) rises over the same ramp, or after a delay (ref_delay_s: a reference that
                      comes up after the supply), with a mirror output's compliance near V(PBIAS) = 0; the
                      nodes read T_SETTLE_S after the later end;
-  ota_powerup_op.sp  the same elements in the same order, every source at its end value: the DC op.
-Outputs are held at VCM (the CMFB loop is open), as on the project's op bench; the bench's reference diode
-and the generator are out of the mismatch draw (mm_ok=0).
+  ota_powerup_op.sp  the same elements in the same order, every source at its end value: the DC op; with
+                     a .nodeset near the second state of DR-37 (M3 off, X near the supply, NBIAS at 0 V), the
+                     probe of whether ngspice finds another operating point there.
+The outputs are held at VCM (the CMFB loop open, as on the project's op bench) or shorted with their common
+mode left to the CMFB (OUTPUTS); the bench's reference diode and the generator are out of the mismatch draw
+(mm_ok=0).
 
 Figures (SI units): each node's end value minus the DC op's, error_v[node] for NODES; landed where every
-|error| <= LAND_V (1 mV, DR-37); t_track_s, the time after the supply's end until V(G3H) stays within the
+|error| <= LAND_V (1 mV, DR-37); t_track_s, the time after the supply's (and the reference's) end until
+V(G3H) stays within the
 equivalent of GM_REL (0.2 %) of Gm of its end value, that equivalent being GM_REL / s with
 s = (N - 1)/(N n U_T), the slope of ln Gm per volt of M3's gate (architecture §2.3; docs/models.md §4.9;
 N and M3's gm/ID from the tables, ota.operating_point); t_track_1mv_s the same to 1 mV.
@@ -35,7 +39,7 @@ from concurrent.futures import ProcessPoolExecutor
 from datetime import datetime, timezone
 from pathlib import Path
 
-from jelly_gm import kit, mcspread, netlist, ota, otasim
+from jelly_gm import kit, mcspread, ota, otasim
 
 TEMPLATE = "ota_powerup.sp"
 OP_TEMPLATE = "ota_powerup_op.sp"
@@ -48,7 +52,11 @@ LAND_V = 1e-3               # DR-37: each node within 1 mV of the DC op's
 GM_REL = 2e-3               # DR-40: the TRACK time to 0.2 % of Gm
 DRIFT_OF_TOL = 0.1          # settled: every node within a tenth of the Gm tolerance over the last window
 NODES = ("g3", "g3h", "x", "ncm", "nbias")
-OTHER_NODES = ("s1", "pbias")
+OTHER_NODES = ("s1", "pbias", "outp")
+# the outputs: held at VCM by 0 V sources (the CMFB loop open, as the op bench), or shorted by a 0 V source
+# with their common mode left to the CMFB (the review's second bench, DR-35)
+OUTPUTS = {"held": ("VOP OUTP VCM 0\nVON OUTN VCM 0", "held at VCM by 0 V sources (CMFB loop open)"),
+           "free": ("VOS OUTP OUTN 0", "shorted by a 0 V source, their common mode left to the CMFB (loop closed)")}
 CURRENTS = ("i_tail_a", "i_feed_a", "i_sink_a", "idd_a", "idd_gen_a")
 DRAWN = ("tail", "feed", "sink")
 SEEDS = mcspread.SEEDS      # 1...160
@@ -109,9 +117,12 @@ def _ramped(text, old, t_ramp_field="{tr}"):
     return "\n".join(lines)
 
 
-def _values(cell, iref_a, seed, tran):
+def _values(cell, iref_a, seed, tran, outputs="held"):
     """The fields both decks share, TRACK and the generator's supply ramped for the transient."""
+    if outputs not in OUTPUTS:
+        raise ValueError(f"outputs {outputs!r} is none of {', '.join(OUTPUTS)}")
     v = otasim.bench_values(cell, iref_a)
+    v["output_sources"], v["outputs_note"] = OUTPUTS[outputs]
     if cell["gate"] != "sense_held" or "nbias_gen" not in cell:
         raise kit.KitError(f"the power-up bench needs gate sense_held with its NBIAS generator, not {cell['gate']}")
     if tran:
@@ -140,7 +151,8 @@ def reference_pwl(t_ramp_s, ref_delay_s):
     return f"pwl(0 0 {ref_delay_s:.6g} 0 {ref_delay_s + t_ramp_s:.6g} 1)"
 
 
-def deck(cell, netlist_path, corner_name, iref_a, tol_gm_v, t_ramp_s=T_RAMP_S, seed=None, ref_delay_s=0.0):
+def deck(cell, netlist_path, corner_name, iref_a, tol_gm_v, t_ramp_s=T_RAMP_S, seed=None, ref_delay_s=0.0,
+         outputs="held"):
     """The power-up transient's text (benches/schematic/ota_powerup.sp); with a seed, the corner's MOS
     section's _mismatch one and `.options seed=N`; the reference's rise delayed by ref_delay_s (0: with the
     supply). The TRACK time counts from the later end, t_ramp_s + ref_delay_s."""
@@ -151,7 +163,7 @@ def deck(cell, netlist_path, corner_name, iref_a, tol_gm_v, t_ramp_s=T_RAMP_S, s
     c = kit.corner(corner_name)
     t_bias = t_ramp_s + ref_delay_s
     t_end = t_bias + T_SETTLE_S
-    v = dict(_values(cell, iref_a, seed, True), t_ramp_s=f"{t_ramp_s:.6g}", t_end_s=f"{t_end:.6g}",
+    v = dict(_values(cell, iref_a, seed, True, outputs), t_ramp_s=f"{t_ramp_s:.6g}", t_end_s=f"{t_end:.6g}",
              t_bias_s=f"{t_bias:.6g}", t_ref0_s=f"{ref_delay_s:.6g}", ref_pwl=reference_pwl(t_ramp_s, ref_delay_s),
              t_win_s=f"{T_WIN_S:.6g}", step_s=f"{t_end / N_STEPS:.6g}", tol_gm_v=f"{tol_gm_v:.6g}",
              tol_1mv_v=f"{LAND_V:.6g}", current_saves=" ".join(otasim._dev_path(d) + "[ids]"
@@ -166,12 +178,12 @@ def second_state_nodeset(vdd_v):
     return {"xdut.x": vdd_v - 0.03, "xdut.g3": vdd_v - 0.5, "xdut.g3h": vdd_v - 0.5, "nbias": 0.0}
 
 
-def op_deck(cell, netlist_path, corner_name, iref_a, seed=None, nodeset=None):
+def op_deck(cell, netlist_path, corner_name, iref_a, seed=None, nodeset=None, outputs="held"):
     """The DC op's text (benches/schematic/ota_powerup_op.sp), the mismatch swap as deck()'s; nodeset
     {node: V} starts the solver there (the probe of a second state)."""
     cell = otasim.load_cell(cell)
     c = kit.corner(corner_name)
-    v = _values(cell, iref_a, seed, False)
+    v = _values(cell, iref_a, seed, False, outputs)
     v["nodeset_line"] = (".nodeset " + " ".join(f"v({n})={x:.6g}" for n, x in nodeset.items()) if nodeset
                          else "* no nodeset")
     text = otasim.deck(OP_TEMPLATE, cell, netlist_path, c, v)
@@ -262,7 +274,7 @@ def probe_derive(probe_figs, op_figs):
 
 
 def run(cell, netlist_path, corner_name, code, bias_factor, workdir, t_ramp_s=T_RAMP_S, seed=None, tol_gm_v=None,
-        run_tran=kit.run_deck, run_op=mcspread.run_deck_checked, ref_delay_s=0.0, probe=False):
+        run_tran=kit.run_deck, run_op=mcspread.run_deck_checked, ref_delay_s=0.0, probe=False, outputs="held"):
     """The power-up at one corner and code (I_ref = otasim.i_ref_a(cell, code, bias_factor)), with a seed
     under mismatch: the transient in workdir/tran, the DC op in workdir/op (run_op reads its log: an
     operating point found only by the transient op fails); with probe, a third run in workdir/probe, the DC op
@@ -272,31 +284,32 @@ def run(cell, netlist_path, corner_name, code, bias_factor, workdir, t_ramp_s=T_
     iref = otasim.i_ref_a(cell, code, bias_factor)
     tol = gm_tolerance_v(cell, corner_name, code) if tol_gm_v is None else tol_gm_v
     w = Path(workdir)
-    tran = run_tran(deck(cell, netlist_path, corner_name, iref, tol, t_ramp_s, seed, ref_delay_s), w / "tran",
-                    tran_names())
-    op = run_op(op_deck(cell, netlist_path, corner_name, iref, seed), w / "op", op_names())
+    tran = run_tran(deck(cell, netlist_path, corner_name, iref, tol, t_ramp_s, seed, ref_delay_s, outputs),
+                    w / "tran", tran_names())
+    op = run_op(op_deck(cell, netlist_path, corner_name, iref, seed, outputs=outputs), w / "op", op_names())
     out = derive(tran, op, tol)
     if probe:
         ns = second_state_nodeset(kit.corner(corner_name)["vdd_v"])
-        pr = run_op(op_deck(cell, netlist_path, corner_name, iref, seed, ns), w / "probe", op_names())
+        pr = run_op(op_deck(cell, netlist_path, corner_name, iref, seed, ns, outputs), w / "probe", op_names())
         out.update(probe_derive(pr, op))
     out.update(corner=corner_name, code=int(code), bias_factor=float(bias_factor), i_ref_a=iref, seed=seed,
-               t_ramp_s=t_ramp_s, ref_delay_s=ref_delay_s, tol_gm_v=tol, op_trusted=True)
+               t_ramp_s=t_ramp_s, ref_delay_s=ref_delay_s, outputs=outputs, tol_gm_v=tol, op_trusted=True)
     return out
 
 
 def _seed_run(args):
     """One seed's run in its own folder; a failure is returned as {seed, failed, landed False}, never skipped."""
-    cell, netlist_path, corner_name, code, b, w, t_ramp_s, seed, tol, run_tran, run_op, ref_delay_s, probe = args
+    cell, netlist_path, corner_name, code, b, w, t_ramp_s, seed, tol, run_tran, run_op, ref_delay_s, probe, outs = args
     try:
         return run(cell, netlist_path, corner_name, code, b, w, t_ramp_s, seed, tol, run_tran, run_op, ref_delay_s,
-                   probe)
+                   probe, outs)
     except (kit.KitError, ValueError, OSError) as err:
         return {"seed": seed, "failed": str(err), "landed": False}
 
 
 def run_seeds(cell, netlist_path, corner_name, code, bias_factor, seeds, workdir, jobs=1, t_ramp_s=T_RAMP_S,
-              run_tran=kit.run_deck, run_op=mcspread.run_deck_checked, ref_delay_s=0.0, probe=False):
+              run_tran=kit.run_deck, run_op=mcspread.run_deck_checked, ref_delay_s=0.0, probe=False,
+              outputs="held"):
     """The power-up under mismatch, one run pair a seed in workdir/seed_NNNN, in seed order; jobs > 1 runs a
     process pool (each ngspice run one thread, kit.run_env). A repeated seed or no seed fails."""
     cell = otasim.load_cell(cell)
@@ -307,7 +320,7 @@ def run_seeds(cell, netlist_path, corner_name, code, bias_factor, seeds, workdir
         raise ValueError(f"jobs = {jobs!r} is not a positive integer")
     tol = gm_tolerance_v(cell, corner_name, code)
     tasks = [(cell, netlist_path, corner_name, code, bias_factor, Path(workdir) / f"seed_{s:04d}", t_ramp_s, s, tol,
-              run_tran, run_op, ref_delay_s, probe) for s in seeds]
+              run_tran, run_op, ref_delay_s, probe, outputs) for s in seeds]
     if jobs == 1:
         return [_seed_run(t) for t in tasks]
     with ProcessPoolExecutor(max_workers=int(jobs)) as pool:
@@ -396,7 +409,7 @@ def print_seeds(results, s, out=sys.stdout):
 
 def main(argv=None):
     """python3 -m jelly_gm.powerup CELL NETLIST --corner C --code N --bias-factor B --workdir D [--seeds N]
-    [--jobs J] [--ramp T] [--ref-delay T] [--probe] [--json OUT]: the power-up at one corner and code, or over seeds 1...N under
+    [--jobs J] [--ramp T] [--ref-delay T] [--probe] [--outputs held|free] [--json OUT]: the power-up at one corner and code, or over seeds 1...N under
     mismatch; `name = value` lines. Exit 0 where every run landed, 2 where one did not, 1 where a run
     could not be made."""
     a = argparse.ArgumentParser(prog="python3 -m jelly_gm.powerup")
@@ -413,6 +426,8 @@ def main(argv=None):
                    help="the bench reference's rise delayed after the supply's start, s")
     a.add_argument("--probe", action="store_true",
                    help="also the DC op started near the second state (M3 off, X near the supply, NBIAS at 0 V)")
+    a.add_argument("--outputs", choices=sorted(OUTPUTS), default="held",
+                   help="held at VCM (CMFB loop open) or shorted with their common mode free (loop closed)")
     a.add_argument("--json", default=None)
     args = a.parse_args(argv)
     started = datetime.now(timezone.utc)
@@ -420,19 +435,19 @@ def main(argv=None):
     try:
         if args.seeds is None:
             res = run(args.cell, args.netlist, args.corner, args.code, args.bias_factor, args.workdir, args.ramp,
-                      ref_delay_s=args.ref_delay, probe=args.probe)
+                      ref_delay_s=args.ref_delay, probe=args.probe, outputs=args.outputs)
             landed, record = res["landed"], res
         else:
             results = run_seeds(args.cell, args.netlist, args.corner, args.code, args.bias_factor,
                                 mcspread.seeds_of(args.seeds), args.workdir, args.jobs, args.ramp,
-                                ref_delay_s=args.ref_delay, probe=args.probe)
+                                ref_delay_s=args.ref_delay, probe=args.probe, outputs=args.outputs)
             summ = seeds_summary(results)
             landed, record = summ["landed_all"], {"summary": summ, "seeds": results}
     except (kit.KitError, ValueError, KeyError, OSError) as err:
         print(f"powerup: {err}", file=sys.stderr)
         return 1
     for k, v in (("corner", args.corner), ("code", args.code), ("bias_factor", args.bias_factor),
-                 ("t_ramp_s", args.ramp), ("ref_delay_s", args.ref_delay), ("started_utc", started.strftime("%Y-%m-%d %H:%M:%S")),
+                 ("t_ramp_s", args.ramp), ("ref_delay_s", args.ref_delay), ("outputs", args.outputs), ("started_utc", started.strftime("%Y-%m-%d %H:%M:%S")),
                  ("wall_s", round(time.monotonic() - t0, 1)), ("jobs", args.jobs)):
         _p(k, v, sys.stdout)
     if args.seeds is None:

@@ -14,7 +14,8 @@ from jelly_gm import cell, kit, mcspread, netlist, otasim, powerup
 ROOT = Path(__file__).resolve().parent.parent
 J3 = ROOT / "docs" / "sizing_1e6.json"
 TOL = 1e-4                      # a Gm tolerance of 0.1 mV for the made-up runs
-OP_V = {"g3": 1.398, "g3h": 1.398, "x": 2.319, "ncm": 0.8927, "nbias": 0.8915, "s1": 2.319, "pbias": 2.359}
+OP_V = {"g3": 1.398, "g3h": 1.398, "x": 2.319, "ncm": 0.8927, "nbias": 0.8915, "s1": 2.319, "pbias": 2.359,
+        "outp": 1.4}
 
 
 def figures(err=None, **over):
@@ -309,3 +310,12 @@ def test_the_probe_deck_starts_near_the_second_state(j3, j3_net):
     text = powerup.op_deck(j3, j3_net, "ss_hot", 5e-7, nodeset=powerup.second_state_nodeset(3.0))
     assert ".nodeset v(xdut.x)=2.97 v(xdut.g3)=2.5 v(xdut.g3h)=2.5 v(nbias)=0" in text.splitlines()
     assert "* no nodeset" in powerup.op_deck(j3, j3_net, "ss_hot", 5e-7).splitlines()
+
+
+def test_outputs_held_or_free(j3, j3_net):
+    held = powerup.op_deck(j3, j3_net, "tt", 5e-7).splitlines()
+    free = powerup.op_deck(j3, j3_net, "tt", 5e-7, outputs="free").splitlines()
+    assert "VOP OUTP VCM 0" in held and "VON OUTN VCM 0" in held and "VOS OUTP OUTN 0" not in held
+    assert "VOS OUTP OUTN 0" in free and "VOP OUTP VCM 0" not in free
+    with pytest.raises(ValueError, match="outputs"):
+        powerup.op_deck(j3, j3_net, "tt", 5e-7, outputs="open")

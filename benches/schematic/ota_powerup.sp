@@ -2,7 +2,7 @@
 * The tool's schematic bench (jelly_gm/powerup.py; docs/ota.md section 12), not a signoff bench: powerup puts vdd,
 * temperature, the corner's models and the netlist after this title and fills the <<...>> fields.
 * Conditions held: the cell's supply VDD, the reference's VDDB and the generator's VDDG ramp 0 -> vdd over
-* 0...<<t_ramp_s>> s, VCM (and the inputs, tied to it) 0 -> vcm alongside; outputs held at VCM (CMFB loop open);
+* 0...<<t_ramp_s>> s, VCM (and the inputs, tied to it) 0 -> vcm alongside; outputs: <<outputs_note>>;
 * TRACK follows the supply (tracking throughout). The bench's reference current (an ideal element of the bench,
 * not of the cell) is <<reference_scale>>*I_ref*V(REFR) times tanh(V(PBIAS)/<<v_comp_v>> V), a mirror output's
 * compliance; V(REFR) (bench control, 0 -> 1 V) rises over <<t_ref0_s>>...<<t_bias_s>> s, with the supply where
@@ -19,8 +19,7 @@ XR PBIAS PBIAS VDDB VDDB sg13_hv_pmos w=<<ref_w>> l=<<ref_l>> ng=<<ref_ng>> mm_o
 VCMS VCM 0 pwl(0 0 {tr} {vcm})
 VIP INP VCM 0
 VIN INN VCM 0
-VOP OUTP VCM 0
-VON OUTN VCM 0
+<<output_sources>>
 <<track_source>>
 <<nbias_source>>
 XDUT VDD 0 INP INN OUTP OUTN VCM PBIAS <<nbias_port>> <<track_port>> ota
@@ -32,7 +31,7 @@ XDUT VDD 0 INP INN OUTP OUTN VCM PBIAS <<nbias_port>> <<track_port>> ota
 set numdgt=12
 * one thread: ngspice-45 built with OpenMP runs 2 unless told (OMP_NUM_THREADS does not take)
 set num_threads=1
-save v(xdut.g3) v(xdut.g3h) v(xdut.x) v(xdut.ncm) v(nbias) v(xdut.s1) v(pbias) i(vdd) i(vddg) <<current_saves>>
+save v(xdut.g3) v(xdut.g3h) v(xdut.x) v(xdut.ncm) v(nbias) v(xdut.s1) v(pbias) v(outp) i(vdd) i(vddg) <<current_saves>>
 tran <<step_s>> <<t_end_s>> uic
 let n = length(time) - 1
 let w = (time gt <<t_end_s>> - <<t_win_s>>)
@@ -43,9 +42,10 @@ let v_ncm_v = v(xdut.ncm)[n]
 let v_nbias_v = v(nbias)[n]
 let v_s1_v = v(xdut.s1)[n]
 let v_pbias_v = v(pbias)[n]
+let v_outp_v = v(outp)[n]
 let idd_a = -i(vdd)[n]
 let idd_gen_a = -i(vddg)[n]
-print v_g3_v v_g3h_v v_x_v v_ncm_v v_nbias_v v_s1_v v_pbias_v idd_a idd_gen_a
+print v_g3_v v_g3h_v v_x_v v_ncm_v v_nbias_v v_s1_v v_pbias_v v_outp_v idd_a idd_gen_a
 <<current_lets>>
 * drift: each node's largest distance from its end value over the last <<t_win_s>> s
 let drift_g3_v = vecmax(w*abs(v(xdut.g3) - v_g3_v))

@@ -2,7 +2,7 @@
 * The tool's schematic bench (jelly_gm/powerup.py; docs/ota.md section 12), not a signoff bench: powerup puts vdd,
 * temperature, the corner's models and the netlist after this title and fills the <<...>> fields.
 * The elements of ota_powerup.sp in the same order (so a mismatch seed draws the same devices), every source at its
-* end value: supplies at vdd, VCM and the inputs at vcm, outputs held at VCM (CMFB loop open), TRACK high, the bench's
+* end value: supplies at vdd, VCM and the inputs at vcm, outputs: <<outputs_note>>, TRACK high, the bench's
 * reference <<reference_scale>>*I_ref (times tanh(V(PBIAS)/<<v_comp_v>> V), 1 at this point); reference diode and
 * generator out of the mismatch draw.
 .param vcm=<<vcm_v>> iref=<<iref_a>>
@@ -16,8 +16,7 @@ XR PBIAS PBIAS VDDB VDDB sg13_hv_pmos w=<<ref_w>> l=<<ref_l>> ng=<<ref_ng>> mm_o
 VCMS VCM 0 {vcm}
 VIP INP VCM 0
 VIN INN VCM 0
-VOP OUTP VCM 0
-VON OUTN VCM 0
+<<output_sources>>
 <<track_source>>
 <<nbias_source>>
 XDUT VDD 0 INP INN OUTP OUTN VCM PBIAS <<nbias_port>> <<track_port>> ota
@@ -39,9 +38,10 @@ let v_ncm_v = v(xdut.ncm)
 let v_nbias_v = v(nbias)
 let v_s1_v = v(xdut.s1)
 let v_pbias_v = v(pbias)
+let v_outp_v = v(outp)
 let idd_a = -i(vdd)
 let idd_gen_a = -i(vddg)
-print v_g3_v v_g3h_v v_x_v v_ncm_v v_nbias_v v_s1_v v_pbias_v idd_a idd_gen_a
+print v_g3_v v_g3h_v v_x_v v_ncm_v v_nbias_v v_s1_v v_pbias_v v_outp_v idd_a idd_gen_a
 <<current_lets>>
 <<draw_prints>>
 .endc
