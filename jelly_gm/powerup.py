@@ -19,9 +19,8 @@ mode left to the CMFB (OUTPUTS); the bench's reference diode and the generator a
 
 Figures (SI units): each node's end value minus the DC op's, error_v[node] for NODES; landed where every
 |error| <= LAND_V (1 mV, DR-37); t_track_s, the time after the supply's (and the reference's) end until
-V(G3H) stays within the
-equivalent of GM_REL (0.2 %) of Gm of its end value, that equivalent being GM_REL / s with
-s = (N - 1)/(N n U_T), the slope of ln Gm per volt of M3's gate (architecture §2.3; docs/models.md §4.9;
+V(G3H) stays within the equivalent of GM_REL (0.2 %) of Gm of its end value, that equivalent being GM_REL / s
+with s = (N - 1)/(N n U_T), the slope of ln Gm per volt of M3's gate (architecture §2.3; docs/models.md §4.9;
 N and M3's gm/ID from the tables, ota.operating_point); t_track_1mv_s the same to 1 mV.
 A run's end must have settled (every node within DRIFT_OF_TOL of the Gm tolerance of its end value over
 the last T_WIN_S), both decks must have drawn the same devices (the delvto of the tail, feed and sink
