@@ -71,8 +71,8 @@ def op_names():
 
 
 def tran_names():
-    return op_names() + [f"drift_{n}_v" for n in NODES] + ["x_above_s1_max_v", "g3h_ramp_end_v", "ea_max_v",
-                                                          "t_track_s", "t_track_1mv_s"]
+    return op_names() + [f"drift_{n}_v" for n in NODES] + ["x_above_s1_max_v", "x_below_vdd_min_v", "g3h_ramp_end_v",
+                                                          "ea_max_v", "t_track_s", "t_track_1mv_s"]
 
 
 def probe_devices(cell):
@@ -238,8 +238,8 @@ def _current_errors(tran, op):
 def derive(tran_figs, op_figs, tol_gm_v):
     """The power-up's figures from the transient's and the DC op's printed figures: error_v {node: end - op},
     worst_node, worst_error_v, landed (every |error| <= LAND_V), t_track_s, t_track_1mv_s, current_error_rel,
-    x_above_s1_max_v, g3h_ramp_end_v. A missing or garbled figure, different draws, an end not settled or a
-    negative TRACK time fail (kit.KitError)."""
+    x_above_s1_max_v, x_below_vdd_min_v, g3h_ramp_end_v. A missing or garbled figure, different draws, an end
+    not settled or a negative TRACK time fail (kit.KitError)."""
     if not (isinstance(tol_gm_v, (int, float)) and 0 < tol_gm_v <= LAND_V):
         raise ValueError(f"the Gm tolerance {tol_gm_v!r} V is not in (0, {LAND_V:g}] V")
     tran = _checked(tran_figs, tran_names(), "the transient")
@@ -255,6 +255,7 @@ def derive(tran_figs, op_figs, tol_gm_v):
             "landed": all(abs(e) <= LAND_V for e in err.values()),
             "t_track_s": tran["t_track_s"], "t_track_1mv_s": tran["t_track_1mv_s"],
             "current_error_rel": _current_errors(tran, op), "x_above_s1_max_v": tran["x_above_s1_max_v"],
+            "x_below_vdd_min_v": tran["x_below_vdd_min_v"],
             "g3h_ramp_end_v": tran["g3h_ramp_end_v"], "end_v": {n: tran[f"v_{n}_v"] for n in NODES + OTHER_NODES},
             "op_v": {n: op[f"v_{n}_v"] for n in NODES + OTHER_NODES}, "dvt_v": {d: op[f"dvt_{d}_v"] for d in DRAWN}}
 
@@ -345,7 +346,8 @@ def seeds_summary(results):
         out.update(t_track_max_s=max(t), t_track_median_s=statistics.median(t), t_track_min_s=min(t),
                    t_track_sigma_s=statistics.stdev(t) if len(t) > 1 else 0.0,
                    t_track_max_seed=ok[t.index(max(t))]["seed"],
-                   x_above_s1_max_v=max(r["x_above_s1_max_v"] for r in ok))
+                   x_above_s1_max_v=max(r["x_above_s1_max_v"] for r in ok),
+                   x_below_vdd_min_v=min(r["x_below_vdd_min_v"] for r in ok))
         probed = [r for r in ok if "second_state" in r]
         if probed:
             out.update(n_probed=len(probed), second_state_seeds=[r["seed"] for r in probed if r["second_state"]])
@@ -362,7 +364,8 @@ def print_run(r, out=sys.stdout, prefix=""):
     """One run's figures as `name = value` (SI units; landed 1 or 0)."""
     for n, e in r["error_v"].items():
         _p(f"{prefix}error_{n}_v", e, out)
-    for k in ("worst_error_v", "t_track_s", "t_track_1mv_s", "x_above_s1_max_v", "g3h_ramp_end_v", "tol_gm_v"):
+    for k in ("worst_error_v", "t_track_s", "t_track_1mv_s", "x_above_s1_max_v", "x_below_vdd_min_v", "g3h_ramp_end_v",
+              "tol_gm_v"):
         _p(prefix + k, r[k], out)
     _p(prefix + "worst_node", r["worst_node"], out)
     for n, e in r["current_error_rel"].items():
@@ -397,7 +400,7 @@ def print_seeds(results, s, out=sys.stdout):
         for k, v in d.items():
             _p(f"{n}_{k}", v, out)
     for k in ("t_track_max_s", "t_track_median_s", "t_track_min_s", "t_track_sigma_s", "t_track_max_seed",
-              "x_above_s1_max_v", "n_probed"):
+              "x_above_s1_max_v", "x_below_vdd_min_v", "n_probed"):
         if k in s:
             _p(k, s[k], out)
     if "second_state_seeds" in s:
@@ -408,9 +411,9 @@ def print_seeds(results, s, out=sys.stdout):
 
 def main(argv=None):
     """python3 -m jelly_gm.powerup CELL NETLIST --corner C --code N --bias-factor B --workdir D [--seeds N]
-    [--jobs J] [--ramp T] [--ref-delay T] [--probe] [--outputs held|free] [--json OUT]: the power-up at one corner and code, or over seeds 1...N under
-    mismatch; `name = value` lines. Exit 0 where every run landed, 2 where one did not, 1 where a run
-    could not be made."""
+    [--jobs J] [--ramp T] [--ref-delay T] [--probe] [--outputs held|free] [--json OUT]: the power-up at one
+    corner and code, or over seeds 1...N under mismatch; `name = value` lines. Exit 0 where every run landed,
+    2 where one did not, 1 where a run could not be made."""
     a = argparse.ArgumentParser(prog="python3 -m jelly_gm.powerup")
     a.add_argument("cell")
     a.add_argument("netlist")
@@ -446,7 +449,8 @@ def main(argv=None):
         print(f"powerup: {err}", file=sys.stderr)
         return 1
     for k, v in (("corner", args.corner), ("code", args.code), ("bias_factor", args.bias_factor),
-                 ("t_ramp_s", args.ramp), ("ref_delay_s", args.ref_delay), ("outputs", args.outputs), ("started_utc", started.strftime("%Y-%m-%d %H:%M:%S")),
+                 ("t_ramp_s", args.ramp), ("ref_delay_s", args.ref_delay), ("outputs", args.outputs),
+                 ("started_utc", started.strftime("%Y-%m-%d %H:%M:%S")),
                  ("wall_s", round(time.monotonic() - t0, 1)), ("jobs", args.jobs)):
         _p(k, v, sys.stdout)
     if args.seeds is None:

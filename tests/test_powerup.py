@@ -28,7 +28,8 @@ def figures(err=None, **over):
     tran = dict(op)
     tran.update({f"v_{n}_v": OP_V[n] + err.get(n, 0.0) for n in OP_V})
     tran.update({f"drift_{n}_v": 1e-7 for n in powerup.NODES})
-    tran.update(x_above_s1_max_v=0.11, g3h_ramp_end_v=1.6, ea_max_v=0.2, t_track_s=11e-6, t_track_1mv_s=9e-6)
+    tran.update(x_above_s1_max_v=0.11, x_below_vdd_min_v=0.9, g3h_ramp_end_v=1.6, ea_max_v=0.2, t_track_s=11e-6,
+                t_track_1mv_s=9e-6)
     tran.update(over)
     return tran, op
 
@@ -213,7 +214,7 @@ def test_seeds_list_a_failed_and_a_missed_seed_never_land(j3, j3_net, tmp_path, 
 def test_seeds_summary_worst_in_both_orders():
     def r(seed, e):
         return {"seed": seed, "landed": True, "error_v": dict({n: 0.0 for n in powerup.NODES}, g3=e),
-                "t_track_s": 1e-5 + seed * 1e-7, "x_above_s1_max_v": 0.1}
+                "t_track_s": 1e-5 + seed * 1e-7, "x_above_s1_max_v": 0.1, "x_below_vdd_min_v": 0.9}
     a = powerup.seeds_summary([r(1, 2e-4), r(2, -5e-4), r(3, 1e-4)])
     b = powerup.seeds_summary([r(3, 1e-4), r(2, -5e-4), r(1, 2e-4)])
     assert a["node"]["g3"]["worst_seed"] == b["node"]["g3"]["worst_seed"] == 2

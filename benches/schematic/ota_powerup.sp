@@ -31,7 +31,7 @@ XDUT VDD 0 INP INN OUTP OUTN VCM PBIAS <<nbias_port>> <<track_port>> ota
 set numdgt=12
 * one thread: ngspice-45 built with OpenMP runs 2 unless told (OMP_NUM_THREADS does not take)
 set num_threads=1
-save v(xdut.g3) v(xdut.g3h) v(xdut.x) v(xdut.ncm) v(nbias) v(xdut.s1) v(pbias) v(outp) i(vdd) i(vddg) <<current_saves>>
+save v(vdd) v(xdut.g3) v(xdut.g3h) v(xdut.x) v(xdut.ncm) v(nbias) v(xdut.s1) v(pbias) v(outp) i(vdd) i(vddg) <<current_saves>>
 tran <<step_s>> <<t_end_s>> uic
 let n = length(time) - 1
 let w = (time gt <<t_end_s>> - <<t_win_s>>)
@@ -56,9 +56,11 @@ let drift_nbias_v = vecmax(w*abs(v(nbias) - v_nbias_v))
 print drift_g3_v drift_g3h_v drift_x_v drift_ncm_v drift_nbias_v
 * how far X rose above S1 (M3 off, X towards the supply: the second state of DR-37) over the run
 let x_above_s1_max_v = vecmax(v(xdut.x) - v(xdut.s1))
+* and the least headroom of X under the supply once the supply is up (from <<t_ramp_s>> s on)
+let x_below_vdd_min_v = vecmin(v(vdd) - v(xdut.x) + 10*(time lt <<t_ramp_s>>))
 meas tran g3h_at_ramp_end find v(xdut.g3h) at=<<t_bias_s>>
 let g3h_ramp_end_v = g3h_at_ramp_end
-print x_above_s1_max_v g3h_ramp_end_v
+print x_above_s1_max_v x_below_vdd_min_v g3h_ramp_end_v
 * TRACK time: after the supply's and the reference's end (<<t_bias_s>> s), the last time |V(G3H) - its end value|
 * crosses each tolerance
 let ea = abs(v(xdut.g3h) - v_g3h_v)*(time ge <<t_bias_s>>)
