@@ -59,6 +59,8 @@ OUTPUTS = {"held": ("VOP OUTP VCM 0\nVON OUTN VCM 0", "held at VCM by 0 V source
 CURRENTS = ("i_tail_a", "i_feed_a", "i_sink_a", "idd_a", "idd_gen_a")
 DRAWN = ("tail", "feed", "sink")
 SEEDS = mcspread.SEEDS      # 1...160
+WAVE_FILE = "wave.txt"      # with --wave: the transient's waveforms, in its run folder (never committed)
+WAVE_VECTORS = ("v(vdd)", "v(xdut.g3h)", "v(xdut.x)", "v(xdut.s1)", "v(nbias)")
 
 
 def _node_names():
@@ -151,10 +153,11 @@ def reference_pwl(t_ramp_s, ref_delay_s):
 
 
 def deck(cell, netlist_path, corner_name, iref_a, tol_gm_v, t_ramp_s=T_RAMP_S, seed=None, ref_delay_s=0.0,
-         outputs="held"):
+         outputs="held", wave=False):
     """The power-up transient's text (benches/schematic/ota_powerup.sp); with a seed, the corner's MOS
     section's _mismatch one and `.options seed=N`; the reference's rise delayed by ref_delay_s (0: with the
-    supply). The TRACK time counts from the later end, t_ramp_s + ref_delay_s."""
+    supply). The TRACK time counts from the later end, t_ramp_s + ref_delay_s. With wave, the run also
+    writes WAVE_FILE (time and WAVE_VECTORS, for plot_waves)."""
     cell = otasim.load_cell(cell)
     if not (t_ramp_s > 0 and ref_delay_s >= 0 and 0 < tol_gm_v <= LAND_V):
         raise ValueError(f"t_ramp {t_ramp_s!r} s must be positive, the reference's delay {ref_delay_s!r} s not "
@@ -165,7 +168,8 @@ def deck(cell, netlist_path, corner_name, iref_a, tol_gm_v, t_ramp_s=T_RAMP_S, s
     v = dict(_values(cell, iref_a, seed, True, outputs), t_ramp_s=f"{t_ramp_s:.6g}", t_end_s=f"{t_end:.6g}",
              t_bias_s=f"{t_bias:.6g}", t_ref0_s=f"{ref_delay_s:.6g}", ref_pwl=reference_pwl(t_ramp_s, ref_delay_s),
              t_win_s=f"{T_WIN_S:.6g}", step_s=f"{t_end / N_STEPS:.6g}", tol_gm_v=f"{tol_gm_v:.6g}",
-             tol_1mv_v=f"{LAND_V:.6g}", current_saves=" ".join(otasim._dev_path(d) + "[ids]"
+             tol_1mv_v=f"{LAND_V:.6g}", wave_line=f"wrdata {WAVE_FILE} {' '.join(WAVE_VECTORS)}" if wave
+             else "* no waveform written", current_saves=" ".join(otasim._dev_path(d) + "[ids]"
                                                              for d in probe_devices(cell).values()))
     text = otasim.deck(TEMPLATE, cell, netlist_path, c, v)
     return text if seed is None else mcspread.swap_to_mismatch(text, c["process"])
@@ -274,7 +278,8 @@ def probe_derive(probe_figs, op_figs):
 
 
 def run(cell, netlist_path, corner_name, code, bias_factor, workdir, t_ramp_s=T_RAMP_S, seed=None, tol_gm_v=None,
-        run_tran=kit.run_deck, run_op=mcspread.run_deck_checked, ref_delay_s=0.0, probe=False, outputs="held"):
+        run_tran=kit.run_deck, run_op=mcspread.run_deck_checked, ref_delay_s=0.0, probe=False, outputs="held",
+        wave=False):
     """The power-up at one corner and code (I_ref = otasim.i_ref_a(cell, code, bias_factor)), with a seed
     under mismatch: the transient in workdir/tran, the DC op in workdir/op (run_op reads its log: an
     operating point found only by the transient op fails); with probe, a third run in workdir/probe, the DC op
@@ -284,7 +289,7 @@ def run(cell, netlist_path, corner_name, code, bias_factor, workdir, t_ramp_s=T_
     iref = otasim.i_ref_a(cell, code, bias_factor)
     tol = gm_tolerance_v(cell, corner_name, code) if tol_gm_v is None else tol_gm_v
     w = Path(workdir)
-    tran = run_tran(deck(cell, netlist_path, corner_name, iref, tol, t_ramp_s, seed, ref_delay_s, outputs),
+    tran = run_tran(deck(cell, netlist_path, corner_name, iref, tol, t_ramp_s, seed, ref_delay_s, outputs, wave),
                     w / "tran", tran_names())
     op = run_op(op_deck(cell, netlist_path, corner_name, iref, seed, outputs=outputs), w / "op", op_names())
     out = derive(tran, op, tol)
@@ -293,7 +298,8 @@ def run(cell, netlist_path, corner_name, code, bias_factor, workdir, t_ramp_s=T_
         pr = run_op(op_deck(cell, netlist_path, corner_name, iref, seed, ns, outputs), w / "probe", op_names())
         out.update(probe_derive(pr, op))
     out.update(corner=corner_name, code=int(code), bias_factor=float(bias_factor), i_ref_a=iref, seed=seed,
-               t_ramp_s=t_ramp_s, ref_delay_s=ref_delay_s, outputs=outputs, tol_gm_v=tol, op_trusted=True)
+               t_ramp_s=t_ramp_s, ref_delay_s=ref_delay_s, outputs=outputs, tol_gm_v=tol, op_trusted=True,
+               workdir=str(w))
     return out
 
 
@@ -354,6 +360,49 @@ def seeds_summary(results):
     return out
 
 
+# ---- the plot ----------------------------------------------------------------------------------------------------
+
+def read_wave(path):
+    """{time_s, vdd_v, g3h_v, x_v, s1_v, nbias_v} of a WAVE_FILE (wrdata's pairs of columns); a file with no
+    rows or another number of columns fails."""
+    import numpy as np
+    text = Path(path).read_text()
+    if not text.strip():
+        raise kit.KitError(f"{path}: no waveform rows")
+    d = np.loadtxt(text.splitlines(), ndmin=2)
+    if d.shape[0] < 2 or d.shape[1] != 2 * len(WAVE_VECTORS):
+        raise kit.KitError(f"{path}: {d.shape} is not {2 * len(WAVE_VECTORS)} columns of waveforms")
+    out = {"time_s": d[:, 0]}
+    for j, k in enumerate(("vdd_v", "g3h_v", "x_v", "s1_v", "nbias_v")):
+        out[k] = d[:, 2 * j + 1]
+    return out
+
+
+def plot_waves(records, png):
+    """V(G3H) against the time after the supply's end (top) and |V(G3H) - its end value| with each run's
+    Gm tolerance (bottom), one line a run record (run()'s dict, its workdir holding tran/WAVE_FILE)."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, (a, b) = plt.subplots(2, 1, sharex=True, figsize=(7, 6))
+    for r in records:
+        w = read_wave(Path(r["workdir"]) / "tran" / WAVE_FILE)
+        t_us = (w["time_s"] - r["t_ramp_s"] - r["ref_delay_s"]) * 1e6
+        line, = a.plot(t_us, w["g3h_v"], label=f"{r['corner']}, code {r['code']}")
+        b.semilogy(t_us, abs(w["g3h_v"] - r["end_v"]["g3h"]) + 1e-9, color=line.get_color())
+        b.axhline(r["tol_gm_v"], color=line.get_color(), ls="--", lw=0.8)
+    a.set_ylabel("V(G3H) / V")
+    a.legend()
+    b.set_ylabel("|V(G3H) - end value| / V")
+    b.set_xlabel("time after the supply's end / us (dashed: 0.2 % of Gm)")
+    b.set_ylim(1e-6, 3)
+    b.set_xlim(right=40)
+    fig.tight_layout()
+    fig.savefig(png, dpi=110)
+    plt.close(fig)
+    return Path(png)
+
+
 # ---- the command ----------------------------------------------------------------------------------------------
 
 def _p(name, value, out):
@@ -409,11 +458,27 @@ def print_seeds(results, s, out=sys.stdout):
     _p("landed_all", int(s["landed_all"]), out)
 
 
+def plot_main(argv):
+    """python3 -m jelly_gm.powerup plot OUT.png RUN.json...: plot_waves of run records written with --wave."""
+    if len(argv) < 2:
+        print("usage: python3 -m jelly_gm.powerup plot OUT.png RUN.json...", file=sys.stderr)
+        return 2
+    try:
+        plot_waves([json.loads(Path(p).read_text()) for p in argv[1:]], argv[0])
+    except (kit.KitError, OSError, KeyError, ValueError) as err:
+        print(f"powerup plot: {err}", file=sys.stderr)
+        return 1
+    return 0
+
+
 def main(argv=None):
     """python3 -m jelly_gm.powerup CELL NETLIST --corner C --code N --bias-factor B --workdir D [--seeds N]
     [--jobs J] [--ramp T] [--ref-delay T] [--probe] [--outputs held|free] [--json OUT]: the power-up at one
     corner and code, or over seeds 1...N under mismatch; `name = value` lines. Exit 0 where every run landed,
     2 where one did not, 1 where a run could not be made."""
+    argv = sys.argv[1:] if argv is None else argv
+    if argv[:1] == ["plot"]:
+        return plot_main(argv[1:])
     a = argparse.ArgumentParser(prog="python3 -m jelly_gm.powerup")
     a.add_argument("cell")
     a.add_argument("netlist")
@@ -430,6 +495,7 @@ def main(argv=None):
                    help="also the DC op started near the second state (M3 off, X near the supply, NBIAS at 0 V)")
     a.add_argument("--outputs", choices=sorted(OUTPUTS), default="held",
                    help="held at VCM (CMFB loop open) or shorted with their common mode free (loop closed)")
+    a.add_argument("--wave", action="store_true", help=f"write the transient's waveforms ({WAVE_FILE}) for plot")
     a.add_argument("--json", default=None)
     args = a.parse_args(argv)
     started = datetime.now(timezone.utc)
@@ -437,7 +503,7 @@ def main(argv=None):
     try:
         if args.seeds is None:
             res = run(args.cell, args.netlist, args.corner, args.code, args.bias_factor, args.workdir, args.ramp,
-                      ref_delay_s=args.ref_delay, probe=args.probe, outputs=args.outputs)
+                      ref_delay_s=args.ref_delay, probe=args.probe, outputs=args.outputs, wave=args.wave)
             landed, record = res["landed"], res
         else:
             results = run_seeds(args.cell, args.netlist, args.corner, args.code, args.bias_factor,

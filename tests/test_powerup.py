@@ -320,3 +320,11 @@ def test_outputs_held_or_free(j3, j3_net):
     assert "VOS OUTP OUTN 0" in free and "VOP OUTP VCM 0" not in free
     with pytest.raises(ValueError, match="outputs"):
         powerup.op_deck(j3, j3_net, "tt", 5e-7, outputs="open")
+
+
+@pytest.mark.parametrize("text", ["", "0 1 0 2\n1e-6 1 1e-6 2\n", "0 a 0 1 0 1 0 1 0 1\n"])
+def test_a_garbled_or_short_wave_file_fails(tmp_path, text):
+    f = tmp_path / "wave.txt"
+    f.write_text(text)
+    with pytest.raises((kit.KitError, ValueError)):
+        powerup.read_wave(f)

@@ -79,5 +79,6 @@ else
 end
 print ea_max_v t_track_s t_track_1mv_s
 <<draw_prints>>
+<<wave_line>>
 .endc
 .end
