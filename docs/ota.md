@@ -329,3 +329,188 @@ With the sense the node-CM slope falls from 19.6 V⁻¹ (vcm) to 0.03 V⁻¹, as
 feed of one 1.63 µm finger, gave Gm 6.8 % above it (V_G3 7.6 mV below VCM: the narrow-finger density
 of §11.1); Gm moves about 1.6 % per mV of V_G3, so the sink's current ratio to the feed sets Gm as much
 as the DAC does. docs/models.md §10 holds the tables' model against these figures.
+
+## 12. Power-up and the held gate's first hold
+
+Does the written OTA with the held gate (sense_held) come up at its designed operating point from zero
+supply, with the hold capacitor at 0 V, and how long must TRACK stay high before the first hold
+(*Design review of the channel filter plan*, DR-37 and DR-40; *jelly-gm: architecture*, §2.3, last
+paragraph, and §2.7)? The cell is the 1 Mb/s judged record's candidate (run J3 of *Sizing of the channel
+filter: the optimiser*), written by `python3 -m jelly_gm.cli cell --record docs/sizing_1e6.json
+--candidate --out build/j3n/ota.json --netlist build/j3n/ota.spice` (gate sense_held, NBIAS from its
+generator nbias_gen). Code: jelly_gm/powerup.py; decks: benches/schematic/ota_powerup.sp and
+ota_powerup_op.sp; tests: tests/test_powerup.py.
+
+### 12.1 Method
+
+Two decks of the same elements in the same order, filled by otasim.deck() and bench_values():
+
+* **Power-up** (one transient, `uic`): every node starts at 0 V, G3H included (no operating point is
+  solved; every source is 0 V at t = 0). VDD, the reference's VDDB and the generator's VDDG ramp from 0 V
+  to the corner's vdd over t_ramp (10 µs unless named); VCM, and the inputs tied to it, ramp to 1.4 V
+  alongside; TRACK follows the supply, so the gate tracks throughout. The reference current is an ideal
+  element of the bench, not of the cell: I_B = 100·I_ref·V(REFR)·tanh(V(PBIAS)/0.1 V), V(REFR) a bench
+  control rising 0 → 1 V with the supply (or after a delay, §12.5); the tanh is a mirror output's
+  compliance (the current goes to zero as PBIAS reaches 0 V) and equals 1 at every end point
+  (V(PBIAS) ≥ 1.99 V). I_ref = otasim.i_ref_a(cell, code, b). The nodes are read 60 µs after the later of
+  the supply's and the reference's end.
+* **DC op**: every source at its end value.
+* Outputs **held** at VCM by 0 V sources (CMFB loop open, as the op bench) or **free**: shorted by a 0 V
+  source, their common mode left to the CMFB. The reference diode and the generator carry mm_ok=0 (out of
+  the mismatch draw: one serves every OTA).
+
+Figures, each node n of G3, G3H, X, NCM, NBIAS:
+
+    e_n = V_n(t_end) − V_n(DC op),   landed ⇔ |e_n| ≤ 1 mV for every n (DR-37)              (12.1)
+    t_track = (last time |V_G3H(t) − V_G3H(t_end)| crosses V_tol) − t_bias                     (12.2)
+    V_tol = 0.2 % / s,   s = (1 − 1/N)·(g_m/I_D)_M3                                            (12.3)
+
+t_bias is the supply's (or the delayed reference's) end; s is the slope of ln Gm per volt of M3's gate
+(*jelly-gm: architecture*, §2.3; *Design models of the channel filter*, §4.9), N and M3's g_m/I_D from the
+tables' operating point at the corner and code, so V_tol = 77.4–126.4 µV (table in §12.4); t_track_1mv is
+(12.2) with 1 mV. A run fails (never lands) where a figure is missing or garbled, where a node moved more
+than V_tol/10 over its last 10 µs (not settled), where the two decks drew different devices (the
+threshold shifts of MT1, the feed's and the sink's drain-end units are printed by both and must agree),
+or where ngspice's log shows the DC op found only by its transient op after gmin and source stepping
+failed (mcspread.op_trusted). The probe of a second state (`--probe`) solves the DC op once more from a
+`.nodeset` at the state DR-37 names: X 30 mV below the supply, G3 = G3H 0.5 V below it, NBIAS at 0 V; a
+node more than 1 mV from the plain op would be a second state. Also printed: the largest V(X) − V(S1) of
+the run and the least V(VDD) − V(X) once the supply is up. Options: reltol 10⁻⁶, abstol 10⁻¹⁴ A
+(10⁻¹⁶, the op bench's, stalls the transient while the reference is off and every current is a leakage),
+vntol 10⁻¹⁰ V, 12 printed digits, one ngspice thread (`set num_threads=1`).
+
+Codes and bias factors: the record's simulated landed codes (its judge) and its candidate's bench
+factors: tt 17 / 1.0, ss_hot 25 / 1.11037, ff_cold 11 / 0.846052, sf 17 / 0.994102, fs 17 / 1.00595.
+The DC op at tt (V_G3 1.398268 V, V_X 2.31899 V, V(NBIAS) 0.891503 V, I_DD 1.848103 µA) is the one the
+op bench (ota_op.sp, otasim.op) gives to every printed digit (a scratch run of otasim.op, not named).
+
+### 12.2 Runs
+
+All on commit f10ae42, 2026-12-22 (UTC), ngspice-45, kit ihp-sg13g2, each ngspice run one thread, the seed
+runs on 4 workers; the command is `python3 -m jelly_gm.powerup build/j3n/ota.json build/j3n/ota.spice`
+followed by the arguments below and `--workdir build/pu/PUn --json build/pu/PUn.json`.
+
+| run | start | wall | arguments |
+|---|---|---|---|
+| PU1…PU5 | 22:38:31…22:38:49 | 3–4 s each | `--corner C --code N --bias-factor B --probe --wave` at tt 17 1.0, ss_hot 25 1.11037, ff_cold 11 0.846052, sf 17 0.994102, fs 17 1.00595 |
+| PU6 | 22:38:55 | 113 s | tt 17 1.0 `--probe --seeds 160 --jobs 4` |
+| PU7…PU11 | 22:38:31…22:38:51 | 3–5 s each | as PU1…PU5 with `--outputs free`, without `--wave` |
+| PU12 | 22:40:49 | 127 s | tt 17 1.0 `--probe --outputs free --seeds 160 --jobs 4` |
+| PU13, PU14, PU15 | 22:38:31…22:38:39 | 3–4 s each | tt 17 1.0 `--ramp 1e-6`, `1e-4`, `1e-3` |
+| PU16, PU17, PU18 | 22:38:31…22:38:39 | 3–4 s each | ff_cold 11 0.846052 `--ramp 1e-6` (with `--wave`), `1e-4`, `1e-3` |
+| PU19, PU20 | 22:38:43, 22:38:44 | 5, 4 s | tt, ff_cold `--ref-delay 2e-5 --wave` (the reference rises 10 µs after the supply's end) |
+| PU21 | 22:42:56 | 117 s | ff_cold 11 0.846052 `--seeds 160 --jobs 4` |
+
+Every run landed and exited 0.
+
+### 12.3 Landing at the five corners
+
+e_n of (12.1) in nV (the DC op's own values in V beside them); "probe": the DC op from the nodeset of §12.1.
+
+| run: corner, code, b | DC op V_G3 / V_X / V_NCM / V(NBIAS), V | G3 | G3H | X | NCM | NBIAS | landed | probe |
+|---|---|---|---|---|---|---|---|---|
+| PU1 tt, 17, 1.0 | 1.39827 / 2.31899 / 0.89269 / 0.89150 | +1.63 | +1.61 | +0.48 | −0.08 | −0.01 | yes | the same point |
+| PU7 tt, outputs free | 1.39827 / 2.31899 / 0.89187 / 0.89150 | +0.87 | +0.88 | +0.19 | −0.68 | −0.01 | yes | the same point |
+| PU2 ss_hot, 25, 1.11037 | 1.39861 / 2.23113 / 0.96339 / 0.96244 | +2.43 | +2.46 | +0.32 | −0.05 | −0.02 | yes | the same point |
+| PU8 ss_hot, outputs free | 1.39861 / 2.23113 / 0.96284 / 0.96244 | +1.50 | +1.57 | +0.18 | −0.11 | −0.02 | yes | the same point |
+| PU3 ff_cold, 11, 0.846052 | 1.39795 / 2.39853 / 0.83318 / 0.83187 | +2.23 | +2.25 | +0.60 | −0.08 | −0.02 | yes | the same point |
+| PU9 ff_cold, outputs free | 1.39795 / 2.39853 / 0.83217 / 0.83187 | +2.25 | +2.24 | +0.31 | −1.95 | −0.01 | yes | the same point |
+| PU4 sf, 17, 0.994102 | 1.39831 / 2.29477 / 0.91733 / 0.91618 | +1.41 | +1.40 | +0.38 | −0.06 | −0.01 | yes | the same point |
+| PU10 sf, outputs free | 1.39831 / 2.29477 / 0.91660 / 0.91618 | +2.47 | +2.45 | +0.60 | +0.98 | −0.00 | yes | the same point |
+| PU5 fs, 17, 1.00595 | 1.39822 / 2.34288 / 0.86677 / 0.86553 | +2.06 | +2.03 | +0.52 | −0.05 | −0.01 | yes | the same point |
+| PU11 fs, outputs free | 1.39822 / 2.34288 / 0.86584 / 0.86553 | +1.11 | +1.09 | +0.32 | +0.11 | −0.01 | yes | the same point |
+
+The largest |e_n| is 2.47 nV against 1 mV: the transient ends on the DC op's solution to the solver's
+tolerance. The probe's DC op lies within 1.3 nV of the plain one at every corner. Over 160 seeds (the kit's
+mismatch section, seeds 1…160), e_n in nV, worst (its seed), mean ± σ:
+
+| run | G3 | G3H | X | NCM | NBIAS | landed | DC op from ngspice's own op | probe |
+|---|---|---|---|---|---|---|---|---|
+| PU6 tt, held | +2.89 (145), +1.38 ± 0.74 | +2.87 (145), +1.37 ± 0.74 | +0.70 (41), +0.36 ± 0.14 | −0.08 (30), −0.05 ± 0.01 | −0.03 (50), −0.00 ± 0.01 | 160 of 160 | 160 of 160 | no second state in 160 |
+| PU12 tt, free | +2.86 (18), +1.47 ± 0.75 | +2.82 (18), +1.47 ± 0.75 | +0.70 (18), +0.37 ± 0.13 | +1.60 (59), +0.18 ± 0.67 | −0.03 (93), −0.01 ± 0.01 | 160 of 160 | 160 of 160 (and its probe's) | no second state in 160 |
+| PU21 ff_cold, held | +3.15 (137), +1.41 ± 0.79 | +3.15 (137), +1.41 ± 0.79 | +0.82 (137), +0.37 ± 0.16 | −0.10 (26), −0.08 ± 0.01 | −0.03 (35), −0.01 ± 0.00 | 160 of 160 | 160 of 160 | not run |
+
+Every mismatch run's operating point came from ngspice's DC op: no log of the 480 op runs of PU6, PU12
+and PU21 (and the 320 probes of PU6 and PU12) shows source stepping failed (op_trusted_all = 1).
+
+### 12.4 How long TRACK must stay high
+
+![V(G3H) during the power-up at the five corners (runs PU1…PU5)](powerup_g3h.png)
+
+*V(G3H) against the time after the supply's end (top) and its distance from its end value with each
+corner's V_tol (bottom, dashed); runs PU1…PU5, drawn by `python3 -m jelly_gm.powerup plot
+docs/powerup_g3h.png build/pu/PU1.json … build/pu/PU5.json`.*
+
+G3H does not rise from 0 V after the supply is up, as DR-40 reckoned (≈ 1 µs of slew and τ ≈ 1.1 µs from
+0 V: ≥ 7.4 µs). It rises with the supply and overshoots: while NBIAS is still low the sink draws little,
+and MX pulls G3 up behind X; at the supply's end G3H stands above its point and comes down at a constant
+slope, the sink's current less what MX passes, into the hold cap (1 pF) and MX's gates (at ff_cold 30
+mV/µs over 10…20 µs in PU3's waveform). With X above S1 (M3 then passes the feed's current from X to the
+sources), the time is the overshoot over the sink's current plus a few time constants:
+
+| run | DC op V_G3H, V | V_G3H at the supply's end, V | overshoot, mV | I_sink (DC op), nA | largest V_X − V_S1, mV | V_tol, µV | t_track (0.2 % of Gm), µs | t_track (1 mV), µs |
+|---|---|---|---|---|---|---|---|---|
+| PU1 tt | 1.3983 | 1.6090 | 211 | 89.0 | 114 | 102.4 | 11.33 | 9.03 |
+| PU2 ss_hot | 1.3986 | 1.4181 | 20 | 116.6 | 25 | 126.4 | 5.33 | 3.23 |
+| PU3 ff_cold | 1.3979 | 1.8837 | 486 | 64.4 | 325 | 77.4 | **21.96** | 19.42 |
+| PU4 sf | 1.3983 | 1.6086 | 210 | 88.4 | 114 | 101.6 | 11.36 | 9.05 |
+| PU5 fs | 1.3982 | 1.6095 | 211 | 89.5 | 113 | 103.1 | 11.30 | 9.01 |
+
+With the outputs free the times are the same to 0.06 µs (PU7…PU11). The ramp's time and a late reference
+(t_track from the later end; the least V(VDD) − V(X) once the supply is up):
+
+| run | corner | t_ramp, µs | reference delay, µs | V_G3H at the end, V | largest V_X − V_S1, mV | least V_DD − V_X, mV | t_track, µs | t_track (1 mV), µs |
+|---|---|---|---|---|---|---|---|---|
+| PU13 | tt | 1 | 0 | 1.7522 | 216 | 763 | 15.72 | 13.42 |
+| PU1 | tt | 10 | 0 | 1.6090 | 114 | 875 | 11.33 | 9.03 |
+| PU14 | tt | 100 | 0 | 1.4005 | 35 | 981 | 3.13 | 0.83 |
+| PU15 | tt | 1000 | 0 | 1.3985 | 22 | 981 | 0.75 | 0 |
+| PU19 | tt | 10 | 20 | 1.6050 | 273 | 802 | 11.22 | 8.92 |
+| PU16 | ff_cold | 1 | 0 | 1.9899 | 402 | 798 | **26.43** | 23.89 |
+| PU3 | ff_cold | 10 | 0 | 1.8837 | 325 | 875 | 21.96 | 19.42 |
+| PU17 | ff_cold | 100 | 0 | 1.4023 | 69 | 1201 | 4.04 | 1.50 |
+| PU18 | ff_cold | 1000 | 0 | 1.3983 | 55 | 1201 | 1.63 | 0 |
+| PU20 | ff_cold | 10 | 20 | 1.8828 | 455 | 818 | 21.93 | 19.39 |
+
+Under mismatch (10 µs ramp) t_track spans 10.99…11.61 µs at tt (median 11.34 µs, σ 0.128 µs; PU6) and
+21.18…22.58 µs at ff_cold (median 21.98 µs, σ 0.280 µs; PU21): the seeds add up to 0.62 µs to the
+nominal 21.96 µs. All landed; every one of them lands within 1 mV again long before the run's end.
+
+**TRACK must stay high for at least 27 µs after the supply (and the reference) reach their end values**:
+26.43 µs at ff_cold with a 1 µs ramp (PU16) plus the seeds' 0.62 µs (PU21, at a 10 µs ramp). DR-40's
+settle count of ≥ 8 µs (*jelly-gm: architecture*, §2.7) covers ss_hot only; at tt it is 11.3 µs. This is a
+listed miss (§12.6). The figure scales with the overshoot times the G3 node's capacitance over the sink's
+current: the hold cap (1 pF) is still a placeholder, and the sink runs at I_tail/16.
+
+### 12.5 The second state (DR-37, DR-40)
+
+No run landed elsewhere; no probe found another DC op (5 + 5 corners, 2 × 160 seeds). Once the supply is
+up, X stays at least 763 mV below it in every run (PU13, the 1 µs ramp at tt), also while the reference is
+still off and NBIAS near zero (PU19, PU20: 802 and 818 mV; in PU20's waveform NBIAS is 0.21…0.22 V and G3H
+1.99 V over those 10 µs, the sink off). Why the state of DR-37 (M3 off, X near the supply) does not hold
+here: once the sink draws a current from G3 it comes through MX from X, so G3 = X − V_SG(MX) and M3, whose
+gate is G3 (tracking) and whose source is X wherever X stands above S1 and S2, has V_SG ≈ V_SG(MX) and
+conducts: X is pulled back to the sources. On S1's cell the sink's gate was NCM, which the loads' mismatch
+could pull low and the sink with it; NBIAS now comes from the generator on PBIAS, so the sink runs whenever
+the tails do. No start-up path was added: jelly_gm/cell.py and jelly_gm/netlist.py are unchanged. The
+probe is a `.nodeset`: it shows that ngspice's DC op returns to the designed point from that neighbourhood,
+not that no other solution exists.
+
+### 12.6 Misses, weaknesses and what was not run
+
+* **Listed miss**: TRACK time 21.96 µs at ff_cold (PU3), 26.43 µs with a 1 µs ramp (PU16), against
+  DR-40's settle count of 8 µs: tests/test_powerup.py::test_track_time_within_dr40_settle_count_at_ff_cold,
+  a strict xfail. The FSM's settle count (not written yet) must cover ≥ 27 µs from the supply's end, or the
+  G3 node must slew faster (its capacitance, the sink's current during reset).
+* The reference is an ideal current of the bench rising with the supply (or 10 µs late); the block's
+  constant-gm bias and its own start-up are not in the bench, and VCM is an ideal ramp.
+* Schematic netlist only; the extracted cell was not run. Seeds at tt (held and free) and ff_cold
+  (held) only; the other corners nominal only.
+* The hold itself (TRACK falling) and the calibration bench from reset (DR-40's second test) were not run;
+  there is no RTL yet.
+* I_DD at the run's end differs from the DC op's by up to 2.3·10⁻⁴ (PU16, a 1 µs ramp; ≤ 6·10⁻⁵ in the
+  other runs) while every judged node is settled: some unjudged node is still moving; currents are reported
+  (error_rel_*), not judged.
+* The other benches' ngspice runs (otasim, mcspread, linesim) run two threads each: ngspice-45 is built
+  with OpenMP and its own num_threads (2) overrides kit.run_env's OMP_NUM_THREADS=1; only these two decks
+  set `num_threads=1`.
