@@ -431,7 +431,8 @@ mismatch section, seeds 1…160), e_n in nV, worst (its seed), mean ± σ:
 | PU21 ff_cold, held | +3.15 (137), +1.41 ± 0.79 | +3.15 (137), +1.41 ± 0.79 | +0.82 (137), +0.37 ± 0.16 | −0.10 (26), −0.08 ± 0.01 | −0.03 (35), −0.01 ± 0.00 | 160 of 160 | 160 of 160 | not run |
 
 Every mismatch run's operating point came from ngspice's DC op: no log of the 480 op runs of PU6, PU12
-and PU21 (and the 320 probes of PU6 and PU12) shows source stepping failed (op_trusted_all = 1).
+and PU21 (and the 320 probes of PU6 and PU12) shows gmin or source stepping failed; each found its point
+by dynamic gmin stepping (op_trusted_all = 1, and a search of the logs).
 
 ### 12.4 How long TRACK must stay high
 
@@ -474,7 +475,7 @@ With the outputs free the times are the same to 0.06 µs (PU7…PU11). The ramp'
 
 Under mismatch (10 µs ramp) t_track spans 10.99…11.61 µs at tt (median 11.34 µs, σ 0.128 µs; PU6) and
 21.18…22.58 µs at ff_cold (median 21.98 µs, σ 0.280 µs; PU21): the seeds add up to 0.62 µs to the
-nominal 21.96 µs. All landed; every one of them lands within 1 mV again long before the run's end.
+nominal 21.96 µs.
 
 **TRACK must stay high for at least 27 µs after the supply (and the reference) reach their end values**:
 26.43 µs at ff_cold with a 1 µs ramp (PU16) plus the seeds' 0.62 µs (PU21, at a 10 µs ramp). DR-40's
