@@ -277,8 +277,9 @@ def test_j3_powers_up_at_tt(j3, j3_net, tmp_path):
     assert abs(r["op_v"]["g3h"] - r["op_v"]["g3"]) < 1e-6
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss (docs/ota.md §12.4, run PU3): at ff_cold, code 11, the TRACK time "
-                   "after a 10 us ramp is 22 us, past DR-40's settle count of 8 us (architecture §2.7)")
+@pytest.mark.xfail(strict=True, reason="listed miss (docs/ota.md §12.4, §12.6; runs PU3, PU16): at ff_cold, code 11, "
+                   "the TRACK time after a 10 us ramp is 21.96 us (26.43 us after a 1 us ramp), past DR-40's settle "
+                   "count of 8 us (architecture §2.7)")
 def test_track_time_within_dr40_settle_count_at_ff_cold(j3, j3_net, tmp_path):
     """ngspice runs: 2. V(G3H) within 0.2 % of Gm of its end value no later than 8 us after the supply's end."""
     r = powerup.run(j3, j3_net, "ff_cold", 11, j3["bench"]["bias_factor"]["ff_cold"], tmp_path)
