@@ -1963,22 +1963,33 @@ def final_line(chosen, workdir, spec, margins=None):
             "needed_pbias_us": 1e6 * SETTLE_TAUS * ln["tau_s"], "wait_us": wait_us, "kept_wait_us": wait_us - m}
 
 
-def spread_check(chosen, workdir, seeds, jobs, spec, margins=None):
-    """DR-34: the chosen design's sigma/mean of one OTA's Gm by ngspice over `seeds` fixed seeds at tt at tt's
-    simulated code, the bench's reference out of the draw (jelly_gm.mcspread), against the model's; the
-    mismatch row with the simulated sigma, and whether the row's margin covers the estimate's uncertainty
-    (the row's move when sigma rises by its relative standard error 1/sqrt(2(n - 1)))."""
+SPREAD_BENCHES = ("held", "shorted")   # the 160-seed check's output conditions (mcspread.OUTPUTS; DR-35)
+
+
+def spread_check(chosen, workdir, seeds, jobs, spec, margins=None, benches=SPREAD_BENCHES, run=None):
+    """DR-34, DR-35, DR-36: the chosen design's sigma/mean of one OTA's Gm by ngspice over `seeds` fixed seeds at
+    tt at tt's simulated code, the bench's reference and the NBIAS generator out of the draw (jelly_gm.mcspread),
+    on each output condition of `benches` (outputs held at VCM, the CMFB loop open; outputs shorted, their common
+    mode left to the CMFB); the mismatch row with the larger of the simulated sigmas (the bench it came from is
+    `outputs`), whether the row's margin covers the estimate's uncertainty (the row's move when sigma rises by its
+    relative standard error 1/sqrt(2(n - 1))), and the loop's sigma (the contributions' where the judge took
+    them, else the model's) against each bench's 95 % interval."""
     from jelly_gm import mcspread, otasim
+    from jelly_gm import netlist as netmod
     f = chosen["full"]
     cell = otasim.load_cell(f["params"])
     tt = f["corners"]["tt"]
-    from jelly_gm import netlist as netmod
     path = Path(workdir) / "ota.spice"            # Gm at 1 kHz: the S1/S2 wiring is left out
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(netmod.ota_subckt(cell))
-    gms = mcspread.gm_samples(cell, path, "tt", float(cell["bench"]["bias_factor"]["tt"]), int(tt["code"]),
-                              mcspread.SEEDS[:seeds], Path(workdir), jobs=max(1, jobs))
-    st = mcspread.sigma_over_mean(gms)
+    kw = {} if run is None else {"run": run}
+    by = {}
+    for b in benches:
+        gms = mcspread.gm_samples(cell, path, "tt", float(cell["bench"]["bias_factor"]["tt"]), int(tt["code"]),
+                                  mcspread.SEEDS[:seeds], Path(workdir) / b, jobs=max(1, jobs), outputs=b, **kw)
+        by[b] = dict(mcspread.sigma_over_mean(gms), runs=len(gms))
+    worst = max(by, key=lambda b: (by[b]["sigma_over_mean"], b))
+    st = by[worst]
     v = f["variables"]
     units = f["units"]
     k = chosen["k"]
@@ -1987,14 +1998,21 @@ def spread_check(chosen, workdir, seeds, jobs, spec, margins=None):
         return mismatch_row(np.array(tt["gm_code_s"]), tt["code"], sig, k, f["spread"]["sigma_cm_draw_v"],
                             f["spread"].get("slope_sim_per_v", f["spread"]["slope_per_v"]), threshold_factor(units),
                             dac=(v["dac_k0"], dac_weights(v["dac_coarse"]), f["dac"]["sigma_unit_rel"]))["pct"]
-    s_sim, s_mod = st["sigma_over_mean"], f["spread"]["per_ota"]
+    s_sim = st["sigma_over_mean"]
+    s_loop = f["spread"]["per_ota"]
+    s_mod = f["spread"].get("model_per_ota", s_loop)
     m = dict(MARGINS if margins is None else margins)["cutoff_error_mismatch"]
     move = row(s_sim * (1 + st["uncertainty_rel"])) - row(s_sim)
     with_sim = row(s_sim)
     lim = spec["rows"]["cutoff_error_mismatch"]["max"]
-    return {"seeds": seeds, "corner": "tt", "code": int(tt["code"]), "runs": len(gms), "sigma_over_mean_sim": s_sim,
-            "sigma_over_mean_model": s_mod, "ratio_model_over_sim": s_mod / s_sim, "uncertainty_rel": st["uncertainty_rel"],
-            "ci95": st.get("ci95"), "mean_gm_s": st["mean_s"],
+    return {"seeds": seeds, "corner": "tt", "code": int(tt["code"]), "runs": sum(x["runs"] for x in by.values()),
+            "outputs": worst, "sigma_over_mean_sim": s_sim, "sigma_over_mean_model": s_mod,
+            "ratio_model_over_sim": s_mod / s_sim, "sigma_over_mean_loop": s_loop,
+            "loop_source": f["spread"].get("source", "model"),
+            "loop_inside_ci95": {b: bool(x["ci95"][0] <= s_loop <= x["ci95"][1]) for b, x in by.items()},
+            "by_outputs": {b: {"sigma_over_mean": x["sigma_over_mean"], "ci95": list(x["ci95"]),
+                               "mean_gm_s": x["mean_s"], "n": x["n"]} for b, x in by.items()},
+            "uncertainty_rel": st["uncertainty_rel"], "ci95": st.get("ci95"), "mean_gm_s": st["mean_s"],
             "cutoff_error_mismatch_pct_with_sim_sigma": with_sim,
             "cutoff_error_mismatch_met_with_sim_sigma": with_sim <= lim - m,
             "row_move_at_one_standard_error_pct": move, "margin_pct": m, "margin_covers_uncertainty": m >= move}

@@ -328,3 +328,39 @@ def test_a_failed_contributions_run_fails_the_candidate(case, tmp_path):
         raise kit.KitError("ngspice exited 1 (test double)")
     (figs, cons, sim, err), _ = _judge(case, tmp_path, spread=broken)
     assert err is not None and "exited 1" in err and cons["ngspice_judge"][2] == jg.FAILED_G
+
+
+# ---- the chosen design's 160-seed check on both benches (optimize.spread_check; DR-34, DR-35) ---------------
+
+def _mc_run(held_rel, shorted_rel, fail_seed=None):
+    """A stand-in of one mismatch run: Gm = 6 uS (1 + rel x z(seed)), z fixed by the seed (+-1 alternating with a
+    slow ramp), rel the bench's (the deck's VSH line: shorted)."""
+    import re
+
+    def run(text, workdir, names):
+        seed = int(re.search(r"^\.options seed=(\d+)", text, re.M).group(1))
+        if seed == fail_seed:
+            raise kit.KitError("ngspice exited 1 (test double)")
+        rel = shorted_rel if re.search(r"^VSH OUTP OUTN 0", text, re.M) else held_rel
+        z = (1 if seed % 2 else -1) * (0.5 + (seed % 7) / 7)
+        return {"gm_re_s": 6e-6 * (1 + rel * z), "gm_im_s": 0.0}
+    return run
+
+
+@pytest.mark.parametrize("held, shorted, worst", [(0.012, 0.010, "held"), (0.010, 0.012, "shorted")])
+def test_the_spread_check_takes_the_larger_bench_in_both_orders(case, tmp_path, held, shorted, worst):
+    (figs, _, _, err), _ = _judge(case, tmp_path / "j")
+    assert err is None
+    chosen = {"full": figs, "k": case["k"]}
+    sc = optimize.spread_check(chosen, tmp_path / "mc", 20, 1, case["spec"], run=_mc_run(held, shorted))
+    assert sc["outputs"] == worst and set(sc["by_outputs"]) == {"held", "shorted"} and sc["runs"] == 40
+    big = sc["by_outputs"][worst]["sigma_over_mean"]
+    assert sc["sigma_over_mean_sim"] == big > sc["by_outputs"][{"held": "shorted", "shorted": "held"}[worst]]["sigma_over_mean"]
+    assert sc["loop_source"] == "contributions" and set(sc["loop_inside_ci95"]) == {"held", "shorted"}
+
+
+def test_a_failed_seed_fails_the_spread_check(case, tmp_path):
+    (figs, _, _, err), _ = _judge(case, tmp_path / "j")
+    with pytest.raises(kit.KitError, match="seed 7"):
+        optimize.spread_check({"full": figs, "k": case["k"]}, tmp_path / "mc", 20, 1, case["spec"],
+                              run=_mc_run(0.01, 0.01, fail_seed=7))
