@@ -37,10 +37,13 @@ device and corner, in parallel; about 45 s on 8 cores); `make charts` redraws do
                                         # the record's OTA, schema v2 and netlist (docs/ota.md §11)
     jelly-gm match build/cell/ota.json build/cell/ota.spice --code 16 --outputs held
                                         # sigma/mean of its Gm device by device (docs/models.md §15)
+    python3 -m jelly_gm.powerup build/cell/ota.json build/cell/ota.spice --corner tt --code 16 --bias-factor 1 --workdir build/pu
+                                        # the held OTA's power-up from 0 V supply (docs/ota.md §12)
 
 `make` runs `jelly-gm size` at RATE (default 1e6 b/s) with JOBS worker processes (default 8,
 one a (k, start) pair, four starts a k, one for each gate option of M3), every candidate written and
-judged by ngspice at the five corners (docs/sizing.md §2.12): about half an hour on 8 cores and some
+judged by ngspice at the five corners, σ/mean of Gm by its device-by-device contributions
+(docs/sizing.md §2.12, §2.14): about half an hour on 8 cores and some
 6 000 ngspice runs (runs J2, J3 of docs/sizing.md §6); `jelly-gm size --model-only` is the model alone
 (a study, never a design). `make test` does not need its record.
 
