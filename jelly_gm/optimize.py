@@ -1931,12 +1931,14 @@ def judged_record(chosen, counter):
                       "idd_cell_a": c["idd_cell_a"], "idd_block_a": f["corners"][n]["idd_a"],
                       "thd_db": c["thd_db"], "replica_err_pct": c["replica_err_pct"],
                       "node_cm": c["node_cm"], "all_saturated": c["all_saturated"],
-                      "not_saturated": c["not_saturated"], "runs": c["runs"]}
+                      "not_saturated": c["not_saturated"], "runs": c["runs"],
+                      "vcm_minus_vg3_v": {str(k): v for k, v in (c.get("vcm_minus_vg3_v") or {}).items()},
+                      "idd_gen_a": c.get("idd_gen_a", 0.0), "v_nbias_v": c.get("v_nbias_v")}
     return {"judged": True, "by": "ngspice on the written cell's schematic netlist with the S1/S2 wiring annotated "
                                   "from the first OTA's extracted cell (jelly_gm/judge.py, jelly_gm/wiring.py)",
             "netlist_sha256": sim["netlist_sha256"], "v_ref_v": sim["v_ref_v"], "simulated": corners,
             "line": sim["line"], "model_vs_sim": jg.compare(f), "model": f["model_figures"],
-            "mismatch_pct_sim_landing": f["mismatch"]["pct"],
+            "mismatch_pct_sim_landing": f["mismatch"]["pct"], "spread": sim.get("spread"),
             "candidates_judged": counter.get("judged", 0), "judge_failed": counter.get("judge_failed", 0),
             "ngspice_runs": counter.get("ngspice_runs", 0)}
 
