@@ -12,7 +12,7 @@ import pytest
 from jelly_gm import cell, kit, mcspread, netlist, otasim, powerup
 
 ROOT = Path(__file__).resolve().parent.parent
-J3 = ROOT / "docs" / "sizing_1e6.json"
+J3 = ROOT / "tests" / "cases" / "sizing_1e6_j3.json"   # run J3's record (tests/cases/j3_candidate_ota.md)
 TOL = 1e-4                      # a Gm tolerance of 0.1 mV for the made-up runs
 OP_V = {"g3": 1.398, "g3h": 1.398, "x": 2.319, "ncm": 0.8927, "nbias": 0.8915, "s1": 2.319, "pbias": 2.359,
         "outp": 1.4}

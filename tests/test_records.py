@@ -58,11 +58,19 @@ def test_the_gate_option_and_an_infeasible_result_say_why(record):
 # ---- listed misses (docs/sizing.md section 2.13): the model against ngspice at the chosen designs ----------------
 # Each case states what a mended model must show; it fails today (strict xfail), so it stays in as a listed miss.
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the model's sigma/mean of Gm is 0.38-0.53 of the 160-seed "
-                                       "figure at the sensed designs (J3, J05, J20; docs/sizing.md 2.13)")
-def test_the_model_sigma_is_within_25_percent_of_160_seeds(record):
-    _, r = record
-    assert abs(r["spread_check"]["ratio_model_over_sim"] - 1) <= 0.25
+SIGMA_MISS = pytest.mark.xfail(strict=True, reason="listed miss: the model's sigma/mean of Gm is 0.38-0.53 of the "
+                               "160-seed figure at the sensed designs with the sink on NCM (J05, J20; docs/sizing.md "
+                               "2.13); these records are not re-made on the NBIAS circuit")
+
+
+@pytest.mark.parametrize("name", [pytest.param("5e5", marks=SIGMA_MISS), "1e6", pytest.param("2e6", marks=SIGMA_MISS)])
+def test_the_loops_sigma_is_within_25_percent_of_160_seeds(name):
+    """The loop's sigma (run R2 on: the contributions', docs/sizing.md 2.14) against the 160 seeds' at the chosen
+    design: 1e6 (R2) 1.4315 % against 1.4202 %, inside the seeds' 95 % interval too."""
+    r = json.loads((ROOT / "docs" / f"sizing_{name}.json").read_text())
+    sc = r["spread_check"]
+    assert abs(sc["ratio_model_over_sim"] - 1) <= 0.25
+    assert sc["ci95"][0] <= sc["sigma_over_mean_model"] <= sc["ci95"][1]
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss: THD of the held gate 3-13.5 dB off ngspice, the held replica's "

@@ -37,7 +37,7 @@ device and corner, in parallel; about 45 s on 8 cores); `make charts` redraws do
                                         # the record's OTA, schema v2 and netlist (docs/ota.md §11)
     jelly-gm match build/cell/ota.json build/cell/ota.spice --code 16 --outputs held
                                         # sigma/mean of its Gm device by device (docs/models.md §15)
-    jelly-gm cell --record docs/sizing_1e6.json --out build/held/ota.json --netlist build/held/ota.spice
+    jelly-gm cell --record docs/sizing_1e6.json --candidate --out build/held/ota.json --netlist build/held/ota.spice
     python3 -m jelly_gm.powerup build/held/ota.json build/held/ota.spice --corner tt --code 18 --bias-factor 1 --workdir build/pu
                                         # the held OTA's power-up from 0 V supply (docs/ota.md §12)
 

@@ -1305,7 +1305,7 @@ Each deck runs one transient (221 µs). The lines' window runs from t_step to t_
 
 ### 14.3 Figures
 Cell build/j3n/ota.json, written by `python3 -m jelly_gm.cli cell --record docs/sizing_1e6.json --candidate
---out build/j3n/ota.json --netlist build/j3n/ota.spice` (the 1 Mb/s record's candidate, gate sense_held).
+--out build/j3n/ota.json --netlist build/j3n/ota.spice` (the 1 Mb/s record's candidate, gate sense_held) (run J3's record; since run R2 took docs/sizing_1e6.json it is tests/cases/sizing_1e6_j3.json).
 k = 2. Step 16 → 8: this is DR-38's case and also the SAR's largest jump (largest_jump_codes). The jump is
 0.2273 against the new current; the finest step is 1/72 = 1.389 %, so the tolerance is 0.139 %. ngspice-45,
 two runs at a time, two decks each:

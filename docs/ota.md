@@ -357,7 +357,7 @@ The op bench prints its current `idd_gen_a` and `v_nbias_v`. A cell with the gat
 no port and no generator.
 
 Runs on J3's candidate (the 1 Mb/s judged record's OTA, `jelly-gm cell --record docs/sizing_1e6.json
---candidate`; each corner at its bias factor and at the record's landed code):
+--candidate` (run J3's record; since run R2 took docs/sizing_1e6.json it is tests/cases/sizing_1e6_j3.json); each corner at its bias factor and at the record's landed code):
 NB0 on the circuit before this change (commit ea7685b, sink on NCM) and NB2 on this one (2026-12-22
 21:45 UTC, one op run a corner and code, scratch script over otasim.op):
 
@@ -395,7 +395,7 @@ supply, with the hold capacitor at 0 V, and how long must TRACK stay high before
 (*Design review of the channel filter plan*, DR-37 and DR-40; *jelly-gm: architecture*, §2.3, last
 paragraph, and §2.7)? The cell is the 1 Mb/s judged record's candidate (run J3 of *Sizing of the channel
 filter: the optimiser*), written by `python3 -m jelly_gm.cli cell --record docs/sizing_1e6.json
---candidate --out build/j3n/ota.json --netlist build/j3n/ota.spice` (gate sense_held, NBIAS from its
+--candidate --out build/j3n/ota.json --netlist build/j3n/ota.spice` (run J3's record; since run R2 took docs/sizing_1e6.json it is tests/cases/sizing_1e6_j3.json) (gate sense_held, NBIAS from its
 generator nbias_gen). Code: jelly_gm/powerup.py; decks: benches/schematic/ota_powerup.sp and
 ota_powerup_op.sp; tests: tests/test_powerup.py.
 

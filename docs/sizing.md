@@ -28,7 +28,7 @@ the binding row (§7), what the optimiser leaves out (§8), and the designs judg
 | PH1 | a scratch script: the full model's phase at the starts "plan's fixes" and "first OTA" (k = 1) with the wiring estimate (c11285c) and with the annotation (715ac1b), against J1's and J2's pass-0 ngspice runs | 16:09–16:35 |
 | J2 | the same command on commit 715ac1b (the annotation in the model's phase, even m3_series for a sensed gate): attempt 2; the search and the 160 seeds ran, then writing the record failed (a numpy bool in a late part, mended in 198bda5); its log is what is left | 16:12:30–16:39:15 |
 | SM1 | `python3 -m jelly_gm.cli size --rate 1e6 --k 1 2 --starts "first OTA" --passes 1 --popsize 3 --maxiter 1 --mc-seeds 8 --jobs 8` on 198bda5: a smoke run of the polish and the record's write (92 s, infeasible; not a sizing) | 16:45:11–16:46:43 |
-| J3 | `python3 -m jelly_gm.cli size --rate 1e6 --jobs 8 --out … --judge-dir …` on 198bda5 (J2's search, then the polish of a chosen cross-try): attempt 3; its record is docs/sizing_1e6.json | 16:46:50–18:35:18 |
+| J3 | `python3 -m jelly_gm.cli size --rate 1e6 --jobs 8 --out … --judge-dir …` on 198bda5 (J2's search, then the polish of a chosen cross-try): attempt 3; its record was docs/sizing_1e6.json until run R2, now tests/cases/sizing_1e6_j3.json | 16:46:50–18:35:18 |
 | J05 | the same at `--rate 5e5`, beside J3 and J20 on the same 8 cores; its record is docs/sizing_5e5.json | 16:54:31–18:29:14 |
 | J20 | the same at `--rate 2e6 --jobs 4` (memory: three sizings of 8 workers would not fit 23 GB), beside J3, J05 and a CI run; its record is docs/sizing_2e6.json | 18:01:32–19:01:38 |
 
@@ -703,7 +703,7 @@ same design. No design below is feasible by its simulated figures; each record n
 its best figure and its closest candidate (never a design). The chosen designs' rows and figures are
 in the records (docs/sizing_1e6.json, docs/sizing_5e5.json, docs/sizing_2e6.json).
 
-### 9.1 1 Mb/s (run J3, docs/sizing_1e6.json)
+### 9.1 1 Mb/s (run J3, tests/cases/sizing_1e6_j3.json; docs/sizing_1e6.json until run R2)
 fc 988.8 kHz. Chosen: k = 2, the design of k = 4's search (a cross-try), the gate held (sense_held),
 M3 as 2 units, W_pair 166.9 µm, L_pair 0.789 µm, ρ 0.201, C1 0.906 pF, C12 12.2 fF, k0 34 units,
 q = 2. Infeasible: **thd@ff_cold −39.42 dB** by ngspice against the kept −42 dB (the specification's
