@@ -116,6 +116,10 @@ TT_CODE = 18                  # tt's target on code 18's Gm: its edges 17|18 and
 # is 128 periods (30 us): the line bench with PBIAS, NBIAS and the hold (docs/models.md section 14, runs LN1-LN4)
 # read 6 tau of the slower line 28.97 us at ss_hot and 27.96 us at tt at J3's candidate, past 64 periods' 15 us
 FSM_SETTLE_PERIODS = 128
+# after reset TRACK stays high for FSM_TRACK_PERIODS before the first hold (DR-40, architecture §2.7): the power-up
+# bench (docs/ota.md section 12) read V(G3H) settled to 0.2 % of Gm 47.4 us after a 1 us supply ramp at ff_cold at
+# run R2's design (42.7 us after a 10 us ramp), past the 30 us of FSM_SETTLE_PERIODS: 256 periods, 60 us
+FSM_TRACK_PERIODS = 256
 T_REF_S = 15e-6 / 64
 SETTLE_TAUS = 6.0             # DR-31: the wait covers >= 6 tau of the tail line
 

@@ -287,15 +287,28 @@ def test_track_time_within_dr40_settle_count_at_ff_cold(j3, j3_net, tmp_path):
     assert r["t_track_s"] <= 8e-6
 
 
+R2 = ROOT / "docs" / "sizing_1e6.json"                # run R2's record (docs/sizing.md section 9.6)
+
+
+@pytest.fixture(scope="module")
+def r2(tmp_path_factory):
+    c = cell.from_record(R2, candidate=True)
+    d = tmp_path_factory.mktemp("r2")
+    (d / "ota.spice").write_text(netlist.ota_subckt(c))
+    return c, d / "ota.spice"
+
+
+@pytest.mark.parametrize("which, code", [("j3", 11), ("r2", 11)])
 @pytest.mark.parametrize("t_ramp_s", [1e-6, 10e-6])
-def test_track_time_within_the_fsms_settle_count_at_ff_cold(j3, j3_net, tmp_path, t_ramp_s):
-    """ngspice runs: 2 each. The design's wait before the first hold: TRACK high through reset and for the FSM's
-    settle count, FSM_SETTLE_PERIODS x T_REF_S = 128 x 15/64 us = 30 us (jelly_gm.optimize; architecture §2.7):
-    V(G3H) within 0.2 % of Gm of its end value by then, after a 1 us and a 10 us supply ramp (runs PU16, PU3:
-    26.43 and 21.96 us)."""
+def test_track_time_within_the_fsms_first_hold_count_at_ff_cold(j3, j3_net, r2, tmp_path, t_ramp_s, which, code):
+    """ngspice runs: 2 each. The design's wait before the first hold: TRACK high through reset and for
+    FSM_TRACK_PERIODS x T_REF_S = 256 x 15/64 us = 60 us (jelly_gm.optimize; architecture §2.7): V(G3H) within
+    0.2 % of Gm of its end value by then, at ff_cold after a 1 us and a 10 us supply ramp, on J3's candidate
+    (runs PU16, PU3: 26.43 and 21.96 us) and on run R2's (PU23, PU22: 47.4 and 42.7 us)."""
     from jelly_gm import optimize
-    wait_s = optimize.FSM_SETTLE_PERIODS * optimize.T_REF_S
-    r = powerup.run(j3, j3_net, "ff_cold", 11, j3["bench"]["bias_factor"]["ff_cold"], tmp_path, t_ramp_s=t_ramp_s)
+    wait_s = optimize.FSM_TRACK_PERIODS * optimize.T_REF_S
+    c, net = (j3, j3_net) if which == "j3" else r2
+    r = powerup.run(c, net, "ff_cold", code, c["bench"]["bias_factor"]["ff_cold"], tmp_path, t_ramp_s=t_ramp_s)
     assert r["landed"]
     assert r["t_track_s"] <= wait_s
 

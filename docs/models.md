@@ -1635,3 +1635,28 @@ each of them (m3, mx_bias, mx). Its terms read 10 %, 15 % and 19 % low and its t
 judge takes σ/mean from the contributions in every judged pass and the reduced model is corrected at the
 anchor by their ratio (docs/sizing.md §2.14), so the search holds the right slope in M3's and the sense's
 areas. The feed (0.057 %) and the pair (0.006 %) lie below a tenth and are not in the model.
+
+### 15.8 Run R2's design (the re-sized 1 Mb/s candidate, runs MN4, MN5)
+
+Run R2's closest candidate (docs/sizing_1e6.json, `jelly-gm cell --record docs/sizing_1e6.json --candidate`;
+docs/sizing.md §9.6), tt, its landed code 18, b = 1; 2026-12-22 23:38 UTC on 454cbbb: `jelly-gm match … --code
+18 --outputs held` (MN4) and `--outputs shorted` (MN5); the 160 seeds are R2's own spread check (held) and
+its loop figure the judge's contributions in R2.
+
+| group | contributions, held (MN4) | shorted (MN5) | share of the variance |
+|---|---|---|---|
+| degen (M3) | 1.260 % | 1.260 % | 77.5 % |
+| shifter (MX) | 0.541 % | 0.541 % | 14.3 % |
+| sink (MK) | 0.394 % | 0.394 % | 7.6 % |
+| tail | 0.099 % | 0.099 % | 0.5 % |
+| feed | 0.056 % | 0.056 % | 0.2 % |
+| pair | 0.012 % | 0.012 % | 0.01 % |
+| loads, CMFB | 0.00001 % | – | 0 |
+| **root sum of squares** | **1.4315 %** | **1.4315 %** | |
+| 160 seeds, held (R2's spread check) | 1.420 % (95 %: 1.264…1.576 %) | | |
+
+The sum lies inside the seeds' interval (1.008 of the seeds' figure): the second design of DR-36. The
+shorted bench's 160 seeds were not run at this design (they read the held figure to four digits at J3's
+candidate, §15.7, and the contributions read the same on both benches here). M3 carries three quarters of
+the variance: the search holds M3 small because its composite excess phase binds (docs/sizing.md §9.6).
+Chart: docs/sigma_gm_r2_held.png (MN4).

@@ -579,3 +579,28 @@ not that no other solution exists.
 * The other benches' ngspice runs (otasim, mcspread, linesim) run two threads each: ngspice-45 is built
   with OpenMP and its own num_threads (2) overrides kit.run_env's OMP_NUM_THREADS=1; only these two decks
   set `num_threads=1`.
+
+### 12.7 Run R2's design (runs PU22–PU24)
+
+The same bench on run R2's closest candidate (docs/sizing_1e6.json `--candidate`, docs/sizing.md §9.6), each
+corner at R2's landed code and bias factor, 2026-12-22 23:40–23:43 UTC on 454cbbb (/tmp scripts calling
+`python3 -m jelly_gm.powerup` as in §12.2): PU22 the five corners (10 µs ramp, outputs held), PU23 ff_cold with
+a 1 µs ramp, PU24 160 seeds at tt (jobs 6, 116 s).
+
+| corner (code) | worst node error | TRACK time (0.2 % of Gm) | TRACK time (1 mV) |
+|---|---|---|---|
+| tt (18) | 2.4 nV | 24.73 µs | 22.19 µs |
+| ss_hot (25) | 3.8 nV | 14.83 µs | 12.51 µs |
+| ff_cold (11) | 1.4 nV | 42.75 µs (47.38 µs after a 1 µs ramp, PU23) | 39.84 µs (44.47 µs) |
+| sf (18) | 2.0 nV | 24.81 µs | 22.25 µs |
+| fs (18) | 0.6 nV | 24.65 µs | 22.12 µs |
+
+PU24: 160 of 160 seeds land (worst node error 3.10 nV, seed 25), every DC op ngspice's own; TRACK time
+24.27…25.27 µs (median 24.73 µs, σ 0.18 µs). No second state at this design either.
+
+The TRACK time at ff_cold passes the FSM's 30 µs settle count: MX here is 8 units of 203 µm against J3's
+6 of 125 µm, so G3's node holds more charge for the sink to remove. The first hold after reset therefore has
+a count of its own, FSM_TRACK_PERIODS = 256 periods (60 µs; jelly_gm/optimize.py), which covers 47.38 µs
+plus the seeds' spread at tt (1.0 µs) with 11.6 µs to spare; tests/test_powerup.py holds both designs at
+ff_cold after a 1 µs and a 10 µs ramp against it. The loop does not run the power-up: a later design is
+held to it only by this test and the record's cell.

@@ -31,6 +31,8 @@ the binding row (§7), what the optimiser leaves out (§8), and the designs judg
 | J3 | `python3 -m jelly_gm.cli size --rate 1e6 --jobs 8 --out … --judge-dir …` on 198bda5 (J2's search, then the polish of a chosen cross-try): attempt 3; its record was docs/sizing_1e6.json until run R2, now tests/cases/sizing_1e6_j3.json | 16:46:50–18:35:18 |
 | J05 | the same at `--rate 5e5`, beside J3 and J20 on the same 8 cores; its record is docs/sizing_5e5.json | 16:54:31–18:29:14 |
 | J20 | the same at `--rate 2e6 --jobs 4` (memory: three sizings of 8 workers would not fit 23 GB), beside J3, J05 and a CI run; its record is docs/sizing_2e6.json | 18:01:32–19:01:38 |
+| R1 | `python3 -m jelly_gm.cli size --rate 1e6 --jobs 5 --out build/r1.json --judge-dir build/judge_r1` on 2cbcd06 (the sink on NBIAS, the generator's current; σ the model's in the loop, the FSM's wait 64 periods): attempt 1 of §9.6, beside three other jobs' ngspice runs; record kept in its run folder, not committed | 21:37:56–22:33:15 |
+| R2 | `python3 -m jelly_gm.cli size --rate 1e6 --jobs 8 --out build/r2.json --judge-dir build/judge_r2` on 7c9dd0c (σ by contributions in every judged pass, §2.14; the FSM's wait 128 periods): attempt 2 of §9.6; its record is docs/sizing_1e6.json (copied unchanged) | 22:42:33–23:35:03 |
 
 J3, J05 and J20 ran the Makefile rule's command with the record and the run folder elsewhere
 (`--out` and `--judge-dir` in a scratch folder); the records hold no path (a search of the three files
@@ -799,6 +801,50 @@ missed. No candidate failed in the judge.
 | J05 | 0.5 Mb/s | 494.4 kHz | 1, sense_held | input_offset@fs 9.94 mV (kept 9) | 37.69 µA | 0.764 / 2.018 % |
 | J3 | 1 Mb/s | 988.8 kHz | 2 (k = 4's design), sense_held | thd@ff_cold −39.42 dB (kept −42) | 30.93 µA | 1.111 / 2.740 % |
 | J20 | 2 Mb/s | 1.978 MHz | 2 (k = 4's design), sense_held | cutoff_error_mismatch@tt 5.89 % (kept 4.75) | 42.56 µA | 1.124 / 2.137 % |
+
+### 9.6 1 Mb/s on the NBIAS circuit with σ by contributions (runs R1, R2; docs/sizing_1e6.json is R2's)
+
+The issue "The OTA's Gm spread explained device by device" changed the circuit (the sink on NBIAS,
+docs/ota.md §11.4) and the loop (§2.14), and re-sized 1 Mb/s. Figures by ngspice on the schematic unless
+named the model's.
+
+| attempt | what changed | result | binding (kept limit) | worst-corner I_DD | σ/mean of Gm, tt: loop / 160 seeds held (95 %) | mismatch row with the seeds' σ | line (6τ against the wait) |
+|---|---|---|---|---|---|---|---|
+| R1 | the NBIAS circuit; σ the model's in the loop; wait 64 periods | feasible by the loop's figures, k = 2 (k = 4's design) | (sense_needs_even_m, g 0) | 36.29 µA (ss_hot) | 1.133 % (model) / 1.378 % (1.226…1.529 %) | 5.34 % against 5 %: missed | 15.37 µs against 15 µs: missed (τ 2.56 µs, ×3.26 the model's) |
+| R2 | σ by the contributions in every judged pass; wait 128 periods (30 µs) | infeasible, k = 3 (k = 4's design), every other constraint met (g ≤ 0) | cutoff_error_mismatch@tt 5.172 % (4.75 %) | 37.61 µA (ss_hot) | 1.432 % (contributions) / 1.420 % (1.264…1.576 %) | 5.14 % against 5 %: missed | 17.22 µs against 30 µs: met (τ 2.56 µs) |
+
+R1 shows why σ had to leave the model: its search met the row at 4.69 % with the model's 1.133 %, which
+the 160 seeds then read as 1.378 % (model ×0.82). R2's loop σ and its 160 seeds agree within 0.8 %
+(ratio 1.008, the loop's figure inside the seeds' 95 % interval), so its row is what the design does.
+
+**R2's closest candidate** (k = 3, gate sense_held, docs/sizing_1e6.json `closest_candidate`): W_pair
+203.3 µm, L_pair 0.575 µm, ρ 0.2188, M3 as 2 units of 88.9 µm; MX 8 units of 203 µm (a_sense 946 µm²),
+sink 6 units; tails gm/ID 7.43 V⁻¹ at L 7.69 µm; k0 = 31, q = 2; landed codes tt 18, ss_hot 25, ff_cold 11,
+sf 18, fs 18. At the five corners (R2's judge):
+
+| corner (code) | THD, dB | I_DD of the block, µA | phase of Gm at fc, codes 0 / landed / 31 | replica error at 50 mV |
+|---|---|---|---|---|
+| tt (18) | −53.06 | 30.38 | −0.245 / −0.164 / −0.139° | +3.16 % |
+| ss_hot (25) | −55.54 | 37.61 | +0.029 / −0.006 / −0.010° | +1.93 % |
+| ff_cold (11) | −45.33 | 23.15 | −0.475 / −0.316 / −0.253° | +5.08 % |
+| sf (18) | −52.63 | 30.24 | −0.353 / −0.228 / −0.189° | +3.09 % |
+| fs (18) | −53.51 | 30.51 | −0.140 / −0.102 / −0.091° | +3.23 % |
+
+THD at ff_cold, J3's binding row (−39.42 dB), now reads −45.33 dB (the model −37.21 dB: still 8 dB
+pessimistic, a listed miss of §2.13). The binding row is cutoff_error_mismatch: 5.172 % with the loop's σ
+and 5.144 % with the 160 seeds', against the specification's 5 % and the kept 4.75 %; one standard error of
+the seeds' σ moves it 0.209 points, which the 0.25-point margin covers. The search did not find a design
+that takes σ lower without another row failing: the reach passes of R2's polish towards the row were each
+refused on the phase at ss_hot, code 0 (g +22), the composite M3's excess phase that a larger M3 costs
+(DR-23). Each group's share of σ at this design (contributions, both benches) is in docs/models.md §15.8.
+
+R2's cost: 52 min 29 s wall on 8 cores (3 147 s in the command's own count), 155 candidates judged by
+7 304 ngspice runs (3 failed candidates, refused), 524 233 reduced-model and 775 full-model corner
+evaluations; the contributions add one ngspice process of 224 AC runs (a cell of 28 MOS) to each judged
+candidate, about 40 s of one core.
+
+Attempts at this row on the NBIAS circuit: R1, R2 and R3 (below). The earlier three (J1, J2, J3, §9.2) were
+on the circuit with the sink on NCM.
 
 ## 8. What the optimiser leaves out, and its weaknesses
 
