@@ -598,7 +598,7 @@ a 1 µs ramp, PU24 160 seeds at tt (jobs 6, 116 s).
 PU24: 160 of 160 seeds land (worst node error 3.10 nV, seed 25), every DC op ngspice's own; TRACK time
 24.27…25.27 µs (median 24.73 µs, σ 0.18 µs). No second state at this design either.
 
-The TRACK time at ff_cold passes the FSM's 30 µs settle count: MX here is 8 units of 203 µm against J3's
+The TRACK time at ff_cold exceeds the FSM's 30 µs settle count: MX here is 8 units of 203 µm against J3's
 6 of 125 µm, so G3's node holds more charge for the sink to remove. The first hold after reset therefore has
 a count of its own, FSM_TRACK_PERIODS = 256 periods (60 µs; jelly_gm/optimize.py), which covers 47.38 µs
 plus the seeds' spread at tt (1.0 µs) with 11.6 µs to spare; tests/test_powerup.py holds both designs at
