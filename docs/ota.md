@@ -382,6 +382,12 @@ record's 160 seeds), and the review's probe with the sink's gate on an ideal sou
 1.154 % (DR-35). The device-by-device split on both benches is in docs/models.md ("σ(Gm) device by
 device").
 
+Run NB3 (2026-12-22 23:45 UTC, on 454cbbb; the same scratch script) on run R2's design (docs/sizing_1e6.json
+`--candidate`, R2's landed codes and bias factors): V_in,CM − V_G3 at codes 0 / landed / 31 is 3.53 / 3.55 /
+3.55 mV (tt, 18), 2.70 / 2.81 / 2.82 mV (ss_hot, 25), 4.24 / 4.25 / 4.26 mV (ff_cold, 11), 3.44 / 3.46 / 3.47 mV
+(sf, 18), 3.60 / 3.62 / 3.63 mV (fs, 18): within 0.12 mV over the codes at every corner; I_MK/I_MF 1.0014…1.0032;
+the generator's current 481…1 401 nA. (R2's record was made before the judge's record held these figures.)
+
 The model (jelly_gm/ota.py, nbias_v) takes V(NBIAS) as the sink unit's V_GS = V_DS at one feed's current
 with the feed at the tails' drain potential. On run S3's second design (tests/test_modelcheck.py) ngspice's
 THD at ff_cold moved from −43.54 dB (sink on NCM) to −45.15 dB with the generator, while the model reads
