@@ -571,8 +571,8 @@ not that no other solution exists.
 
 * **Listed miss**: TRACK time 21.96 µs at ff_cold (PU3), 26.43 µs with a 1 µs ramp (PU16), against
   DR-40's settle count of 8 µs: tests/test_powerup.py::test_track_time_within_dr40_settle_count_at_ff_cold,
-  a strict xfail. The FSM's settle count (not written yet) must cover ≥ 27 µs from the supply's end, or the
-  G3 node must slew faster (its capacitance, the sink's current during reset).
+  a strict xfail. The design's count before the first hold is FSM_TRACK_PERIODS = 256 periods (60 µs,
+  §12.7), which covers this design and run R2's (47.4 µs); the FSM's RTL that holds it is not written yet.
 * The reference is an ideal current of the bench rising with the supply (or 10 µs late); the block's
   constant-gm bias and its own start-up are not in the bench, and VCM is an ideal ramp.
 * Schematic netlist only; the extracted cell was not run. Seeds at tt (held and free) and ff_cold
@@ -582,9 +582,9 @@ not that no other solution exists.
 * I_DD at the run's end differs from the DC op's by up to 2.3·10⁻⁴ (PU16, a 1 µs ramp; ≤ 6·10⁻⁵ in the
   other runs) while every judged node is settled: some unjudged node is still moving; currents are reported
   (error_rel_*), not judged.
-* The other benches' ngspice runs (otasim, mcspread, linesim) run two threads each: ngspice-45 is built
-  with OpenMP and its own num_threads (2) overrides kit.run_env's OMP_NUM_THREADS=1; only these two decks
-  set `num_threads=1`.
+* These runs were made when the other benches' ngspice runs (otasim, mcspread, linesim) ran two threads
+  each (ngspice-45 is built with OpenMP and OMP_NUM_THREADS=1 does not take); since 03971cc every run's
+  .spiceinit ends with `set num_threads=1` (jelly_gm/kit.py prepare_run_dir).
 
 ### 12.7 Run R2's design (runs PU22–PU24)
 
