@@ -1374,8 +1374,8 @@ reads 2.58 and 2.62 times the model. Sources of the remaining figures: V(NBIAS) 
   2.6 times the model's, most of it VBN's own settling (§13).
 - The bench's VBN is one unit's diode (§13). The step's units sit behind one switch. The chip's VBN source
   is not drawn.
-- Each ngspice-45 process here shows two busy threads although OMP_NUM_THREADS=1: user time is about twice
-  the wall time.
+- Each ngspice-45 process of these runs showed two busy threads although OMP_NUM_THREADS=1 (user time about
+  twice the wall time); since commit 03971cc every run's .spiceinit sets `num_threads=1` (jelly_gm/kit.py).
 - LX1 and LX2 are scratch runs (21:31–21:51 UTC), made before commit f06a73c.
   - LX1 measured PBIAS on the supply current. It ran LN1's case through line_settle at the default reltol,
     10⁻⁴ and 10⁻⁵ (t_settle,P 24.19, 25.07 and 25.05 µs). Two of its decks (the default reltol and 10⁻⁵)
@@ -1458,7 +1458,7 @@ itl1 = 1000: no op fails on either bench, and the held figures are the same to t
 
 Machine: 8 cores, shared with other work (load ≈ 18 when read at 21:44 UTC); ngspice-45. One ngspice run of
 the match deck, read while it ran with OMP_NUM_THREADS=1, had two threads of equal CPU time, and its CPU time
-was 1.9× its wall time.
+was 1.9× its wall time (the runs of this section; since commit 03971cc every run sets `num_threads=1`).
 
 | run | what | command | started (UTC, 2026-12-22), wall |
 |---|---|---|---|
