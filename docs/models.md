@@ -1653,10 +1653,11 @@ its loop figure the judge's contributions in R2.
 | pair | 0.012 % | 0.012 % | 0.01 % |
 | loads, CMFB | 0.00001 % | – | 0 |
 | **root sum of squares** | **1.4315 %** | **1.4315 %** | |
-| 160 seeds, held (R2's spread check) | 1.420 % (95 %: 1.264…1.576 %) | | |
+| 160 seeds (95 % interval) | 1.420 % (1.264…1.576 %), R2's spread check; MN6 repeats it to the fourth digit | 1.420 % (1.264…1.576 %), MN7 | |
 
-The sum lies inside the seeds' interval (1.008 of the seeds' figure): the second design of DR-36. The
-shorted bench's 160 seeds were not run at this design (they read the held figure to four digits at J3's
-candidate, §15.7, and the contributions read the same on both benches here). M3 carries three quarters of
+MN6 and MN7 (2026-12-22 23:45 UTC, on 6c5f914): `python3 -m jelly_gm.mcspread build/r2d/ota.json
+build/r2d/ota.spice --code 18 --seeds 160 --jobs 4 --outputs held` and `--outputs shorted` on the cell
+written from R2's record (14.8 s each). The sum lies inside the seeds' interval on both benches (1.008 of
+the seeds' figure): the second design of DR-36. M3 carries three quarters of
 the variance: the search holds M3 small because its composite excess phase binds (docs/sizing.md §9.6).
 Chart: docs/sigma_gm_r2_held.png (MN4).
