@@ -1868,7 +1868,7 @@ def size(rate_bps, ks=(1, 2, 3, 4), limits_path=kit.LIMITS, cell_rows_path=CELL_
         rec["judge"] = judged_record(chosen, counter)
         rec["judge"]["line_final"] = final_line(chosen, Path(judge_dir) / "line", spec, margins)
         if mc_seeds:
-            rec["spread_check"] = spread_check(chosen, Path(judge_dir) / "mc", mc_seeds, jobs, spec, margins)
+            rec["spread_check"] = spread_check_recorded(chosen, Path(judge_dir) / "mc", mc_seeds, jobs, spec, margins)
             counter["ngspice_runs"] = counter.get("ngspice_runs", 0) + rec["spread_check"]["runs"]
             rec["evaluations"] = dict(counter)
             rec["judge"]["ngspice_runs_total"] = counter.get("ngspice_runs", 0)
@@ -2022,6 +2022,18 @@ def spread_check(chosen, workdir, seeds, jobs, spec, margins=None, benches=SPREA
             "cutoff_error_mismatch_pct_with_sim_sigma": with_sim,
             "cutoff_error_mismatch_met_with_sim_sigma": with_sim <= lim - m,
             "row_move_at_one_standard_error_pct": move, "margin_pct": m, "margin_covers_uncertainty": m >= move}
+
+
+def spread_check_recorded(chosen, workdir, seeds, jobs, spec, margins=None, run=None):
+    """spread_check, or where it can't be made (a failed seed: a run that fails, a figure missing, an operating
+    point found only by ngspice's transient op, DR-37) the record of that failure: {error, met_with_sim_sigma
+    False, runs 0}, so that the sizing's record is still written and says the check failed; never a pass. (Run
+    R3 lost its record to seed 91's untrusted op before this.)"""
+    try:
+        return spread_check(chosen, workdir, seeds, jobs, spec, margins, run=run)
+    except (kit.KitError, ValueError, OSError) as err:
+        return {"seeds": seeds, "corner": "tt", "runs": 0, "error": f"{type(err).__name__}: {err}",
+                "cutoff_error_mismatch_met_with_sim_sigma": False, "margin_covers_uncertainty": False}
 
 
 def cross_try(per_k, fc_hz, spec, base, tables_dir, margins, jobs, log, counter, judge=None):

@@ -364,3 +364,11 @@ def test_a_failed_seed_fails_the_spread_check(case, tmp_path):
     with pytest.raises(kit.KitError, match="seed 7"):
         optimize.spread_check({"full": figs, "k": case["k"]}, tmp_path / "mc", 20, 1, case["spec"],
                               run=_mc_run(0.01, 0.01, fail_seed=7))
+
+
+def test_a_failed_seed_is_recorded_as_a_failed_check_not_a_pass(case, tmp_path):
+    (figs, _, _, err), _ = _judge(case, tmp_path / "j")
+    sc = optimize.spread_check_recorded({"full": figs, "k": case["k"]}, tmp_path / "mc", 20, 1, case["spec"],
+                                        run=_mc_run(0.01, 0.01, fail_seed=7))
+    assert "seed 7" in sc["error"] and sc["cutoff_error_mismatch_met_with_sim_sigma"] is False
+    assert sc["margin_covers_uncertainty"] is False and sc["runs"] == 0
