@@ -51,7 +51,7 @@ written cell's schematic runs of docs/ota.md §11; D3, D4 and V1 are runs of doc
 | DR-34 | the loop's schematic figures are not the signed-off ones | the judge's netlist with the S1/S2 wiring annotated from the first OTA's extracted cell, the same in the model's phase (jelly_gm/wiring.py, docs/sizing.md §2.12); the chosen design's σ/mean by 160 fixed seeds at tt, the bench reference out of the draw (spread_check) | J3: phase −0.38…+0.16° by ngspice at five corners and codes 0, landed, 31 (kept ±0.54°); σ/mean 2.740 % (160 seeds, 95 % 2.44–3.04 %) against the model's 1.111 %, one standard error moves the mismatch row 0.43 points against a 0.25-point margin; J05: 2.018 % against 0.764 % | open: the phase with the annotation is in the loop; the model's σ is 2.5× low at the sensed designs and the margin does not cover it; the extracted re-sized cell is the next issue's |
 | DR-35 | the sink's gate on a shared NBIAS line made once from the tail line | jelly_gm/cell.py nbias_generator, netlist.py nbias_gen (feed copies on PBIAS, a pair copy on VCM, sink copies as a diode, 10 sinks' current); the benches drive NBIAS from it out of the draw; tests/test_cell.py; docs/ota.md §11.4 | J3's candidate, tt, code 17, 160 seeds: 1.159 % held (NB1) and 1.159 % shorted (MN3), where the sink on NCM read 2.740 / 1.340 % (MA1, MA2); by contributions 1.231 % on both benches (MN1, MN2), the loads' and CMFB's share 0.000 % held, 0.0002 % shorted | met at J3's candidate and at run R2's design (contributions 1.4315 % held and shorted, MN4, MN5); the filter's mismatch run is not built; cutoff_error_mismatch still misses (R2: 5.14 %, docs/sizing.md §9.6) |
 | DR-36 | σ(Gm) device by device, its root sum of squares the loop's σ | jelly-gm match (jelly_gm/match.py: the kit's one-sigma shifts read from its mismatch library, alter between AC runs of one ngspice process), tests/test_match.py with the deliberate test bug match_drops_length_term.patch (it doubles σ_VT: dropping L moves the sum −2.2 % held, too little to catch); the judge's simulate_spread in every judged pass (docs/sizing.md §2.14) | J3's candidate, sink on NCM: 2.548 % held inside 2.439…3.041 % (MA3 against MA1), 1.356 % shorted inside 1.193…1.487 % (MA4 against MA2); sink on NBIAS: 1.231 % inside 1.032…1.287 % on both benches (MN1–MN3); groups above a tenth of the variance: M3 60 %, sink 26 %, MX 13 %, each in the model (which reads them 10–19 % low) | met at two designs: J3's candidate and run R2's (1.4315 % inside its 160 seeds' 1.264…1.576 %, docs/models.md §15.8); in the loop since R2 |
-| DR-37 | one operating point: a power-up bench from 0 V at five corners and over the seeds; every mismatch run's point from the DC op | jelly_gm/powerup.py, benches/schematic/ota_powerup.sp, tests/test_powerup.py; mcspread.op_trusted on every seed | J3's candidate with NBIAS: every node (G3, G3H, X, NCM, NBIAS) within 2.47 nV of the DC op at five corners (PU1–PU5, PU7–PU11), 160 of 160 seeds land at tt (PU6, PU12) and at ff_cold (PU21), every DC op ngspice's own; the DC op started near the second state returns to the designed point | met at J3's candidate (schematic); no start-up path needed |
+| DR-37 | one operating point: a power-up bench from 0 V at five corners and over the seeds; every mismatch run's point from the DC op | jelly_gm/powerup.py, benches/schematic/ota_powerup.sp, tests/test_powerup.py; mcspread.op_trusted on every seed | J3's candidate with NBIAS: every node (G3, G3H, X, NCM, NBIAS) within 2.47 nV of the DC op at five corners (PU1–PU5, PU7–PU11), 160 of 160 seeds land at tt (PU6, PU12) and at ff_cold (PU21), every DC op ngspice's own; the DC op started near the second state returns to the designed point | open: met at J3's candidate and at run R2's design (PU22–PU24); at run R3's design seed 91 of the 160-seed check landed in a second state (op only by ngspice's transient op, Gm 0.121 µS), docs/sizing.md §9.6: no start-up path yet, not run on that design |
 | DR-38 | NBIAS at 10 sinks' current; PBIAS, NBIAS and the hold in the line bench; the FSM's count covers them | linesim (benches/schematic/ota_line.sp: TRACK falls at the FSM's wait; the probe's tail and sink currents; Gm at the hold against a long wait), linesim.covers in final_line; FSM_SETTLE_PERIODS 128 (30 µs) | J3's candidate, ss_hot, 16 → 8: τ PBIAS 4.71 µs, NBIAS 4.83 µs (lag 0.59 µs), 6τ 28.97 µs against 15 µs (LN1, missed) and 30 µs (LN3, met); Gm error at the hold +0.132 % against 0.139 % (LN1), +0.007 % at 30 µs (LN3) | met at J3's candidate with the 30 µs wait, and at run R2's design (final_line: τ 2.56 µs, 6τ 17.2 µs against 30 µs); PBIAS, not NBIAS, sets it |
 | DR-39 | the generator from the tails' and sinks' own fingers at the tails' drain potential; V_in,CM − V_G3 judged at five corners and codes 0, landed, 31 | nbias_gen's pair copy on VCM; judge.stage2 (op at codes 0 and 31 besides the landed one), the record's vcm_minus_vg3_v | J3's candidate: V_in,CM − V_G3 1.37…2.06 mV over five corners, flat within 0.02 mV from code 0 to 31, sink/feed 1.0022…1.0043, where the sink on NCM moved 0.2–0.4 mV with the code (NB2 against NB0) | met at J3's candidate and at run R2's design (NB3: V_in,CM − V_G3 2.70…4.26 mV, within 0.12 mV over the codes; docs/ota.md §11.4); the record's judge part holds the figure from 454cbbb on (R2's record, made on 7c9dd0c, does not) |
 | DR-40 | TRACK high through reset and for a settle count before the first hold; the power-up bench from G3H = 0 V | powerup.t_track (V(G3H) to 0.2 % of Gm); tests/test_powerup.py against the FSM's 30 µs at ff_cold | G3H rises with the supply and overshoots (up to 486 mV at ff_cold), then falls on the sink's current: TRACK time 5.3…22.0 µs over corners (PU1–PU5), 26.43 µs at ff_cold with a 1 µs ramp (PU16), seeds +0.62 µs (PU21); DR-40's 8 µs covers ss_hot only (listed strict xfail); the FSM's 30 µs covers every case | open: run R2's design needs 47.4 µs at ff_cold (PU23), past the 30 µs settle count; the first hold after reset gets FSM_TRACK_PERIODS = 256 (60 µs), held by tests/test_powerup.py at both designs; the hold cap and switch are placeholders; no RTL yet |

@@ -33,6 +33,7 @@ the binding row (§7), what the optimiser leaves out (§8), and the designs judg
 | J20 | the same at `--rate 2e6 --jobs 4` (memory: three sizings of 8 workers would not fit 23 GB), beside J3, J05 and a CI run; its record is docs/sizing_2e6.json | 18:01:32–19:01:38 |
 | R1 | `python3 -m jelly_gm.cli size --rate 1e6 --jobs 5 --out build/r1.json --judge-dir build/judge_r1` on 2cbcd06 (the sink on NBIAS, the generator's current; σ the model's in the loop, the FSM's wait 64 periods): attempt 1 of §9.6, beside three other jobs' ngspice runs; record kept in its run folder, not committed | 21:37:56–22:33:15 |
 | R2 | `python3 -m jelly_gm.cli size --rate 1e6 --jobs 8 --out build/r2.json --judge-dir build/judge_r2` on 7c9dd0c (σ by contributions in every judged pass, §2.14; the FSM's wait 128 periods): attempt 2 of §9.6; its record is docs/sizing_1e6.json (copied unchanged) | 22:42:33–23:35:03 |
+| R3 | `python3 -m jelly_gm.cli size --rate 1e6 --k 2 3 4 --starts "plan's fixes, gate held" "plan's fixes" --passes 8 --jobs 6 --out build/r3.json --judge-dir build/judge_r3` on 454cbbb (R2's loop, 8 passes, two starts, the spread check on both benches): attempt 3 of §9.6; exited 1 in its 160-seed check, no record written | 23:24:16–23:56:45 |
 
 J3, J05 and J20 ran the Makefile rule's command with the record and the run folder elsewhere
 (`--out` and `--judge-dir` in a scratch folder); the records hold no path (a search of the three files
@@ -843,8 +844,24 @@ R2's cost: 52 min 29 s wall on 8 cores (3 147 s in the command's own count), 155
 evaluations; the contributions add one ngspice process of 224 AC runs (a cell of 28 MOS) to each judged
 candidate, about 40 s of one core.
 
-Attempts at this row on the NBIAS circuit: R1, R2 and R3 (below). The earlier three (J1, J2, J3, §9.2) were
-on the circuit with the sink on NCM.
+**R3** (attempt 3: k = 2…4, the starts "plan's fixes, gate held" and "plan's fixes", 8 trust-region passes,
+6 workers; 32 min 29 s) found, by the judged figures, a design that meets every constraint: k = 3, gate
+held, its reach towards THD ending at g −1.540 with every other constraint at g ≤ 0 (the log; k = 4's held
+start reached cutoff_error_mismatch g +0.023). The cross-tries did not better it. Its 160-seed check (held
+bench) then stopped at seed 91: ngspice found that seed's operating point only by its transient op after
+gmin and source stepping failed, with Gm 0.121 µS against 6.69 µS for the other seeds, a second state of
+the cell under mismatch (DR-37). The check's rule makes such a seed a failure, never a sample; the command
+exited with it and wrote no record, so R3's design is not committed and its variables are not kept (its
+candidates' netlists are in its run folder). Read over the other 159 seeds (not a check) σ/mean is
+1.285 %. Since then a failed seed is recorded as a failed check (optimize.spread_check_recorded) and the
+record is written.
+
+So at 1 Mb/s on the NBIAS circuit: R1 met the rows by the model's σ and missed by the seeds'; R2, judged
+by the contributions' σ, misses cutoff_error_mismatch at 5.17 % (5.14 % by 160 seeds) and is the committed
+record; R3 found a design meeting every row by the judged figures whose mismatch check met a second
+operating point at one seed in 160. The earlier three attempts (J1, J2, J3, §9.2) were on the circuit with
+the sink on NCM. Not run: R3 again with the record kept, the power-up bench and a start-up path at R3's
+design, and the 0.5 and 2 Mb/s sizings (the issue asks for them once 1 Mb/s is feasible).
 
 ## 8. What the optimiser leaves out, and its weaknesses
 
