@@ -116,7 +116,12 @@ def land(units, sampled, need_s, threshold_factor):
 # ---- a corner ---------------------------------------------------------------------------------------------
 
 def _finite(x, what):
-    if x is None or not math.isfinite(x):
+    """x as a finite float; None, a non-number or a non-finite one raises JudgeError (fails the candidate)."""
+    try:
+        ok = x is not None and not isinstance(x, bool) and math.isfinite(x)
+    except TypeError:
+        ok = False
+    if not ok:
         raise JudgeError(f"{what} is {x!r}")
     return float(x)
 

@@ -317,7 +317,7 @@ def test_the_contributions_sigma_takes_the_models_place(case, tmp_path):
     assert cons["cutoff_error_mismatch@tt"][0] == pytest.approx(figs["mismatch"]["pct"])
 
 
-@pytest.mark.parametrize("bad", [math.nan, 0.0, -0.01, "missing", math.inf])
+@pytest.mark.parametrize("bad", [math.nan, 0.0, -0.01, "missing", math.inf, "1.4e-2 %"])
 def test_a_garbled_contributions_sigma_fails_the_candidate(case, tmp_path, bad):
     (figs, cons, sim, err), _ = _judge(case, tmp_path, spread=judge_fake.spread_from_model(case["full"], sigma=bad))
     assert err is not None and sim is None and cons["ngspice_judge"][2] == jg.FAILED_G

@@ -41,7 +41,8 @@ def test_every_judged_row_holds_the_model_figure_beside_the_simulated_one(record
 def test_the_spread_check_and_the_line_ran_on_the_chosen_design(record):
     _, r = record
     sc = r["spread_check"]
-    assert sc["seeds"] >= 160 and sc["runs"] == sc["seeds"] and sc["corner"] == "tt"
+    benches = len(sc.get("by_outputs") or {"held": None})      # records before afcc5ee ran the held bench only
+    assert sc["seeds"] >= 160 and sc["runs"] == sc["seeds"] * benches and sc["corner"] == "tt"
     assert "met" in r["judge"]["line_final"] and "tau_s" in r["judge"]["line_final"]
 
 
@@ -69,8 +70,11 @@ def test_the_loops_sigma_is_within_25_percent_of_160_seeds(name):
     design: 1e6 (R2) 1.4315 % against 1.4202 %, inside the seeds' 95 % interval too."""
     r = json.loads((ROOT / "docs" / f"sizing_{name}.json").read_text())
     sc = r["spread_check"]
-    assert abs(sc["ratio_model_over_sim"] - 1) <= 0.25
-    assert sc["ci95"][0] <= sc["sigma_over_mean_model"] <= sc["ci95"][1]
+    # the loop's sigma: sigma_over_mean_loop from afcc5ee's spread_check on; in the records made before it (R2 on
+    # 7c9dd0c, J05, J20) sigma_over_mean_model held the loop's figure (the merged spread's per_ota)
+    loop = sc.get("sigma_over_mean_loop", sc["sigma_over_mean_model"])
+    assert abs(loop / sc["sigma_over_mean_sim"] - 1) <= 0.25
+    assert sc["ci95"][0] <= loop <= sc["ci95"][1]
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss: THD of the held gate 3-13.5 dB off ngspice, the held replica's "

@@ -44,8 +44,8 @@ device and corner, in parallel; about 45 s on 8 cores); `make charts` redraws do
 `make` runs `jelly-gm size` at RATE (default 1e6 b/s) with JOBS worker processes (default 8,
 one a (k, start) pair, four starts a k, one for each gate option of M3), every candidate written and
 judged by ngspice at the five corners, σ/mean of Gm by its device-by-device contributions
-(docs/sizing.md §2.12, §2.14): about half an hour on 8 cores and some
-6 000 ngspice runs (runs J2, J3 of docs/sizing.md §6); `jelly-gm size --model-only` is the model alone
+(docs/sizing.md §2.12, §2.14): about 53 minutes on 8 cores and some
+7 300 ngspice runs (run R2 of docs/sizing.md §1, §9.6); `jelly-gm size --model-only` is the model alone
 (a study, never a design). `make test` does not need its record.
 
 `.ci/run` installs what it uses (pip and
