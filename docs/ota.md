@@ -119,9 +119,9 @@ eased. signoff/channel_filter.toml holds them.
 | ota_gm_high | ota_gm.gm_high_pct | ≥ +31 % | trim_range_high +30 % with 1 point of margin |
 | ota_gm0 | ota_gm.gm0_us | ≥ 1 µS | DR-3: a working OTA at code 0 |
 | ota_idd31 | ota_idd.idd31_ua | ≤ 4.4 µA | (40 µA − 2.2 µA bias and DAC − 2 µA comparator and ladder)/8 OTAs, architecture §7; code 31 is the most a corner's code can draw |
-| ota_vocm | ota_vocm.vocm_err_mv | −2 … +2 mV | the next OTA's degeneration gate tracks its input common mode within ≈ ±2 mV (architecture §2.3) |
+| ota_vocm | ota_vocm.vocm_err_mv, five corners, nominal, without mismatch | −2 … +2 mV | the next OTA's degeneration gate tracks its input common mode within ≈ ±2 mV (architecture §2.3) |
 | ota_thd | ota_thd.thd_db | ≤ −40 dB | architecture §7: THD ≤ −40 dB at inner swings of 115 mV |
-| ota_thd_mismatch | the same, 40 samples, every one | ≤ −40 dB | the same, under mismatch (DR-14) |
+| ota_thd_mismatch | the same, 40 samples at tt, every one; input common mode at VCM | ≤ −40 dB | the same, under mismatch (DR-14) |
 | ota_phase | ota_phase.gm_phase_deg | −0.64 … +0.64° | a pole at 90·fc (architecture §2.3) gives atan(1/90) = 0.64° at fc |
 | ota_vos | ota_offset.vos_mv, 40 samples, mean ± 3σ | −5.1 … +5.1 mV | σ_OTA ≤ 1.7 mV (architecture §2.3) |
 | ota_gm_spread | ota_offset.gm16_us, 40 samples, σ/mean | ≤ 0.0047 | replica-to-filter ≤ 1.5 % at 3σ (architecture §2.6): σ·√(1 + 1/7) ≤ 0.5 % |
@@ -228,6 +228,7 @@ ihp-sg13g2 0.3.0, scratch decks of the session, not committed):
 |---|---|---|---|
 | ota_gm_spread | σ/mean of Gm at code 16 = 0.0232 (run R4; 0.0284 in R3 with the bench's reference in the draw) against ≤ 0.0047 | Gm moves ≈ 1.9 %/mV with the threshold difference of M3 and the pair ((N − 1)/N·(gm/ID)_M3 = 18.9 V⁻¹); M3 is 22.5 µm², the pair 120 µm² a device. The spread model (docs/models.md §4.9) gives 2.10 % for this cell with R4's bench: M3's threshold 1.79 %, the DAC units 0.77 %, the pair 0.55 %, the tails' reference 0.42 %, β of M3 and the pair 0.28 %, the tails 0.21 %, the bench's diode 0.18 % | the re-sized OTA (architecture §8, step 4a): M3 and the pair widened together, the shared DAC, from the optimiser; listed in signoff/pending |
 | — (the kit's model range) | pair fingers 15 µm and M3 fingers 11.25 µm wide, loads 20 µm long | the kit's hv MOS models are stated valid for W 0.30–10 µm and L 0.40/0.45–10 µm (the header of its corner library); found when the design models were written (docs/models.md §9, a listed miss) | the re-sized OTA keeps every device inside |
+| — (the specification's THD row inside the ladder) | no figure of the project's runs: ota_thd and ota_thd_mismatch hold the input common mode at VCM (§6) | The degeneration gate is on VCM, so THD follows the input common mode. At ff_cold, an input common mode a few mV below VCM takes the OTA's THD above −40 dB, and a node driven by two of these OTAs sits that far off under their CMFBs' mismatch. This cell does not hold the THD row inside the ladder under mismatch | the sized OTA's input-CM sense (§11; architecture §2.3); the filter's THD row stays listed in signoff/pending |
 | ota_area (stretch) | 6 571 µm² against 1 500 µm² | the gate area alone is ≈ 1 150 µm² (the trim DAC's 59 units of 8 µm², the 10 µm mirrors, the 20 µm loads); the rest is routing of 1 µm-wide rows (the NMOS band of 11 rows is ≈ 44 µm of the 96 µm height) | share the DAC's reference among OTAs, narrow the PMOS trunk gap (≈ 380 µm²); the block's area row (50 000 µm², stretch) is not measured yet |
 
 ## 10. Not run here
@@ -237,9 +238,6 @@ ihp-sg13g2 0.3.0, scratch decks of the session, not committed):
   the loop (DR-11).
 * The THD row under mismatch (40 samples) and the offset rows run at tt only, as signoff
   runs samples at the typical corner.
-* The degeneration gate is on VCM: in the bench the input common mode is VCM exactly; in
-  the ladder it is the driving OTA's output common mode, off by that OTA's CMFB offset
-  under mismatch, which the OTA's benches do not see (the filter's THD row will).
 * The trim DAC's differential non-linearity: its units are weak-inversion 1 µm / 8 µm
   devices, sized for this cell's Gm only; the DAC cell's issue holds its monotonicity.
 

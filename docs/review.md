@@ -29,6 +29,7 @@ written cell's schematic runs of docs/ota.md §11; D3, D4 and V1 are runs of doc
 | DR-12 | CI budget in core-minutes, runs counted | .ci/run prints its wall time and its counts of ngspice runs (pytest and signoff) | .ci/run on a clean clone of commit 65cf3a9 with an empty environment: 144 s on 8 cores, 436 s under `taskset -c 0,1` (13.7 CPU-minutes in all, every tool); 8 ngspice runs in pytest, 105 in signoff (5 benches × 5 corners + 2 benches × 40 mismatch samples at tt); with the gm/ID tables (10 more ngspice runs in `make tables`): .ci/run on a clean clone of commit d28b98d, empty environment, 301 s on 8 cores (tables 48.5 s), and of commit 13c938e under `taskset -c 0,1` 695 s (tables 124.5 s with 8 workers on the 2 cores; 144 pytest cases 171 s); 27 own ngspice runs (tables and pytest), 105 in signoff; with the design models (docs/models.md): .ci/run on clean clones, empty environment, of commit cf4dbbd 366 s on 8 cores and 701 s under `taskset -c 0,1`, and of commit 60210dc 390 s on 8 cores (tables 48.9 s; 443 pytest cases and 2 listed misses in 229.5 s) and 711 s under `taskset -c 0,1` (tables 112.5 s, pytest 233.3 s, signoff's spec 344 s); 37 own ngspice runs, 105 in signoff; with the written cell, the model against ngspice and the speed change (this issue): .ci/run on clean clones, empty environment, of commit e7abae4: 268 s on 8 cores and 437 s under `taskset -c 0,1`, 647 pytest cases and 4 listed misses, 122 own ngspice runs (10 tables and 112 in pytest), 105 in signoff | open: proven once on 2 cores for the OTA alone; the calibration's co-simulation counts are not set yet |
 | DR-13 | no per-slice resistors | the OTA has no resistor; drawn area (signoff 2026-12-21, lvs figure ota.area_um2) | 6 571 µm² drawn (68.6 × 95.8 µm) against 1 500 µm² an OTA in the plan | open: the stretch row ota_area misses (docs/ota.md §9) |
 | DR-14 | one stage, no internal node amplifying its errors | rows ota_thd (five corners), ota_thd_mismatch (40 samples), ota_vos, ota_idd31 (signoff 2026-12-21) | THD −49.2 … −53.5 dB (corners), worst −45.2 dB of 40 samples; input offset −3.04 … +3.40 mV at mean ∓ 3σ; I_DD at code 16 2.93 … 3.03 µA | met for the OTA; noise not built |
+| DR-14, ladder | THD follows the input CM (M3's gate on VCM) | benches hold input CM at VCM | none | open: the first OTA's THD exceeds −40 dB at ff_cold a few mV below VCM, a ladder node's mismatch offset (docs/ota.md §9) |
 | DR-15 | no slow internal node; the target pre-distorts the shift | row ota_phase at 1.1 MHz (R4); the OTA model's excess phase and the ladder's cutoff shift from an OTA pole (docs/models.md §3.4, §4.5, run M1) | phase of Gm at 1.1 MHz −0.03 … −0.28° on the extracted OTA (limit ±0.64°); model −1.54° against the schematic's −1.29° (the extracted cell's S1/S2 wiring, a lead, is not predicted: −0.93° against −0.16°); a pole at 10·fc / 20·fc / 90·fc on every OTA moves fc by +16.6 / +8.5 / +1.9 % (the plan's 1.7·fc/f_p within 2 %); −0.16° on every OTA gives +0.47 % | open: the ladder's shift is modelled; the extracted phase is not, and the pre-distortion is the calibration's |
 | DR-16 | k0 ≈ 28 and the compression modelled | row ota_gm_high at five corners (R4); the OTA model's Gm(code) from the tables (docs/models.md §4.3, run M1) | Gm(31)/Gm(16) − 1: model +33.67 / +34.17 / +32.79 / +33.70 / +33.62 % against R4's +33.80 / +34.32 / +32.82 / +33.82 / +33.77 % (tt, ss_hot, ff_cold, sf, fs; limit 3 points); Gm(0)/Gm(16) − 1 within 0.15 points | met: the compression is modelled within 0.15 points at every corner |
 | DR-17 | current with the n·U_T factor and the CMFB counted | ota_idd counts the CMFB (R4); the OTA model's tail for a target Gm at each corner (docs/models.md §4.6, run M1) | the tail current for the same fc on each corner's C: ss_hot ×1.367 of tt (the plan's ≈ 1.36×), ff_cold ×0.677; I_DD at code 16 2.97 µA at tt (R4) against 2.88 µA of eq. (4) of docs/ota.md and 2.94 µA of the model; the optimiser (run S1 of docs/sizing.md, k = 3): current from the tables' model at each corner's code (n·U_T and the CMFB in it); worst corner ss_hot | open: the factor is in the optimiser's current; the block's current row is not built |
