@@ -119,9 +119,9 @@ eased. signoff/channel_filter.toml holds them.
 | ota_gm_high | ota_gm.gm_high_pct | ≥ +31 % | trim_range_high +30 % with 1 point of margin |
 | ota_gm0 | ota_gm.gm0_us | ≥ 1 µS | DR-3: a working OTA at code 0 |
 | ota_idd31 | ota_idd.idd31_ua | ≤ 4.4 µA | (40 µA − 2.2 µA bias and DAC − 2 µA comparator and ladder)/8 OTAs, architecture §7; code 31 is the most a corner's code can draw |
-| ota_vocm | ota_vocm.vocm_err_mv, five corners, nominal, without mismatch | −2 … +2 mV | the next OTA's degeneration gate tracks its input common mode within ≈ ±2 mV (architecture §2.3) |
+| ota_vocm | ota_vocm.vocm_err_mv, nominal, without mismatch | −2 … +2 mV | the next OTA's degeneration gate tracks its input common mode within ≈ ±2 mV (architecture §2.3) |
 | ota_thd | ota_thd.thd_db | ≤ −40 dB | architecture §7: THD ≤ −40 dB at inner swings of 115 mV |
-| ota_thd_mismatch | the same, 40 samples at tt, every one; input common mode at VCM | ≤ −40 dB | the same, under mismatch (DR-14) |
+| ota_thd_mismatch | the same, 40 samples, every one; input common mode at VCM | ≤ −40 dB | the same, under mismatch (DR-14) |
 | ota_phase | ota_phase.gm_phase_deg | −0.64 … +0.64° | a pole at 90·fc (architecture §2.3) gives atan(1/90) = 0.64° at fc |
 | ota_vos | ota_offset.vos_mv, 40 samples, mean ± 3σ | −5.1 … +5.1 mV | σ_OTA ≤ 1.7 mV (architecture §2.3) |
 | ota_gm_spread | ota_offset.gm16_us, 40 samples, σ/mean | ≤ 0.0047 | replica-to-filter ≤ 1.5 % at 3σ (architecture §2.6): σ·√(1 + 1/7) ≤ 0.5 % |
