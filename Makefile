@@ -65,6 +65,14 @@ build/rules/ota.guard_ring.txt: build/gds/ota.gds layout/rules/guard_ring.py
 	mv $@.tmp $@
 	cat $@
 
+# the project's own latch-up rule LU.b on the OTA (layout/rules/latchup.py): every part of an NMOS
+# Activ within 20 um of a substrate tie; fails on a part beyond it
+build/rules/ota.latchup.txt: build/gds/ota.gds layout/rules/latchup.py
+	mkdir -p build/rules
+	$(PYTHON) -m layout.rules.latchup build/gds/ota.gds > $@.tmp || { cat $@.tmp; rm -f $@.tmp; exit 1; }
+	mv $@.tmp $@
+	cat $@
+
 # the OTA's results table from the last signoff run (committed; CI does not remake it)
 docs/ota_results.md: build/signoff/channel_filter/spec/values.csv jelly_gm/results.py
 	$(PYTHON) -m jelly_gm.results build/signoff/channel_filter > $@.tmp
@@ -75,7 +83,7 @@ lock:
 	rsync -rl --exclude pending ../shared/lock/ .
 
 # the tests need the tables, the OTA's netlist and layout, not the optimiser's record (make builds it)
-test: tables build/netlist/ota.spice build/gds/ota.gds build/rules/ota.guard_ring.txt
+test: tables build/netlist/ota.spice build/gds/ota.gds build/rules/ota.guard_ring.txt build/rules/ota.latchup.txt
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/channel_filter.toml
 

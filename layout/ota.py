@@ -7,7 +7,7 @@ with KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout (technology sg13g2, SG1
 What it draws. The device list and sizes come from jelly_gm/netlist.py (ota_subckt of the
 same parameters), so the layout follows the schematic; cells/ota.json's "layout" entry holds
 the layout-only values (metres and counts): pair_instances, dac_fingers_per_instance,
-device_gap_m, row_gap_m, nmos_rows_per_tap.
+device_gap_m, row_gap_m.
 * PMOS part, in one NWell inside a closed ntap ring (ntap1 PCells, 1 um wide for NBL.a),
   in two columns with a vertical ntap strip between them (LU.a):
   - pair column: the input pair M1 (A) / M2 (B) split into `pair_instances` parallel pmosHV
@@ -31,11 +31,14 @@ device_gap_m, row_gap_m, nmos_rows_per_tap.
   tracks: down sides share drain and gate tracks (PREF, VBN; the loads' OUTP, NCM, OUTN),
   up sides share source tracks (VSS, G4, G5). Each row is shifted in x against the one
   above it until no source/drain strip of one is within 0.45 um of the other's (their
-  Metal1 verticals and 0.26 um Via1 pads cross the shared channel; M1.b 0.18 um). With one
-  band (`nmos_rows_per_tap` at least the row count, 11 rows) the row order and the first
-  row's flip are chosen for the least track height: the load rows as one block at the top
-  or bottom, the DAC rows in any order. A ptap strip after every `nmos_rows_per_tap` rows;
-  with one band only the strip under the NWell and the ring (LU.b: 20 um).
+  Metal1 verticals and 0.26 um Via1 pads cross the shared channel; M1.b 0.18 um). The row
+  order and the first row's flip are chosen for the least track height of all 11 rows as
+  one band: the load rows as one block at the top or bottom, the DAC rows in any order.
+  The rows in that order are then cut into bands with a ptap strip between two bands
+  (nmos_bands): of all the cuts that keep every part of every NMOS Activ within 19.5 um,
+  in y, of a tie edge (the strip under the NWell, a strip between bands, the ptap ring's
+  bottom side), the one of the least height (LU.b: 20 um; the ring's left and right sides
+  are not counted). For cells/ota.json that is one strip, after the ninth row.
 * Rows route themselves on Metal2 tracks with Metal1 verticals (layout/rows.py). A net with
   tracks in more than one row gets a Metal3 trunk with Via2s: the PMOS part's nets in slots
   between the two columns (pair-only nets left, shared nets in the middle with S1 and S2
@@ -69,6 +72,7 @@ NWELL_PTAP_UM = 0.6     # NWell to the ptap ring (NW.f 0.24)
 TRUNK_W_UM = 0.30       # Metal3 trunk, 0.30 um wide (M3.a 0.20), 0.30 um apart at least (M3.b 0.21)
 M2_SPACE_UM = 0.22      # Metal2 space checked between the columns' tracks (M2.b 0.21)
 STRAP_SPACE_UM = 0.45   # x apart of two facing rows' Metal1 verticals: 0.26 um pads + 0.18 um (M1.b) + 0.01
+LU_B_PLAN_UM = 19.5     # every part of an NMOS Activ within this of a ptap tie in y (LU.b 20 um, 0.5 um kept)
 
 
 def split(fingers, most):
@@ -322,6 +326,75 @@ def nmos_order(ly, nrows, n_load, gap_um, width_max_um):
     raise ValueError("no NMOS row order keeps the straps of facing rows apart")
 
 
+def band_plan(placed, flips, width_max_um, y_top_um):
+    """Where the rows of one NMOS band go (the drawing follows it): the track orders, the x
+    shift of each row, each row's Activ bottom y0 and Activ span (um), and the band's bottom
+    (the lowest of its rows' track extents and ThickGateOx, as close_band takes it); None if
+    no x shifts keep the straps of facing rows apart."""
+    orders, gaps, _ = channel_plan([R.row_tracks(pl) for pl in placed], flips)
+    shifts = strap_shifts(placed, width_max_um)
+    if shifts is None:
+        return None
+    y0s, act, lows = [], [], []
+    for j, pl in enumerate(placed):
+        wf_row = max(d["wf_um"] for d in pl)
+        bottom, topo = R.row_extent_um(pl, orders[j], flips[j])
+        y0 = y_top_um - topo if j == 0 else y0s[-1] - gaps[j - 1] - wf_row
+        y0s.append(y0)
+        act.append((y0, y0 + wf_row))
+        lows.append(y0 + bottom)
+        for d in pl:
+            t = d["geo"]["tgo_um"]
+            lows.append(y0 + wf_row - t[3] if flips[j] else y0 + t[1])
+    return {"orders": orders, "shifts": shifts, "y0_um": y0s, "act_um": act, "bottom_um": min(lows)}
+
+
+def tie_distance_um(lo_um, hi_um, tie_above_um, tie_below_um):
+    """The largest vertical distance from a point of the Activ span lo..hi to the nearer of
+    the tie edge above (tie_above_um) and the tie edge below (tie_below_um)."""
+    y = min(max((tie_above_um + tie_below_um) / 2, lo_um), hi_um)
+    return min(tie_above_um - y, y - tie_below_um)
+
+
+def nmos_bands(ly, nrows, n_load, gap_um, width_max_um, tie_top_um, y_top_um):
+    """The NMOS rows in nmos_order's order, cut into bands with a ptap strip between bands,
+    so that every part of every NMOS Activ lies within LU_B_PLAN_UM, in y alone, of a tie
+    edge (the strip under the NWell above the first band, a strip between bands, the ptap
+    ring's bottom side under the last). Of all the cuts that do, the one of the least height;
+    among equal heights the fewest strips. Returns the bands (Band, with their flips)."""
+    order = nmos_order(ly, nrows, n_load, gap_um, width_max_um)
+    placed = [R.place_row(ly, main, gap_um) for name, main in order]
+    n = len(order)
+    best = None
+    for mask in range(2 ** (n - 1)):
+        cuts = [j + 1 for j in range(n - 1) if mask >> j & 1]
+        bounds = [0] + cuts + [n]
+        tie_above, y, worst = tie_top_um, y_top_um, 0.0
+        for a, b in zip(bounds, bounds[1:]):
+            plan = band_plan(placed[a:b], order.flips[a:b], width_max_um, y)
+            if plan is None:
+                worst = None
+                break
+            tie_below = plan["bottom_um"] - TGO_TAP_UM
+            worst = max([worst] + [tie_distance_um(lo, hi, tie_above, tie_below) for lo, hi in plan["act_um"]])
+            tie_above = tie_below - TAP_W_UM
+            y = tie_above - TGO_TAP_UM
+        if worst is None or worst > LU_B_PLAN_UM:
+            continue
+        key = (round(tie_top_um - tie_below, 3), len(cuts), cuts)
+        if best is None or key < best:
+            best = key
+    if best is None:
+        raise ValueError(f"no cut of the NMOS rows into bands keeps every Activ within {LU_B_PLAN_UM} um of a tie")
+    bounds = [0] + best[2] + [n]
+    bands = []
+    for a, b in zip(bounds, bounds[1:]):
+        band = Band(order[a:b])
+        band.flips = order.flips[a:b]
+        bands.append(band)
+    return bands
+
+
 def build(p, side_shift_um=0.0):
     lay = p.get("layout", {})
     gap_um = lay.get("device_gap_m", 0.6e-6) * 1e6
@@ -423,7 +496,7 @@ def build(p, side_shift_um=0.0):
     R.box(top, "Metal1", mx0, nring["bottom"][3] - 0.01, mx1, sy0 + mb.bottom * R.DBU_UM + 0.01)
     R.box(top, "Metal1", mx0, sy0 + mb.top * R.DBU_UM - 0.01, mx1, nring["top"][1] + 0.01)
 
-    # NMOS rows, a ptap strip after every `nmos_rows_per_tap` rows
+    # NMOS rows in bands, a ptap strip between two bands (nmos_bands: LU.b)
     y = nwell[1] - NWELL_PTAP_UM - TAP_W_UM - TGO_TAP_UM - 0.6
     # NMOS rows as wide as the NWell: their ThickGateOx (beyond the Activ by the PCell's
     # enclosure) ends where the NWell does, so the ptap ring grows no wider for them
@@ -452,32 +525,22 @@ def build(p, side_shift_um=0.0):
     # a ptap strip between the NWell and the first NMOS row (LU.b)
     y_strip = nwell[1] - NWELL_PTAP_UM
     strips["nmos"].append((y_strip - TAP_W_UM, y_strip))
-    per_tap = int(lay.get("nmos_rows_per_tap", 6))
-    bands_n = [nrows[i:i + per_tap] for i in range(0, len(nrows), per_tap)]
-    if len(bands_n) == 1:
-        bands_n = [nmos_order(ly, nrows, len(nmos), gap_um, width_max)]
+    if "nmos_rows_per_tap" in lay:
+        raise ValueError("nmos_rows_per_tap is no layout value: layout/ota.py places the ptap strips "
+                         "between NMOS rows for LU.b (nmos_bands)")
+    y_tie_um = y_strip - TAP_W_UM
+    bands_n = nmos_bands(ly, nrows, len(nmos), gap_um, width_max, y_tie_um, y)
     for k, band in enumerate(bands_n):
         # every second row is flipped, so that neighbouring rows face each other with the
         # same side and share that side's tracks (a channel): their down sides (drain and
         # gate tracks) or their up sides (source tracks)
         placed = [R.place_row(ly, main, gap_um, x_n0) for name, main in band]
-        flips = getattr(band, "flips", [j % 2 == 1 for j in range(len(band))])
-        orders, gaps, _ = channel_plan([R.row_tracks(pl) for pl in placed], flips)
-        shifts = strap_shifts(placed, width_max)
-        if shifts is None:
+        plan = band_plan(placed, band.flips, width_max, y)
+        if plan is None:
             raise ValueError("no x shifts keep the straps of facing NMOS rows apart")
-        y0 = None
         for j, (name, main) in enumerate(band):
-            flip = flips[j]
-            if j > 0:
-                wf = max(d["wf_um"] for d in placed[j])
-                y0 = y0 - gaps[j - 1] - wf
-            yb, _ = put_row(main, orders[j], y, "nmos", x0_um=x_n0 + shifts[j], flip=flip, y0_um=y0)
-            if j == 0:
-                bottom, topo = R.row_extent_um(placed[0], orders[0], flip)
-                y0 = y - topo
-            y = yb
-        y -= row_gap_um
+            put_row(main, plan["orders"][j], y, "nmos", x0_um=x_n0 + plan["shifts"][j], flip=band.flips[j],
+                    y0_um=plan["y0_um"][j])
         y = close_band("nmos", k < len(bands_n) - 1)
     nmos_box = bbox_union(bands["nmos"])
 

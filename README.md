@@ -70,7 +70,7 @@ copies the lock again (`rsync -rl --exclude pending ../shared/lock/ .`).
 | cells/ota.json | the OTA's sizes (SI units), read by the netlist writer and the layout generator |
 | jelly_gm/ | the tool: kit and ngspice runs, gm/ID tables (tables.py), look-up (lookup.py), charts, the command `jelly-gm` (cli.py), netlist writer, the OTA's equations (ota.py), the cutoff rule (filters.py), the ladder (ladder.py), the high-pass (highpass.py), the calibration model (calibration.py), the optimiser (optimize.py) and its trade-off plots (sizing_plots.py), the cell writer of a sizing record (cell.py), its schematic measurements (otasim.py, benches/schematic/) and the model held against them (modelcheck.py, docs/models.md §10) |
 | layout/ota.py | the OTA's KLayout generator (SG13_dev PCells) |
-| layout/rules/ | the project's own layout rules (guard ring) |
+| layout/rules/ | the project's own layout rules (guard ring; latch-up LU.b, part by part) |
 | benches/ | the signoff bench decks |
 | signoff/ | the configuration, the locked limits, the pending list |
 | tests/ | pytest; tests/cases/ own inputs, tests/faults/ deliberate test bugs |

@@ -12,11 +12,12 @@ command `jelly-gm` (cutoff, spread).
 | run | what | when (UTC, 2026-12-21) |
 |---|---|---|
 | T1 | `make tables`: the ten gm/ID tables (docs/tables.md) | 21:10 |
-| R4 | `signoff run signoff/channel_filter.toml` with the benches' VBN diode at 100× its area (docs/ota.md §7.1); figures in docs/ota_results.md | 22:25:50–22:27:54 |
+| R4 | `signoff run signoff/channel_filter.toml` with the benches' VBN diode at 100× its area (docs/ota.md §7.1); its mismatch figures in docs/ota.md §7.1 | 22:25:50–22:27:54 |
+| R5 | the same on the layout with the ptap strip for latch-up (docs/ota.md §7.2); figures in docs/ota_results.md | 04:19:42–04:20:41 on 2026-12-24 |
 | M1 | `python3 -m pytest -q -s -rxX tests/test_filters.py tests/test_highpass.py tests/test_ladder.py tests/test_ota_model.py tests/test_ota_spread.py tests/test_calibration.py`, with `python3 -m jelly_gm.ladder`, `python3 -m jelly_gm.calibration`, `jelly-gm cutoff --rate R` (R = 0.5, 1, 2 Mb/s) and `jelly-gm spread --bench-reference`, on T1's tables | see §8 |
 
 Every figure below is a line printed by M1 unless it names another run; R3 is the extracted
-run of docs/ota.md §7, whose corner figures R4 repeats to the printed digits.
+run of docs/ota.md §7, whose corner figures R4 and R5 repeat to the printed digits.
 
 ## 2. Cutoff from the data rate (jelly_gm/filters.py; architecture §2.1)
 
@@ -233,8 +234,8 @@ DR-11, DR-15, DR-16, DR-17). Code: jelly_gm/ota.py, second part. Tests: tests/te
 decks tests/cases/ota_model_noise.sp (.noise) and tests/cases/ota_model_junction.sp (.op). Every
 figure below is a line printed by run M1 (§1; four ngspice runs of this section: benches/ota_gm.sp,
 benches/ota_phase.sp and the two decks, tt, schematic netlist build/netlist/ota.spice). R3 is the
-extracted signoff run of docs/ota.md §7; R4 (§1) repeats its corner figures to the printed digits and
-docs/ota_results.md holds R4's.
+extracted signoff run of docs/ota.md §7; R4 and R5 (§1) repeat its corner figures to the printed digits, and
+docs/ota_results.md holds R5's.
 
 ### 4.1 Reading the tables
 
@@ -440,12 +441,14 @@ Against the extracted OTA's 40 samples (tests/test_ota_spread.py; limit 25 %):
 
 | bench | model | signoff run | model/run − 1 |
 |---|---|---|---|
-| R4: reference at 100× area (committed in docs/ota_results.md) | 2.104 % | 2.315 % | −9.1 % (test) |
+| R5: R4's bench, the layout with the ptap strip (committed in docs/ota_results.md) | 2.104 % | 1.880 % | +11.9 % (test) |
+| R4: reference at 100× area, the layout before the strip | 2.104 % | 2.315 % | −9.1 % (not a test: R4 is no longer committed) |
 | R3: 8-finger reference | 2.709 % | 2.84 % | −4.6 % (not a test: R3 is no longer committed) |
-| the deliberate test bug: M3's term dropped | 1.10 % | 2.315 % | −52 %: the comparison fails |
+| the deliberate test bug: M3's term dropped | 1.10 % | 1.880 % | −41 %: the comparison fails |
 
-Over 40 samples a σ is itself uncertain by about ±11 % (1/√(2·39)), so the two agreements are
-within that. M3's term alone is 1.79 % of the 2.10 % (73 % of the variance): the spread is M3's. Against the DR-24
+Over 40 samples a σ is itself uncertain by about ±11 % (1/√(2·39)). R4 and R5 are one cell and
+bench whose extracted devices come in another order, so the kit's draws fall on other devices
+(docs/ota.md §7.2); their 2.315 % and 1.880 % lie 19 % apart, and the model lies between them. M3's term alone is 1.79 % of the 2.10 % (73 % of the variance): the spread is M3's. Against the DR-24
 schematic runs quoted by the design review (2.53 % and 3.24 %, same 40 seeds, not re-run
 here) the model's 2.10 % and 2.71 % lie 17 % and 16 % below.
 
@@ -759,8 +762,9 @@ Reading the table:
 
 ## 7. The first OTA: model beside the extracted cell
 
-cells/ota.json at code 16 unless named; model from run M1, extracted from run R4
-(docs/ota_results.md; the corner figures are R3's to the printed digits).
+cells/ota.json at code 16 unless named; model from run M1, extracted from run R4 (the corner
+figures are R3's and R5's to the printed digits; R5's are in docs/ota_results.md, its σ/mean of Gm
+1.880 % and σ(v_os) 1.24 mV, docs/ota.md §7.2).
 
 | figure | corner | model | extracted (R4) | model − extracted |
 |---|---|---|---|---|
@@ -793,7 +797,7 @@ that M1 printed, except the shared-reference total of §4.9, printed by `jelly-g
 | tests/test_highpass.py | the thesis's two examples; the divider by hand and by ngspice; eq. (4) on synthetic tables; one diode against ngspice (one listed miss, §5.6); garbled inputs | 36 (M1 ran 35) |
 | tests/test_ladder.py | Butterworth magnitude; sensitivities against hand values; single-RC noise against kT/C; ladder noise against a Lyapunov solution; the pole shift; garbled and unstable inputs | 50 (M1 ran 43) |
 | tests/test_ota_model.py | Gm(code) against R3/R4 within 3 points at five corners; Gm against the schematic; HD3 of a tied pair; noise against .noise; offset against R3; phase against the schematic; junctions against ngspice; current; garbled and missing tables; L off the grid; worst corner in both orders | 47 (M1 ran 45) |
-| tests/test_ota_spread.py | the spread model against R4 within 25 %; the deliberate test bug tests/faults/drop_m3_spread_term.patch (M3's term dropped: 1.10 %, the comparison fails); the node-CM slope against ngspice; the kit's constants; `jelly-gm spread`; garbled inputs; the kit's valid model range, just inside and just past each bound, against the library's header (one listed miss, §9) | 46 (M1 ran 22) |
+| tests/test_ota_spread.py | the spread model against the committed signoff run (R5) within 25 %; the deliberate test bug tests/faults/drop_m3_spread_term.patch (M3's term dropped: 1.10 %, the comparison fails); the node-CM slope against ngspice; the kit's constants; `jelly-gm spread`; garbled inputs; the kit's valid model range, just inside and just past each bound, against the library's header (one listed miss, §9) | 46 (M1 ran 22) |
 | tests/test_calibration.py | landing hand cases; the draw against the closed form at k = 1, 4 and large k; the node-CM and comparator terms; the rounding edge against step/2; the plan's figures; the hand sensitivities against the ladder model; garbled inputs; mean ± 3σ in both orders | 75 (M1 ran 72) |
 | tests/test_results.py | reading one figure of a committed results file (the spread's), missing, garbled and repeated rows | 29 (8 new) |
 
@@ -810,7 +814,9 @@ signoff/pending (the lock N/A in a clone without ../shared):
 | 60210dc (after the reading) | 8 | 390 s | 48.9 s | 443 passed, 2 listed misses, 229.5 s | 37 / 105 |
 | 60210dc | 2 (`taskset -c 0,1`) | 711 s | 112.5 s | 443 passed, 2 listed misses, 233.3 s | 37 / 105 |
 
-The signoff run of each CI run repeats R4's σ/mean of Gm, 0.02315 (the same seeds).
+The signoff run of each CI run repeats the σ/mean of Gm of the signoff run of the same layout (the
+same seeds): R4's 0.02315 at the commits above, R5's 0.01880 since the ptap strip for latch-up
+(docs/ota.md §7.2).
 
 
 ## 9. Misses, weaknesses and what the models say about the plan
@@ -831,7 +837,7 @@ issue; no limit is touched):
   plan's rule 5.5·ξ·kT/C1 is 2.0× the ladder's in-band mean square (2.77·ξ·kT/C1, §3.6), where ξ
   is defined on the differential output current as here. Together: the design case of §3.6 with
   ξ = 4.9 gives about 247 µVrms before the divider (scaled, not a run).
-- Gm spread: 2.10 % (model) and 2.32 % (R4) per OTA against the ≤ 0.69 % the budget needs at
+- Gm spread: 2.10 % (model), 2.32 % (R4) and 1.88 % (R5) per OTA against the ≤ 0.69 % the budget needs at
   k = 2; M3's threshold is 1.79 % of it. With one DAC and reference shared by every OTA (architecture §2.5) the model still gives 1.91 %.
 - Node CM: one OTA's CMFB leaves 2.70 mV σ at its output, 2.51 % σ of the cutoff with the gate of
   M3 on the global VCM (§4.9, §6.6): the row cutoff_error_mismatch is out of reach with this
@@ -839,8 +845,8 @@ issue; no limit is touched):
 
 Weaknesses, named:
 
-- The Gm-spread model is 9 % under R4's 40-sample figure (within its 25 % and the ±11 % a
-  40-sample σ carries); which term is short is not known: M3's forward gm/ID is read at the
+- The Gm-spread model is 9 % under R4's 40-sample figure and 12 % over R5's (within its 25 %;
+  the two runs are draws of one cell, docs/ota.md §7.2); which term is off is not known: M3's forward gm/ID is read at the
   pair's density, not measured.
 - The node-CM slope of the model is 6–10 % above ngspice's at three corners (§4.9).
 - The OTA's loads (L = 20 µm) lie beyond the tables' 10 µm and are read as a long channel of

@@ -23,10 +23,10 @@ signoff run named in docs/ota.md section 7 (signoff 1.6c, verdict OPEN); do not 
 
 | figure | value |
 |---|---|
-| input offset, mean − 3σ … mean + 3σ (ota_vos) | -3.04 … 3.39 mV |
-| σ/mean of Gm at code 16 (ota_gm_spread) | 0.0232 |
-| worst THD (ota_thd_mismatch) | -45.09 dB at tt sample 4 |
+| input offset, mean − 3σ … mean + 3σ (ota_vos) | -3.69 … 3.75 mV |
+| σ/mean of Gm at code 16 (ota_gm_spread) | 0.0188 |
+| worst THD (ota_thd_mismatch) | -44.39 dB at tt sample 29 |
 
 ## 3. Layout
 
-ota.area_um2 = 6571 µm², ota.wiring_fF = 495.5 fF.
+ota.area_um2 = 6742 µm², ota.wiring_fF = 496.4 fF.

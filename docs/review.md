@@ -4,10 +4,11 @@ One row for each finding of *Design review of the channel filter plan*, naming t
 run that shows its fix and the state: **met** (shown by the run named), **open** (built,
 and the run named misses or only partly shows it), **not yet built**. Runs: "signoff
 2026-12-21" is run R3 of docs/ota.md §7 (`signoff run signoff/channel_filter.toml` on the
-extracted OTA, finished 19:53 UTC; its corner figures equal R4's, which docs/ota_results.md now holds); "schematic runs" are the
+extracted OTA, finished 19:53 UTC; its corner figures equal R4's and R5's, and docs/ota_results.md holds R5's); "schematic runs" are the
 design runs of docs/ota.md §8; T1 and P1 are the table build and test runs of docs/tables.md; R4 is the signoff run of
-docs/ota.md §7.1 (the benches' VBN diode at 100× its area, finished 22:27:54 UTC, figures in
-docs/ota_results.md); M1 is the design models' run of docs/models.md §1 (tests and the
+docs/ota.md §7.1 (the benches' VBN diode at 100× its area, finished 22:27:54 UTC, its mismatch figures in
+docs/ota.md §7.1); R5 is the signoff run of docs/ota.md §7.2 (the layout with the ptap strip for latch-up,
+2026-12-24, finished 04:20:41 UTC, figures in docs/ota_results.md); M1 is the design models' run of docs/models.md §1 (tests and the
 modules' own reports); S1 is the optimiser's run of docs/sizing.md §1 (`jelly-gm size --rate 1e6`,
 2026-12-22 02:58:54–03:19:08 UTC); C1 and C2 are the model-against-ngspice runs of docs/models.md §10.3
 on the cell `jelly-gm cell` writes from S1's record, repeated by tests/test_modelcheck.py in CI; W1–W4 are the
@@ -27,19 +28,19 @@ written cell's schematic runs of docs/ota.md §11; D3, D4 and V1 are runs of doc
 | DR-10 | current at each corner's calibrated code | row ota_idd31 bounds one OTA at code 31 (signoff 2026-12-21, R4); the OTA model's current and the tail a Gm needs at each corner (docs/models.md §4.6, run M1) | I_DD at code 31 ≤ 4.15 µA (ff_cold) against 4.4 µA; model I_DD within 1.5 % of R4 at every corner (2.942 against 2.967 µA at code 16, tt); the current for a fixed fc on each corner's C: ss_hot ×1.367 of tt; the optimiser (run S1 of docs/sizing.md, k = 3): I_DD at each corner's calibrated code 33.89 µA at ss_hot (code 22), 27.93 µA at tt (code 16), 21.89 µA at ff_cold (code 10), with 8 + k OTA units, the shared DAC's reference, the CMFB and 6 µA of allocations for the bias, comparator, reference ladder and VCM source | open: predicted 33.89 µA against 40 µA; the block's supply_current is not built |
 | DR-11 | THD at each corner's code from the large-signal characteristic | row ota_thd at code 16 at five corners (R4); the OTA model's large-signal pair from the tables (docs/models.md §4.3–§4.4, run M1) | THD at 115 mV pk, code 16: model −49.40 / −48.62 / −53.94 dB against R4's −49.52 / −49.24 / −53.52 dB at tt / ss_hot / ff_cold; HD3 of a tied weak-inversion pair within 0.5 % of a²/12 | open: the model is built and agrees at code 16; the corners' own codes and the ladder's node swings are the optimiser's and the filter's |
 | DR-12 | CI budget in core-minutes, runs counted | .ci/run prints its wall time and its counts of ngspice runs (pytest and signoff) | .ci/run on a clean clone of commit 65cf3a9 with an empty environment: 144 s on 8 cores, 436 s under `taskset -c 0,1` (13.7 CPU-minutes in all, every tool); 8 ngspice runs in pytest, 105 in signoff (5 benches × 5 corners + 2 benches × 40 mismatch samples at tt); with the gm/ID tables (10 more ngspice runs in `make tables`): .ci/run on a clean clone of commit d28b98d, empty environment, 301 s on 8 cores (tables 48.5 s), and of commit 13c938e under `taskset -c 0,1` 695 s (tables 124.5 s with 8 workers on the 2 cores; 144 pytest cases 171 s); 27 own ngspice runs (tables and pytest), 105 in signoff; with the design models (docs/models.md): .ci/run on clean clones, empty environment, of commit cf4dbbd 366 s on 8 cores and 701 s under `taskset -c 0,1`, and of commit 60210dc 390 s on 8 cores (tables 48.9 s; 443 pytest cases and 2 listed misses in 229.5 s) and 711 s under `taskset -c 0,1` (tables 112.5 s, pytest 233.3 s, signoff's spec 344 s); 37 own ngspice runs, 105 in signoff; with the written cell, the model against ngspice and the speed change (this issue): .ci/run on clean clones, empty environment, of commit e7abae4: 268 s on 8 cores and 437 s under `taskset -c 0,1`, 647 pytest cases and 4 listed misses, 122 own ngspice runs (10 tables and 112 in pytest), 105 in signoff | open: proven once on 2 cores for the OTA alone; the calibration's co-simulation counts are not set yet |
-| DR-13 | no per-slice resistors | the OTA has no resistor; drawn area (signoff 2026-12-21, lvs figure ota.area_um2) | 6 571 µm² drawn (68.6 × 95.8 µm) against 1 500 µm² an OTA in the plan | open: the stretch row ota_area misses (docs/ota.md §9) |
-| DR-14 | one stage, no internal node amplifying its errors | rows ota_thd (five corners), ota_thd_mismatch (40 samples), ota_vos, ota_idd31 (signoff 2026-12-21) | THD −49.2 … −53.5 dB (corners), worst −45.2 dB of 40 samples; input offset −3.04 … +3.40 mV at mean ∓ 3σ; I_DD at code 16 2.93 … 3.03 µA | met for the OTA; noise not built |
+| DR-13 | no per-slice resistors | the OTA has no resistor; drawn area (R5, lvs figure ota.area_um2) | 6 742 µm² drawn (68.6 × 98.3 µm) against 1 500 µm² an OTA in the plan | open: the stretch row ota_area misses (docs/ota.md §9) |
+| DR-14 | one stage, no internal node amplifying its errors | rows ota_thd (five corners), ota_thd_mismatch (40 samples), ota_vos, ota_idd31 (R5) | THD −49.2 … −53.5 dB (corners), worst −44.4 dB of 40 samples; input offset −3.69 … +3.75 mV at mean ∓ 3σ; I_DD at code 16 2.93 … 3.03 µA | met for the OTA; noise not built |
 | DR-14, ladder | THD follows the input CM (M3's gate on VCM) | benches hold input CM at VCM | none | open: the first OTA's THD exceeds −40 dB at ff_cold a few mV below VCM, a ladder node's mismatch offset (docs/ota.md §9) |
 | DR-15 | no slow internal node; the target pre-distorts the shift | row ota_phase at 1.1 MHz (R4); the OTA model's excess phase and the ladder's cutoff shift from an OTA pole (docs/models.md §3.4, §4.5, run M1) | phase of Gm at 1.1 MHz −0.03 … −0.28° on the extracted OTA (limit ±0.64°); model −1.54° against the schematic's −1.29° (the extracted cell's S1/S2 wiring, a lead, is not predicted: −0.93° against −0.16°); a pole at 10·fc / 20·fc / 90·fc on every OTA moves fc by +16.6 / +8.5 / +1.9 % (the plan's 1.7·fc/f_p within 2 %); −0.16° on every OTA gives +0.47 % | open: the ladder's shift is modelled; the extracted phase is not, and the pre-distortion is the calibration's |
 | DR-16 | k0 ≈ 28 and the compression modelled | row ota_gm_high at five corners (R4); the OTA model's Gm(code) from the tables (docs/models.md §4.3, run M1) | Gm(31)/Gm(16) − 1: model +33.67 / +34.17 / +32.79 / +33.70 / +33.62 % against R4's +33.80 / +34.32 / +32.82 / +33.82 / +33.77 % (tt, ss_hot, ff_cold, sf, fs; limit 3 points); Gm(0)/Gm(16) − 1 within 0.15 points | met: the compression is modelled within 0.15 points at every corner |
 | DR-17 | current with the n·U_T factor and the CMFB counted | ota_idd counts the CMFB (R4); the OTA model's tail for a target Gm at each corner (docs/models.md §4.6, run M1) | the tail current for the same fc on each corner's C: ss_hot ×1.367 of tt (the plan's ≈ 1.36×), ff_cold ×0.677; I_DD at code 16 2.97 µA at tt (R4) against 2.88 µA of eq. (4) of docs/ota.md and 2.94 µA of the model; the optimiser (run S1 of docs/sizing.md, k = 3): current from the tables' model at each corner's code (n·U_T and the CMFB in it); worst corner ss_hot | open: the factor is in the optimiser's current; the block's current row is not built |
-| DR-18 | the filter's own OTAs spread its cutoff: σ_fc² = σ_OTA²·(1/k + Σs²); the spread modelled term by term | the ladder's sensitivities (docs/models.md §3.3), the Gm-spread model against the extracted OTA's 40 samples (§4.9, tests/test_ota_spread.py), the calibration draw against its closed form (§6.3, tests/test_calibration.py); runs R4, M1 | s = 0 (Gin), −1/6 (Gt1, Gt3), +1/3 (G12, G21, G23, G32), Σs² = 0.5 within 5·10⁻¹⁰; model σ/mean of Gm 2.10 % against R4's 2.32 % (−9 %; limit 25 %), M3's threshold alone 1.79 %; the draw within 2 % of the closed form at k = 1 and 4; the first OTA (2.84 %) gives 10.2 % at 3σ with k = 1 and 7.5–7.6 % with k = 4 (plan ±10.8 %, ±7.8 %); the optimiser (run S1 of docs/sizing.md, k = 3): σ/mean of one OTA's Gm 1.02 % (M3 0.85 %, the sense's MX 0.33 % and its sink 0.34 %, tails 0.29 %), cutoff_error_mismatch 4.28 % (|mean| + 3σ of 10 000 draws at tt's worst landing, with 0.9 % systematic; 90th percentile of sets of 10: 5.40 %), k = 3 | open: predicted; the re-sized OTA must meet σ/mean ≤ 1.02 % on its extracted cell (ota_gm_spread's 0.0047 stays listed, a row of the first OTA's budget) |
+| DR-18 | the filter's own OTAs spread its cutoff: σ_fc² = σ_OTA²·(1/k + Σs²); the spread modelled term by term | the ladder's sensitivities (docs/models.md §3.3), the Gm-spread model against the extracted OTA's 40 samples (§4.9, tests/test_ota_spread.py), the calibration draw against its closed form (§6.3, tests/test_calibration.py); runs R4, R5, M1 | s = 0 (Gin), −1/6 (Gt1, Gt3), +1/3 (G12, G21, G23, G32), Σs² = 0.5 within 5·10⁻¹⁰; model σ/mean of Gm 2.10 % against R5's 1.88 % (+12 %; limit 25 %; R4's 2.32 %, −9 %), M3's threshold alone 1.79 %; the draw within 2 % of the closed form at k = 1 and 4; the first OTA (2.84 %) gives 10.2 % at 3σ with k = 1 and 7.5–7.6 % with k = 4 (plan ±10.8 %, ±7.8 %); the optimiser (run S1 of docs/sizing.md, k = 3): σ/mean of one OTA's Gm 1.02 % (M3 0.85 %, the sense's MX 0.33 % and its sink 0.34 %, tails 0.29 %), cutoff_error_mismatch 4.28 % (|mean| + 3σ of 10 000 draws at tt's worst landing, with 0.9 % systematic; 90th percentile of sets of 10: 5.40 %), k = 3 | open: predicted; the re-sized OTA must meet σ/mean ≤ 1.02 % on its extracted cell (ota_gm_spread's 0.0047 stays listed, a row of the first OTA's budget) |
 | DR-19 | the degeneration gate on the global VCM: Gm follows each node's CM error | the node-CM slope against a simulation (docs/models.md §4.9, tests/cases/ota_node_cm.sp, run M1); one OTA's output CM spread (4.9.7); the draw's node-CM term against its closed form (§6.3) | slope 18.89 V⁻¹ (model) against 17.79 / 17.52 V⁻¹ (ngspice, input CM +2 / −2 mV, tt), sign right; σ_CM of one OTA 2.70 mV (the review assumed 2.3 mV): 2.51 % σ of the cutoff from this term alone; the optimiser (run S1 of docs/sizing.md, k = 3): the gate follows the OTA's own input CM through a sense (M3's middle node, a level shifter MX of 705 µm² at I_tail/16, its sink of 7 units of 10 µm); the node-CM term leaves the draw; the CMFB's CM σ 3.47 mV no longer enters | open: the sense is a hand model in the optimiser (docs/sizing.md §2.6); the re-sized OTA must build it and show it |
 | DR-20 | rounding at the worst landing | the calibration draw at a rounding edge against the hand case σ = step/2 (docs/models.md §6.5, run M1) | two codes, equal split (990/1010 of 2 000): σ 1.235 % against step/2 = 1.25 %; at σ_OTA 0.69 %, k = 2, the edge landing gives \|mean\| + 3σ 4.28 % (median of 1 000 sets of 10; plan ≈ 4.1 %); the optimiser (run S1 of docs/sizing.md, k = 3): a thermometer DAC of k0 = 14.5 units with half-size steps over the 6 codes about mid-scale (step 1.7 % at code 16), the comparator's fixed threshold; tt's worst edge gives 4.28 % | open: predicted; the DAC is the next cells' (the short_msb_trim fault assumes binary groups, docs/sizing.md §8) |
 | DR-21 | the comparator's offset outside the chopper | the calibration draw's comparator term (docs/models.md §6.5) | σ_comp = 0.2 % in gives 0.204 % in the cutoff; the optimiser (run S1 of docs/sizing.md, k = 3): σ_c/v_th = 0.2 % in the draw, 2 µA in the current | not yet built: an allocation for the comparator cell |
 | DR-22 | Gin = 2·gm is two OTAs' current; k = 2 | the ladder's and calibration's topology counts Gin as two units (docs/models.md §3.1, §6.2) | —; the optimiser (run S1 of docs/sizing.md, k = 3): 8 filter units (Gin twice) + k = 3 replica units; least worst-corner current k = 1: 33.2 µA (infeasible, mismatch 4.85 %), k = 2: 37.6 µA, k = 3: 33.9 µA, k = 4: 37.4 µA (infeasible, offset) | open: k = 3 chosen by the optimiser; the block is not built |
 | DR-23 | a long composite M3 costs excess phase | the OTA model's excess phase from the source nodes (docs/models.md §4.5) is the tool the optimiser will use for a composite M3 | the schematic cell: −1.54° (model) against −1.29° (ngspice) at 1.1 MHz; the optimiser (run S1 of docs/sizing.md, k = 3): M3 as 2 units of 81.0 µm at 0.67 µm with a 9.1 fF capacitor between S1 and S2; predicted phase of Gm at fc −0.03 … −0.47° over five corners at codes 0, the landed code and 31 (limit kept ±0.54°); the written cell's model (docs/models.md §10.2, runs C1, C6): M3's units' source capacitance and eq. (2)'s lead in ota.excess_phase, within 0.1° of ngspice at m = 2 (−0.93° against −1.01°) and m = 4 (+0.21° against +0.20°, tt) | open: a prediction for the re-sized OTA's ota_phase; the extracted cell's phase is not predicted by the model (docs/models.md §4.8) |
-| DR-24 | the benches' own reference out of the per-OTA spread | benches/*.sp: VBN diode of 800 DAC-unit fingers at 800·I_u (6 400 µm², 100× the 8-finger diode); signoff run R4 (docs/ota.md §7.1); the model's reference term (docs/models.md §4.9) | σ/mean of Gm at code 16 on the extracted OTA 0.0232 (R4) against 0.0284 (R3); model term of the 8-finger diode 1.72 %, of the 800-finger one 0.18 % | met: the per-OTA spread is measured with the reference out of the draw; ota_gm_spread still misses (0.0232 against 0.0047) |
+| DR-24 | the benches' own reference out of the per-OTA spread | benches/*.sp: VBN diode of 800 DAC-unit fingers at 800·I_u (6 400 µm², 100× the 8-finger diode); signoff run R4 (docs/ota.md §7.1); the model's reference term (docs/models.md §4.9) | σ/mean of Gm at code 16 on the extracted OTA 0.0232 (R4) against 0.0284 (R3); model term of the 8-finger diode 1.72 %, of the 800-finger one 0.18 % | met: the per-OTA spread is measured with the reference out of the draw; ota_gm_spread still misses (0.0188 in R5, 0.0232 in R4, against 0.0047) |
 | DR-25 | the sense's MX sized for mismatch only, not for its gate voltage | the sense in the tables' model (ota.py: MX, feed, sink; ρ from V_G3 = V_X − V_SG,MX); the writer's MX at the pair's density (jelly_gm/cell.py); tests/test_modelcheck.py with the record's MX at W/L = 1 and the deliberate test bug drop_mx_vsg_from_rho.patch; every candidate judged by ngspice (docs/sizing.md §2.12) | C2: MX at W/L = 1 gives 19.12 µS (ngspice) and 19.08 µS (model) at code 16; J3's chosen design (the gate held, k = 2): Gm within 1.5 % of ngspice at codes 0, 16, 31 at five corners, node-CM slope −0.02…−0.05 V⁻¹ by ngspice; THD by ngspice −39.42 dB at ff_cold (model −34.87 dB) | open: the sense works on the schematic; its THD misses the kept −42 dB at ff_cold (J3), and its THD model is 4.6–13.5 dB pessimistic (J3, J05) |
 | DR-26 | the optimiser trusts its model at the designs it picks | jelly_gm/judge.py: every pass's candidate written and simulated at five corners at its landed code, feasibility by the simulated figures, the model corrected at the anchor; tests/test_judge.py (fake ngspice: each tolerance just inside and past, the worst corner in both orders, a failed run or garbled output failing the candidate) and the deliberate test bug judge_ignores_phase.patch; runs J1…J20 of docs/sizing.md | J3 (1 Mb/s): 155 candidates judged by 6 550 ngspice runs; the chosen design's Gm, current and phase inside their tolerances, THD (4.6–5.2 dB), the held replica's error (1.7–5.3 points), σ/mean (×0.41) and the line's τ (×2.21) outside; the phase model mended (+0.70° → +2.81° against ngspice's +2.85°, run PH1, docs/sizing.md §2.13) | open: the judge is built and decides; the misses named in docs/sizing.md §2.13 are not all mended |
 | DR-27 | each k searched alone | optimize.cross_try and choose, and the polish of a chosen cross-try (polish_cross_try); tests/test_optimize.py (stub full model, both orders) | J3: every k's best judged at every other k (12 cross-tries, 0 new ngspice runs); the least violation is k = 4's design at k = 2 (30.93 µA, thd@ff_cold g +0.858), and the polish's 6 judged passes from it found nothing better | met: the cross-try and its polish run in every judged sizing (J3, J05, J20) |
