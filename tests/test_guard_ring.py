@@ -5,38 +5,23 @@ klayout Python module, which both python3 and $PYTHON_EXE have on this
 machine. The tests run it with the interpreter that runs pytest.
 """
 
-import importlib.util
 import shutil
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
+
+import rule_cli
 
 ROOT = Path(__file__).resolve().parents[1]
 REAL_OTA_GDS = ROOT / "build" / "gds" / "ota.gds"
 
 
-def load_cases():
-    spec = importlib.util.spec_from_file_location(
-        "guard_ring_cases", ROOT / "tests" / "cases" / "guard_ring_cases.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-cases = load_cases()
+cases = rule_cli.load_cases("guard_ring_cases")
 
 
 def check(path):
     """Run the rule command; return (exit status, {name: value})."""
-    done = subprocess.run([sys.executable, "-m", "layout.rules.guard_ring", str(path)],
-                          cwd=ROOT, capture_output=True, text=True, timeout=300)
-    values = {}
-    for line in done.stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        values[name] = value
-    return done.returncode, values
+    return rule_cli.run_rule("guard_ring", path, timeout_s=300)
 
 
 def test_good_layout_passes(tmp_path):

@@ -8,7 +8,6 @@ with the deliberate test bug tests/faults/latchup_band_unchecked.patch (the band
 without the latch-up distance), on which the rule must fail.
 """
 
-import importlib.util
 import math
 import os
 import shutil
@@ -18,30 +17,19 @@ from pathlib import Path
 
 import pytest
 
+import rule_cli
+
 ROOT = Path(__file__).resolve().parents[1]
 REAL_OTA_GDS = ROOT / "build" / "gds" / "ota.gds"
 FAULT = ROOT / "tests" / "faults" / "latchup_band_unchecked.patch"
 
 
-def load_cases():
-    spec = importlib.util.spec_from_file_location("latchup_cases", ROOT / "tests" / "cases" / "latchup_cases.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-cases = load_cases()
+cases = rule_cli.load_cases("latchup_cases")
 
 
 def check(path):
     """Run the rule command; return (exit status, {name: value})."""
-    done = subprocess.run([sys.executable, "-m", "layout.rules.latchup", str(path)],
-                          cwd=ROOT, capture_output=True, text=True, timeout=600)
-    values = {}
-    for line in done.stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        values[name] = value
-    return done.returncode, values
+    return rule_cli.run_rule("latchup", path)
 
 
 @pytest.mark.parametrize("far_um, status, verdict", [(19.95, 0, "pass"), (20.05, 1, "fail")])
@@ -61,35 +49,27 @@ def test_a_part_past_the_limit_fails_though_the_polygon_reaches_the_tie(tmp_path
     assert values["lu_b_over[1]"].startswith("at (23.50, 20.00) um")
 
 
-@pytest.mark.parametrize("far_a_um, far_b_um", [(12.0, 18.0), (18.0, 12.0)])
-def test_the_worst_device_in_either_order(tmp_path, far_a_um, far_b_um):
-    status, values = check(cases.two_devices(tmp_path / "two.gds", far_a_um, far_b_um))
+@pytest.mark.parametrize("far_a_um, far_b_um, status, over, worst_um", [
+    (12.0, 18.0, 0, "0", 18.0), (18.0, 12.0, 0, "0", 18.0),     # the worst of two, either order
+    (21.0, 23.0, 1, "2", 23.0), (23.0, 21.0, 1, "2", 23.0),     # both over, either order
+])
+def test_the_worst_of_two_devices_in_either_order(tmp_path, far_a_um, far_b_um, status, over, worst_um):
+    got, values = check(cases.two_devices(tmp_path / "two.gds", far_a_um, far_b_um))
+    assert got == status
+    assert values["lu_b_parts_over"] == over
+    assert abs(float(values["lu_b_worst_um"]) - worst_um) < 0.01
+
+
+@pytest.mark.parametrize("make, args, nact, ties, worst_um", [
+    ("two_ties", ("left",), "1", "2", 13.0),     # the nearer of two ties, either order
+    ("two_ties", ("right",), "1", "2", 13.0),
+    ("in_nwell", (), "1", "1", 7.0),             # Activ in an NWell is neither device nor tie
+])
+def test_which_activ_counts_and_the_nearer_tie(tmp_path, make, args, nact, ties, worst_um):
+    status, values = check(getattr(cases, make)(tmp_path / f"{make}.gds", *args))
     assert status == 0
-    assert abs(float(values["lu_b_worst_um"]) - 18.0) < 0.01
-
-
-@pytest.mark.parametrize("far_a_um, far_b_um", [(21.0, 23.0), (23.0, 21.0)])
-def test_two_devices_over_in_either_order(tmp_path, far_a_um, far_b_um):
-    status, values = check(cases.two_devices(tmp_path / "two.gds", far_a_um, far_b_um))
-    assert status == 1
-    assert values["lu_b_parts_over"] == "2"
-    assert abs(float(values["lu_b_worst_um"]) - 23.0) < 0.01
-
-
-@pytest.mark.parametrize("first", ["left", "right"])
-def test_the_nearer_tie_in_either_order(tmp_path, first):
-    status, values = check(cases.two_ties(tmp_path / "ties.gds", first))
-    assert status == 0
-    assert values["lu_b_tie_polygons"] == "2"
-    assert abs(float(values["lu_b_worst_um"]) - 13.0) < 0.01
-
-
-def test_nwell_activ_is_neither_device_nor_tie(tmp_path):
-    status, values = check(cases.in_nwell(tmp_path / "nwell.gds"))
-    assert status == 0
-    assert values["lu_b_nact_polygons"] == "1"
-    assert values["lu_b_tie_polygons"] == "1"
-    assert abs(float(values["lu_b_worst_um"]) - 7.0) < 0.01
+    assert (values["lu_b_nact_polygons"], values["lu_b_tie_polygons"]) == (nact, ties)
+    assert abs(float(values["lu_b_worst_um"]) - worst_um) < 0.01
 
 
 def test_no_tie_fails(tmp_path):

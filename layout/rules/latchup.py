@@ -30,10 +30,11 @@ part is not; 2 when the rule cannot run (missing or unreadable file, missing lay
 several top cells, no N+Activ outside NWell, any crash).
 """
 
-import os
 import sys
 
 import klayout.db as db
+
+from layout.rules.guard_ring import CheckError, read_layout
 
 LU_B_UM = 20.0
 ACTIV = (1, 0)
@@ -44,20 +45,10 @@ DISK_POINTS = 256
 STEP_UM = 0.005
 
 
-class CheckError(Exception):
-    """The rule cannot run on this input."""
-
-
 def read_regions(path):
     """The merged N+Activ outside NWell and the substrate ties of the file's one top cell,
     and its database unit (um)."""
-    if not os.path.isfile(path):
-        raise CheckError(f"no such file: {path}")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except Exception as err:
-        raise CheckError(f"cannot read {path}: {err}") from err
+    layout = read_layout(path)
     tops = layout.top_cells()
     if len(tops) != 1:
         raise CheckError(f"{len(tops)} top cells in {path}, not one")
