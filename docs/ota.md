@@ -203,8 +203,9 @@ row stays a listed miss.
 
 The kit's rule LU.b (the kit's KLayout DRC rule table, §7.2 Latch-up) allows no part of an
 N+Activ in PWell farther than 20 µm from a substrate tie. The kit's deck judges it per Activ
-polygon (its latch-up table passes the layout of §7.1, a run of this session), and the
-sign-off DRC passed that layout in R4. Measured part by part with the project's
+polygon: its latch-up table (the kit's run_drc.py with --table=latchup, run here on the
+build of commit dd9b995) passes the layout of §7.1, and the sign-off DRC passed it in CI at
+that commit. Measured part by part with the project's
 rule layout/rules/latchup.py, the layout of §7.1 had all 11 NMOS rows in one band between
 the ptap strip under the NWell (bottom edge at y = −49.00 µm) and the ptap ring's bottom
 side (top edge at −91.15 µm). A part of the seventh row (the DAC instance MD5_0,
