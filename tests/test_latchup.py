@@ -8,6 +8,7 @@ with the deliberate test bug tests/faults/latchup_band_unchecked.patch (the band
 without the latch-up distance), on which the rule must fail.
 """
 
+import json
 import math
 import os
 import shutil
@@ -108,14 +109,19 @@ def test_the_ota_layout_meets_lu_b():
     assert float(values["lu_b_worst_um"]) < 20.0
 
 
+def _klayout_env():
+    """The environment of a layout/ota.py run: the kit's KLayout set-up on KLAYOUT_PATH (as the Makefile)."""
+    return dict(os.environ, KLAYOUT_PATH=os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
+                                                      "ihp-sg13g2", "libs.tech", "klayout"))
+
+
 def test_the_band_planner_without_the_distance_fails_the_rule(tmp_path):
     copy = tmp_path / "copy"
     for part in ("layout", "jelly_gm", "cells"):
         shutil.copytree(ROOT / part, copy / part, ignore=shutil.ignore_patterns("__pycache__"))
     subprocess.run(["patch", "-p1", "-i", str(FAULT)], cwd=copy, check=True, capture_output=True)
     gds = copy / "ota.gds"
-    env = dict(os.environ, KLAYOUT_PATH=os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
-                                                      "ihp-sg13g2", "libs.tech", "klayout"))
+    env = _klayout_env()
     subprocess.run(["klayout", "-zz", "-t", "-r", "layout/ota.py", "-rd", "params=cells/ota.json",
                     "-rd", f"out={gds}"], cwd=copy, check=True, capture_output=True, env=env, timeout=600)
     status, values = check(gds)
@@ -141,3 +147,18 @@ def _planner():
 def test_tie_distance_takes_the_nearer_tie_on_either_side(lo_um, hi_um, want_um):
     ota_layout = _planner()
     assert abs(ota_layout.tie_distance_um(lo_um, hi_um, 0.0, -40.0) - want_um) < 1e-9
+
+
+def test_the_generator_refuses_a_rows_per_tap_value(tmp_path):
+    # the ptap strips are the planner's (nmos_bands); a cell file that still sets them is refused
+    params = json.loads((ROOT / "cells" / "ota.json").read_text())
+    params["layout"]["nmos_rows_per_tap"] = 12
+    cell = tmp_path / "ota.json"
+    cell.write_text(json.dumps(params))
+    env = _klayout_env()
+    done = subprocess.run(["klayout", "-zz", "-t", "-r", "layout/ota.py", "-rd", f"params={cell}",
+                           "-rd", f"out={tmp_path / 'ota.gds'}"], cwd=ROOT, capture_output=True, text=True,
+                          env=env, timeout=600)
+    assert done.returncode != 0
+    assert "nmos_rows_per_tap" in done.stdout + done.stderr
+    assert not (tmp_path / "ota.gds").exists()

@@ -34,12 +34,9 @@ import sys
 
 import klayout.db as db
 
-from layout.rules.guard_ring import CheckError, read_layout
+from layout.rules.guard_ring import ACTIV, NWELL, PSD, CheckError, read_layout
 
 LU_B_UM = 20.0
-ACTIV = (1, 0)
-PSD = (14, 0)
-NWELL = (31, 0)
 LAYERS = {"Activ": ACTIV, "pSD": PSD, "NWell": NWELL}
 DISK_POINTS = 256
 STEP_UM = 0.005

@@ -448,7 +448,11 @@ Against the extracted OTA's 40 samples (tests/test_ota_spread.py; limit 25 %):
 
 Over 40 samples a σ is itself uncertain by about ±11 % (1/√(2·39)). R4 and R5 are one cell and
 bench whose extracted devices come in another order, so the kit's draws fall on other devices
-(docs/ota.md §7.2); their 2.315 % and 1.880 % lie 19 % apart, and the model lies between them. M3's term alone is 1.79 % of the 2.10 % (73 % of the variance): the spread is M3's. Against the DR-24
+(docs/ota.md §7.2); their 2.315 % and 1.880 % lie 19 % apart, and the model lies between them.
+The model column is M1's. On the tables that `make tables` built on 2026-12-24 (the machine of
+run R5), `python3 -m pytest -q -s tests/test_ota_spread.py` prints spread_total = 0.02122
+(M3's term 0.01810), +12.9 % against R5, and 1.107 % with M3's term dropped (−41 %). Why the
+model reads 0.9 % above M1's 2.104 % there is not known; it was not looked into. M3's term alone is 1.79 % of the 2.10 % (73 % of the variance): the spread is M3's. Against the DR-24
 schematic runs quoted by the design review (2.53 % and 3.24 %, same 40 seeds, not re-run
 here) the model's 2.10 % and 2.71 % lie 17 % and 16 % below.
 

@@ -208,7 +208,7 @@ build of commit dd9b995) passes the layout of §7.1, and the sign-off DRC passed
 that commit. Measured part by part with the project's
 rule layout/rules/latchup.py, the layout of §7.1 had all 11 NMOS rows in one band between
 the ptap strip under the NWell (bottom edge at y = −49.00 µm) and the ptap ring's bottom
-side (top edge at −91.15 µm). A part of the seventh row (the DAC instance MD5_0,
+side (top edge at −91.15 µm; both edges read from the GDS with klayout.db). A part of the seventh row (the DAC instance MD5_0,
 x = 16.78 … 43.30 µm, y = −71.15 … −70.55 µm, 15.9 µm², centre (30.04, −70.85) µm) was
 20.60 µm from the nearest tie.
 
@@ -223,6 +223,7 @@ ThickGateOx and track extents of the rows on each side:
 | farthest part of N+Activ from a tie (LU.b ≤ 20 µm) | 20.60 µm | 14.00 µm | layout/rules/latchup.py: build/rules/ota.latchup.txt; the §7.1 layout as drawn by the generator with tests/faults/latchup_band_unchecked.patch (tests/test_latchup.py) |
 | drawn size | 68.58 × 95.81 µm = 6 571 µm² | 68.58 × 98.31 µm = 6 742 µm² | run R5 (figure ota.area_um2) |
 | wiring capacitance (ota.wiring_fF) | 495.5 fF | 496.4 fF | R4, R5 |
+| NMOS part: strip top under the NWell to the ring's bottom edge | 44.15 µm (−48.00 … −92.15 µm) | 46.65 µm (−48.00 … −94.65 µm) | the ptap shapes of build/gds/ota.gds at dd9b995 and now, read with klayout.db (2026-12-24) |
 
 `make test` makes build/rules/ota.latchup.txt and fails when a part is beyond 20 µm.
 tests/test_latchup.py holds the rule on drawn cases of tests/cases/latchup_cases.py: a
@@ -232,7 +233,8 @@ ties in both orders; Activ in an NWell counts as neither device nor tie; no tie 
 missing, cut or garbled file, a missing layer, two top cells or no device are errors. The
 deliberate test bug tests/faults/latchup_band_unchecked.patch takes the distance out of
 nmos_bands; the copy's generator then draws the §7.1 layout, and the rule fails on it at
-20.60 µm, centre (30.04, −70.85) µm. The rule grows the ties by a 256-sided polygon inside
+20.60 µm, centre (30.04, −70.85) µm. A cell file that still sets nmos_rows_per_tap is refused
+by the generator (the same test file). The rule grows the ties by a 256-sided polygon inside
 the 20 µm circle, so it may fail a part up to 1.5 nm inside the limit, never pass one outside.
 
 Run R5: `signoff run signoff/channel_filter.toml` on this layout, with the cell and the
